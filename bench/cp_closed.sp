@@ -1,0 +1,48 @@
+* Dahtex PFD, charge pump and filter with REF leading DIV by 200 ps
+Vsupply vdd 0 {vdd}
+Ibias vdd ibcp 10u
+
+* REF through 1 kohm, DIV from a kit inverter 200 ps later
+Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+Rref refsrc ref 1k
+Vdivin divin 0 pulse({vdd} 0 1.2n 15p 15p 1.985n 4n)
+Ndivp div divin vdd vdd pmos_lvt l=20n nfin=4
+Ndivn div divin 0 0 nmos_lvt l=20n nfin=4
+
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+Vicp3 icp3 0 0
+Vicp4 icp4 0 {vdd}
+Vhold hold 0 0
+Vstep0 step0 0 0
+Vstep1 step1 0 0
+
+x1 ref div up upb dn dnb vdd 0 dahtex_pfd
+x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+x3 outp outn vdd 0 dahtex_lpf
+
+* filter starts at the common mode
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(x3.zerop)={vdd/2} v(x3.zeron)={vdd/2}
+
+Bdiff diff 0 v=(v(outp)-v(outn))*1000
+Bcapdiff capdiffuv 0 v=(v(x3.zerop)-v(x3.zeron))*1e6
+Bcm cm 0 v=(v(outp)+v(outn))*500-v(vdd)*500
+
+.options method=trap maxstep=1p
+.tran 0.5p 17n
+
+* differential on the filter capacitors just before each REF edge
+.meas tran cap_diff_1_uv find v(capdiffuv) at=0.95n
+.meas tran cap_diff_2_uv find v(capdiffuv) at=4.95n
+.meas tran cap_diff_3_uv find v(capdiffuv) at=8.95n
+.meas tran cap_diff_4_uv find v(capdiffuv) at=12.95n
+.meas tran cap_diff_5_uv find v(capdiffuv) at=16.95n
+.meas tran out_diff_5_mv find v(diff) at=16.95n
+.meas tran cm_5_mv find v(cm) at=16.95n
+.meas tran step_uv_per_cycle param='(cap_diff_5_uv-cap_diff_2_uv)/3'
+.meas tran upwidth trig v(up) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=3
+.meas tran dnwidth trig v(dn) val={vdd/2} rise=3 targ v(dn) val={vdd/2} fall=3
+.meas tran up_width_ps param='upwidth*1e12'
+.meas tran dn_width_ps param='dnwidth*1e12'
+.end

@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: the whole Dahtex loop on transistors, from a preset band and control."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import osc  # noqa: E402
+from model import measure, spice  # noqa: E402
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+DIVIDE = 25
+PSEL, SWALLOW = 1, 1  # N = 4 * 6 + 1
+LEAD = 200e-12
+REFERENCE_CYCLES = 90
+HELD_LIMIT = 10e-12
+TIMING_RUN = 10e-9
+
+# loop design point: 2.0 GHz/V differential against 75 uA a source at code 16
+NOMINAL_KVCO = 2.0e9
+NOMINAL_CODE = 16
+NOMINAL_CURRENT = 75e-6
+
+# With the default abstol and no shunt, the operating point and the transient stall on the
+# bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
+SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
+
+PLL_PORTS = ("REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
+             "PSEL S0 S1 S2 CLKOUT DIV VDD VSS")
+
+
+def bits(name, value, width, high="vdd", low="0"):
+    """Connections of a bus to the supply rails, as a list of 'NAMEk node'."""
+    return {f"{name}{bit}": high if value >> bit & 1 else low for bit in range(width)}
+
+
+def pll_instance(band, code, hold=0, step=0):
+    pins = {"REF": "ref", "EN": "vdd", "HOLD": "vdd" if hold else "0", "STEP0": "vdd" if step == 1 else "0",
+            "STEP1": "vdd" if step == 2 else "0", **bits("ICP", code, 5), **bits("BAND", band, 6),
+            "PSEL": "vdd" if PSEL else "0", **bits("S", SWALLOW, 3), "CLKOUT": "clkout", "DIV": "div",
+            "VDD": "vdd", "VSS": "0"}
+    return "xpll " + " ".join(pins[port] for port in PLL_PORTS.split()) + " dahtex_pll"
+
+
+# reference driver on its own supply, so that its power is not the PLL's
+REFERENCE_DRIVER = """
+vrefsupply vddref 0 {{vdd}}
+vrefsource refsource 0 pulse(0 {{vdd}} {start} 20p 20p {high} {period})
+Ndrive1p refmid refsource vddref vddref pmos_lvt l=20n nfin=4
+Ndrive1n refmid refsource 0 0 nmos_lvt l=20n nfin=4
+Ndrive2p ref refmid vddref vddref pmos_lvt l=20n nfin=4
+Ndrive2n ref refmid 0 0 nmos_lvt l=20n nfin=4
+"""
+
+
+def initial_conditions(vdd, vdiff):
+    """Filter preset to the control for the target, ring kicked, counters in state 100.
+
+    The operating point is solved with these nodes held, so the bias and its slow floor
+    filter start settled. DIV starts high, just after its rising edge, so the first edge
+    that the PFD sees comes about one reference period later.
+    """
+    positive, negative = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
+    return (f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
+            f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}\n"
+            f".ic v(xpll.ringout)=0 v(xpll.xring.R2)={0.4:.2f} v(xpll.xring.R3)=0\n"
+            f".ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd - 1e-3:.4f} v(xpll.pre_out)=1m\n")
+
+
+def loop_deck(corner, band, code, vdiff, reference_start, stop, hold_reference=False):
+    vdd = spice.corners()[corner]["vdd"]
+    if hold_reference:
+        reference = "vrefsupply vddref 0 {vdd}\nvrefsource ref 0 0\n"
+    else:
+        reference = REFERENCE_DRIVER.format(start=reference_start - 10e-12 - 20e-12, high=PERIOD / 2 - 20e-12, period=PERIOD)
+    return (f"* Dahtex closed loop\n{spice.header(corner)}{spice.netlist()}"
+            f'.include "{spice.ROOT}/ip/dahtex_pll.sp"\n'
+            f"vdd vdd 0 {{vdd}}\n{reference}{pll_instance(band, code)}\n"
+            "Cload clkout 0 20f\n"
+            f"{initial_conditions(vdd, vdiff)}"
+            f"{SOLVER_OPTIONS}\n"
+            ".save v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)\n"
+            f".tran 3p {stop:.4e} 0 3p\n"
+            ".control\nset wr_singlescale\nrun\n"
+            "wrdata loop.txt v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)\n"
+            ".endc\n.end\n")
+
+
+def read_loop(folder):
+    time_axis, (ref, div, clkout, vcp, vcn, current) = measure.read_wrdata(Path(folder) / "loop.txt", 6)
+    return {"time": time_axis, "ref": ref, "div": div, "clkout": clkout, "vcp": vcp, "vcn": vcn, "current": current}
+
+
+def oscillator(corner, folder):
+    """Band, control offset and gain for N * fREF, from the oscillator bench's own deck."""
+    target = DIVIDE * REFERENCE_HZ / 1e9
+    centres = osc.sweep(corner, osc.BANDS, [0.0], folder / "osc")
+    below = [band for band in osc.BANDS if centres[band, 0.0] <= target]
+    if not below or below[0] == 0 and centres[0, 0.0] < target * 0.95:
+        raise spice.SimulationError(f"no band is centred near {target} GHz at {corner}")
+    # the fastest band whose centre lies below the target keeps the lock point above centre
+    band = min(below, key=lambda candidate: target - centres[candidate, 0.0])
+    controls = (-0.1, 0.1)
+    table = osc.sweep(corner, [band], controls, folder / "osc")
+    frequencies = [table[band, control] * 1e9 for control in controls]
+    gain = measure.kvco(frequencies, controls)
+    vdiff = (target * 1e9 - centres[band, 0.0] * 1e9) / gain
+    return band, vdiff, gain, centres[band, 0.0]
+
+
+PUMP_DECK = """* Dahtex pump current
+{header}{netlist}{options}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vup up 0 {{{up}*vdd}}
+vupb upb 0 {{{upb}*vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+voutp outp 0 {positive:.4f}
+voutn outn 0 {negative:.4f}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xcp up upb dn dnb outp outn {icp} 0 0 0 ibcp vdd 0 dahtex_cp
+.control
+op
+print (i(voutp)-i(voutn))/2
+.endc
+.end
+"""
+
+
+def pump_current(corner, code, vdiff, folder):
+    """Differential current of one source pair with UP held, less the idle current, in A."""
+    vdd = spice.corners()[corner]["vdd"]
+    icp = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+    results = []
+    for up in (1, 0):
+        text = PUMP_DECK.format(header=spice.header(corner), netlist=spice.netlist(["bias", "cp"]), options=SOLVER_OPTIONS, up=up, upb=1 - up,
+                                positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, icp=icp)
+        log = spice.run(text, folder / "pump", f"pump_up{up}_code{code}", minutes=5)
+        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("(i(voutp)-i(voutn))/2")]
+        if len(found) != 1:
+            raise spice.SimulationError(f"pump current at code {code}: no result in the log")
+        results.append(float(found[0]))
+    current = results[0] - results[1]
+    if current <= 0:
+        raise spice.SimulationError(f"pump current at code {code} is {current * 1e6:.2f} uA: UP must charge OUTP")
+    return current
+
+
+def pump_code(gain, current_at_nominal):
+    """ICP code that puts Kvco * Icp at the design point, as the calibration will."""
+    wanted = NOMINAL_KVCO * NOMINAL_CURRENT / gain
+    return max(1, min(31, round(NOMINAL_CODE * wanted / current_at_nominal)))
+
+
+def first_divided_edge(corner, band, code, vdiff, folder):
+    """Time the loop on its first 10 ns with REF held low, and find DIV's first rising edge."""
+    vdd = spice.corners()[corner]["vdd"]
+    began = time.monotonic()
+    spice.run(loop_deck(corner, band, code, vdiff, 0, TIMING_RUN, hold_reference=True), folder / "timing", "loop", minutes=20)
+    seconds = time.monotonic() - began
+    waves = read_loop(folder / "timing")
+    edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    if len(edges) < 1:
+        raise spice.SimulationError(f"DIV has no rising edge in the first {TIMING_RUN * 1e9:.0f} ns")
+    return edges[0], seconds
+
+
+def loop_figures(waves, vdd, reference_start):
+    """Phase error, held cycles, spur and power of a finished run."""
+    reference = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
+    divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    errors = measure.phase_errors(reference, divided, PERIOD)
+    held = measure.held_cycles(errors, HELD_LIMIT)
+    figures = {"held_cycles": held, "first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
+               "reference_edges": len(reference)}
+    if held >= 4:
+        start = reference[-held]
+        stop = reference[-1]
+        output = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
+        window = output[(output >= start) & (output <= stop)]
+        figures["spur_dbc"] = measure.reference_spur_dbc(window, REFERENCE_HZ)
+        figures["power_mw"] = measure.average_power(waves["time"], waves["current"], vdd, start, stop) * 1e3
+        figures["frequency_ghz"] = measure.frequency(window) / 1e9
+    return figures, errors
+
+
+def transistor_loop(corner, folder):
+    vdd = spice.corners()[corner]["vdd"]
+    band, vdiff, gain, centre = oscillator(corner, folder)
+    print(f"band = {band}")
+    print(f"band_centre_ghz = {centre:.4f}")
+    print(f"preset_vdiff_v = {vdiff:.4f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+
+    nominal = pump_current(corner, NOMINAL_CODE, vdiff, folder)
+    code = pump_code(gain, nominal)
+    current = pump_current(corner, code, vdiff, folder)
+    print(f"icp_code16_ua = {nominal * 1e6:.3f}")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {current * 1e6:.3f}")
+
+    # the first 10 ns time the run and place REF 200 ps ahead of DIV's first edge
+    divided_edge, seconds = first_divided_edge(corner, band, code, vdiff, folder)
+    reference_start = divided_edge - LEAD
+    if reference_start < 50e-12:
+        raise spice.SimulationError(f"DIV's first edge at {divided_edge * 1e12:.0f} ps leaves no room for REF ahead of it")
+    stop = reference_start + REFERENCE_CYCLES * PERIOD + 0.5e-9
+    minutes = seconds / 60 * stop / TIMING_RUN
+    print(f"timing_run_s = {seconds:.1f}")
+    print(f"extrapolated_minutes = {minutes:.1f}")
+
+    began = time.monotonic()
+    spice.run(loop_deck(corner, band, code, vdiff, reference_start, stop), folder / "loop", "loop", minutes=max(60, 2 * minutes))
+    print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
+    figures, errors = loop_figures(read_loop(folder / "loop"), vdd, reference_start)
+    (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
+    return figures
+
+
+def behavioural_loop(corner, folder):
+    deck = (spice.ROOT / "bench" / "loop_behavioural.sp").read_text()
+    spice.run(spice.deck_with_setup(deck, corner), folder / "behavioural", "loop_behavioural", minutes=10)
+    vdd = spice.corners()[corner]["vdd"]
+    time_axis, (ref, div, _, _) = measure.read_wrdata(folder / "behavioural" / "loop_behavioural.txt", 4)
+    reference = measure.crossings(time_axis, ref, vdd / 2, "rise")
+    errors = measure.phase_errors(reference, measure.crossings(time_axis, div, vdd / 2, "rise"), PERIOD)
+    return {"held_cycles": measure.held_cycles(errors, HELD_LIMIT), "first_error_ps": errors[0] * 1e12,
+            "final_error_ps": errors[-1] * 1e12}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
+    parser.add_argument("--behavioural", action="store_true", help="the loop on behavioural blocks")
+    arguments = parser.parse_args()
+    corner = spice.corner_from_environment() or arguments.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = (behavioural_loop if arguments.behavioural else transistor_loop)(corner, folder)
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"loop: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if not arguments.behavioural and "spur_dbc" not in figures:
+        print(f"loop: held {figures['held_cycles']} cycles, too few for a spur and power window", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

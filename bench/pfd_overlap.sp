@@ -1,0 +1,52 @@
+* Dahtex PFD reset overlap and dead zone, pump as load
+.param skew=0
+.param period=4n
+
+Vsupply vdd 0 {vdd}
+Ibias vdd ibcp 10u
+
+* reference through 1 kohm, divider from a kit inverter
+Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
+Rref refsrc ref 1k
+Vdivin divin 0 pulse({vdd} 0 {1n+skew} 15p 15p {period/2-15p} {period})
+Ndivp div divin vdd vdd pmos_lvt l=20n nfin=4
+Ndivn div divin 0 0 nmos_lvt l=20n nfin=4
+
+Vpfdsupply vddpfd 0 {vdd}
+x1 ref div up upb dn dnb vddpfd 0 dahtex_pfd
+
+* pump load at code 16, outputs held at the common mode
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+Vicp3 icp3 0 0
+Vicp4 icp4 0 {vdd}
+Vhold hold 0 0
+Vstep0 step0 0 0
+Vstep1 step1 0 0
+Voutp outp 0 {vdd/2}
+Voutn outn 0 {vdd/2}
+x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+
+Bpump pumpua 0 v=-i(vsupply)*1e6
+Bpfd pfdua 0 v=-i(vpfdsupply)*1e6
+
+.options method=trap maxstep=1p
+.tran 0.5p 13n
+
+* third cycle
+.meas tran uprise when v(up)={vdd/2} rise=3
+.meas tran upfall when v(up)={vdd/2} fall=3
+.meas tran dnrise when v(dn)={vdd/2} rise=3
+.meas tran dnfall when v(dn)={vdd/2} fall=3
+.meas tran upbfall when v(upb)={vdd/2} fall=3
+.meas tran upwidth param='(upfall-uprise)*1e12'
+.meas tran dnwidth param='(dnfall-dnrise)*1e12'
+.meas tran overlap param='(min(upfall,dnfall)-max(uprise,dnrise))*1e12'
+.meas tran upb_skew param='(upbfall-uprise)*1e12'
+.meas tran charge_outp integ i(voutp) from=9n to=12.9n
+.meas tran charge_outn integ i(voutn) from=9n to=12.9n
+.meas tran net_charge_fc param='(charge_outp-charge_outn)*1e15'
+.meas tran pump_supply_ua avg v(pumpua) from=9n to=12.9n
+.meas tran pfd_supply_ua avg v(pfdua) from=9n to=12.9n
+.end

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Datasheet plots from finished bench runs: tuning curves and the lock transient."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def figures(path):
+    """The 'name = number' lines of a bench's printed output."""
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", Path(path).read_text()))
+    if not found:
+        raise ValueError(f"{path}: no figures")
+    return {name: float(value) for name, value in found.items()}
+
+
+def tuning(osc_output, corner, destination):
+    values = figures(osc_output)
+    bands = sorted(int(name[len("centre_ghz_b"):]) for name in values if name.startswith("centre_ghz_b"))
+    if len(bands) < 2:
+        raise ValueError(f"{osc_output}: fewer than two bands")
+    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for band in bands:
+        low, centre, high = (values[f"{key}_ghz_b{band}"] for key in ("low", "centre", "high"))
+        axis.plot([-0.25, 0, 0.25], [low, centre, high], color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)
+    axis.axhspan(5.0, 7.0, color="0.9", zorder=0)
+    axis.set_xlabel("differential control VCP - VCN (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"Ring bands 0 to {bands[-1]}, {corner}, schematic (osc bench)")
+    fig.tight_layout()
+    fig.savefig(destination)
+
+
+def lock(loop_folder, vdd, corner, destination):
+    folder = Path(loop_folder)
+    time_axis, (ref, div, _, vcp, vcn, _) = measure.read_wrdata(folder / "loop" / "loop.txt", 6)
+    errors = np.array(json.loads((folder / "phase_errors.json").read_text()))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=False)
+    top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8)
+    top.axhspan(-10, 10, color="0.9", zorder=0)
+    top.set_xlabel("reference cycle")
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Lock from a 200 ps phase error, {corner}, schematic (loop bench)")
+    step = max(1, len(time_axis) // 20000)
+    bottom.plot(time_axis[::step] * 1e9, (vcp - vcn)[::step] * 1e3, linewidth=0.6)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("VCP - VCN (mV)")
+    fig.tight_layout()
+    fig.savefig(destination)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--osc", help="printed output of bench/osc.py")
+    parser.add_argument("--loop", help="run folder of bench/loop.py")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=0.7)
+    arguments = parser.parse_args()
+    if arguments.osc:
+        tuning(arguments.osc, arguments.corner, HERE / "plots" / f"tuning_{arguments.corner}.png")
+    if arguments.loop:
+        lock(arguments.loop, arguments.vdd, arguments.corner, HERE / "plots" / f"lock_{arguments.corner}.png")
+
+
+if __name__ == "__main__":
+    main()

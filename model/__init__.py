@@ -1,0 +1,1 @@
+"""Dahtex measurement and phase-domain model code."""

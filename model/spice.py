@@ -1,0 +1,125 @@
+"""ngspice runs for the Dahtex benches, under signoff or by hand."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dahtex.limits.toml"
+LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"]
+
+# ngspice exits 0 on most of these, so the log is read instead.
+FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                      r"no such command|unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
+                      r"could not find a valid modelname|unknown subckt")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_from_environment():
+    """The corner that signoff runs us at, or None by hand."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return None
+    return os.environ["SIGNOFF_CORNER"]
+
+
+def header(corner):
+    """Models, temperature and parameters of a corner, as signoff writes them."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    entry = corners()[corner]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(blocks=LEAF_BLOCKS):
+    """The leaf blocks: signoff's netlist of them when it runs us, else the sources in ip/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT}/ip/dahtex_{block}.sp"\n' for block in blocks if (ROOT / "ip" / f"dahtex_{block}.sp").exists())
+
+
+def spiceinit(folder):
+    """A start-up file that loads the kit's BSIM-CMG, one thread a run."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(folder)
+
+
+def run(deck, folder, name="run", minutes=30):
+    """Run a whole deck text in folder and return the log. Any error or an unfinished run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    if found := FAILURES.search(log):
+        raise SimulationError(f"{path}: {found.group(0).strip()} (see {folder / (name + '.log')})")
+    if ".tran" in deck.lower() or re.search(r"(?im)^\s*tran\s", deck):
+        if not re.search(r"(?m)^\s*(No\. of Data Rows|Total analysis time|Note: Simulation executed)", log):
+            raise SimulationError(f"{path}: the transient did not finish (see {folder / (name + '.log')})")
+    return log
+
+
+def values(log):
+    """'name = number' lines of a log, the last of each name."""
+    found = {}
+    for key, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?!bytes)|$)", log):
+        found[key.lower()] = float(number)
+    return found
+
+
+def deck_with_setup(body, corner, title="dahtex bench"):
+    """A plain bench deck completed with a corner's models and the leaf blocks, for runs by hand."""
+    lines = body.split("\n")
+    if lines and not lines[0].startswith("."):
+        title, lines = lines[0].lstrip("* "), lines[1:]
+    return f"* {title}\n{header(corner)}{netlist()}" + "\n".join(lines) + ("" if body.rstrip().lower().endswith(".end") else "\n.end\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a plain bench deck at one corner, with the kit's models and ip/.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--out", help="run folder (default build/run/DECK-CORNER)")
+    parser.add_argument("--minutes", type=float, default=30)
+    arguments = parser.parse_args()
+    deck = Path(arguments.deck)
+    folder = Path(arguments.out or ROOT / "build" / "run" / f"{deck.stem}-{arguments.corner}")
+    try:
+        log = run(deck_with_setup(deck.read_text(), arguments.corner), folder, deck.stem, arguments.minutes)
+    except SimulationError as error:
+        sys.exit(f"spice: {error}")
+    for key, number in values(log).items():
+        print(f"{key} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import loop  # noqa: E402
+
+VDD = 0.7
+
+
+def square(time_axis, edges, high_time):
+    """A full-swing clock with 5 ps linear edges rising at the given times."""
+    wave = np.zeros_like(time_axis)
+    for edge in edges:
+        rise = np.clip((time_axis - edge) / 5e-12 + 0.5, 0, 1)
+        fall = np.clip((time_axis - edge - high_time) / 5e-12 + 0.5, 0, 1)
+        wave += VDD * (rise - fall)
+    return wave
+
+
+def synthetic_run(divided_offsets, modulation=0.0, current=-1e-3):
+    """REF, DIV and CLKOUT of a loop whose DIV lags REF by the given offsets, cycle by cycle."""
+    cycles = len(divided_offsets)
+    time_axis = np.arange(0, (cycles + 1) * loop.PERIOD, 1.25e-12)
+    reference = 1e-9 + np.arange(cycles) * loop.PERIOD
+    divided = reference + np.asarray(divided_offsets)
+    output_period = loop.PERIOD / loop.DIVIDE
+    count = int((cycles + 1) * loop.DIVIDE)
+    ideal = np.arange(count) * output_period + 0.3e-9
+    output = ideal + modulation / (2 * math.pi / output_period) * np.sin(2 * math.pi * loop.REFERENCE_HZ * ideal)
+    return {"time": time_axis, "ref": square(time_axis, reference, 2e-9), "div": square(time_axis, divided, 0.6e-9),
+            "clkout": square(time_axis, output[output < time_axis[-1] - 0.1e-9], output_period / 2),
+            "vcp": np.zeros_like(time_axis), "vcn": np.zeros_like(time_axis), "current": np.full_like(time_axis, current)}
+
+
+def test_pump_code_at_design_point():
+    assert loop.pump_code(2.0e9, 75e-6) == 16
+
+
+def test_pump_code_follows_gain_and_current():
+    assert loop.pump_code(4.0e9, 75e-6) == 8
+    assert loop.pump_code(2.0e9, 150e-6) == 8
+    assert loop.pump_code(1.6e9, 75e-6) == 20
+    assert loop.pump_code(2.5e9, 75e-6) == 13
+
+
+def test_pump_code_saturates():
+    assert loop.pump_code(0.5e9, 75e-6) == 31
+    assert loop.pump_code(100e9, 75e-6) == 1
+
+
+def test_held_cycles_from_settling_trace():
+    offsets = [200e-12 * 0.8 ** cycle for cycle in range(40)]
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    settled = sum(1 for offset in offsets if abs(offset) <= 10e-12)
+    assert figures["held_cycles"] == settled
+    assert errors[0] == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_leading_divider_reads_negative():
+    offsets = [-30e-12] * 5 + [-3e-12] * 25
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    assert figures["held_cycles"] == 25
+    assert errors[0] == pytest.approx(-30e-12, abs=0.5e-12)
+
+
+def test_power_and_spur_over_held_window():
+    beta = 0.02
+    figures, _ = loop.loop_figures(synthetic_run([2e-12] * 30, modulation=beta, current=-2e-3), VDD, 1e-9)
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
+    assert figures["frequency_ghz"] == pytest.approx(6.25, rel=1e-4)
+
+
+def test_unlocked_run_has_no_spur_window():
+    offsets = [300e-12 - 5e-12 * cycle for cycle in range(30)]
+    figures, _ = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    assert figures["held_cycles"] == 0
+    assert "spur_dbc" not in figures and "power_mw" not in figures
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loop.read_loop(tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "loop.txt").write_text("time v(ref)\n0 0 0 0 0 0 0\n1e-12 x 0 0 0 0 0\n")
+    with pytest.raises(ValueError):
+        loop.read_loop(tmp_path)
