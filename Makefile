@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop osc behavioural pending clean
+.PHONY: all setup test unit signoff loop swap osc behavioural plots pending clean
 
 all: setup
 
@@ -33,11 +33,21 @@ test: setup
 loop: setup
 	$(PYTHON) bench/loop.py --corner $(CORNER)
 
+# The loop with the pump path (SWAP=pump) or the divider too (SWAP=divider) on transistors
+SWAP ?= pump
+swap: setup
+	$(PYTHON) bench/loop.py --swap $(SWAP) --corner $(CORNER)
+
 osc: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER)
 
 behavioural: setup
 	$(PYTHON) bench/loop.py --behavioural --corner $(CORNER)
+
+# Plots for the datasheet, from finished runs of the oscillator and loop benches
+plots: setup
+	$(PYTHON) bench/osc.py --corner $(CORNER) > build/osc-$(CORNER).txt
+	$(PYTHON) doc/plots.py --corner $(CORNER) --osc build/osc-$(CORNER).txt --loop build/run/loop/$(CORNER)
 
 clean:
 	rm -rf build

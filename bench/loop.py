@@ -31,6 +31,9 @@ NOMINAL_CURRENT = 75e-6
 # bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
 SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
 
+# 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge.
+STEP = "2.5p"
+
 PLL_PORTS = ("REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
              "PSEL S0 S1 S2 CLKOUT DIV VDD VSS")
 
@@ -59,42 +62,95 @@ Ndrive2n ref refmid 0 0 nmos_lvt l=20n nfin=4
 """
 
 
-def initial_conditions(vdd, vdiff):
-    """Filter preset to the control for the target, ring kicked, counters in state 100.
+def initial_conditions(vdd, vdiff, transistors):
+    """Filter preset to the control for the target, ring kicked, counters in state 100, PFD clear.
 
     The operating point is solved with these nodes held, so the bias and its slow floor
     filter start settled. DIV starts high, just after its rising edge, so the first edge
-    that the PFD sees comes about one reference period later.
+    that the PFD sees comes about one reference period later. With DIV high, the DN
+    flip-flop's arm node must start high too, or the flip-flop sets as soon as it is let go.
     """
     positive, negative = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
-    return (f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
-            f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}\n"
-            f".ic v(xpll.ringout)=0 v(xpll.xring.R2)={0.4:.2f} v(xpll.xring.R3)=0\n"
-            f".ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd - 1e-3:.4f} v(xpll.pre_out)=1m\n")
+    lines = [f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
+             f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}",
+             f".ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd - 1e-3:.4f}"]
+    if "ring" in transistors:
+        lines.append(".ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0")
+    else:
+        lines.append(".ic v(xpll.phase)=0")
+    if "counters" in transistors:
+        lines.append(f".ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd - 1e-3:.4f} v(xpll.pre_out)=1m")
+    return "\n".join(lines) + "\n"
 
 
-def loop_deck(corner, band, code, vdiff, reference_start, stop, hold_reference=False):
+# Blocks on transistors at each step of the swap, behavioural blocks standing in for the rest
+SWAPS = {
+    "pump": ("bias", "pfd", "cp", "lpf"),
+    "divider": ("bias", "pfd", "cp", "lpf", "prescaler", "counters"),
+    "all": spice.LEAF_BLOCKS,
+}
+
+# The ring is a phase integrator fitted to the oscillator bench at the corner, its phase
+# counted in cycles against N * fREF. A quarter cycle of offset starts every clock low.
+SWAPPED_TOP = """.subckt dahtex_pll_swap {ports}
+xbias EN IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
+xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS dahtex_cp
+xlpf VCP VCN VDD VSS dahtex_lpf
+bring VSS phase i={{{centre:.6e} + {gain:.6e}*(v(VCP)-v(VCN)) - {target:.6e}}}
+cphase phase VSS 1
+{oscillator}
+.ends
+"""
+
+BEHAVIOURAL_DIVIDER = "bdiv DIV VSS v={{{vdd}/2*(1+tanh(40*sin(2*pi*({fref:.6e}*time + v(phase)/{divide} - 0.25))))}}"
+
+# driver inverters give the prescaler real edges from the behavioural ring
+BEHAVIOURAL_RING = """bring_out ringsource VSS v={{{vdd}/2*(1+tanh(8*sin(2*pi*({target:.6e}*time + v(phase) - 0.25))))}}
+Ndrive1p ringmid ringsource VDD VDD pmos_lvt l=20n nfin=4
+Ndrive1n ringmid ringsource VSS VSS nmos_lvt l=20n nfin=4
+Ndrive2p PRE_IN ringmid VDD VDD pmos_lvt l=20n nfin=4
+Ndrive2n PRE_IN ringmid VSS VSS nmos_lvt l=20n nfin=4
+xprescaler PRE_IN MC PRE_OUT VDD VSS dahtex_prescaler
+xcounters PRE_OUT PSEL S0 S1 S2 MC DIV VDD VSS dahtex_counters"""
+
+
+def top_level(swap, corner, centre, gain):
+    """The .include of the transistor top level, or a top level with behavioural blocks."""
+    if swap == "all":
+        return f'.include "{spice.ROOT}/ip/dahtex_pll.sp"\n', "dahtex_pll"
     vdd = spice.corners()[corner]["vdd"]
+    target = DIVIDE * REFERENCE_HZ
+    oscillator = (BEHAVIOURAL_DIVIDER.format(vdd=vdd, fref=REFERENCE_HZ, divide=DIVIDE) if swap == "pump"
+                  else BEHAVIOURAL_RING.format(vdd=vdd, target=target))
+    return SWAPPED_TOP.format(ports=PLL_PORTS, centre=centre, gain=gain, target=target, oscillator=oscillator), "dahtex_pll_swap"
+
+
+def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
+    vdd = spice.corners()[corner]["vdd"]
+    swap = setup["swap"]
     if hold_reference:
         reference = "vrefsupply vddref 0 {vdd}\nvrefsource ref 0 0\n"
     else:
         reference = REFERENCE_DRIVER.format(start=reference_start - 10e-12 - 20e-12, high=PERIOD / 2 - 20e-12, period=PERIOD)
-    return (f"* Dahtex closed loop\n{spice.header(corner)}{spice.netlist()}"
-            f'.include "{spice.ROOT}/ip/dahtex_pll.sp"\n'
-            f"vdd vdd 0 {{vdd}}\n{reference}{pll_instance(band, code)}\n"
+    top, name = top_level(swap, corner, setup["centre"], setup["gain"])
+    vectors = "v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)" if swap == "all" else "v(ref) v(div) v(xpll.vcp) v(xpll.vcn)"
+    return (f"* Dahtex closed loop, {swap} on transistors\n{spice.header(corner)}{spice.netlist(SWAPS[swap])}{top}"
+            f"vdd vdd 0 {{vdd}}\n{reference}{pll_instance(setup['band'], setup['code'])[:-len('dahtex_pll')]}{name}\n"
             "Cload clkout 0 20f\n"
-            f"{initial_conditions(vdd, vdiff)}"
+            f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
             f"{SOLVER_OPTIONS}\n"
-            ".save v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)\n"
-            f".tran 3p {stop:.4e} 0 3p\n"
+            f".save {vectors}\n"
+            f".tran {STEP} {stop:.4e} 0 {STEP}\n"
             ".control\nset wr_singlescale\nrun\n"
-            "wrdata loop.txt v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)\n"
+            f"wrdata loop.txt {vectors}\n"
             ".endc\n.end\n")
 
 
-def read_loop(folder):
-    time_axis, (ref, div, clkout, vcp, vcn, current) = measure.read_wrdata(Path(folder) / "loop.txt", 6)
-    return {"time": time_axis, "ref": ref, "div": div, "clkout": clkout, "vcp": vcp, "vcn": vcn, "current": current}
+def read_loop(folder, output=True):
+    names = ["ref", "div", "clkout", "vcp", "vcn", "current"] if output else ["ref", "div", "vcp", "vcn"]
+    time_axis, vectors = measure.read_wrdata(Path(folder) / "loop.txt", len(names))
+    return {"time": time_axis, **dict(zip(names, vectors))}
 
 
 def oscillator(corner, folder):
@@ -159,28 +215,40 @@ def pump_code(gain, current_at_nominal):
     return max(1, min(31, round(NOMINAL_CODE * wanted / current_at_nominal)))
 
 
-def first_divided_edge(corner, band, code, vdiff, folder):
+def first_divided_edge(corner, setup, folder):
     """Time the loop on its first 10 ns with REF held low, and find DIV's first rising edge."""
     vdd = spice.corners()[corner]["vdd"]
     began = time.monotonic()
-    spice.run(loop_deck(corner, band, code, vdiff, 0, TIMING_RUN, hold_reference=True), folder / "timing", "loop", minutes=20)
+    spice.run(loop_deck(corner, setup, 0, TIMING_RUN, hold_reference=True), folder / "timing", "loop", minutes=20)
     seconds = time.monotonic() - began
-    waves = read_loop(folder / "timing")
+    waves = read_loop(folder / "timing", setup["swap"] == "all")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     if len(edges) < 1:
         raise spice.SimulationError(f"DIV has no rising edge in the first {TIMING_RUN * 1e9:.0f} ns")
     return edges[0], seconds
 
 
+def paired_from(reference, divided):
+    """The first REF edge from which every later one pairs with a DIV edge, after any cycle slip."""
+    for first in range(len(reference) - 1):
+        try:
+            measure.phase_errors(reference[first:], divided, PERIOD)
+        except ValueError:
+            continue
+        return first
+    raise ValueError("REF and DIV never pair: the loop did not lock")
+
+
 def loop_figures(waves, vdd, reference_start):
-    """Phase error, held cycles, spur and power of a finished run."""
+    """Phase error and held cycles of a finished run, and its spur and power where it has an output."""
     reference = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
     divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
-    errors = measure.phase_errors(reference, divided, PERIOD)
+    first = paired_from(reference, divided)
+    errors = measure.phase_errors(reference[first:], divided, PERIOD)
     held = measure.held_cycles(errors, HELD_LIMIT)
     figures = {"held_cycles": held, "first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
-               "reference_edges": len(reference)}
-    if held >= 4:
+               "reference_edges": len(reference), "slipped_cycles": first}
+    if held >= 4 and "clkout" in waves:
         start = reference[-held]
         stop = reference[-1]
         output = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
@@ -191,7 +259,8 @@ def loop_figures(waves, vdd, reference_start):
     return figures, errors
 
 
-def transistor_loop(corner, folder):
+def closed_loop(corner, folder, swap="all"):
+    """Preset band, control and pump code from block runs at the corner, then the loop from a 200 ps lead."""
     vdd = spice.corners()[corner]["vdd"]
     band, vdiff, gain, centre = oscillator(corner, folder)
     print(f"band = {band}")
@@ -205,9 +274,10 @@ def transistor_loop(corner, folder):
     print(f"icp_code16_ua = {nominal * 1e6:.3f}")
     print(f"icp_code = {code}")
     print(f"icp_ua = {current * 1e6:.3f}")
+    setup = {"swap": swap, "band": band, "code": code, "vdiff": vdiff, "gain": gain, "centre": centre * 1e9}
 
     # the first 10 ns time the run and place REF 200 ps ahead of DIV's first edge
-    divided_edge, seconds = first_divided_edge(corner, band, code, vdiff, folder)
+    divided_edge, seconds = first_divided_edge(corner, setup, folder)
     reference_start = divided_edge - LEAD
     if reference_start < 50e-12:
         raise spice.SimulationError(f"DIV's first edge at {divided_edge * 1e12:.0f} ps leaves no room for REF ahead of it")
@@ -217,9 +287,9 @@ def transistor_loop(corner, folder):
     print(f"extrapolated_minutes = {minutes:.1f}")
 
     began = time.monotonic()
-    spice.run(loop_deck(corner, band, code, vdiff, reference_start, stop), folder / "loop", "loop", minutes=max(60, 2 * minutes))
+    spice.run(loop_deck(corner, setup, reference_start, stop), folder / "loop", "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
-    figures, errors = loop_figures(read_loop(folder / "loop"), vdd, reference_start)
+    figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd, reference_start)
     (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
     return figures
 
@@ -239,17 +309,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
     parser.add_argument("--behavioural", action="store_true", help="the loop on behavioural blocks")
+    parser.add_argument("--swap", choices=sorted(SWAPS), default="all",
+                        help="blocks on transistors: the pump path, then the divider too, then all")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / corner)
+    name = corner if arguments.swap == "all" else f"{corner}-{arguments.swap}"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / name)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures = (behavioural_loop if arguments.behavioural else transistor_loop)(corner, folder)
+        figures = behavioural_loop(corner, folder) if arguments.behavioural else closed_loop(corner, folder, arguments.swap)
     except (spice.SimulationError, ValueError) as error:
         sys.exit(f"loop: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if not arguments.behavioural and "spur_dbc" not in figures:
+    if not arguments.behavioural and arguments.swap == "all" and "spur_dbc" not in figures:
         print(f"loop: held {figures['held_cycles']} cycles, too few for a spur and power window", file=sys.stderr)
 
 

@@ -1,6 +1,6 @@
 * Dahtex loop on behavioural blocks
-* The ring is a phase integrator of the plan's gain, the divider divides that phase,
-* and the PFD and pump are ideal. The filter is the plan's, as in dahtex_lpf.
+* The ring is a phase integrator of 2.0 GHz/V, the divider divides that phase,
+* and the PFD and pump are ideal. The filter has dahtex_lpf's values.
 
 .param fref=250e6 ndiv=25 kvco=2.0e9 fcentre=6.1e9 icp=75u
 .param vlock={(ndiv*fref-fcentre)/kvco}

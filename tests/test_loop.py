@@ -91,3 +91,16 @@ def test_garbled_waveform_fails(tmp_path):
     (tmp_path / "loop.txt").write_text("time v(ref)\n0 0 0 0 0 0 0\n1e-12 x 0 0 0 0 0\n")
     with pytest.raises(ValueError):
         loop.read_loop(tmp_path)
+
+
+def test_cycle_slip_at_start_is_skipped():
+    offsets = [5e-12, 2.2e-9] + [5e-12] * 28
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    assert 1 <= figures["slipped_cycles"] <= 2
+    assert figures["held_cycles"] == 28
+    assert errors[-1] == pytest.approx(5e-12, abs=0.5e-12)
+
+
+def test_never_paired_fails():
+    with pytest.raises(ValueError):
+        loop.paired_from(np.array([1e-9, 5e-9, 9e-9]), np.array([100e-9]))

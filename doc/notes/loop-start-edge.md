@@ -4,4 +4,4 @@ The first closed-loop runs (the behavioural loop first, then transistors) starte
 
 Cause: with `uic`, and in the behavioural deck with a divided phase that began in its high half cycle, the divider's output rose during the first picoseconds.
 
-Fix: the behavioural divider now starts low and rises first 200 ps after REF. The transistor bench solves the operating point with the counters held in state 000, so DIV starts low and rises on the first PRE_OUT edge, and REF is placed 200 ps ahead of that edge, found by the 10 ns timing run.
+Fix: the behavioural divider now starts low and rises first 200 ps after REF. The transistor bench solves the operating point with the counters held in state 100, just after DIV's rising edge, and the PFD clear. DIV's first edge then comes about one reference period later, and REF is placed 200 ps ahead of it, at the time that the 10 ns timing run finds. Held in state 000 instead, DIV rose on the first PRE_OUT edge, 116 ps after the start at ss, which left no room for REF ahead of it.
