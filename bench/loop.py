@@ -7,7 +7,10 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import osc  # noqa: E402
@@ -22,6 +25,11 @@ REFERENCE_CYCLES = 90
 HELD_LIMIT = 10e-12
 TIMING_RUN = 10e-9
 
+# held runs: the ring is timed once the output buffer's self-bias has settled
+HOLD_RUN = 16e-9
+HOLD_WINDOW = (10e-9, 16e-9)
+LADDER = {0: 0.0, 1: 0.1, 2: -0.1}
+
 # loop design point: 2.0 GHz/V differential against 75 uA a source at code 16
 NOMINAL_KVCO = 2.0e9
 NOMINAL_CODE = 16
@@ -30,6 +38,11 @@ NOMINAL_CURRENT = 75e-6
 # With the default abstol and no shunt, the operating point and the transient stall on the
 # bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
 SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
+
+# The operating point's first Newton iteration diverged in some decks (the loop at tt), and
+# skipping it failed in others (a held run at ff), so a failed operating point is tried the other way.
+OPERATING_POINT_RETRY = " noopiter"
+OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating point could not")
 
 # 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge.
 STEP = "2.5p"
@@ -136,7 +149,8 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
     top, name = top_level(swap, corner, setup["centre"], setup["gain"])
     vectors = "v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)" if swap == "all" else "v(ref) v(div) v(xpll.vcp) v(xpll.vcn)"
     return (f"* Dahtex closed loop, {swap} on transistors\n{spice.header(corner)}{spice.netlist(SWAPS[swap])}{top}"
-            f"vdd vdd 0 {{vdd}}\n{reference}{pll_instance(setup['band'], setup['code'])[:-len('dahtex_pll')]}{name}\n"
+            f"vdd vdd 0 {{vdd}}\n{reference}"
+            f"{pll_instance(setup['band'], setup['code'], setup.get('hold', 0), setup.get('step', 0))[:-len('dahtex_pll')]}{name}\n"
             "Cload clkout 0 20f\n"
             f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
             f"{SOLVER_OPTIONS}\n"
@@ -145,6 +159,18 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
             ".control\nset wr_singlescale\nrun\n"
             f"wrdata loop.txt {vectors}\n"
             ".endc\n.end\n")
+
+
+def simulate(deck, folder, minutes):
+    """Run a loop deck, and once more with the other operating-point method if that failed."""
+    try:
+        return spice.run(deck, folder, "loop", minutes=minutes)
+    except spice.SimulationError:
+        log = (Path(folder) / "loop.log").read_text()
+        if not any(text in log for text in OPERATING_POINT_FAILED):
+            raise
+    print(f"loop: operating point of {Path(folder).name} retried with{OPERATING_POINT_RETRY}", file=sys.stderr)
+    return spice.run(deck.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + OPERATING_POINT_RETRY), folder, "loop", minutes=minutes)
 
 
 def read_loop(folder, output=True):
@@ -190,6 +216,33 @@ print (i(voutp)-i(voutn))/2
 """
 
 
+def held_oscillator(corner, setup, folder):
+    """Ring frequency and control in the whole loop, held by HOLD at STEP 0, 1 and 2.
+
+    This is how the calibration measures the ring: the pump is off and the ladder holds
+    the filter, so the ring runs with the loop's own loads and solver settings. Returns the
+    frequency and control at STEP 0 and the gain from STEP 1 and 2.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+
+    def held(step):
+        name = f"hold{step}"
+        deck = loop_deck(corner, dict(setup, hold=1, step=step, vdiff=LADDER[step]), 0, HOLD_RUN, hold_reference=True)
+        simulate(deck, folder / name, minutes=20)
+        waves = read_loop(folder / name)
+        start, stop = HOLD_WINDOW
+        edges = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
+        inside = (waves["time"] >= start) & (waves["time"] <= stop)
+        if inside.sum() < 2:
+            raise ValueError(f"held run at STEP {step} has no samples between {start} and {stop} s")
+        control = np.trapezoid((waves["vcp"] - waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside])
+        return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        (middle, centre), (high, upper), (low, lower) = pool.map(held, (0, 1, 2))
+    return middle, centre, measure.kvco([low, middle, high], [lower, centre, upper])
+
+
 def pump_current(corner, code, vdiff, folder):
     """Differential current of one source pair with UP held, less the idle current, in A."""
     vdd = spice.corners()[corner]["vdd"]
@@ -219,7 +272,7 @@ def first_divided_edge(corner, setup, folder):
     """Time the loop on its first 10 ns with REF held low, and find DIV's first rising edge."""
     vdd = spice.corners()[corner]["vdd"]
     began = time.monotonic()
-    spice.run(loop_deck(corner, setup, 0, TIMING_RUN, hold_reference=True), folder / "timing", "loop", minutes=20)
+    simulate(loop_deck(corner, setup, 0, TIMING_RUN, hold_reference=True), folder / "timing", minutes=20)
     seconds = time.monotonic() - began
     waves = read_loop(folder / "timing", setup["swap"] == "all")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
@@ -265,6 +318,16 @@ def closed_loop(corner, folder, swap="all"):
     band, vdiff, gain, centre = oscillator(corner, folder)
     print(f"band = {band}")
     print(f"band_centre_ghz = {centre:.4f}")
+    print(f"osc_vdiff_v = {vdiff:.4f}")
+    print(f"osc_kvco_ghz_per_v = {gain / 1e9:.4f}")
+
+    # the behavioural ring keeps the oscillator bench's fit; the transistor ring is measured in place
+    if swap == "all":
+        setup = {"swap": swap, "band": band, "code": NOMINAL_CODE, "vdiff": vdiff, "gain": gain, "centre": centre * 1e9}
+        held, control, gain = held_oscillator(corner, setup, folder)
+        vdiff = control + (DIVIDE * REFERENCE_HZ - held) / gain
+        print(f"held_ghz = {held / 1e9:.4f}")
+        print(f"held_vdiff_v = {control:.4f}")
     print(f"preset_vdiff_v = {vdiff:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
 
@@ -287,7 +350,7 @@ def closed_loop(corner, folder, swap="all"):
     print(f"extrapolated_minutes = {minutes:.1f}")
 
     began = time.monotonic()
-    spice.run(loop_deck(corner, setup, reference_start, stop), folder / "loop", "loop", minutes=max(60, 2 * minutes))
+    simulate(loop_deck(corner, setup, reference_start, stop), folder / "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
     figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd, reference_start)
     (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))

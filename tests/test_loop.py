@@ -104,3 +104,38 @@ def test_cycle_slip_at_start_is_skipped():
 def test_never_paired_fails():
     with pytest.raises(ValueError):
         loop.paired_from(np.array([1e-9, 5e-9, 9e-9]), np.array([100e-9]))
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run replaced by one that writes each given log in turn, and fails on all but 'ok'."""
+    decks = []
+
+    def run(deck, folder, name, minutes=30):
+        decks.append(deck)
+        log = logs[len(decks) - 1]
+        (Path(folder) / f"{name}.log").write_text(log)
+        if log != "ok":
+            raise loop.spice.SimulationError(log)
+        return log
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    return decks
+
+
+def test_failed_operating_point_is_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small", "ok"])
+    assert loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    assert loop.OPERATING_POINT_RETRY not in decks[0] and loop.OPERATING_POINT_RETRY in decks[1]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-09", "ok"])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+    assert len(decks) == 1
+
+
+def test_second_operating_point_failure_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed"] * 2)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)

@@ -17,9 +17,21 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout, 0.15 fF on every local net), from the bench and corner named. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
+Every figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet). The oscillator figures were made by `bench/osc.py --corner C` and the loop figures by `bench/loop.py --corner C`, each run by hand at each corner on the sources of this revision, and the sign-off runs the same benches in CI. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Band overlap, least | at least 3% | 10.0% | 4.8% | 13.6% | oscillator bench (`bench/osc.py`) |
+| Lowest frequency reached | at most 5.0 GHz | 2.87 GHz | 2.41 GHz | 3.64 GHz | oscillator bench |
+| Highest frequency reached | at least 7.0 GHz | 11.41 GHz | 9.76 GHz | 13.08 GHz | oscillator bench |
+| Lock: cycles held within 10 ps at the end of 90 | at least 20 | 64 | 85 | 53 | loop bench (`bench/loop.py`) |
+| Reference spur | at most -32 dBc | -51.4 dBc | -49.2 dBc | -51.6 dBc | loop bench, over the held cycles |
+| Power at 6.25 GHz (judged at tt) | at most 20 mW | 0.50 mW | 0.50 mW | 0.56 mW | loop bench, over the held cycles |
+| Bandwidth, peaking, jitter, relock | 8 to 16 MHz, 2 dB, 4 ps, 2 us | not measured | | | the model is not built yet |
+| Static phase error | at most 10 ps | not measured | | | the pump mismatch bench is not built yet |
+| Model against transistors | at most 20% | not measured | | | the model is not built yet |
+
+The loop bench measures the ring in place, held by HOLD at STEP 0, 1 and 2, and sets the pump code from that gain and the pump's measured current, as the calibration will. At tt it chose band 21, measured 2.20 GHz/V and code 14 (69.2 uA a source), and settled from 200 ps to -2.8 ps (plot in `doc/plots/lock_tt.png`). At ss it chose band 16, 1.35 GHz/V and code 21 (108 uA). At ff it chose band 32, 2.67 GHz/V and code 11 (56.0 uA). Each corner's run takes about 26 minutes of one core.
 
 Rows that are not met, and every part not built yet (logic, model, pump mismatch bench, faults), are listed with their reasons in `signoff/pending`, which CI prints.
 
