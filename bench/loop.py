@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import math
 import os
 import sys
 import time
@@ -52,16 +51,16 @@ PLL_PORTS = ("REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2
 
 
 def bits(name, value, width, high="vdd", low="0"):
-    """Connections of a bus to the supply rails, as a list of 'NAMEk node'."""
+    """Connections of a bus to the supply rails, as {'NAMEk': node}."""
     return {f"{name}{bit}": high if value >> bit & 1 else low for bit in range(width)}
 
 
-def pll_instance(band, code, hold=0, step=0):
+def pll_instance(band, code, hold=0, step=0, subcircuit="dahtex_pll"):
     pins = {"REF": "ref", "EN": "vdd", "HOLD": "vdd" if hold else "0", "STEP0": "vdd" if step == 1 else "0",
             "STEP1": "vdd" if step == 2 else "0", **bits("ICP", code, 5), **bits("BAND", band, 6),
             "PSEL": "vdd" if PSEL else "0", **bits("S", SWALLOW, 3), "CLKOUT": "clkout", "DIV": "div",
             "VDD": "vdd", "VSS": "0"}
-    return "xpll " + " ".join(pins[port] for port in PLL_PORTS.split()) + " dahtex_pll"
+    return "xpll " + " ".join(pins[port] for port in PLL_PORTS.split()) + " " + subcircuit
 
 
 # reference driver on its own supply, so that its power is not the PLL's
@@ -150,7 +149,7 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
     vectors = "v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)" if swap == "all" else "v(ref) v(div) v(xpll.vcp) v(xpll.vcn)"
     return (f"* Dahtex closed loop, {swap} on transistors\n{spice.header(corner)}{spice.netlist(SWAPS[swap])}{top}"
             f"vdd vdd 0 {{vdd}}\n{reference}"
-            f"{pll_instance(setup['band'], setup['code'], setup.get('hold', 0), setup.get('step', 0))[:-len('dahtex_pll')]}{name}\n"
+            f"{pll_instance(setup['band'], setup['code'], setup.get('hold', 0), setup.get('step', 0), name)}\n"
             "Cload clkout 0 20f\n"
             f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
             f"{SOLVER_OPTIONS}\n"
