@@ -17,7 +17,7 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet). The oscillator figures were made by `bench/osc.py --corner C` and the loop figures by `bench/loop.py --corner C`, each run by hand at each corner on the sources of this revision, and the sign-off runs the same benches in CI. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
+Every figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet). The oscillator figures were made by `bench/osc.py --corner C` and the loop figures by `bench/loop.py --corner C`, each run by hand at each corner on the sources of this revision. A whole sign-off run on a clean clone gave the same loop figures to the last digit. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
