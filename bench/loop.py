@@ -281,22 +281,20 @@ def first_divided_edge(corner, setup, folder):
 
 
 def paired_from(reference, divided):
-    """The first REF edge from which every later one pairs with a DIV edge, after any cycle slip."""
+    """The first REF edge from which every later one pairs with a DIV edge, after any cycle slip, and the errors from there."""
     for first in range(len(reference) - 1):
         try:
-            measure.phase_errors(reference[first:], divided, PERIOD)
+            return first, measure.phase_errors(reference[first:], divided, PERIOD)
         except ValueError:
             continue
-        return first
     raise ValueError("REF and DIV never pair: the loop did not lock")
 
 
-def loop_figures(waves, vdd, reference_start):
+def loop_figures(waves, vdd):
     """Phase error and held cycles of a finished run, and its spur and power where it has an output."""
     reference = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
     divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
-    first = paired_from(reference, divided)
-    errors = measure.phase_errors(reference[first:], divided, PERIOD)
+    first, errors = paired_from(reference, divided)
     held = measure.held_cycles(errors, HELD_LIMIT)
     figures = {"held_cycles": held, "first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
                "reference_edges": len(reference), "slipped_cycles": first}
@@ -351,7 +349,7 @@ def closed_loop(corner, folder, swap="all"):
     began = time.monotonic()
     simulate(loop_deck(corner, setup, reference_start, stop), folder / "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
-    figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd, reference_start)
+    figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd)
     (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
     return figures
 

@@ -54,7 +54,7 @@ def test_pump_code_saturates():
 
 def test_held_cycles_from_settling_trace():
     offsets = [200e-12 * 0.8 ** cycle for cycle in range(40)]
-    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD)
     settled = sum(1 for offset in offsets if abs(offset) <= 10e-12)
     assert figures["held_cycles"] == settled
     assert errors[0] == pytest.approx(200e-12, abs=0.5e-12)
@@ -62,14 +62,14 @@ def test_held_cycles_from_settling_trace():
 
 def test_leading_divider_reads_negative():
     offsets = [-30e-12] * 5 + [-3e-12] * 25
-    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD)
     assert figures["held_cycles"] == 25
     assert errors[0] == pytest.approx(-30e-12, abs=0.5e-12)
 
 
 def test_power_and_spur_over_held_window():
     beta = 0.02
-    figures, _ = loop.loop_figures(synthetic_run([2e-12] * 30, modulation=beta, current=-2e-3), VDD, 1e-9)
+    figures, _ = loop.loop_figures(synthetic_run([2e-12] * 30, modulation=beta, current=-2e-3), VDD)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
     assert figures["frequency_ghz"] == pytest.approx(6.25, rel=1e-4)
@@ -77,7 +77,7 @@ def test_power_and_spur_over_held_window():
 
 def test_unlocked_run_has_no_spur_window():
     offsets = [300e-12 - 5e-12 * cycle for cycle in range(30)]
-    figures, _ = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    figures, _ = loop.loop_figures(synthetic_run(offsets), VDD)
     assert figures["held_cycles"] == 0
     assert "spur_dbc" not in figures and "power_mw" not in figures
 
@@ -95,7 +95,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_cycle_slip_at_start_is_skipped():
     offsets = [5e-12, 2.2e-9] + [5e-12] * 28
-    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD, 1e-9)
+    figures, errors = loop.loop_figures(synthetic_run(offsets), VDD)
     assert 1 <= figures["slipped_cycles"] <= 2
     assert figures["held_cycles"] == 28
     assert errors[-1] == pytest.approx(5e-12, abs=0.5e-12)
