@@ -237,7 +237,7 @@ def held_oscillator(corner, setup, folder):
         control = np.trapezoid((waves["vcp"] - waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside])
         return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=spice.pool_size(3)) as pool:
         (middle, centre), (high, upper), (low, lower) = pool.map(held, (0, 1, 2))
     return middle, centre, measure.kvco([low, middle, high], [lower, centre, upper])
 

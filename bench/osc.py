@@ -123,7 +123,7 @@ def measure(corner, bands=BANDS, vdiffs=VDIFFS, folder=None, workers=WORKERS):
     size = max(1, math.ceil(len(bands) / CHUNKS))
     jobs = [(bands[index:index + size], vdiff) for vdiff in vdiffs for index in range(0, len(bands), size)]
     table = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=spice.pool_size(workers)) as pool:
         futures = [(vdiff, pool.submit(run_job, corner, part, vdiff, folder)) for part, vdiff in jobs]
         for vdiff, future in futures:
             for band, figures in future.result().items():

@@ -53,6 +53,14 @@ def netlist(blocks=LEAF_BLOCKS):
     return "".join(f'.include "{ROOT}/ip/dahtex_{block}.sp"\n' for block in blocks if (ROOT / "ip" / f"dahtex_{block}.sp").exists())
 
 
+def pool_size(wanted):
+    """ngspice runs at once for one bench: one under signoff, which runs every bench and corner
+    side by side with a core each, and at most the machine's cores by hand."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return 1
+    return max(1, min(int(wanted), os.cpu_count() or 1))
+
+
 def spiceinit(folder):
     """A start-up file that loads the kit's BSIM-CMG, one thread a run."""
     if os.environ.get("SPICE_USERINIT_DIR"):

@@ -53,3 +53,16 @@ def test_unknown_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
         spice.header("nokit")
+
+
+def test_pool_is_one_run_under_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/somewhere")
+    assert spice.pool_size(4) == 1
+
+
+def test_pool_by_hand_keeps_to_the_cores(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 2)
+    assert spice.pool_size(4) == 2
+    assert spice.pool_size(1) == 1
+    assert spice.pool_size(0) == 1

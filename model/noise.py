@@ -1,0 +1,259 @@
+"""Phase noise of the loop by source, and the integrated jitter.
+
+Every figure here is an estimate from simulated sensitivities and device noise: ngspice has no
+periodic noise analysis, so the ring's noise comes from its impulse sensitivity function and
+`.noise` at points of its cycle. The kit's model cards leave flicker noise at BSIM-CMG's
+defaults, so every flicker term is only as good as those defaults. The reference is noiseless.
+Spectra are one-sided phase spectra in rad^2/Hz at the output.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+LOW_HZ = 10e3
+HIGH_HZ = 100e6
+
+
+def grid(low=LOW_HZ, high=HIGH_HZ, per_decade=200):
+    """Offset frequencies, evenly spaced in log, for the spectra and the integral."""
+    count = int(round(per_decade * math.log10(high / low))) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def _array(name, values, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.size < minimum:
+        raise ValueError(f"{name}: {values.size} values, at least {minimum} needed")
+    bad = np.flatnonzero(~np.isfinite(values.ravel()))
+    if bad.size:
+        raise ValueError(f"{name}: value {bad[0]} is {values.ravel()[bad[0]]}")
+    return values
+
+
+def _positive(name, value):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be a positive number, got {value}")
+    return value
+
+
+def _offsets(frequency_hz):
+    frequency = _array("frequency", frequency_hz)
+    if frequency.ndim != 1 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise and be positive")
+    return frequency
+
+
+def on_grid(frequency_hz, source_hz, spectrum):
+    """A spectrum given at source_hz, interpolated in log-log onto frequency_hz, which it must cover."""
+    frequency = _offsets(frequency_hz)
+    source = _offsets(source_hz)
+    spectrum = _array("spectrum", spectrum)
+    if spectrum.shape != source.shape:
+        raise ValueError(f"{spectrum.size} spectrum values at {source.size} frequencies")
+    if np.any(spectrum <= 0):
+        raise ValueError("a noise spectrum must be positive everywhere")
+    if source[0] > frequency[0] * (1 + 1e-9) or source[-1] < frequency[-1] * (1 - 1e-9):
+        raise ValueError(f"spectrum covers {source[0]:.3g} to {source[-1]:.3g} Hz, "
+                         f"not {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(frequency), np.log(source), np.log(spectrum)))
+
+
+# Sources at the ring
+
+def ring_phase_noise(frequency_hz, isf_rad_per_coulomb, white_a2_per_hz, flicker_a2):
+    """Free-running phase noise of the ring from each node's ISF and its cyclostationary noise.
+
+    Each argument after the frequency holds one row a node, sampled at the same points of one
+    period: the ISF in rad/C, the node's noise current's white part in A^2/Hz, and its flicker
+    coefficient in A^2 (the PSD is white + flicker / f at that point of the cycle).
+
+    A charge dq on a node moves the phase by ISF * dq, so a noise current i(t) gives
+    phi(t) = integral of ISF(t) i(t) dt. For white noise of one-sided PSD S(t) at each point of the
+    cycle, the variance of phi grows by mean(ISF^2 S) / 2 a second, a random walk. A random walk
+    of diffusion D has the one-sided PSD 2 D / w^2, so
+
+        S_phi(f) = mean(Gamma^2) / (2 pi f)^2,   Gamma = ISF * sqrt(S_white).
+
+    Noise near DC is only carried into phase by the ISF's mean, c0 = mean(Gamma), and its flicker
+    part by c0f = mean(ISF * sqrt(flicker)), so a node adds
+
+        S_phi(f) = [c0^2 (1 + corner / f) + (mean(Gamma^2) - c0^2)] / (2 pi f)^2,
+
+    with corner = c0f^2 / c0^2, which reads as the white rate plus the up-converted flicker.
+    Nodes are uncorrelated and add.
+    """
+    frequency = _offsets(frequency_hz)
+    isf = np.atleast_2d(_array("isf", isf_rad_per_coulomb))
+    white = np.atleast_2d(_array("white", white_a2_per_hz))
+    flicker = np.atleast_2d(_array("flicker", flicker_a2))
+    if not isf.shape == white.shape == flicker.shape:
+        raise ValueError(f"ISF {isf.shape}, white {white.shape} and flicker {flicker.shape} differ in shape")
+    if isf.shape[1] < 8:
+        raise ValueError(f"{isf.shape[1]} points a period, at least 8 needed")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise ValueError("noise PSDs must not be negative")
+
+    effective = isf * np.sqrt(white)
+    square = (effective**2).mean(axis=1)
+    upconverted = (isf * np.sqrt(flicker)).mean(axis=1)
+    rate = np.sum(square) + np.sum(upconverted**2) / frequency
+    return rate / (2 * np.pi * frequency) ** 2
+
+
+def current_phase_noise(frequency_hz, current_psd_a2_per_hz, gain_hz_per_amp):
+    """Phase noise from a current into the ring (V2I, bias floor): K_I^2 S_I / f^2."""
+    frequency = _offsets(frequency_hz)
+    current = _array("current PSD", current_psd_a2_per_hz)
+    if current.shape != frequency.shape or np.any(current < 0):
+        raise ValueError("the current PSD must be non-negative at every frequency")
+    gain = _positive("current gain", abs(gain_hz_per_amp))
+    return gain**2 * current / frequency**2
+
+
+def resistor_phase_noise(frequency_hz, resistor_ohms, c1_farads, c2_farads, kvco_hz_per_v, temperature_k):
+    """Phase noise from both sides' filter resistors, 4 k T R each, through the filter to the control.
+
+    A noise voltage in series with R drives the loop R, C1, C2, and C2 carries the share
+    (1 / sC2) / (R + 1 / sC1 + 1 / sC2) of it to its side of the control. The sides add in power.
+    """
+    frequency = _offsets(frequency_hz)
+    resistor = _positive("resistor", resistor_ohms)
+    c1, c2 = _positive("C1", c1_farads), _positive("C2", c2_farads)
+    s = 2j * np.pi * frequency
+    share = (1 / (s * c2)) / (resistor + 1 / (s * c1) + 1 / (s * c2))
+    control = 2 * 4 * BOLTZMANN * _positive("temperature", temperature_k) * resistor * np.abs(share) ** 2
+    return (_positive("Kvco", kvco_hz_per_v) / frequency) ** 2 * control
+
+
+# Sources at the input
+
+def pump_input_noise(frequency_hz, current_psd_a2_per_hz, overlap_s, pump_amps, reference_hz):
+    """Pump noise referred to the reference phase.
+
+    The PSD is that of the differential output current (i_OUTP - i_OUTN) / 2 while the sources
+    conduct, the same quantity whose slope is the pump's gain. In lock they conduct only for the
+    overlap, so it is scaled by overlap * reference_hz, then divided by (Icp / 2 pi)^2.
+    """
+    frequency = _offsets(frequency_hz)
+    current = _array("pump current PSD", current_psd_a2_per_hz)
+    if current.shape != frequency.shape or np.any(current < 0):
+        raise ValueError("the pump's current PSD must be non-negative at every frequency")
+    duty = _positive("overlap", overlap_s) * _positive("reference", reference_hz)
+    if duty > 1:
+        raise ValueError(f"an overlap of {overlap_s:.3g} s is longer than the reference period")
+    return current * duty * (2 * np.pi / _positive("pump current", pump_amps)) ** 2
+
+
+def edge_input_noise(frequency_hz, sigma_s, reference_hz):
+    """White edge jitter of sigma_s at each REF edge, as one-sided phase PSD at the input."""
+    frequency = _offsets(frequency_hz)
+    reference = _positive("reference", reference_hz)
+    sigma = float(sigma_s)
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise ValueError(f"edge jitter must be a non-negative number, got {sigma_s}")
+    return np.full(frequency.shape, 2 * (2 * np.pi * reference * sigma) ** 2 / reference)
+
+
+# Loop, integral and figures
+
+@dataclass
+class Budget:
+    """Closed-loop spectra by source, their total, and the integrated figures."""
+
+    frequency_hz: np.ndarray
+    spectra: dict
+    total: np.ndarray
+    jitter_s: float
+    shares: dict
+
+
+def integrated_jitter_s(frequency_hz, phase_psd, output_hz, low=LOW_HZ, high=HIGH_HZ):
+    """Rms jitter: the square root of the phase PSD's integral over low to high, over 2 pi f_out."""
+    variance = integrated_phase(frequency_hz, phase_psd, low, high)
+    return math.sqrt(variance) / (2 * np.pi * _positive("output frequency", output_hz))
+
+
+def integrated_phase(frequency_hz, phase_psd, low=LOW_HZ, high=HIGH_HZ):
+    """Phase variance in rad^2 over low to high, taking the PSD as a power law between points.
+
+    A power law between neighbouring points makes the integral exact for flat, 1/f^2 and 1/f^3
+    spectra alike. The ends are interpolated the same way when they fall between points.
+    """
+    frequency = _offsets(frequency_hz)
+    spectrum = _array("phase PSD", phase_psd)
+    if spectrum.shape != frequency.shape or np.any(spectrum < 0):
+        raise ValueError("the phase PSD must be non-negative at every frequency")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ValueError(f"the spectrum covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low:.3g} to {high:.3g}")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    ends = np.interp(np.log([low, high]), np.log(frequency), np.log(np.maximum(spectrum, 1e-300)))
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([[math.exp(ends[0])], spectrum[inside], [math.exp(ends[1])]])
+
+    start, stop = points[:-1], points[1:]
+    first, second = values[:-1], values[1:]
+    ratio = stop / start
+    positive = (first > 0) & (second > 0)
+    slope = np.where(positive, np.log(np.where(positive, second / first, 1)) / np.log(ratio), 0)
+    power = slope + 1
+    plain = np.abs(power) < 1e-9
+    safe = np.where(plain, 1, power)
+    law = np.where(plain, first * start * np.log(ratio), first * start * (ratio**safe - 1) / safe)
+    trapezoid = (first + second) / 2 * (stop - start)
+    return float(np.sum(np.where(positive, law, trapezoid)))
+
+
+def closed_loop(loop, frequency_hz, at_ring=None, at_input=None):
+    """Each source through the loop: ring-side ones by |1 / (1 + G)|^2, input ones by |N G / (1 + G)|^2.
+
+    Returns a Budget whose jitter is integrated over 10 kHz to 100 MHz at the loop's output
+    frequency, N times the reference.
+    """
+    frequency = _offsets(frequency_hz)
+    at_ring, at_input = dict(at_ring or {}), dict(at_input or {})
+    if not at_ring and not at_input:
+        raise ValueError("no noise source given")
+    if set(at_ring) & set(at_input):
+        raise ValueError(f"source named twice: {sorted(set(at_ring) & set(at_input))}")
+    error = np.abs(loop.error(frequency)) ** 2
+    transfer = np.abs(loop.closed_loop(frequency)) ** 2
+    spectra = {}
+    for name, spectrum in at_ring.items():
+        spectra[name] = _shaped(name, spectrum, frequency) * error
+    for name, spectrum in at_input.items():
+        spectra[name] = _shaped(name, spectrum, frequency) * transfer
+    total = np.sum(list(spectra.values()), axis=0)
+    output = loop.divide * loop.reference_hz
+    variance = integrated_phase(frequency, total)
+    shares = {name: integrated_phase(frequency, spectrum) / variance for name, spectrum in spectra.items()}
+    return Budget(frequency, spectra, total, integrated_jitter_s(frequency, total, output), shares)
+
+
+def _shaped(name, spectrum, frequency):
+    spectrum = _array(name, spectrum)
+    if spectrum.shape != frequency.shape or np.any(spectrum < 0):
+        raise ValueError(f"{name}: the spectrum must be non-negative at every frequency of the grid")
+    return spectrum
+
+
+def phase_noise_dbc(phase_psd):
+    """L = S_phi / 2 in dBc/Hz."""
+    return 10 * np.log10(np.asarray(phase_psd) / 2)
+
+
+def figure_of_merit_db(frequency_hz, free_running_psd, oscillation_hz, power_w, offset_hz=1e6):
+    """The ring's FoM: -L(offset) + 20 log10(f0 / offset) - 10 log10(P / 1 mW), L from the free-running PSD."""
+    frequency = _offsets(frequency_hz)
+    spectrum = _array("free-running PSD", free_running_psd)
+    if spectrum.shape != frequency.shape or np.any(spectrum <= 0):
+        raise ValueError("the free-running PSD must be positive at every frequency")
+    if not frequency[0] <= offset_hz <= frequency[-1]:
+        raise ValueError(f"{offset_hz:.3g} Hz is outside the spectrum")
+    level = np.exp(np.interp(math.log(offset_hz), np.log(frequency), np.log(spectrum)))
+    return float(-phase_noise_dbc(level) + 20 * math.log10(_positive("oscillation", oscillation_hz) / offset_hz)
+                 - 10 * math.log10(_positive("power", power_w) / 1e-3))

@@ -1,0 +1,194 @@
+from pathlib import Path
+
+import pytest
+
+from model import calibration
+from model.calibration import divide_ratio, divided_count, load_table, plausible, scaled_code, search
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Divider and counts
+
+def test_divide_ratio_saturates_swallow():
+    assert divide_ratio(0, 0) == 20
+    assert divide_ratio(1, 1) == 25
+    assert divide_ratio(1, 4) == 28
+    assert [divide_ratio(psel, swallow) for psel in (0, 1) for swallow in (5, 6, 7)] == [24, 24, 24, 28, 28, 28]
+    with pytest.raises(ValueError):
+        divide_ratio(2, 0)
+
+
+def test_divided_count_known_answers():
+    assert divided_count(6.25e9, 25, 256) == 256
+    assert divided_count(6.25e9 * 1.05, 25, 256) == 268
+    assert divided_count(6.25e9 * 0.999, 25, 4096) == 4091
+    assert divided_count(5.0e9, 20, 4096) == 4096
+    with pytest.raises(ValueError):
+        divided_count(float("nan"), 25, 256)
+    with pytest.raises(ValueError):
+        divided_count(6e9, 0, 256)
+
+
+# Band search
+
+def geometric_bands(fastest=11e9, ratio=0.978):
+    return [fastest * ratio**band for band in range(64)]
+
+
+def nearest_band(frequencies, divide):
+    counts = [divided_count(frequency, divide, 256) for frequency in frequencies]
+    return min(range(64), key=lambda band: (abs(counts[band] - 256), band))
+
+
+@pytest.mark.parametrize("divide", [20, 23, 25, 28])
+def test_search_finds_the_nearest_band(divide):
+    frequencies = geometric_bands()
+    band, count = search(lambda band: divided_count(frequencies[band], divide, 256))
+    assert band == nearest_band(frequencies, divide)
+    assert count == divided_count(frequencies[band], divide, 256)
+    assert abs(count - 256) <= calibration.SEARCH_REACH_COUNTS
+
+
+def test_search_known_band():
+    # 6.25 GHz sits exactly on band 25 of this bank, so the search must land there.
+    frequencies = [6.25e9 * 1.02 ** (25 - band) for band in range(64)]
+    assert search(lambda band: divided_count(frequencies[band], 25, 256)) == (25, 256)
+
+
+def counts_around(at_result, after_result, result=29):
+    """Counts falling with band code, with the given counts at result and result + 1."""
+    counts = {band: 256 + 10 * (result - band) + 4 for band in range(64)}
+    counts[result], counts[result + 1] = at_result, after_result
+    return counts
+
+
+def test_search_picks_the_closer_neighbour_in_both_orders():
+    assert search(counts_around(260, 253).__getitem__) == (30, 253)
+    assert search(counts_around(259, 252).__getitem__) == (29, 259)
+
+
+def test_search_tie_goes_to_the_lower_code():
+    assert search(counts_around(260, 252).__getitem__) == (29, 260)
+
+
+def test_search_at_the_end_bands():
+    assert search(lambda band: 1000) == (62, 1000)
+    assert search(lambda band: 10) == (0, 10)
+
+
+def test_search_rejects_a_bad_count():
+    with pytest.raises(ValueError):
+        search(lambda band: 256.5)
+    with pytest.raises(ValueError):
+        search(lambda band: -1)
+
+
+# Plausibility and the scaled code
+
+def test_plausible_window():
+    assert plausible(260, 156) and not plausible(260, 155)
+    assert plausible(260, 416) and not plausible(260, 417)
+    assert not plausible(260, 0)
+    assert not plausible(260, -262)
+    with pytest.raises(ValueError):
+        plausible(0, 100)
+
+
+def test_scaled_code_known_answers():
+    assert scaled_code(16, 262, 262) == 16
+    assert scaled_code(16, 262, 131) == 31
+    assert scaled_code(16, 262, 524) == 8
+    assert scaled_code(16, 262, 310) == 14
+    assert scaled_code(16, 262, 220) == 19
+
+
+def test_scaled_code_rounds_half_up_and_clamps():
+    assert scaled_code(1, 3, 2) == 2
+    assert scaled_code(3, 5, 6) == 3
+    assert scaled_code(5, 3, 6) == 3
+    assert scaled_code(1, 100, 400) == 1
+    assert scaled_code(31, 400, 100) == 31
+    with pytest.raises(ValueError):
+        scaled_code(16, 262, 0)
+    with pytest.raises(ValueError):
+        scaled_code(0, 262, 262)
+
+
+# Current table
+
+def test_committed_table_loads():
+    table = load_table()
+    assert len(table) == 64
+    assert all(1 <= code <= 31 and nominal > 0 for code, nominal in table)
+
+
+@pytest.mark.parametrize("name", ["calibration_table_short.json", "calibration_table_garbled.json",
+                                  "calibration_table_code.json", "calibration_table_missing.json"])
+def test_bad_table_fails(name):
+    with pytest.raises(ValueError):
+        load_table(CASES / name)
+
+
+# Table generator and corner parameters
+
+def test_table_entry_holds_the_design_product():
+    from model.table import band_entry, nominal_difference
+
+    assert nominal_difference(2.0e9, 6.25e9) == pytest.approx(262.144)
+    assert nominal_difference(2.0e9, 5.0e9) == pytest.approx(327.68)
+    assert band_entry(2.0e9, 6.25e9) == {"code": 16, "nominal": 262}
+    assert band_entry(1.0e9, 6.25e9) == {"code": 31, "nominal": 131}
+    assert band_entry(4.0e9, 6.25e9) == {"code": 8, "nominal": 524}
+    assert band_entry(2.0e9, 12.5e9) == {"code": 31, "nominal": 131}
+
+
+def test_committed_table_follows_the_typical_ring():
+    from model.params import corner_ring
+    from model.table import band_entry
+
+    ring = corner_ring("tt")
+    assert load_table() == [tuple(band_entry(gain, centre).values())
+                            for gain, centre in zip(ring.gains_hz_per_v, ring.centres_hz)]
+
+
+def test_corner_parameters_follow_the_corner_table():
+    from model.params import corner_parameters
+
+    typical, slow, fast = (corner_parameters(name) for name in ("tt", "ss", "ff"))
+    assert typical.resistor_ohms == pytest.approx(4.2e3) and typical.c1_farads == pytest.approx(32e-12)
+    assert slow.resistor_ohms == pytest.approx(5.04e3) and slow.c2_farads == pytest.approx(0.48e-12)
+    assert fast.c1_farads == pytest.approx(25.6e-12)
+    assert slow.temperature_k == pytest.approx(398.15) and fast.temperature_k == pytest.approx(233.15)
+    assert slow.resistor_ohms * slow.c1_farads == pytest.approx(193.5e-9, rel=1e-3)
+    assert typical.ring.centres_hz[0] > typical.ring.centres_hz[63]
+    assert slow.ring.centres_hz[21] < typical.ring.centres_hz[21] < fast.ring.centres_hz[21]
+    with pytest.raises(ValueError):
+        corner_parameters("nokit")
+
+
+@pytest.mark.parametrize("name", ["params_osc_short.txt", "params_osc_garbled.txt", "params_osc_empty.txt",
+                                  "params_osc_nonmonotonic.txt", "params_osc_missing.txt"])
+def test_bad_oscillator_results_fail(name):
+    from model.params import read_ring
+
+    with pytest.raises(ValueError):
+        read_ring(CASES / name)
+
+
+def test_sequence_on_the_typical_corner():
+    from model.events import LoopParameters, Ring
+    from model.params import corner_parameters
+
+    parameters = corner_parameters("tt")
+    table = load_table()
+    for divide in (20, 25, 28):
+        band, count, difference, good, code = calibration.sequence(parameters, divide, table)
+        assert abs(count - 256) <= calibration.SEARCH_REACH_COUNTS and good
+        # The table and the scaling together hold code times difference at the design product.
+        assert code * difference == pytest.approx(16 * 262.1, rel=0.05)
+
+    # A ring that can't reach N times the reference fails the search before any count.
+    slow = Ring(parameters.ring.centres_hz * 0.5, parameters.ring.gains_hz_per_v)
+    parameters = LoopParameters(slow, 75e-6 / 16, 4.2e3, 32e-12, 0.4e-12, 1e3)
+    assert calibration.sequence(parameters, 28, table)[2:] == (None, False, None)

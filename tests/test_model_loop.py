@@ -1,0 +1,112 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.events import LoopParameters, Ring
+from model.loop import (Loop, bandwidth_hz, crossover_hz, divide_figures, figures, peaking_db, phase_margin_deg,
+                        step_bandwidth_hz)
+
+DESIGN = Loop(pump_amps=75e-6, resistor_ohms=4.2e3, c1_farads=32e-12, c2_farads=0.4e-12, kvco_hz_per_v=2.0e9,
+              divide=25)
+
+
+def second_order(damping, natural_hz=1e6, delay=False):
+    """Loop with a vanishing C2, so G = K (1 + s R C1) / s^2 with wn^2 = 2 Icp Kvco / (N C1)."""
+    c1, pump, kvco, divide = 100e-12, 50e-6, 1e9, 25
+    omega = 2 * math.pi * natural_hz
+    pump = omega**2 * divide * c1 / (2 * kvco)
+    resistor = 2 * damping / (omega * c1)
+    return Loop(pump, resistor, c1, 1e-30, kvco, divide, delay=delay)
+
+
+def test_design_point():
+    found = figures(DESIGN)
+    assert found["crossover_hz"] == pytest.approx(7.98e6, rel=2e-3)
+    assert found["phase_margin_deg"] == pytest.approx(71.1, abs=0.1)
+    # Half power is -3.01 dB, which puts the design's edge at 11.20 MHz (11.18 MHz at exactly -3.00 dB).
+    assert found["bandwidth_hz"] == pytest.approx(11.18e6, rel=3e-3)
+    assert found["peaking_db"] == pytest.approx(0.93, abs=0.01)
+
+
+def test_second_order_bandwidth_at_damping_1_3():
+    assert bandwidth_hz(second_order(1.3)) == pytest.approx(2.98e6, rel=2e-3)
+    assert bandwidth_hz(second_order(1.3, natural_hz=2e6)) == pytest.approx(5.96e6, rel=2e-3)
+
+
+def test_second_order_phase_margin():
+    # With no C2 and no delay the phase margin is atan(2 zeta (wc / wn)), wc from |G| = 1.
+    loop = second_order(1.3)
+    crossover = crossover_hz(loop) / 1e6
+    assert phase_margin_deg(loop) == pytest.approx(math.degrees(math.atan(2 * 1.3 * crossover)), abs=1e-6)
+
+
+def test_delay_widens_the_loop_and_cuts_the_margin():
+    plain, delayed = second_order(1.3, 5e6), second_order(1.3, 5e6, delay=True)
+    assert bandwidth_hz(delayed) > 1.02 * bandwidth_hz(plain)
+    assert peaking_db(delayed) > peaking_db(plain)
+    # The half-period delay at the crossover costs wc * T / 2 of phase.
+    expected = math.degrees(2 * math.pi * crossover_hz(plain) / (2 * 250e6))
+    assert phase_margin_deg(plain) - phase_margin_deg(delayed) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pump_sign_and_scale():
+    # Doubling the pump moves the crossover up; the sign of G at low frequency is negative real (two integrators).
+    assert crossover_hz(Loop(150e-6, 4.2e3, 32e-12, 0.4e-12, 2.0e9, 25)) > 1.5 * crossover_hz(DESIGN)
+    assert DESIGN.open_loop(1e3).real < 0
+    assert abs(DESIGN.closed_loop(1e3)) == pytest.approx(25, rel=1e-4)
+
+
+def test_bad_loop_fails():
+    with pytest.raises(ValueError):
+        Loop(0, 4.2e3, 32e-12, 0.4e-12, 2.0e9, 25)
+    with pytest.raises(ValueError):
+        Loop(75e-6, float("nan"), 32e-12, 0.4e-12, 2.0e9, 25)
+
+
+def parameters_with_gains(gains):
+    ring = Ring(np.linspace(11e9, 3e9, 64), gains)
+    return LoopParameters(ring, 75e-6 / 16, 4.2e3, 32e-12, 0.4e-12, 1e3)
+
+
+def test_divide_figures_picks_the_worst_in_both_orders():
+    gains = np.full(64, 2.0e9)
+    gains[10] = 1.2e9
+    gains[40] = 3.0e9
+    parameters = parameters_with_gains(gains)
+    for settings in ([(20, 10, 16), (28, 40, 16)], [(28, 40, 16), (20, 10, 16)]):
+        rows, worst = divide_figures(parameters, settings)
+        assert len(rows) == 2
+        assert worst["bandwidth_min_divide"] == 20 and worst["bandwidth_max_divide"] == 28
+        assert worst["bandwidth_min_hz"] < worst["bandwidth_max_hz"]
+        # The low-gain loop crosses over nearer the zero, so it peaks more.
+        assert worst["peaking_max_divide"] == 20
+        assert worst["peaking_max_db"] == max(row["peaking_db"] for row in rows) > min(row["peaking_db"] for row in rows)
+    rows, _ = divide_figures(parameters, [(25, 20, 16)])
+    assert rows[0]["bandwidth_hz"] == pytest.approx(bandwidth_hz(DESIGN), rel=1e-9)
+    with pytest.raises(ValueError):
+        divide_figures(parameters, [])
+
+
+def first_order_bandwidth(pole, period):
+    """Half-power edge of (1 - a) z^-1 / (1 - a z^-1), the step response 1 - a^k."""
+    cosine = (1 + pole**2 - 2 * (1 - pole) ** 2) / (2 * pole)
+    return math.acos(cosine) / (2 * math.pi * period)
+
+
+@pytest.mark.parametrize("pole", [0.8, 0.9])
+def test_step_bandwidth_of_a_first_order_sampled_loop(pole):
+    errors = 1e-12 * pole ** np.arange(400)
+    assert step_bandwidth_hz(errors, 1e-12, 4e-9) == pytest.approx(first_order_bandwidth(pole, 4e-9), rel=1e-6)
+    # The sign of the step does not matter, and a wrong period scales the answer.
+    assert step_bandwidth_hz(-errors, -1e-12, 4e-9) == pytest.approx(first_order_bandwidth(pole, 4e-9), rel=1e-6)
+    assert step_bandwidth_hz(errors, 1e-12, 8e-9) == pytest.approx(first_order_bandwidth(pole, 4e-9) / 2, rel=1e-6)
+
+
+def test_step_bandwidth_rejects_bad_records():
+    with pytest.raises(ValueError):
+        step_bandwidth_hz(1e-12 * 0.99 ** np.arange(100), 1e-12, 4e-9)
+    with pytest.raises(ValueError):
+        step_bandwidth_hz(np.full(50, np.nan), 1e-12, 4e-9)
+    with pytest.raises(ValueError):
+        step_bandwidth_hz(1e-12 * 0.8 ** np.arange(100), 0, 4e-9)

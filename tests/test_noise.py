@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.loop import Loop
+
+DESIGN = Loop(pump_amps=75e-6, resistor_ohms=4.2e3, c1_farads=32e-12, c2_farads=0.4e-12, kvco_hz_per_v=2.0e9,
+              divide=25)
+FREQUENCY = noise.grid()
+
+
+def sine_isf(points=64, peak=1e14):
+    return peak * np.sin(2 * np.pi * np.arange(points) / points)
+
+
+# Ring
+
+def test_white_current_into_a_known_isf():
+    # A sine ISF of peak h has mean square h^2 / 2, so S_phi = h^2 S / (2 (2 pi f)^2).
+    white = np.full(64, 1e-24)
+    spectrum = noise.ring_phase_noise(FREQUENCY, sine_isf(), white, np.zeros(64))
+    assert spectrum == pytest.approx(1e28 * 1e-24 / 2 / (2 * np.pi * FREQUENCY) ** 2, rel=1e-12)
+    assert noise.ring_phase_noise(FREQUENCY, [sine_isf()] * 3, [white] * 3, [np.zeros(64)] * 3) \
+        == pytest.approx(3 * spectrum, rel=1e-12)
+
+
+def test_random_walk_matches_the_closed_form():
+    # Fixed-seed white current through the ISF, sample by sample: the phase variance must grow at
+    # half of the one-sided rate, mean(h^2) S / 2 a second.
+    generator = np.random.default_rng(7)
+    points, periods, runs = 32, 400, 2000
+    period = 1 / 6.25e9
+    step = period / points
+    density = 1e-24
+    isf = np.tile(sine_isf(points), periods)
+    currents = generator.normal(0, math.sqrt(density / (2 * step)), (runs, isf.size))
+    phase = currents @ isf * step
+    expected = np.mean(isf**2) * density / 2 * periods * period
+    assert np.var(phase) == pytest.approx(expected, rel=0.1)
+
+
+def test_flicker_needs_the_isf_mean():
+    flicker = np.full(64, 1e-18)
+    symmetric = noise.ring_phase_noise(FREQUENCY, sine_isf(), np.zeros(64), flicker)
+    offset = sine_isf() + 0.5e14
+    shifted = noise.ring_phase_noise(FREQUENCY, offset, np.zeros(64), flicker)
+    assert np.all(symmetric < 1e-20 * shifted)
+    assert shifted == pytest.approx((0.5e14) ** 2 * 1e-18 / FREQUENCY / (2 * np.pi * FREQUENCY) ** 2, rel=1e-9)
+
+
+def test_bad_ring_input_fails():
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise(FREQUENCY, sine_isf(), np.full(63, 1e-24), np.zeros(64))
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise(FREQUENCY, [], [], [])
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise(FREQUENCY, np.full(64, np.nan), np.full(64, 1e-24), np.zeros(64))
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise(FREQUENCY, sine_isf(), np.full(64, -1e-24), np.zeros(64))
+
+
+# Other sources
+
+def test_current_into_the_ring():
+    spectrum = noise.current_phase_noise(FREQUENCY, np.full(FREQUENCY.size, 1e-22), 1e13)
+    assert spectrum[0] == pytest.approx(1e26 * 1e-22 / 1e8)
+    with pytest.raises(ValueError):
+        noise.current_phase_noise(FREQUENCY, np.full(5, 1e-22), 1e13)
+
+
+def test_filter_resistors_at_low_and_high_offset():
+    spectrum = noise.resistor_phase_noise(FREQUENCY, 4.2e3, 32e-12, 0.4e-12, 2.0e9, 300)
+    low = 2 * 4 * noise.BOLTZMANN * 300 * 4.2e3 * (32 / 32.4) ** 2 * (2.0e9 / 10e3) ** 2
+    assert spectrum[0] == pytest.approx(low, rel=1e-3)
+    # Well above the C2 pole C2 alone loads R, so the share falls as 1 / (2 pi f R C2).
+    above = noise.resistor_phase_noise([1e12], 4.2e3, 32e-12, 0.4e-12, 2.0e9, 300)[0]
+    share = 1 / (2 * np.pi * 1e12 * 4.2e3 * 0.4e-12)
+    assert above == pytest.approx(2 * 4 * noise.BOLTZMANN * 300 * 4.2e3 * share**2 * (2.0e9 / 1e12) ** 2, rel=1e-3)
+
+
+def test_pump_and_edges_referred_to_the_input():
+    pump = noise.pump_input_noise(FREQUENCY, np.full(FREQUENCY.size, 1e-22), 40e-12, 75e-6, 250e6)
+    assert pump[0] == pytest.approx(1e-22 * 0.01 * (2 * np.pi / 75e-6) ** 2)
+    edges = noise.edge_input_noise(FREQUENCY, 100e-15, 250e6)
+    assert edges[0] == pytest.approx(2 * (2 * np.pi * 250e6 * 100e-15) ** 2 / 250e6)
+    with pytest.raises(ValueError):
+        noise.pump_input_noise(FREQUENCY, np.full(FREQUENCY.size, 1e-22), 5e-9, 75e-6, 250e6)
+    with pytest.raises(ValueError):
+        noise.edge_input_noise(FREQUENCY, -1e-15, 250e6)
+
+
+# Loop and integral
+
+def test_in_band_input_noise_comes_out_times_n_squared():
+    flat = np.full(FREQUENCY.size, 1e-15)
+    budget = noise.closed_loop(DESIGN, FREQUENCY, at_input={"pfd": flat})
+    assert budget.spectra["pfd"][0] == pytest.approx(625 * 1e-15, rel=1e-3)
+    assert budget.spectra["pfd"][-1] < 1e-2 * 625 * 1e-15
+
+
+def test_ring_noise_is_suppressed_in_band():
+    free = 1e-8 * (1e6 / FREQUENCY) ** 2
+    budget = noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": free})
+    assert budget.spectra["ring"][0] < 1e-4 * free[0]
+    assert budget.spectra["ring"][-1] == pytest.approx(free[-1], rel=0.01)
+
+
+def test_flat_spectrum_integral():
+    flat = np.full(FREQUENCY.size, 1e-14)
+    assert noise.integrated_phase(FREQUENCY, flat) == pytest.approx(1e-14 * (100e6 - 10e3), rel=1e-9)
+    jitter = noise.integrated_jitter_s(FREQUENCY, flat, 6.25e9)
+    assert jitter == pytest.approx(math.sqrt(1e-14 * (100e6 - 10e3)) / (2 * np.pi * 6.25e9), rel=1e-9)
+    wide = noise.grid(1e3, 1e9)
+    assert noise.integrated_phase(wide, np.full(wide.size, 1e-14)) == pytest.approx(1e-14 * (100e6 - 10e3), rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.integrated_phase(noise.grid(1e5, 1e8), np.full(noise.grid(1e5, 1e8).size, 1e-14))
+
+
+def test_one_over_f_squared_integral():
+    spectrum = 1e-8 * (1e6 / FREQUENCY) ** 2
+    assert noise.integrated_phase(FREQUENCY, spectrum) == pytest.approx(1e4 * (1 / 10e3 - 1 / 100e6), rel=1e-9)
+    cubic = 1e-8 * (1e6 / FREQUENCY) ** 3
+    assert noise.integrated_phase(FREQUENCY, cubic) == pytest.approx(1e10 / 2 * (1 / 10e3**2 - 1 / 100e6**2), rel=1e-9)
+
+
+def test_shares_in_both_orders():
+    large, small = np.full(FREQUENCY.size, 3e-15), np.full(FREQUENCY.size, 1e-15)
+    for first, second in ((large, small), (small, large)):
+        budget = noise.closed_loop(DESIGN, FREQUENCY, at_input={"a": first, "b": second})
+        assert budget.shares["a"] + budget.shares["b"] == pytest.approx(1)
+        assert (budget.shares["a"] > budget.shares["b"]) == (first is large)
+        assert budget.shares["a"] == pytest.approx(0.75 if first is large else 0.25, rel=1e-9)
+
+
+def test_bad_loop_input_fails():
+    with pytest.raises(ValueError):
+        noise.closed_loop(DESIGN, FREQUENCY)
+    with pytest.raises(ValueError):
+        noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": np.ones(3)})
+    with pytest.raises(ValueError):
+        noise.on_grid(FREQUENCY, noise.grid(1e5, 1e8), np.ones(noise.grid(1e5, 1e8).size))
+
+
+def test_on_grid_is_exact_for_a_power_law():
+    source = np.logspace(3, 9, 25)
+    spectrum = noise.on_grid(FREQUENCY, source, 1e-20 * (1e6 / source) ** 3)
+    assert spectrum == pytest.approx(1e-20 * (1e6 / FREQUENCY) ** 3, rel=1e-9)
+
+
+def test_figure_of_merit_of_a_known_ring():
+    # -82 dBc/Hz at 1 MHz from 6.25 GHz at 1 mW is a figure of merit of 157.9 dB.
+    free = 2 * 10 ** (-8.2) * (1e6 / FREQUENCY) ** 2
+    assert noise.figure_of_merit_db(FREQUENCY, free, 6.25e9, 1e-3) == pytest.approx(157.92, abs=0.01)
+    assert noise.figure_of_merit_db(FREQUENCY, free, 6.25e9, 0.2e-3) == pytest.approx(164.91, abs=0.01)
+    with pytest.raises(ValueError):
+        noise.figure_of_merit_db(FREQUENCY, free, 6.25e9, 0)
