@@ -1,0 +1,616 @@
+"""Cases of the logic bench: dahtex_ctrl on Verilator, closed around the model plant."""
+
+import functools
+import math
+import json
+import os
+import time
+from dataclasses import replace
+
+import cocotb
+
+from closed_loop import (CTRL, DIVIDER, EN, LOL_BIT, MANUAL, MEASURE, REF_LOST_BIT, REF_PERIOD_PS, START, STATUS,
+                  CaseFailure, Loop, SteadyDivider, check, cycles_of_band, expected_search, measured_difference)
+from model import calibration
+from model.events import Ring
+from model.params import corner_parameters
+
+RESULTS = os.environ.get("DAHTEX_LOGIC_RESULTS")
+TABLE = calibration.load_table()
+DIVIDER_SETTINGS = {20: (0, 0), 24: (0, 4), 25: (1, 1), 26: (1, 2), 28: (1, 4)}
+
+# Limits in REF cycles
+BRING_UP_CYCLES = 40000
+SEARCH_CYCLES_ALL = 9 * (64 + 256)
+KVCO_CYCLES_ALL = 2 * (300 + 4096) + 300 + 64
+ACQUIRE_CYCLES = 5000
+BIAS_CYCLES = 512
+
+
+def record(name, result, reason, seconds):
+    line = json.dumps({"case": name, "result": result, "reason": reason, "seconds": round(seconds, 1)})
+    if RESULTS:
+        with open(RESULTS, "a") as stream:
+            stream.write(line + "\n")
+
+
+def case(function):
+    """A bench case: PASS with the returned reason, FAIL with the failed check or the error."""
+
+    @cocotb.test()
+    @functools.wraps(function)
+    async def run(dut):
+        began = time.process_time()
+        try:
+            reason = await function(dut)
+            result = "PASS"
+        except CaseFailure as failure:
+            reason, result = str(failure), "FAIL"
+        except Exception as error:  # a bench error is a failing case, never a pass
+            reason, result = f"bench error: {type(error).__name__}: {error}", "FAIL"
+        record(function.__name__, result, reason, time.process_time() - began)
+
+    return run
+
+
+# Shared steps
+
+def us(time_ps):
+    return time_ps / 1e6
+
+
+async def final_status(loop):
+    status = await loop.status()
+    measure = await loop.read(MEASURE)
+    status["difference"] = measured_difference(measure)
+    status["search_count"] = measure >> 16 & 1023
+    return status
+
+
+def expected_calibration(parameters, divide, settle=calibration.SETTLE_CYCLES):
+    band, count = expected_search(parameters, divide)
+    difference, plausible, code = calibration.calibrate(parameters, band, divide, TABLE, settle)
+    return {"band": band, "count": count, "difference": difference, "plausible": plausible, "code": code}
+
+
+def check_search(loop, parameters, divide, band):
+    """The logic's band against the model's search, on the counts that the logic measured.
+
+    Each measured count must be the plant's count of DIV cycles over the window, rounded down or
+    up, because the window starts at an arbitrary phase of DIV. The model's search is then run
+    on exactly those counts and must give the logic's band. Returns a note when the model's own
+    counts, always rounded down, give another band.
+    """
+    counts = loop.search_counts
+    check(counts, "no band counts seen in the search")
+    for visited, count in sorted(counts.items()):
+        cycles = cycles_of_band(parameters, divide, visited)
+        check(math.floor(cycles) <= count <= math.floor(cycles) + 1,
+              f"band {visited} counted {count} over {calibration.SEARCH_CYCLES} cycles, the plant gives {cycles:.3f}")
+
+    def measured(visited):
+        if visited not in counts:
+            raise CaseFailure(f"the model's search needs band {visited}, which the logic never counted")
+        return counts[visited]
+
+    searched, _ = calibration.search(measured)
+    check(band == searched, f"BAND {band} where the model's search on the same counts gives {searched}")
+    floored, _ = expected_search(parameters, divide)
+    if floored != band:
+        return (f"; the model's rounded-down counts give band {floored} "
+                f"({cycles_of_band(parameters, divide, floored):.3f} against "
+                f"{cycles_of_band(parameters, divide, band):.3f} cycles)")
+    return ""
+
+
+def check_calibration(loop, parameters, divide, status, settle=calibration.SETTLE_CYCLES):
+    """BAND, the count difference and ICP against the model's calibration of the same plant.
+
+    The difference may be one count off the model's, as each count's window starts at an
+    arbitrary phase, and ICP must be exactly the model's scaled code of the logic's difference.
+    """
+    note = check_search(loop, parameters, divide, status["band"])
+    code, nominal = TABLE[status["band"]]
+    difference, plausible, model_code = calibration.calibrate(parameters, status["band"], divide, TABLE, settle)
+    check(abs(status["difference"] - difference) <= 1,
+          f"count difference {status['difference']} where the model gives {difference}")
+    check(plausible and calibration.plausible(nominal, status["difference"]),
+          f"difference {status['difference']} against the table's {nominal} is not plausible")
+    scaled = calibration.scaled_code(code, nominal, status["difference"])
+    check(status["icp"] == scaled, f"ICP {status['icp']} where the model's arithmetic gives {scaled} "
+                                   f"from the logic's difference {status['difference']}")
+    if model_code != status["icp"]:
+        note += f"; the model's difference {difference} gives ICP {model_code}"
+    return note, difference
+
+
+def check_release_from_common_mode(loop, settle=calibration.SETTLE_CYCLES):
+    """HOLD falls only with STEP 0, at least the settle time after STEP last moved."""
+    steps = loop.changes("STEP")
+    for when, hold in loop.changes("HOLD"):
+        if hold:
+            continue
+        before = [(at, value) for at, value in steps if at <= when]
+        check(before and before[-1][1] == 0, "HOLD released with the control away from STEP 0")
+        if len(before) > 1:
+            waited = (when - before[-1][0]) / REF_PERIOD_PS
+            check(waited >= settle, f"HOLD released {waited:.0f} cycles after STEP returned to 0")
+
+
+def check_settle_through_bias(loop):
+    """SETTLE rises with EN, stays high for the bias time and is low before the search starts."""
+    rises = [when for when, value in loop.changes("SETTLE") if value == 1]
+    falls = [when for when, value in loop.changes("SETTLE") if value == 0 and rises and when > rises[0]]
+    enabled = [when for when, value in loop.changes("EN") if value == 1]
+    searches = loop.entered("SEARCH")
+    check(rises and falls and enabled and searches, "no SETTLE pulse, EN or search in the trace")
+    check(abs(rises[0] - enabled[0]) <= REF_PERIOD_PS, "SETTLE did not rise with EN")
+    high = (falls[0] - rises[0]) / REF_PERIOD_PS
+    check(high >= BIAS_CYCLES - 2, f"SETTLE was high for {high:.0f} REF cycles only")
+    check(falls[0] <= searches[0], "SETTLE still high when the search began")
+    return high
+
+
+async def bring_up(dut, parameters, divide, settle=None, limit=BRING_UP_CYCLES, stop=("LOCKED", "FAILED")):
+    loop = Loop(dut, parameters)
+    await loop.start()
+    psel, swallow = DIVIDER_SETTINGS[divide]
+    await loop.bring_up(TABLE, psel, swallow, settle)
+    await loop.until_state(stop, limit)
+    return loop
+
+
+async def bring_up_to_lock(dut, corner, divide):
+    parameters = corner_parameters(corner)
+    expected = expected_calibration(parameters, divide)
+    loop = await bring_up(dut, parameters, divide)
+    status = await final_status(loop)
+    if not expected["plausible"]:
+        nominal = TABLE[expected["band"]][1]
+        raise CaseFailure(f"ended in {status['state']} (CAL_FAIL {status['cal_fail']}) at band {status['band']}, "
+                          f"difference {status['difference']}, because the model's own calibration finds "
+                          f"{expected['difference']} against the table's {nominal} ("
+                          f"{expected['difference'] / nominal:.2f} times), outside 0.6 to 1.6")
+    check(status["state"] == "LOCKED" and status["locked"],
+          f"state {status['state']} with LOCKED {status['locked']} after the bring-up, BAND {status['band']}, "
+          f"ICP {status['icp']}, CAL_FAIL {status['cal_fail']}")
+    check(status["cal_done"] and not status["cal_fail"], "CAL_DONE not set, or CAL_FAIL set")
+    note, difference = check_calibration(loop, parameters, divide, status)
+    check_release_from_common_mode(loop)
+    check_settle_through_bias(loop)
+    locked_at = loop.entered("LOCKED")[0] - loop.started
+    return (f"LOCKED {us(locked_at):.1f} us after reset, BAND {status['band']} and ICP {status['icp']} as the model "
+            f"(difference {status['difference']}, model {difference}){note}")
+
+
+# Bring-up at each corner and N
+
+@case
+async def bring_up_tt_n20(dut):
+    return await bring_up_to_lock(dut, "tt", 20)
+
+
+@case
+async def bring_up_tt_n25(dut):
+    return await bring_up_to_lock(dut, "tt", 25)
+
+
+@case
+async def bring_up_tt_n28(dut):
+    return await bring_up_to_lock(dut, "tt", 28)
+
+
+@case
+async def bring_up_ss_n20(dut):
+    return await bring_up_to_lock(dut, "ss", 20)
+
+
+@case
+async def bring_up_ss_n25(dut):
+    return await bring_up_to_lock(dut, "ss", 25)
+
+
+@case
+async def bring_up_ss_n28(dut):
+    return await bring_up_to_lock(dut, "ss", 28)
+
+
+@case
+async def bring_up_ff_n20(dut):
+    return await bring_up_to_lock(dut, "ff", 20)
+
+
+@case
+async def bring_up_ff_n25(dut):
+    return await bring_up_to_lock(dut, "ff", 25)
+
+
+@case
+async def bring_up_ff_n28(dut):
+    return await bring_up_to_lock(dut, "ff", 28)
+
+
+# A calibration that can't succeed
+
+@case
+async def calibration_fails_beyond_every_band(dut):
+    # every band at 0.6 of typical, so that 7.0 GHz is out of reach
+    typical = corner_parameters("tt")
+    parameters = replace(typical, ring=typical.ring.scaled(centre_factor=0.6, gain_factor=0.6))
+    band, count = expected_search(parameters, 28)
+    check(abs(count - 256) > calibration.SEARCH_REACH_COUNTS, "the plant was meant to be out of reach")
+    loop = await bring_up(dut, parameters, 28)
+    await loop.cycles(2000)
+    status = await final_status(loop)
+    check(status["state"] == "FAILED" and status["cal_fail"], f"state {status['state']}, CAL_FAIL {status['cal_fail']}")
+    check_search(loop, parameters, 28, status["band"])
+    check("ACQUIRE" not in loop.states_after(0) and "LOCKED" not in loop.states_after(0),
+          "the loop was released after a failed search")
+    check(loop.controls[2] == 1, "HOLD is not high after CAL_FAIL")
+    return (f"CAL_FAIL at band {status['band']} with {status['search_count']} counts against 256 "
+            f"(model {count}), never released")
+
+
+# Kvco off nominal
+
+@case
+async def kvco_off_nominal_moves_icp(dut):
+    typical = corner_parameters("tt")
+    divide = 25
+    nominal = expected_calibration(typical, divide)
+    results = []
+    for factor in (1.18, 0.82):
+        parameters = replace(typical, ring=typical.ring.scaled(gain_factor=factor))
+        loop = await bring_up(dut, parameters, divide)
+        status = await final_status(loop)
+        check(status["state"] == "LOCKED", f"Kvco times {factor}: state {status['state']}")
+        check_calibration(loop, parameters, divide, status)
+        code, table_nominal = TABLE[status["band"]]
+        gain = status["icp"] * status["difference"] / (code * table_nominal)
+        check(abs(gain - 1) <= 0.5 / status["icp"] + 0.01,
+              f"Kvco times {factor}: loop gain {gain:.3f} of the table's after calibration")
+        results.append((factor, status["icp"], gain))
+    (high, icp_high, gain_high), (low, icp_low, gain_low) = results
+    check(icp_high < nominal["code"] < icp_low,
+          f"ICP {icp_high} at Kvco times {high} and {icp_low} at {low}, against {nominal['code']} at nominal")
+    return (f"ICP {icp_high} at Kvco times {high} and {icp_low} at {low} (nominal {nominal['code']}), "
+            f"loop gain {gain_high:.3f} and {gain_low:.3f} of the table's")
+
+
+# Lock detector with DIV on REF's edges
+
+async def manual_lock(dut, seed, error=0.0, spread_ps=30):
+    """Manual mode with DIV from a steady source aligned with REF, then EN and START."""
+    loop = Loop(dut)
+    await loop.start()
+    divider = SteadyDivider(loop.last_rising + 4 * REF_PERIOD_PS, seed, spread_ps)
+    divider.set_error(error)
+    loop.source = divider
+    await loop.write(CTRL, EN | MANUAL | 21 << 8 | 16 << 16)
+    await loop.write(CTRL, EN | MANUAL | START | 21 << 8 | 16 << 16)
+    return loop, divider
+
+
+@case
+async def lock_with_div_on_ref_edges_over_seeds(dut):
+    worst = 0
+    for seed in range(1, 13):
+        loop, _ = await manual_lock(dut, seed)
+        check(await loop.until_state("ACQUIRE", 2000, 8), f"seed {seed}: no ACQUIRE")
+        acquire = loop.entered("ACQUIRE")[0]
+        check(await loop.until_state("LOCKED", 1400, 8), f"seed {seed}: not LOCKED 1400 cycles into ACQUIRE")
+        taken = (loop.entered("LOCKED")[0] - acquire) / REF_PERIOD_PS
+        worst = max(worst, taken)
+        await loop.cycles(2048)
+        status = await loop.status()
+        check(status["state"] == "LOCKED" and status["locked"] and not status["lol"],
+              f"seed {seed}: lock not held for 2048 cycles")
+    return f"12 seeds, 30% of DIV's edges exactly on REF's and the rest within 30 ps, LOCKED within {worst:.0f} cycles"
+
+
+@case
+async def frequency_error_raises_loss_of_lock(dut):
+    # locked, then DIV 0.3% slow
+    loop, divider = await manual_lock(dut, 21)
+    check(await loop.until_state("LOCKED", 3500, 8), "not LOCKED before the error")
+    await loop.cycles(512)
+    began = loop.now
+    divider.set_error(0.003)
+    await loop.cycles(1000)
+    losses = [when for when, value in loop.changes("LOCKED", began) if value == 0]
+    check(losses, "LOCKED did not fall within 4 us of a 0.3% error")
+    taken = us(losses[0] - began)
+    check(taken <= 3.0, f"loss of lock {taken:.2f} us after a 0.3% error")
+    status = await loop.status()
+    check(status["lol"], "LOL not set")
+
+    # 0.3% from the start, both ways, must never lock
+    for error in (0.003, -0.003):
+        loop, _ = await manual_lock(dut, 22, error)
+        await loop.cycles(512 + 6000)
+        check("LOCKED" not in loop.states_after(0), f"LOCKED with a {error:+.1%} error")
+    return f"loss of lock {taken:.2f} us after a 0.3% error, and no lock with 0.3% either way over 24 us"
+
+
+# Reference loss
+
+@case
+async def ref_stopped_while_locked(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25)
+    check(loop.state == "LOCKED", f"state {loop.state} before REF stopped")
+    loop.stop_reference()
+    stopped = loop.now
+    await loop.cycles(250)
+    status = await loop.status()
+    check(status["ref_lost"] and status["lol"], f"REF_LOST {status['ref_lost']}, LOL {status['lol']} with REF stopped")
+    check(not status["locked"] and loop.controls[8] == 0, "LOCKED still set with REF stopped")
+    check(loop.controls[2] == 1, "the loop is not held while REF is missing")
+    held = [when for when, value in loop.changes("HOLD", stopped) if value == 1]
+    loop.resume_reference()
+    resumed = loop.now
+    check(await loop.until_state("ACQUIRE", 64, 4), "LOCKED kept once REF was back")
+    check(await loop.until_state("LOCKED", 4000, 16), "no relock once REF was back")
+    await loop.write(STATUS, LOL_BIT | REF_LOST_BIT)
+    status = await loop.status()
+    check(not status["ref_lost"] and not status["lol"], "REF_LOST or LOL not cleared by writing 1")
+    return (f"REF_LOST and LOL read over APB 1 us after REF stopped, HOLD high {us(held[0] - stopped):.2f} us "
+            f"after, relocked {us(loop.entered('LOCKED', resumed)[0] - resumed):.1f} us after REF came back")
+
+
+# Divider setting
+
+@case
+async def swallow_above_four_stored_as_four(dut):
+    loop = Loop(dut, corner_parameters("tt"))
+    await loop.start()
+    for psel in (0, 1):
+        for swallow in (5, 6, 7):
+            await loop.write(DIVIDER, psel | swallow << 4)
+            word = await loop.read(DIVIDER)
+            check(word & 1 == psel and word >> 4 & 7 == 4, f"PSEL {psel}, S {swallow} read back as 0x{word:x}")
+            await loop.cycles(8)
+            check(loop.controls[6] == psel and loop.controls[7] == 4,
+                  f"PSEL {psel}, S {swallow} drives PSEL_DIV {loop.controls[6]}, S {loop.controls[7]}")
+
+    # used as 4: S written 7 locks where N = 28 does
+    loop = Loop(dut, corner_parameters("tt"))
+    await loop.start()
+    await loop.write_table(TABLE)
+    await loop.write(DIVIDER, 1 | 7 << 4)
+    await loop.write(CTRL, EN)
+    await loop.write(CTRL, EN | START)
+    await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES)
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED", f"state {status['state']} with S written 7")
+    check_calibration(loop, loop.parameters, 28, status)
+    return f"S 5, 6 and 7 read back and drive 4 with each PSEL, and S written 7 locks at band {status['band']} as N 28"
+
+
+# Changes of N
+
+@case
+async def n_changed_while_locked_searches_again(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25)
+    check(loop.state == "LOCKED", f"state {loop.state} before N changed")
+    first = await final_status(loop)
+    changed = loop.now
+    await loop.write(DIVIDER, 1 | 2 << 4)
+    check(await loop.until_state("SEARCH", 64, 4), "no SEARCH after N changed from 25 to 26")
+    held = [when for when, value in loop.changes("HOLD", changed) if value == 1]
+    check(held, "the loop was not held for the new search")
+    check(await loop.until_state("KVCO", 4000, 16), "no KVCO after the new search")
+    check(await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES), "not LOCKED at N 26")
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED", f"state {status['state']} at N 26")
+    note, _ = check_calibration(loop, parameters, 26, status)
+    return (f"N 25 to 26 held the loop and searched again: BAND {first['band']} to {status['band']}, "
+            f"ICP {first['icp']} to {status['icp']}, as the model{note}")
+
+
+@case
+async def same_n_rewritten_keeps_lock(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25)
+    check(loop.state == "LOCKED", f"state {loop.state} before N was rewritten")
+    rewritten = loop.now
+    await loop.write(DIVIDER, 1 | 1 << 4)
+    await loop.write(DIVIDER, 1 | 1 << 4)
+    await loop.cycles(2000)
+    check(not loop.changes("calibration", rewritten), "a rewrite of the same N started a new calibration")
+    check(loop.states_after(rewritten) == [], f"states after the rewrite: {loop.states_after(rewritten)}")
+    status = await loop.status()
+    check(status["locked"] and not status["lol"], "lock lost after the rewrite")
+    return "N 25 written twice more while locked: no search, LOCKED held for 8 us"
+
+
+# Reference loss during calibration
+
+async def ref_stop_during(dut, state, kvco_step=None, into_cycles=1000, stopped_cycles=250):
+    parameters = corner_parameters("tt")
+    expected = expected_calibration(parameters, 25)
+    loop = await bring_up(dut, parameters, 25, stop=(state,))
+    if kvco_step is not None:
+        waited = 0
+        while loop.kvco_step != kvco_step and waited < 12000:
+            await loop.cycles(16)
+            waited += 16
+        check(loop.kvco_step == kvco_step, f"never reached {kvco_step}")
+    await loop.cycles(into_cycles)
+    icp_before = loop.controls[5]
+    loop.stop_reference()
+    stopped = loop.now
+    await loop.cycles(stopped_cycles)
+    loop.resume_reference()
+    resumed = loop.now
+    check(await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES), f"state {loop.state} after REF came back")
+    restarts = [when for when, _ in loop.changes("calibration", resumed)]
+    check(restarts and us(restarts[0] - resumed) < 0.1, "the search did not restart once REF was back")
+    icps = [value for _, value in loop.changes("ICP", stopped)]
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED", f"state {status['state']} after the restarted calibration")
+    note, _ = check_calibration(loop, parameters, 25, status)
+    check(icps == [status["icp"]] or (not icps and icp_before == status["icp"]),
+          f"ICP took {icps} after the stop, from {icp_before}")
+    check(expected["code"] == status["icp"] or note, "ICP is not the model's")
+    return (f"REF stopped for {us(stopped_cycles * REF_PERIOD_PS):.1f} us in {kvco_step or state}: search restarted "
+            f"{us(restarts[0] - resumed) * 1000:.0f} ns after REF came back, ICP {icp_before} until the new "
+            f"calibration set {status['icp']} as the model{note}")
+
+
+@case
+async def ref_stopped_during_search_restarts_it(dut):
+    return await ref_stop_during(dut, "SEARCH")
+
+
+@case
+async def ref_stopped_during_step_one_count_restarts_search(dut):
+    return await ref_stop_during(dut, "KVCO", "COUNT_UP")
+
+
+@case
+async def ref_stopped_during_step_two_count_restarts_search(dut):
+    return await ref_stop_during(dut, "KVCO", "COUNT_DOWN")
+
+
+@case
+async def short_ref_dropout_in_count_restarts_search(dut):
+    return await ref_stop_during(dut, "KVCO", "COUNT_UP", stopped_cycles=25)
+
+
+# Count difference out of range
+
+async def implausible_difference(dut, parameters, table):
+    loop = Loop(dut, parameters)
+    await loop.start()
+    await loop.bring_up(table, *DIVIDER_SETTINGS[25])
+    await loop.until_state(("FAILED", "ACQUIRE", "LOCKED"), BRING_UP_CYCLES)
+    status = await final_status(loop)
+    check(status["state"] == "FAILED" and status["cal_fail"],
+          f"state {status['state']}, CAL_FAIL {status['cal_fail']}, difference {status['difference']}")
+    check(loop.entered("KVCO"), "CAL_FAIL came from the search, not from the Kvco counts")
+    check_search(loop, parameters, 25, status["band"])
+    code, nominal = table[status["band"]]
+    difference, plausible, _ = calibration.calibrate(parameters, status["band"], 25, table)
+    check(not plausible and abs(status["difference"] - difference) <= 1,
+          f"difference {status['difference']} where the model gives {difference}, against {nominal}")
+    check(status["icp"] == 16 and not loop.changes("ICP", loop.started + REF_PERIOD_PS),
+          f"ICP moved to {status['icp']} in a failed calibration")
+    check(not loop.entered("ACQUIRE"), "the loop was released after CAL_FAIL")
+    return status["difference"], nominal
+
+
+@case
+async def table_entry_written_wrong_ends_in_cal_fail(dut):
+    parameters = corner_parameters("tt")
+    band, _ = expected_search(parameters, 25)
+    table = list(TABLE)
+    code, nominal = table[band]
+    table[band] = (code, 2 * nominal)
+    difference, nominal = await implausible_difference(dut, parameters, table)
+    return f"band {band} entry written with nominal {nominal}: difference {difference} gives CAL_FAIL, ICP untouched"
+
+
+@case
+async def kvco_far_off_ends_in_cal_fail(dut):
+    typical = corner_parameters("tt")
+    lines = []
+    for factor in (0.5, 1.8):
+        parameters = replace(typical, ring=typical.ring.scaled(gain_factor=factor))
+        difference, nominal = await implausible_difference(dut, parameters, TABLE)
+        lines.append(f"Kvco times {factor}: difference {difference} against {nominal}")
+    return ", ".join(lines) + ", each CAL_FAIL with ICP untouched"
+
+
+# Target beyond the band's reach
+
+def gapped_ring(parameters, divide, margin=0.001, limit=0.12):
+    """The typical ring with a gap around N times fREF, just wider than each side's reach.
+
+    The control limit is cut to 0.12 V so that a band's reach (about 4%) lies inside the
+    search's 13 counts, and the bands on each side of the target are moved so that the target
+    is `margin` beyond the reach of both.
+    """
+    ring = parameters.ring
+    target = divide * calibration.REFERENCE_HZ
+    band, _ = expected_search(parameters, divide)
+    centres = ring.centres_hz.copy()
+    for index in range(len(centres)):
+        reach = ring.gains_hz_per_v[index] * limit
+        if index < band:
+            centres[index] = max(centres[index], target * (1 + margin) + reach)
+        else:
+            centres[index] = min(centres[index], target / (1 + margin) - reach)
+    return Ring(centres, ring.gains_hz_per_v, control_limit_v=limit)
+
+
+@case
+async def target_far_beyond_band_reach_times_out(dut):
+    typical = corner_parameters("tt")
+    parameters = replace(typical, ring=gapped_ring(typical, 25, margin=0.01))
+    loop = await bring_up(dut, parameters, 25, stop=("ACQUIRE",))
+    check(loop.entered("ACQUIRE"), f"state {loop.state}: the loop was never released")
+    released = loop.entered("ACQUIRE")[0]
+    await loop.until_state("SEARCH", ACQUIRE_CYCLES + 1000, 16)
+    check(loop.state == "SEARCH", f"state {loop.state} after 24 us in ACQUIRE")
+    taken = us(loop.entered("SEARCH", released)[0] - released)
+    check(abs(taken - 20) < 0.1, f"searched again {taken:.2f} us after release, not at the 20 us time-out")
+    check("LOCKED" not in loop.states_after(0), "LOCKED with the target beyond the band's reach")
+    return f"target 1% beyond the band's reach: never LOCKED, ACQUIRE timed out and searched again {taken:.2f} us after release"
+
+
+@case
+async def target_beyond_band_reach_searches_again(dut):
+    typical = corner_parameters("tt")
+    parameters = replace(typical, ring=gapped_ring(typical, 25))
+    band, count = expected_search(parameters, 25)
+    check(abs(count - 256) <= calibration.SEARCH_REACH_COUNTS, "the gap was meant to be inside the search's reach")
+    loop = await bring_up(dut, parameters, 25, stop=("ACQUIRE",))
+    check(loop.entered("ACQUIRE"), f"state {loop.state}: the loop was never released")
+    released = loop.entered("ACQUIRE")[0]
+    await loop.until_state("SEARCH", ACQUIRE_CYCLES + 1000, 16)
+    status = await loop.status()
+    check(loop.state == "SEARCH" or loop.changes("calibration", released),
+          f"no new search after ACQUIRE, state {status['state']}")
+    again = loop.changes("calibration", released)[0][0]
+    check("LOCKED" not in loop.states_after(0),
+          f"LOCKED with the target 0.1% beyond the band's reach: states after release "
+          f"{', '.join(loop.states_after(released))}, searching again {us(again - released):.1f} us after release")
+    return f"band {status['band']} could not reach 6.25 GHz by 0.1%, searched again {us(again - released):.1f} us after release"
+
+
+# Floor and ladder settling in the model
+
+@case
+async def bias_settles_floor_before_search(dut):
+    parameters = corner_parameters("ss")
+    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    floor = loop.plant.floor
+    high = check_settle_through_bias(loop)
+    check(floor > 0.9999, f"the floor was at {floor:.5f} when the search began")
+    await loop.until_state(("KVCO", "FAILED"), 4000, 16)
+    status = await loop.status()
+    note = check_search(loop, parameters, 25, status["band"])
+    return (f"SETTLE high for {high:.0f} REF cycles, floor at {floor:.6f} when the search began "
+            f"(tau {parameters.floor_tau_s * 1e6:.0f} us without SETTLE), band {status['band']} as the model{note}")
+
+
+@case
+async def kvco_count_before_ladder_settles(dut):
+    # slowest passives
+    parameters = corner_parameters("ss")
+    results = {}
+    for settle in (16, calibration.SETTLE_CYCLES):
+        loop = await bring_up(dut, parameters, 25, settle=settle, stop=("ACQUIRE", "FAILED"))
+        status = await final_status(loop)
+        check(status["state"] == "ACQUIRE", f"settle {settle}: state {status['state']}")
+        check_calibration(loop, parameters, 25, status, settle)
+        results[settle] = status
+    settled = expected_calibration(parameters, 25)
+    short = results[16]
+    check(short["icp"] != settled["code"],
+          f"ICP {short['icp']} with 16 cycles of settling, the same as settled ({settled['code']}): the "
+          f"difference moved from {settled['difference']} to {short['difference']} only")
+    return (f"ICP {short['icp']} with 16 cycles of settling against {results[calibration.SETTLE_CYCLES]['icp']} "
+            f"with {calibration.SETTLE_CYCLES}")

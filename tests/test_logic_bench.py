@@ -1,0 +1,111 @@
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench" / "logic"))
+import closed_loop as loop  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_run", ROOT / "bench" / "logic" / "run.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def write_results(path, entries):
+    path.write_text("".join(json.dumps(entry) + "\n" for entry in entries))
+
+
+def test_case_names_are_the_decorated_cases_in_order():
+    names = logic.case_names()
+    assert names[:3] == ["bring_up_tt_n20", "bring_up_tt_n25", "bring_up_tt_n28"]
+    assert "check_search" not in names and "bring_up" not in names
+    assert len(names) == len(set(names))
+    assert set(logic.KNOWN_MISSES) <= set(names)
+
+
+def test_summary_counts_failures_that_are_not_listed(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    write_results(path, [{"case": "b", "result": "FAIL", "reason": "BAND 3 where 4", "seconds": 2},
+                         {"case": "a", "result": "PASS", "reason": "fine", "seconds": 1},
+                         {"case": "c", "result": "FAIL", "reason": "known", "seconds": 1}])
+    results = logic.read_results(path, ["a", "b", "c"])
+    lines, failures = logic.summary(results, ["a", "b", "c"], {"c": "a listed reason"})
+    assert failures == 1
+    assert lines[0].startswith("PASS a ")
+    assert lines[1].startswith("FAIL b ")
+    assert lines[2].startswith("MISS c ") and "a listed reason" in lines[2]
+
+    lines, failures = logic.summary(results, ["a", "b", "c"], {})
+    assert failures == 2
+
+
+def test_a_listed_case_that_passes_is_a_pass(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    write_results(path, [{"case": "a", "result": "PASS", "reason": "fine", "seconds": 1}])
+    lines, failures = logic.summary(logic.read_results(path, ["a"]), ["a"], {"a": "was failing"})
+    assert failures == 0 and lines[0].startswith("PASS a ")
+
+
+def test_case_lines_never_look_like_figures(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    write_results(path, [{"case": "a", "result": "FAIL", "reason": "ICP = 3", "seconds": 1}])
+    lines, _ = logic.summary(logic.read_results(path, ["a"]), ["a"], {})
+    assert "=" not in lines[0]
+
+
+def test_missing_result_fails_the_run(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    write_results(path, [{"case": "a", "result": "PASS", "reason": "fine", "seconds": 1}])
+    with pytest.raises(logic.BenchError, match="no result for b"):
+        logic.read_results(path, ["a", "b"])
+    with pytest.raises(logic.BenchError):
+        logic.read_results(tmp_path / "absent.jsonl", ["a"])
+
+
+@pytest.mark.parametrize("line", ['{"case": "a", "result": "OK", "reason": "x"}', '{"case": "z", "result": "PASS", '
+                                  '"reason": "x"}', 'PASS a', '{"case": "a"}'])
+def test_garbled_result_fails_the_run(tmp_path, line):
+    path = tmp_path / "cases.jsonl"
+    path.write_text(line + "\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_results(path, ["a"])
+
+
+def test_status_fields_and_signed_difference():
+    word = 1 | 1 << 2 | 1 << 4 | 6 << 8 | 45 << 16 | 13 << 24
+    fields = loop.status_fields(word)
+    assert fields == {"locked": 1, "lol": 0, "ref_lost": 1, "cal_done": 0, "cal_fail": 1, "state": "FAILED",
+                      "band": 45, "icp": 13}
+    assert loop.measured_difference(0x0103) == 259
+    assert loop.measured_difference(0xFEFD) == -259
+    assert loop.measured_difference(3 << 16 | 0x0010) == 16
+
+
+def test_cycles_of_band_is_the_unrounded_count():
+    from model.params import corner_parameters
+    parameters = corner_parameters("tt")
+    frequency = parameters.ring.frequency(21, 0.0)
+    assert loop.cycles_of_band(parameters, 25, 21) == pytest.approx(256 * frequency / (25 * 250e6))
+    assert loop.cycles_of_band(parameters, 20, 21) == pytest.approx(1.25 * loop.cycles_of_band(parameters, 25, 21))
+
+
+def test_steady_divider_edges_follow_ref_and_the_error():
+    divider = loop.SteadyDivider(4000, seed=3, spread_ps=30, exact_share=0.3)
+    edges = []
+    for step in range(200):
+        edges += divider(step * 2e-9, (step + 1) * 2e-9)
+    edges_ps = [edge * 1e12 for edge in edges]
+    ideal = [4000 + 4000 * index for index in range(len(edges_ps))]
+    assert len(edges_ps) == 100
+    assert max(abs(edge - want) for edge, want in zip(edges_ps, ideal)) <= 30
+    assert sum(edge == want for edge, want in zip(edges_ps, ideal)) >= 15
+
+    divider = loop.SteadyDivider(4000, seed=3, spread_ps=0)
+    divider.set_error(0.003)
+    edges = divider(0, 1e-6)
+    assert len(edges) == 249
+    assert (edges[-1] - edges[0]) / (len(edges) - 1) == pytest.approx(4.012e-9)

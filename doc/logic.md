@@ -1,0 +1,91 @@
+# Dahtex control logic
+
+The control logic (`rtl/`, top module `dahtex_ctrl`) starts the PLL, picks the band, sets the pump current from a measured Kvco and watches lock. It has three clock domains. The registers sit on an APB target clocked by PCLK. The sequencer and the lock detector run on REF. A Gray counter of DIV edges and a reference watchdog run on DIV. PRESETn resets every domain at once, and each domain leaves reset on its own clock, so every output is known after reset even with REF or DIV still. Words cross between domains only through toggle handshakes (`dahtex_bundle`), apart from the DIV count, which is read in Gray code.
+
+## Ports
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| PCLK, PRESETn | in | | APB clock, asynchronous reset (active low) |
+| PSEL, PENABLE, PWRITE, PADDR[11:0], PWDATA[31:0] | in | PCLK | APB target |
+| PRDATA[31:0], PREADY, PSLVERR | out | PCLK | PREADY is always high, PSLVERR flags an unmapped or misaligned address |
+| REF | in | | 250 MHz reference |
+| DIV | in | | divided ring clock |
+| EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the bias, pump and ring (HOLD also from the watchdog) |
+| PSEL_DIV, S[2:0] | out | REF | divider setting, N = 4(5 + PSEL_DIV) + S |
+| LOCKED | out | PCLK | the STATUS register's LOCKED bit |
+| IRQ | out | PCLK | any enabled sticky or calibration status bit |
+
+## Sequencer
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| OFF | 0 | EN low, HOLD high at STEP 0 | EN is written 1 |
+| BIAS | 1 | EN high, SETTLE high for 512 REF cycles, then low, HOLD high | START, once the 512 cycles have passed |
+| SEARCH | 2 | HOLD high at STEP 0, BAND stepped | a band is chosen (KVCO), or CAL_FAIL (FAILED) |
+| KVCO | 3 | HOLD high, STEP 1, then 2, then 0 | ICP is set (ACQUIRE), or CAL_FAIL (FAILED) |
+| ACQUIRE | 4 | HOLD low | lock (LOCKED), or 5000 REF cycles (20 us) without it (SEARCH) |
+| LOCKED | 5 | HOLD low | loss of lock (ACQUIRE), or a second loss within 1 ms of the first (SEARCH) |
+| FAILED | 6 | HOLD high at STEP 0, CAL_FAIL set | START, or a change of N |
+
+BIAS keeps SETTLE high for 512 REF cycles (2.05 us) to bypass the floor filter's resistor. That is 34 time constants of the bypassed floor at the slowest passives (60 ns), so the floor has settled before the search counts anything.
+
+The search starts at band 32 and decides one bit per step, from bit 5 down. Each step waits 64 REF cycles for the ring to settle and then counts DIV over 256 REF cycles. A count above 256 means that the ring is too fast, so the bit is kept and a slower band (a higher code) is tried below it. The result and its neighbours are then counted again, and the one nearest 256 is taken, with ties going to the lower code. When even that count is more than 13 from 256, the search ends in CAL_FAIL.
+
+KVCO holds the control at STEP 1, waits the settle time (SETTLE register, 300 REF cycles after reset) and counts DIV over 4096 REF cycles. It does the same at STEP 2. The difference of the two counts is Kvco/N in counts. It must be within 0.6 to 1.6 times the band's nominal difference from the current table, checked as 5·measured ≥ 3·nominal and 5·measured ≤ 8·nominal before anything is divided, or the calibration ends in CAL_FAIL. A difference of zero or below also fails. Otherwise the pump code is the table's code scaled by nominal/measured, rounded half up and clamped to 1..31:
+
+    ICP = (2·code·nominal + measured) div (2·measured)
+
+For example, a table entry of (16, 256) with a measured difference of 302 (Kvco 18% high) gives (8192 + 302) div 604 = 14. The control is then returned to STEP 0 and settled again for the settle time before HOLD is released. The new ICP reaches the pump only at that release, so a calibration that is restarted never leaves a wrong code behind. The search and this arithmetic are exactly those of the calibration model, and the logic bench compares them.
+
+A change of the stored N (not a rewrite of the same N) in automatic mode, from any state after BIAS, holds the loop and starts the search again. The comparison is on N itself, so PSEL 0 with S 4 and PSEL 1 with S 0 are the same N = 24. A reference loss during SEARCH or KVCO restarts the search as soon as REF is back, and START restarts it from any state after BIAS. In manual mode BAND and ICP follow the CTRL register, and the sequencer goes from BIAS (or any restart) straight to ACQUIRE.
+
+## Counting and lock
+
+DIV drives a 16-bit Gray counter in its own domain. REF samples it on its falling edge through two flip-flops. In lock every DIV edge sits within picoseconds of a REF rising edge, so the falling edge is 2 ns from any DIV edge and the count reads the same every time.
+
+Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays within 1 of its value where the four began. The running sum is DIV's phase against REF in whole cycles. Once locked, a window off by 2 or more, or the phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked on every REF cycle rather than at the end of each window, so that a 0.3% frequency error is caught within 2.7 us.
+
+The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED bit falls, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO).
+
+## Registers
+
+Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ignored on write.
+
+| Address | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x000 | CTRL | 0 | EN | RW | 0 |
+| | | 1 | START (a write of 1 starts or restarts the calibration) | W, reads 0 | 0 |
+| | | 2 | MANUAL (band and current from this register) | RW | 0 |
+| | | 13:8 | MANUAL_BAND | RW | 32 |
+| | | 20:16 | MANUAL_ICP (0 is stored as 1) | RW | 16 |
+| 0x004 | DIVIDER | 0 | PSEL | RW | 1 |
+| | | 6:4 | S (5 to 7 are stored as 4) | RW | 1 |
+| 0x008 | SETTLE | 11:0 | REF cycles of settling at each STEP | RW | 300 |
+| 0x00C | STATUS | 0 | LOCKED | RO | 0 |
+| | | 1 | LOL, loss of lock (write 1 to clear) | W1C | 0 |
+| | | 2 | REF_LOST (write 1 to clear) | W1C | 0 |
+| | | 3 | CAL_DONE | RO | 0 |
+| | | 4 | CAL_FAIL | RO | 0 |
+| | | 10:8 | STATE (codes as in the state table) | RO | 0 |
+| | | 21:16 | BAND | RO | 32 |
+| | | 28:24 | ICP | RO | 16 |
+| 0x010 | MEASURE | 15:0 | Kvco count difference, two's complement | RO | 0 |
+| | | 25:16 | count of the chosen band over 256 cycles (1023 at most) | RO | 0 |
+| 0x014 | IRQ_ENABLE | 4:1 | enables for STATUS bits 4:1 | RW | 0 |
+| 0x100 + 4·b | TABLE[b] | 4:0 | pump code of band b | RW | 0 |
+| | | 27:16 | nominal count difference of band b, over 4096 cycles at N = 25 | RW | 0 |
+
+The reset divider setting is N = 25. The table resets to zero, which fails any calibration, so firmware must write it before START. A bring-up writes the 64 table entries, DIVIDER, SETTLE if it differs from 300, then CTRL with EN and then with EN and START, and polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
+
+## Benches
+
+| Bench | Command | Result |
+|---|---|---|
+| lint | `verilator --lint-only -Wall rtl/*.sv` | no warnings |
+| reset | `python3 bench/reset/run.py` | `unknown_outputs = 0` |
+| logic | `python3 bench/logic/run.py` | one line a case, then `failures = N` |
+
+The reset test runs `dahtex_ctrl` in Icarus with REF running, held low and held high, and DIV still. It checks every output bit for X and Z during reset, after release and while reading each register.
+
+The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
