@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the whole Dahtex loop on transistors, from a preset band and control."""
+"""Model and loop benches: block runs at the corner, the phase-domain model, and the whole loop on transistors."""
 
 import argparse
 import json
@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import osc  # noqa: E402
-from model import measure, spice  # noqa: E402
+from model import calibration, events, measure, spice  # noqa: E402
+from model import loop as transfer  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -27,12 +27,8 @@ TIMING_RUN = 10e-9
 # held runs: the ring is timed once the output buffer's self-bias has settled
 HOLD_RUN = 16e-9
 HOLD_WINDOW = (10e-9, 16e-9)
-LADDER = {0: 0.0, 1: 0.1, 2: -0.1}
-
-# loop design point: 2.0 GHz/V differential against 75 uA a source at code 16
-NOMINAL_KVCO = 2.0e9
-NOMINAL_CODE = 16
-NOMINAL_CURRENT = 75e-6
+LADDER = calibration.STEP_VOLTS
+STEPS = (0, 1, 2)
 
 # With the default abstol and no shunt, the operating point and the transient stall on the
 # bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
@@ -178,23 +174,6 @@ def read_loop(folder, output=True):
     return {"time": time_axis, **dict(zip(names, vectors))}
 
 
-def oscillator(corner, folder):
-    """Band, control offset and gain for N * fREF, from the oscillator bench's own deck."""
-    target = DIVIDE * REFERENCE_HZ / 1e9
-    centres = osc.sweep(corner, osc.BANDS, [0.0], folder / "osc")
-    below = [band for band in osc.BANDS if centres[band, 0.0] <= target]
-    if not below or below[0] == 0 and centres[0, 0.0] < target * 0.95:
-        raise spice.SimulationError(f"no band is centred near {target} GHz at {corner}")
-    # the fastest band whose centre lies below the target keeps the lock point above centre
-    band = min(below, key=lambda candidate: target - centres[candidate, 0.0])
-    controls = (-0.1, 0.1)
-    table = osc.sweep(corner, [band], controls, folder / "osc")
-    frequencies = [table[band, control] * 1e9 for control in controls]
-    gain = measure.kvco(frequencies, controls)
-    vdiff = (target * 1e9 - centres[band, 0.0] * 1e9) / gain
-    return band, vdiff, gain, centres[band, 0.0]
-
-
 PUMP_DECK = """* Dahtex pump current
 {header}{netlist}{options}
 vdd vdd 0 {{vdd}}
@@ -218,9 +197,9 @@ print (i(voutp)-i(voutn))/2
 def held_oscillator(corner, setup, folder):
     """Ring frequency and control in the whole loop, held by HOLD at STEP 0, 1 and 2.
 
-    This is how the calibration measures the ring: the pump is off and the ladder holds
-    the filter, so the ring runs with the loop's own loads and solver settings. Returns the
-    frequency and control at STEP 0 and the gain from STEP 1 and 2.
+    This is how the calibration sees the ring: the pump is off and the ladder holds the
+    filter, so the ring runs with the loop's own loads and solver settings. Returns
+    {step: (frequency, control)}.
     """
     vdd = spice.corners()[corner]["vdd"]
 
@@ -238,8 +217,22 @@ def held_oscillator(corner, setup, folder):
         return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control
 
     with ThreadPoolExecutor(max_workers=spice.pool_size(3)) as pool:
-        (middle, centre), (high, upper), (low, lower) = pool.map(held, (0, 1, 2))
-    return middle, centre, measure.kvco([low, middle, high], [lower, centre, upper])
+        return dict(zip(STEPS, pool.map(held, STEPS)))
+
+
+def held_code(held, band, divide, table):
+    """Count difference, and the ICP code that the logic sets from it, for held STEP 1 and 2 frequencies.
+
+    The counts are those of the logic's 4096-cycle windows on a ring that runs steadily at the
+    held frequency. A difference outside the plausible window raises, as CAL_FAIL stops the logic.
+    """
+    code, nominal = table[band]
+    counts = [calibration.divided_count(held[step][0], divide, calibration.COUNT_CYCLES) for step in (1, 2)]
+    difference = counts[0] - counts[1]
+    if not calibration.plausible(nominal, difference):
+        raise spice.SimulationError(f"count difference {difference} against {nominal} nominal for band {band}: "
+                                    "the calibration would end in CAL_FAIL")
+    return difference, calibration.scaled_code(code, nominal, difference)
 
 
 def pump_current(corner, code, vdiff, folder):
@@ -259,12 +252,6 @@ def pump_current(corner, code, vdiff, folder):
     if current <= 0:
         raise spice.SimulationError(f"pump current at code {code} is {current * 1e6:.2f} uA: UP must charge OUTP")
     return current
-
-
-def pump_code(gain, current_at_nominal):
-    """ICP code that puts Kvco * Icp at the design point, as the calibration will."""
-    wanted = NOMINAL_KVCO * NOMINAL_CURRENT / gain
-    return max(1, min(31, round(NOMINAL_CODE * wanted / current_at_nominal)))
 
 
 def first_divided_edge(corner, setup, folder):
@@ -309,32 +296,58 @@ def loop_figures(waves, vdd):
     return figures, errors
 
 
+def ring_model(frequency, control, gain):
+    """A model ring whose every band runs as the measured one: frequency at a control, and its gain."""
+    centre = frequency - gain * control
+    return events.Ring([centre] * calibration.BANDS, [gain] * calibration.BANDS)
+
+
+def loop_parameters(corner, ring, slope, code, sides, ladder_ohms=1e3):
+    """The model's loop from block runs: the pump's charge slope at its code and the filter as netlisted."""
+    resistor, c1, c2 = sides["p"]
+    return events.LoopParameters(ring=ring, pump_amps_per_code=slope["slope_amps"] / code, resistor_ohms=resistor,
+                                 c1_farads=c1, c2_farads=c2, ladder_ohms=ladder_ohms, overlap_s=slope["overlap_s"],
+                                 temperature_k=spice.corners()[corner]["temp"] + 273.15)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def closed_loop(corner, folder, swap="all"):
-    """Preset band, control and pump code from block runs at the corner, then the loop from a 200 ps lead."""
+    """Band from the logic's search, code from the held counts, then the loop from a 200 ps lead.
+
+    The model runs the same loop from the transistor run's own start, with the held ring, the
+    pump's charge slope at the chosen code and the filter as netlisted, and the two phase-error
+    sequences are compared.
+    """
+    from bench import blocks
+
     vdd = spice.corners()[corner]["vdd"]
-    band, vdiff, gain, centre = oscillator(corner, folder)
-    print(f"band = {band}")
-    print(f"band_centre_ghz = {centre:.4f}")
-    print(f"osc_vdiff_v = {vdiff:.4f}")
-    print(f"osc_kvco_ghz_per_v = {gain / 1e9:.4f}")
+    target = DIVIDE * REFERENCE_HZ
+    band, count = blocks.search(corner, DIVIDE, folder)
+    centre = blocks.ring_frequency(corner, band, 0.0, folder)
+    print_figures({"band": band, "search_count": count, "band_centre_ghz": centre / 1e9})
 
-    # the behavioural ring keeps the oscillator bench's fit; the transistor ring is measured in place
+    # The behavioural ring keeps the oscillator bench's deck; the transistor ring is held in place.
+    setup = {"swap": swap, "band": band, "code": calibration.load_table()[band][0], "vdiff": 0.0}
     if swap == "all":
-        setup = {"swap": swap, "band": band, "code": NOMINAL_CODE, "vdiff": vdiff, "gain": gain, "centre": centre * 1e9}
-        held, control, gain = held_oscillator(corner, setup, folder)
-        vdiff = control + (DIVIDE * REFERENCE_HZ - held) / gain
-        print(f"held_ghz = {held / 1e9:.4f}")
-        print(f"held_vdiff_v = {control:.4f}")
-    print(f"preset_vdiff_v = {vdiff:.4f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+        held = held_oscillator(corner, setup, folder)
+    else:
+        held = {step: (blocks.ring_frequency(corner, band, LADDER[step], folder), LADDER[step]) for step in STEPS}
+    frequency, control = held[0]
+    gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    vdiff = control + (target - frequency) / gain
+    difference, code = held_code(held, band, DIVIDE, calibration.load_table())
+    setup.update(code=code, vdiff=vdiff, gain=gain, centre=frequency - gain * control)
+    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "kvco_ghz_per_v": gain / 1e9,
+                   "preset_vdiff_v": vdiff, "count_difference": difference, "icp_code": code})
 
-    nominal = pump_current(corner, NOMINAL_CODE, vdiff, folder)
-    code = pump_code(gain, nominal)
-    current = pump_current(corner, code, vdiff, folder)
-    print(f"icp_code16_ua = {nominal * 1e6:.3f}")
-    print(f"icp_code = {code}")
-    print(f"icp_ua = {current * 1e6:.3f}")
-    setup = {"swap": swap, "band": band, "code": code, "vdiff": vdiff, "gain": gain, "centre": centre * 1e9}
+    slope = blocks.charge_slope(corner, code, vdiff, folder)
+    sides = blocks.filter_values(corner, folder)
+    print_figures({"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_dc_ua": slope["dc_amps"] * 1e6,
+                   "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12})
 
     # the first 10 ns time the run and place REF 200 ps ahead of DIV's first edge
     divided_edge, seconds = first_divided_edge(corner, setup, folder)
@@ -343,15 +356,147 @@ def closed_loop(corner, folder, swap="all"):
         raise spice.SimulationError(f"DIV's first edge at {divided_edge * 1e12:.0f} ps leaves no room for REF ahead of it")
     stop = reference_start + REFERENCE_CYCLES * PERIOD + 0.5e-9
     minutes = seconds / 60 * stop / TIMING_RUN
-    print(f"timing_run_s = {seconds:.1f}")
-    print(f"extrapolated_minutes = {minutes:.1f}")
+    print_figures({"timing_run_s": seconds, "extrapolated_minutes": minutes})
 
     began = time.monotonic()
     simulate(loop_deck(corner, setup, reference_start, stop), folder / "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
     figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd)
     (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
+
+    # the model from the transistor run's own start
+    parameters = loop_parameters(corner, ring_model(frequency, control, gain), slope, code, sides)
+    modelled = events.lock_transient(parameters, band, code, DIVIDE, vdiff, lead=errors[0], cycles=errors.size)
+    (folder / "model_phase_errors.json").write_text(json.dumps([error * 1e12 for error in modelled]))
+    figures["match_error_pct"] = measure.match_error_pct(modelled, errors)
+    figures["model_held_cycles"] = measure.held_cycles(modelled, HELD_LIMIT)
     return figures
+
+
+MODEL_DIVIDES = (20, 25, 28)
+
+
+def calibrated(corner, divide, steps, table, folder):
+    """The band and code that the logic's search and KVCO counts give at one N, from oscillator runs."""
+    from bench import blocks
+
+    band, count = blocks.search(corner, divide, folder)
+    if abs(count - calibration.SEARCH_CYCLES) > calibration.SEARCH_REACH_COUNTS:
+        raise spice.SimulationError(f"N = {divide}: the nearest band counts {count} of {calibration.SEARCH_CYCLES}, "
+                                    "so the search would end in CAL_FAIL")
+    held = {step: (blocks.ring_frequency(corner, band, steps[step], folder), steps[step]) for step in STEPS}
+    difference, code = held_code(held, band, divide, table)
+    gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    return {"divide": divide, "band": band, "count": count, "difference": difference, "code": code,
+            "centre_hz": held[0][0] - gain * held[0][1], "gain_hz_per_v": gain}
+
+
+def model_bench(corner, folder):
+    """Block runs at the corner, then the model's bandwidth, peaking, jitter and relock.
+
+    The band and code at each N are the ones that the logic's search and calibration would
+    choose on this ring, counted at the ladder's actual voltages. The pump enters through its
+    charge slope at the N = 25 code, scaled by code for the others.
+    """
+    from bench import blocks
+    from model import noise
+
+    table = calibration.load_table()
+    sides = blocks.filter_values(corner, folder)
+    resistor, c1, c2 = sides["p"]
+    ladder = blocks.ladder(corner, folder)
+    steps = ladder["volts"]
+    settings = {divide: calibrated(corner, divide, steps, table, folder) for divide in MODEL_DIVIDES}
+    nominal = settings[calibration.NOMINAL_DIVIDE]
+    slope = blocks.charge_slope(corner, nominal["code"], 0.0, folder)
+    per_code = slope["slope_amps"] / nominal["code"]
+    figures = {"r_ohms": resistor, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "ladder_ohms": ladder["ohms"],
+               "step1_v": steps[1], "step2_v": steps[2], "icp_slope_ua": slope["slope_amps"] * 1e6,
+               "icp_dc_ua": slope["dc_amps"] * 1e6, "slope_over_dc": slope["slope_amps"] / slope["dc_amps"],
+               "overlap_ps": slope["overlap_s"] * 1e12}
+
+    # loop transfer at each N with the calibrated code
+    rows = []
+    for divide, setting in settings.items():
+        loop = transfer.Loop(pump_amps=setting["code"] * per_code, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
+                             kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+        rows.append((divide, transfer.bandwidth_hz(loop), transfer.peaking_db(loop)))
+        figures.update({f"band_n{divide}": setting["band"], f"icp_code_n{divide}": setting["code"],
+                        f"count_difference_n{divide}": setting["difference"],
+                        f"kvco_ghz_per_v_n{divide}": setting["gain_hz_per_v"] / 1e9,
+                        f"bw_mhz_n{divide}": rows[-1][1] / 1e6, f"peaking_db_n{divide}": rows[-1][2]})
+    figures["bw_mhz"] = worst_bandwidth([row[1] for row in rows], 8e6, 16e6) / 1e6
+    figures["peaking_db"] = max(row[2] for row in rows)
+
+    # relock at every N, the worst printed
+    relocks = []
+    for divide, setting in settings.items():
+        ring = events.Ring([setting["centre_hz"]] * calibration.BANDS, [setting["gain_hz_per_v"]] * calibration.BANDS)
+        parameters = events.LoopParameters(ring=ring, pump_amps_per_code=per_code, resistor_ohms=resistor, c1_farads=c1,
+                                           c2_farads=c2, ladder_ohms=ladder["ohms"], ladder_volts=dict(steps),
+                                           overlap_s=slope["overlap_s"],
+                                           temperature_k=spice.corners()[corner]["temp"] + 273.15)
+        relocks.append(events.relock_time(parameters, setting["band"], setting["code"], divide))
+    figures["relock_us"] = max(relocks) * 1e6
+    figures["relock_worst_n"] = MODEL_DIVIDES[int(np.argmax(relocks))]
+
+    figures.update(jitter_budget(corner, nominal, per_code, (resistor, c1, c2), slope, folder))
+    return figures
+
+
+def jitter_budget(corner, setting, per_code, filter_sides, slope, folder):
+    """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
+
+    An estimate from simulated sensitivities and device noise: the ring's impulse sensitivity
+    from charge kicks with its stage noise from .noise over the cycle, the V2I and bias into
+    IRING, both filter resistors, the pump during its overlap, and the PFD's and divider's edge
+    jitter. The reference is taken as noiseless, and the kit's model cards leave flicker at
+    BSIM-CMG's defaults. The spectra are written to phase_noise.json for the datasheet's plot.
+    """
+    from bench import blocks
+    from model import noise
+
+    band, divide, code = setting["band"], setting["divide"], setting["code"]
+    resistor, c1, c2 = filter_sides
+    kelvin = spice.corners()[corner]["temp"] + 273.15
+    isf = blocks.ring_isf(corner, band, 0.0, folder)
+    v2i = blocks.v2i_noise(corner, 0.0, folder, band)
+    pump = blocks.pump_noise(corner, code, folder)
+    edges = blocks.edge_jitter(corner, folder)
+
+    frequency = noise.grid()
+    ring = noise.ring_phase_noise(frequency, isf["isf_rad_per_c"], isf["white_a2_per_hz"], isf["flicker_a2"])
+    bias = noise.current_phase_noise(frequency, noise.on_grid(frequency, v2i["frequency_hz"], v2i["psd_a2_per_hz"]),
+                                     v2i["gain_hz_per_amp"])
+    resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["gain_hz_per_v"], kelvin)
+    pump_amps = code * per_code
+    pumped = noise.pump_input_noise(frequency, noise.on_grid(frequency, pump["frequency_hz"], pump["psd_a2_per_hz"]),
+                                    slope["overlap_s"], pump_amps, REFERENCE_HZ)
+    loop = transfer.Loop(pump_amps=pump_amps, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
+                         kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+    budget = noise.closed_loop(loop, frequency,
+                               at_ring={"ring": ring, "v2i_bias": bias, "filter_resistors": resistors},
+                               at_input={"pump": pumped,
+                                         "pfd": noise.edge_input_noise(frequency, edges["pfd_s"], REFERENCE_HZ),
+                                         "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)})
+    (Path(folder) / "phase_noise.json").write_text(json.dumps({
+        "corner": corner, "divide": divide, "frequency_hz": frequency.tolist(),
+        "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist()},
+        "closed_loop": {name: spectrum.tolist() for name, spectrum in budget.spectra.items()},
+        "total": budget.total.tolist()}))
+
+    figures = {"jitter_ps": budget.jitter_s * 1e12,
+               "ring_fom_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["ring_power_w"]),
+               "ring_l1mhz_dbc": float(noise.phase_noise_dbc(np.interp(6.0, np.log10(frequency), ring))),
+               "ring_power_uw": isf["ring_power_w"] * 1e6, "pfd_jitter_fs": edges["pfd_s"] * 1e15,
+               "divider_jitter_fs": edges["divider_s"] * 1e15}
+    figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
+    return figures
+
+
+def worst_bandwidth(bandwidths, low, high):
+    """The bandwidth nearest to leaving low to high, or beyond it furthest."""
+    return min(bandwidths, key=lambda bandwidth: min(bandwidth - low, high - bandwidth))
 
 
 def behavioural_loop(corner, folder):
@@ -367,6 +512,8 @@ def behavioural_loop(corner, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=("model", "loop"), default="loop",
+                        help="block runs and the model alone, or going on to the transistor loop and the comparison")
     parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
     parser.add_argument("--behavioural", action="store_true", help="the loop on behavioural blocks")
     parser.add_argument("--swap", choices=sorted(SWAPS), default="all",
@@ -374,15 +521,19 @@ def main():
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
     name = corner if arguments.swap == "all" else f"{corner}-{arguments.swap}"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / name)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / arguments.bench / name)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures = behavioural_loop(corner, folder) if arguments.behavioural else closed_loop(corner, folder, arguments.swap)
-    except (spice.SimulationError, ValueError) as error:
-        sys.exit(f"loop: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if not arguments.behavioural and arguments.swap == "all" and "spur_dbc" not in figures:
+        if arguments.bench == "model":
+            figures = model_bench(corner, folder)
+        elif arguments.behavioural:
+            figures = behavioural_loop(corner, folder)
+        else:
+            figures = closed_loop(corner, folder, arguments.swap)
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        sys.exit(f"{arguments.bench}: {error}")
+    print_figures(figures)
+    if arguments.bench == "loop" and not arguments.behavioural and arguments.swap == "all" and "spur_dbc" not in figures:
         print(f"loop: held {figures['held_cycles']} cycles, too few for a spur and power window", file=sys.stderr)
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from finished bench runs: tuning curves and the lock transient."""
+"""Datasheet plots from finished bench runs: tuning curves, the lock transient and the phase noise by source."""
 
 import argparse
 import json
@@ -49,7 +49,11 @@ def lock(loop_folder, vdd, corner, destination):
     time_axis, (ref, div, _, vcp, vcn, _) = measure.read_wrdata(folder / "loop" / "loop.txt", 6)
     errors = np.array(json.loads((folder / "phase_errors.json").read_text()))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=False)
-    top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8)
+    top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8, label="transistors")
+    modelled = folder / "model_phase_errors.json"
+    if modelled.exists():
+        top.plot(np.arange(len(errors)), json.loads(modelled.read_text()), linewidth=0.8, label="model")
+        top.legend()
     top.axhspan(-10, 10, color="0.9", zorder=0)
     top.set_xlabel("reference cycle")
     top.set_ylabel("phase error (ps)")
@@ -62,10 +66,27 @@ def lock(loop_folder, vdd, corner, destination):
     fig.savefig(destination)
 
 
+def phase_noise(model_folder, corner, destination):
+    budget = json.loads((Path(model_folder) / "phase_noise.json").read_text())
+    frequency = np.array(budget["frequency_hz"])
+    fig, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for name, spectrum in budget["closed_loop"].items():
+        axis.semilogx(frequency, 10 * np.log10(np.maximum(np.array(spectrum), 1e-30) / 2), linewidth=0.8, label=name)
+    axis.semilogx(frequency, 10 * np.log10(np.array(budget["total"]) / 2), color="black", linewidth=1.4, label="total")
+    axis.set_ylim(bottom=-160)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']} (model estimate)", fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(destination)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--osc", help="printed output of bench/osc.py")
     parser.add_argument("--loop", help="run folder of bench/loop.py")
+    parser.add_argument("--model", help="run folder of bench/loop.py --bench model")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     arguments = parser.parse_args()
@@ -73,6 +94,8 @@ def main():
         tuning(arguments.osc, arguments.corner, HERE / "plots" / f"tuning_{arguments.corner}.png")
     if arguments.loop:
         lock(arguments.loop, arguments.vdd, arguments.corner, HERE / "plots" / f"lock_{arguments.corner}.png")
+    if arguments.model:
+        phase_noise(arguments.model, arguments.corner, HERE / "plots" / f"phase_noise_{arguments.corner}.png")
 
 
 if __name__ == "__main__":

@@ -36,20 +36,57 @@ def synthetic_run(divided_offsets, modulation=0.0, current=-1e-3):
             "vcp": np.zeros_like(time_axis), "vcn": np.zeros_like(time_axis), "current": np.full_like(time_axis, current)}
 
 
-def test_pump_code_at_design_point():
-    assert loop.pump_code(2.0e9, 75e-6) == 16
+def held_steps(high, low, middle=6.25e9):
+    return {0: (middle, 0.0), 1: (high, 0.1), 2: (low, -0.1)}
 
 
-def test_pump_code_follows_gain_and_current():
-    assert loop.pump_code(4.0e9, 75e-6) == 8
-    assert loop.pump_code(2.0e9, 150e-6) == 8
-    assert loop.pump_code(1.6e9, 75e-6) == 20
-    assert loop.pump_code(2.5e9, 75e-6) == 13
+def test_held_code_follows_the_logic():
+    table = [(16, 262)] * 64
+    # 2.0 GHz/V over 0.2 V at N = 25: 262 counts, the table's own
+    difference, code = loop.held_code(held_steps(6.45e9, 6.05e9), 21, 25, table)
+    assert difference == 263
+    assert code == 16
 
 
-def test_pump_code_saturates():
-    assert loop.pump_code(0.5e9, 75e-6) == 31
-    assert loop.pump_code(100e9, 75e-6) == 1
+def test_held_code_scales_inversely_with_the_difference():
+    table = [(16, 262)] * 64
+    difference, code = loop.held_code(held_steps(6.40e9, 6.10e9), 21, 25, table)
+    assert difference == 197
+    assert code == 21
+    difference, code = loop.held_code(held_steps(6.55e9, 5.95e9), 21, 25, table)
+    assert difference == 393
+    assert code == 11
+
+
+def test_held_code_needs_the_upper_step_faster():
+    table = [(16, 262)] * 64
+    with pytest.raises(loop.spice.SimulationError, match="CAL_FAIL"):
+        loop.held_code(held_steps(6.05e9, 6.45e9), 21, 25, table)
+
+
+def test_held_code_refuses_an_implausible_difference():
+    table = [(16, 262)] * 64
+    with pytest.raises(loop.spice.SimulationError, match="CAL_FAIL"):
+        loop.held_code(held_steps(6.35e9, 6.15e9), 21, 25, table)
+
+
+def test_worst_bandwidth_is_the_one_nearest_a_limit():
+    assert loop.worst_bandwidth([11e6, 15e6, 9.5e6], 8e6, 16e6) == 15e6
+    assert loop.worst_bandwidth([9.5e6, 15e6, 11e6], 8e6, 16e6) == 15e6
+    assert loop.worst_bandwidth([12e6, 8.5e6], 8e6, 16e6) == 8.5e6
+    assert loop.worst_bandwidth([8.5e6, 12e6], 8e6, 16e6) == 8.5e6
+
+
+def test_worst_bandwidth_outside_the_limits():
+    assert loop.worst_bandwidth([17e6, 12e6, 7.5e6], 8e6, 16e6) == 17e6
+    assert loop.worst_bandwidth([7.0e6, 12e6, 16.5e6], 8e6, 16e6) == 7.0e6
+
+
+def test_ring_model_runs_at_the_held_frequency():
+    ring = loop.ring_model(6.3e9, 0.05, 2.0e9)
+    assert ring.frequency(0, 0.05) == pytest.approx(6.3e9)
+    assert ring.frequency(63, 0.0) == pytest.approx(6.2e9)
+    assert ring.frequency(21, -0.05) == pytest.approx(6.2e9 - 0.1e9)
 
 
 def test_held_cycles_from_settling_trace():

@@ -1,0 +1,491 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import blocks  # noqa: E402
+from model import spice  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+SLOPE_TEXT = "* pump slope\n" + blocks.SLOPE_PARAMETERS + "\n.param period=4n\n.tran 1p 10n\n.end\n"
+
+
+# Log parsing
+
+def test_required_reads_named_values():
+    found = spice.values((CASES / "blocks_ladder.log").read_text())
+    assert blocks.required(found, ["ladder_v", "ladder_ohms"], "ladder") == [0.103358, 678.244]
+
+
+@pytest.mark.parametrize("case", ["blocks_slope_garbled.log", "blocks_slope_missing.log", "blocks_slope_nan.log"])
+def test_bad_slope_logs_fail(case):
+    found = spice.values((CASES / case).read_text())
+    with pytest.raises(spice.SimulationError):
+        blocks.required(found, ["charge_fc", "overlap_ps"], case)
+
+
+# Pump charge slope
+
+def test_slope_deck_sets_the_parameter_line():
+    deck = blocks.slope_deck(SLOPE_TEXT, -100e-12, 0.05, 21)
+    assert deck.split("\n")[1] == ".param offset=-1.000000e-10 vdiff=0.050000 code=21"
+    assert deck.split("\n")[2] == ".param period=4n"
+
+
+@pytest.mark.parametrize("text", [
+    "* pump slope\n.param offset=0 vdiff=0 code=16\n.end\n",
+    "* pump slope\n.param period=4n\n" + blocks.SLOPE_PARAMETERS + "\n.end\n",
+    "* pump slope",
+])
+def test_slope_deck_without_its_line_fails(text):
+    with pytest.raises(ValueError):
+        blocks.slope_deck(text, 20e-12, 0.0, 16)
+
+
+def test_slope_deck_rejects_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        blocks.slope_deck(SLOPE_TEXT, 20e-12, 0.0, 32)
+
+
+def test_charge_fit_known_line():
+    offsets = np.array(blocks.SLOPE_OFFSETS)
+    slope, at_zero = blocks.charge_fit(offsets, 75e-6 * offsets + 0.4e-15)
+    assert slope == pytest.approx(75e-6, rel=1e-9)
+    assert at_zero == pytest.approx(0.4e-15, rel=1e-9)
+
+
+def test_charge_fit_is_least_squares():
+    # equal and opposite errors at +-20 ps leave the slope from the outer points
+    offsets = np.array(blocks.SLOPE_OFFSETS)
+    charges = 80e-6 * offsets + np.array([0.0, 0.3e-15, -0.3e-15, 0.0])
+    slope, _ = blocks.charge_fit(offsets, charges)
+    deviation = offsets - offsets.mean()
+    assert slope == pytest.approx(80e-6 + np.sum(deviation * [0.0, 0.3e-15, -0.3e-15, 0.0]) / np.sum(deviation ** 2))
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([20e-12], [1e-15]),
+    ([20e-12, 20e-12], [1e-15, 2e-15]),
+    ([-20e-12, 20e-12], [1e-15, math.nan]),
+    ([-20e-12, 20e-12, 100e-12], [1e-15, 2e-15]),
+])
+def test_charge_fit_bad_input_fails(offsets, charges):
+    with pytest.raises(ValueError):
+        blocks.charge_fit(offsets, charges)
+
+
+def fake_slope_runs(monkeypatch, tmp_path, current, at_zero, overlap_ps=23.0, drop=None):
+    """charge_slope on a pump of known slope, with the ngspice runs replaced by their logs."""
+    deck = tmp_path / "cp_slope.sp"
+    deck.write_text(SLOPE_TEXT)
+    monkeypatch.setattr(blocks, "SLOPE_DECK", deck)
+
+    def run(text, folder, name, minutes):
+        offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
+        lines = [f"charge_fc = {(current * offset + at_zero) * 1e15:.6g}", f"overlap_ps = {overlap_ps}"]
+        return "No. of Data Rows : 100\n" + "\n".join(line for line in lines if not (drop and line.startswith(drop)))
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks.loop, "pump_current", lambda corner, code, vdiff, folder: 75e-6)
+
+
+def test_charge_slope_from_logs(monkeypatch, tmp_path):
+    fake_slope_runs(monkeypatch, tmp_path, 90e-6, 0.2e-15)
+    result = blocks.charge_slope("tt", 16, 0.0, tmp_path)
+    assert result["slope_amps"] == pytest.approx(90e-6, rel=1e-4)
+    assert result["dc_amps"] == 75e-6
+    assert result["charge_at_zero"] == pytest.approx(0.2e-15, rel=1e-3)
+    assert result["overlap_s"] == pytest.approx(23e-12)
+
+
+def test_charge_slope_of_the_wrong_sign_fails(monkeypatch, tmp_path):
+    fake_slope_runs(monkeypatch, tmp_path, -90e-6, 0.0)
+    with pytest.raises(spice.SimulationError):
+        blocks.charge_slope("tt", 16, 0.0, tmp_path)
+
+
+def test_charge_slope_with_a_missing_line_fails(monkeypatch, tmp_path):
+    fake_slope_runs(monkeypatch, tmp_path, 90e-6, 0.0, drop="overlap_ps")
+    with pytest.raises(spice.SimulationError):
+        blocks.charge_slope("tt", 16, 0.0, tmp_path)
+
+
+# Filter and ladder
+
+def test_filter_values_from_log(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: (CASES / "blocks_filter.log").read_text())
+    values = blocks.filter_values("ss", tmp_path)
+    assert values["p"] == (5040.0, 3.84e-11, 4.8e-13)
+    assert values["n"] == (5040.0, 3.84e-11, 4.8e-13)
+
+
+def test_filter_values_with_a_missing_value_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: (CASES / "blocks_filter_missing.log").read_text())
+    with pytest.raises(spice.SimulationError):
+        blocks.filter_values("ss", tmp_path)
+
+
+def test_ladder_takes_the_largest_resistance(monkeypatch, tmp_path):
+    answers = {0: (0.0, 500.0, 1200.0), 1: (0.1, 700.0, 1100.0), 2: (-0.1, 650.0, 1150.0)}
+
+    def run(text, folder, name, minutes):
+        volts, ohms, single = answers[int(name[-1])]
+        return f"ladder_v = {volts}\nladder_ohms = {ohms}\nladder_single_ohms = {single}\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    result = blocks.ladder("tt", tmp_path)
+    assert result["volts"] == {0: 0.0, 1: 0.1, 2: -0.1}
+    assert result["ohms"] == 700.0
+    assert result["single_ohms"] == 1200.0
+
+
+# Ring frequency, search and gain
+
+def test_ring_frequency_is_memoised(monkeypatch, tmp_path):
+    calls = []
+
+    def run_job(corner, bands, vdiff, folder):
+        calls.append((bands[0], vdiff))
+        return {bands[0]: (6.25, 400.0, 100.0)}
+
+    monkeypatch.setattr(blocks.osc, "run_job", run_job)
+    monkeypatch.setattr(blocks, "_frequencies", {})
+    assert blocks.ring_frequency("tt", 21, 0.0, tmp_path) == pytest.approx(6.25e9)
+    assert blocks.ring_frequency("tt", 21, 0.0, tmp_path) == pytest.approx(6.25e9)
+    blocks.ring_frequency("tt", 21, 0.1, tmp_path)
+    assert calls == [(21, 0.0), (21, 0.1)]
+
+
+def test_ring_frequency_rejects_a_bad_result(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.osc, "run_job", lambda corner, bands, vdiff, folder: {bands[0]: (math.nan, 0.0, 0.0)})
+    monkeypatch.setattr(blocks, "_frequencies", {})
+    with pytest.raises(spice.SimulationError):
+        blocks.ring_frequency("tt", 3, 0.0, tmp_path)
+
+
+def test_search_finds_the_band_nearest_the_target(monkeypatch, tmp_path):
+    # band b runs at 11 GHz / (1 + 0.0424 b): band 18 is 6.26 GHz, nearest 6.25 GHz
+    visited = []
+
+    def frequency(corner, band, vdiff, folder):
+        visited.append(band)
+        return 11e9 / (1 + 0.0424 * band)
+
+    monkeypatch.setattr(blocks, "ring_frequency", frequency)
+    band, count = blocks.search("tt", 25, tmp_path)
+    assert band == 18
+    assert count == math.floor(256 * 11e9 / (1 + 0.0424 * 18) / 6.25e9)
+    assert len(set(visited)) <= 9
+
+
+def test_gain_known_answer_and_order():
+    assert blocks.gain([6.45e9, 6.05e9], [0.1, -0.1]) == pytest.approx(2.0e9)
+    with pytest.raises(ValueError):
+        blocks.gain([6.05e9, 6.45e9], [-0.1, 0.1])
+    with pytest.raises(ValueError):
+        blocks.gain([6.05e9, 6.45e9], [0.1, -0.1])
+    with pytest.raises(ValueError):
+        blocks.gain([6.45e9, 6.05e9], [0.1, 0.095])
+
+
+def test_kvco_uses_the_measured_steps(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ring_frequency", lambda corner, band, vdiff, folder: 6.25e9 + 2.2e9 * vdiff)
+    assert blocks.kvco("tt", 21, {0: 0.0, 1: 0.1034, 2: -0.0912}, tmp_path) == pytest.approx(2.2e9)
+
+
+# Impulse sensitivity
+
+def phase_oscillator(isf, kicks, charge, period=160e-12, cycles=120, drift=0.0, settle_noise=0.0):
+    """Rising edges of an oscillator whose phase jumps by isf(phase) * charge at each kick, and the kicks' phases.
+
+    The phase is counted from a rising edge. drift adds a slow quadratic to the edge times,
+    and settle_noise disturbs the two edges after each kick, which the fit must leave out.
+    """
+    omega = 2 * np.pi / period
+    offset = 0.0
+    edges, phases = [], []
+    kicks = sorted(kicks)
+    pending = list(kicks)
+    for number in range(cycles):
+        edge = (2 * np.pi * number - offset) / omega
+        while pending and pending[0] < edge:
+            kick = pending.pop(0)
+            phase = np.mod(omega * kick + offset, 2 * np.pi)
+            phases.append(phase)
+            offset += isf(phase) * charge
+            edge = (2 * np.pi * number - offset) / omega
+        edges.append(edge + drift * number ** 2)
+    edges = np.array(edges)
+    if settle_noise:
+        for kick in kicks:
+            after = np.searchsorted(edges, kick)
+            edges[after:after + 2] += settle_noise * np.array([1.0, -0.5])
+    return edges, np.array(phases)
+
+
+def isf_shape(phase):
+    return 1e14 * np.sin(phase) + 3e13
+
+
+def kick_times(period=160e-12, count=15, spacing=5):
+    return np.array([(4 + spacing * index + (index + 0.5) / count) * period for index in range(count)])
+
+
+def test_isf_recovers_a_known_function():
+    period, charge = 160e-12, 2e-15
+    kicks = kick_times(period)
+    edges, true_phases = phase_oscillator(isf_shape, kicks, charge, period, drift=2e-17, settle_noise=0.5e-12)
+    shifts, periods, previous = blocks.kick_shifts(edges, kicks)
+    phases, isf = blocks.isf_from_shifts(kicks, shifts, periods, previous, charge)
+    assert np.ptp(true_phases) > 4
+    assert phases == pytest.approx(true_phases, abs=0.012)
+    assert isf == pytest.approx(isf_shape(true_phases), rel=0.01, abs=1e12)
+
+
+def test_isf_sign_and_scale_at_a_steep_edge():
+    # A node rising at 3 mV/ps through 40 fF: 2 fC lifts it 50 mV, so it crosses 16.7 ps early,
+    # which is +2 pi * 16.7 / 160 rad for 2 fC.
+    period, charge, capacitance, slope = 160e-12, 2e-15, 40e-15, 3e-3 / 1e-12
+    early = charge / capacitance / slope
+    edges = np.arange(40) * period
+    kick = 20.3 * period
+    edges[21:] -= early
+    shifts, periods, previous = blocks.kick_shifts(edges, [kick])
+    phases, isf = blocks.isf_from_shifts([kick], shifts, periods, previous, charge)
+    assert shifts[0] == pytest.approx(-early)
+    assert phases[0] == pytest.approx(2 * np.pi * 0.3)
+    assert isf[0] == pytest.approx(2 * np.pi * early / period / charge)
+    assert isf[0] > 0
+
+
+def test_isf_of_a_negative_charge_flips_sign():
+    period = 160e-12
+    kicks = kick_times(period)
+    edges, true_phases = phase_oscillator(isf_shape, kicks, -2e-15, period)
+    shifts, periods, previous = blocks.kick_shifts(edges, kicks)
+    _, isf = blocks.isf_from_shifts(kicks, shifts, periods, previous, -2e-15)
+    _, wrong = blocks.isf_from_shifts(kicks, shifts, periods, previous, 2e-15)
+    assert isf == pytest.approx(isf_shape(true_phases), rel=0.01, abs=1e12)
+    assert np.allclose(isf, -wrong)
+
+
+def test_kicks_too_close_fail():
+    period = 160e-12
+    kicks = kick_times(period, count=10, spacing=3)
+    edges, _ = phase_oscillator(isf_shape, kicks, 2e-15, period)
+    with pytest.raises(ValueError):
+        blocks.kick_shifts(edges, kicks)
+
+
+def test_kick_beyond_the_edges_fails():
+    edges = np.arange(30) * 160e-12
+    with pytest.raises(ValueError):
+        blocks.kick_shifts(edges, [27.5 * 160e-12])
+    with pytest.raises(ValueError):
+        blocks.kick_shifts(edges[::-1], [10.5 * 160e-12])
+
+
+def test_isf_rejects_zero_charge():
+    with pytest.raises(ValueError):
+        blocks.isf_from_shifts([1e-9], [1e-12], [160e-12], [0.95e-9], 0.0)
+
+
+def test_kick_schedule_spreads_phases_and_nodes():
+    kicks = blocks.kick_schedule(160e-12)
+    assert len(kicks) == 3 * blocks.KICKS_PER_NODE
+    for node in blocks.RING_NODES:
+        fractions = sorted(np.mod(time / 160e-12, 1.0) for name, time in kicks if name == node)
+        assert fractions == pytest.approx((np.arange(blocks.KICKS_PER_NODE) + 0.5) / blocks.KICKS_PER_NODE)
+    gaps = np.diff([time for _, time in kicks]) / 160e-12
+    assert gaps.min() > blocks.KICK_SPACING_CYCLES - 1
+
+
+def test_kick_source_carries_the_charge():
+    line = blocks.kick_source("R2", [1e-9, 2e-9])
+    assert line.startswith("ikick_r2 0 xring.r2 pwl(")
+    values = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * blocks.KICK_COULOMBS)
+
+
+# Noise spectra
+
+def test_white_and_flicker_known_parts():
+    frequency = np.logspace(4, 8, 21)
+    white, flicker = blocks.white_and_flicker(frequency, 5e-23 + 3e-17 / frequency)
+    assert white == pytest.approx(5e-23, rel=1e-6)
+    assert flicker == pytest.approx(3e-17, rel=1e-6)
+
+
+def test_white_and_flicker_of_pure_white():
+    white, flicker = blocks.white_and_flicker(np.logspace(4, 8, 21), np.full(21, 2e-22))
+    assert white == pytest.approx(2e-22)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("psd", [np.full(21, math.nan), np.zeros(21), np.full(5, 1e-22)])
+def test_white_and_flicker_bad_input_fails(psd):
+    with pytest.raises(ValueError):
+        blocks.white_and_flicker(np.logspace(4, 8, 21), psd)
+
+
+@pytest.mark.parametrize("case", ["blocks_noise_garbled.txt", "blocks_noise_empty.txt", "blocks_noise_nan.txt"])
+def test_bad_noise_files_fail(case):
+    with pytest.raises(ValueError):
+        blocks.read_spectrum(CASES / case)
+
+
+def test_on_cycle_interpolates_around_the_wrap():
+    phases = np.array([0.5, 2.0, 3.5, 5.0, 6.0])
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    grid = np.array([0.0, 1.25, 6.0])
+    # 0 lies between 6.0 (value 5) and 0.5 + 2 pi (value 1)
+    span = 0.5 + 2 * np.pi - 6.0
+    expected_zero = 5.0 + (1.0 - 5.0) * (2 * np.pi - 6.0) / span
+    assert blocks.on_cycle(phases, values, grid) == pytest.approx([expected_zero, 1.5, 5.0])
+
+
+def test_on_cycle_with_a_gap_fails():
+    with pytest.raises(ValueError):
+        blocks.on_cycle([0.1, 0.5, 1.0, 1.5], [1.0, 2.0, 3.0, 4.0], [0.0])
+
+
+# Integrated noise and edge jitter
+
+def test_integrated_known_spectra():
+    frequency = np.logspace(4, 12, 81)
+    assert blocks.integrated(frequency, np.full(81, 1e-16)) == pytest.approx(1e-16 * (1e12 - 1e4), rel=1e-9)
+    assert blocks.integrated(frequency, 3e-12 / frequency) == pytest.approx(3e-12 * math.log(1e8), rel=1e-9)
+    assert blocks.integrated(frequency, 1e4 / frequency ** 2) == pytest.approx(1e4 * (1e-4 - 1e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    ([1e4], [1e-16]),
+    ([1e5, 1e4], [1e-16, 1e-16]),
+    ([1e4, 1e5], [1e-16, 0.0]),
+    ([1e4, 1e5], [1e-16, math.nan]),
+])
+def test_integrated_bad_input_fails(frequency, psd):
+    with pytest.raises(ValueError):
+        blocks.integrated(frequency, psd)
+
+
+def test_edge_sigma_known_answer():
+    # 1e-16 V^2/Hz to 1 THz is 10 mV rms, and 10 mV/ps turns it into 1 ps
+    frequency = np.logspace(4, 12, 81)
+    assert blocks.edge_sigma(frequency, np.full(81, 1e-16), 1e10) == pytest.approx(1e-12, rel=1e-6)
+    assert blocks.edge_sigma(frequency, np.full(81, 4e-16), 1e10) == pytest.approx(2e-12, rel=1e-6)
+    assert blocks.edge_sigma(frequency, np.full(81, 1e-16), -2e10) == pytest.approx(0.5e-12, rel=1e-6)
+    with pytest.raises(ValueError):
+        blocks.edge_sigma(frequency, np.full(81, 1e-16), 0.0)
+
+
+def test_crossing_slope_of_a_ramp():
+    axis = np.arange(0, 200e-12, 0.5e-12)
+    wave = np.clip((axis - 50e-12) * 9e10, 0, 0.7)
+    assert blocks.crossing_slope(axis, wave, 0.35) == pytest.approx(9e10, rel=1e-9)
+    with pytest.raises(ValueError):
+        blocks.crossing_slope(axis, 0.7 - wave, 0.35)
+
+
+def test_current_gain_known_answer_and_sign():
+    assert blocks.current_gain(6.36e9, 6.14e9, 425e-6, 403e-6) == pytest.approx(1e13)
+    with pytest.raises(spice.SimulationError):
+        blocks.current_gain(6.14e9, 6.36e9, 425e-6, 403e-6)
+    with pytest.raises(spice.SimulationError):
+        blocks.current_gain(6.36e9, 6.14e9, 403e-6, 425e-6)
+
+
+def write_spectrum(path, frequency, density):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f" {f:.10e}  {math.sqrt(d):.10e} \n" for f, d in zip(frequency, density)))
+
+
+FREQUENCY = np.logspace(4, 8, 21)
+
+
+def test_v2i_noise_from_logs(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        write_spectrum(Path(folder) / "v2i.txt", FREQUENCY, 5e-23 + 4e-16 / FREQUENCY)
+        return "v2i_a = 0.000414\nv2i_upper_a = 0.000425\nv2i_lower_a = 0.000403\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "ring_operating_point", lambda corner, band, vdiff, folder: (0.42, 4e-4))
+    monkeypatch.setattr(blocks, "ring_frequency", lambda corner, band, vdiff, folder: 6.25e9 + 2.2e9 * vdiff)
+    result = blocks.v2i_noise("tt", 0.0, tmp_path, 21)
+    assert result["gain_hz_per_amp"] == pytest.approx(2.2e9 * 0.1 / 22e-6)
+    assert result["transconductance_a_per_v"] == pytest.approx(22e-6 / 0.1)
+    assert result["white_a2_per_hz"] == pytest.approx(5e-23, rel=1e-4)
+    assert result["flicker_a2"] == pytest.approx(4e-16, rel=1e-4)
+    assert result["relative_at_1mhz_per_hz"] == pytest.approx((5e-23 + 4e-22) / 4e-4 ** 2, rel=1e-4)
+
+
+def test_v2i_noise_with_a_missing_current_fails(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        write_spectrum(Path(folder) / "v2i.txt", FREQUENCY, np.full(21, 1e-22))
+        return "v2i_a = 0.000414\nv2i_upper_a = 0.000425\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "ring_operating_point", lambda corner, band, vdiff, folder: (0.42, 4e-4))
+    with pytest.raises(spice.SimulationError):
+        blocks.v2i_noise("tt", 0.0, tmp_path, 21)
+
+
+def test_pump_noise_reads_both_spectra(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        write_spectrum(Path(folder) / "pump_both.txt", FREQUENCY, 2e-23 + 4e-18 / FREQUENCY)
+        write_spectrum(Path(folder) / "pump_up.txt", FREQUENCY, np.full(21, 6e-22))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    result = blocks.pump_noise("tt", 16, tmp_path)
+    assert result["white_a2_per_hz"] == pytest.approx(2e-23, rel=1e-4)
+    assert result["flicker_a2"] == pytest.approx(4e-18, rel=1e-4)
+    assert result["up_psd_a2_per_hz"] == pytest.approx(np.full(21, 6e-22), rel=1e-6)
+
+
+def test_pump_noise_without_a_spectrum_fails(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        write_spectrum(Path(folder) / "pump_both.txt", FREQUENCY, np.full(21, 2e-23))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(ValueError):
+        blocks.pump_noise("tt", 16, tmp_path)
+
+
+def fake_edge_runs(monkeypatch, slopes, levels=(0.35, 0.35, 0.35)):
+    """edge_jitter on stages of known noise (1e-16, 4e-16 and 9e-16 V^2/Hz) and known slopes."""
+    frequency = np.logspace(4, 12, 81)
+
+    def run(text, folder, name, minutes):
+        if name == "edge_noise":
+            for stage, level in zip(blocks.EDGE_STAGES, (1, 4, 9)):
+                write_spectrum(Path(folder) / f"edge_{stage}.txt", frequency, np.full(81, level * 1e-16))
+            return "".join(f"{stage}_level_v = {level}\n" for stage, level in zip(blocks.EDGE_STAGES, levels))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        axis = np.arange(0, 1e-9, 0.5e-12)
+        columns = [np.clip((axis - 300e-12) * slope + 0.35, 0, 0.7) for slope in slopes]
+        Path(folder, "edges.txt").write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n"
+                                                     for row in zip(axis, *columns)))
+        return "No. of Data Rows : 2000\n"
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_edge_jitter_known_answer(monkeypatch, tmp_path):
+    fake_edge_runs(monkeypatch, (1e10, 2e10, 6e10))
+    result = blocks.edge_jitter("tt", tmp_path)
+    assert result["sigma_s"]["up"] == pytest.approx(1e-12, rel=1e-5)
+    assert result["sigma_s"]["dn"] == pytest.approx(1e-12, rel=1e-5)
+    assert result["pfd_s"] == pytest.approx(math.sqrt(2) * 1e-12, rel=1e-5)
+    assert result["divider_s"] == pytest.approx(0.5e-12, rel=1e-5)
+
+
+def test_edge_jitter_off_the_switching_point_fails(monkeypatch, tmp_path):
+    fake_edge_runs(monkeypatch, (1e10, 2e10, 6e10), levels=(0.35, 0.1, 0.35))
+    with pytest.raises(spice.SimulationError):
+        blocks.edge_jitter("tt", tmp_path)
