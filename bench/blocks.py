@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import loop, osc  # noqa: E402
+from bench import osc  # noqa: E402
 from model import calibration, measure, spice  # noqa: E402
 
-SOLVER_OPTIONS = loop.SOLVER_OPTIONS
+SOLVER_OPTIONS = spice.SOLVER_OPTIONS
 SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"
 SLOPE_PARAMETERS = ".param offset=20e-12 vdiff=0 code=16"
 SLOPE_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12)
@@ -208,6 +208,45 @@ def charge_fit(offsets, charges):
     return float(slope), float(intercept)
 
 
+PUMP_DECK = """* Dahtex pump current
+{header}{netlist}{options}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vup up 0 {{{up}*vdd}}
+vupb upb 0 {{{upb}*vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+voutp outp 0 {positive:.4f}
+voutn outn 0 {negative:.4f}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xcp up upb dn dnb outp outn {icp} 0 0 0 ibcp vdd 0 dahtex_cp
+.control
+op
+print (i(voutp)-i(voutn))/2
+.endc
+.end
+"""
+
+
+def pump_current(corner, code, vdiff, folder):
+    """Differential current of one source pair with UP held, less the idle current, in A."""
+    vdd = spice.corners()[corner]["vdd"]
+    icp = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+    results = []
+    for up in (1, 0):
+        text = PUMP_DECK.format(header=spice.header(corner), netlist=spice.netlist(["bias", "cp"]), options=SOLVER_OPTIONS, up=up, upb=1 - up,
+                                positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, icp=icp)
+        log = spice.run(text, folder / "pump", f"pump_up{up}_code{code}", minutes=5)
+        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("(i(voutp)-i(voutn))/2")]
+        if len(found) != 1:
+            raise spice.SimulationError(f"pump current at code {code}: no result in the log")
+        results.append(float(found[0]))
+    current = results[0] - results[1]
+    if current <= 0:
+        raise spice.SimulationError(f"pump current at code {code} is {current * 1e6:.2f} uA: UP must charge OUTP")
+    return current
+
+
 def charge_slope(corner, code, vdiff, folder):
     """The pump's charge slope against the REF to DIV offset, its DC current and its overlap."""
     try:
@@ -226,7 +265,7 @@ def charge_slope(corner, code, vdiff, folder):
     slope, at_zero = charge_fit(SLOPE_OFFSETS, charges)
     if not slope > 0:
         raise spice.SimulationError(f"charge slope {slope * 1e6:.2f} uA: a later DIV edge must add charge")
-    dc = loop.pump_current(corner, code, vdiff, base)
+    dc = pump_current(corner, code, vdiff, base)
     small = [overlap for offset, overlap in zip(SLOPE_OFFSETS, overlaps) if abs(offset) < 50e-12]
     return {"slope_amps": slope, "dc_amps": dc, "overlap_s": float(np.mean(small)), "charge_at_zero": at_zero,
             "charges_c": dict(zip(SLOPE_OFFSETS, charges)), "overlaps_s": dict(zip(SLOPE_OFFSETS, overlaps))}

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import calibration, events, measure, spice  # noqa: E402
+from bench import blocks  # noqa: E402
+from model import calibration, events, measure, noise, spice  # noqa: E402
 from model import loop as transfer  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -29,10 +30,6 @@ HOLD_RUN = 16e-9
 HOLD_WINDOW = (10e-9, 16e-9)
 LADDER = calibration.STEP_VOLTS
 STEPS = (0, 1, 2)
-
-# With the default abstol and no shunt, the operating point and the transient stall on the
-# bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
-SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
 
 # The operating point's first Newton iteration diverged in some decks (the loop at tt), and
 # skipping it failed in others (a held run at ff), so a failed operating point is tried the other way.
@@ -148,7 +145,7 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
             f"{pll_instance(setup['band'], setup['code'], setup.get('hold', 0), setup.get('step', 0), name)}\n"
             "Cload clkout 0 20f\n"
             f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
-            f"{SOLVER_OPTIONS}\n"
+            f"{spice.SOLVER_OPTIONS}\n"
             f".save {vectors}\n"
             f".tran {STEP} {stop:.4e} 0 {STEP}\n"
             ".control\nset wr_singlescale\nrun\n"
@@ -165,33 +162,13 @@ def simulate(deck, folder, minutes):
         if not any(text in log for text in OPERATING_POINT_FAILED):
             raise
     print(f"loop: operating point of {Path(folder).name} retried with{OPERATING_POINT_RETRY}", file=sys.stderr)
-    return spice.run(deck.replace(SOLVER_OPTIONS, SOLVER_OPTIONS + OPERATING_POINT_RETRY), folder, "loop", minutes=minutes)
+    return spice.run(deck.replace(spice.SOLVER_OPTIONS, spice.SOLVER_OPTIONS + OPERATING_POINT_RETRY), folder, "loop", minutes=minutes)
 
 
 def read_loop(folder, output=True):
     names = ["ref", "div", "clkout", "vcp", "vcn", "current"] if output else ["ref", "div", "vcp", "vcn"]
     time_axis, vectors = measure.read_wrdata(Path(folder) / "loop.txt", len(names))
     return {"time": time_axis, **dict(zip(names, vectors))}
-
-
-PUMP_DECK = """* Dahtex pump current
-{header}{netlist}{options}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vup up 0 {{{up}*vdd}}
-vupb upb 0 {{{upb}*vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-voutp outp 0 {positive:.4f}
-voutn outn 0 {negative:.4f}
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} 0 0 0 ibcp vdd 0 dahtex_cp
-.control
-op
-print (i(voutp)-i(voutn))/2
-.endc
-.end
-"""
 
 
 def held_oscillator(corner, setup, folder):
@@ -233,25 +210,6 @@ def held_code(held, band, divide, table):
         raise spice.SimulationError(f"count difference {difference} against {nominal} nominal for band {band}: "
                                     "the calibration would end in CAL_FAIL")
     return difference, calibration.scaled_code(code, nominal, difference)
-
-
-def pump_current(corner, code, vdiff, folder):
-    """Differential current of one source pair with UP held, less the idle current, in A."""
-    vdd = spice.corners()[corner]["vdd"]
-    icp = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
-    results = []
-    for up in (1, 0):
-        text = PUMP_DECK.format(header=spice.header(corner), netlist=spice.netlist(["bias", "cp"]), options=SOLVER_OPTIONS, up=up, upb=1 - up,
-                                positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, icp=icp)
-        log = spice.run(text, folder / "pump", f"pump_up{up}_code{code}", minutes=5)
-        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("(i(voutp)-i(voutn))/2")]
-        if len(found) != 1:
-            raise spice.SimulationError(f"pump current at code {code}: no result in the log")
-        results.append(float(found[0]))
-    current = results[0] - results[1]
-    if current <= 0:
-        raise spice.SimulationError(f"pump current at code {code} is {current * 1e6:.2f} uA: UP must charge OUTP")
-    return current
 
 
 def first_divided_edge(corner, setup, folder):
@@ -322,8 +280,6 @@ def closed_loop(corner, folder, swap="all"):
     pump's charge slope at the chosen code and the filter as netlisted, and the two phase-error
     sequences are compared.
     """
-    from bench import blocks
-
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
     band, count = blocks.search(corner, DIVIDE, folder)
@@ -378,8 +334,6 @@ MODEL_DIVIDES = (20, 25, 28)
 
 def calibrated(corner, divide, steps, table, folder):
     """The band and code that the logic's search and KVCO counts give at one N, from oscillator runs."""
-    from bench import blocks
-
     band, count = blocks.search(corner, divide, folder)
     if abs(count - calibration.SEARCH_CYCLES) > calibration.SEARCH_REACH_COUNTS:
         raise spice.SimulationError(f"N = {divide}: the nearest band counts {count} of {calibration.SEARCH_CYCLES}, "
@@ -398,9 +352,6 @@ def model_bench(corner, folder):
     choose on this ring, counted at the ladder's actual voltages. The pump enters through its
     charge slope at the N = 25 code, scaled by code for the others.
     """
-    from bench import blocks
-    from model import noise
-
     table = calibration.load_table()
     sides = blocks.filter_values(corner, folder)
     resistor, c1, c2 = sides["p"]
@@ -453,9 +404,6 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, folder):
     jitter. The reference is taken as noiseless, and the kit's model cards leave flicker at
     BSIM-CMG's defaults. The spectra are written to phase_noise.json for the datasheet's plot.
     """
-    from bench import blocks
-    from model import noise
-
     band, divide, code = setting["band"], setting["divide"], setting["code"]
     resistor, c1, c2 = filter_sides
     kelvin = spice.corners()[corner]["temp"] + 273.15

@@ -18,6 +18,11 @@ FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|times
                       r"could not find a valid modelname|unknown subckt")
 
 
+# With the default abstol and no shunt, the operating point and the transient stall on the
+# bias's enable node at ff. The shunt is 1 GOhm on every node, far below any leakage that matters.
+SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -118,11 +123,21 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(corners()))
     parser.add_argument("--out", help="run folder (default build/run/DECK-CORNER)")
     parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's, for the crossing runs")
+    parser.add_argument("--vdd", type=float, help="supply in V in place of the corner's, for the crossing runs")
     arguments = parser.parse_args()
     deck = Path(arguments.deck)
     folder = Path(arguments.out or ROOT / "build" / "run" / f"{deck.stem}-{arguments.corner}")
+    text = deck_with_setup(deck.read_text(), arguments.corner)
+    if arguments.temp is not None or arguments.vdd is not None:
+        if os.environ.get("SIGNOFF_HEADER"):
+            sys.exit("spice: --temp and --vdd need the corner header that this module writes, not signoff's")
+        if arguments.temp is not None:
+            text = re.sub(r"(?m)^\.temp .*$", f".temp {arguments.temp:g}", text, count=1)
+        if arguments.vdd is not None:
+            text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={arguments.vdd:g}", text, count=1)
     try:
-        log = run(deck_with_setup(deck.read_text(), arguments.corner), folder, deck.stem, arguments.minutes)
+        log = run(text, folder, deck.stem, arguments.minutes)
     except SimulationError as error:
         sys.exit(f"spice: {error}")
     for key, number in values(log).items():

@@ -90,7 +90,7 @@ def fake_slope_runs(monkeypatch, tmp_path, current, at_zero, overlap_ps=23.0, dr
         return "No. of Data Rows : 100\n" + "\n".join(line for line in lines if not (drop and line.startswith(drop)))
 
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(blocks.loop, "pump_current", lambda corner, code, vdiff, folder: 75e-6)
+    monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vdiff, folder: 75e-6)
 
 
 def test_charge_slope_from_logs(monkeypatch, tmp_path):

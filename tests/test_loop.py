@@ -161,18 +161,18 @@ def fake_runs(monkeypatch, tmp_path, logs):
 
 def test_failed_operating_point_is_retried(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small", "ok"])
-    assert loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
     assert loop.OPERATING_POINT_RETRY not in decks[0] and loop.OPERATING_POINT_RETRY in decks[1]
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-09", "ok"])
     with pytest.raises(loop.spice.SimulationError):
-        loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
     assert len(decks) == 1
 
 
 def test_second_operating_point_failure_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed"] * 2)
     with pytest.raises(loop.spice.SimulationError):
-        loop.simulate(f"* deck\n{loop.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
