@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop swap osc behavioural plots pending clean
+.PHONY: all setup test unit signoff loop model swap osc behavioural logic reset sweep table plots pending clean
 
 all: setup
 
@@ -29,9 +29,13 @@ test: setup
 	signoff run signoff/dahtex.toml
 	@$(MAKE) --no-print-directory pending
 
-# Closed loop on transistors at one corner, by hand
+# Closed loop on transistors at one corner, by hand, after the block runs and the model
 loop: setup
-	$(PYTHON) bench/loop.py --corner $(CORNER)
+	$(PYTHON) bench/loop.py --bench loop --corner $(CORNER)
+
+# Block runs, .noise and the ring's kicks at one corner, then the model's rows
+model: setup
+	$(PYTHON) bench/loop.py --bench model --corner $(CORNER)
 
 # The loop with the pump path (SWAP=pump) or the divider too (SWAP=divider) on transistors
 SWAP ?= pump
@@ -44,10 +48,26 @@ osc: setup
 behavioural: setup
 	$(PYTHON) bench/loop.py --behavioural --corner $(CORNER)
 
+# The logic's cocotb bench around the model, and its Icarus reset test
+logic: setup
+	$(PYTHON) bench/logic/run.py
+
+reset: setup
+	$(PYTHON) bench/reset/run.py
+
+# Bandwidth and peaking over loop gain and passives +-20% at N = 20, 25 and 28
+sweep: setup
+	$(PYTHON) -m model.sweep
+
+# The current table, from the oscillator results at tt in model/params
+table: setup
+	$(PYTHON) -m model.table
+
 # Plots for the datasheet, from finished runs of the oscillator and loop benches
 plots: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER) > build/osc-$(CORNER).txt
-	$(PYTHON) doc/plots.py --corner $(CORNER) --osc build/osc-$(CORNER).txt --loop build/run/loop/$(CORNER)
+	$(PYTHON) doc/plots.py --corner $(CORNER) --osc build/osc-$(CORNER).txt --loop build/run/loop/$(CORNER) \
+		--model build/run/model/$(CORNER)
 
 clean:
 	rm -rf build
