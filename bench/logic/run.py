@@ -10,10 +10,13 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
+
 HERE = ROOT / "bench" / "logic"
 BUILD = ROOT / "build" / "logic"
 CASES_MODULE = HERE / "test_dahtex.py"
-BUILD_JOBS = 2
+BUILD_JOBS = spice.pool_size(2)
 
 # Cases that fail for a known reason. They are printed as MISS and left out of the count.
 KNOWN_MISSES = {
