@@ -2,7 +2,9 @@
 .param s0=0 s1=0 start=0.1
 
 Vsupply vdd 0 {vdd}
-Ibias vdd ibcp 10u
+Ven en 0 {vdd}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+Cw_ibcp ibcp 0 {cwire}
 
 Vup up 0 0
 Vupb upb 0 {vdd}
@@ -28,7 +30,8 @@ Bcm cm 0 v=(v(outp)+v(outn))*500-v(vdd)*500
 Bcapdiff capdiff 0 v=(v(x2.zerop)-v(x2.zeron))*1000
 Bsupply supplyua 0 v=-i(vsupply)*1e6
 
-.options method=trap maxstep=1n
+* The shunt holds the bias's stacked nodes at ff, as in the loop bench.
+.options method=trap maxstep=1n rshunt=1e9
 
 * The STEP code is changed between runs, not during one. A STEP edge during
 * a hold run stops ngspice with a time step too small near the bias input,

@@ -26,12 +26,26 @@ Nkick PCEIL kick kicken VSS nmos_lvt l=20n nfin=1 $ small, only has to pull a ga
 Nkicken kicken EN VSS VSS nmos_lvt l=20n nfin=1 $ no kick while disabled
 
 * pump reference
-* Four high at twice the fins keeps the core's W/L and doubles the output resistance,
+* The pump current is the Vgs of Nvgs over Rref, so Icp times the filter's R does not
+* follow the resistor spread. Nvgs is an rvt device near weak inversion, where its Vgs
+* moves least with the current, and slow-hot and fast-cold pull it opposite ways.
+Nvgs sense vres VSS VSS nmos_rvt l=20n nfin=4 $ sets the reference voltage
+Nfollow pref sense vres VSS nmos_slvt l=20n nfin=8 $ wide, for a low gate drive and drain headroom
+Rref vres VSS {38k*rscale}
+Npref pref pref VDD VDD pmos_slvt l=20n nfin=16 $ diode, slvt and wide to leave the follower its drain headroom
+Nfeed sense pref VDD VDD pmos_slvt l=20n nfin=16 $ 1:1 into the Vgs device
+Nkicka kicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up from the beta multiplier, about 0.5 uA
+Nkickb kickb PCEIL kicka VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
+Nkickc kickc PCEIL kickb VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
+Nkickd sense PCEIL kickc VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
+Noffref pref EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the reference off
+Noffsense sense ENB VSS VSS nmos_lvt l=20n nfin=2 $ holds the reference off
+
+* pump reference output
+* Two high at twice the fins keeps the diode's W/L and raises the output resistance,
 * because the pump pin moves from 0.2 to 0.5 V.
-Nbcpa bcpa PCEIL VDD VDD pmos_lvt l=20n nfin=8 $ 1:1 with the core, 10 uA
-Nbcpb bcpb PCEIL bcpa VDD pmos_lvt l=20n nfin=8 $ stack for output resistance
-Nbcpc bcpc PCEIL bcpb VDD pmos_lvt l=20n nfin=8 $ stack for output resistance
-Nbcpd IBCP PCEIL bcpc VDD pmos_lvt l=20n nfin=8 $ stack for output resistance
+Nbcpa bcpa pref VDD VDD pmos_slvt l=20n nfin=32 $ 1:1 with the diode, 10 uA
+Nbcpb IBCP pref bcpa VDD pmos_slvt l=20n nfin=32 $ stack for output resistance
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 40 kHz to keep
@@ -48,7 +62,11 @@ Cw_supb supb VSS {cwire}
 Cw_supc supc VSS {cwire}
 Cw_kick kick VSS {cwire}
 Cw_kicken kicken VSS {cwire}
+Cw_sense sense VSS {cwire}
+Cw_vres vres VSS {cwire}
+Cw_pref pref VSS {cwire}
+Cw_kicka kicka VSS {cwire}
+Cw_kickb kickb VSS {cwire}
+Cw_kickc kickc VSS {cwire}
 Cw_bcpa bcpa VSS {cwire}
-Cw_bcpb bcpb VSS {cwire}
-Cw_bcpc bcpc VSS {cwire}
 .ends dahtex_bias

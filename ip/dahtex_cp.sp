@@ -55,8 +55,8 @@ Cw_refnmid refnmid VSS {cwire}
 * their currents to the sink reference, so a high common mode strengthens the
 * sinks. With two pairs a large differential swing cancels, where one pair
 * sensing both outputs would read it as a common-mode shift. The sinks
-* conduct only while UP or DN does, so in lock the loop acts in the reset
-* overlap alone and is slow.
+* reach the outputs only while UP or DN is high, so in lock the loop acts in
+* the reset overlap alone and is slow.
 Ntailp1 tailpmid vbp VDD VDD pmos_lvt l=20n nfin=32 $ with the other tail, equal to the source reference, so the sinks can move 50% either way
 Ntailp2 tailp vbp tailpmid VDD pmos_lvt l=20n nfin=128 $ self-cascode, four times wider
 Nsensep VSS OUTP tailp VDD pmos_slvt l=20n nfin=8 $ wide for a small gate drive under the tail
@@ -74,12 +74,41 @@ Cw_tailnmid tailnmid VSS {cwire}
 Cw_tailn tailn VSS {cwire}
 Cw_vref vref VSS {cwire}
 
+* dump buffers
+* The sources never switch off. Between pulses each is steered into a dump node that
+* a unity-gain buffer holds at its output's voltage, so its drain node does not move
+* when the pulse starts. Each dump node takes one source and one sink, whose currents
+* cancel between pulses, and its capacitor carries the other during a pulse.
+Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=8 $ 20 uA, twice the bias input
+Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=8 $ stacked like the bias input
+Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=8 $ senses OUTP, a gate only
+Nfbp dumpp dumpp buftailp VSS nmos_slvt l=20n nfin=8 $ matched to the sense device
+Nmirpd bufmirp bufmirp VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+Nmirpo dumpp bufmirp VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+Cdumpp dumpp VSS {1p*cscale}
+Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=8 $ as the other buffer
+Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=8 $ as the other buffer
+Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=8 $ senses OUTN, a gate only
+Nfbn dumpn dumpn buftailn VSS nmos_slvt l=20n nfin=8 $ matched to the sense device
+Nmirnd bufmirn bufmirn VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+Nmirno dumpn bufmirn VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+Cdumpn dumpn VSS {1p*cscale}
+Cw_tailpmid2 tailpmid2 VSS {cwire}
+Cw_buftailp buftailp VSS {cwire}
+Cw_bufmirp bufmirp VSS {cwire}
+Cw_dumpp dumpp VSS {cwire}
+Cw_tailnmid2 tailnmid2 VSS {cwire}
+Cw_buftailn buftailn VSS {cwire}
+Cw_bufmirn bufmirn VSS {cwire}
+Cw_dumpn dumpn VSS {cwire}
+
 * UP source into OUTP
 * The dummies leave their far end open because a device with source and
 * drain on one node makes the kit model's thermal node singular.
 Nupp1 uppmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ 75 uA at code 16, sized for headroom at ss and code 31
 Nupp2 uppdrain vbp uppmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage near 3 V
 Nupps uppdrain UPB OUTP VDD pmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
+Nuppk uppdrain UP dumpp VDD pmos_slvt l=20n nfin=32 $ steers the source into the dump while UP is low
 Nuppd OUTP UP upsourcedummy VDD pmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_upsourcedummy upsourcedummy VSS {cwire}
 Cw_uppmid uppmid VSS {cwire}
@@ -87,6 +116,7 @@ Cw_uppdrain uppdrain VSS {cwire}
 
 * UP sink out of OUTN
 Nupns OUTN UP upndrain VSS nmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
+Nupnk dumpn UPB upndrain VSS nmos_slvt l=20n nfin=32 $ steers the sink into the dump while UP is low
 Nupn2 upndrain vbn upnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage near 3 V
 Nupn1 upnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ 75 uA at code 16, n devices need fewer fins
 Nupnd OUTN UPB upsinkdummy VSS nmos_slvt l=20n nfin=16 $ half-size dummy
@@ -98,6 +128,7 @@ Cw_upnmid upnmid VSS {cwire}
 Ndnp1 dnpmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ as in the UP source
 Ndnp2 dnpdrain vbp dnpmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage near 3 V
 Ndnps dnpdrain DNB OUTN VDD pmos_slvt l=20n nfin=32 $ as the UP switch
+Ndnpk dnpdrain DN dumpn VDD pmos_slvt l=20n nfin=32 $ as the UP steering switch
 Ndnpd OUTN DN dnsourcedummy VDD pmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_dnsourcedummy dnsourcedummy VSS {cwire}
 Cw_dnpmid dnpmid VSS {cwire}
@@ -105,6 +136,7 @@ Cw_dnpdrain dnpdrain VSS {cwire}
 
 * DN sink out of OUTP
 Ndnns OUTP DN dnndrain VSS nmos_slvt l=20n nfin=32 $ as the UP switch
+Ndnnk dumpp DNB dnndrain VSS nmos_slvt l=20n nfin=32 $ as the UP steering switch
 Ndnn2 dnndrain vbn dnnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage near 3 V
 Ndnn1 dnnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ as in the UP sink
 Ndnnd OUTP DNB dnsinkdummy VSS nmos_slvt l=20n nfin=16 $ half-size dummy
@@ -137,16 +169,37 @@ Cw_low low VSS {cwire}
 Cw_mid mid VSS {cwire}
 
 * hold ladder
-* Taps sit at VDD/2 + 50 mV, VDD/2 and VDD/2 - 50 mV. Both ends are switched,
-* so the ladder floats and draws nothing while HOLD is low.
-Nladderp laddertop holdb VDD VDD pmos_slvt l=20n nfin=44 $ wider than the footer to centre the middle tap
-Nladdern ladderbot HOLD VSS VSS nmos_slvt l=20n nfin=32 $ about 200 ohm, small against the end resistors
-Rladtop laddertop taphigh {1000*rscale}
-Rladhigh taphigh tapmid {200*rscale}
-Rladlow tapmid taplow {200*rscale}
-Rladbot taplow ladderbot {1000*rscale}
+* The steps are 50 uA of the bias current through 1.025 kOhm each side, so they follow
+* the bias's reference voltage and not VDD. The divider holds the middle tap at VDD/2 and takes any
+* difference of the two ladder currents. Every part is switched off while HOLD is low.
+Nladrefa ladrefmid IBCP VSS VSS nmos_slvt l=20n nfin=4 $ 10 uA, as the bias input
+Nladrefb ladrefsw IBCP ladrefmid VSS nmos_slvt l=20n nfin=4 $ stacked like the bias input
+Nladrefs vladder HOLD ladrefsw VSS nmos_lvt l=20n nfin=4 $ ladder reference on in hold
+Nladdioa ladgatemid vladder VDD VDD pmos_lvt l=20n nfin=4 $ diode of the top current
+Nladdiob vladder vladder ladgatemid VDD pmos_lvt l=20n nfin=4 $ stacked like the top current
+Nladclamp vladder HOLD VDD VDD pmos_lvt l=20n nfin=2 $ top current off out of hold
+Nladtopa ladtopmid vladder VDD VDD pmos_lvt l=20n nfin=20 $ 50 uA into the top tap
+Nladtopb laddertop vladder ladtopmid VDD pmos_lvt l=20n nfin=20 $ stacked for output resistance
+Nladtops taphigh holdb laddertop VDD pmos_lvt l=20n nfin=16 $ switch
+Nladbots taplow HOLD ladderbot VSS nmos_lvt l=20n nfin=16 $ switch
+Nladbotb ladderbot IBCP ladbotmid VSS nmos_slvt l=20n nfin=20 $ 50 uA out of the bottom tap
+Nladbota ladbotmid IBCP VSS VSS nmos_slvt l=20n nfin=20 $ stacked like the bias input
+Rladhigh taphigh tapmid {1.025k*rscale}
+Rladlow tapmid taplow {1.025k*rscale}
+Nmidp midtop holdb VDD VDD pmos_slvt l=20n nfin=44 $ wider than the footer to centre the middle tap
+Nmidn midbot HOLD VSS VSS nmos_slvt l=20n nfin=32 $ about 200 ohm, small against the divider
+Rmidtop midtop tapmid {1.5k*rscale}
+Rmidbot tapmid midbot {1.5k*rscale}
+Cw_ladrefmid ladrefmid VSS {cwire}
+Cw_ladrefsw ladrefsw VSS {cwire}
+Cw_vladder vladder VSS {cwire}
+Cw_ladgatemid ladgatemid VSS {cwire}
+Cw_ladtopmid ladtopmid VSS {cwire}
 Cw_laddertop laddertop VSS {cwire}
 Cw_ladderbot ladderbot VSS {cwire}
+Cw_ladbotmid ladbotmid VSS {cwire}
+Cw_midtop midtop VSS {cwire}
+Cw_midbot midbot VSS {cwire}
 Cw_taphigh taphigh VSS {cwire}
 Cw_tapmid tapmid VSS {cwire}
 Cw_taplow taplow VSS {cwire}

@@ -1,0 +1,77 @@
+* Dahtex pump charge per reference cycle against the REF to DIV offset
+.param offset=20e-12 vdiff=0 code=16
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param period=4n first=1n
+
+Vsupply vdd 0 {vdd}
+
+* REF and DIV through two inverters each, on their own supply
+Vclocks vddclk 0 {vdd}
+Vrefsrc refsrc 0 pulse(0 {vdd} {first} 20p 20p {period/2-20p} {period})
+Nrefp1 refmid refsrc vddclk vddclk pmos_lvt l=20n nfin=4
+Nrefn1 refmid refsrc 0 0 nmos_lvt l=20n nfin=4
+Nrefp2 ref refmid vddclk vddclk pmos_lvt l=20n nfin=4
+Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=4
+Vdivsrc divsrc 0 pulse(0 {vdd} {first+offset} 20p 20p {period/2-20p} {period})
+Ndivp1 divmid divsrc vddclk vddclk pmos_lvt l=20n nfin=4
+Ndivn1 divmid divsrc 0 0 nmos_lvt l=20n nfin=4
+Ndivp2 div divmid vddclk vddclk pmos_lvt l=20n nfin=4
+Ndivn2 div divmid 0 0 nmos_lvt l=20n nfin=4
+
+* static controls
+Ven en 0 {vdd}
+Vicp0 icp0 0 {b0*vdd}
+Vicp1 icp1 0 {b1*vdd}
+Vicp2 icp2 0 {b2*vdd}
+Vicp3 icp3 0 {b3*vdd}
+Vicp4 icp4 0 {b4*vdd}
+Vhold hold 0 0
+Vstep0 step0 0 0
+Vstep1 step1 0 0
+
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
+xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+Vsensep outp filterp 0
+Vsensen outn filtern 0
+xlpf filterp filtern vdd 0 dahtex_lpf
+
+* wires between blocks
+Cw_ibcp ibcp 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_outp outp 0 {cwire}
+Cw_outn outn 0 {cwire}
+
+.ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2+vdiff/2} v(filtern)={vdd/2-vdiff/2} v(xlpf.zeron)={vdd/2-vdiff/2}
+.ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
+
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p
+.tran 1p {first+6*period-period/2}
+
+* Cycles 2 to 5 are averaged, each window centred on its REF edge. The measures
+* write to /dev/null so that only the two results are printed under a name.
+.control
+run
+let cycles = 4
+let start = 1n + 1.5*4n
+let stop = start + cycles*4n
+let last = stop - 4n
+let half = v(vdd)[0]/2
+meas tran chargep integ i(vsensep) from=$&start to=$&stop > /dev/null
+meas tran chargen integ i(vsensen) from=$&start to=$&stop > /dev/null
+meas tran uprise when v(up)=$&half rise=1 from=$&last > /dev/null
+meas tran upfall when v(up)=$&half fall=1 from=$&last > /dev/null
+meas tran dnrise when v(dn)=$&half rise=1 from=$&last > /dev/null
+meas tran dnfall when v(dn)=$&half fall=1 from=$&last > /dev/null
+let charge = (chargep - chargen)/2/cycles*1e15
+let later = (uprise + dnrise + abs(uprise - dnrise))/2
+let earlier = (upfall + dnfall - abs(upfall - dnfall))/2
+let overlap = (earlier - later)*1e12
+echo charge_fc = $&charge
+echo overlap_ps = $&overlap
+.endc
+.end

@@ -1,0 +1,66 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "cp_slope.sp"
+CASES = ROOT / "tests" / "cases"
+
+
+def measurement():
+    """The deck's own .control block, which the synthetic circuits below feed."""
+    text = DECK.read_text()
+    found = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
+    assert found, "bench/cp_slope.sp has no .control block"
+    return found.group(0)
+
+
+def run_case(name, tmp_path):
+    circuit = (CASES / name).read_text()
+    deck = circuit.replace("* measurement\n", measurement())
+    log = spice.run(deck, tmp_path, "case", minutes=2)
+    return spice.values(log)
+
+
+def test_first_line_is_the_parameter_line():
+    lines = DECK.read_text().split("\n")
+    assert lines[0].startswith("*")
+    assert lines[1] == ".param offset=20e-12 vdiff=0 code=16"
+
+
+def test_up_first(tmp_path):
+    # 75 uA for 100 ps into OUTP and for 50 ps out of OUTN's sense, DN rising 50 ps later
+    found = run_case("cp_slope_up_first.sp", tmp_path)
+    assert found["charge_fc"] == pytest.approx(1.875, rel=0.02)
+    assert found["overlap_ps"] == pytest.approx(50, abs=1)
+
+
+def test_dn_first(tmp_path):
+    found = run_case("cp_slope_dn_first.sp", tmp_path)
+    assert found["charge_fc"] == pytest.approx(-1.875, rel=0.02)
+    assert found["overlap_ps"] == pytest.approx(50, abs=1)
+
+
+def test_dn_inside_up(tmp_path):
+    # DN rises later and falls earlier than UP, so the overlap is DN's width
+    found = run_case("cp_slope_dn_inside.sp", tmp_path)
+    assert found["overlap_ps"] == pytest.approx(30, abs=1)
+
+
+def test_only_two_names(tmp_path):
+    assert set(run_case("cp_slope_up_first.sp", tmp_path)) == {"charge_fc", "overlap_ps"}
+
+
+def test_missing_sense_source_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_case("cp_slope_no_sense.sp", tmp_path)
+
+
+def test_missing_dn_pulse_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_case("cp_slope_no_dn.sp", tmp_path)
