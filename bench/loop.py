@@ -21,7 +21,9 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 25
 PSEL, SWALLOW = 1, 1  # N = 4 * 6 + 1
 LEAD = 200e-12
-REFERENCE_CYCLES = 90
+# The model settles within 10 ps after about 50 cycles at every corner, which leaves about 30
+# held cycles and a settled last quarter for the comparison.
+REFERENCE_CYCLES = 80
 HELD_LIMIT = 10e-12
 TIMING_RUN = 10e-9
 
@@ -120,10 +122,11 @@ xprescaler PRE_IN MC PRE_OUT VDD VSS dahtex_prescaler
 xcounters PRE_OUT PSEL S0 S1 S2 MC DIV VDD VSS dahtex_counters"""
 
 
-def top_level(swap, corner, centre, gain):
-    """The .include of the transistor top level, or a top level with behavioural blocks."""
+def top_level(swap, corner, setup):
+    """The .include of the transistor top level, or a top level with a behavioural ring fitted to setup's centre and gain."""
     if swap == "all":
         return f'.include "{spice.ROOT}/ip/dahtex_pll.sp"\n', "dahtex_pll"
+    centre, gain = setup["centre"], setup["gain"]
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
     oscillator = (BEHAVIOURAL_DIVIDER.format(vdd=vdd, fref=REFERENCE_HZ, divide=DIVIDE) if swap == "pump"
@@ -138,7 +141,7 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
         reference = "vrefsupply vddref 0 {vdd}\nvrefsource ref 0 0\n"
     else:
         reference = REFERENCE_DRIVER.format(start=reference_start - 10e-12 - 20e-12, high=PERIOD / 2 - 20e-12, period=PERIOD)
-    top, name = top_level(swap, corner, setup["centre"], setup["gain"])
+    top, name = top_level(swap, corner, setup)
     vectors = "v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)" if swap == "all" else "v(ref) v(div) v(xpll.vcp) v(xpll.vcn)"
     return (f"* Dahtex closed loop, {swap} on transistors\n{spice.header(corner)}{spice.netlist(SWAPS[swap])}{top}"
             f"vdd vdd 0 {{vdd}}\n{reference}"
