@@ -10,12 +10,22 @@ FOLDER = Path(__file__).resolve().parent / "params"
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PER_BAND = ("centre_ghz", "low_ghz", "high_ghz", "kvco_ghz_per_v")
 
-# Filter per side at nominal passives. The ladder's source resistance seen from a filter node is
-# an estimate from the tap resistors in the pump's netlist, until the ladder is measured.
+# Filter per side at nominal passives
 RESISTOR_OHMS = 4.2e3
 C1_FARADS = 32e-12
 C2_FARADS = 0.4e-12
-LADDER_OHMS = 1e3
+
+# Block runs of the model bench (`bench/loop.py --bench model --corner C`, schematic) on revision
+# 6c9dfe9: the pump's charge slope over its N = 25 code, the hold ladder's resistance a side and
+# its differential steps, and the PFD's overlap at the pump's switches.
+MEASURED = {
+    "tt": {"pump_amps_per_code": 65.69e-6 / 14, "ladder_ohms": 1515.0, "ladder_volts": {0: 0.0, 1: 0.10156, 2: -0.10156},
+           "overlap_s": 25.2e-12},
+    "ss": {"pump_amps_per_code": 95.53e-6 / 24, "ladder_ohms": 1919.0, "ladder_volts": {0: 0.0, 1: 0.10288, 2: -0.10288},
+           "overlap_s": 33.8e-12},
+    "ff": {"pump_amps_per_code": 64.28e-6 / 11, "ladder_ohms": 1150.0, "ladder_volts": {0: 0.0, 1: 0.10258, 2: -0.10258},
+           "overlap_s": 19.6e-12},
+}
 
 
 def read_values(path):
@@ -60,8 +70,8 @@ def corner_ring(name, folder=FOLDER):
     return read_ring(Path(folder) / f"osc-{name}.txt")
 
 
-def corner_parameters(name, pump_amps_per_code=75e-6 / 16, ladder_ohms=LADDER_OHMS, folder=FOLDER, **changes):
-    """LoopParameters at a corner: its ring, its passives' scale and its temperature."""
+def corner_parameters(name, folder=FOLDER, **changes):
+    """LoopParameters at a corner: its ring, its passives' scale, its temperature and its measured pump and ladder."""
     corners = spice.corners()
     if name not in corners:
         raise ValueError(f"no corner {name!r} in {spice.LIMITS.name}; there are {', '.join(sorted(corners))}")
@@ -72,7 +82,6 @@ def corner_parameters(name, pump_amps_per_code=75e-6 / 16, ladder_ohms=LADDER_OH
         temperature = float(entry["temp"])
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"corner {name}: no usable rscale, cscale or temp ({error})") from None
-    return LoopParameters(ring=corner_ring(name, folder), pump_amps_per_code=pump_amps_per_code,
-                          resistor_ohms=RESISTOR_OHMS * rscale, c1_farads=C1_FARADS * cscale,
-                          c2_farads=C2_FARADS * cscale, ladder_ohms=ladder_ohms,
-                          temperature_k=temperature + 273.15, **changes)
+    measured = dict(MEASURED[name], **changes)
+    return LoopParameters(ring=corner_ring(name, folder), resistor_ohms=RESISTOR_OHMS * rscale, c1_farads=C1_FARADS * cscale,
+                          c2_farads=C2_FARADS * cscale, temperature_k=temperature + 273.15, **measured)

@@ -161,6 +161,9 @@ def test_corner_parameters_follow_the_corner_table():
     assert fast.c1_farads == pytest.approx(25.6e-12)
     assert slow.temperature_k == pytest.approx(398.15) and fast.temperature_k == pytest.approx(233.15)
     assert slow.resistor_ohms * slow.c1_farads == pytest.approx(193.5e-9, rel=1e-3)
+    assert typical.pump_amps_per_code == pytest.approx(4.69e-6, rel=0.01)
+    assert slow.ladder_ohms > typical.ladder_ohms > fast.ladder_ohms
+    assert slow.ladder_volts[1] == pytest.approx(-slow.ladder_volts[2])
     assert typical.ring.centres_hz[0] > typical.ring.centres_hz[63]
     assert slow.ring.centres_hz[21] < typical.ring.centres_hz[21] < fast.ring.centres_hz[21]
     with pytest.raises(ValueError):

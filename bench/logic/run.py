@@ -25,9 +25,9 @@ KNOWN_MISSES = {
         "steady 0.1% error, which drifts 1.02 cycles in 1024, so the loop is declared LOCKED until the sum has "
         "moved by 2, and the second loss within 1 ms sends it to SEARCH instead of ACQUIRE timing out",
     "kvco_count_before_ladder_settles":
-        "the model's ladder holds the control node through 1 kOhm against R of 5.0 kOhm at ss, so the control "
-        "takes 83% of a step at once and the rest settles in (R + ladder) C1 of 232 ns, which costs the "
-        "4096-cycle difference one count, too little to move ICP",
+        "the hold ladder holds the control node through 1.9 kOhm against R of 5.0 kOhm at ss (block run of the "
+        "ladder), so the control takes 72% of a step at once and only the rest settles in (R + ladder) C1 of "
+        "267 ns, which costs the 4096-cycle difference one count, too little to move ICP",
 }
 
 
