@@ -26,17 +26,16 @@ First review
      - serious
      - Loop sized on the full transfer: R = 4.2 kOhm, C1 = 32 pF, C2 = 0.4 pF a side, 75 uA
        at 2.0 GHz/V (11.2 MHz, 0.9 dB in the plan).
-     - The loop bench prints the Kvco and pump current that the filter was sized from
-       (``kvco_ghz_per_v``, ``icp_ua``). The model's bandwidth and peaking rows are to come.
+     - The model's bandwidth and peaking rows at every corner. ``tests/test_model_loop.py``
+       checks the bandwidth against 2.98 wn at damping 1.3 and the design point's 11.2 MHz.
    * - R2
      - The ring's Kvco/f moves about 18% over corners, and a current table fitted at
        typical leaves that in, which gave 20.6 MHz.
      - serious
      - Kvco measured after the search with two counts at a held control step, and ICP
        scaled by it.
-     - To come: a model sweep of loop gain, passives and N, and a logic-bench case with Kvco
-       18% off nominal. The loop bench already sets ICP from its measured Kvco and pump
-       current the same way.
+     - ``make sweep``: 8.71 to 14.15 MHz and at most 1.57 dB over loop gain and passives of
+       +-20% (model). The logic-bench case with Kvco 18% off nominal moves ICP to 13 and 19.
    * - R3
      - With the passive spread the slowest band's low end rose to about 5.6 GHz at ff, and
        the fastest band fell to about 7.5 GHz at ss.
@@ -63,7 +62,7 @@ First review
      - serious
      - Each trace is compared less its own settled mean.
      - Unit tests of ``match_error_pct``: an offset trace passes, a trace with twice the
-       loop gain fails. The comparison run itself is to come.
+       loop gain fails. The loop bench compares the model with the transistors at every corner.
    * - R7
      - The ring's current moves 14 to 20% from 25 to 85 C, which rails the control.
      - serious
@@ -75,28 +74,33 @@ First review
        so lock and loss of lock were unreliable.
      - serious
      - Count sampled on REF's falling edge, windows within +-1, a running sum within +-1.
-     - To come: logic-bench cases.
+     - Logic-bench cases with DIV's edges on REF's over 12 seeds, and a 0.3% frequency error
+       that raises loss of lock after 2.06 us.
    * - R9
      - With REF stopped, the logic froze with LOCKED set.
      - serious
      - Registers on PCLK with an asynchronous reset, and a DIV-clocked watchdog for REF.
-     - To come: a logic-bench case and the Icarus reset test.
+     - Logic-bench case that stops REF while locked, and the Icarus reset test with REF held
+       still.
    * - R10
      - Bias noise reached the ring through its floor current at about -74 dBc/Hz at 1 MHz.
      - serious
      - The floor mirror's gate is low-passed below 100 kHz and its output device stacked.
-     - The bias block carries the filter. The ``.noise`` run and the jitter row are to come.
+     - The model bench's ``.noise`` from the bias through the V2I to IRING and the jitter row.
+       S_I/I^2 at 1 MHz is 3.0e-15 per Hz at tt, over the 4e-16 budget, set by the floor
+       filter's own resistor (``doc/notes/v2i-floor-noise.md``). Still open.
    * - R11
      - The loop bench would not fit its time limit with the model's benches in front.
      - serious
-     - 90 reference cycles, with the bench's time limit set from a measured 10 ns run.
+     - 80 reference cycles (90 in the first loop), with the bench's time limit set from a
+       measured 10 ns run.
      - The loop bench times its first 10 ns and prints the extrapolation
        (``extrapolated_minutes``).
    * - R12
      - S of 5 to 7 gives a wrong N with no warning.
      - minor
      - The register block saturates S at 4 and ICP at 1 and reads back what it stored.
-     - To come: a logic-bench case.
+     - Logic-bench case writing S = 5, 6 and 7 with each PSEL.
 
 Second review
 -------------
@@ -116,8 +120,8 @@ Second review
      - serious
      - Scale ICP towards one constant by the difference of the two DIV counts at STEP 1 and
        2, which is already Kvco/N.
-     - To come: the model's bandwidth and peaking at N = 20, 25 and 28 with the code that the
-       calibration gives.
+     - The model bench's bandwidth and peaking at N = 20, 25 and 28 with the code that the
+       calibration gives, at every corner.
    * - S2
      - A search at -40 C followed by warming to 125 C moves the band centre by 8%, against
        a band that tunes about 8%, so lock is lost in service.
@@ -138,17 +142,128 @@ Second review
      - Bypass the floor filter's resistor during BIAS, and leave BIAS only after the gate
        has settled at the slowest passives. The model used by the logic bench includes the
        floor's settling.
-     - To come: the bias block's bypass, and a logic-bench case.
+     - Logic-bench case with the floor's settling in the model. The bias block's bypass is
+       still to come.
    * - S5
      - A change of N while locked relocks in the old band without a search, leaving 1% of
        tuning for drift.
      - serious
      - Any change of PSEL or S in automatic mode asserts HOLD and enters SEARCH, then KVCO.
-     - To come: a logic-bench case that changes N by one while locked.
+     - Logic-bench case that changes N by one while locked.
    * - S6
      - With the target just past a band's edge, the sequencer alternates between LOCKED and
        ACQUIRE and never searches.
      - serious
      - A second loss of lock goes to SEARCH unless lock has held for a set time (1 ms)
        since the first.
-     - To come: a logic-bench case with the target 0.1% out of reach.
+     - Logic-bench case with the target 0.1% out of reach, a listed miss: the lock rule
+       declares a steady 0.1% error locked before the second loss sends it to SEARCH
+       (``doc/notes/logic-lock-slow-drift.md``). With the target 1% out of reach ACQUIRE times out.
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+The first loop on transistors was read and measured on a clean clone (T1 to T4), and the
+revised plan was then reviewed again by reading and hand calculation (V1 to V5 serious, M1 to
+M4 minor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - T1
+     - Short pulses carry the charge held on the off sources' drains, 1.3 to 2 times the DC
+       current, so a loop sized from the DC current runs near 18 to 21 MHz.
+     - serious
+     - The pump's gain is the slope of its net charge per reference cycle against the REF to
+       DIV offset, measured in transient with the PFD. The model and the current table take
+       the slope.
+     - The pump's charge slope beside its DC current at every corner, in the model and loop
+       benches (``icp_slope_ua``, ``icp_dc_ua``, ``slope_over_dc``): 0.96 to 0.98 with the
+       steered pump. The model's bandwidth row takes the slope.
+   * - T2
+     - Band 21 moves -14.4% and +17.7% between -40 and 125 C at a fixed code.
+     - serious
+     - See V1. The ring's temperature compensation comes with the ring's power increase.
+     - To come: the oscillator bench's drift margin row and the ramp run.
+   * - T3
+     - The KVCO count started 64 cycles after a STEP change, before the ladder had settled C1.
+     - serious
+     - The sequencer waits 300 reference cycles (more than 6 R C1 at the slowest passives)
+       before each count, and the model's calibration settles the same way.
+     - The model's calibration settles the ladder with its measured resistance. The logic-bench
+       case that counts after 16 cycles is a listed miss: the ring sees 72% of a step at once,
+       so an early count costs one count and no change of ICP (``doc/notes/kvco-settling-ladder-share.md``).
+   * - T4
+     - Benches started up to eight ngspice runs each, 48 on 8 cores.
+     - serious
+     - Under signoff every bench runs one ngspice at a time, because signoff already gives
+       each bench and corner a core of its own.
+     - ``spice.pool_size``: one ngspice run a bench under signoff. CI's time on a clean clone is
+       recorded in the README.
+   * - V1
+     - After a search the tuning left on the far side (about 2% at ss) does not cover the
+       drift between the temperature ends plus the supply range.
+     - serious
+     - A margin row for every band that serves 5.0 to 7.0 GHz, met by tighter compensation, a
+       finer bank or wider tuning.
+     - To come: ``osc.drift_margin_pct`` and the ramp run.
+   * - V2
+     - The loop-gain stack did not close within 20%: short counts, ladder steps that follow
+       VDD, a pump slope that moves with the overlap, and a pump current that follows R.
+     - serious
+     - 4096-cycle counts, ladder steps from a bias current through a matched resistor, a
+       pump reference that tracks R, and a pump whose slope stays within 5% of DC.
+     - Pump benches at tt, ss and ff (``bench/cp_slope.sp``, ``cp_tap.sp``, ``cp_hold.sp``): slope
+       0.96 to 0.98 of DC, Icp R within 3.2% over the corners and 2.2% over the passive
+       spread, ladder steps 50.0 to 50.8 mV a side in operating points (51.25 mV, +2.5%, in the
+       ff transient). The model's bandwidth and peaking at N = 20, 25 and 28 with the code
+       that the calibration chooses, at every corner.
+   * - V3
+     - The ring's noise was budgeted at the thermal limit, 164 dB figure of merit.
+     - serious
+     - About 1 mW in the ring, or what the model shows for 3 ps.
+     - The model's jitter row at every corner, with the ring's figure of merit beside it. The
+       ring's power increase comes with its temperature compensation.
+   * - V4
+     - A REF dropout during a KVCO count set a wrong ICP with CAL_DONE and LOCKED reading good.
+     - serious
+     - REF_LOST during SEARCH or KVCO restarts the search, and a count difference outside 0.6
+       to 1.6 times nominal ends in CAL_FAIL before any division.
+     - Logic-bench cases with REF stopped during the search, during each count and for 0.1 us,
+       and with a difference outside the window (a wrong table entry, Kvco times 0.5 and 1.8).
+   * - V5
+     - The loop bench did not fit CI's time once the model's block runs were added.
+     - serious
+     - The loop bench repeats only the held ring, the charge slope and the filter.
+     - The loop bench's time inside a whole sign-off run and CI's time on a clean clone, in the
+       README.
+   * - M1
+     - KVCO released HOLD from STEP 2.
+     - minor
+     - Return to STEP 0 and settle before release.
+     - The sequencer returns to STEP 0 and settles before release (``doc/logic.md``), and the
+       model's relock starts from the ladder's STEP 0 voltage.
+   * - M2
+     - One nominal count difference for the whole table corrects the band dependence twice.
+     - minor
+     - The table holds each band's own nominal difference.
+     - The table holds each band's nominal at its own centre frequency
+       (``doc/notes/calibration-table-nominal.md``), and the bring-up cases at N = 20 and 28 at
+       every corner set the model's code.
+   * - M3
+     - The 6 R C1 settling left out the ladder tap's and hold switch's resistance.
+     - minor
+     - Both kept below R at 0.665 V, slow and cold.
+     - ``bench/cp_tap.sp`` at ss process, 0.665 V and -40 C: at most 2.16 kOhm against R of
+       3.36 kOhm at rscale 0.8, and 2.75 kOhm against 5.04 kOhm at rscale 1.2.
+   * - M4
+     - Any write of PSEL or S entered SEARCH, even with the same N.
+     - minor
+     - Only a change of the stored N does.
+     - Logic-bench case that rewrites the same N while locked.

@@ -17,23 +17,37 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet). The oscillator figures were made by `bench/osc.py --corner C` and the loop figures by `bench/loop.py --corner C`, each run by hand at each corner on the sources of this revision. A whole sign-off run on a clean clone gave the same loop figures to the last digit. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%).
+Every circuit figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet), and the model rows from the phase-domain model fed by block runs of that schematic at the same corner. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The figures are those of the whole sign-off run @RUN@.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Band overlap, least | at least 3% | 10.0% | 4.8% | 13.6% | oscillator bench (`bench/osc.py`) |
-| Lowest frequency reached | at most 5.0 GHz | 2.87 GHz | 2.41 GHz | 3.64 GHz | oscillator bench |
-| Highest frequency reached | at least 7.0 GHz | 11.41 GHz | 9.76 GHz | 13.08 GHz | oscillator bench |
-| Lock: cycles held within 10 ps at the end of 90 | at least 20 | 64 | 85 | 53 | loop bench (`bench/loop.py`) |
-| Reference spur | at most -32 dBc | -51.4 dBc | -49.2 dBc | -51.6 dBc | loop bench, over the held cycles |
-| Power at 6.25 GHz (judged at tt) | at most 20 mW | 0.50 mW | 0.50 mW | 0.56 mW | loop bench, over the held cycles |
-| Bandwidth, peaking, jitter, relock | 8 to 16 MHz, 2 dB, 4 ps, 2 us | not measured | | | the model is not built yet |
+| Band overlap, least | at least 3% | 10.0% | 4.8% | 13.6% | oscillator bench (`bench/osc.py`), schematic |
+| Lowest frequency reached | at most 5.0 GHz | 2.87 GHz | 2.41 GHz | 3.64 GHz | oscillator bench, schematic |
+| Highest frequency reached | at least 7.0 GHz | 11.41 GHz | 9.76 GHz | 13.08 GHz | oscillator bench, schematic |
+| Bandwidth, worst of N = 20, 25, 28 | 8 to 16 MHz | 10.66 MHz | 10.76 MHz | 10.58 MHz | model bench (`bench/loop.py --bench model`), model |
+| Peaking, worst of N = 20, 25, 28 | at most 2 dB | 0.97 dB | 0.71 dB | 1.42 dB | model bench, model |
+| Jitter, 10 kHz to 100 MHz, N = 25 | at most 4 ps (3 ps stretch) | 2.06 ps | 2.06 ps | 2.17 ps | model bench, model estimate |
+| Relock to 10 ps, worst N | at most 2 us | 0.50 us | 0.69 us | 0.31 us | model bench, model |
+| Lock: cycles held within 10 ps at the end of 80 | at least 20 | 31 | 26 | 38 | loop bench (`bench/loop.py --bench loop`), schematic |
+| Reference spur | at most -32 dBc (-35 stretch) | -53.2 dBc | -53.0 dBc | -55.0 dBc | loop bench, over the held cycles, schematic |
+| Power at 6.25 GHz (judged at tt) | at most 20 mW | 0.63 mW | 0.65 mW | 0.70 mW | loop bench, over the held cycles, schematic |
+| Model against transistors | at most 20% | 2.4% | 2.5% | 11.6% | loop bench: the model from the transistor run's own start |
+| Logic bench failures | none | 0 (2 listed misses) | | | `bench/logic/run.py`, cocotb on Verilator around the model |
+| Outputs unknown after reset | none | 0 | | | `bench/reset/run.py`, Icarus |
 | Static phase error | at most 10 ps | not measured | | | the pump mismatch bench is not built yet |
-| Model against transistors | at most 20% | not measured | | | the model is not built yet |
+| Flow violations and slack | none, 0 ns | not measured | | | the logic's OpenROAD flow is not built yet |
 
-The loop bench measures the ring in place, held by HOLD at STEP 0, 1 and 2, and sets the pump code from that gain and the pump's measured current, as the calibration will. At tt it chose band 21, measured 2.20 GHz/V and code 14 (69.2 uA a source), and settled from 200 ps to -2.8 ps (plot in `doc/plots/lock_tt.png`). At ss it chose band 16, 1.35 GHz/V and code 21 (108 uA). At ff it chose band 32, 2.67 GHz/V and code 11 (56.0 uA). Each corner's run takes about 26 minutes of one core.
+The jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 42 small charge kicks in one transient with its stages' `.noise` at 24 points of the cycle, `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is 162.7, 161.5 and 163.4 dB at tt, ss and ff, near the thermal limit, so the ring's noise here is probably optimistic. At tt the bias and V2I give 45% of the jitter and the ring 52%, and the floor filter's own resistor sets the bias share (see `doc/notes/v2i-floor-noise.md`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
-Rows that are not met, and every part not built yet (logic, model, pump mismatch bench, faults), are listed with their reasons in `signoff/pending`, which CI prints.
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP from the band's entry in the current table scaled by the count difference (`model/calibration.py`, `model/current_table.json`). At tt it chose band 21 and code 14, and the pump's charge slope there was 65.7 uA against 67.7 uA DC. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured slope), and `match_error_pct` is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
+
+The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The charge slope is 0.96 to 0.98 of the DC current at every corner (the first pump's was 1.45 to 1.62), the pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
+
+Rows that are not met, every part not built yet and the logic bench's listed misses are given with their reasons in `signoff/pending`, which CI prints.
+
+### Run times
+
+@TIMES@
 
 ## Blocks
 
@@ -49,16 +63,18 @@ Rows that are not met, and every part not built yet (logic, model, pump mismatch
 | prescaler | `ip/dahtex_prescaler.sp` | PRE_IN, MC, PRE_OUT |
 | counters | `ip/dahtex_counters.sp` | PRE_OUT, PSEL, S0 to S2, MC, DIV |
 | top level | `ip/dahtex_pll.sp` | REF, EN, HOLD, STEP0, STEP1, ICP0 to ICP4, BAND0 to BAND5, PSEL, S0 to S2, CLKOUT, DIV |
+| control logic | `rtl/dahtex_ctrl.sv` and the modules beside it | APB target on PCLK, REF, DIV, and EN, SETTLE, HOLD, STEP, BAND, ICP, PSEL_DIV, S to the analog (`doc/logic.md`) |
 
 Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 16 gives 75 uA a source. N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4.
 
 ## Running it
 
-Both commands install the Python packages they need (`requirements.txt`) on a fresh machine. ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command must be on the machine.
+Every command installs the Python packages it needs (`requirements.txt`, which brings cocotb 2.1 for the logic bench) on a fresh machine. ngspice 45 with OSDI, Verilator 5, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command must be on the machine.
 
-Run the closed loop on transistors at the typical corner and print its lock figures (about half an hour):
+Run the block runs, `.noise` and the ring's kicks at the typical corner and print the model's rows (about 8 minutes), then the closed loop on transistors with its comparison (about 30 minutes):
 
 ```
+make model
 make loop
 ```
 
@@ -68,7 +84,7 @@ Run the tests, then the whole sign-off, then print the open items (this is what 
 make test
 ```
 
-`make loop CORNER=ss`, `make osc CORNER=ff` and `make behavioural` run one bench at one corner. `python3 -m model.spice bench/DECK.sp --corner tt` runs a block testbench by hand.
+`make loop CORNER=ss`, `make model CORNER=ff`, `make osc CORNER=ff` and `make behavioural` run one bench at one corner. `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make table` writes the current table from the oscillator results in `model/params/`. `python3 -m model.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
 
 ## Sign-off
 
@@ -79,8 +95,9 @@ The project needs the `signoff` command, which judges the benches against the sp
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
-| `bench/` | block testbenches (plain ngspice decks) and the command benches `osc.py` and `loop.py` |
-| `model/` | the ngspice run harness and the waveform measurements, later the phase-domain model |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
+| `rtl/` | the control logic, one SystemVerilog module a file |
+| `bench/` | block testbenches (plain ngspice decks), the command benches `osc.py` and `loop.py` (model and loop), the block runs of the model (`blocks.py`), and the logic's benches in `logic/` and `reset/` |
+| `model/` | the ngspice run harness, the waveform measurements, the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`), the current table and the oscillator results it is made from |
+| `tests/` | pytest tests of the measurements and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, design notes in `doc/notes/`, plots and their generator |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
