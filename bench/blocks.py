@@ -698,11 +698,8 @@ def edge_sigma(frequency, voltage_psd, slope):
     return math.sqrt(integrated(frequency, voltage_psd)) / abs(slope)
 
 
-EDGE_NOISE = """vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vref ref 0 0
-vpre pre_out 0 0
-vpsel psel 0 {{vdd}}
+# the divider's last stage and the PFD driving the pump, with the filter nodes held
+EDGE_BLOCKS = """vpsel psel 0 {{vdd}}
 vs0 s0 0 {{vdd}}
 vs1 s1 0 0
 vs2 s2 0 0
@@ -720,7 +717,13 @@ Cw_up up 0 {{cwire}}
 Cw_upb upb 0 {{cwire}}
 Cw_dn dn 0 {{cwire}}
 Cw_dnb dnb 0 {{cwire}}
-vforceup xpfd.xref.inv 0 dc {{vdd}} ac 1
+"""
+
+EDGE_NOISE = """vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vref ref 0 0
+vpre pre_out 0 0
+""" + EDGE_BLOCKS + """vforceup xpfd.xref.inv 0 dc {{vdd}} ac 1
 vforcedn xpfd.xdiv.inv 0 dc {{vdd}} ac 1
 vforcediv xcounters.q1b 0 dc {{vdd}} ac 1
 {options}"""
@@ -753,25 +756,7 @@ Nprep1 premid presrc vddclk vddclk pmos_lvt l=20n nfin=4
 Npren1 premid presrc 0 0 nmos_lvt l=20n nfin=4
 Nprep2 pre_out premid vddclk vddclk pmos_lvt l=20n nfin=4
 Npren2 pre_out premid 0 0 nmos_lvt l=20n nfin=4
-vpsel psel 0 {{vdd}}
-vs0 s0 0 {{vdd}}
-vs1 s1 0 0
-vs2 s2 0 0
-vhold hold 0 0
-vstep0 step0 0 0
-vstep1 step1 0 0
-voutp outp 0 {{vdd/2}}
-voutn outn 0 {{vdd/2}}
-xcounters pre_out psel s0 s1 s2 mc div vdd 0 dahtex_counters
-xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
-Cw_div div 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Cw_ref ref 0 {{cwire}}
+""" + EDGE_BLOCKS + """Cw_ref ref 0 {{cwire}}
 Cw_pre_out pre_out 0 {{cwire}}
 .ic v(xcounters.q1b)={{vdd}} v(xcounters.q2)=0 v(xcounters.q3b)={{vdd}} v(pre_out)=0
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
