@@ -17,7 +17,7 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 
 ## Results
 
-Every circuit figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet), and the model rows from the phase-domain model fed by block runs of that schematic at the same corner. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The figures are those of the whole sign-off run @RUN@.
+Every circuit figure below comes from the schematic (pre-layout, 0.15 fF on every local net, no doubled wire loads yet), and the model rows from the phase-domain model fed by block runs of that schematic at the same corner. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The figures are those of CI's whole sign-off run on a clean clone of revision 9b3b51c, which repeated an earlier whole run's loop and oscillator figures to the last digit.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -47,7 +47,17 @@ Rows that are not met, every part not built yet and the logic bench's listed mis
 
 ### Run times
 
-@TIMES@
+CI on a clean clone of revision 9b3b51c (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 41 min 50 s. Its sign-off ran the benches for 35 min and the two faults for 6.7 min, and pytest took about 15 s.
+
+| Bench | Minutes a corner inside that run | Notes |
+|---|---|---|
+| loop | 26.0 to 27.5 | the transistor run itself 17.2 to 18.2 |
+| model | 7.5 to 8.0 | about 4 of them are the pump's charge slope |
+| osc | 8.3 to 9.2 | every band at three controls, one run at a time |
+| logic | 3.0 | once, with the Verilator build |
+| reset | under 0.1 | once |
+
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own, so the run never had more simulations than cores. signoff starts the runs in the order of the locked limits' rows, so the loop's third corner waited 7.5 min for a model bench to finish, and the loop benches set the run's length. Each loop corner stays under 30 minutes, so no corner takes the specification's two-run form. By hand, `make loop` starts its three held runs side by side and takes about 28 minutes at tt.
 
 ## Blocks
 
