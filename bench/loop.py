@@ -285,12 +285,13 @@ def closed_loop(corner, folder, swap="all"):
     """
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
+    table = calibration.load_table()
     band, count = blocks.search(corner, DIVIDE, folder)
     centre = blocks.ring_frequency(corner, band, 0.0, folder)
     print_figures({"band": band, "search_count": count, "band_centre_ghz": centre / 1e9})
 
     # The behavioural ring keeps the oscillator bench's deck; the transistor ring is held in place.
-    setup = {"swap": swap, "band": band, "code": calibration.load_table()[band][0], "vdiff": 0.0}
+    setup = {"swap": swap, "band": band, "code": table[band][0], "vdiff": 0.0}
     if swap == "all":
         held = held_oscillator(corner, setup, folder)
     else:
@@ -298,7 +299,7 @@ def closed_loop(corner, folder, swap="all"):
     frequency, control = held[0]
     gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
     vdiff = control + (target - frequency) / gain
-    difference, code = held_code(held, band, DIVIDE, calibration.load_table())
+    difference, code = held_code(held, band, DIVIDE, table)
     setup.update(code=code, vdiff=vdiff, gain=gain, centre=frequency - gain * control)
     print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "kvco_ghz_per_v": gain / 1e9,
                    "preset_vdiff_v": vdiff, "count_difference": difference, "icp_code": code})
