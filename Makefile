@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop model swap osc behavioural logic reset sweep table plots pending clean
+.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep table plots pending wires ramp clean
 
 all: setup
 
@@ -44,6 +44,18 @@ swap: setup
 
 osc: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER)
+
+# 30 mismatch seeds of the PFD, pump and filter at the lock offsets
+pump: setup
+	$(PYTHON) bench/pump.py --corner $(CORNER)
+
+# Every corner bench at 0.15 and 0.30 fF of wire load, then doc/margins.md
+wires: setup
+	$(PYTHON) bench/wires.py
+
+# Calibrate at one temperature end and ramp to the other while locked, every corner, then doc/ramp.md
+ramp: setup
+	$(PYTHON) -m model.ramp
 
 behavioural: setup
 	$(PYTHON) bench/loop.py --behavioural --corner $(CORNER)
