@@ -1,6 +1,10 @@
 * Dahtex PFD, charge pump and filter with REF leading DIV by 200 ps
 Vsupply vdd 0 {vdd}
-Ibias vdd ibcp 10u
+
+* pump bias from the bias block
+Ven en 0 {vdd}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+Cw_ibcp ibcp 0 {cwire}
 
 * REF through 1 kohm, DIV from a kit inverter 200 ps later
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)

@@ -3,7 +3,11 @@
 * 20 ps of every reference cycle, so in lock the common mode settles that much
 * slower.
 Vsupply vdd 0 {vdd}
-Ibias vdd ibcp 10u
+
+* pump bias from the bias block
+Ven en 0 {vdd}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+Cw_ibcp ibcp 0 {cwire}
 
 Vup up 0 {vdd}
 Vupb upb 0 0

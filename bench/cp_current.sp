@@ -4,7 +4,11 @@
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
 Vsupply vdd 0 {vdd}
-Ibias vdd ibcp 10u
+
+* pump bias from the bias block
+Ven en 0 {vdd}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+Cw_ibcp ibcp 0 {cwire}
 
 * static controls
 Vup up 0 {up*vdd}

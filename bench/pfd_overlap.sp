@@ -3,7 +3,11 @@
 .param period=4n
 
 Vsupply vdd 0 {vdd}
-Ibias vdd ibcp 10u
+
+* pump bias from the bias block
+Ven en 0 {vdd}
+xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+Cw_ibcp ibcp 0 {cwire}
 
 * reference through 1 kohm, divider from a kit inverter
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})

@@ -79,19 +79,22 @@ Cw_vref vref VSS {cwire}
 * a unity-gain buffer holds at its output's voltage, so its drain node does not move
 * when the pulse starts. Each dump node takes one source and one sink, whose currents
 * cancel between pulses, and its capacitor carries the other during a pulse.
-Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=8 $ 20 uA, twice the bias input
-Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=8 $ stacked like the bias input
-Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=8 $ senses OUTP, a gate only
-Nfbp dumpp dumpp buftailp VSS nmos_slvt l=20n nfin=8 $ matched to the sense device
-Nmirpd bufmirp bufmirp VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
-Nmirpo dumpp bufmirp VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+* Each buffer also carries the difference of its source and sink, and the offset that
+* this leaves on the dump node is shared onto the output at every edge. Away from the
+* common mode the two sides' offsets differ, so the buffers run at 40 uA to keep it small.
+Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ 40 uA, four times the bias input
+Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=16 $ stacked like the bias input
+Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=16 $ senses OUTP, a gate only
+Nfbp dumpp dumpp buftailp VSS nmos_slvt l=20n nfin=16 $ matched to the sense device
+Nmirpd bufmirp bufmirp VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
+Nmirpo dumpp bufmirp VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
 Cdumpp dumpp VSS {1p*cscale}
-Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=8 $ as the other buffer
-Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=8 $ as the other buffer
-Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=8 $ senses OUTN, a gate only
-Nfbn dumpn dumpn buftailn VSS nmos_slvt l=20n nfin=8 $ matched to the sense device
-Nmirnd bufmirn bufmirn VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
-Nmirno dumpn bufmirn VDD VDD pmos_lvt l=20n nfin=4 $ mirror load
+Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ as the other buffer
+Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=16 $ as the other buffer
+Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=16 $ senses OUTN, a gate only
+Nfbn dumpn dumpn buftailn VSS nmos_slvt l=20n nfin=16 $ matched to the sense device
+Nmirnd bufmirn bufmirn VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
+Nmirno dumpn bufmirn VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
 Cdumpn dumpn VSS {1p*cscale}
 Cw_tailpmid2 tailpmid2 VSS {cwire}
 Cw_buftailp buftailp VSS {cwire}
