@@ -50,13 +50,18 @@ First review
      - serious
      - Budget made at ss, with the overlap at the switches held to 45 ps and the sources
        sized for 2.5% sigma.
-     - To come: the pump bench printing the overlap beside ``pump.spe_ps``.
+     - The pump bench (``bench/pump.py``, schematic, 30 seeds) prints ``overlap_ps`` at the
+       switches beside ``spe_ps``: 20.8, 27.4 and 16.3 ps at tt, ss and ff, with the PFD's
+       devices doubled for matching. The slow, cold crossing is still to run.
    * - R5
      - A lock point away from the common mode turns the sources' output conductance into a
        differential error that the CMFB can't remove.
      - serious
      - Stacked source devices, and the term booked in the budget.
-     - To come: the pump bench at lock offsets of 0 and +-0.25 V (see case S3).
+     - The pump bench at lock offsets of 0 and +-0.25 V differential (see case S3). The mean at
+       +-0.25 V is systematic, 2.8 to 4.2 ps, from the switch gates' load on UP and DN, the dump
+       buffers' offsets and the switches' thresholds, and the dump buffers run at 40 uA to
+       keep it small (``doc/notes/pump-static-phase-error.md``).
    * - R6
      - The model comparison would count the transistors' static offset as model error.
      - serious
@@ -134,7 +139,9 @@ Second review
        control to about 0.25 V, where the systematic part grows to about 5.6 ps.
      - serious
      - Mismatch seeds at 0 and +-0.25 V differential, reporting the worst of the three.
-     - To come: the pump bench.
+     - The pump bench, ``static_phase_error`` at every corner: 5.70, 7.58 and 5.27 ps at tt,
+       ss and ff (|mean| + 3 sigma, worst at +0.25 V, schematic). The ``dump_sense`` fault
+       (one dump buffer sensing the other output) gives 15.5 ps at tt.
    * - S4
      - The band search starts while the low-passed floor current is still about 15% short,
        so it picks a band two steps off.
