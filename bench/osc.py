@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,8 +18,20 @@ WORKERS = 4
 CHUNKS = 4
 TARGET_GHZ = 6.25
 
-# speed of each corner against typical from earlier runs, only to size the transients
-SPEED = {"tt": 1.0, "ss": 0.85, "ff": 1.3}
+# 1/f in 1/GHz at the common mode as a cubic in the band, fitted to earlier runs at each
+# corner, only to size the transients
+PERIOD_FIT = {
+    "tt": (0.0945, 0.003251, 2.541e-05, -2.02e-07),
+    "ss": (0.115, 0.004111, 5.419e-05, -4.376e-07),
+    "ff": (0.08074, 0.002407, 1.15e-05, -8.793e-08),
+}
+
+# drift margin
+SERVED_GHZ = (5.0, 7.0)
+COUNT_CYCLES = 256
+TEMPERATURES = (-40, 125)
+SUPPLIES = (0.665, 0.735)
+CONDITIONS = ("cold", "hot", "vlow", "vhigh")
 
 CIRCUIT = """
 vring VDDRING 0 {{vdd}}
@@ -54,51 +67,112 @@ Cw_PRE_IN PRE_IN 0 {{cwire}}
 .options method=trap noopiter
 """
 
-# Five periods are timed from the fourth rising edge, which lets IRING settle from the
+# The bench loads the tap with the prescaler itself in place of the capacitor above, which
+# the kick and operating-point decks of the model bench keep.
+PRESCALER_CAP = "Cprescaler PRE_IN 0 1.5f\n"
+PRESCALER = """vpre VDDPRE 0 {vdd}
+vmc MC 0 0
+xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler
+* counters' input, 24 fins on PRE_OUT at the 1.5 fF for 33 fins of the prescaler's tap
+Ccounters PRE_OUT 0 1.1f
+Cw_MC MC 0 {cwire}
+Cw_PRE_OUT PRE_OUT 0 {cwire}
+* The flip-flops' dynamic nodes float in the operating point, which then fails, so
+* they start in the cell's known state, 1 mV inside the rails.
+.ic v(xprescaler.q1)=1m v(xprescaler.q2)={vdd - 1m} v(xprescaler.q3)=1m
+"""
+
+# Four periods are timed from the fourth rising edge, which lets IRING settle from the
 # clamped start.
 FIRST_RISE = 4
-PERIODS = 5
+PERIODS = 4
 
 # The ring needs time to leave the clamped start, and longest at ss.
-START_ALLOWANCE = 1e-9
+START_ALLOWANCE = 0.5e-9
+
+# With the prescaler on the tap, the slow bands stop with "timestep too small" at larger steps,
+# as the divider's speed sweep did.
+MAX_STEP = 2e-12
 
 
 def estimate_ghz(corner, band):
-    """Expected frequency from the bank's linear capacitance, for sizing a transient only."""
-    return 11.0 / (1 + 0.0424 * band) * SPEED.get(corner, 1.0)
+    """Expected centre frequency, for sizing a transient only."""
+    return 1 / sum(coefficient * band ** power for power, coefficient in enumerate(PERIOD_FIT.get(corner, PERIOD_FIT["tt"])))
+
+
+def band_runs(corner, band, vdd, label):
+    """Control lines that set one band's code, run its transient and echo its figures."""
+    slow_period = 1 / (0.78 * estimate_ghz(corner, band) * 1e9)
+    fast_period = 1 / (1.25 * estimate_ghz(corner, band) * 1e9)
+    stop = (FIRST_RISE + PERIODS + 0.5) * slow_period + START_ALLOWANCE
+    step = min(fast_period / 50, MAX_STEP)
+    lines = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(6)]
+    lines += [
+        f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+        f"meas tran first when v(clkout)={vdd / 2} rise={FIRST_RISE}",
+        f"meas tran last when v(clkout)={vdd / 2} rise={FIRST_RISE + PERIODS}",
+        "meas tran ring_current avg i(vring) from=$&first to=$&last",
+        "meas tran buffer_current avg i(vbuf) from=$&first to=$&last",
+        f"let freq_{label} = {PERIODS} / (last - first) / 1e9",
+        f"let supply_{label} = -ring_current * 1e6",
+        f"let buffer_{label} = -buffer_current * 1e6",
+        f'echo "freq_{label} = $&freq_{label}"',
+        f'echo "supply_{label} = $&supply_{label}"',
+        f'echo "buffer_{label} = $&buffer_{label}"',
+        "destroy all",
+    ]
+    return lines
+
+
+def circuit(vdiff):
+    band_sources = "\n".join(f"vband{bit} BAND{bit} 0 0" for bit in range(6))
+    body = CIRCUIT.format(half=vdiff / 2, band_sources=band_sources, kick=0.4)
+    if body.count(PRESCALER_CAP) != 1:
+        raise ValueError("the oscillator circuit has no single prescaler capacitor to replace")
+    return body.replace(PRESCALER_CAP, PRESCALER)
+
+
+def deck_text(corner, body, control):
+    blocks = spice.netlist(["bias", "v2i", "ring", "outbuf", "prescaler"])
+    return (f"* Dahtex oscillator bench\n{spice.header(corner)}{blocks}{body}{spice.SOLVER_OPTIONS}\n"
+            + "\n".join([".control", *control, ".endc"]) + "\n.end\n")
 
 
 def deck(corner, bands, vdiff):
     """One ngspice deck that runs a transient for each band at one control offset."""
     vdd = spice.corners()[corner]["vdd"]
-    band_sources = "\n".join(f"vband{bit} BAND{bit} 0 0" for bit in range(6))
-    body = CIRCUIT.format(half=vdiff / 2, band_sources=band_sources, kick=0.4)
-    control = [".control"]
-    for band in bands:
-        slow_period = 1 / (0.7 * estimate_ghz(corner, band) * 1e9)
-        fast_period = 1 / (1.25 * estimate_ghz(corner, band) * 1e9)
-        stop = (FIRST_RISE + PERIODS + 1) * slow_period + START_ALLOWANCE
-        step = fast_period / 50
-        for bit in range(6):
-            level = vdd if band >> bit & 1 else 0
-            control.append(f"alter vband{bit} dc = {level}")
-        control += [
-            f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-            f"meas tran first when v(clkout)={vdd / 2} rise={FIRST_RISE}",
-            f"meas tran last when v(clkout)={vdd / 2} rise={FIRST_RISE + PERIODS}",
-            "meas tran ring_current avg i(vring) from=$&first to=$&last",
-            "meas tran buffer_current avg i(vbuf) from=$&first to=$&last",
-            f"let freq_b{band} = {PERIODS} / (last - first) / 1e9",
-            f"let supply_b{band} = -ring_current * 1e6",
-            f"let buffer_b{band} = -buffer_current * 1e6",
-            f'echo "freq_b{band} = $&freq_b{band}"',
-            f'echo "supply_b{band} = $&supply_b{band}"',
-            f'echo "buffer_b{band} = $&buffer_b{band}"',
-            "destroy all",
-        ]
-    control.append(".endc")
-    text = "\n".join(control)
-    return f"* Dahtex oscillator bench\n{spice.header(corner)}{spice.netlist(['bias', 'v2i', 'ring', 'outbuf'])}{body}{text}\n.end\n"
+    control = [line for band in bands for line in band_runs(corner, band, vdd, f"b{band}")]
+    return deck_text(corner, circuit(vdiff), control)
+
+
+def drift_point(corner, condition):
+    """(temperature, supply) of a drift condition at a corner."""
+    entry = spice.corners()[corner]
+    points = {"cold": (TEMPERATURES[0], entry["vdd"]), "hot": (TEMPERATURES[1], entry["vdd"]),
+              "vlow": (entry["temp"], SUPPLIES[0]), "vhigh": (entry["temp"], SUPPLIES[1])}
+    if condition not in points:
+        raise ValueError(f"no drift condition {condition!r}")
+    return points[condition]
+
+
+def drift_deck(corner, bands, condition):
+    """One deck that runs each band at the common mode at one temperature or supply end.
+
+    signoff's header fixes the corner's temperature and supply, so both are moved inside
+    the control section. alterparam needs a reset, and a reset puts the temperature back to
+    the header's, so the temperature is set again after it.
+    """
+    temperature, vdd = drift_point(corner, condition)
+    control = []
+    if condition in ("vlow", "vhigh"):
+        control += [f"alterparam vdd={vdd}", "reset"]
+    control.append(f"option temp={temperature}")
+    control += [line for band in bands for line in band_runs(corner, band, vdd, f"{condition}_b{band}")]
+    return deck_text(corner, circuit(0.0), control), temperature
+
+
+def analysis_temperatures(log):
+    return [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
 
 
 def run_job(corner, bands, vdiff, folder):
@@ -129,6 +203,51 @@ def measure(corner, bands=BANDS, vdiffs=VDIFFS, folder=None, workers=WORKERS):
             for band, figures in future.result().items():
                 table[band, vdiff] = figures
     return table
+
+
+def run_drift_job(corner, bands, condition, folder):
+    """Run one drift deck and return {band: GHz}. The log must show every transient at the
+    wanted temperature, because a temperature option that ngspice ignored would pass silently."""
+    text, temperature = drift_deck(corner, bands, condition)
+    name = f"osc_{condition}_b{bands[0]:02d}"
+    log = spice.run(text, Path(folder) / name, name, minutes=10)
+    seen = analysis_temperatures(log)
+    if len(seen) != len(bands) or any(abs(value - temperature) > 1e-6 for value in seen):
+        raise spice.SimulationError(f"{name}: transients ran at {seen} C, not {len(bands)} at {temperature} C")
+    found = spice.values(log)
+    result = {}
+    for band in bands:
+        key = f"freq_{condition}_b{band}"
+        if key not in found:
+            raise spice.SimulationError(f"{name}: no {key} in the log")
+        result[band] = found[key]
+    return result
+
+
+def measure_drift(corner, bands, table, folder=None, workers=WORKERS, middle=VDIFFS[1]):
+    """Centre frequency in GHz of each band at each drift condition: {band: {condition: GHz}}.
+
+    A condition that is the corner's own temperature and supply (hot and vlow at ss, cold and
+    vhigh at ff) is the same run as the table's centre, so the table's value is taken.
+    """
+    folder = Path(folder or spice.ROOT / "build" / "run" / "osc" / corner)
+    bands = list(bands)
+    entry = spice.corners()[corner]
+    own = (entry["temp"], entry["vdd"])
+    drift = {band: {} for band in bands}
+    runs = []
+    for condition in CONDITIONS:
+        if drift_point(corner, condition) == own:
+            for band in bands:
+                drift[band][condition] = table[band, middle]
+        else:
+            runs.append(condition)
+    with ThreadPoolExecutor(max_workers=spice.pool_size(workers)) as pool:
+        futures = [(condition, pool.submit(run_drift_job, corner, bands, condition, folder)) for condition in runs]
+        for condition, future in futures:
+            for band, gigahertz in future.result().items():
+                drift[band][condition] = gigahertz
+    return drift
 
 
 def sweep(corner, bands=BANDS, vdiffs=VDIFFS, folder=None):
@@ -191,6 +310,73 @@ def crossing(table, band, vdiffs, target):
     return None
 
 
+def serving_bands(table, middle=VDIFFS[1], served=SERVED_GHZ):
+    """Bands that are the nearest by centre to some frequency of the served range."""
+    centres = sorted(((table[band, middle], band) for band in {band for band, _ in table}))
+    low, high = served
+    serving = []
+    for index, (centre, band) in enumerate(centres):
+        below = (centres[index - 1][0] + centre) / 2 if index > 0 else -math.inf
+        above = (centre + centres[index + 1][0]) / 2 if index + 1 < len(centres) else math.inf
+        if below <= high and above >= low:
+            serving.append(band)
+    if not serving:
+        raise ValueError(f"no band serves {low} to {high} GHz")
+    return sorted(serving)
+
+
+def valid(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} has no valid frequency ({value!r})")
+    return value
+
+
+def drift_margin(table, drift, low=VDIFFS[0], middle=VDIFFS[1], high=VDIFFS[-1]):
+    """Tuning left at the worst lock point less the temperature and supply moves, per serving band.
+
+    table is {(band, vdiff): GHz} over every band, drift is {band: {condition: GHz}} for at
+    least the serving bands. The lock point can sit half a step from the centre towards either
+    neighbour after the search, and one count (1/256) further out.
+    """
+    bands = sorted({band for band, _ in table})
+    checked(table, bands, (low, middle, high))
+    order = [band for _, band in sorted((table[band, middle], band) for band in bands)]
+    if len(order) < 2:
+        raise ValueError("the drift margin needs at least two bands")
+    figures = {}
+    margins = {}
+    for band in serving_bands(table, middle):
+        centre = table[band, middle]
+        position = order.index(band)
+        slower = table[order[position - 1], middle] if position > 0 else None
+        faster = table[order[position + 1], middle] if position + 1 < len(order) else None
+        up_step = (faster if faster is not None else 2 * centre - slower) - centre
+        down_step = centre - (slower if slower is not None else 2 * centre - faster)
+        upper = (centre + up_step / 2) * (1 + 1 / COUNT_CYCLES)
+        lower = (centre - down_step / 2) * (1 - 1 / COUNT_CYCLES)
+        tuning = 100 * min((table[band, high] - upper) / upper, (lower - table[band, low]) / lower)
+
+        moves = drift.get(band)
+        if not isinstance(moves, dict):
+            raise ValueError(f"band {band} has no drift runs")
+        ends = {condition: valid(moves.get(condition), f"band {band} {condition}") for condition in CONDITIONS}
+        temperature = 100 * abs(ends["hot"] - ends["cold"]) / centre
+        supply = 100 * abs(ends["vhigh"] - ends["vlow"]) / centre
+
+        margins[band] = tuning - temperature - supply
+        figures[f"centre_cold_ghz_b{band}"] = ends["cold"]
+        figures[f"centre_hot_ghz_b{band}"] = ends["hot"]
+        figures[f"centre_vlow_ghz_b{band}"] = ends["vlow"]
+        figures[f"centre_vhigh_ghz_b{band}"] = ends["vhigh"]
+        figures[f"tuning_left_pct_b{band}"] = tuning
+        figures[f"drift_temp_pct_b{band}"] = temperature
+        figures[f"drift_vdd_pct_b{band}"] = supply
+    worst = min(margins, key=margins.get)
+    figures["drift_margin_pct"] = margins[worst]
+    figures["drift_margin_band"] = worst
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Frequency of every ring band at the control limits and the common mode.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
@@ -206,7 +392,10 @@ def main():
 
     try:
         results = measure(corner, bands, VDIFFS, folder, arguments.workers)
-        figures = summary({key: value[0] for key, value in results.items()})
+        table = {key: value[0] for key, value in results.items()}
+        figures = summary(table)
+        drift = measure_drift(corner, serving_bands(table), table, folder, arguments.workers)
+        figures.update(drift_margin(table, drift))
     except (spice.SimulationError, ValueError) as error:
         sys.exit(f"osc: {error}")
 

@@ -11,7 +11,7 @@ Cdummy2 R2 VSS {2f*cscale}
 Cdummy3 R3 VSS {2f*cscale}
 
 * supply decoupling
-Cdecouple IRING VSS {100f*cscale}
+Cdecouple IRING VSS {350f*cscale}
 
 Cw_R2 R2 VSS {cwire}
 Cw_R3 R3 VSS {cwire}
@@ -21,29 +21,29 @@ Cw_R3 R3 VSS {cwire}
 
 * starved inverter
 * Every device is two in series (40 nm) for lower flicker noise. The width sets
-* IRING near 0.42 V at 0.4 mA, which leaves the V2I its headroom.
-Npup1 OUT IN pmid VDD pmos_slvt l=20n nfin=96 $ 40 nm stack, sets V(IRING) with the pull-down
-Npup2 pmid IN IRING VDD pmos_slvt l=20n nfin=96 $ 40 nm stack
-Npdn1 OUT IN nmid VSS nmos_slvt l=20n nfin=96 $ 40 nm stack, matched to the pull-up
-Npdn2 nmid IN VSS VSS nmos_slvt l=20n nfin=96 $ 40 nm stack
+* IRING near 0.42 V at 1.4 mA, which leaves the V2I its headroom.
+Npup1 OUT IN pmid VDD pmos_slvt l=20n nfin=336 $ 40 nm stack, sets V(IRING) with the pull-down
+Npup2 pmid IN IRING VDD pmos_slvt l=20n nfin=336 $ 40 nm stack
+Npdn1 OUT IN nmid VSS nmos_slvt l=20n nfin=336 $ 40 nm stack, matched to the pull-up
+Npdn2 nmid IN VSS VSS nmos_slvt l=20n nfin=336 $ 40 nm stack
 
 * fixed load
-Cfixed OUT VSS {5f*cscale}
+Cfixed OUT VSS {17.5f*cscale}
 
 * band capacitors
 * Switch fins follow the bit weight so every bit sees about 6 ps of RC.
-Cbank0 OUT bank0 {1.25f*cscale}
-Nsw0 bank0 BAND0 VSS VSS nmos_lvt l=20n nfin=1 $ weight 1
-Cbank1 OUT bank1 {2.5f*cscale}
-Nsw1 bank1 BAND1 VSS VSS nmos_lvt l=20n nfin=2 $ weight 2
-Cbank2 OUT bank2 {5f*cscale}
-Nsw2 bank2 BAND2 VSS VSS nmos_lvt l=20n nfin=4 $ weight 4
-Cbank3 OUT bank3 {10f*cscale}
-Nsw3 bank3 BAND3 VSS VSS nmos_lvt l=20n nfin=8 $ weight 8
-Cbank4 OUT bank4 {20f*cscale}
-Nsw4 bank4 BAND4 VSS VSS nmos_lvt l=20n nfin=16 $ weight 16
-Cbank5 OUT bank5 {40f*cscale}
-Nsw5 bank5 BAND5 VSS VSS nmos_lvt l=20n nfin=32 $ weight 32
+Cbank0 OUT bank0 {4.375f*cscale}
+Nsw0 bank0 BAND0 VSS VSS nmos_lvt l=20n nfin=4 $ weight 1
+Cbank1 OUT bank1 {8.75f*cscale}
+Nsw1 bank1 BAND1 VSS VSS nmos_lvt l=20n nfin=7 $ weight 2
+Cbank2 OUT bank2 {17.5f*cscale}
+Nsw2 bank2 BAND2 VSS VSS nmos_lvt l=20n nfin=14 $ weight 4
+Cbank3 OUT bank3 {35f*cscale}
+Nsw3 bank3 BAND3 VSS VSS nmos_lvt l=20n nfin=28 $ weight 8
+Cbank4 OUT bank4 {70f*cscale}
+Nsw4 bank4 BAND4 VSS VSS nmos_lvt l=20n nfin=56 $ weight 16
+Cbank5 OUT bank5 {140f*cscale}
+Nsw5 bank5 BAND5 VSS VSS nmos_lvt l=20n nfin=112 $ weight 32
 
 Cw_pmid pmid VSS {cwire}
 Cw_nmid nmid VSS {cwire}

@@ -96,3 +96,191 @@ def test_deck_times_every_band():
     text = osc.deck("tt", [0, 63], -0.25)
     assert text.count("\ntran ") == 2
     assert "freq_b63" in text and "alter vband5 dc = 0.7" in text
+
+
+# drift margin
+
+DRIFT_ROWS = [
+    (7.4, 8.0, 8.6),
+    (6.4, 7.0, 7.7),
+    (5.5, 6.0, 6.6),
+    (4.55, 5.0, 5.55),
+    (3.8, 4.0, 4.3),
+]
+
+
+def drift_of(centre, temperature_pct, supply_pct):
+    """Drift runs whose temperature and supply moves are the given percentages of centre."""
+    half_t = centre * temperature_pct / 200
+    half_v = centre * supply_pct / 200
+    return {"cold": centre - half_t, "hot": centre + half_t, "vlow": centre + half_v, "vhigh": centre - half_v}
+
+
+def drifts(moves):
+    return {band: drift_of(DRIFT_ROWS[band][1], *moves[band]) for band in moves}
+
+
+def expected_margin(band, rows, temperature_pct, supply_pct):
+    low, centre, high = rows[band]
+    upper = (centre + (rows[band - 1][1] - centre) / 2) * (1 + 1 / 256)
+    lower = (centre - (centre - rows[band + 1][1]) / 2) * (1 - 1 / 256)
+    return 100 * min((high - upper) / upper, (lower - low) / lower) - temperature_pct - supply_pct
+
+
+def test_serving_bands_cover_5_to_7_ghz():
+    # band 1 is nearest from 6.5 to 7.5 GHz, band 3 from 4.5 to 5.5 GHz
+    assert osc.serving_bands(table_from(DRIFT_ROWS)) == [1, 2, 3]
+
+
+def test_drift_margin_of_a_known_table():
+    moves = {1: (0.5, 0.2), 2: (1.0, 0.5), 3: (0.4, 0.3)}
+    figures = osc.drift_margin(table_from(DRIFT_ROWS), drifts(moves))
+    # band 2: upper lock point 6.5 * 257/256, lower 5.5 * 255/256
+    tuning = 100 * min((6.6 - 6.5 * 257 / 256) / (6.5 * 257 / 256), (5.5 * 255 / 256 - 5.5) / (5.5 * 255 / 256))
+    assert figures["tuning_left_pct_b2"] == pytest.approx(tuning)
+    assert figures["drift_temp_pct_b2"] == pytest.approx(1.0)
+    assert figures["drift_vdd_pct_b2"] == pytest.approx(0.5)
+    assert figures["centre_hot_ghz_b2"] == pytest.approx(6.03)
+    assert figures["centre_cold_ghz_b2"] == pytest.approx(5.97)
+    worst = min((expected_margin(band, DRIFT_ROWS, *moves[band]), band) for band in moves)
+    assert figures["drift_margin_pct"] == pytest.approx(worst[0])
+    assert figures["drift_margin_band"] == worst[1]
+    assert "tuning_left_pct_b0" not in figures and "tuning_left_pct_b4" not in figures
+
+
+def test_drift_margin_known_value():
+    rows = [(7.0, 7.6, 8.2), (6.0, 6.5, 7.0), (5.3, 5.8, 6.3), (4.6, 5.1, 5.6), (4.0, 4.5, 5.0)]
+    drift = {band: drift_of(rows[band][1], 1.0, 0.5) for band in (1, 2, 3)}
+    figures = osc.drift_margin(table_from(rows), drift)
+    # band 1 locks up to 7.05 * 257/256 = 7.0775 GHz against a top of 7.0, so -1.0956 %
+    # is left, less 1 % for temperature and 0.5 % for supply
+    assert figures["tuning_left_pct_b1"] == pytest.approx(-1.09556, abs=1e-4)
+    assert figures["drift_margin_band"] == 1
+    assert figures["drift_margin_pct"] == pytest.approx(-2.59556, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst", [1, 3])
+def test_drift_margin_picks_the_worst_band_in_either_order(worst):
+    moves = {1: (0.2, 0.1), 2: (0.2, 0.1), 3: (0.2, 0.1)}
+    moves[worst] = (3.0, 1.0)
+    figures = osc.drift_margin(table_from(DRIFT_ROWS), drifts(moves))
+    assert figures["drift_margin_band"] == worst
+    assert figures["drift_margin_pct"] == pytest.approx(expected_margin(worst, DRIFT_ROWS, 3.0, 1.0))
+
+
+def test_band_with_one_neighbour_uses_its_step_on_both_sides():
+    rows = [(6.0, 6.5, 7.0), (5.4, 5.8, 6.3)]
+    table = table_from(rows)
+    figures = osc.drift_margin(table, {0: drift_of(6.5, 0, 0), 1: drift_of(5.8, 0, 0)})
+    upper = (6.5 + 0.35) * (1 + 1 / 256)
+    lower = (6.5 - 0.35) * (1 - 1 / 256)
+    assert figures["tuning_left_pct_b0"] == pytest.approx(100 * min((7.0 - upper) / upper, (lower - 6.0) / lower))
+
+
+def test_temperature_and_supply_moves_are_magnitudes():
+    moves = {1: (0.5, 0.2), 2: (1.0, 0.5), 3: (0.4, 0.3)}
+    drift = drifts(moves)
+    drift[2]["cold"], drift[2]["hot"] = drift[2]["hot"], drift[2]["cold"]
+    figures = osc.drift_margin(table_from(DRIFT_ROWS), drift)
+    assert figures["drift_temp_pct_b2"] == pytest.approx(1.0)
+
+
+def test_drift_margin_without_a_serving_band_fails():
+    drift = drifts({1: (0.5, 0.2), 3: (0.4, 0.3)})
+    with pytest.raises(ValueError):
+        osc.drift_margin(table_from(DRIFT_ROWS), drift)
+
+
+def test_drift_margin_without_a_condition_fails():
+    drift = drifts({1: (0.5, 0.2), 2: (1.0, 0.5), 3: (0.4, 0.3)})
+    del drift[3]["vhigh"]
+    with pytest.raises(ValueError):
+        osc.drift_margin(table_from(DRIFT_ROWS), drift)
+
+
+@pytest.mark.parametrize("garbled", [None, "6.0", math.nan, -6.0, 0.0, True])
+def test_drift_margin_with_a_garbled_value_fails(garbled):
+    drift = drifts({1: (0.5, 0.2), 2: (1.0, 0.5), 3: (0.4, 0.3)})
+    drift[2]["hot"] = garbled
+    with pytest.raises(ValueError):
+        osc.drift_margin(table_from(DRIFT_ROWS), drift)
+
+
+def test_drift_margin_with_a_missing_control_limit_fails():
+    table = table_from(DRIFT_ROWS)
+    del table[2, 0.25]
+    with pytest.raises(ValueError):
+        osc.drift_margin(table, drifts({1: (0.5, 0.2), 2: (1.0, 0.5), 3: (0.4, 0.3)}))
+
+
+# drift decks
+
+def test_drift_deck_moves_the_temperature_inside_the_deck():
+    text, temperature = osc.drift_deck("tt", [20, 21], "cold")
+    assert temperature == -40
+    assert "\noption temp=-40\n" in text and "alterparam" not in text
+    assert text.count("\ntran ") == 2 and "freq_cold_b21" in text
+
+
+def test_drift_deck_moves_the_supply_and_keeps_the_corner_temperature():
+    text, temperature = osc.drift_deck("ss", [7], "vhigh")
+    control = text[text.index(".control"):]
+    assert temperature == 125
+    assert control.index("alterparam vdd=0.735") < control.index("\nreset") < control.index("option temp=125")
+    assert "alter vband0 dc = 0.735" in control and "v(clkout)=0.3675" in control
+
+
+def test_drift_deck_rejects_an_unknown_condition():
+    with pytest.raises(ValueError):
+        osc.drift_deck("tt", [3], "warm")
+
+
+def test_drift_job_fails_when_the_temperature_did_not_move(monkeypatch, tmp_path):
+    log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nfreq_hot_b3 = 6.1\n"
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.run_drift_job("tt", [3], "hot", tmp_path)
+
+
+def test_drift_job_reads_its_bands(monkeypatch, tmp_path):
+    log = ("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nfreq_hot_b3 = 6.1\n"
+           "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nfreq_hot_b4 = 5.9\n")
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    assert osc.run_drift_job("tt", [3, 4], "hot", tmp_path) == {3: 6.1, 4: 5.9}
+
+
+def test_drift_job_fails_on_a_missing_band(monkeypatch, tmp_path):
+    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nfreq_cold_b3 = 6.1\n"
+           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.run_drift_job("tt", [3, 4], "cold", tmp_path)
+
+
+def test_deck_loads_the_tap_with_the_prescaler():
+    text = osc.deck("tt", [21], 0.0)
+    assert "xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler" in text
+    assert "Cprescaler" not in text and "dahtex_prescaler.sp" in text
+
+
+def test_drift_reuses_the_corner_own_runs(monkeypatch, tmp_path):
+    ran = []
+
+    def fake(corner, bands, condition, folder):
+        ran.append(condition)
+        return {band: 6.0 for band in bands}
+
+    monkeypatch.setattr(osc, "run_drift_job", fake)
+    table = {(3, 0.0): 6.2, (4, 0.0): 5.9}
+    drift = osc.measure_drift("ss", [3, 4], table, tmp_path, workers=1)
+    assert sorted(ran) == ["cold", "vhigh"]
+    assert drift[3] == {"cold": 6.0, "hot": 6.2, "vlow": 6.2, "vhigh": 6.0}
+    ran.clear()
+    osc.measure_drift("tt", [3], table, tmp_path, workers=1)
+    assert sorted(ran) == sorted(osc.CONDITIONS)
+
+
+def test_estimate_follows_the_bank():
+    assert 10.0 < osc.estimate_ghz("tt", 0) < 11.5
+    assert osc.estimate_ghz("ss", 21) < osc.estimate_ghz("tt", 21) < osc.estimate_ghz("ff", 21)
+    assert osc.estimate_ghz("tt", 63) < osc.estimate_ghz("tt", 62)

@@ -5,3 +5,5 @@ With `.noise` on the bias and V2I, IRING held at the running ring's mean voltage
 Cause: above the 40 kHz pole the floor gate sees Rfloor's thermal noise as sqrt(4kT/R)/(2πfC), about 5 nV/√Hz at 1 MHz, and the 34-times floor mirror turns that into current. The pole keeps the reference's noise out, but not the filter's own resistor.
 
 Not fixed yet. The gate noise above the pole goes as 1/(C·sqrt(R)), so a larger Cfloor lowers it most directly. The model takes the whole spectrum, whose shape is not white plus flicker.
+
+These figures are for the 0.4 mA ring with the floor mirrored from the beta multiplier. The floor now comes from the summed, temperature-compensated reference at about 3.5 times the current, through more mirrors and the supply trim's resistor, and the noise deck has to be run again on it.
