@@ -276,8 +276,9 @@ def charge_slope(corner, code, vdiff, folder):
 # each node, its net, and the node at the input of the stage that drives it
 RING_NODES = {"RINGOUT": ("ringout", "R3"), "R2": ("xring.r2", "RINGOUT"), "R3": ("xring.r3", "R2")}
 KICKS_PER_NODE = 14
-# about 3% of a node's swing charge, the same share as before the ring was scaled by 3.5
-KICK_COULOMBS = 7e-15
+# A 7 fC kick on the scaled ring made RINGOUT cross its mid level once more at tt and the fit
+# saw a whole period's shift, so the kicks stay at 2 fC, well inside the linear range.
+KICK_COULOMBS = 2e-15
 KICK_EDGES = (1e-12, 2e-12, 1e-12)
 KICK_SPACING_CYCLES = 5
 WARM_UP_CYCLES = 20

@@ -41,11 +41,13 @@ def divided_count(frequency_hz, divide, cycles):
     return int(cycles * frequency_hz // (divide * REFERENCE_HZ))
 
 
-def search(count_of_band, cycles=SEARCH_CYCLES):
+def search(count_of_band, cycles=SEARCH_CYCLES, recount=False):
     """Binary search on BAND, then the nearest of the result and its neighbours.
 
     A count above `cycles` means the ring is too fast, so the bit is kept and a slower
     (higher) band is tried below it. Ties between neighbours go to the lower band code.
+    With recount, the neighbours are counted again in rising code, as the logic does, even
+    where a binary step already counted them.
     """
     counts = {}
 
@@ -60,6 +62,8 @@ def search(count_of_band, cycles=SEARCH_CYCLES):
             result |= bit
 
     candidates = [band for band in (result - 1, result, result + 1) if 0 <= band < BANDS]
+    if recount:
+        counts.update({band: _integer(f"count of band {band}", count_of_band(band), 0) for band in candidates})
     band = min(candidates, key=lambda band: (abs(count(band) - cycles), band))
     return band, counts[band]
 

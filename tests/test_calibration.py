@@ -72,6 +72,22 @@ def test_search_tie_goes_to_the_lower_code():
     assert search(counts_around(260, 252).__getitem__) == (29, 260)
 
 
+def test_search_recount_takes_the_neighbours_new_windows():
+    # Band 29 counts 259 in its binary step and 261 when it is counted again as a neighbour.
+    windows = {band: [count] for band, count in counts_around(259, 253).items()}
+    windows[29].append(261)
+    calls = []
+
+    def count(band):
+        calls.append(band)
+        values = windows[band]
+        return values.pop(0) if len(values) > 1 else values[0]
+
+    assert search(count, recount=True) == (30, 253)
+    assert calls == [32, 16, 24, 28, 30, 29, 28, 29, 30]
+    assert search(counts_around(259, 253).__getitem__) == (29, 259)
+
+
 def test_search_at_the_end_bands():
     assert search(lambda band: 1000) == (62, 1000)
     assert search(lambda band: 10) == (0, 10)

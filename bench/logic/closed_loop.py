@@ -100,7 +100,7 @@ class Loop:
         self.trace = []
         self.now = 0
         self.last_rising = None
-        self.search_counts = {}
+        self.search_windows = []
         self.kvco_step = None
 
     # Start-up
@@ -242,12 +242,12 @@ class Loop:
         # edge just written, so just after a rising edge they are what the logic has sampled.
         if just_rose and state == "SEARCH" and int(sequencer.search_step.value) == 1 \
                 and int(sequencer.timer.value) == calibration.SEARCH_CYCLES - 1:
-            self.search_counts[controls[4]] = int(sequencer.window_count.value)
+            self.search_windows.append((controls[4], int(sequencer.window_count.value)))
 
         # every start of a calibration, and the KVCO steps
         if just_rose and state != "OFF" and int(sequencer.begin_calibration.value):
             self.trace.append((self.now, "calibration", 1))
-            self.search_counts = {}
+            self.search_windows = []
         if state == "KVCO":
             step = KVCO_STEPS[int(sequencer.kvco_step.value)]
             if step != self.kvco_step:

@@ -81,19 +81,25 @@ def check_search(loop, parameters, divide, band):
     on exactly those counts and must give the logic's band. Returns a note when the model's own
     counts, always rounded down, give another band.
     """
-    counts = loop.search_counts
-    check(counts, "no band counts seen in the search")
-    for visited, count in sorted(counts.items()):
+    windows = loop.search_windows
+    check(windows, "no band counts seen in the search")
+    for visited, count in windows:
         cycles = cycles_of_band(parameters, divide, visited)
         check(math.floor(cycles) <= count <= math.floor(cycles) + 1,
               f"band {visited} counted {count} over {calibration.SEARCH_CYCLES} cycles, the plant gives {cycles:.3f}")
 
-    def measured(visited):
-        if visited not in counts:
-            raise CaseFailure(f"the model's search needs band {visited}, which the logic never counted")
-        return counts[visited]
+    # The logic counts a neighbour again even when the binary steps counted it, and the two
+    # windows can round apart, so the model's search replays the windows in their order.
+    replay = iter(windows)
 
-    searched, _ = calibration.search(measured)
+    def measured(visited):
+        counted, count = next(replay, (None, None))
+        if counted != visited:
+            raise CaseFailure(f"the model's search counts band {visited} where the logic counted {counted}")
+        return count
+
+    searched, _ = calibration.search(measured, recount=True)
+    check(next(replay, None) is None, "the logic counted more bands than the model's search")
     check(band == searched, f"BAND {band} where the model's search on the same counts gives {searched}")
     floored, _ = expected_search(parameters, divide)
     if floored != band:
@@ -525,16 +531,17 @@ async def kvco_far_off_ends_in_cal_fail(dut):
 
 # Target beyond the band's reach
 
-def gapped_ring(parameters, divide, margin=0.001, limit=0.12):
+def gapped_ring(parameters, divide, margin=0.001, reach_share=0.04):
     """The typical ring with a gap around N times fREF, just wider than each side's reach.
 
-    The control limit is cut to 0.12 V so that a band's reach (about 4%) lies inside the
-    search's 13 counts, and the bands on each side of the target are moved so that the target
-    is `margin` beyond the reach of both.
+    The control limit is cut so that the searched band reaches 4% of the target, which with
+    the margin lies inside the search's 13 counts (5.1%), and the bands on each side of the
+    target are moved so that the target is `margin` beyond the reach of both.
     """
     ring = parameters.ring
     target = divide * calibration.REFERENCE_HZ
     band, _ = expected_search(parameters, divide)
+    limit = reach_share * target / ring.gains_hz_per_v[band]
     centres = ring.centres_hz.copy()
     for index in range(len(centres)):
         reach = ring.gains_hz_per_v[index] * limit
@@ -549,6 +556,8 @@ def gapped_ring(parameters, divide, margin=0.001, limit=0.12):
 async def target_far_beyond_band_reach_times_out(dut):
     typical = corner_parameters("tt")
     parameters = replace(typical, ring=gapped_ring(typical, 25, margin=0.01))
+    band, count = expected_search(parameters, 25)
+    check(abs(count - 256) <= calibration.SEARCH_REACH_COUNTS, "the gap was meant to be inside the search's reach")
     loop = await bring_up(dut, parameters, 25, stop=("ACQUIRE",))
     check(loop.entered("ACQUIRE"), f"state {loop.state}: the loop was never released")
     released = loop.entered("ACQUIRE")[0]
