@@ -72,8 +72,11 @@ First review
      - The ring's current moves 14 to 20% from 25 to 85 C, which rails the control.
      - serious
      - Temperature-compensated ring and floor currents, and a new search on loss of lock.
-     - To come: the oscillator bench at a fixed code at both temperature ends, and a model
-       run that ramps temperature while locked (see case S2).
+     - The oscillator bench runs every band that serves 5.0 to 7.0 GHz at a fixed code at -40
+       and 125 C and at 0.665 and 0.735 V (``osc.drift_margin_pct``, see V1). ``make ramp``
+       (``doc/ramp.md``) calibrates the model at one temperature end and ramps to the other at
+       1 C/us both ways, at the worst lock points of the least-margin band of each corner: all
+       12 runs hold, with at most 0.153 V of the 0.25 V tuning.
    * - R8
      - A count sampled on REF's rising edge, next to DIV's edge, reads 255 to 257 at random,
        so lock and loss of lock were unreliable.
@@ -133,7 +136,11 @@ Second review
      - serious
      - Hold the total shift at a fixed code between any two allowed temperatures and
        supplies to 5%.
-     - To come: an oscillator row at a fixed code over temperature and supply.
+     - The project's row ``drift_margin`` (oscillator bench, every corner), which subtracts the
+       move over temperature and supply from the tuning left after a search. The centres move
+       1.3 to 3.7% (tt), 0.1 to 2.4% (ss) and 3.7 to 5.5% (ff) over temperature and 0.4 to 1.4%
+       over supply. At ff the total reaches about 6%, over the 5% of the fix, but the bands
+       that serve there tune widely enough that the margin is still 2.9%.
    * - S3
      - Static phase error was judged at lock offsets up to 0.1 V, while drift takes the
        control to about 0.25 V, where the systematic part grows to about 5.6 ps.
@@ -196,8 +203,11 @@ M4 minor).
    * - T2
      - Band 21 moves -14.4% and +17.7% between -40 and 125 C at a fixed code.
      - serious
-     - See V1. The ring's temperature compensation comes with the ring's power increase.
-     - To come: the oscillator bench's drift margin row and the ramp run.
+     - See V1. The ring's floor now sums a current that rises with temperature (a copy of the
+       beta multiplier) and one that falls (a Vgs over a resistor), less a supply trim
+       (``doc/notes/ring-temperature.md``).
+     - V1's row and the ramp run. Band 21 at tt moved 8.3% over temperature with the ring
+       scaled and the old bias, and 0.09% at the compensation's first tuning.
    * - T3
      - The KVCO count started 64 cycles after a STEP change, before the ladder had settled C1.
      - serious
@@ -219,7 +229,9 @@ M4 minor).
      - serious
      - A margin row for every band that serves 5.0 to 7.0 GHz, met by tighter compensation, a
        finer bank or wider tuning.
-     - To come: ``osc.drift_margin_pct`` and the ramp run.
+     - ``drift_margin`` (oscillator bench, schematic, ``python3 bench/osc.py`` by hand on
+       revision 07f0068): 3.41%, 2.11% and 2.92% at tt, ss and ff (bands 24, 6 and 40), met at
+       every corner. The ramp run (``make ramp``, model) holds at every corner both ways.
    * - V2
      - The loop-gain stack did not close within 20%: short counts, ladder steps that follow
        VDD, a pump slope that moves with the overlap, and a pump current that follows R.
