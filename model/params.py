@@ -15,16 +15,17 @@ RESISTOR_OHMS = 4.2e3
 C1_FARADS = 32e-12
 C2_FARADS = 0.4e-12
 
-# Block runs of the model bench (`bench/loop.py --bench model --corner C`, schematic) on revision
-# 6c9dfe9: the pump's charge slope over its N = 25 code, the hold ladder's resistance a side and
-# its differential steps, and the PFD's overlap at the pump's switches.
+# Block runs of the model bench (`signoff sim signoff/dahtex.toml model`, schematic) on revision
+# 32eeb57 for ss and ff and e2b0b41 for tt, the pump and PFD of revision c11b67a: the pump's charge
+# slope over its N = 25 code, the hold ladder's resistance a side and its differential steps, and
+# the PFD's overlap at the pump's switches.
 MEASURED = {
-    "tt": {"pump_amps_per_code": 65.69e-6 / 14, "ladder_ohms": 1515.0, "ladder_volts": {0: 0.0, 1: 0.10156, 2: -0.10156},
-           "overlap_s": 25.2e-12},
-    "ss": {"pump_amps_per_code": 95.53e-6 / 24, "ladder_ohms": 1919.0, "ladder_volts": {0: 0.0, 1: 0.10288, 2: -0.10288},
-           "overlap_s": 33.8e-12},
-    "ff": {"pump_amps_per_code": 64.28e-6 / 11, "ladder_ohms": 1150.0, "ladder_volts": {0: 0.0, 1: 0.10258, 2: -0.10258},
-           "overlap_s": 19.6e-12},
+    "tt": {"pump_amps_per_code": 56.67e-6 / 12, "ladder_ohms": 1515.0, "ladder_volts": {0: 0.0, 1: 0.10156, 2: -0.10156},
+           "overlap_s": 20.0e-12},
+    "ss": {"pump_amps_per_code": 57.37e-6 / 14, "ladder_ohms": 1919.0, "ladder_volts": {0: 0.0, 1: 0.10288, 2: -0.10288},
+           "overlap_s": 26.4e-12},
+    "ff": {"pump_amps_per_code": 58.11e-6 / 10, "ladder_ohms": 1150.0, "ladder_volts": {0: 0.0, 1: 0.10257, 2: -0.10257},
+           "overlap_s": 15.8e-12},
 }
 
 
