@@ -81,6 +81,10 @@ def initial_conditions(vdd, vdiff, transistors):
     lines = [f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
              f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}",
              f".ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd - 1e-3:.4f}"]
+    # The compensated bias hangs more devices on its enable inverter, and at ff the whole loop's
+    # operating point then stalled on that node by either method, so it is held at its level.
+    if "bias" in transistors:
+        lines.append(".ic v(xpll.xbias.enb)=0")
     if "ring" in transistors:
         lines.append(".ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0")
     else:
