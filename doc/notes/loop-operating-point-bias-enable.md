@@ -2,6 +2,6 @@
 
 With the compensated bias, the whole loop's deck at ff (loop bench, `make wires` run at 0.15 and 0.30 fF, schematic) stopped before its transient: the operating point failed in gmin and source stepping, with and without the first plain Newton iteration, on "trouble with node xpll.xbias.enb". The held runs and the timing run at the same corner converged.
 
-Cause: the new floor reference and supply trim put four more gates on the bias's EN and ENB nets, and the enable inverter's output is the node on which the stepping gave up. A 20 ps copy of the failing deck converged once ENB was held at its level during the operating point, and only with `noopiter`.
+Cause: the new floor reference and supply trim put three more gates on the bias's EN and ENB nets, and the enable inverter's output is the node on which the stepping gave up. A 20 ps copy of the failing deck converged once ENB was held at its level during the operating point, and only with `noopiter`.
 
 Fix: the loop decks hold `xpll.xbias.enb` at 0 V in the operating point, as they already hold the filter, the PFD and the counters. The bench's retry with the other method stays.
