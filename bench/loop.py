@@ -35,7 +35,12 @@ STEPS = (0, 1, 2)
 
 # The operating point's first Newton iteration diverged in some decks (the loop at tt), and
 # skipping it failed in others (a held run at ff), so a failed operating point is tried the other way.
-OPERATING_POINT_RETRY = " noopiter"
+# Operating-point methods tried in turn when the one before fails: the plain first iteration,
+# gmin stepping from the start, and either with the bias's enable node held. At ff the whole
+# loop stalled on that node by both plain methods, and holding it broke a held run that had
+# converged without it.
+OPERATING_POINT_RETRIES = (("", ""), (" noopiter", ""), (" noopiter", ".ic v(xpll.xbias.enb)=0\n"),
+                           ("", ".ic v(xpll.xbias.enb)=0\n"))
 OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating point could not")
 
 # 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge.
@@ -81,10 +86,6 @@ def initial_conditions(vdd, vdiff, transistors):
     lines = [f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
              f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}",
              f".ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd - 1e-3:.4f}"]
-    # The compensated bias hangs more devices on its enable inverter, and at ff the whole loop's
-    # operating point then stalled on that node by either method, so it is held at its level.
-    if "bias" in transistors:
-        lines.append(".ic v(xpll.xbias.enb)=0")
     if "ring" in transistors:
         lines.append(".ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0")
     else:
@@ -161,15 +162,18 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
 
 
 def simulate(deck, folder, minutes):
-    """Run a loop deck, and once more with the other operating-point method if that failed."""
-    try:
-        return spice.run(deck, folder, "loop", minutes=minutes)
-    except spice.SimulationError:
-        log = (Path(folder) / "loop.log").read_text()
-        if not any(text in log for text in OPERATING_POINT_FAILED):
-            raise
-    print(f"loop: operating point of {Path(folder).name} retried with{OPERATING_POINT_RETRY}", file=sys.stderr)
-    return spice.run(deck.replace(spice.SOLVER_OPTIONS, spice.SOLVER_OPTIONS + OPERATING_POINT_RETRY), folder, "loop", minutes=minutes)
+    """Run a loop deck, and again with the next operating-point method while only that fails."""
+    for number, (option, held) in enumerate(OPERATING_POINT_RETRIES):
+        if number:
+            print(f"loop: operating point of {Path(folder).name} retried with{option or ' the first iteration'}"
+                  f"{' and the enable node held' if held else ''}", file=sys.stderr)
+        try:
+            return spice.run(deck.replace(spice.SOLVER_OPTIONS, held + spice.SOLVER_OPTIONS + option), folder, "loop",
+                             minutes=minutes)
+        except spice.SimulationError:
+            log = (Path(folder) / "loop.log").read_text()
+            if number == len(OPERATING_POINT_RETRIES) - 1 or not any(text in log for text in OPERATING_POINT_FAILED):
+                raise
 
 
 def read_loop(folder, output=True):

@@ -4,4 +4,6 @@ With the compensated bias, the whole loop's deck at ff (loop bench, `make wires`
 
 Cause: the new floor reference and supply trim put three more gates on the bias's EN and ENB nets, and the enable inverter's output is the node on which the stepping gave up. A 20 ps copy of the failing deck converged once ENB was held at its level during the operating point, and only with `noopiter`.
 
-Fix: the loop decks hold `xpll.xbias.enb` at 0 V in the operating point, as they already hold the filter, the PFD and the counters. The bench's retry with the other method stays.
+First fix: the loop decks held `xpll.xbias.enb` at 0 V in the operating point, as they already hold the filter, the PFD and the counters. The held run at STEP 0 at ff, which had converged without it, then failed by both methods (rerun of the loop bench at ff, 0.15 and 0.30 fF).
+
+Fix: the bench tries the operating point in turn with the plain first iteration, with `noopiter`, and with each of those and ENB held, and goes on to the next only when the operating point alone failed.
