@@ -162,7 +162,17 @@ def fake_runs(monkeypatch, tmp_path, logs):
 def test_failed_operating_point_is_retried(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small", "ok"])
     assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
-    assert loop.OPERATING_POINT_RETRY not in decks[0] and loop.OPERATING_POINT_RETRY in decks[1]
+    assert "noopiter" not in decks[0] and "noopiter" in decks[1]
+    assert "xbias.enb" not in decks[0] + decks[1]
+
+
+def test_operating_point_methods_are_tried_in_turn(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully."
+    decks = fake_runs(monkeypatch, tmp_path, [failed] * 3 + ["ok"])
+    assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    held = [".ic v(xpll.xbias.enb)=0" in deck for deck in decks]
+    first_iteration = ["noopiter" not in deck for deck in decks]
+    assert held == [False, False, True, True] and first_iteration == [True, False, False, True]
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
@@ -172,7 +182,7 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     assert len(decks) == 1
 
 
-def test_second_operating_point_failure_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed"] * 2)
+def test_last_operating_point_failure_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed"] * len(loop.OPERATING_POINT_RETRIES))
     with pytest.raises(loop.spice.SimulationError):
         loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
