@@ -248,7 +248,10 @@ M4 minor).
      - serious
      - About 1 mW in the ring, or what the model shows for 3 ps.
      - The model's jitter row at every corner, with the ring's figure of merit beside it. The
-       ring's power increase comes with its temperature compensation.
+       ring and V2I were scaled 3.5 times: the ring draws 0.81 mW at tt (model bench's
+       ``ring_power_uw``), and the jitter is 1.51, 1.56 and 1.77 ps at tt, ss and ff (model
+       bench by hand, schematic), against 2.06 to 2.17 ps before. The figure of merit from the
+       kit's default noise is still 161.4 to 163.1 dB, so the ring's share is probably optimistic.
    * - V4
      - A REF dropout during a KVCO count set a wrong ICP with CAL_DONE and LOCKED reading good.
      - serious
