@@ -43,8 +43,10 @@ OPERATING_POINT_RETRIES = (("", ""), (" noopiter", ""), (" noopiter", ".ic v(xpl
                            ("", ".ic v(xpll.xbias.enb)=0\n"))
 OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating point could not")
 
-# 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge.
+# 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge,
+# and with the compensated bias 2.5 ps stopped the same way 7.5 ns into the run, which 2 ps passes.
 STEP = "2.5p"
+TIME_STEPS = {"ff": "2p"}
 
 PLL_PORTS = ("REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
              "PSEL S0 S1 S2 CLKOUT DIV VDD VSS")
@@ -155,7 +157,7 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
             f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
             f"{spice.SOLVER_OPTIONS}\n"
             f".save {vectors}\n"
-            f".tran {STEP} {stop:.4e} 0 {STEP}\n"
+            f".tran {TIME_STEPS.get(corner, STEP)} {stop:.4e} 0 {TIME_STEPS.get(corner, STEP)}\n"
             ".control\nset wr_singlescale\nrun\n"
             f"wrdata loop.txt {vectors}\n"
             ".endc\n.end\n")

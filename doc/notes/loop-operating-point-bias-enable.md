@@ -7,3 +7,5 @@ Cause: the new floor reference and supply trim put three more gates on the bias'
 First fix: the loop decks held `xpll.xbias.enb` at 0 V in the operating point, as they already hold the filter, the PFD and the counters. The held run at STEP 0 at ff, which had converged without it, then failed by both methods (rerun of the loop bench at ff, 0.15 and 0.30 fF).
 
 Fix: the bench tries the operating point in turn with the plain first iteration, with `noopiter`, and with each of those and ENB held, and goes on to the next only when the operating point alone failed.
+
+With the operating point converged, the same deck then stopped 7.5 ns into the transient on "timestep too small" at the REF driver's inner node, whichever way the operating point was found and with a wire load on that node. Gear integration and a 2 ps step both passed the first 12 ns (copies of the deck run by hand). The loop decks at ff now take 2 ps steps, and the other corners keep 2.5 ps and trap.
