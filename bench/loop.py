@@ -33,18 +33,18 @@ HOLD_WINDOW = (10e-9, 16e-9)
 LADDER = calibration.STEP_VOLTS
 STEPS = (0, 1, 2)
 
-# The operating point's first Newton iteration diverged in some decks (the loop at tt), and
-# skipping it failed in others (a held run at ff), so a failed operating point is tried the other way.
 # Operating-point methods tried in turn when the one before fails: the plain first iteration,
 # gmin stepping from the start, and either with the bias's enable node held. At ff the whole
 # loop stalled on that node by both plain methods, and holding it broke a held run that had
 # converged without it.
 OPERATING_POINT_RETRIES = (("", ""), (" noopiter", ""), (" noopiter", ".ic v(xpll.xbias.enb)=0\n"),
                            ("", ".ic v(xpll.xbias.enb)=0\n"))
+TRANSIENT_STOPPED = "Timestep too small; time ="
 OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating point could not")
 
 # 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge,
-# and with the compensated bias 2.5 ps stopped the same way 7.5 ns into the run, which 2 ps passes.
+# and with the compensated bias 2.5 ps stopped the same way 7.5 ns into the run. A 2 ps step passed
+# that point from one operating point and not from another, so simulate() also falls back to gear.
 STEP = "2.5p"
 TIME_STEPS = {"ff": "2p"}
 
@@ -164,17 +164,31 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
 
 
 def simulate(deck, folder, minutes):
-    """Run a loop deck, and again with the next operating-point method while only that fails."""
-    for number, (option, held) in enumerate(OPERATING_POINT_RETRIES):
-        if number:
-            print(f"loop: operating point of {Path(folder).name} retried with{option or ' the first iteration'}"
-                  f"{' and the enable node held' if held else ''}", file=sys.stderr)
+    """Run a loop deck, and again with the next operating-point method while only that fails.
+
+    A transient that stops on "timestep too small" after its operating point is run once more
+    with gear integration, because trap stopped that way at ff and gear went through.
+    """
+    gear = False
+    number = 0
+    while True:
+        option, held = OPERATING_POINT_RETRIES[number]
+        variant = deck.replace(spice.SOLVER_OPTIONS, held + spice.SOLVER_OPTIONS + option)
+        if gear:
+            variant = variant.replace("method=trap", "method=gear")
         try:
-            return spice.run(deck.replace(spice.SOLVER_OPTIONS, held + spice.SOLVER_OPTIONS + option), folder, "loop",
-                             minutes=minutes)
+            return spice.run(variant, folder, "loop", minutes=minutes)
         except spice.SimulationError:
             log = (Path(folder) / "loop.log").read_text()
-            if number == len(OPERATING_POINT_RETRIES) - 1 or not any(text in log for text in OPERATING_POINT_FAILED):
+            if any(text in log for text in OPERATING_POINT_FAILED) and number < len(OPERATING_POINT_RETRIES) - 1:
+                number += 1
+                option, held = OPERATING_POINT_RETRIES[number]
+                print(f"loop: operating point of {Path(folder).name} retried with{option or ' the first iteration'}"
+                      f"{' and the enable node held' if held else ''}", file=sys.stderr)
+            elif TRANSIENT_STOPPED in log and not gear:
+                gear = True
+                print(f"loop: transient of {Path(folder).name} retried with gear integration", file=sys.stderr)
+            else:
                 raise
 
 

@@ -175,8 +175,19 @@ def test_operating_point_methods_are_tried_in_turn(monkeypatch, tmp_path):
     assert held == [False, False, True, True] and first_iteration == [True, False, False, True]
 
 
+def test_stopped_transient_is_retried_once_with_gear(monkeypatch, tmp_path):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 7.48e-09, timestep = 2.5e-24"
+    decks = fake_runs(monkeypatch, tmp_path, [stopped, "ok"])
+    assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    assert "method=trap" in decks[0] and "method=gear" in decks[1]
+    decks = fake_runs(monkeypatch, tmp_path, [stopped, stopped, "ok"])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+    assert len(decks) == 2
+
+
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-09", "ok"])
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: measure upfall failed", "ok"])
     with pytest.raises(loop.spice.SimulationError):
         loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
     assert len(decks) == 1
