@@ -308,14 +308,15 @@ def render(folder, setup, display=None, config=CONFIG):
               f"Each run works in its own copy of the project's tracked files, under {display}/RUN. "
               "Its log folder holds the deck and log of the bench, and signoff's printout is in "
               f"{SIM_LOG}.", "",
-              "| Run | Command | Log folder | Exit |", "|---|---|---|---|"]
+              "| Run | Command | Revision | Log folder | Exit |", "|---|---|---|---|---|"]
     for run in runs:
         record = read_record(folder, run)
         code = record.get("returncode")
         exit_text = "no record" if not record else "did not finish" if code is None else str(code)
         logs = f"{display}/{run.name}/build/signoff/{setup.name}.sim.{run.bench}/spec/{run.bench}"
         command = " ".join(record.get("command") or run.command(config))
-        lines.append(f"| {run.name} | `{command}` | {logs} | {exit_text} |")
+        stamp = f"{record.get('revision') or 'unknown'}{' with local changes' * bool(record.get('dirty'))}" if record else ""
+        lines.append(f"| {run.name} | `{command}` | {stamp} | {logs} | {exit_text} |")
 
     notes = [(run, reason) for run in runs for reason in sim_reasons(folder, run)]
     if notes:

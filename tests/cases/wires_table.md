@@ -24,16 +24,16 @@ Every local net carries the corner's wire load of 0.15 fF. We run each corner be
 
 Each run works in its own copy of the project's tracked files, under build/wires/RUN. Its log folder holds the deck and log of the bench, and signoff's printout is in wires-sim.log.
 
-| Run | Command | Log folder | Exit |
-|---|---|---|---|
-| loop-ss-0.15 | `signoff sim signoff/dahtex.toml loop --corner ss --at cwire=1.5e-16 -j 1` | build/wires/loop-ss-0.15/build/signoff/dahtex.sim.loop/spec/loop | 0 |
-| loop-ss-0.30 | `signoff sim signoff/dahtex.toml loop --corner ss --at cwire=3e-16 -j 1` | build/wires/loop-ss-0.30/build/signoff/dahtex.sim.loop/spec/loop | 2 |
-| loop-tt-0.15 | `signoff sim signoff/dahtex.toml loop --corner tt --at cwire=1.5e-16 -j 1` | build/wires/loop-tt-0.15/build/signoff/dahtex.sim.loop/spec/loop | 0 |
-| loop-tt-0.30 | `signoff sim signoff/dahtex.toml loop --corner tt --at cwire=3e-16 -j 1` | build/wires/loop-tt-0.30/build/signoff/dahtex.sim.loop/spec/loop | 0 |
-| osc-ss-0.15 | `signoff sim signoff/dahtex.toml osc --corner ss --at cwire=1.5e-16 -j 1` | build/wires/osc-ss-0.15/build/signoff/dahtex.sim.osc/spec/osc | 0 |
-| osc-ss-0.30 | `signoff sim signoff/dahtex.toml osc --corner ss --at cwire=3e-16 -j 1` | build/wires/osc-ss-0.30/build/signoff/dahtex.sim.osc/spec/osc | 1 |
-| osc-tt-0.15 | `signoff sim signoff/dahtex.toml osc --corner tt --at cwire=1.5e-16 -j 1` | build/wires/osc-tt-0.15/build/signoff/dahtex.sim.osc/spec/osc | 0 |
-| osc-tt-0.30 | `signoff sim signoff/dahtex.toml osc --corner tt --at cwire=3e-16 -j 1` | build/wires/osc-tt-0.30/build/signoff/dahtex.sim.osc/spec/osc | 0 |
+| Run | Command | Revision | Log folder | Exit |
+|---|---|---|---|---|
+| loop-ss-0.15 | `signoff sim signoff/dahtex.toml loop --corner ss --at cwire=1.5e-16 -j 1` | 1a2b3c4 | build/wires/loop-ss-0.15/build/signoff/dahtex.sim.loop/spec/loop | 0 |
+| loop-ss-0.30 | `signoff sim signoff/dahtex.toml loop --corner ss --at cwire=3e-16 -j 1` | 1a2b3c4 | build/wires/loop-ss-0.30/build/signoff/dahtex.sim.loop/spec/loop | 2 |
+| loop-tt-0.15 | `signoff sim signoff/dahtex.toml loop --corner tt --at cwire=1.5e-16 -j 1` | 1a2b3c4 | build/wires/loop-tt-0.15/build/signoff/dahtex.sim.loop/spec/loop | 0 |
+| loop-tt-0.30 | `signoff sim signoff/dahtex.toml loop --corner tt --at cwire=3e-16 -j 1` | 1a2b3c4 | build/wires/loop-tt-0.30/build/signoff/dahtex.sim.loop/spec/loop | 0 |
+| osc-ss-0.15 | `signoff sim signoff/dahtex.toml osc --corner ss --at cwire=1.5e-16 -j 1` | 1a2b3c4 | build/wires/osc-ss-0.15/build/signoff/dahtex.sim.osc/spec/osc | 0 |
+| osc-ss-0.30 | `signoff sim signoff/dahtex.toml osc --corner ss --at cwire=3e-16 -j 1` | 1a2b3c4 | build/wires/osc-ss-0.30/build/signoff/dahtex.sim.osc/spec/osc | 1 |
+| osc-tt-0.15 | `signoff sim signoff/dahtex.toml osc --corner tt --at cwire=1.5e-16 -j 1` | 1a2b3c4 | build/wires/osc-tt-0.15/build/signoff/dahtex.sim.osc/spec/osc | 0 |
+| osc-tt-0.30 | `signoff sim signoff/dahtex.toml osc --corner tt --at cwire=3e-16 -j 1` | 1a2b3c4 | build/wires/osc-tt-0.30/build/signoff/dahtex.sim.osc/spec/osc | 0 |
 
 ## Problems
 
