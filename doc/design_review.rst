@@ -249,9 +249,9 @@ M4 minor).
      - About 1 mW in the ring, or what the model shows for 3 ps.
      - The model's jitter row at every corner, with the ring's figure of merit beside it. The
        ring and V2I were scaled 3.5 times: the ring draws 0.81 mW at tt (model bench's
-       ``ring_power_uw``), and the jitter is 1.51, 1.56 and 1.77 ps at tt, ss and ff (model
-       bench by hand, schematic), against 2.06 to 2.17 ps before. The figure of merit from the
-       kit's default noise is still 161.4 to 163.1 dB, so the ring's share is probably optimistic.
+       ``ring_power_uw``), and the jitter is 1.51, 1.54 and 1.76 ps at tt, ss and ff (model
+       bench in ``make wires`` at 0.15 fF, ``doc/margins.md``), against 2.06 to 2.17 ps before. The figure of merit from the
+       kit's default noise is still 161.6 to 163.5 dB, so the ring's share is probably optimistic.
    * - V4
      - A REF dropout during a KVCO count set a wrong ICP with CAL_DONE and LOCKED reading good.
      - serious
