@@ -52,17 +52,17 @@ Rows that are not met, every part not built yet and the logic bench's listed mis
 
 ### Run times
 
-CI on a clean clone of revision 48636e7 (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 41 min 50 s. Its sign-off ran the benches for 35 min and the two faults for 6.7 min, and pytest took about 15 s.
+CI on a clean clone of revision 44b05f5 (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 72 min 7 s, far over the 30-minute aim. pytest took 26 s, the sign-off's benches 51.8 min and its three faults 19.8 min, and it ended SIGNOFF OPEN with every fault caught. Two loop runs at ff from `make wires` shared the machine for the first 27 minutes of it.
 
-| Bench | Minutes a corner inside that run | Notes |
+| Bench | Ended, minutes after the sign-off started (tt, ss, ff) | Notes |
 |---|---|---|
-| loop | 26.0 to 27.5 | the transistor run itself 17.2 to 18.2 |
-| model | 7.5 to 8.0 | about 4 of them are the pump's charge slope |
-| osc | 8.3 to 9.2 | every band at three controls, one run at a time |
-| logic | 3.0 | once, with the Verilator build |
-| reset | under 0.1 | once |
+| pump | 3, 3 and 7 | 30 seeds at three lock offsets |
+| model | 9, 9 and 9 | about 4 minutes of each are the pump's charge slope |
+| osc | 21, 22 and 20 | every band at three controls and the drift runs, one run at a time, with the prescaler on the tap |
+| loop | 36, 39 and 51 | the transistor run itself 22.1, 22.3 and 29.9 min; at ff trap stopped 7.5 ns in and the run was repeated with gear |
+| logic, reset | 12 and 9, once each | the logic bench takes about 2 minutes by hand |
 
-Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own, so the run never had more simulations than cores. signoff starts the runs in the order of the locked limits' rows, so the loop's third corner waited 7.5 min for a model bench to finish, and the loop benches set the run's length. Each loop corner stays under 30 minutes, so no corner takes the specification's two-run form. By hand, `make loop` starts its three held runs side by side and takes about 28 minutes at tt.
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the loop benches start after the oscillator, model and pump benches have taken cores, and they set the run's length. The faults run after the benches, and the pump_mirror fault repeats the model bench at every corner. No loop corner's transistor run passes 30 minutes, so no corner takes the specification's two-run form. By hand, `make loop` starts its three held runs side by side and takes about 30 minutes at tt.
 
 ## Blocks
 
