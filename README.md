@@ -17,7 +17,7 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 
 ## Results
 
-Every circuit figure below comes from the schematic (pre-layout, 0.15 fF on every local net), and the model rows from the phase-domain model fed by block runs of that schematic at the same corner. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The figures are those of `make wires` at 0.15 fF, one `signoff sim` run a bench and corner, on revision 4e01a49, except the loop bench at ff, which ran on revision 44b05f5 after the loop decks' operating point and time step at ff were mended (`doc/notes/loop-operating-point-bias-enable.md`). The circuits are the same in both. At ff with 0.15 fF the whole loop's trap transient stopped on a too-small step 7.5 ns in and the bench ran it again with gear integration, which damps, so that corner's loop figures (and its 15.8% against the model) come from gear, while at 0.30 fF trap ran through and the model matched within 2.0%. The same run with every wire load doubled, and how far each margin moved, is in `doc/margins.md`.
+Every circuit figure below comes from the schematic (pre-layout, 0.15 fF on every local net), and the model rows from the phase-domain model fed by block runs of that schematic at the same corner. The corners are tt (0.70 V, 25 C, passives nominal), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C, passives -20%). The figures are those of `make wires` at 0.15 fF, one `signoff sim` run a bench and corner, on revision 4e01a49, except the loop bench at ff, which ran on revision 44b05f5 after the loop decks' operating point and time step at ff were mended (`doc/notes/loop-operating-point-bias-enable.md`). The circuits are the same in both. At ff with 0.15 fF the whole loop's trap transient stopped on a too-small step 7.5 ns in and the bench ran it again with gear integration, which damps, so that corner's loop figures (and its 15.8% against the model) come from gear, while at 0.30 fF trap ran through and the model matched within 2.0%. CI's whole sign-off run on a clean clone of 44b05f5 gave the same loop figures at every corner. The same benches with every wire load doubled, and how far each margin moved, are in `doc/margins.md`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
