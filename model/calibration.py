@@ -63,7 +63,8 @@ def search(count_of_band, cycles=SEARCH_CYCLES, recount=False):
 
     candidates = [band for band in (result - 1, result, result + 1) if 0 <= band < BANDS]
     if recount:
-        counts.update({band: _integer(f"count of band {band}", count_of_band(band), 0) for band in candidates})
+        for band in candidates:
+            counts.pop(band, None)
     band = min(candidates, key=lambda band: (abs(count(band) - cycles), band))
     return band, counts[band]
 
