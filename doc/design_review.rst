@@ -170,9 +170,10 @@ Second review
      - serious
      - A second loss of lock goes to SEARCH unless lock has held for a set time (1 ms)
        since the first.
-     - Logic-bench case with the target 0.1% out of reach, a listed miss: the lock rule
-       declares a steady 0.1% error locked before the second loss sends it to SEARCH
-       (``doc/notes/logic-lock-slow-drift.md``). With the target 1% out of reach ACQUIRE times out.
+     - Logic-bench case with the target 0.1% out of reach. The lock rule now holds the running
+       sum exactly over four windows, so the loop is never declared locked and ACQUIRE times out
+       into SEARCH after 20 us (``doc/notes/logic-lock-slow-drift.md``). With the target 1% out
+       of reach ACQUIRE times out too.
 
 Review of the first loop and of the revised plan
 ------------------------------------------------
@@ -214,8 +215,10 @@ M4 minor).
      - The sequencer waits 300 reference cycles (more than 6 R C1 at the slowest passives)
        before each count, and the model's calibration settles the same way.
      - The model's calibration settles the ladder with its measured resistance. The logic-bench
-       case that counts after 16 cycles is a listed miss: the ring sees 72% of a step at once,
-       so an early count costs one count and no change of ICP (``doc/notes/kvco-settling-ladder-share.md``).
+       case that counts after 16 cycles passes. The ring sees 72% of a step at once, so an early
+       count costs about 0.5% of the difference against the 3.1% that would move ICP, and the
+       case checks that each count starts the settle time after its step
+       (``doc/notes/logic-kvco-count-before-ladder-settles.md``).
    * - T4
      - Benches started up to eight ngspice runs each, 48 on 8 cores.
      - serious

@@ -1,9 +1,10 @@
 // Lock detector on REF, fed with the DIV count.
 // Lock is declared after four 256-cycle windows that each count within 1 of 256, while the
-// running sum of their differences (DIV's phase against REF, in whole cycles) stays within 1
-// of where the four began. Once locked, a window off by 2 or more, or the phase moving by 2
-// from where lock was declared, is a loss of lock. The phase is checked every cycle, so a
-// small frequency error is caught without waiting for a window to end.
+// running sum of their differences (DIV's phase against REF, in whole cycles) stays exactly
+// where the four began. Any steady frequency error above 1/1024 slips a whole cycle within
+// the four, so it is never declared locked. Once locked, a window off by 2 or more, or the
+// phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked
+// every cycle, so a small frequency error is caught without waiting for a window to end.
 module dahtex_lock_detect (
     input  logic        clk,
     input  logic        rst_n,
@@ -40,7 +41,7 @@ module dahtex_lock_detect (
 
     assign window_near   = within_one(window_difference);
     assign window_off    = !window_near;
-    assign streak_steady = within_one(streak_drift);
+    assign streak_steady = streak_drift == 16'd0;
     assign phase_moved   = !within_one(lock_drift);
 
     always_ff @(posedge clk or negedge rst_n)

@@ -4,6 +4,7 @@
 import argparse
 import ast
 import json
+import os
 import shutil
 import sys
 import time
@@ -14,21 +15,12 @@ sys.path.insert(0, str(ROOT))
 from model import spice  # noqa: E402
 
 HERE = ROOT / "bench" / "logic"
-BUILD = ROOT / "build" / "logic"
+BUILD = Path(os.environ.get("DAHTEX_LOGIC_BUILD", ROOT / "build" / "logic"))
 CASES_MODULE = HERE / "test_dahtex.py"
 BUILD_JOBS = spice.pool_size(2)
 
 # Cases that fail for a known reason. They are printed as MISS and left out of the count.
-KNOWN_MISSES = {
-    "target_beyond_band_reach_searches_again":
-        "the lock rule (windows within 1 count and a running sum steady within 1 over four windows) admits a "
-        "steady 0.1% error, which drifts 1.02 cycles in 1024, so the loop is declared LOCKED until the sum has "
-        "moved by 2, and the second loss within 1 ms sends it to SEARCH instead of ACQUIRE timing out",
-    "kvco_count_before_ladder_settles":
-        "the hold ladder holds the control node through 1.9 kOhm against R of 5.0 kOhm at ss (block run of the "
-        "ladder), so the control takes 72% of a step at once and only the rest settles in (R + ladder) C1 of "
-        "267 ns, which costs the 4096-cycle difference one count, too little to move ICP",
-}
+KNOWN_MISSES = {}
 
 
 class BenchError(Exception):

@@ -330,12 +330,12 @@ async def frequency_error_raises_loss_of_lock(dut):
     status = await loop.status()
     check(status["lol"], "LOL not set")
 
-    # 0.3% from the start, both ways, must never lock
-    for error in (0.003, -0.003):
+    # 0.3% and 0.1% from the start, both ways, must never lock
+    for error in (0.003, -0.003, 0.001, -0.001):
         loop, _ = await manual_lock(dut, 22, error)
         await loop.cycles(512 + 6000)
         check("LOCKED" not in loop.states_after(0), f"LOCKED with a {error:+.1%} error")
-    return f"loss of lock {taken:.2f} us after a 0.3% error, and no lock with 0.3% either way over 24 us"
+    return f"loss of lock {taken:.2f} us after a 0.3% error, and no lock with 0.3% or 0.1% either way over 24 us"
 
 
 # Reference loss
@@ -578,15 +578,18 @@ async def target_beyond_band_reach_searches_again(dut):
     loop = await bring_up(dut, parameters, 25, stop=("ACQUIRE",))
     check(loop.entered("ACQUIRE"), f"state {loop.state}: the loop was never released")
     released = loop.entered("ACQUIRE")[0]
+    searched = (await loop.status())["band"]
     await loop.until_state("SEARCH", ACQUIRE_CYCLES + 1000, 16)
     status = await loop.status()
     check(loop.state == "SEARCH" or loop.changes("calibration", released),
           f"no new search after ACQUIRE, state {status['state']}")
-    again = loop.changes("calibration", released)[0][0]
+    again = us(loop.changes("calibration", released)[0][0] - released)
     check("LOCKED" not in loop.states_after(0),
           f"LOCKED with the target 0.1% beyond the band's reach: states after release "
-          f"{', '.join(loop.states_after(released))}, searching again {us(again - released):.1f} us after release")
-    return f"band {status['band']} could not reach 6.25 GHz by 0.1%, searched again {us(again - released):.1f} us after release"
+          f"{', '.join(loop.states_after(released))}, searching again {again:.1f} us after release")
+    check(abs(again - 20) < 0.1, f"searched again {again:.2f} us after release, not at the 20 us time-out")
+    return (f"band {searched} could not reach 6.25 GHz by 0.1%: never LOCKED, ACQUIRE timed out and searched "
+            f"again {again:.2f} us after release")
 
 
 # Floor and ladder settling in the model
@@ -605,21 +608,47 @@ async def bias_settles_floor_before_search(dut):
             f"(tau {parameters.floor_tau_s * 1e6:.0f} us without SETTLE), band {status['band']} as the model{note}")
 
 
+def check_counts_after_settle(loop, settle):
+    """Each Kvco count begins the settle time after STEP moved to its value."""
+    steps = loop.changes("STEP")
+    for count, value in (("COUNT_UP", 1), ("COUNT_DOWN", 2)):
+        began = [when for when, step in loop.changes("kvco_step") if step == count]
+        moved = [when for when, step in steps if step == value]
+        check(began and moved and moved[-1] < began[-1], f"no {count} after STEP {value}")
+        waited = (began[-1] - moved[-1]) / REF_PERIOD_PS
+        check(settle <= waited <= settle + 2, f"{count} began {waited:.1f} cycles after STEP {value}, not {settle}")
+
+
 @case
 async def kvco_count_before_ladder_settles(dut):
     # slowest passives
     parameters = corner_parameters("ss")
-    results = {}
-    for settle in (16, calibration.SETTLE_CYCLES):
+    short_settle, results = 16, {}
+    for settle in (short_settle, calibration.SETTLE_CYCLES):
         loop = await bring_up(dut, parameters, 25, settle=settle, stop=("ACQUIRE", "FAILED"))
         status = await final_status(loop)
         check(status["state"] == "ACQUIRE", f"settle {settle}: state {status['state']}")
         check_calibration(loop, parameters, 25, status, settle)
+        check_counts_after_settle(loop, settle)
+        check_release_from_common_mode(loop, settle)
         results[settle] = status
-    settled = expected_calibration(parameters, 25)
-    short = results[16]
-    check(short["icp"] != settled["code"],
-          f"ICP {short['icp']} with 16 cycles of settling, the same as settled ({settled['code']}): the "
-          f"difference moved from {settled['difference']} to {short['difference']} only")
-    return (f"ICP {short['icp']} with 16 cycles of settling against {results[calibration.SETTLE_CYCLES]['icp']} "
-            f"with {calibration.SETTLE_CYCLES}")
+    short, settled = results[short_settle], results[calibration.SETTLE_CYCLES]
+    check(short["band"] == settled["band"], f"band {short['band']} with {short_settle} cycles, {settled['band']} with 300")
+
+    # The ring sees about 72% of a ladder step at once, and each 4096-cycle count averages
+    # the rest of the settling, so the early counts cost the model's tail below. ICP must
+    # hold while that tail stays under half the way to ICP's rounding edge.
+    code, nominal = TABLE[settled["band"]]
+    edge = code * nominal / (settled["icp"] + 0.5)
+    model_short = calibration.calibrate(parameters, settled["band"], 25, TABLE, short_settle)[0]
+    model_settled = calibration.calibrate(parameters, settled["band"], 25, TABLE)[0]
+    tail = model_settled - model_short
+    check(0 <= tail and 2 * tail < model_settled - edge,
+          f"the model loses {tail} counts of {model_settled} when counting {short_settle} cycles after each step, "
+          f"where ICP {settled['icp']} moves below {edge:.1f}")
+    check(short["icp"] == settled["icp"],
+          f"ICP {short['icp']} with {short_settle} cycles of settling against {settled['icp']} with 300, "
+          f"difference {short['difference']} against {settled['difference']}")
+    return (f"ICP {short['icp']} with {short_settle} cycles of settling as with 300, difference {short['difference']} "
+            f"against {settled['difference']} (model {model_short} against {model_settled}), where ICP moves "
+            f"below {edge:.1f}")

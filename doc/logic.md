@@ -44,7 +44,7 @@ A change of the stored N (not a rewrite of the same N) in automatic mode, from a
 
 DIV drives a 16-bit Gray counter in its own domain. REF samples it on its falling edge through two flip-flops. In lock every DIV edge sits within picoseconds of a REF rising edge, so the falling edge is 2 ns from any DIV edge and the count reads the same every time.
 
-Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays within 1 of its value where the four began. The running sum is DIV's phase against REF in whole cycles. Once locked, a window off by 2 or more, or the phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked on every REF cycle rather than at the end of each window, so that a 0.3% frequency error is caught within 2.7 us.
+Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays exactly at its value where the four began. The running sum is DIV's phase against REF in whole cycles, and in lock it never moves, because the count is read 2 ns from every DIV edge. A steady frequency error above 1/1024 (0.098%) always slips a whole cycle within the four windows, so a loop whose control has clipped just short of the target is never declared locked and ACQUIRE times out. A smaller error can still qualify at some starting phases, and it then loses lock once the phase has moved by 2 (within 16 us at 0.05%), so either the ACQUIRE time-out or the second-loss rule sends it to SEARCH. Once locked, a window off by 2 or more, or the phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked on every REF cycle rather than at the end of each window, so that a 0.3% frequency error is caught within 2.7 us.
 
 The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED bit falls, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO).
 
