@@ -75,11 +75,11 @@ sweep: setup
 table: setup
 	$(PYTHON) -m model.table
 
-# Plots for the datasheet, from finished runs of the oscillator and loop benches
+# Plots for the datasheet, from a finished sign-off run (RUNS is its spec folder)
+RUNS ?= build/signoff/dahtex/spec
 plots: setup
-	$(PYTHON) bench/osc.py --corner $(CORNER) > build/osc-$(CORNER).txt
-	$(PYTHON) doc/plots.py --corner $(CORNER) --osc build/osc-$(CORNER).txt --loop build/run/loop/$(CORNER) \
-		--model build/run/model/$(CORNER)
+	$(PYTHON) doc/plots.py --osc tt=$(RUNS)/osc/tt/command.log --osc ss=$(RUNS)/osc/ss/command.log \
+		--osc ff=$(RUNS)/osc/ff/command.log --loop $(RUNS)/loop/tt --model $(RUNS)/model/tt
 
 clean:
 	rm -rf build

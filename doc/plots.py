@@ -14,9 +14,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from model import measure, noise  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+REFERENCE_HZ = 250e6
 
 
 def figures(path):
@@ -27,19 +28,22 @@ def figures(path):
     return {name: float(value) for name, value in found.items()}
 
 
-def tuning(osc_output, corner, destination):
-    values = figures(osc_output)
-    bands = sorted(int(name[len("centre_ghz_b"):]) for name in values if name.startswith("centre_ghz_b"))
-    if len(bands) < 2:
-        raise ValueError(f"{osc_output}: fewer than two bands")
-    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for band in bands:
-        low, centre, high = (values[f"{key}_ghz_b{band}"] for key in ("low", "centre", "high"))
-        axis.plot([-0.25, 0, 0.25], [low, centre, high], color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)
-    axis.axhspan(5.0, 7.0, color="0.9", zorder=0)
-    axis.set_xlabel("differential control VCP - VCN (V)")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Ring bands 0 to {bands[-1]}, {corner}, schematic (osc bench)")
+def tuning(outputs, destination):
+    """One panel a corner, from the oscillator bench's printed output at that corner."""
+    fig, axes = plt.subplots(1, len(outputs), figsize=(3.2 * len(outputs), 3.6), dpi=100, sharey=True)
+    for axis, (corner, path) in zip(np.atleast_1d(axes), outputs):
+        values = figures(path)
+        bands = sorted(int(name[len("centre_ghz_b"):]) for name in values if name.startswith("centre_ghz_b"))
+        if len(bands) < 2:
+            raise ValueError(f"{path}: fewer than two bands")
+        for band in bands:
+            low, centre, high = (values[f"{key}_ghz_b{band}"] for key in ("low", "centre", "high"))
+            axis.plot([-0.25, 0, 0.25], [low, centre, high], color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)
+        axis.axhspan(5.0, 7.0, color="0.9", zorder=0)
+        axis.set_xlabel("VCP - VCN (V)")
+        axis.set_title(f"{corner}, bands 0 to {bands[-1]}", fontsize=10)
+    np.atleast_1d(axes)[0].set_ylabel("frequency (GHz)")
+    fig.suptitle("Ring tuning, schematic (osc bench)", fontsize=10)
     fig.tight_layout()
     fig.savefig(destination)
 
@@ -76,7 +80,10 @@ def phase_noise(model_folder, corner, destination):
     axis.set_ylim(bottom=-160)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']} (model estimate)", fontsize=10)
+    output_hz = budget["divide"] * REFERENCE_HZ
+    jitter_ps = noise.integrated_jitter_s(frequency, np.array(budget["total"]), output_hz) * 1e12
+    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']}, "
+                   f"{jitter_ps:.2f} ps rms from 10 kHz to 100 MHz (model estimate)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(destination)
@@ -84,14 +91,15 @@ def phase_noise(model_folder, corner, destination):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--osc", help="printed output of bench/osc.py")
+    parser.add_argument("--osc", action="append", default=[], metavar="CORNER=FILE",
+                        help="printed output of bench/osc.py at a corner, once for each corner")
     parser.add_argument("--loop", help="run folder of bench/loop.py")
     parser.add_argument("--model", help="run folder of bench/loop.py --bench model")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     arguments = parser.parse_args()
     if arguments.osc:
-        tuning(arguments.osc, arguments.corner, HERE / "plots" / f"tuning_{arguments.corner}.png")
+        tuning([entry.split("=", 1) for entry in arguments.osc], HERE / "plots" / "tuning.png")
     if arguments.loop:
         lock(arguments.loop, arguments.vdd, arguments.corner, HERE / "plots" / f"lock_{arguments.corner}.png")
     if arguments.model:

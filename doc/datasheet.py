@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Fills the generated tables of doc/datasheet.md from a sign-off run, the current table and the sweep records."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import wires  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+TABLE = ROOT / "model" / "current_table.json"
+CORNERS = ("tt", "ss", "ff")
+
+SOURCES = {
+    "osc": "schematic, oscillator bench",
+    "pump": "schematic, pump bench (30 mismatch seeds)",
+    "model": "model, fed by block runs of the schematic",
+    "loop": "schematic, whole loop on transistors",
+    "logic": "RTL, cocotb on Verilator around the model",
+    "reset": "RTL, Icarus",
+    "flow": "routed layout, stock OpenROAD flow",
+}
+
+
+def read_values(path):
+    """{(row, corner): value} from a sign-off run's spec/values.csv."""
+    try:
+        with open(path, newline="") as file:
+            reader = csv.DictReader(file)
+            if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+                raise ValueError(f"{path}: not a values table")
+            lines = list(reader)
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from error
+    values = {}
+    for line in lines:
+        corner = (line["where"] or "").split()
+        if len(corner) != 1:
+            raise ValueError(f"{path}: unexpected where {line['where']!r}")
+        try:
+            values[line["row"], corner[0]] = float(line["value"])
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: row {line['row']} has value {line['value']!r}") from error
+    return values
+
+
+def results(values, setup, run):
+    """The results table: every row at each of its corners, its limit and its least margin."""
+    lines = [f"Every figure is from {run}. A margin is the limit less the figure for a maximum and the figure "
+             "less the limit for a minimum, the smaller of the two for a range, in the row's unit. "
+             "The stretch rows gate nothing.", "",
+             "| Row | Limit | tt | ss | ff | Least margin | Source |", "|---|---|---|---|---|---|---|"]
+    missing = []
+    for row in setup.rows:
+        cells, margins = [], []
+        for corner in CORNERS:
+            if corner not in row.corners:
+                cells.append("")
+                continue
+            value = values.get((row.name, corner))
+            if value is None:
+                cells.append("no value")
+                missing.append(f"{row.name} at {corner}")
+                continue
+            cells.append(wires.number(value))
+            margins.append(wires.margin(row, value))
+        least = wires.number(min(margins)) if margins else ""
+        title = f"{row.name} (stretch)" if row.stretch else row.name
+        source = SOURCES.get(row.bench, row.bench)
+        lines.append(f"| {title} | {wires.limit_text(row)} | " + " | ".join(cells) + f" | {least} | {source} |")
+    return "\n".join(lines), missing
+
+
+def firmware_table(path=TABLE, columns=4):
+    """TABLE[b] as firmware writes it, in side-by-side groups of bands."""
+    bands = json.loads(Path(path).read_text())["bands"]
+    if [entry["band"] for entry in bands] != list(range(64)):
+        raise ValueError(f"{path}: the table must hold bands 0 to 63 in order")
+    per_column = len(bands) // columns
+    header = " | ".join(["Band | Code | Nominal | Word"] * columns)
+    lines = [f"The table's entries, from the oscillator bench at tt (`make table`). Word is the value written "
+             "to TABLE[b], the nominal count difference in bits 27:16 and the pump code in bits 4:0.", "",
+             f"| {header} |", "|" + "---|" * (4 * columns)]
+    for index in range(per_column):
+        cells = []
+        for column in range(columns):
+            entry = bands[column * per_column + index]
+            word = (entry["nominal"] << 16) | entry["code"]
+            cells.append(f"{entry['band']} | {entry['code']} | {entry['nominal']} | 0x{word:07X}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def margins(folder, setup):
+    """Least margin of each row over the corners at the own and the doubled wire load."""
+    _, figures = wires.collect(folder, setup)
+    lines = ["| Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |", "|---|---|---|---|---|"]
+    for row in setup.rows:
+        if wires.skip_reason(setup, row.bench):
+            continue
+        own, doubled, moves = [], [], []
+        for corner in row.corners:
+            base, other = (figures.get((row.name, corner, load)) for load in wires.LOADS)
+            if base is None or other is None or base.value is None or other.value is None:
+                raise ValueError(f"{folder}: {row.name} at {corner} has no figure at both loads")
+            own.append(wires.margin(row, base.value))
+            doubled.append(wires.margin(row, other.value))
+            moves.append(doubled[-1] - own[-1])
+        move = max(moves, key=abs)
+        title = f"{row.name} (stretch)" if row.stretch else row.name
+        lines.append(f"| {title} | {wires.limit_text(row)} | {wires.number(min(own))} | "
+                     f"{wires.number(min(doubled))} | {move:+.3g} |")
+    return "\n".join(lines)
+
+
+def replace_section(text, name, body):
+    pattern = re.compile(rf"(<!-- {name}: begin[^\n]*-->\n)(.*?)(<!-- {name}: end -->)", re.S)
+    if not pattern.search(text):
+        raise ValueError(f"the datasheet has no {name} section")
+    return pattern.sub(lambda match: match.group(1) + body.rstrip("\n") + "\n" + match.group(3), text, count=1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", help="spec/values.csv of a whole sign-off run")
+    parser.add_argument("--run", help="the run that made the values, in words, for the table's caption")
+    parser.add_argument("--wires", help="folder of a finished `make wires`")
+    parser.add_argument("--datasheet", default=str(DATASHEET))
+    parser.add_argument("--readme", help="also write the results table into this file's results section")
+    arguments = parser.parse_args(argv)
+
+    setup = wires.load_setup()
+    path = Path(arguments.datasheet)
+    text = replace_section(path.read_text(), "table", firmware_table())
+    if arguments.values:
+        if not arguments.run:
+            parser.error("--values needs --run")
+        table, missing = results(read_values(arguments.values), setup, arguments.run)
+        if missing:
+            print("no value: " + ", ".join(missing), file=sys.stderr)
+        text = replace_section(text, "results", table)
+        if arguments.readme:
+            readme = Path(arguments.readme)
+            readme.write_text(replace_section(readme.read_text(), "results", table))
+    if arguments.wires:
+        text = replace_section(text, "margins", margins(arguments.wires, setup))
+    path.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+import json
+
+import pytest
+
+from bench import wires
+from doc import datasheet
+
+CASES = "tests/cases/"
+
+
+def row_line(table, name):
+    return next(line for line in table.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_results_give_each_corner_and_the_least_margin():
+    values = datasheet.read_values(CASES + "datasheet_values.csv")
+    table, missing = datasheet.results(values, wires.load_setup(), "run X")
+    assert row_line(table, "band_overlap").split(" | ")[2:6] == ["4.5", "3.5", "5", "0.5"]
+    # a range row: 1 MHz inside the top at tt, 1 MHz above the bottom at ss
+    assert row_line(table, "bandwidth").split(" | ")[5] == "1"
+    # a miss shows as a negative margin, and a corner without a value is named
+    assert row_line(table, "spur").split(" | ")[2:6] == ["-40", "-31", "no value", "-1"]
+    assert "spur at ff" in missing
+
+
+def test_least_margin_does_not_depend_on_the_order(tmp_path):
+    lines = (CASES + "datasheet_values.csv")
+    text = open(lines).read().splitlines()
+    swapped = [text[0], text[2], text[1], *text[3:]]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(swapped) + "\n")
+    table, _ = datasheet.results(datasheet.read_values(path), wires.load_setup(), "run X")
+    assert row_line(table, "band_overlap").split(" | ")[5] == "0.5"
+
+
+def test_garbled_or_missing_values_raise(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.read_values(CASES + "datasheet_garbled.csv")
+    with pytest.raises(ValueError):
+        datasheet.read_values(tmp_path / "none.csv")
+
+
+def test_table_words_pack_nominal_and_code(tmp_path):
+    bands = [{"band": band, "code": 16, "nominal": 256 + band} for band in range(64)]
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps({"bands": bands}))
+    table = datasheet.firmware_table(path)
+    assert "| 0 | 16 | 256 | 0x1000010 |" in table
+    bands.pop(5)
+    path.write_text(json.dumps({"bands": bands}))
+    with pytest.raises(ValueError):
+        datasheet.firmware_table(path)
+
+
+def test_a_missing_section_raises():
+    with pytest.raises(ValueError):
+        datasheet.replace_section("no markers here", "results", "body")
+    text = "a\n<!-- results: begin (x) -->\nold\n<!-- results: end -->\nb\n"
+    assert datasheet.replace_section(text, "results", "new") == "a\n<!-- results: begin (x) -->\nnew\n<!-- results: end -->\nb\n"

@@ -50,33 +50,7 @@ The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into
 
 ## Registers
 
-Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ignored on write.
-
-| Address | Name | Bits | Field | Access | Reset |
-|---|---|---|---|---|---|
-| 0x000 | CTRL | 0 | EN | RW | 0 |
-| | | 1 | START (a write of 1 starts or restarts the calibration) | W, reads 0 | 0 |
-| | | 2 | MANUAL (band and current from this register) | RW | 0 |
-| | | 13:8 | MANUAL_BAND | RW | 32 |
-| | | 20:16 | MANUAL_ICP (0 is stored as 1) | RW | 16 |
-| 0x004 | DIVIDER | 0 | PSEL | RW | 1 |
-| | | 6:4 | S (5 to 7 are stored as 4) | RW | 1 |
-| 0x008 | SETTLE | 11:0 | REF cycles of settling at each STEP | RW | 300 |
-| 0x00C | STATUS | 0 | LOCKED | RO | 0 |
-| | | 1 | LOL, loss of lock (write 1 to clear) | W1C | 0 |
-| | | 2 | REF_LOST (write 1 to clear) | W1C | 0 |
-| | | 3 | CAL_DONE | RO | 0 |
-| | | 4 | CAL_FAIL | RO | 0 |
-| | | 10:8 | STATE (codes as in the state table) | RO | 0 |
-| | | 21:16 | BAND | RO | 32 |
-| | | 28:24 | ICP | RO | 16 |
-| 0x010 | MEASURE | 15:0 | Kvco count difference, two's complement | RO | 0 |
-| | | 25:16 | count of the chosen band over 256 cycles (1023 at most) | RO | 0 |
-| 0x014 | IRQ_ENABLE | 4:1 | enables for STATUS bits 4:1 | RW | 0 |
-| 0x100 + 4·b | TABLE[b] | 4:0 | pump code of band b | RW | 0 |
-| | | 27:16 | nominal count difference of band b, over 4096 cycles at N = 25 | RW | 0 |
-
-The reset divider setting is N = 25. The table resets to zero, which fails any calibration, so firmware must write it before START. A bring-up writes the 64 table entries, DIVIDER, SETTLE if it differs from 300, then CTRL with EN and then with EN and START, and polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
+The register map is in the datasheet (`doc/datasheet.md`, section Registers). The reset divider setting is N = 25. The table resets to zero, which fails any calibration, so firmware must write it before START. A bring-up writes the 64 table entries, DIVIDER, SETTLE if it differs from 300, then CTRL with EN and then with EN and START, and polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
 
 ## Benches
 

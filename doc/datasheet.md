@@ -1,0 +1,145 @@
+# Dahtex datasheet
+
+Dahtex is a 5.0 to 7.0 GHz integer-N charge-pump PLL for the transmit clock of a serial-link PHY. It multiplies a 250 MHz reference by N = 20 to 28 (6.25 GHz at N = 25) and drives a 20 fF clock load. It is designed on the ASAP7 PDK's predictive FinFET models for a 0.7 V ±5% supply from -40 to 125 C. The analog part is hand-written transistor-level SPICE for ngspice, and the control logic is synthesisable SystemVerilog on an APB bus. Dahtex is a pre-layout design. Every analog figure here comes from the schematic with 0.15 fF on every local net (or from the phase-domain model fed by runs of that schematic), and only the logic has been placed and routed.
+
+The loop is type II and third order, with a bandwidth near 11 MHz. The oscillator is a three-stage current-starved inverter ring with a 64-band capacitor bank, tuned by a transconductor from the differential loop filter. The charge pump is fully differential with four current sources and common-mode feedback, so a mismatch between its PMOS and NMOS sources appears only as common mode. At start-up the control logic picks the band by counting the divided clock against the reference, measures the ring's gain in that band and sets the pump current from it, so the loop gain holds within ±20% over corners and divide ratios. It then watches lock and relocks or searches again when lock is lost.
+
+```
+ REF ──►┌─────┐ UP,UPB ┌────────────────┐ VCP ┌────────┐      ┌─────┐ IRING ┌──────────────┐ RINGOUT ┌────────┐
+        │ PFD │───────►│ 4-source pump  │────►│ filter │─────►│ V2I │──────►│ 3-stage ring │────────►│ output │──► CLKOUT
+ DIV ──►│     │ DN,DNB │ CMFB, HOLD     │ VCN │ R C1 C2│      └─────┘       │ 6-bit bank   │         │ buffer │    (20 fF)
+        └─────┘───────►└────────────────┘────►└────────┘                     └──────────────┘         └───┬────┘
+           ▲                  ▲ ICP[4:0] HOLD STEP[1:0]                          ▲ BAND[5:0]              │ PRE_IN
+           │             ┌────┴──────────┐          ┌───────────────┐            │                        ▼
+           └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
+                         └───────────────┘  MC ────►│ prescaler     │
+                           PSEL, S[2:0]             └───────────────┘
+ bias: EN, SETTLE ──► resistor-defined currents with start-up for the pump (IBCP) and the V2I,
+                      whose temperature-compensated floor gate is low-passed (SETTLE bypasses the filter)
+```
+
+## Pins
+
+The analog macro is the subcircuit `dahtex_pll` in `ip/dahtex_pll.sp`. Bus bits are separate ports, bit 0 first.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| REF | in | 250 MHz reference, a full-swing clock |
+| EN | in | bias and ring enable |
+| SETTLE | in | bypasses the ring floor's filter resistor while the bias starts |
+| HOLD | in | pump off, control held by the resistor ladder |
+| STEP0, STEP1 | in | held control at the common mode (0), or 50 mV a side down (1) or up (2) |
+| ICP0 to ICP4 | in | pump current code, 1 to 31 (code 16 is 75 uA a source) |
+| BAND0 to BAND5 | in | capacitor bank code, 0 is the fastest band |
+| PSEL, S0 to S2 | in | divide ratio N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4 |
+| CLKOUT | out | 5.0 to 7.0 GHz output, designed for a 20 fF load |
+| DIV | out | divided clock, to the PFD inside and to the control logic |
+| VDD, VSS | supply | 0.7 V ±5% |
+
+The control logic is the module `dahtex_ctrl` (`rtl/`).
+
+| Port | Direction | Clock | Meaning |
+|---|---|---|---|
+| PCLK, PRESETn | in | | APB clock (designed and timed for 100 MHz), asynchronous active-low reset |
+| PSEL, PENABLE, PWRITE, PADDR[11:0], PWDATA[31:0] | in | PCLK | APB target |
+| PRDATA[31:0], PREADY, PSLVERR | out | PCLK | PREADY is always high, PSLVERR flags an unmapped or misaligned address |
+| REF | in | | the same 250 MHz reference |
+| DIV | in | | the macro's DIV |
+| EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the macro's pins of the same names |
+| PSEL_DIV, S[2:0] | out | REF | to the macro's PSEL and S0 to S2 |
+| LOCKED | out | PCLK | the STATUS register's LOCKED bit |
+| IRQ | out | PCLK | any enabled sticky or calibration status bit |
+
+The PCLK frequency of 100 MHz is an assumption about the SoC. The logic's timing was closed for it, for REF at 250 MHz, and for DIV at up to 667 MHz, which covers the fastest band divided by 20 during the band search.
+
+## Registers
+
+Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ignored on write.
+
+| Address | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x000 | CTRL | 0 | EN | RW | 0 |
+| | | 1 | START (a write of 1 starts or restarts the calibration) | W, reads 0 | 0 |
+| | | 2 | MANUAL (band and current from this register) | RW | 0 |
+| | | 13:8 | MANUAL_BAND | RW | 32 |
+| | | 20:16 | MANUAL_ICP (0 is stored as 1) | RW | 16 |
+| 0x004 | DIVIDER | 0 | PSEL | RW | 1 |
+| | | 6:4 | S (5 to 7 are stored as 4) | RW | 1 |
+| 0x008 | SETTLE | 11:0 | REF cycles of settling at each STEP | RW | 300 |
+| 0x00C | STATUS | 0 | LOCKED | RO | 0 |
+| | | 1 | LOL, loss of lock (write 1 to clear) | W1C | 0 |
+| | | 2 | REF_LOST (write 1 to clear) | W1C | 0 |
+| | | 3 | CAL_DONE | RO | 0 |
+| | | 4 | CAL_FAIL | RO | 0 |
+| | | 10:8 | STATE | RO | 0 |
+| | | 21:16 | BAND | RO | 32 |
+| | | 28:24 | ICP | RO | 16 |
+| 0x010 | MEASURE | 15:0 | Kvco count difference, two's complement | RO | 0 |
+| | | 25:16 | count of the chosen band over 256 cycles (1023 at most) | RO | 0 |
+| 0x014 | IRQ_ENABLE | 4:1 | enables for STATUS bits 4:1 | RW | 0 |
+| 0x100 + 4·b | TABLE[b] | 4:0 | pump code of band b | RW | 0 |
+| | | 27:16 | nominal count difference of band b, over 4096 cycles at N = 25 | RW | 0 |
+
+The states read in STATUS are OFF (0), BIAS (1), SEARCH (2), KVCO (3), ACQUIRE (4), LOCKED (5) and FAILED (6). How each is left is described in the control logic's design notes (`doc/logic.md`).
+
+## Bring-up
+
+The current table resets to zero, which fails any calibration, so firmware must write it before starting. A bring-up is:
+
+1. Hold PRESETn low until PCLK and REF run, then release it. Every output is known during and after reset, even with REF or DIV still.
+2. Write the 64 entries TABLE[0] to TABLE[63] from the table below.
+3. Write DIVIDER with the divide ratio (for 6.25 GHz, N = 25: PSEL = 1, S = 1, which is the reset value).
+4. Write SETTLE only if the loop filter differs from this design's (300 REF cycles is at least 6 R·C1 at the slowest passives).
+5. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 512 REF cycles (2.05 us).
+6. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench (RTL around the model) the bring-ups lock 56 to 57 us after reset.
+7. Poll STATUS until LOCKED (bit 0) or CAL_FAIL (bit 4) is set, or enable them as interrupts in IRQ_ENABLE. Read BAND, ICP and MEASURE for the record.
+
+A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.
+
+<!-- table: begin (written by doc/datasheet.py from model/current_table.json; do not edit) -->
+<!-- table: end -->
+
+## Results
+
+<!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
+<!-- results: end -->
+
+## How the figures are made
+
+The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The drift margin row is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model).
+
+The jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 42 small charge kicks in one transient with its stages' `.noise` at 24 points of the cycle, `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is 163.1, 161.6 and 163.5 dB at tt, ss and ff, near the thermal limit, so the ring's noise here is probably optimistic. The bias and V2I give 64%, 41% and 79% of the jitter at tt, ss and ff and the ring 29%, 52% and 17%, and the floor filter's own resistor sets the bias share (see `doc/notes/v2i-floor-noise.md`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP from the band's entry in the current table scaled by the count difference (`model/calibration.py`, `model/current_table.json`). At tt it chose band 16 and code 12, and the pump's charge slope there was 56.7 uA against 58.3 uA DC. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured slope), and `match_error_pct` is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
+
+The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The charge slope is 0.96 to 0.98 of the DC current at every corner (the first pump's was 1.45 to 1.62), the pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
+
+The static phase error comes from the pump bench. For each of 30 fixed seeds (1 to 30) it gives every transistor of the bias, PFD, pump and filter a threshold offset (`delvtrand`) drawn with a sigma of 10 mV on one fin, divided by the square root of its fin count, and finds the REF to DIV offset at which the net differential charge of one reference edge is zero, at lock offsets of 0 and +-0.25 V differential. The row is the worst of the three |mean| + 3 sigma. The mean at +-0.25 V is systematic (2.8 to 4.2 ps), and the reset overlap at the switches is 20.8, 27.4 and 16.3 ps at tt, ss and ff. At ss, 75 nA leaks into each output without pulses and the common mode moves 2.3 mV in 1 us (`doc/notes/pump-static-phase-error.md`).
+
+## Wire loads doubled
+
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`).
+
+<!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
+<!-- margins: end -->
+
+## Crossings
+
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`).
+
+<!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
+<!-- crossings: end -->
+
+## Plots
+
+| Plot | What it shows | Source |
+|---|---|---|
+| `doc/plots/tuning.png` | every band at VCP - VCN = -0.25, 0 and +0.25 V, at tt, ss and ff | schematic, oscillator bench |
+| `doc/plots/lock_tt.png` | the phase error of every reference cycle from a 200 ps start, transistors and model, and the differential control | schematic and model, loop bench at tt |
+| `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at N = 25, with the integrated jitter | model estimate, model bench at tt |
+| `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
+
+`doc/plots.py` makes the first three from a finished sign-off run (`make plots`), and `flow/plot.py` the last from the flow's result.
+
+## What was not run
+
