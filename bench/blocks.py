@@ -81,7 +81,7 @@ vdnb dnb 0 {{vdd}}
 vhold hold 0 {{vdd}}
 vstep0 step0 0 {step0}
 vstep1 step1 0 {step1}
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
 xlpf outp outn vdd 0 dahtex_lpf
 iprobep 0 outp 0
@@ -218,7 +218,7 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 voutp outp 0 {positive:.4f}
 voutn outn 0 {negative:.4f}
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn {icp} 0 0 0 ibcp vdd 0 dahtex_cp
 .control
 op
@@ -577,7 +577,7 @@ vcp vcp 0 dc {positive:.6f} ac 1
 vcn vcn 0 dc {negative:.6f}
 viring iring 0 dc {iring:.6f}
 hsense sense 0 viring 1
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
 Npump ibcp ibcp 0 0 nmos_lvt l=20n nfin=2
 Cw_ibcp ibcp 0 {{cwire}}
@@ -644,7 +644,7 @@ voutp outp 0 {positive:.6f}
 voutn outn 0 {negative:.6f}
 hp sensep 0 voutp 0.5
 hn sensen 0 voutn 0.5
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
 Cw_ibcp ibcp 0 {{cwire}}
 {options}"""
@@ -712,7 +712,7 @@ voutp outp 0 {{vdd/2}}
 voutn outn 0 {{vdd/2}}
 xcounters pre_out psel s0 s1 s2 mc div vdd 0 dahtex_counters
 xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xbias en ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
 Cw_div div 0 {{cwire}}
 Cw_up up 0 {{cwire}}

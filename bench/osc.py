@@ -9,8 +9,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
+from model.measure import crossings, read_wrdata  # noqa: E402
 
 BANDS = tuple(range(64))
 VDIFFS = (-0.25, 0.0, 0.25)
@@ -40,7 +43,7 @@ ven EN 0 {{vdd}}
 vcp VCP 0 {{vdd/2 + {half}}}
 vcn VCN 0 {{vdd/2 - {half}}}
 {band_sources}
-xbias EN IBCP PFLOOR PCEIL NCEIL VDDRING 0 dahtex_bias
+xbias EN 0 IBCP PFLOOR PCEIL NCEIL VDDRING 0 dahtex_bias
 xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDDRING 0 dahtex_v2i
 xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
 xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf
@@ -377,14 +380,155 @@ def drift_margin(table, drift, low=VDIFFS[0], middle=VDIFFS[1], high=VDIFFS[-1])
     return figures
 
 
+# floor settling
+# The sequencer's BIAS state is 1024 REF cycles at 250 MHz, with EN and SETTLE raised together.
+ENABLE_AT = 10e-9
+BIAS_STATE = 1024 / 250e6
+SETTLED_RUN = 0.2e-6
+SETTLE_BAND = 0.01
+INJECTION_DELAY = 10e-9
+BEFORE_FALL = 1e-9
+
+# The bias and V2I alone, IRING held at the running ring's mean voltage (0.39 V at tt and ss)
+SETTLE_CIRCUIT = """
+vdd VDD 0 {{vdd}}
+ven EN 0 {enable}
+vsettle SETTLE 0 {settle}
+vcp VCP 0 {{vdd/2}}
+vcn VCN 0 {{vdd/2}}
+viring IRING 0 0.39
+xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD 0 dahtex_bias
+xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
+Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
+
+Cw_IBCP IBCP 0 {{cwire}}
+Cw_PFLOOR PFLOOR 0 {{cwire}}
+Cw_PCEIL PCEIL 0 {{cwire}}
+Cw_NCEIL NCEIL 0 {{cwire}}
+Cw_IRING IRING 0 {{cwire}}
+
+* With the harness's tolerances the transient stopped on "timestep too small" at the bias's
+* enable node just after EN rose (tt and ff), and trap rang by 0.2% on the ring current while
+* SETTLE was high. Gear with a tighter reltol and 1 ns steps passed at every corner.
+.options method=gear rshunt=1e9 reltol=1e-5
+"""
+SETTLE_VECTORS = "v(en) v(settle) v(pfloor) i(viring)"
+
+
+def settle_deck(corner, final=False):
+    """The start-up transient, or with final the operating point enabled and with SETTLE low.
+
+    The final current has its own run, because an operating point solved with a second copy
+    beside the disabled one left that copy's PFLOOR 11 mV off (ss, with the bypass's gate on VSS).
+    """
+    edge = 20e-12
+    fall = ENABLE_AT + BIAS_STATE
+    if final:
+        body = SETTLE_CIRCUIT.format(enable="{vdd}", settle="0")
+        control = "op\nlet final = i(viring)\necho floor_final_a = $&final"
+    else:
+        body = SETTLE_CIRCUIT.format(
+            enable=f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + edge:.6e} {{vdd}})",
+            settle=f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + edge:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + edge:.6e} 0)")
+        control = f"tran 10p {fall + SETTLED_RUN:.4e} 0 1n\nwrdata settle.txt {SETTLE_VECTORS}"
+    return (f"* Dahtex floor settling\n{spice.header(corner)}{spice.netlist(['bias', 'v2i'])}{body}"
+            f".control\n{control}\n.endc\n.end\n")
+
+
+def read_settle(path):
+    """Time and the waves of a settle run's wrdata file, by name."""
+    time, waves = read_wrdata(path, 4)
+    return time, dict(zip(("enable", "settle", "floor", "current"), waves))
+
+
+def settle_time(time, current, final, start, band=SETTLE_BAND):
+    """Seconds from start until current stays within band times |final| to the end of the trace."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size != current.size or time.size < 2:
+        raise ValueError(f"time has {time.size} samples and the current {current.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("the settle trace is not finite")
+    if not (math.isfinite(final) and final != 0):
+        raise ValueError(f"final current {final!r} is not a finite nonzero number")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s is outside the trace")
+    error = np.abs(current - final) - band * abs(final)
+    if error[-1] > 0:
+        raise ValueError(f"the current ends {100 * abs(current[-1] / final - 1):.3g}% from its final value, "
+                         f"outside the {100 * band:g}% band")
+    outside = np.flatnonzero((error > 0) & (time >= start))
+    if not outside.size:
+        return 0.0
+
+    # back into the band between the last sample outside and the next
+    last = outside[-1]
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def settle_figures(time, waves, final):
+    """Settling from EN's rise and the step when SETTLE falls, from a settle run's waves and the final current."""
+    time = np.asarray(time, dtype=float)
+    for name in ("enable", "settle", "floor", "current"):
+        if name not in waves or np.asarray(waves[name]).size != time.size:
+            raise ValueError(f"the settle run has no {name} wave of {time.size} samples")
+    high = np.max(waves["enable"])
+    rises = crossings(time, waves["enable"], high / 2, "rise")
+    if rises.size != 1:
+        raise ValueError(f"EN rises {rises.size} times in the settle run, once expected")
+    enable = rises[0]
+    falls = crossings(time, waves["settle"], high / 2, "fall")
+    falls = falls[falls > enable]
+    if falls.size != 1:
+        raise ValueError(f"SETTLE falls {falls.size} times after EN rises, once expected")
+    fall = falls[0]
+
+    before, after = fall - BEFORE_FALL, fall + INJECTION_DELAY
+    if not (time[0] <= before and after <= time[-1]):
+        raise ValueError("the settle run ends too soon after SETTLE falls")
+    settle = settle_time(time, waves["current"], final, enable)
+    floor = [float(np.interp(moment, time, waves["floor"])) for moment in (before, after)]
+    current = [float(np.interp(moment, time, waves["current"])) for moment in (before, after)]
+    return {"floor_settle_us": settle * 1e6,
+            "floor_settled_at_fall_pct": 100 * abs(current[0] / final - 1),
+            "floor_injection_mv": 1e3 * (floor[1] - floor[0]),
+            "floor_injection_ppm": 1e6 * (current[1] - current[0]) / abs(final),
+            "floor_current_ua": 1e6 * abs(final)}
+
+
+def floor_settling(corner, folder):
+    """Figures of the floor's settling at one corner, from two short runs of the bias and V2I."""
+    run_folder = Path(folder) / "settle"
+    log = spice.run(settle_deck(corner, final=True), run_folder, "final", minutes=5)
+    found = spice.values(log)
+    if "floor_final_a" not in found:
+        raise spice.SimulationError(f"{run_folder}: no floor_final_a in the log")
+    waves = run_folder / "settle.txt"
+    waves.unlink(missing_ok=True)
+    spice.run(settle_deck(corner), run_folder, "settle", minutes=5)
+    return settle_figures(*read_settle(waves), found["floor_final_a"])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Frequency of every ring band at the control limits and the common mode.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--bands", help="first:last band, inclusive (default every band)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--settle", action="store_true", help="only the floor's settling from EN with SETTLE high")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "osc" / corner)
+
+    if arguments.settle:
+        try:
+            settling = floor_settling(corner, folder)
+        except (spice.SimulationError, ValueError) as error:
+            sys.exit(f"settle: {error}")
+        for key, value in settling.items():
+            print(f"{key} = {value:.6g}")
+        return
+
     bands = BANDS
     if arguments.bands:
         first, last = (int(part) for part in arguments.bands.split(":"))

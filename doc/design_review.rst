@@ -94,9 +94,10 @@ First review
      - Bias noise reached the ring through its floor current at about -74 dBc/Hz at 1 MHz.
      - serious
      - The floor mirror's gate is low-passed below 100 kHz and its output device stacked.
-     - The model bench's ``.noise`` from the bias through the V2I to IRING and the jitter row.
-       S_I/I^2 at 1 MHz is 3.0e-15 per Hz at tt, over the 4e-16 budget, set by the floor
-       filter's own resistor (``doc/notes/v2i-floor-noise.md``). Still open.
+     - The model bench's ``.noise`` from the bias through the V2I to IRING, its ``floor_noise``
+       row at ss, and the jitter row. With Cfloor at 32 pF, S_I/I^2 at 1 MHz is 3.8e-16 per Hz
+       at ss and 5.0e-16 at tt, set now by the floor mirror's output pair and by the beta
+       multiplier through the V2I's ceiling gates (``doc/notes/v2i-floor-noise.md``).
    * - R11
      - The loop bench would not fit its time limit with the model's benches in front.
      - serious
@@ -156,8 +157,10 @@ Second review
      - Bypass the floor filter's resistor during BIAS, and leave BIAS only after the gate
        has settled at the slowest passives. The model used by the logic bench includes the
        floor's settling.
-     - Logic-bench case with the floor's settling in the model. The bias block's bypass is
-       still to come.
+     - The settle bench's ``floor_settle`` row: with SETTLE high the ring current is within 1%
+       of its final value 1.16 us after EN at ss, inside the BIAS state of 1024 REF cycles (4.1 us). The
+       ``settle_gate`` fault (the bypass's gate on VSS) must fail it. The logic-bench case runs
+       with the measured settling in the model.
    * - S5
      - A change of N while locked relocks in the old band without a search, leaving 1% of
        tuning for drift.

@@ -1,5 +1,5 @@
 * Dahtex bias
-.subckt dahtex_bias EN IBCP PFLOOR PCEIL NCEIL VDD VSS
+.subckt dahtex_bias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
@@ -89,10 +89,18 @@ Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ diode of the floor mirror, st
 Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12 $ second half of the stack
 
 * floor gate filter
-* The floor carries most of the ring current, so its gate is filtered near 40 kHz to keep
-* the reference noise out of the ring. The cap goes to VDD to follow supply steps.
+* The floor carries most of the ring current, so its gate is filtered near 5 kHz to keep
+* the reference noise out of the ring. Above the pole Rfloor's own noise at the gate goes
+* as 1/(R C^2), and the cap is sized for that. Rfloor stays at 1 MOhm because the floor
+* mirror's gate leakage flows through it and grows when hot.
+* The cap goes to VDD to follow supply steps.
 Rfloor psum PFLOOR {1Meg*rscale}
-Cfloor PFLOOR VDD {4p*cscale}
+Cfloor PFLOOR VDD {32p*cscale} $ keeps Rfloor's share of the ring current noise under a tenth at 1 MHz
+
+* filter bypass
+* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
+* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
+Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16 $ 1.2 us to settle at ss against 1.9 us with 4 fins, and little faster wider
 
 Cw_ENB ENB VSS {cwire}
 Cw_refa refa VSS {cwire}

@@ -1,9 +1,9 @@
 * Dahtex PLL top level
-.subckt dahtex_pll REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
+.subckt dahtex_pll REF EN SETTLE HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + PSEL S0 S1 S2 CLKOUT DIV VDD VSS
 
 * bias
-xbias EN IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
 
 * phase detector, pump and filter
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd

@@ -55,8 +55,8 @@ class LoopParameters:
     ladder_ohms: float
     ladder_volts: dict = field(default_factory=lambda: {0: 0.0, 1: 0.1, 2: -0.1})
     overlap_s: float = 40e-12
-    floor_tau_s: float = 4e-6
-    settle_tau_s: float = 50e-9
+    floor_tau_s: float = 46e-6
+    settle_tau_s: float = 250e-9
     reference_hz: float = 250e6
     temperature_k: float = 298.15
     rail_v: float = 0.7

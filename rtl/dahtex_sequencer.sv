@@ -5,7 +5,7 @@
 // which scales the band's table code into ICP, and the loop is released from the common mode
 // for the lock detector to judge.
 module dahtex_sequencer #(
-    parameter int unsigned BIAS_CYCLES    = 512,
+    parameter int unsigned BIAS_CYCLES    = 1024,
     parameter int unsigned BAND_SETTLE    = 64,
     parameter int unsigned ACQUIRE_CYCLES = 5000,
     parameter int unsigned SECOND_LOSS    = 250000

@@ -4,6 +4,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -284,3 +285,115 @@ def test_estimate_follows_the_bank():
     assert 10.0 < osc.estimate_ghz("tt", 0) < 11.5
     assert osc.estimate_ghz("ss", 21) < osc.estimate_ghz("tt", 21) < osc.estimate_ghz("ff", 21)
     assert osc.estimate_ghz("tt", 63) < osc.estimate_ghz("tt", 62)
+
+
+# floor settling
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def exponential(tau=100e-9, final=-1e-3, start=10e-9, stop=1e-6, step=1e-9):
+    time = np.arange(0, stop, step)
+    return time, np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+
+
+def test_settle_time_of_an_exponential():
+    time, current = exponential()
+    # within 1% after tau ln(100) from the start of the ramp
+    assert osc.settle_time(time, current, -1e-3, 10e-9) == pytest.approx(100e-9 * math.log(100), abs=0.5e-9)
+    assert osc.settle_time(time, current, -1e-3, 10e-9, band=0.1) == pytest.approx(100e-9 * math.log(10), abs=0.5e-9)
+
+
+def test_settle_time_takes_the_last_excursion():
+    time, current = exponential()
+    late = current.copy()
+    late[(time > 700e-9) & (time < 720e-9)] *= 1.05
+    early = current.copy()
+    early[(time > 300e-9) & (time < 320e-9)] *= 1.05
+    assert osc.settle_time(time, late, -1e-3, 10e-9) == pytest.approx(710e-9, abs=1.5e-9)
+    assert osc.settle_time(time, early, -1e-3, 10e-9) == pytest.approx(100e-9 * math.log(100), abs=0.5e-9)
+
+
+def test_settle_time_fails_when_the_trace_ends_outside_the_band():
+    time, current = exponential(tau=400e-9)
+    with pytest.raises(ValueError):
+        osc.settle_time(time, current, -1e-3, 10e-9)
+
+
+@pytest.mark.parametrize("final", [0.0, math.nan])
+def test_settle_time_needs_a_final_value(final):
+    time, current = exponential()
+    with pytest.raises(ValueError):
+        osc.settle_time(time, current, final, 10e-9)
+
+
+def known():
+    time, waves = osc.read_settle(CASES / "bias_settle_known.txt")
+    return time, waves, -1e-3
+
+
+def test_settle_figures_of_a_known_run():
+    figures = osc.settle_figures(*known())
+    # EN crosses half VDD at 9.995 ns and the current ramps from 10 ns with tau 100 ns
+    assert figures["floor_settle_us"] == pytest.approx(0.1 * math.log(100) + 0.000005, abs=0.001)
+    assert figures["floor_injection_mv"] == pytest.approx(-5.0, abs=0.01)
+    # +2 uA on -1 mA, less the last of the settling
+    assert figures["floor_injection_ppm"] == pytest.approx(1995, abs=2)
+    assert figures["floor_current_ua"] == pytest.approx(1000)
+
+
+def test_settle_figures_fail_without_a_settle_fall():
+    time, waves, final = known()
+    waves["settle"] = waves["enable"].copy()
+    with pytest.raises(ValueError):
+        osc.settle_figures(time, waves, final)
+
+
+def test_settle_figures_fail_on_a_falling_enable():
+    time, waves, final = known()
+    waves["enable"] = waves["enable"].max() - waves["enable"]
+    with pytest.raises(ValueError):
+        osc.settle_figures(time, waves, final)
+
+
+def test_settle_figures_fail_against_a_wrong_final_current():
+    time, waves, _ = known()
+    with pytest.raises(ValueError):
+        osc.settle_figures(time, waves, -1.1e-3)
+
+
+def test_settle_figures_fail_on_a_missing_wave():
+    time, waves, final = known()
+    del waves["floor"]
+    with pytest.raises(ValueError):
+        osc.settle_figures(time, waves, final)
+
+
+@pytest.mark.parametrize("name", ["bias_settle_garbled.txt", "bias_settle_absent.txt"])
+def test_read_settle_fails_on_a_bad_file(name):
+    with pytest.raises(ValueError):
+        osc.read_settle(CASES / name)
+
+
+def test_floor_settling_fails_without_the_final_current(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "floor_final = -1e-3\n")
+    with pytest.raises(osc.spice.SimulationError):
+        osc.floor_settling("tt", tmp_path)
+
+
+def test_floor_settling_fails_without_its_wave_file(monkeypatch, tmp_path):
+    # a file left from an earlier run must not be read
+    (tmp_path / "settle").mkdir()
+    (tmp_path / "settle" / "settle.txt").write_text((CASES / "bias_settle_known.txt").read_text())
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "floor_final_a = -1e-3\n")
+    with pytest.raises(ValueError):
+        osc.floor_settling("tt", tmp_path)
+
+
+def test_settle_deck_holds_settle_over_the_bias_state():
+    text = osc.settle_deck("tt")
+    assert "xbias EN SETTLE IBCP" in text
+    # 1024 REF cycles at 250 MHz after EN, with 20 ps edges
+    assert "vsettle SETTLE 0 pwl(0 0 1.000000e-08 0 1.002000e-08 {vdd} 4.106000e-06 {vdd} 4.106020e-06 0)" in text
+    final = osc.settle_deck("tt", final=True)
+    assert "ven EN 0 {vdd}" in final and "vsettle SETTLE 0 0" in final and "\nop\n" in final

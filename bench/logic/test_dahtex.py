@@ -24,7 +24,7 @@ BRING_UP_CYCLES = 40000
 SEARCH_CYCLES_ALL = 9 * (64 + 256)
 KVCO_CYCLES_ALL = 2 * (300 + 4096) + 300 + 64
 ACQUIRE_CYCLES = 5000
-BIAS_CYCLES = 512
+BIAS_CYCLES = 1024
 
 
 def record(name, result, reason, seconds):
@@ -333,7 +333,7 @@ async def frequency_error_raises_loss_of_lock(dut):
     # 0.3% and 0.1% from the start, both ways, must never lock
     for error in (0.003, -0.003, 0.001, -0.001):
         loop, _ = await manual_lock(dut, 22, error)
-        await loop.cycles(512 + 6000)
+        await loop.cycles(BIAS_CYCLES + 6000)
         check("LOCKED" not in loop.states_after(0), f"LOCKED with a {error:+.1%} error")
     return f"loss of lock {taken:.2f} us after a 0.3% error, and no lock with 0.3% or 0.1% either way over 24 us"
 
@@ -626,6 +626,8 @@ async def kvco_count_before_ladder_settles(dut):
     short_settle, results = 16, {}
     for settle in (short_settle, calibration.SETTLE_CYCLES):
         loop = await bring_up(dut, parameters, 25, settle=settle, stop=("ACQUIRE", "FAILED"))
+        # STATUS is the APB domain's copy, a handshake behind the sequencer
+        await loop.cycles(16)
         status = await final_status(loop)
         check(status["state"] == "ACQUIRE", f"settle {settle}: state {status['state']}")
         check_calibration(loop, parameters, 25, status, settle)

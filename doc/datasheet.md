@@ -90,8 +90,8 @@ The current table resets to zero, which fails any calibration, so firmware must 
 2. Write the 64 entries TABLE[0] to TABLE[63] from the table below.
 3. Write DIVIDER with the divide ratio (for 6.25 GHz, N = 25: PSEL = 1, S = 1, which is the reset value).
 4. Write SETTLE only if the loop filter differs from this design's (300 REF cycles is at least 6 R·C1 at the slowest passives).
-5. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 512 REF cycles (2.05 us).
-6. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench (RTL around the model) the bring-ups lock 56 to 57 us after reset.
+5. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 1024 REF cycles (4.1 us).
+6. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench (RTL around the model) the bring-ups lock 58 to 59 us after reset.
 7. Poll STATUS until LOCKED (bit 0) or CAL_FAIL (bit 4) is set, or enable them as interrupts in IRQ_ENABLE. Read BAND, ICP and MEASURE for the record.
 
 A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.

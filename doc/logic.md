@@ -21,14 +21,14 @@ The control logic (`rtl/`, top module `dahtex_ctrl`) starts the PLL, picks the b
 | State | Code | Outputs | Leaves when |
 |---|---|---|---|
 | OFF | 0 | EN low, HOLD high at STEP 0 | EN is written 1 |
-| BIAS | 1 | EN high, SETTLE high for 512 REF cycles, then low, HOLD high | START, once the 512 cycles have passed |
+| BIAS | 1 | EN high, SETTLE high for 1024 REF cycles, then low, HOLD high | START, once the 1024 cycles have passed |
 | SEARCH | 2 | HOLD high at STEP 0, BAND stepped | a band is chosen (KVCO), or CAL_FAIL (FAILED) |
 | KVCO | 3 | HOLD high, STEP 1, then 2, then 0 | ICP is set (ACQUIRE), or CAL_FAIL (FAILED) |
 | ACQUIRE | 4 | HOLD low | lock (LOCKED), or 5000 REF cycles (20 us) without it (SEARCH) |
 | LOCKED | 5 | HOLD low | loss of lock (ACQUIRE), or a second loss within 1 ms of the first (SEARCH) |
 | FAILED | 6 | HOLD high at STEP 0, CAL_FAIL set | START, or a change of N |
 
-BIAS keeps SETTLE high for 512 REF cycles (2.05 us) to bypass the floor filter's resistor. That is 34 time constants of the bypassed floor at the slowest passives (60 ns), so the floor has settled before the search counts anything.
+BIAS keeps SETTLE high for 1024 REF cycles (4.1 us) to bypass the floor filter's resistor. At ss the settle bench puts the ring current within 1% of its final value 1.16 us after EN, so the floor has settled before the search counts anything. The model settles the floor with a 250 ns time constant while SETTLE is high and 46 us once it is low.
 
 The search starts at band 32 and decides one bit per step, from bit 5 down. Each step waits 64 REF cycles for the ring to settle and then counts DIV over 256 REF cycles. A count above 256 means that the ring is too fast, so the bit is kept and a slower band (a higher code) is tried below it. The result and its neighbours are then counted again, and the one nearest 256 is taken, with ties going to the lower code. When even that count is more than 13 from 256, the search ends in CAL_FAIL.
 
