@@ -107,10 +107,14 @@ def test_plan_runs_the_longest_first(setup):
 
 
 def test_plan_of_the_project():
-    plan = wires.plan(wires.load_setup())
-    assert len(plan) == 24
-    assert {run.bench for run in plan} == {"osc", "pump", "model", "loop"}
-    assert plan[0].bench == "loop" and plan[-1].bench == "pump"
+    setup = wires.load_setup()
+    plan = wires.plan(setup)
+    benches = wires.corner_benches(setup)
+    assert {"osc", "pump", "model", "loop"} <= set(benches)
+    assert {run.bench for run in plan} == set(benches)
+    assert len(plan) == len(benches) * len(setup.corners) * len(wires.LOADS)
+    assert plan[0].bench == "loop"
+    assert wires.minutes(setup, plan[-1].bench) == min(wires.minutes(setup, bench) for bench in benches)
     assert {run.load for run in plan} == set(wires.LOADS)
 
 

@@ -1,0 +1,332 @@
+"""The crossings table from made-up records and run folders."""
+
+import json
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import crossings  # noqa: E402
+import wires  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CONFIG = "tests/cases/crossings_config.toml"
+RECORD = CASES / "crossings_record.json"
+SS_COLD, FF_HOT = crossings.CROSSINGS[0], crossings.CROSSINGS[1]
+JOBS = {job.name: job for job in crossings.JOBS}
+
+
+@pytest.fixture
+def setup():
+    return wires.load_setup(CONFIG)
+
+
+@pytest.fixture
+def record():
+    return crossings.read_record(RECORD)[0]
+
+
+def lay_out(target, runs=CASES / "crossings_runs"):
+    """Run folders as signoff and the harness leave them, from the flat case files."""
+    for source in sorted(Path(runs).iterdir()):
+        place = target / source.name
+        place.mkdir(parents=True)
+        for name in (crossings.RECORD, crossings.SIM_LOG):
+            if (source / name).exists():
+                shutil.copy(source / name, place / name)
+        job = source.name.rsplit("-", 1)[1]
+        spec = place / "build" / "signoff" / f"dahtex.sim.{job}" / "spec"
+        if (source / "values.csv").exists():
+            spec.mkdir(parents=True)
+            shutil.copy(source / "values.csv", spec / "values.csv")
+        for name in ("command.log", "header.spice"):
+            if (source / name).exists():
+                (spec / job / "ss_point").mkdir(parents=True, exist_ok=True)
+                shutil.copy(source / name, spec / job / "ss_point" / name)
+        for deck in source.glob("*.sp"):
+            folder = place / "build" / "run" / "crossing" / deck.stem
+            folder.mkdir(parents=True)
+            shutil.copy(deck, folder / deck.name)
+    return target
+
+
+# Judging
+
+def test_judge_a_maximum_met_and_missed():
+    met = crossings.judge(["8.25"], None, 10)
+    assert (met.value, met.status, met.margin) == (8.25, "met", pytest.approx(1.75))
+    missed = crossings.judge(["11.5"], None, 10)
+    assert (missed.value, missed.status, missed.margin) == (11.5, "missed", pytest.approx(-1.5))
+
+
+@pytest.mark.parametrize("texts", [["7.5", "6.9"], ["6.9", "7.5"]])
+def test_judge_takes_the_lowest_against_a_minimum(texts):
+    verdict = crossings.judge(texts, 7.0, None)
+    assert (verdict.value, verdict.status) == (6.9, "missed")
+
+
+@pytest.mark.parametrize("texts", [["4.2", "4.9"], ["4.9", "4.2"]])
+def test_judge_takes_the_highest_against_a_maximum(texts):
+    verdict = crossings.judge(texts, None, 5.0)
+    assert (verdict.value, verdict.status) == (4.9, "met")
+
+
+@pytest.mark.parametrize("texts", [["20", "21"], ["21", "20"]])
+def test_judge_takes_the_farthest_out_of_a_range(texts):
+    verdict = crossings.judge(texts, 19.95, 20.05)
+    assert (verdict.value, verdict.status) == (21, "missed")
+
+
+def test_judge_without_values_or_with_garbled_ones():
+    assert crossings.judge([], None, 10).status == "missing"
+    assert crossings.judge(["8", "nan"], None, 10).status == "garbled value 'nan'"
+    assert crossings.judge(["lots"], None, 10).status == "garbled value 'lots'"
+    failed = crossings.judge(["8"], None, 10, problem="exit 2")
+    assert (failed.value, failed.status) == (None, "failed: exit 2")
+
+
+def test_judge_information_keeps_the_verdict_beside_it():
+    assert crossings.judge(["8.25"], None, 5, information=True).status == "information, missed"
+    assert crossings.judge(["0.05"], None, None, information=True).status == "information"
+
+
+@pytest.mark.parametrize("texts", [["-6.9", "3.1"], ["3.1", "-6.9"]])
+def test_information_shows_the_largest_magnitude(texts):
+    assert crossings.judge(texts, None, None, information=True).value == -6.9
+
+
+def test_resistance_limit_follows_the_crossing_passives():
+    assert crossings.bound(None, 4200, SS_COLD, "rscale") == (None, pytest.approx(5040))
+    assert crossings.bound(None, 4200, FF_HOT, "rscale") == (None, pytest.approx(3360))
+    assert crossings.bound(12, None, FF_HOT, "") == (12, None)
+
+
+def test_bad_counts_failures_and_misses_but_not_stretch_or_information():
+    assert crossings.bad(crossings.Verdict(11.5, "missed"))
+    assert not crossings.bad(crossings.Verdict(11.5, "missed"), stretch=True)
+    assert not crossings.bad(crossings.Verdict(11.5, "information, missed"))
+    assert crossings.bad(crossings.Verdict(None, "missing"))
+    assert crossings.bad(crossings.Verdict(None, "failed: exit 2"))
+    assert not crossings.bad(crossings.Verdict(8.0, "met"))
+
+
+# The table
+
+def table_row(text, start):
+    lines = [line for line in text.splitlines() if line.startswith(f"| {start}")]
+    assert len(lines) == 1, start
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+def test_table_of_rows_against_crossings(record, setup):
+    text, failed = crossings.render(record, setup)
+    assert failed
+    assert text.startswith("Generated by `make crossings` (bench/crossings.py) from runs of revision abc1234.")
+    assert table_row(text, "range_low")[2:] == ["4.9 met", "failed"]
+    assert table_row(text, "range_high")[2:] == ["6.9 missed", "failed"]
+    assert table_row(text, "static_phase_error")[1:] == ["at most 10 ps", "8.25 met", "missing"]
+    assert table_row(text, "spe_stretch")[2:] == ["8.25 missed", "2.5 met"]
+    assert table_row(text, "spe_typical")[2:] == ["8.25 information, missed", "missing"]
+    assert not any(line.startswith("| lock_typical") for line in text.splitlines())
+
+
+def test_table_of_architecture_limits(record, setup):
+    text, _ = crossings.render(record, setup)
+    assert table_row(text, "pump_overlap")[1:] == ["at most 45 ps", "52.5 missed", "30 met"]
+    assert table_row(text, "divide_20")[2:] == ["21 missed", "20 met"]
+    assert table_row(text, "divide_25")[2:] == ["25.01 met", "25 met"]
+    assert table_row(text, "divide_28")[2:] == ["garbled value 'nan'", "28 met"]
+    assert table_row(text, "divider_power")[1:] == ["information", "0.05", "missing"]
+    assert "| ladder_below_r" not in text
+
+
+def test_table_names_benches_blocks_and_runs(record, setup):
+    text, _ = crossings.render(record, setup)
+    assert table_row(text, "`bench/div_count.sp`") == ["`bench/div_count.sp`", "prescaler, counters"]
+    assert table_row(text, "pump (signoff bench)")[1] == "bias, pfd, cp, lpf"
+    assert table_row(text, "dahtex_prescaler") == ["dahtex_prescaler", "osc, div_count"]
+    assert table_row(text, "dahtex_counters") == ["dahtex_counters", "div_count"]
+    assert table_row(text, "ff-hot-osc")[2:] == ["abc1234", "3.0", "exit 2: ngspice ran past 10 minutes"]
+
+
+
+def test_short_reason_keeps_the_bench_words():
+    line = ("model ss cscale=0.8 rscale=0.8 temp=125.0 vdd=0.665: the command of bench model exited with 1: "
+            "model: count difference 178 against 338; see build/signoff/dahtex.sim.model/spec/model/x/command.log")
+    assert crossings.short_reason(line) == "exit 1: model: count difference 178 against 338"
+    assert crossings.short_reason("row relock, not measured: no value") == "row relock, not measured: no value"
+
+
+def test_a_record_that_meets_every_limit_passes(record, setup):
+    good = json.loads(json.dumps(record))
+    for run in good["runs"]:
+        run["problem"] = ""
+        if run["job"] == "osc":
+            run["rows"] = {"range_low": ["4.5"], "range_high": ["7.5"]}
+        elif run["job"] == "pump":
+            run["rows"] = {"static_phase_error": ["8"], "spe_stretch": ["4"], "spe_typical": ["8"]}
+            run["printed"] = {"overlap_ps": "40"}
+        else:
+            run["printed"] = {name: name.rsplit("n", 1)[1] for name in ("div_n20", "div_first_n20", "div_n25",
+                                                                       "div_first_n25", "div_n28", "div_first_n28")}
+    text, failed = crossings.render(good, setup)
+    assert not failed
+    assert table_row(text, "spe_stretch")[2:] == ["4 missed", "4 missed"]
+
+
+@pytest.mark.parametrize("name", ["crossings_garbled_run.json", "crossings_unknown_crossing.json",
+                                  "crossings_truncated.json", "crossings_other.json"])
+def test_a_garbled_record_raises(name):
+    with pytest.raises(ValueError):
+        crossings.read_record(CASES / name)
+
+
+def test_from_a_record_writes_the_table(tmp_path):
+    out = tmp_path / "crossings.md"
+    assert crossings.main(["--from", str(RECORD), "--config", CONFIG, "--out", str(out)]) == 1
+    assert out.read_text().startswith("Generated by `make crossings`")
+
+
+def test_from_a_missing_record_raises(tmp_path):
+    with pytest.raises(OSError):
+        crossings.main(["--from", str(tmp_path / "none.json"), "--config", CONFIG, "--out", str(tmp_path / "x.md")])
+
+
+# Collecting from run folders
+
+def test_collect_a_signoff_run_at_the_crossing_only(tmp_path):
+    folder = lay_out(tmp_path / "runs")
+    entry = crossings.collect_run(folder, SS_COLD, JOBS["pump"])
+    assert entry["problem"] == ""
+    assert entry["rows"] == {"static_phase_error": ["11.5"]}
+    assert entry["printed"]["overlap_ps"] == "47.25"
+    assert entry["returncode"] == 1 and entry["revision"] == "abc1234"
+
+
+def test_collect_refuses_a_run_whose_header_kept_the_corner(tmp_path):
+    folder = lay_out(tmp_path / "runs")
+    entry = crossings.collect_run(folder, FF_HOT, JOBS["pump"])
+    assert entry["problem"] == "ran at temp -40.0 in place of the crossing's"
+
+
+def test_collect_a_deck_run(tmp_path):
+    folder = lay_out(tmp_path / "runs")
+    entry = crossings.collect_run(folder, SS_COLD, JOBS["div_count"])
+    assert entry["problem"] == ""
+    assert entry["printed"] == {"div_n20": "20", "div_first_n20": "20", "div_n25": "25", "div_power_mw": "0.0412"}
+
+
+def test_collect_unfinished_failed_and_absent_runs(tmp_path):
+    folder = lay_out(tmp_path / "runs")
+    assert crossings.collect_run(folder, FF_HOT, JOBS["div_count"])["problem"] == "did not finish"
+    crashed = crossings.collect_run(folder, SS_COLD, JOBS["osc"])
+    assert crashed["problem"] == "exit 2: SIGNOFF ERROR: the command of bench osc exited with 1"
+    assert crashed["signoff"] == ["SIGNOFF ERROR: the command of bench osc exited with 1"]
+    assert crossings.collect_run(folder, FF_HOT, JOBS["osc"])["problem"] == "not run"
+
+
+def test_values_without_their_columns_raise(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nstatic_phase_error,4\n")
+    with pytest.raises(ValueError):
+        crossings.row_values(path, SS_COLD)
+
+
+def test_conditions_of_a_header():
+    text = (CASES / "crossings_runs" / "ss-cold-pump" / "header.spice").read_text()
+    assert crossings.header_conditions(text) == {"models": "ss", "temp": -40, "vdd": 0.665, "rscale": 1.2, "cscale": 1.2}
+    assert crossings.conditions_problem(SS_COLD, [text]) == ""
+    assert crossings.conditions_problem(FF_HOT, [text]) == (
+        "ran at models ss, temp -40.0, rscale 1.2, cscale 1.2 in place of the crossing's")
+    assert crossings.conditions_problem(SS_COLD, [text, text.replace(".param vdd=0.665", ".param vdd=0.7")]) == (
+        "ran at vdd 0.7 in place of the crossing's")
+    assert crossings.conditions_problem(SS_COLD, []) == "no header or deck to show the conditions"
+
+
+# The crossings and the plan
+
+def test_move_corner_changes_only_its_own_entry():
+    text = (CASES / "crossings_limits.toml").read_text()
+    crossing = crossings.Crossing("ff-passives-high", "ff", 0.735, -40, 1.2, "")
+    moved = {entry["name"]: entry for entry in tomllib.loads(crossings.move_corner(text, crossing))["corner"]}
+    original = {entry["name"]: entry for entry in tomllib.loads(text)["corner"]}
+    assert moved["ff"]["params"] == {"rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15}
+    assert (moved["ff"]["vdd"], moved["ff"]["temp"]) == (0.735, -40)
+    assert moved["tt"] == original["tt"] and moved["ss"] == original["ss"]
+    cold = {entry["name"]: entry for entry in tomllib.loads(crossings.move_corner(text, SS_COLD))["corner"]}
+    assert (cold["ss"]["vdd"], cold["ss"]["temp"], cold["ss"]["params"]["rscale"]) == (0.665, -40, 1.2)
+
+
+def test_move_corner_needs_the_corner():
+    with pytest.raises(ValueError):
+        crossings.move_corner("[[corner]]\nname = \"tt\"\nvdd = 0.7\ntemp = 25\n", SS_COLD)
+
+
+def test_the_project_crossings():
+    conditions = {crossing.name: (crossing.corner, crossing.vdd, crossing.temp, crossing.passives)
+                  for crossing in crossings.CROSSINGS}
+    assert conditions == {"ss-cold": ("ss", 0.665, -40, 1.2), "ff-hot": ("ff", 0.665, 125, 0.8),
+                          "ss-passives-low": ("ss", 0.665, 125, 0.8), "ff-passives-high": ("ff", 0.735, -40, 1.2)}
+
+
+def test_every_leaf_block_runs_at_every_crossing():
+    library = tomllib.loads((ROOT / "signoff" / "dahtex.toml").read_text())["library"]["cells"]
+    covered = {f"dahtex_{block}" for job in crossings.JOBS for block in job.blocks}
+    assert set(library) <= covered
+    setup = wires.load_setup()
+    for job in crossings.JOBS:
+        if job.bench:
+            assert set(setup.benches[job.name]["cell"]) == {f"dahtex_{block}" for block in job.blocks}
+        else:
+            assert (ROOT / job.deck).is_file()
+
+
+def test_plan_runs_the_longest_first_and_retries_last():
+    pairs = crossings.plan()
+    plain = [(crossing, job) for crossing, job in pairs if not job.variant]
+    assert len(plain) == len(crossings.CROSSINGS) * len(crossings.JOBS)
+    minutes = [job.minutes for _, job in plain]
+    assert minutes == sorted(minutes, reverse=True)
+    assert plain[0][1].name == "osc" and pairs[:len(plain)] == plain
+    assert [crossings.run_name(*pair) for pair in pairs[len(plain):]] == ["ff-passives-high-osc-long-windows",
+                                                                          "ff-passives-high-model-kick-period"]
+
+
+def test_edit_must_find_its_text_once(tmp_path):
+    path, old, new, _ = crossings.LONG_WINDOWS
+    (tmp_path / path).parent.mkdir(parents=True)
+    (tmp_path / path).write_text(f"PERIOD_FIT = {{\n    {old}\n}}\n")
+    crossings.apply_edit(tmp_path, crossings.LONG_WINDOWS)
+    assert (tmp_path / path).read_text() == f"PERIOD_FIT = {{\n    {new}\n}}\n"
+    with pytest.raises(ValueError):
+        crossings.apply_edit(tmp_path, crossings.LONG_WINDOWS)
+    path, old, new, _ = crossings.KICK_PERIOD
+    (tmp_path / path).write_text(old + old)
+    with pytest.raises(ValueError):
+        crossings.apply_edit(tmp_path, crossings.KICK_PERIOD)
+
+
+def test_a_retry_stands_in_only_for_a_failed_run(record, setup):
+    retried = json.loads(json.dumps(record))
+    retry = dict(retried["runs"][1], variant="longer", problem="", returncode=0, rows={"range_low": ["4.5"], "range_high": ["7.2"]})
+    retried["runs"].append(retry)
+    text, failed = crossings.render(retried, setup)
+    assert failed
+    assert table_row(text, "range_high")[2:] == ["6.9 missed", "7.2 met (longer run)"]
+    assert table_row(text, "ff-hot-osc-longer")[4] == "exit 0"
+    good = dict(retry, crossing="ss-cold", rows={"range_low": ["4.0"], "range_high": ["9.0"]})
+    retried["runs"].append(good)
+    text, _ = crossings.render(retried, setup)
+    assert table_row(text, "range_high")[2] == "6.9 missed"
+
+
+def test_command_moves_supply_temperature_and_passives():
+    assert crossings.command(SS_COLD, JOBS["pump"]) == [
+        "signoff", "sim", "signoff/dahtex.toml", "pump", "--corner", "ss", "--at", "vdd=0.665", "--at", "temp=-40",
+        "--at", "rscale=1.2", "--at", "cscale=1.2", "-j", "1"]
+    assert crossings.command(FF_HOT, JOBS["div_count"])[:6] == [
+        "python3", "-m", "model.spice", "bench/div_count.sp", "--corner", "ff"]
