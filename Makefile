@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep table plots pending wires ramp clean
+.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep table plots pending wires ramp crossings flow clean
 
 all: setup
 
@@ -52,6 +52,14 @@ pump: setup
 # Every corner bench at 0.15 and 0.30 fF of wire load, then doc/margins.md
 wires: setup
 	$(PYTHON) bench/wires.py
+
+# Each block's shortest bench at the crossings that the corners leave out, then doc/crossings.md
+crossings: setup
+	$(PYTHON) bench/crossings.py
+
+# The logic through the stock OpenROAD flow, then its timing at the slow and fast corners
+flow: setup
+	$(PYTHON) flow/run.py
 
 # Calibrate at one temperature end and ramp to the other while locked, every corner, then doc/ramp.md
 ramp: setup

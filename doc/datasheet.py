@@ -9,11 +9,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import wires  # noqa: E402
+from bench import crossings, wires  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 TABLE = ROOT / "model" / "current_table.json"
+CROSSINGS = ROOT / "doc" / "crossings.json"
 CORNERS = ("tt", "ss", "ff")
 
 SOURCES = {
@@ -118,6 +119,16 @@ def margins(folder, setup):
     return "\n".join(lines)
 
 
+def crossing_rows(record_path, setup):
+    """The crossings table's rows of the configuration, from its record."""
+    record, _, _ = crossings.read_record(record_path)
+    text, _ = crossings.render(record, setup)
+    start = text.index("## Rows of the configuration")
+    end = text.find("\n## ", start + 1)
+    body = text[start:end if end > 0 else None].split("\n", 1)[1].strip()
+    return f"From the runs of revision {record.get('revision', 'unknown')}, schematic.\n\n{body}"
+
+
 def replace_section(text, name, body):
     pattern = re.compile(rf"(<!-- {name}: begin[^\n]*-->\n)(.*?)(<!-- {name}: end -->)", re.S)
     if not pattern.search(text):
@@ -147,6 +158,7 @@ def main(argv=None):
         if arguments.readme:
             readme = Path(arguments.readme)
             readme.write_text(replace_section(readme.read_text(), "results", table))
+    text = replace_section(text, "crossings", crossing_rows(CROSSINGS, setup))
     if arguments.wires:
         text = replace_section(text, "margins", margins(arguments.wires, setup))
     path.write_text(text)

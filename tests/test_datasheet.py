@@ -57,3 +57,11 @@ def test_a_missing_section_raises():
         datasheet.replace_section("no markers here", "results", "body")
     text = "a\n<!-- results: begin (x) -->\nold\n<!-- results: end -->\nb\n"
     assert datasheet.replace_section(text, "results", "new") == "a\n<!-- results: begin (x) -->\nnew\n<!-- results: end -->\nb\n"
+
+
+def test_crossing_rows_come_from_the_record():
+    rows = datasheet.crossing_rows(CASES + "crossings_record.json", wires.load_setup(CASES + "crossings_config.toml"))
+    assert rows.splitlines()[0].startswith("From the runs of revision")
+    assert rows.splitlines()[2].startswith("| Row | Limit |")
+    with pytest.raises(ValueError):
+        datasheet.crossing_rows(CASES + "crossings_garbled_run.json", wires.load_setup())
