@@ -78,27 +78,11 @@ JOBS = (
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
 )
 
-# The oscillator bench sizes each transient from a fit of its own corner's periods. With passives
-# 20% high the ring at ff runs slower than the ss fit, and the slow bands end before their eighth
-# edge, so a second run takes the ss fit with periods 1.4 times longer for ff in its copy of the
-# bench. The first run stays on record.
-LONG_WINDOWS = ("bench/osc.py", '"ff": (0.08074, 0.002407, 1.15e-05, -8.793e-08),',
-                '"ff": (0.161, 0.005755, 7.587e-05, -6.126e-07),',
-                "bench/osc.py sizes the windows at ff from the ss fit with periods 1.4 times longer")
-# The model bench spaces its charge kicks by the period that the oscillator deck measured, and
-# 14 kicks a node 15 cycles apart step their phase by 1/14 of a cycle. At ff with passives 20% high
-# the kick deck runs 0.5% slower than that period (band 8), which cancels the step and puts every
-# kick of a node at one phase. The second run spaces the kicks by the kick deck's own period, as
-# the first run measured it.
-KICK_PERIOD = ("bench/blocks.py",
-               "    period = 1 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
-               "    period = 1.005 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
-               "bench/blocks.py spaces the kicks by 1.005 times the oscillator deck's period")
-
-RETRIES = (
-    Job("osc", JOBS[0].blocks, 22, variant="long-windows", only=("ff-passives-high",), edit=LONG_WINDOWS),
-    Job("model", JOBS[1].blocks, 10, variant="kick-period", only=("ff-passives-high",), edit=KICK_PERIOD),
-)
+# Runs that repeat a failed run with the bench changed in their copy only, as (path, old text, new
+# text, description) edits. The two of the first crossing runs (longer oscillator windows and the
+# kicks spaced by their own deck's period at ff with passives 20% high) are now in the benches
+# themselves, and their runs stay on record.
+RETRIES = ()
 
 
 @dataclasses.dataclass(frozen=True)

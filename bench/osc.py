@@ -22,12 +22,13 @@ CHUNKS = 4
 TARGET_GHZ = 6.25
 
 # 1/f in 1/GHz at the common mode as a cubic in the band, fitted to earlier runs at each
-# corner, only to size the transients
+# corner with its own passives (rscale, cscale), only to size the transients
 PERIOD_FIT = {
     "tt": (0.0945, 0.003251, 2.541e-05, -2.02e-07),
     "ss": (0.115, 0.004111, 5.419e-05, -4.376e-07),
     "ff": (0.08074, 0.002407, 1.15e-05, -8.793e-08),
 }
+FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
 # drift margin
 SERVED_GHZ = (5.0, 7.0)
@@ -103,10 +104,53 @@ def estimate_ghz(corner, band):
     return 1 / sum(coefficient * band ** power for power, coefficient in enumerate(PERIOD_FIT.get(corner, PERIOD_FIT["tt"])))
 
 
-def band_runs(corner, band, vdd, label):
-    """Control lines that set one band's code, run its transient and echo its figures."""
-    slow_period = 1 / (0.78 * estimate_ghz(corner, band) * 1e9)
-    fast_period = 1 / (1.25 * estimate_ghz(corner, band) * 1e9)
+def header_parameter(text, name):
+    """One positive .param value of a header's text, or ValueError."""
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"the header sets {name} {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"the header's {name} is {found[0]!r}, not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"the header's {name} is {value}, not a positive number")
+    return value
+
+
+def header_passives(corner):
+    """(rscale, cscale) of the header that the decks run with, signoff's file when it runs us."""
+    text = spice.header(corner)
+    included = re.fullmatch(r'\.include "(.+)"\n', text)
+    if included:
+        try:
+            text = Path(included.group(1)).read_text()
+        except OSError as error:
+            raise ValueError(f"cannot read the header {included.group(1)} ({error})") from None
+    return header_parameter(text, "rscale"), header_parameter(text, "cscale")
+
+
+def period_span(corner):
+    """Least and greatest factor by which the header's passives can move the ring's period from the fit.
+
+    The ring's capacitors follow cscale and its current follows 1/rscale, each only in part,
+    so the period moves by no more than either factor alone or their product. The windows are
+    sized for the longest period and the steps for the shortest.
+    """
+    fit_rscale, fit_cscale = FIT_PASSIVES.get(corner, FIT_PASSIVES["tt"])
+    rscale, cscale = header_passives(corner)
+    factors = (1.0, rscale / fit_rscale, cscale / fit_cscale, rscale * cscale / (fit_rscale * fit_cscale))
+    return min(factors), max(factors)
+
+
+def band_runs(corner, band, vdd, label, span):
+    """Control lines that set one band's code, run its transient and echo its figures.
+
+    span is period_span(corner).
+    """
+    shortest, longest = span
+    slow_period = longest / (0.78 * estimate_ghz(corner, band) * 1e9)
+    fast_period = shortest / (1.25 * estimate_ghz(corner, band) * 1e9)
     stop = (FIRST_RISE + PERIODS + 0.5) * slow_period + START_ALLOWANCE
     step = min(fast_period / 50, MAX_STEP)
     lines = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(6)]
@@ -144,7 +188,8 @@ def deck_text(corner, body, control):
 def deck(corner, bands, vdiff):
     """One ngspice deck that runs a transient for each band at one control offset."""
     vdd = spice.corners()[corner]["vdd"]
-    control = [line for band in bands for line in band_runs(corner, band, vdd, f"b{band}")]
+    span = period_span(corner)
+    control = [line for band in bands for line in band_runs(corner, band, vdd, f"b{band}", span)]
     return deck_text(corner, circuit(vdiff), control)
 
 
@@ -170,7 +215,8 @@ def drift_deck(corner, bands, condition):
     if condition in ("vlow", "vhigh"):
         control += [f"alterparam vdd={vdd}", "reset"]
     control.append(f"option temp={temperature}")
-    control += [line for band in bands for line in band_runs(corner, band, vdd, f"{condition}_b{band}")]
+    span = period_span(corner)
+    control += [line for band in bands for line in band_runs(corner, band, vdd, f"{condition}_b{band}", span)]
     return deck_text(corner, circuit(0.0), control), temperature
 
 

@@ -308,7 +308,104 @@ def test_kick_source_carries_the_charge():
     line = blocks.kick_source("R2", [1e-9, 2e-9])
     assert line.startswith("ikick_r2 0 xring.r2 pwl(")
     values = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
-    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * blocks.KICK_COULOMBS)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * blocks.KICK_COULOMBS, rel=1e-6, abs=0)
+
+
+def ring_waves(axis, period):
+    """Clean ring waves at one period, the stages a third of a cycle apart, in KICK_WAVES order."""
+    phase = 2 * np.pi * axis / period
+    stages = [0.35 + 0.3 * np.sin(phase - 2 * np.pi * lag / 3) for lag in range(3)]
+    return [*stages, np.full(axis.size, 0.39), np.full(axis.size, 400e-6), np.full(axis.size, -500e-6)]
+
+
+def fake_kick_runs(monkeypatch, oscillator, quiet, kicked=None):
+    """Kick decks that write clean waves, at quiet's period in the quiet run and kicked's in the kick run."""
+    monkeypatch.setattr(blocks, "ring_frequency", lambda *args: 1 / oscillator)
+    decks = {}
+
+    def run(text, folder, name, minutes):
+        decks[name] = text
+        step, stop = (float(value) for value in re.search(r"(?m)^\.tran (\S+) (\S+) ", text).groups())
+        axis = np.arange(0, stop + step / 2, step)
+        rows = np.column_stack([axis, *ring_waves(axis, quiet if name == "quiet" else kicked or quiet)])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / f"{name}.txt", rows, fmt="%.10e")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_quiet_period_reads_only_its_window():
+    # 150 ps up to 3 ns, 160 ps after
+    axis = np.arange(0, 6e-9, 0.5e-12)
+    phase = np.where(axis < 3e-9, axis / 150e-12, 3e-9 / 150e-12 + (axis - 3e-9) / 160e-12)
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+    assert blocks.quiet_period(axis, wave, (3.2e-9, 6e-9)) == pytest.approx(160e-12, rel=1e-4, abs=0)
+    assert blocks.quiet_period(axis, wave, (0.5e-9, 2.9e-9)) == pytest.approx(150e-12, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("window, garble", [((0.0, 0.3e-9), None), ((7e-9, 8e-9), None), ((0.0, 3e-9), "nan"),
+                                            ((0.0, 3e-9), "flat")])
+def test_quiet_period_without_three_clean_edges_fails(window, garble):
+    axis = np.arange(0, 3e-9, 0.5e-12)
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * axis / 160e-12)
+    if garble == "nan":
+        wave[1000] = math.nan
+    elif garble == "flat":
+        wave = np.full(axis.size, 0.35)
+    with pytest.raises(ValueError):
+        blocks.quiet_period(axis, wave, window)
+
+
+def test_kicks_are_spaced_by_the_quiet_run(monkeypatch, tmp_path):
+    # The kick deck runs 0.5% slower than the oscillator deck, as at ff with passives 20% high.
+    decks = fake_kick_runs(monkeypatch, 160e-12, 160.8e-12)
+    axis, waves, kicks, period = blocks.ring_transient("tt", 8, 0.0, tmp_path)
+    assert period == pytest.approx(160.8e-12, rel=1e-4, abs=0)
+    assert kicks == blocks.kick_schedule(period)
+    assert "ikick" not in decks["quiet"]
+    for node in blocks.RING_NODES:
+        assert blocks.kick_source(node, [centre for name, centre in kicks if name == node]) in decks["kicks"]
+    steps = {re.search(r"(?m)^\.tran (\S+) ", decks[name]).group(1) for name in decks}
+    assert steps == {"8.0000e-13"}
+    assert axis[-1] > kicks[-1][1] and set(waves) == set(blocks.KICK_WAVES)
+
+
+def test_a_quiet_run_that_writes_nothing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ring_frequency", lambda *args: 1 / 160e-12)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: "")
+    folder = tmp_path / "isf" / "band08"
+    folder.mkdir(parents=True)
+    axis = np.arange(0, 4e-9, 0.8e-12)
+    np.savetxt(folder / "quiet.txt", np.column_stack([axis, *ring_waves(axis, 160e-12)]))
+    with pytest.raises(ValueError):
+        blocks.ring_transient("tt", 8, 0.0, tmp_path)
+
+
+def quiet_noise(monkeypatch):
+    frequency = np.logspace(4, 8, 21)
+    monkeypatch.setattr(blocks, "stage_noise",
+                        lambda corner, band, points, folder: (frequency, np.full((len(points), 21), 1e-22)))
+
+
+def test_isf_covers_the_cycle_when_the_oscillator_deck_is_off(monkeypatch, tmp_path):
+    fake_kick_runs(monkeypatch, 160e-12, 160.8e-12)
+    quiet_noise(monkeypatch)
+    result = blocks.ring_isf("tt", 8, 0.0, tmp_path)
+    assert result["frequency_hz"] == pytest.approx(1 / 160.8e-12, rel=1e-4)
+    for node in blocks.RING_NODES:
+        phases = np.sort(result["nodes"][node]["kick_phase_rad"])
+        assert np.diff(phases).max() == pytest.approx(2 * np.pi / blocks.KICKS_PER_NODE, rel=0.05)
+    assert np.abs(result["isf_rad_per_c"]).max() < 1e-3 * result["edge_estimate_rad_per_c"]
+
+
+@pytest.mark.parametrize("factor", [1.005, 0.995])
+def test_isf_fails_when_the_kick_run_leaves_the_spacing_period(monkeypatch, tmp_path, factor):
+    fake_kick_runs(monkeypatch, 160e-12, 160e-12, kicked=160e-12 * factor)
+    quiet_noise(monkeypatch)
+    with pytest.raises(ValueError, match="spaced for 160.00 ps"):
+        blocks.ring_isf("tt", 8, 0.0, tmp_path)
 
 
 # Noise spectra

@@ -291,23 +291,24 @@ def test_plan_runs_the_longest_first_and_retries_last():
     assert len(plain) == len(crossings.CROSSINGS) * len(crossings.JOBS)
     minutes = [job.minutes for _, job in plain]
     assert minutes == sorted(minutes, reverse=True)
-    assert plain[0][1].name == "osc" and pairs[:len(plain)] == plain
-    assert [crossings.run_name(*pair) for pair in pairs[len(plain):]] == ["ff-passives-high-osc-long-windows",
-                                                                          "ff-passives-high-model-kick-period"]
+    assert plain[0][1].name == "osc" and pairs == plain
+    retry = crossings.Job("osc", crossings.JOBS[0].blocks, 22, variant="longer", only=("ff-passives-high",))
+    pairs = crossings.plan(jobs=crossings.JOBS + (retry,))
+    assert [crossings.run_name(*pair) for pair in pairs[len(plain):]] == ["ff-passives-high-osc-longer"]
 
 
 def test_edit_must_find_its_text_once(tmp_path):
-    path, old, new, _ = crossings.LONG_WINDOWS
+    edit = ("bench/osc.py", '"ff": (1, 2),', '"ff": (2, 4),', "longer windows at ff")
+    path, old, new, _ = edit
     (tmp_path / path).parent.mkdir(parents=True)
     (tmp_path / path).write_text(f"PERIOD_FIT = {{\n    {old}\n}}\n")
-    crossings.apply_edit(tmp_path, crossings.LONG_WINDOWS)
+    crossings.apply_edit(tmp_path, edit)
     assert (tmp_path / path).read_text() == f"PERIOD_FIT = {{\n    {new}\n}}\n"
     with pytest.raises(ValueError):
-        crossings.apply_edit(tmp_path, crossings.LONG_WINDOWS)
-    path, old, new, _ = crossings.KICK_PERIOD
+        crossings.apply_edit(tmp_path, edit)
     (tmp_path / path).write_text(old + old)
     with pytest.raises(ValueError):
-        crossings.apply_edit(tmp_path, crossings.KICK_PERIOD)
+        crossings.apply_edit(tmp_path, edit)
 
 
 def test_a_retry_stands_in_only_for_a_failed_run(record, setup):

@@ -1,6 +1,7 @@
 """Arithmetic of the oscillator bench, without ngspice."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import osc  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def table_from(rows):
@@ -287,10 +290,65 @@ def test_estimate_follows_the_bank():
     assert osc.estimate_ghz("tt", 63) < osc.estimate_ghz("tt", 62)
 
 
+# transient windows against the header's passives
+
+def use_header(monkeypatch, corner, name):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / name))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+
+
+def timing(text):
+    """(step, stop) in s of every transient in a deck."""
+    return [(float(step), float(stop)) for step, stop in re.findall(r"(?m)^tran (\S+) (\S+) 0 \S+$", text)]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corner_own_passives_keep_the_fit(monkeypatch, corner):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert osc.period_span(corner) == (1.0, 1.0)
+
+
+def test_passives_high_lengthen_the_windows(monkeypatch):
+    # ff fit at band 20: 0.13277656 ns, periods up to 1.2 * 1.2 / 0.64 longer
+    use_header(monkeypatch, "ff", "osc_header_passives_high.spice")
+    assert osc.period_span("ff") == pytest.approx((1.0, 2.25))
+    [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
+    assert stop == pytest.approx(8.5 * 2.25 * 0.13277656e-9 / 0.78 + 0.5e-9, rel=2e-3, abs=0)
+    assert step == 2e-12
+
+
+def test_passives_low_shorten_the_steps(monkeypatch):
+    # ss fit at band 20: 0.2153952 ns, periods down to 0.64 / 1.44 of it
+    use_header(monkeypatch, "ss", "osc_header_passives_low.spice")
+    [(step, stop)] = timing(osc.deck("ss", [20], 0.0))
+    assert stop == pytest.approx(8.5 * 0.2153952e-9 / 0.78 + 0.5e-9, rel=2e-3, abs=0)
+    assert step == pytest.approx(0.64 / 1.44 * 0.2153952e-9 / 1.25 / 50, rel=2e-3, abs=0)
+    text, _ = osc.drift_deck("ss", [20], "cold")
+    assert timing(text) == [(step, stop)]
+
+
+@pytest.mark.parametrize("rscale, cscale", [(1.2, 0.8), (0.8, 1.2)])
+def test_opposite_passives_widen_the_span_in_either_order(monkeypatch, rscale, cscale):
+    monkeypatch.setattr(osc.spice, "header", lambda corner: f".temp 25\n.param rscale={rscale}\n.param cscale={cscale}\n")
+    assert osc.period_span("tt") == pytest.approx((0.8, 1.2))
+
+
+@pytest.mark.parametrize("name", ["osc_header_no_cscale.spice", "osc_header_garbled.spice", "osc_header_absent.spice"])
+def test_bad_header_fails(monkeypatch, name):
+    use_header(monkeypatch, "ff", name)
+    with pytest.raises(ValueError):
+        osc.deck("ff", [20], -0.25)
+
+
+@pytest.mark.parametrize("text", [".param rscale=1\n.param rscale=1.2\n.param cscale=1\n",
+                                  ".param rscale=0\n.param cscale=1\n", ".param rscale=nan\n.param cscale=1\n"])
+def test_ambiguous_or_unphysical_passives_fail(monkeypatch, text):
+    monkeypatch.setattr(osc.spice, "header", lambda corner: text)
+    with pytest.raises(ValueError):
+        osc.period_span("tt")
+
+
 # floor settling
-
-CASES = Path(__file__).resolve().parent / "cases"
-
 
 def exponential(tau=100e-9, final=-1e-3, start=10e-9, stop=1e-6, step=1e-9):
     time = np.arange(0, stop, step)
