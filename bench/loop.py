@@ -42,13 +42,18 @@ OPERATING_POINT_RETRIES = (("", ""), (" noopiter", ""), (" noopiter", ".ic v(xpl
 TRANSIENT_STOPPED = "Timestep too small; time ="
 OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating point could not")
 
-# 64 steps a cycle at 6.25 GHz. At ff a 3 ps step stopped on "timestep too small" at the first DIV edge,
-# and with the compensated bias 2.5 ps stopped the same way 7.5 ns into the run. A 2 ps step passed
-# that point from one operating point and not from another, so simulate() also falls back to gear.
+# 64 steps a cycle at 6.25 GHz. At ff the whole loop's trap run stops on "timestep too small" at
+# one DN edge or another, depending on the step and on the bias netlist, and 2 ps passed more often.
 STEP = "2.5p"
 TIME_STEPS = {"ff": "2p"}
 
-PLL_PORTS = ("REF EN HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
+# Integration methods tried in turn when a transient stops that way after its operating point.
+# Trap with xmu=0.49 in place of 0.5 adds a little damping and went past the stops that plain trap
+# met at ff. Over 12 ns at tt it moved the output edges by 5 ps where gear moved them by 80 ps,
+# so gear stays as the last resort.
+INTEGRATION_RETRIES = ("method=trap", "method=trap xmu=0.49", "method=gear")
+
+PLL_PORTS = ("REF EN SETTLE HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
              "PSEL S0 S1 S2 CLKOUT DIV VDD VSS")
 
 
@@ -58,7 +63,7 @@ def bits(name, value, width, high="vdd", low="0"):
 
 
 def pll_instance(band, code, hold=0, step=0, subcircuit="dahtex_pll"):
-    pins = {"REF": "ref", "EN": "vdd", "HOLD": "vdd" if hold else "0", "STEP0": "vdd" if step == 1 else "0",
+    pins = {"REF": "ref", "EN": "vdd", "SETTLE": "0", "HOLD": "vdd" if hold else "0", "STEP0": "vdd" if step == 1 else "0",
             "STEP1": "vdd" if step == 2 else "0", **bits("ICP", code, 5), **bits("BAND", band, 6),
             "PSEL": "vdd" if PSEL else "0", **bits("S", SWALLOW, 3), "CLKOUT": "clkout", "DIV": "div",
             "VDD": "vdd", "VSS": "0"}
@@ -107,7 +112,7 @@ SWAPS = {
 # The ring is a phase integrator fitted to the oscillator bench at the corner, its phase
 # counted in cycles against N * fREF. A quarter cycle of offset starts every clock low.
 SWAPPED_TOP = """.subckt dahtex_pll_swap {ports}
-xbias EN IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
 xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS dahtex_cp
 xlpf VCP VCN VDD VSS dahtex_lpf
@@ -166,28 +171,34 @@ def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
 def simulate(deck, folder, minutes):
     """Run a loop deck, and again with the next operating-point method while only that fails.
 
-    A transient that stops on "timestep too small" after its operating point is run once more
-    with gear integration, because trap stopped that way at ff and gear went through.
+    A transient that stops on "timestep too small" after its operating point is run again with
+    the next integration method, from the same operating-point method.
     """
-    gear = False
+    if spice.SOLVER_OPTIONS not in deck or INTEGRATION_RETRIES[0] not in deck:
+        raise ValueError(f"loop deck for {Path(folder).name} lacks the solver options that the retries rewrite")
+    integration = 0
     number = 0
     while True:
         option, held = OPERATING_POINT_RETRIES[number]
         variant = deck.replace(spice.SOLVER_OPTIONS, held + spice.SOLVER_OPTIONS + option)
-        if gear:
-            variant = variant.replace("method=trap", "method=gear")
+        variant = variant.replace(INTEGRATION_RETRIES[0], INTEGRATION_RETRIES[integration])
+
+        # A run that times out writes no log, so the last attempt's log must not be read for it.
+        log_path = Path(folder) / "loop.log"
+        log_path.unlink(missing_ok=True)
         try:
             return spice.run(variant, folder, "loop", minutes=minutes)
         except spice.SimulationError:
-            log = (Path(folder) / "loop.log").read_text()
+            log = log_path.read_text() if log_path.exists() else ""
             if any(text in log for text in OPERATING_POINT_FAILED) and number < len(OPERATING_POINT_RETRIES) - 1:
                 number += 1
                 option, held = OPERATING_POINT_RETRIES[number]
                 print(f"loop: operating point of {Path(folder).name} retried with{option or ' the first iteration'}"
                       f"{' and the enable node held' if held else ''}", file=sys.stderr)
-            elif TRANSIENT_STOPPED in log and not gear:
-                gear = True
-                print(f"loop: transient of {Path(folder).name} retried with gear integration", file=sys.stderr)
+            elif TRANSIENT_STOPPED in log and integration < len(INTEGRATION_RETRIES) - 1:
+                integration += 1
+                print(f"loop: transient of {Path(folder).name} retried with {INTEGRATION_RETRIES[integration]}",
+                      file=sys.stderr)
             else:
                 raise
 
@@ -465,7 +476,8 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, folder):
                "ring_fom_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["ring_power_w"]),
                "ring_l1mhz_dbc": float(noise.phase_noise_dbc(np.interp(6.0, np.log10(frequency), ring))),
                "ring_power_uw": isf["ring_power_w"] * 1e6, "pfd_jitter_fs": edges["pfd_s"] * 1e15,
-               "divider_jitter_fs": edges["divider_s"] * 1e15}
+               "divider_jitter_fs": edges["divider_s"] * 1e15,
+               "v2i_relative_1mhz_per_hz": v2i["relative_at_1mhz_per_hz"]}
     figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
     return figures
 

@@ -175,25 +175,53 @@ def test_operating_point_methods_are_tried_in_turn(monkeypatch, tmp_path):
     assert held == [False, False, True, True] and first_iteration == [True, False, False, True]
 
 
-def test_stopped_transient_is_retried_once_with_gear(monkeypatch, tmp_path):
+def test_stopped_transient_is_retried_with_damped_trap_then_gear(monkeypatch, tmp_path):
     stopped = "doAnalyses: TRAN:  Timestep too small; time = 7.48e-09, timestep = 2.5e-24"
     decks = fake_runs(monkeypatch, tmp_path, [stopped, "ok"])
     assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
-    assert "method=trap" in decks[0] and "method=gear" in decks[1]
+    assert "xmu" not in decks[0] and "method=trap xmu=0.49" in decks[1]
     decks = fake_runs(monkeypatch, tmp_path, [stopped, stopped, "ok"])
+    assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    assert "method=gear" in decks[2] and "method=trap" not in decks[2] and "xmu" not in decks[2]
+    decks = fake_runs(monkeypatch, tmp_path, [stopped] * 4)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+    assert len(decks) == 3
+
+
+def test_stopped_transient_keeps_its_operating_point_method(monkeypatch, tmp_path):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 7.48e-09, timestep = 2.5e-24"
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed", stopped, "ok"])
+    assert loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1) == "ok"
+    assert "noopiter" in decks[1] and "noopiter" in decks[2] and "xmu=0.49" in decks[2]
+
+
+def test_timed_out_retry_is_not_taken_for_the_stop_before(monkeypatch, tmp_path):
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 7.48e-09, timestep = 2.5e-24"
+    decks = []
+
+    def run(deck, folder, name, minutes=30):
+        decks.append(deck)
+        if len(decks) == 1:
+            (Path(folder) / f"{name}.log").write_text(stopped)
+        raise loop.spice.SimulationError("ngspice ran past 1 minutes")
+
+    monkeypatch.setattr(loop.spice, "run", run)
     with pytest.raises(loop.spice.SimulationError):
         loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
     assert len(decks) == 2
 
 
-def test_other_failures_are_not_retried(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, tmp_path, ["Error: measure upfall failed", "ok"])
-    with pytest.raises(loop.spice.SimulationError):
-        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
-    assert len(decks) == 1
+def test_deck_without_the_solver_options_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["ok"])
+    with pytest.raises(ValueError):
+        loop.simulate("* deck\n.options method=gear\n.end\n", tmp_path, 1)
+    assert decks == []
 
 
-def test_last_operating_point_failure_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed"] * len(loop.OPERATING_POINT_RETRIES))
-    with pytest.raises(loop.spice.SimulationError):
-        loop.simulate(f"* deck\n{loop.spice.SOLVER_OPTIONS}\n.end\n", tmp_path, 1)
+def test_loop_deck_step_by_corner():
+    setup = {"swap": "all", "band": 28, "code": 10, "vdiff": 0.0}
+    for corner, step in (("tt", "2.5p"), ("ss", "2.5p"), ("ff", "2p")):
+        deck = loop.loop_deck(corner, setup, 3e-9, 12e-9)
+        assert f".tran {step} 1.2000e-08 0 {step}\n" in deck
+        assert loop.INTEGRATION_RETRIES[0] in deck

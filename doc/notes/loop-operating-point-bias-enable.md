@@ -11,3 +11,5 @@ Fix: the bench tries the operating point in turn with the plain first iteration,
 With the operating point converged, the same deck then stopped 7.5 ns into the transient on "timestep too small" at the REF driver's inner node, whichever way the operating point was found and with a wire load on that node. Gear integration and a 2 ps step both passed the first 12 ns (copies of the deck run by hand). The loop decks at ff now take 2 ps steps, and the other corners keep 2.5 ps and trap.
 
 In the `make wires` rerun at ff the plain operating point converged and the 2 ps transient still stopped at 7.48 ns on the same node, so a loop deck whose transient stops on "timestep too small" is now run once more with gear integration, which passed the first 12 ns in the hand runs. Only ff has needed it so far, and the bench says so on its error output when it happens.
+
+The node named in that stop was only the first node of the deck, and gear moved the ring's edges far from trap's. A stopped transient is now run again with lightly damped trap before gear (see the note on the whole loop at ff stopping at a DN edge).
