@@ -24,14 +24,15 @@ module dahtex_div_count (
 
     // In lock every DIV edge sits within picoseconds of a REF rising edge, so the count is
     // sampled on the falling edge, 2 ns from any DIV edge, and reads the same every time.
+    // The second stage is on the rising edge, so the decode behind it has a whole period,
+    // and the REF domain sees the same count as with both stages on the falling edge.
     always_ff @(negedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            sample      <= '0;
-            sample_held <= '0;
-        end else begin
-            sample      <= gray;
-            sample_held <= sample;
-        end
+        if (!ref_rst_n) sample <= '0;
+        else            sample <= gray;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) sample_held <= '0;
+        else            sample_held <= sample;
 
     // back to binary
     function automatic logic [15:0] from_gray(input logic [15:0] value);

@@ -143,3 +143,12 @@ The corners pair slow transistors with a low supply, high temperature and high p
 
 ## What was not run
 
+No analog block has been drawn, so there is no DRC, LVS or extracted netlist for the PLL. Every net carries an estimated 0.15 fF instead, and the wire loads doubled stand in for a layout's margins. The control logic was placed and routed by the stock flow and timed with OpenSTA at the slow and fast corners. The flow's own `make lvs` fails as installed, so the routed logic has no LVS, and neither IR drop nor crosstalk was analysed.
+
+The closed loop runs on transistors for 90 reference cycles from a preset band, control and phase error at each corner. Cold start, the band search, the Kvco measurement, relock and the temperature ramp run in the phase-domain model and in the logic bench around it, not on transistors. The jitter and the phase noise are estimates from `.noise` and the ring's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults, so the ring's low-offset noise is probably optimistic.
+
+Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. Supply noise and the ring's supply rejection were not simulated, because a regulator for the ring comes later.
+
+At the crossings only the oscillator, model and pump benches and the divider's and pump's block decks were run, not the closed loop on transistors. Two crossings miss the drift margin row, and are listed with their figures in `signoff/pending`.
+
+A manual band far from the target, or a prescaler running past its speed, was not simulated on transistors. The loop's recovery from such a runaway rests on the V2I's ceiling and on the loss-of-lock detector in the logic bench.
