@@ -43,7 +43,10 @@ First review
      - A 6-bit bank with centres from 3.0 to 11.0 GHz at typical and about 8% of tuning a
        band.
      - The oscillator bench at tt, ss and ff (``band_overlap``, ``range_low``,
-       ``range_high``).
+       ``range_high``), and ``make crossings`` (``doc/crossings.md``, schematic): at every
+       crossing the bands reach 1.67 to 3.65 GHz at the low end and 9.2 to 12.35 GHz at the
+       high end with at least 5.4% of overlap. The drift margin misses at ss with passives
+       0.8 (-10.4%) and at ff with passives 1.2 (-0.17%), both listed as open.
    * - R4
      - Static phase error was budgeted with the reset overlap at typical. At ss the sum was
        11.1 ps.
@@ -52,7 +55,8 @@ First review
        sized for 2.5% sigma.
      - The pump bench (``bench/pump.py``, schematic, 30 seeds) prints ``overlap_ps`` at the
        switches beside ``spe_ps``: 20.8, 27.4 and 16.3 ps at tt, ss and ff, with the PFD's
-       devices doubled for matching. The slow, cold crossing is still to run.
+       devices doubled for matching. At the slow, cold crossing the overlap is 23.4 ps beside
+       7.03 ps, and 27.5 ps at ss with passives 0.8 (``make crossings``).
    * - R5
      - A lock point away from the common mode turns the sources' output conductance into a
        differential error that the CMFB can't remove.
@@ -288,8 +292,9 @@ M4 minor).
      - The 6 R C1 settling left out the ladder tap's and hold switch's resistance.
      - minor
      - Both kept below R at 0.665 V, slow and cold.
-     - ``bench/cp_tap.sp`` at ss process, 0.665 V and -40 C: at most 2.16 kOhm against R of
-       3.36 kOhm at rscale 0.8, and 2.75 kOhm against 5.04 kOhm at rscale 1.2.
+     - ``bench/cp_tap.sp`` and ``bench/cp_hold.sp`` in ``make crossings``: at the slow, cold
+       crossing the ladder is 1.99 kOhm and the worst tap 2.75 kOhm against R of 5.04 kOhm,
+       and every crossing keeps both below R.
    * - M4
      - Any write of PSEL or S entered SEARCH, even with the same N.
      - minor

@@ -72,7 +72,7 @@ Every bench runs one ngspice (or one Verilator build job) at a time under signof
 
 | Block | File | Ports besides VDD, VSS |
 |---|---|---|
-| bias | `ip/dahtex_bias.sp` | EN, IBCP, PFLOOR, PCEIL, NCEIL |
+| bias | `ip/dahtex_bias.sp` | EN, SETTLE, IBCP, PFLOOR, PCEIL, NCEIL |
 | PFD | `ip/dahtex_pfd.sp` | REF, DIV, UP, UPB, DN, DNB |
 | charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP4, HOLD, STEP0, STEP1, IBCP |
 | loop filter | `ip/dahtex_lpf.sp` | OUTP, OUTN |
@@ -81,7 +81,7 @@ Every bench runs one ngspice (or one Verilator build job) at a time under signof
 | output buffer | `ip/dahtex_outbuf.sp` | RINGOUT, CLKOUT, PRE_IN |
 | prescaler | `ip/dahtex_prescaler.sp` | PRE_IN, MC, PRE_OUT |
 | counters | `ip/dahtex_counters.sp` | PRE_OUT, PSEL, S0 to S2, MC, DIV |
-| top level | `ip/dahtex_pll.sp` | REF, EN, HOLD, STEP0, STEP1, ICP0 to ICP4, BAND0 to BAND5, PSEL, S0 to S2, CLKOUT, DIV |
+| top level | `ip/dahtex_pll.sp` | REF, EN, SETTLE, HOLD, STEP0, STEP1, ICP0 to ICP4, BAND0 to BAND5, PSEL, S0 to S2, CLKOUT, DIV |
 | control logic | `rtl/dahtex_ctrl.sv` and the modules beside it | APB target on PCLK, REF, DIV, and EN, SETTLE, HOLD, STEP, BAND, ICP, PSEL_DIV, S to the analog (`doc/logic.md`) |
 
 Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 16 gives 75 uA a source. N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4.
@@ -92,8 +92,9 @@ Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 1
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `bench/` | block testbenches (plain ngspice decks), the command benches `osc.py`, `pump.py` and `loop.py` (model and loop), the block runs of the model (`blocks.py`), the doubled wire loads (`wires.py`), and the logic's benches in `logic/` and `reset/` |
+| `bench/` | block testbenches (plain ngspice decks), the command benches `osc.py`, `pump.py` and `loop.py` (model and loop), the block runs of the model (`blocks.py`), the doubled wire loads (`wires.py`), the crossings (`crossings.py`), and the logic's benches in `logic/` and `reset/` |
 | `model/` | the ngspice run harness, the waveform measurements, the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`, `ramp.py`), the current table and the oscillator results it is made from |
 | `tests/` | pytest tests of the measurements and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the margins with doubled wire loads (`margins.md`) and the temperature ramp's record (`ramp.md`), both generated, design notes in `doc/notes/`, plots and their generator |
+| `doc/` | the datasheet and its table generator, the design review table, the margins with doubled wire loads (`margins.md`), the crossings (`crossings.md`) and the temperature ramp's record (`ramp.md`), all three generated, design notes in `doc/notes/`, plots and their generator |
+| `flow/` | the logic's stock OpenROAD flow: its configuration, SDC, run and timing scripts, and the layout plot's script |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
