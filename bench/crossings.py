@@ -78,11 +78,19 @@ JOBS = (
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
 )
 
-# Runs that repeat a failed run with the bench changed in their copy only, as (path, old text, new
-# text, description) edits. The two of the first crossing runs (longer oscillator windows and the
-# kicks spaced by their own deck's period at ff with passives 20% high) are now in the benches
-# themselves, and their runs stay on record.
-RETRIES = ()
+# The model bench spaces its charge kicks by the period that the oscillator deck measured, and
+# 14 kicks a node 15 cycles apart step their phase by 1/14 of a cycle. At ff with passives 20% high
+# the kick deck runs 0.5% slower than that period (band 8), which cancels the step and puts every
+# kick of a node at one phase. The second run spaces the kicks by the kick deck's own period, as
+# the first run measured it. The oscillator windows' retry of the first runs is in the bench now.
+KICK_PERIOD = ("bench/blocks.py",
+               "    period = 1 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
+               "    period = 1.005 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
+               "bench/blocks.py spaces the kicks by 1.005 times the oscillator deck's period")
+
+RETRIES = (
+    Job("model", JOBS[1].blocks, 10, variant="kick-period", only=("ff-passives-high",), edit=KICK_PERIOD),
+)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -291,10 +291,8 @@ def test_plan_runs_the_longest_first_and_retries_last():
     assert len(plain) == len(crossings.CROSSINGS) * len(crossings.JOBS)
     minutes = [job.minutes for _, job in plain]
     assert minutes == sorted(minutes, reverse=True)
-    assert plain[0][1].name == "osc" and pairs == plain
-    retry = crossings.Job("osc", crossings.JOBS[0].blocks, 22, variant="longer", only=("ff-passives-high",))
-    pairs = crossings.plan(jobs=crossings.JOBS + (retry,))
-    assert [crossings.run_name(*pair) for pair in pairs[len(plain):]] == ["ff-passives-high-osc-longer"]
+    assert plain[0][1].name == "osc" and pairs[:len(plain)] == plain
+    assert [crossings.run_name(*pair) for pair in pairs[len(plain):]] == ["ff-passives-high-model-kick-period"]
 
 
 def test_edit_must_find_its_text_once(tmp_path):
@@ -309,6 +307,8 @@ def test_edit_must_find_its_text_once(tmp_path):
     (tmp_path / path).write_text(old + old)
     with pytest.raises(ValueError):
         crossings.apply_edit(tmp_path, edit)
+    path, old, _, _ = crossings.KICK_PERIOD
+    assert (crossings.ROOT / path).read_text().count(old) == 1
 
 
 def test_a_retry_stands_in_only_for_a_failed_run(record, setup):

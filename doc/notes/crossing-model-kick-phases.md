@@ -30,3 +30,7 @@ At tt the two decks agreed to 0.005 % already, so the model's figures barely mov
 The other jitter shares moved with the ring's, and every other figure of the model bench printed the same.
 
 At the ff crossing the oscillator deck ran 0.95 % fast against the kick deck on the present tree, and the ISF fit passed with the largest gap at 1.13 rad of the 1.57 rad allowed. What is left of the gap comes from the ring slowing by up to 0.16 % over the kicks, after the quiet cycles that set the spacing.
+
+## Taken back
+
+In CI's sign-off run on a clean clone of ed9361c the model bench at ss stopped on this change with "the phases leave a gap of 1.80 rad in the cycle", where the kicks spaced by the oscillator deck's period had always passed at ss. The quiet run's six cycles, 20 cycles after the start, give a period that is not yet the settled one at ss, and over a node's 210 cycles of kicks a small error in it moves the phases as much as the 0.5% of the crossing did. The change was taken back, so the bench spaces the kicks by the oscillator deck's period again, and the crossing run at ff with passives 1.2 keeps its retry with the kicks spaced by 1.005 times that period. A spacing that holds at every corner and crossing needs the period measured over the same stretch of the kicked run that the kicks fall in, which was not built.
