@@ -50,6 +50,30 @@ def read_values(path):
     return values
 
 
+def printed_values(folder, setup):
+    """{(row, corner): value} from the printed output of each bench's run in a sign-off spec folder.
+
+    For a run whose values table is not written yet. A row's figure is BENCH.NAME, and a run
+    prints NAME = VALUE lines; a name printed twice, or a value that is not a number, raises.
+    """
+    values = {}
+    for row in setup.rows:
+        bench, name = row.figure.split(".", 1)
+        for corner in row.corners:
+            log = Path(folder) / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", log.read_text(errors="replace"))
+            if len(found) > 1:
+                raise ValueError(f"{log}: {name} printed {len(found)} times")
+            if found:
+                try:
+                    values[row.name, corner] = float(found[0])
+                except ValueError:
+                    raise ValueError(f"{log}: {name} = {found[0]!r}") from None
+    return values
+
+
 def results(values, setup, run):
     """The results table: every row at each of its corners, its limit and its least margin."""
     lines = [f"Every figure is from {run}. A margin is the limit less the figure for a maximum and the figure "
@@ -139,6 +163,7 @@ def replace_section(text, name, body):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", help="spec/values.csv of a whole sign-off run")
+    parser.add_argument("--printed", help="a sign-off run's spec folder, read from each bench's printed output")
     parser.add_argument("--run", help="the run that made the values, in words, for the table's caption")
     parser.add_argument("--wires", help="folder of a finished `make wires`")
     parser.add_argument("--datasheet", default=str(DATASHEET))
@@ -148,10 +173,11 @@ def main(argv=None):
     setup = wires.load_setup()
     path = Path(arguments.datasheet)
     text = replace_section(path.read_text(), "table", firmware_table())
-    if arguments.values:
+    if arguments.values or arguments.printed:
         if not arguments.run:
-            parser.error("--values needs --run")
-        table, missing = results(read_values(arguments.values), setup, arguments.run)
+            parser.error("--values and --printed need --run")
+        values = read_values(arguments.values) if arguments.values else printed_values(arguments.printed, setup)
+        table, missing = results(values, setup, arguments.run)
         if missing:
             print("no value: " + ", ".join(missing), file=sys.stderr)
         text = replace_section(text, "results", table)

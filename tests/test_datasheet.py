@@ -65,3 +65,19 @@ def test_crossing_rows_come_from_the_record():
     assert rows.splitlines()[2].startswith("| Row | Limit |")
     with pytest.raises(ValueError):
         datasheet.crossing_rows(CASES + "crossings_garbled_run.json", wires.load_setup())
+
+
+def test_printed_values_read_each_run(tmp_path):
+    import shutil
+    folder = tmp_path / "spec"
+    shutil.copytree(CASES + "datasheet_printed", folder)
+    (folder / "osc" / "ss" / "command.log").write_text("overlap_min_pct = 3.5\n")
+    (folder / "pump" / "tt" / "command.log").unlink()
+    values = datasheet.printed_values(folder, wires.load_setup())
+    assert values[("band_overlap", "tt")] == 4.5 and values[("band_overlap", "ss")] == 3.5
+    assert values[("range_low", "tt")] == 2.5 and ("band_overlap", "ff") not in values
+
+
+def test_printed_values_twice_or_garbled_raise():
+    with pytest.raises(ValueError, match="printed 2 times|five"):
+        datasheet.printed_values(CASES + "datasheet_printed", wires.load_setup())

@@ -106,26 +106,28 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 
 ## How the figures are made
 
-The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The drift margin row is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model).
+The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 4e01a49).
 
-The jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 42 small charge kicks in one transient with its stages' `.noise` at 24 points of the cycle, `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is 163.1, 161.6 and 163.5 dB at tt, ss and ff, near the thermal limit, so the ring's noise here is probably optimistic. The bias and V2I give 64%, 41% and 79% of the jitter at tt, ss and ff and the ring 29%, 52% and 17%, and the floor filter's own resistor sets the bias share (see `doc/notes/v2i-floor-noise.md`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise. The ring's impulse sensitivity comes from 42 small charge kicks in one transient, with its stages' `.noise` at 24 points of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is about 162.6 dB at tt, near the thermal limit, so the ring's noise here is probably optimistic. The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
-The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP from the band's entry in the current table scaled by the count difference (`model/calibration.py`, `model/current_table.json`). At tt it chose band 16 and code 12, and the pump's charge slope there was 56.7 uA against 58.3 uA DC. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured slope), and `match_error_pct` is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP from the band's entry in the current table scaled by the count difference (`model/calibration.py`, `model/current_table.json`). At tt it chooses band 16 and code 12. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured pump slope), and the model match row is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
 
-The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The charge slope is 0.96 to 0.98 of the DC current at every corner (the first pump's was 1.45 to 1.62), the pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
+The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The charge slope is 0.95 to 0.98 of the DC current at every corner. The pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
 
-The static phase error comes from the pump bench. For each of 30 fixed seeds (1 to 30) it gives every transistor of the bias, PFD, pump and filter a threshold offset (`delvtrand`) drawn with a sigma of 10 mV on one fin, divided by the square root of its fin count, and finds the REF to DIV offset at which the net differential charge of one reference edge is zero, at lock offsets of 0 and +-0.25 V differential. The row is the worst of the three |mean| + 3 sigma. The mean at +-0.25 V is systematic (2.8 to 4.2 ps), and the reset overlap at the switches is 20.8, 27.4 and 16.3 ps at tt, ss and ff. At ss, 75 nA leaks into each output without pulses and the common mode moves 2.3 mV in 1 us (`doc/notes/pump-static-phase-error.md`).
+The static phase error comes from the pump bench. For each of 30 fixed seeds (1 to 30) it gives every transistor of the bias, PFD, pump and filter a threshold offset (`delvtrand`) drawn with a sigma of 10 mV on one fin, divided by the square root of its fin count. It then finds the REF to DIV offset at which the net differential charge of one reference edge is zero, at lock offsets of 0 and +-0.25 V differential, and the row is the worst of the three |mean| + 3 sigma. The reset overlap at the switches is 16 to 28 ps at the corners, against the 45 ps of the budget (`doc/notes/pump-static-phase-error.md`).
+
+The logic's flow bench synthesises the same SystemVerilog that the logic bench simulates, places and routes it with the stock OpenROAD flow for asap7, and times the routed block with its extracted parasitics in one OpenROAD session a corner, at the slow and fast Liberty corners with a 5% derate. PCLK is timed at 100 MHz, REF at 250 MHz and DIV at 667 MHz. Two-flop synchronisers have no requirement into their first flop, and the handshakes' held words and the Gray count are bounded by one period of the clock that guarantees them.
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`).
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions 4e01a49 and 44b05f5 (schematic), before the floor capacitor grew from 4 to 32 pF and SETTLE was added, and no row missed its limit at either load. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 <!-- margins: end -->
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`).
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). Two crossings miss the drift margin row. With slow transistors and passives 20% low, the ring draws 1.45 times its ss current, the floor source and the V2I leave saturation, and the model bench there ends in CAL_FAIL. With fast transistors and passives 20% high the margin is -0.17%. Both are listed as open, with three recorded attempts each (`doc/notes/crossing-ring-low-passives.md`, `doc/notes/crossing-ring-ff-large-passives.md`).
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 <!-- crossings: end -->
