@@ -20,6 +20,7 @@ CORNERS = ("tt", "ss", "ff")
 SOURCES = {
     "osc": "schematic, oscillator bench",
     "pump": "schematic, pump bench (30 mismatch seeds)",
+    "settle": "schematic, settle bench (bias and V2I)",
     "model": "model, fed by block runs of the schematic",
     "loop": "schematic, whole loop on transistors",
     "logic": "RTL, cocotb on Verilator around the model",
@@ -129,17 +130,19 @@ def margins(folder, setup):
         if wires.skip_reason(setup, row.bench):
             continue
         own, doubled, moves = [], [], []
+        title = f"{row.name} (stretch)" if row.stretch else row.name
         for corner in row.corners:
             base, other = (figures.get((row.name, corner, load)) for load in wires.LOADS)
             if base is None or other is None or base.value is None or other.value is None:
-                raise ValueError(f"{folder}: {row.name} at {corner} has no figure at both loads")
+                break
             own.append(wires.margin(row, base.value))
             doubled.append(wires.margin(row, other.value))
             moves.append(doubled[-1] - own[-1])
-        move = max(moves, key=abs)
-        title = f"{row.name} (stretch)" if row.stretch else row.name
-        lines.append(f"| {title} | {wires.limit_text(row)} | {wires.number(min(own))} | "
-                     f"{wires.number(min(doubled))} | {move:+.3g} |")
+        else:
+            lines.append(f"| {title} | {wires.limit_text(row)} | {wires.number(min(own))} | "
+                         f"{wires.number(min(doubled))} | {max(moves, key=abs):+.3g} |")
+            continue
+        lines.append(f"| {title} | {wires.limit_text(row)} | not run | not run | |")
     return "\n".join(lines)
 
 

@@ -120,7 +120,7 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions 4e01a49 and 44b05f5 (schematic), before the floor capacitor grew from 4 to 32 pF and SETTLE was added, and no row missed its limit at either load. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions 4e01a49 and 44b05f5 (schematic), before the floor capacitor grew from 4 to 32 pF and SETTLE was added, and no row missed its limit at either load. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two. The floor_noise and floor_settle rows came after those runs and were not run with the doubled load.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 <!-- margins: end -->
