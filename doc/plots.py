@@ -82,8 +82,8 @@ def phase_noise(model_folder, corner, destination):
     axis.set_ylabel("L (dBc/Hz)")
     output_hz = budget["divide"] * REFERENCE_HZ
     jitter_ps = noise.integrated_jitter_s(frequency, np.array(budget["total"]), output_hz) * 1e12
-    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']}, "
-                   f"{jitter_ps:.2f} ps rms from 10 kHz to 100 MHz (model estimate)", fontsize=9)
+    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']} (model estimate)\n"
+                   f"{jitter_ps:.2f} ps rms from 10 kHz to 100 MHz", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(destination)

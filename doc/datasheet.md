@@ -141,7 +141,7 @@ The corners pair slow transistors with a low supply, high temperature and high p
 | `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at N = 25, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
 
-`doc/plots.py` makes the first three from a finished sign-off run (`make plots`), and `flow/plot.py` the last from the flow's result.
+`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision 8dc568e (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
 
 ## What was not run
 
