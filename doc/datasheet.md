@@ -97,12 +97,61 @@ The current table resets to zero, which fails any calibration, so firmware must 
 A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.
 
 <!-- table: begin (written by doc/datasheet.py from model/current_table.json; do not edit) -->
+The table's entries, from the oscillator bench at tt (`make table`). Word is the value written to TABLE[b], the nominal count difference in bits 27:16 and the pump code in bits 4:0.
+
+| Band | Code | Nominal | Word | Band | Code | Nominal | Word | Band | Code | Nominal | Word | Band | Code | Nominal | Word |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 15 | 275 | 0x113000F | 16 | 13 | 334 | 0x14E000D | 32 | 12 | 338 | 0x152000C | 48 | 12 | 337 | 0x151000C |
+| 1 | 15 | 277 | 0x115000F | 17 | 13 | 335 | 0x14F000D | 33 | 12 | 338 | 0x152000C | 49 | 12 | 337 | 0x151000C |
+| 2 | 15 | 286 | 0x11E000F | 18 | 12 | 336 | 0x150000C | 34 | 12 | 338 | 0x152000C | 50 | 12 | 337 | 0x151000C |
+| 3 | 14 | 292 | 0x124000E | 19 | 12 | 337 | 0x151000C | 35 | 12 | 338 | 0x152000C | 51 | 12 | 337 | 0x151000C |
+| 4 | 14 | 299 | 0x12B000E | 20 | 12 | 338 | 0x152000C | 36 | 12 | 338 | 0x152000C | 52 | 12 | 337 | 0x151000C |
+| 5 | 14 | 304 | 0x130000E | 21 | 12 | 338 | 0x152000C | 37 | 12 | 338 | 0x152000C | 53 | 12 | 336 | 0x150000C |
+| 6 | 14 | 310 | 0x136000E | 22 | 12 | 339 | 0x153000C | 38 | 12 | 338 | 0x152000C | 54 | 12 | 336 | 0x150000C |
+| 7 | 13 | 314 | 0x13A000D | 23 | 12 | 339 | 0x153000C | 39 | 12 | 338 | 0x152000C | 55 | 12 | 336 | 0x150000C |
+| 8 | 13 | 318 | 0x13E000D | 24 | 12 | 338 | 0x152000C | 40 | 12 | 338 | 0x152000C | 56 | 12 | 336 | 0x150000C |
+| 9 | 13 | 319 | 0x13F000D | 25 | 12 | 338 | 0x152000C | 41 | 12 | 338 | 0x152000C | 57 | 12 | 336 | 0x150000C |
+| 10 | 13 | 322 | 0x142000D | 26 | 12 | 338 | 0x152000C | 42 | 12 | 338 | 0x152000C | 58 | 12 | 336 | 0x150000C |
+| 11 | 13 | 325 | 0x145000D | 27 | 12 | 338 | 0x152000C | 43 | 12 | 338 | 0x152000C | 59 | 12 | 336 | 0x150000C |
+| 12 | 13 | 328 | 0x148000D | 28 | 12 | 339 | 0x153000C | 44 | 12 | 338 | 0x152000C | 60 | 12 | 336 | 0x150000C |
+| 13 | 13 | 329 | 0x149000D | 29 | 12 | 338 | 0x152000C | 45 | 12 | 337 | 0x151000C | 61 | 12 | 336 | 0x150000C |
+| 14 | 13 | 332 | 0x14C000D | 30 | 12 | 339 | 0x153000C | 46 | 12 | 337 | 0x151000C | 62 | 12 | 336 | 0x150000C |
+| 15 | 13 | 333 | 0x14D000D | 31 | 12 | 339 | 0x153000C | 47 | 12 | 337 | 0x151000C | 63 | 12 | 336 | 0x150000C |
 <!-- table: end -->
 
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
+Every figure is from CI's sign-off run on a clean clone of revision 8dc568e (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+
+| Row | Limit | tt | ss | ff | Least margin | Source |
+|---|---|---|---|---|---|---|
+| band_overlap | at least 3 % | 13.52 | 9.585 | 15.41 | 6.585 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 2.429 | 1.871 | 3.333 | 1.667 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.9 | 8.906 | 13 | 1.906 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.17 | 12.35 | 10.93 | 2.931 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9366 | 0.6751 | 1.39 | 0.61 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.344 | 1.429 | 1.469 | 2.531 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.344 | 1.429 | 1.469 | 1.531 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.46 | 0.688 | 0.312 | 1.312 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.701 | 7.582 | 5.267 | 2.418 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 37 |  |  | 17 | schematic, whole loop on transistors |
+| lock_corners | at least 20 cycles | 37 | 71 | 37 | 17 | schematic, whole loop on transistors |
+| spur | at most -32 dBc | -53.04 | -53.2 | -53.95 | 21.04 | schematic, whole loop on transistors |
+| spur_stretch (stretch) | at most -35 dBc | -53.04 | -53.2 | -53.95 | 18.04 | schematic, whole loop on transistors |
+| power | at most 20 mW | 1.321 |  |  | 18.68 | schematic, whole loop on transistors |
+| model_match | at most 20 % | 2.735 | 8.497 | 3.916 | 11.5 | schematic, whole loop on transistors |
+| logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
+| logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
+| flow_violations | at most 0 violations | no value |  |  |  | routed layout, stock OpenROAD flow |
+| flow_setup | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
+| floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
+| drift_margin | at least 0 % | 3.515 | 2.03 | 2.994 | 2.03 | schematic, oscillator bench |
 <!-- results: end -->
+
+The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
 
 ## How the figures are made
 
@@ -123,6 +172,26 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions 4e01a49 and 44b05f5 (schematic), before the floor capacitor grew from 4 to 32 pF and SETTLE was added, and no row missed its limit at either load. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two. The floor_noise and floor_settle rows came after those runs and were not run with the doubled load.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
+| Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
+|---|---|---|---|---|
+| band_overlap | at least 3 % | 6.632 | 6.696 | +0.292 |
+| range_low | at most 5 GHz | 1.677 | 1.679 | +0.00201 |
+| range_high | at least 7 GHz | 1.895 | 1.82 | -0.163 |
+| bandwidth | 8 to 16 MHz | 2.932 | 2.911 | -0.376 |
+| peaking | at most 2 dB | 0.6102 | 0.6083 | -0.0143 |
+| jitter | at most 4 ps | 2.242 | 2.244 | -0.0199 |
+| jitter_stretch (stretch) | at most 3 ps | 1.242 | 1.244 | -0.0199 |
+| relock | at most 2 us | 1.272 | 1.264 | -0.028 |
+| static_phase_error | at most 10 ps | 2.418 | 2.167 | -0.251 |
+| lock_typical | at least 20 cycles | 14 | 13 | -1 |
+| lock_corners | at least 20 cycles | 14 | 13 | -36 |
+| spur | at most -32 dBc | 20.65 | 20.58 | +0.447 |
+| spur_stretch (stretch) | at most -35 dBc | 17.65 | 17.58 | +0.447 |
+| power | at most 20 mW | 18.68 | 18.66 | -0.018 |
+| model_match | at most 20 % | 4.23 | 14.71 | +13.8 |
+| floor_noise | at most 4e-16 /Hz | not run | not run | |
+| floor_settle | at most 4.096 us | not run | not run | |
+| drift_margin | at least 0 % | 2.111 | 2.31 | +0.2 |
 <!-- margins: end -->
 
 ## Crossings
@@ -130,6 +199,21 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). Two crossings miss the drift margin row. With slow transistors and passives 20% low, the ring draws 1.45 times its ss current, the floor source and the V2I leave saturation, and the model bench there ends in CAL_FAIL. With fast transistors and passives 20% high the margin is -0.17%. Both are listed as open, with three recorded attempts each (`doc/notes/crossing-ring-low-passives.md`, `doc/notes/crossing-ring-ff-large-passives.md`).
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
+From the runs of revision 67c749a, schematic.
+
+| Row | Limit | ss-cold | ff-hot | ss-passives-low | ff-passives-high |
+|---|---|---|---|---|---|
+| band_overlap (osc.overlap_min_pct) | at least 3 % | 10.87 met | 11.32 met | 5.372 met | 17.48 met (long-windows run) |
+| range_low (osc.f_low_ghz) | at most 5 GHz | 1.816 met | 3.654 met | 3.376 met | 1.67 met (long-windows run) |
+| range_high (osc.f_high_ghz) | at least 7 GHz | 9.674 met | 12.35 met | 11.38 met | 9.198 met (long-windows run) |
+| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.02 met | 10.84 met | failed | 10.79 met (kick-period run) |
+| peaking (model.peaking_db) | at most 2 dB | 0.7037 met | 1.399 met | failed | 0.7133 met (kick-period run) |
+| jitter (model.jitter_ps) | at most 4 ps | 1.536 met | 1.45 met | failed | 2.952 met (kick-period run) |
+| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.536 met | 1.45 met | failed | 2.952 met (kick-period run) |
+| relock (model.relock_us) | at most 2 us | 0.748 met | 0.316 met | failed | 0.712 met (kick-period run) |
+| static_phase_error (pump.spe_ps) | at most 10 ps | 7.025 met | 6.19 met | 6.378 met | 6.787 met |
+| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | missing | missing | failed | missing (kick-period run) |
+| drift_margin (osc.drift_margin_pct) | at least 0 % | 1.601 met | 1.83 met | -10.37 missed | -0.1657 missed (long-windows run) |
 <!-- crossings: end -->
 
 ## Plots
