@@ -500,9 +500,10 @@ def settle_time(time, current, final, start, band=SETTLE_BAND):
     if not time[0] <= start < time[-1]:
         raise ValueError(f"start {start:.4g} s is outside the trace")
     error = np.abs(current - final) - band * abs(final)
+    # A current still outside the band at the end has not settled within the run, and the
+    # whole span from start is given, a lower bound that fails any limit shorter than the run.
     if error[-1] > 0:
-        raise ValueError(f"the current ends {100 * abs(current[-1] / final - 1):.3g}% from its final value, "
-                         f"outside the {100 * band:g}% band")
+        return float(time[-1] - start)
     outside = np.flatnonzero((error > 0) & (time >= start))
     if not outside.size:
         return 0.0

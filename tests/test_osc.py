@@ -372,10 +372,9 @@ def test_settle_time_takes_the_last_excursion():
     assert osc.settle_time(time, early, -1e-3, 10e-9) == pytest.approx(100e-9 * math.log(100), abs=0.5e-9)
 
 
-def test_settle_time_fails_when_the_trace_ends_outside_the_band():
+def test_settle_time_is_the_whole_span_when_the_trace_ends_outside_the_band():
     time, current = exponential(tau=400e-9)
-    with pytest.raises(ValueError):
-        osc.settle_time(time, current, -1e-3, 10e-9)
+    assert osc.settle_time(time, current, -1e-3, 10e-9) == pytest.approx(time[-1] - 10e-9, abs=0)
 
 
 @pytest.mark.parametrize("final", [0.0, math.nan])
@@ -414,10 +413,11 @@ def test_settle_figures_fail_on_a_falling_enable():
         osc.settle_figures(time, waves, final)
 
 
-def test_settle_figures_fail_against_a_wrong_final_current():
+def test_settle_figures_never_settle_against_a_wrong_final_current():
+    # 10% off the trace's end: the whole span from EN's rise
     time, waves, _ = known()
-    with pytest.raises(ValueError):
-        osc.settle_figures(time, waves, -1.1e-3)
+    settle = osc.settle_figures(time, waves, -1.1e-3)["floor_settle_us"]
+    assert time[-1] * 1e6 - 0.011 <= settle <= time[-1] * 1e6
 
 
 def test_settle_figures_fail_on_a_missing_wave():

@@ -39,9 +39,9 @@ Every figure is from CI's sign-off run on a clean clone of revision 8dc568e (sch
 | model_match | at most 20 % | 2.735 | 8.497 | 3.916 | 11.5 | schematic, whole loop on transistors |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
-| flow_violations | at most 0 violations | no value |  |  |  | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
+| flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
+| flow_setup | at least 0 ns | 0.4295 |  |  | 0.4295 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0139 |  |  | 0.0139 | routed layout, stock OpenROAD flow |
 | floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
 | floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
 | drift_margin | at least 0 % | 3.515 | 2.03 | 2.994 | 2.03 | schematic, oscillator bench |
@@ -85,17 +85,19 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision 44b05f5 (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 72 min 7 s, far over the 30-minute aim. pytest took 26 s, the sign-off's benches 51.8 min and its three faults 19.8 min, and it ended SIGNOFF OPEN with every fault caught. Two loop runs at ff from `make wires` shared the machine for the first 27 minutes of it.
+CI on a clean clone of revision 8dc568e (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 105 min 47 s, far over the 30-minute aim. The flow bench set its length. For its first 11 minutes an earlier CI run on ed9361c shared the machine until it was stopped. It ended SIGNOFF FAIL on one item: every row of the specification and of the project passed, four of the five faults were caught, and the settle_gate fault made the settle bench stop with an error where it should have printed a failing figure, which signoff rightly does not count as a catch. The settle measurement now gives the whole span of a run that never settles (4.30 us at ss with the fault, against the 4.096 us limit, by hand on a copy), and CI was not run again after that change.
 
-| Bench | Ended, minutes after the sign-off started (tt, ss, ff) | Notes |
+| Bench | Ended, minutes after CI started (tt, ss, ff) | Notes |
 |---|---|---|
-| pump | 3, 3 and 7 | 30 seeds at three lock offsets |
-| model | 9, 9 and 9 | about 4 minutes of each are the pump's charge slope |
-| osc | 21, 22 and 20 | every band at three controls and the drift runs, one run at a time, with the prescaler on the tap |
-| loop | 36, 39 and 51 | the transistor run itself 22.1, 22.3 and 29.9 min; at ff trap stopped 7.5 ns in and the run was repeated with gear |
-| logic, reset | 12 and 9, once each | the logic bench takes about 2 minutes by hand |
+| pump | 6, 7 and 12 | 30 seeds at three lock offsets |
+| model | 14, 15 and 15 | about 4 minutes of each are the pump's charge slope |
+| settle, logic, reset | 18, 18 and 18; 18; 15 | the settle bench takes about 10 s a corner by hand |
+| osc | 27, 31 and 23 | every band at three controls and the drift runs, one run at a time, with the prescaler on the tap |
+| loop | 40, 41 and 51 | the transistor runs were extrapolated at 29, 21 and 31 min from their 10 ns timing runs; ff takes 2 ps steps |
+| flow | 84, once | synthesis to timing on one core in 69 minutes, detailed routing most of it |
+| faults | 106, after the benches | five faults in 21 minutes, the pump_mirror fault's model reruns the longest |
 
-Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the loop benches start after the oscillator, model and pump benches have taken cores, and they set the run's length. The faults run after the benches, and the pump_mirror fault repeats the model bench at every corner. No loop corner's transistor run passes 30 minutes, so no corner takes the specification's two-run form. By hand, `make loop` starts its three held runs side by side and takes about 30 minutes at tt.
+Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come last, starts once earlier benches have finished. The faults run after the benches. The flow_hold fault times the routed block again without routing it, because its patch touches only the timing script. At ff the transistor run was extrapolated at 30.6 minutes in this run, on a machine shared with the rest of CI, just over the specification's 30 minutes for one run on transistors. By hand on a lighter machine it took 24.6 minutes, so the two-run form was not built, and this is listed as open. By hand, `make loop` starts its three held runs side by side and takes about 30 minutes at tt.
 
 ## Blocks
 

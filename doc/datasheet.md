@@ -143,9 +143,9 @@ Every figure is from CI's sign-off run on a clean clone of revision 8dc568e (sch
 | model_match | at most 20 % | 2.735 | 8.497 | 3.916 | 11.5 | schematic, whole loop on transistors |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
-| flow_violations | at most 0 violations | no value |  |  |  | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | no value |  |  |  | routed layout, stock OpenROAD flow |
+| flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
+| flow_setup | at least 0 ns | 0.4295 |  |  | 0.4295 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0139 |  |  | 0.0139 | routed layout, stock OpenROAD flow |
 | floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
 | floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
 | drift_margin | at least 0 % | 3.515 | 2.03 | 2.994 | 2.03 | schematic, oscillator bench |
