@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import osc  # noqa: E402
-from model import calibration, measure, spice  # noqa: E402
+from bench import measure, spice  # noqa: E402
+from model import calibration  # noqa: E402
 
 SOLVER_OPTIONS = spice.SOLVER_OPTIONS
 SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"

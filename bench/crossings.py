@@ -182,7 +182,7 @@ def command(crossing, job, config=CONFIG):
             words += ["--at", f"{name}={value:g}"]
         return words + ["-j", "1"]
     stem = Path(job.deck).stem
-    return ["python3", "-m", "model.spice", job.deck, "--corner", crossing.corner,
+    return ["python3", "-m", "bench.spice", job.deck, "--corner", crossing.corner,
             "--out", f"build/run/crossing/{stem}", "--minutes", str(int(job.minutes * 5))]
 
 

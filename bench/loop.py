@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import blocks  # noqa: E402
-from model import calibration, events, measure, noise, spice  # noqa: E402
+from bench import measure, spice  # noqa: E402
+from model import calibration, events, noise  # noqa: E402
 from model import loop as transfer  # noqa: E402
 
 REFERENCE_HZ = 250e6

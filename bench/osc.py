@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
-from model.measure import crossings, read_wrdata  # noqa: E402
+from bench import spice  # noqa: E402
+from bench.measure import crossings, read_wrdata  # noqa: E402
 
 BANDS = tuple(range(64))
 VDIFFS = (-0.25, 0.0, 0.25)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "cp", "lpf"]
 SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"

@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, noise  # noqa: E402
+from bench import measure  # noqa: E402
+from model import noise  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 REFERENCE_HZ = 250e6

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 HERE = ROOT / "flow"
 WORK = ROOT / "build" / "flow" / "run"

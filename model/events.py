@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.measure import phase_errors
+from bench.measure import phase_errors
 
 BANDS = 64
 TOLERANCE_S = 1e-18

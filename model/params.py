@@ -1,11 +1,13 @@
 """Model parameters of each corner, from the committed oscillator results and the corner table."""
 
 import re
+import tomllib
 from pathlib import Path
 
-from model import spice
 from model.events import BANDS, LoopParameters, Ring
 
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dahtex.limits.toml"
 FOLDER = Path(__file__).resolve().parent / "params"
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PER_BAND = ("centre_ghz", "low_ghz", "high_ghz", "kvco_ghz_per_v")
@@ -67,16 +69,22 @@ def read_ring(path, control_limit_v=0.3):
     return Ring(centres, gains, control_limit_v)
 
 
+def corners():
+    """The corners of the locked limits by name: process, supply, temperature and passives."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
 def corner_ring(name, folder=FOLDER):
     return read_ring(Path(folder) / f"osc-{name}.txt")
 
 
 def corner_parameters(name, folder=FOLDER, **changes):
     """LoopParameters at a corner: its ring, its passives' scale, its temperature and its measured pump and ladder."""
-    corners = spice.corners()
-    if name not in corners:
-        raise ValueError(f"no corner {name!r} in {spice.LIMITS.name}; there are {', '.join(sorted(corners))}")
-    entry = corners[name]
+    table = corners()
+    if name not in table:
+        raise ValueError(f"no corner {name!r} in {LIMITS.name}; there are {', '.join(sorted(table))}")
+    entry = table[name]
     try:
         rscale = float(entry["params"]["rscale"])
         cscale = float(entry["params"]["cscale"])

@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from model import calibration, spice
+from model import calibration
 from model.events import BANDS, RELOCK_HELD_CYCLES, Plant, Ring
-from model.params import FOLDER, corner_parameters, read_values
+from model.params import FOLDER, corner_parameters, corners, read_values
 
 COLD_C = -40.0
 HOT_C = 125.0
@@ -266,7 +266,7 @@ def corner_runs(corner, folder, table, rate_c_per_us=RATE_C_PER_US):
     """Every run of a corner, one at a time, so that a failure keeps the runs before it."""
     values = read_values(Path(folder) / f"osc-{corner}.txt")
     parameters = corner_parameters(corner, folder)
-    drift = Drift(values, spice.corners()[corner]["temp"])
+    drift = Drift(values, corners()[corner]["temp"])
     for band in ramp_bands(values, drift):
         for start_c, stop_c in directions():
             for side in SIDES:

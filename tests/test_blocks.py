@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import blocks  # noqa: E402
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SLOPE_TEXT = "* pump slope\n" + blocks.SLOPE_PARAMETERS + "\n.param period=4n\n.tran 1p 10n\n.end\n"

@@ -330,4 +330,4 @@ def test_command_moves_supply_temperature_and_passives():
         "signoff", "sim", "signoff/dahtex.toml", "pump", "--corner", "ss", "--at", "vdd=0.665", "--at", "temp=-40",
         "--at", "rscale=1.2", "--at", "cscale=1.2", "-j", "1"]
     assert crossings.command(FF_HOT, JOBS["div_count"])[:6] == [
-        "python3", "-m", "model.spice", "bench/div_count.sp", "--corner", "ff"]
+        "python3", "-m", "bench.spice", "bench/div_count.sp", "--corner", "ff"]

@@ -8,7 +8,7 @@ from scipy.integrate import solve_ivp
 from model import calibration
 from model.events import LoopParameters, Plant, Ring, held_counts, lock_transient, relock_time
 from model.loop import Loop, bandwidth_hz, step_bandwidth_hz
-from model.measure import match_error_pct
+from bench.measure import match_error_pct
 
 PERIOD = 4e-9
 CENTRES = 6.25e9 * 1.02 ** (20 - np.arange(64))

@@ -1,4 +1,4 @@
-"""Unit tests of model.measure on signals with known answers."""
+"""Unit tests of bench.measure on signals with known answers."""
 
 import math
 import sys
@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure
+from bench import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 TIME = [0, 1e-10, 2e-10, 3e-10, 4e-10]

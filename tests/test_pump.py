@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import pump  # noqa: E402
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 

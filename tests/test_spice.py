@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 
 def test_values_reads_measures_and_prints():

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 HERE = ROOT / "bench" / "logic"
 BUILD = Path(os.environ.get("DAHTEX_LOGIC_BUILD", ROOT / "build" / "logic"))

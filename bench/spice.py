@@ -5,11 +5,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "dahtex.limits.toml"
+from model.params import LIMITS, ROOT, corners
+
 LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"]
 
 # ngspice exits 0 on most of these, so the log is read instead.
@@ -25,11 +24,6 @@ SOLVER_OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9"
 
 class SimulationError(RuntimeError):
     pass
-
-
-def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
 
 
 def corner_from_environment():

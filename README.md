@@ -81,7 +81,7 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Other targets
 
-`make loop CORNER=ss`, `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make table` writes the current table from the oscillator results in `model/params/`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m model.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
+`make loop CORNER=ss`, `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make table` writes the current table from the oscillator results in `model/params/`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m bench.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
 
 ## Run times
 
