@@ -31,11 +31,11 @@ test: setup
 
 # Closed loop on transistors at one corner, by hand, after the block runs and the model
 loop: setup
-	$(PYTHON) bench/loop.py --bench loop --corner $(CORNER)
+	$(PYTHON) bench/loop.py --corner $(CORNER)
 
 # Block runs, .noise and the ring's kicks at one corner, then the model's rows
 model: setup
-	$(PYTHON) bench/loop.py --bench model --corner $(CORNER)
+	$(PYTHON) bench/model.py --corner $(CORNER)
 
 # The loop with the pump path (SWAP=pump) or the divider too (SWAP=divider) on transistors
 SWAP ?= pump

@@ -95,7 +95,7 @@ def main():
     parser.add_argument("--osc", action="append", default=[], metavar="CORNER=FILE",
                         help="printed output of bench/osc.py at a corner, once for each corner")
     parser.add_argument("--loop", help="run folder of bench/loop.py")
-    parser.add_argument("--model", help="run folder of bench/loop.py --bench model")
+    parser.add_argument("--model", help="run folder of bench/model.py")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     arguments = parser.parse_args()

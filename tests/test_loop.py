@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import loop  # noqa: E402
+from bench import loop, model  # noqa: E402
 
 VDD = 0.7
 
@@ -71,15 +71,15 @@ def test_held_code_refuses_an_implausible_difference():
 
 
 def test_worst_bandwidth_is_the_one_nearest_a_limit():
-    assert loop.worst_bandwidth([11e6, 15e6, 9.5e6], 8e6, 16e6) == 15e6
-    assert loop.worst_bandwidth([9.5e6, 15e6, 11e6], 8e6, 16e6) == 15e6
-    assert loop.worst_bandwidth([12e6, 8.5e6], 8e6, 16e6) == 8.5e6
-    assert loop.worst_bandwidth([8.5e6, 12e6], 8e6, 16e6) == 8.5e6
+    assert model.worst_bandwidth([11e6, 15e6, 9.5e6], 8e6, 16e6) == 15e6
+    assert model.worst_bandwidth([9.5e6, 15e6, 11e6], 8e6, 16e6) == 15e6
+    assert model.worst_bandwidth([12e6, 8.5e6], 8e6, 16e6) == 8.5e6
+    assert model.worst_bandwidth([8.5e6, 12e6], 8e6, 16e6) == 8.5e6
 
 
 def test_worst_bandwidth_outside_the_limits():
-    assert loop.worst_bandwidth([17e6, 12e6, 7.5e6], 8e6, 16e6) == 17e6
-    assert loop.worst_bandwidth([7.0e6, 12e6, 16.5e6], 8e6, 16e6) == 7.0e6
+    assert model.worst_bandwidth([17e6, 12e6, 7.5e6], 8e6, 16e6) == 17e6
+    assert model.worst_bandwidth([7.0e6, 12e6, 16.5e6], 8e6, 16e6) == 7.0e6
 
 
 def test_ring_model_runs_at_the_held_frequency():

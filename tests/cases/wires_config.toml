@@ -4,7 +4,7 @@ name = "dahtex"
 
 [[bench]]
 name = "loop"
-command = "python3 bench/loop.py --bench loop"
+command = "python3 bench/loop.py"
 
 [[bench]]
 name = "osc"

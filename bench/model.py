@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, then the phase-domain model's bandwidth, peaking, relock and jitter."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import blocks, measure, spice  # noqa: E402
+from bench.loop import REFERENCE_HZ, STEPS, held_code, print_figures  # noqa: E402
+from model import calibration, events, noise  # noqa: E402
+from model import loop as transfer  # noqa: E402
+
+MODEL_DIVIDES = (20, 25, 28)
+
+
+def calibrated(corner, divide, steps, table, folder):
+    """The band and code that the logic's search and KVCO counts give at one N, from oscillator runs."""
+    band, count = blocks.search(corner, divide, folder)
+    if abs(count - calibration.SEARCH_CYCLES) > calibration.SEARCH_REACH_COUNTS:
+        raise spice.SimulationError(f"N = {divide}: the nearest band counts {count} of {calibration.SEARCH_CYCLES}, "
+                                    "so the search would end in CAL_FAIL")
+    held = {step: (blocks.ring_frequency(corner, band, steps[step], folder), steps[step]) for step in STEPS}
+    difference, code = held_code(held, band, divide, table)
+    gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    return {"divide": divide, "band": band, "count": count, "difference": difference, "code": code,
+            "centre_hz": held[0][0] - gain * held[0][1], "gain_hz_per_v": gain}
+
+
+def model_bench(corner, folder):
+    """Block runs at the corner, then the model's bandwidth, peaking, jitter and relock.
+
+    The band and code at each N are the ones that the logic's search and calibration would
+    choose on this ring, counted at the ladder's actual voltages. The pump enters through its
+    charge slope at the N = 25 code, scaled by code for the others.
+    """
+    table = calibration.load_table()
+    sides = blocks.filter_values(corner, folder)
+    resistor, c1, c2 = sides["p"]
+    ladder = blocks.ladder(corner, folder)
+    steps = ladder["volts"]
+    settings = {divide: calibrated(corner, divide, steps, table, folder) for divide in MODEL_DIVIDES}
+    nominal = settings[calibration.NOMINAL_DIVIDE]
+    slope = blocks.charge_slope(corner, nominal["code"], 0.0, folder)
+    per_code = slope["slope_amps"] / nominal["code"]
+    figures = {"r_ohms": resistor, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "ladder_ohms": ladder["ohms"],
+               "step1_v": steps[1], "step2_v": steps[2], "icp_slope_ua": slope["slope_amps"] * 1e6,
+               "icp_dc_ua": slope["dc_amps"] * 1e6, "slope_over_dc": slope["slope_amps"] / slope["dc_amps"],
+               "overlap_ps": slope["overlap_s"] * 1e12}
+
+    # loop transfer at each N with the calibrated code
+    rows = []
+    for divide, setting in settings.items():
+        loop = transfer.Loop(pump_amps=setting["code"] * per_code, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
+                             kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+        rows.append((divide, transfer.bandwidth_hz(loop), transfer.peaking_db(loop)))
+        figures.update({f"band_n{divide}": setting["band"], f"icp_code_n{divide}": setting["code"],
+                        f"count_difference_n{divide}": setting["difference"],
+                        f"kvco_ghz_per_v_n{divide}": setting["gain_hz_per_v"] / 1e9,
+                        f"bw_mhz_n{divide}": rows[-1][1] / 1e6, f"peaking_db_n{divide}": rows[-1][2]})
+    figures["bw_mhz"] = worst_bandwidth([row[1] for row in rows], 8e6, 16e6) / 1e6
+    figures["peaking_db"] = max(row[2] for row in rows)
+
+    # relock at every N, the worst printed
+    relocks = []
+    for divide, setting in settings.items():
+        ring = events.Ring([setting["centre_hz"]] * calibration.BANDS, [setting["gain_hz_per_v"]] * calibration.BANDS)
+        parameters = events.LoopParameters(ring=ring, pump_amps_per_code=per_code, resistor_ohms=resistor, c1_farads=c1,
+                                           c2_farads=c2, ladder_ohms=ladder["ohms"], ladder_volts=dict(steps),
+                                           overlap_s=slope["overlap_s"],
+                                           temperature_k=spice.corners()[corner]["temp"] + 273.15)
+        relocks.append(events.relock_time(parameters, setting["band"], setting["code"], divide))
+    figures["relock_us"] = max(relocks) * 1e6
+    figures["relock_worst_n"] = MODEL_DIVIDES[int(np.argmax(relocks))]
+
+    figures.update(jitter_budget(corner, nominal, per_code, (resistor, c1, c2), slope, folder))
+    return figures
+
+
+def jitter_budget(corner, setting, per_code, filter_sides, slope, folder):
+    """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
+
+    An estimate from simulated sensitivities and device noise: the ring's impulse sensitivity
+    from charge kicks with its stage noise from .noise over the cycle, the V2I and bias into
+    IRING, both filter resistors, the pump during its overlap, and the PFD's and divider's edge
+    jitter. The reference is taken as noiseless, and the kit's model cards leave flicker at
+    BSIM-CMG's defaults. The spectra are written to phase_noise.json for the datasheet's plot.
+    """
+    band, divide, code = setting["band"], setting["divide"], setting["code"]
+    resistor, c1, c2 = filter_sides
+    kelvin = spice.corners()[corner]["temp"] + 273.15
+    isf = blocks.ring_isf(corner, band, 0.0, folder)
+    v2i = blocks.v2i_noise(corner, 0.0, folder, band)
+    pump = blocks.pump_noise(corner, code, folder)
+    edges = blocks.edge_jitter(corner, folder)
+
+    frequency = noise.grid()
+    ring = noise.ring_phase_noise(frequency, isf["isf_rad_per_c"], isf["white_a2_per_hz"], isf["flicker_a2"])
+    bias = noise.current_phase_noise(frequency, noise.on_grid(frequency, v2i["frequency_hz"], v2i["psd_a2_per_hz"]),
+                                     v2i["gain_hz_per_amp"])
+    resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["gain_hz_per_v"], kelvin)
+    pump_amps = code * per_code
+    pumped = noise.pump_input_noise(frequency, noise.on_grid(frequency, pump["frequency_hz"], pump["psd_a2_per_hz"]),
+                                    slope["overlap_s"], pump_amps, REFERENCE_HZ)
+    loop = transfer.Loop(pump_amps=pump_amps, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
+                         kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+    budget = noise.closed_loop(loop, frequency,
+                               at_ring={"ring": ring, "v2i_bias": bias, "filter_resistors": resistors},
+                               at_input={"pump": pumped,
+                                         "pfd": noise.edge_input_noise(frequency, edges["pfd_s"], REFERENCE_HZ),
+                                         "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)})
+    (Path(folder) / "phase_noise.json").write_text(json.dumps({
+        "corner": corner, "divide": divide, "frequency_hz": frequency.tolist(),
+        "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist()},
+        "closed_loop": {name: spectrum.tolist() for name, spectrum in budget.spectra.items()},
+        "total": budget.total.tolist()}))
+
+    figures = {"jitter_ps": budget.jitter_s * 1e12,
+               "ring_fom_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["ring_power_w"]),
+               "ring_l1mhz_dbc": float(noise.phase_noise_dbc(np.interp(6.0, np.log10(frequency), ring))),
+               "ring_power_uw": isf["ring_power_w"] * 1e6, "pfd_jitter_fs": edges["pfd_s"] * 1e15,
+               "divider_jitter_fs": edges["divider_s"] * 1e15,
+               "v2i_relative_1mhz_per_hz": v2i["relative_at_1mhz_per_hz"]}
+    figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
+    return figures
+
+
+def worst_bandwidth(bandwidths, low, high):
+    """The bandwidth nearest to leaving low to high, or beyond it furthest."""
+    return min(bandwidths, key=lambda bandwidth: min(bandwidth - low, high - bandwidth))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
+    arguments = parser.parse_args()
+    corner = spice.corner_from_environment() or arguments.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "model" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = model_bench(corner, folder)
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        sys.exit(f"model: {error}")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()
