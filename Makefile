@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep table plots pending wires ramp crossings flow clean
+.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean
 
 all: setup
 
@@ -79,9 +79,9 @@ reset: setup
 sweep: setup
 	$(PYTHON) -m model.sweep
 
-# The current table, from the oscillator results at tt in model/params
-table: setup
-	$(PYTHON) -m model.table
+# The pump-code trim K's reset value, from the pump and ladder results at tt in model/params.py
+trim: setup
+	$(PYTHON) -m model.trim
 
 # Plots for the datasheet, from a finished sign-off run (RUNS is its spec folder)
 RUNS ?= build/signoff/dahtex/spec

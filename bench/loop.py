@@ -27,6 +27,9 @@ REFERENCE_CYCLES = 80
 HELD_LIMIT = 10e-12
 TIMING_RUN = 10e-9
 
+# ICP as the logic leaves it reset, which the held runs keep because the pump is idle in HOLD
+RESET_CODE = 16
+
 # held runs: the ring is timed once the output buffer's self-bias has settled
 HOLD_RUN = 16e-9
 HOLD_WINDOW = (10e-9, 16e-9)
@@ -235,19 +238,18 @@ def held_oscillator(corner, setup, folder):
         return dict(zip(STEPS, pool.map(held, STEPS)))
 
 
-def held_code(held, band, divide, table):
+def held_code(held, divide, trim):
     """Count difference, and the ICP code that the logic sets from it, for held STEP 1 and 2 frequencies.
 
     The counts are those of the logic's 4096-cycle windows on a ring that runs steadily at the
-    held frequency. A difference outside the plausible window raises, as CAL_FAIL stops the logic.
+    held frequency. A difference that the pump's code can't correct raises, as CAL_FAIL stops the logic.
     """
-    code, nominal = table[band]
     counts = [calibration.divided_count(held[step][0], divide, calibration.COUNT_CYCLES) for step in (1, 2)]
     difference = counts[0] - counts[1]
-    if not calibration.plausible(nominal, difference):
-        raise spice.SimulationError(f"count difference {difference} against {nominal} nominal for band {band}: "
+    if not calibration.plausible(trim, difference):
+        raise spice.SimulationError(f"count difference {difference} gives no pump code within 1 to 31 for K = {trim}: "
                                     "the calibration would end in CAL_FAIL")
-    return difference, calibration.scaled_code(code, nominal, difference)
+    return difference, calibration.scaled_code(trim, difference)
 
 
 def first_divided_edge(corner, setup, folder):
@@ -320,13 +322,13 @@ def closed_loop(corner, folder, swap="all"):
     """
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
-    table = calibration.load_table()
+    trim = calibration.load_trim()
     band, count = blocks.search(corner, DIVIDE, folder)
     centre = blocks.ring_frequency(corner, band, 0.0, folder)
     print_figures({"band": band, "search_count": count, "band_centre_ghz": centre / 1e9})
 
     # The behavioural ring keeps the oscillator bench's deck; the transistor ring is held in place.
-    setup = {"swap": swap, "band": band, "code": table[band][0], "vdiff": 0.0}
+    setup = {"swap": swap, "band": band, "code": RESET_CODE, "vdiff": 0.0}
     if swap == "all":
         held = held_oscillator(corner, setup, folder)
     else:
@@ -334,7 +336,7 @@ def closed_loop(corner, folder, swap="all"):
     frequency, control = held[0]
     gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
     vdiff = control + (target - frequency) / gain
-    difference, code = held_code(held, band, DIVIDE, table)
+    difference, code = held_code(held, DIVIDE, trim)
     setup.update(code=code, vdiff=vdiff, gain=gain, centre=frequency - gain * control)
     print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "kvco_ghz_per_v": gain / 1e9,
                    "preset_vdiff_v": vdiff, "count_difference": difference, "icp_code": code})

@@ -18,14 +18,14 @@ from model import loop as transfer  # noqa: E402
 MODEL_DIVIDES = (20, 25, 28)
 
 
-def calibrated(corner, divide, steps, table, folder):
+def calibrated(corner, divide, steps, trim, folder):
     """The band and code that the logic's search and KVCO counts give at one N, from oscillator runs."""
     band, count = blocks.search(corner, divide, folder)
     if abs(count - calibration.SEARCH_CYCLES) > calibration.SEARCH_REACH_COUNTS:
         raise spice.SimulationError(f"N = {divide}: the nearest band counts {count} of {calibration.SEARCH_CYCLES}, "
                                     "so the search would end in CAL_FAIL")
     held = {step: (blocks.ring_frequency(corner, band, steps[step], folder), steps[step]) for step in STEPS}
-    difference, code = held_code(held, band, divide, table)
+    difference, code = held_code(held, divide, trim)
     gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
     return {"divide": divide, "band": band, "count": count, "difference": difference, "code": code,
             "centre_hz": held[0][0] - gain * held[0][1], "gain_hz_per_v": gain}
@@ -38,12 +38,12 @@ def model_bench(corner, folder):
     choose on this ring, counted at the ladder's actual voltages. The pump enters through its
     charge slope at the N = 25 code, scaled by code for the others.
     """
-    table = calibration.load_table()
+    trim = calibration.load_trim()
     sides = blocks.filter_values(corner, folder)
     resistor, c1, c2 = sides["p"]
     ladder = blocks.ladder(corner, folder)
     steps = ladder["volts"]
-    settings = {divide: calibrated(corner, divide, steps, table, folder) for divide in MODEL_DIVIDES}
+    settings = {divide: calibrated(corner, divide, steps, trim, folder) for divide in MODEL_DIVIDES}
     nominal = settings[calibration.NOMINAL_DIVIDE]
     slope = blocks.charge_slope(corner, nominal["code"], 0.0, folder)
     per_code = slope["slope_amps"] / nominal["code"]

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import json
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,6 @@ from bench import crossings, wires  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
-TABLE = ROOT / "model" / "current_table.json"
 CROSSINGS = ROOT / "doc" / "crossings.json"
 CORNERS = ("tt", "ss", "ff")
 
@@ -102,26 +100,6 @@ def results(values, setup, run):
     return "\n".join(lines), missing
 
 
-def firmware_table(path=TABLE, columns=4):
-    """TABLE[b] as firmware writes it, in side-by-side groups of bands."""
-    bands = json.loads(Path(path).read_text())["bands"]
-    if [entry["band"] for entry in bands] != list(range(64)):
-        raise ValueError(f"{path}: the table must hold bands 0 to 63 in order")
-    per_column = len(bands) // columns
-    header = " | ".join(["Band | Code | Nominal | Word"] * columns)
-    lines = [f"The table's entries, from the oscillator bench at tt (`make table`). Word is the value written "
-             "to TABLE[b], the nominal count difference in bits 27:16 and the pump code in bits 4:0.", "",
-             f"| {header} |", "|" + "---|" * (4 * columns)]
-    for index in range(per_column):
-        cells = []
-        for column in range(columns):
-            entry = bands[column * per_column + index]
-            word = (entry["nominal"] << 16) | entry["code"]
-            cells.append(f"{entry['band']} | {entry['code']} | {entry['nominal']} | 0x{word:07X}")
-        lines.append("| " + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
 def margins(folder, setup):
     """Least margin of each row over the corners at the own and the doubled wire load."""
     _, figures = wires.collect(folder, setup)
@@ -175,7 +153,7 @@ def main(argv=None):
 
     setup = wires.load_setup()
     path = Path(arguments.datasheet)
-    text = replace_section(path.read_text(), "table", firmware_table())
+    text = path.read_text()
     if arguments.values or arguments.printed:
         if not arguments.run:
             parser.error("--values and --printed need --run")

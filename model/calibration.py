@@ -1,6 +1,6 @@
 """Band search and pump-code calibration, in the integer arithmetic of the logic."""
 
-import json
+import re
 from pathlib import Path
 
 REFERENCE_HZ = 250e6
@@ -13,7 +13,10 @@ SEARCH_REACH_COUNTS = 13
 BANDS = 64
 CODE_MIN = 1
 CODE_MAX = 31
-TABLE = Path(__file__).resolve().parent / "current_table.json"
+TRIM_BITS = 13
+TRIM_MIN = 1
+TRIM_MAX = (1 << TRIM_BITS) - 1
+TRIM_FILE = Path(__file__).resolve().parent.parent / "rtl" / "dahtex_trim.svh"
 
 
 def _integer(name, value, low=None, high=None):
@@ -69,45 +72,38 @@ def search(count_of_band, cycles=SEARCH_CYCLES, recount=False):
     return band, counts[band]
 
 
-def plausible(nominal, measured):
-    """True when the measured count difference is 0.6 to 1.6 times nominal."""
-    nominal = _integer("nominal", nominal, 1)
-    measured = _integer("measured", measured)
-    return 5 * measured >= 3 * nominal and 5 * measured <= 8 * nominal
-
-
-def scaled_code(code, nominal, measured):
-    """The table's code times nominal / measured, rounded half up and clamped to 1..31."""
-    code = _integer("code", code, CODE_MIN, CODE_MAX)
-    nominal = _integer("nominal", nominal, 1)
+def unclamped_code(trim, measured):
+    """K over the count difference, rounded half up, before the clamp."""
+    trim = _integer("trim", trim, TRIM_MIN, TRIM_MAX)
     measured = _integer("measured", measured, 1)
-    scaled = (2 * code * nominal + measured) // (2 * measured)
-    return max(CODE_MIN, min(CODE_MAX, scaled))
+    return (2 * trim + measured) // (2 * measured)
 
 
-def load_table(path=None):
-    """The 64 (code, nominal) pairs of the current table, band 0 first."""
-    path = Path(path) if path is not None else TABLE
+def plausible(trim, measured):
+    """True when the pump's code can correct the difference: K over it lies in 1..31 before the clamp."""
+    measured = _integer("measured", measured)
+    return measured >= 1 and CODE_MIN <= unclamped_code(trim, measured) <= CODE_MAX
+
+
+def scaled_code(trim, measured):
+    """K over the count difference, rounded half up and clamped to 1..31."""
+    return max(CODE_MIN, min(CODE_MAX, unclamped_code(trim, measured)))
+
+
+def load_trim(path=None):
+    """The trim register's reset value K from the generated header."""
+    path = Path(path) if path is not None else TRIM_FILE
     try:
-        document = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ValueError(f"{path}: cannot read the current table ({error})") from None
-    bands = document.get("bands") if isinstance(document, dict) else None
-    if not isinstance(bands, list) or len(bands) != BANDS:
-        raise ValueError(f"{path}: 'bands' must list {BANDS} entries")
-
-    table = []
-    for band, entry in enumerate(bands):
-        try:
-            code = _integer(f"band {band} code", entry["code"], CODE_MIN, CODE_MAX)
-            nominal = _integer(f"band {band} nominal", entry["nominal"], 1)
-        except (KeyError, TypeError, ValueError) as error:
-            raise ValueError(f"{path}: band {band}: {error}") from None
-        table.append((code, nominal))
-    return table
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read the trim ({error})") from None
+    found = re.findall(rf"(?m)^localparam logic \[{TRIM_BITS - 1}:0\] TRIM_RESET = {TRIM_BITS}'d(\d+);$", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: no single {TRIM_BITS}-bit TRIM_RESET line")
+    return _integer("TRIM_RESET", int(found[0]), TRIM_MIN, TRIM_MAX)
 
 
-def calibrate(parameters, band, divide, table, settle_cycles=SETTLE_CYCLES):
+def calibrate(parameters, band, divide, trim, settle_cycles=SETTLE_CYCLES):
     """The KVCO step of the sequencer on a model plant: (difference, plausible, code).
 
     The ladder goes from STEP 0 to STEP 1, waits settle_cycles, counts COUNT_CYCLES, then
@@ -118,15 +114,14 @@ def calibrate(parameters, band, divide, table, settle_cycles=SETTLE_CYCLES):
     from model.events import held_counts
 
     band = _integer("band", band, 0, BANDS - 1)
-    code, nominal = table[band]
     high, low = held_counts(parameters, band, divide, [1, 2], settle_cycles, COUNT_CYCLES)
     difference = high - low
-    if not plausible(nominal, difference):
+    if not plausible(trim, difference):
         return difference, False, None
-    return difference, True, scaled_code(code, nominal, difference)
+    return difference, True, scaled_code(trim, difference)
 
 
-def sequence(parameters, divide, table, settle_cycles=SETTLE_CYCLES):
+def sequence(parameters, divide, trim, settle_cycles=SETTLE_CYCLES):
     """Band search and KVCO step on a model plant, as the sequencer runs them.
 
     Returns (band, search count, count difference, plausible, code). The code is None when the
@@ -137,5 +132,5 @@ def sequence(parameters, divide, table, settle_cycles=SETTLE_CYCLES):
     band, count = search(lambda band: divided_count(ring.frequency(band, common), divide, SEARCH_CYCLES))
     if abs(count - SEARCH_CYCLES) > SEARCH_REACH_COUNTS:
         return band, count, None, False, None
-    difference, good, code = calibrate(parameters, band, divide, table, settle_cycles)
+    difference, good, code = calibrate(parameters, band, divide, trim, settle_cycles)
     return band, count, difference, good, code

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from model import calibration
-from model.calibration import divide_ratio, divided_count, load_table, plausible, scaled_code, search
+from model.calibration import divide_ratio, divided_count, plausible, scaled_code, search
 
 CASES = Path(__file__).parent / "cases"
 
@@ -102,70 +102,85 @@ def test_search_rejects_a_bad_count():
 
 # Plausibility and the scaled code
 
-def test_plausible_window():
-    assert plausible(260, 156) and not plausible(260, 155)
-    assert plausible(260, 416) and not plausible(260, 417)
-    assert not plausible(260, 0)
-    assert not plausible(260, -262)
+# code 16 at 262 counts
+TRIM = 16 * 262
+
+
+def test_plausible_is_what_the_code_can_correct():
+    assert plausible(TRIM, 134) and not plausible(TRIM, 133)
+    assert plausible(TRIM, 8384) and not plausible(TRIM, 8385)
+    assert not plausible(TRIM, 0)
+    assert not plausible(TRIM, -262)
     with pytest.raises(ValueError):
         plausible(0, 100)
 
 
 def test_scaled_code_known_answers():
-    assert scaled_code(16, 262, 262) == 16
-    assert scaled_code(16, 262, 131) == 31
-    assert scaled_code(16, 262, 524) == 8
-    assert scaled_code(16, 262, 310) == 14
-    assert scaled_code(16, 262, 220) == 19
+    assert scaled_code(TRIM, 262) == 16
+    assert scaled_code(TRIM, 524) == 8
+    assert scaled_code(TRIM, 310) == 14
+    assert scaled_code(TRIM, 220) == 19
+    # ss with passives 0.8: 178 counts against tt's 338
+    assert scaled_code(4056, 178) == 23 and plausible(4056, 178)
 
 
 def test_scaled_code_rounds_half_up_and_clamps():
-    assert scaled_code(1, 3, 2) == 2
-    assert scaled_code(3, 5, 6) == 3
-    assert scaled_code(5, 3, 6) == 3
-    assert scaled_code(1, 100, 400) == 1
-    assert scaled_code(31, 400, 100) == 31
+    assert scaled_code(3, 2) == 2
+    assert scaled_code(5, 2) == 3
+    assert scaled_code(7, 2) == 4
+    assert scaled_code(TRIM, 131) == 31
+    assert scaled_code(1, 5) == 1
     with pytest.raises(ValueError):
-        scaled_code(16, 262, 0)
+        scaled_code(TRIM, 0)
     with pytest.raises(ValueError):
-        scaled_code(0, 262, 262)
-
-
-# Current table
-
-def test_committed_table_loads():
-    table = load_table()
-    assert len(table) == 64
-    assert all(1 <= code <= 31 and nominal > 0 for code, nominal in table)
-
-
-@pytest.mark.parametrize("name", ["calibration_table_short.json", "calibration_table_garbled.json",
-                                  "calibration_table_code.json", "calibration_table_missing.json"])
-def test_bad_table_fails(name):
+        scaled_code(0, 262)
     with pytest.raises(ValueError):
-        load_table(CASES / name)
+        scaled_code(calibration.TRIM_MAX + 1, 262)
 
 
-# Table generator and corner parameters
+# Trim and its generator
 
-def test_table_entry_holds_the_design_product():
-    from model.table import band_entry, nominal_difference
+def test_committed_trim_is_the_generators():
+    from model.trim import design_trim
 
-    assert nominal_difference(2.0e9, 6.25e9) == pytest.approx(262.144)
-    assert nominal_difference(2.0e9, 5.0e9) == pytest.approx(327.68)
-    assert band_entry(2.0e9, 6.25e9) == {"code": 16, "nominal": 262}
-    assert band_entry(1.0e9, 6.25e9) == {"code": 31, "nominal": 131}
-    assert band_entry(4.0e9, 6.25e9) == {"code": 8, "nominal": 524}
-    assert band_entry(2.0e9, 12.5e9) == {"code": 31, "nominal": 131}
+    assert calibration.load_trim() == design_trim()
 
 
-def test_committed_table_follows_the_typical_ring():
-    from model.params import corner_ring
-    from model.table import band_entry
+@pytest.mark.parametrize("name", ["trim_missing.svh", "trim_twice.svh", "trim_width.svh", "trim_zero.svh"])
+def test_bad_trim_header_fails(name):
+    with pytest.raises(ValueError):
+        calibration.load_trim(CASES / name)
+    with pytest.raises(ValueError):
+        calibration.load_trim(CASES / "none.svh")
 
-    ring = corner_ring("tt")
-    assert load_table() == [tuple(band_entry(gain, centre).values())
-                            for gain, centre in zip(ring.gains_hz_per_v, ring.centres_hz)]
+
+def test_trim_header_reads_back(tmp_path):
+    from model.trim import header
+
+    path = tmp_path / "trim.svh"
+    path.write_text(header(4321))
+    assert calibration.load_trim(path) == 4321
+
+
+def test_loop_gain_of_a_trim():
+    from model.trim import loop_gain
+
+    # a K fREF / (4096 span): 1 uA a code, K = 4096 and 0.25 V give 1000 A Hz / V
+    assert loop_gain(4096, 1e-6, 0.25) == pytest.approx(1000)
+    assert loop_gain(8192, 1e-6, 0.25) == pytest.approx(2000)
+    assert loop_gain(4096, 1e-6, 0.5) == pytest.approx(500)
+
+
+def test_design_trim_sets_the_bandwidth():
+    from model.trim import TARGET_HZ, bandwidth_at, design_trim
+
+    measured = {"pump_amps_per_code": 5e-6, "ladder_volts": {0: 0.0, 1: 0.1, 2: -0.1}}
+    trim = design_trim(measured)
+    assert bandwidth_at(trim, 5e-6, 0.2) == pytest.approx(TARGET_HZ, rel=0.002)
+    # twice the current a code asks for half the trim
+    doubled = design_trim(dict(measured, pump_amps_per_code=10e-6))
+    assert abs(2 * doubled - trim) <= 2
+    assert design_trim(measured, target_hz=9e6) < trim
 
 
 def test_corner_parameters_follow_the_corner_table():
@@ -200,14 +215,14 @@ def test_sequence_on_the_typical_corner():
     from model.params import corner_parameters
 
     parameters = corner_parameters("tt")
-    table = load_table()
+    trim = calibration.load_trim()
     for divide in (20, 25, 28):
-        band, count, difference, good, code = calibration.sequence(parameters, divide, table)
+        band, count, difference, good, code = calibration.sequence(parameters, divide, trim)
         assert abs(count - 256) <= calibration.SEARCH_REACH_COUNTS and good
-        # The table and the scaling together hold code times difference at the design product.
-        assert code * difference == pytest.approx(16 * 262.1, rel=0.05)
+        # code times difference stays within half a difference of K
+        assert abs(code * difference - trim) <= difference / 2
 
     # A ring that can't reach N times the reference fails the search before any count.
     slow = Ring(parameters.ring.centres_hz * 0.5, parameters.ring.gains_hz_per_v)
     parameters = LoopParameters(slow, 75e-6 / 16, 4.2e3, 32e-12, 0.4e-12, 1e3)
-    assert calibration.sequence(parameters, 28, table)[2:] == (None, False, None)
+    assert calibration.sequence(parameters, 28, trim)[2:] == (None, False, None)

@@ -1,4 +1,3 @@
-import json
 
 import pytest
 
@@ -38,18 +37,6 @@ def test_garbled_or_missing_values_raise(tmp_path):
         datasheet.read_values(CASES + "datasheet_garbled.csv")
     with pytest.raises(ValueError):
         datasheet.read_values(tmp_path / "none.csv")
-
-
-def test_table_words_pack_nominal_and_code(tmp_path):
-    bands = [{"band": band, "code": 16, "nominal": 256 + band} for band in range(64)]
-    path = tmp_path / "table.json"
-    path.write_text(json.dumps({"bands": bands}))
-    table = datasheet.firmware_table(path)
-    assert "| 0 | 16 | 256 | 0x1000010 |" in table
-    bands.pop(5)
-    path.write_text(json.dumps({"bands": bands}))
-    with pytest.raises(ValueError):
-        datasheet.firmware_table(path)
 
 
 def test_a_missing_section_raises():

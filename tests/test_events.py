@@ -303,37 +303,39 @@ def test_bad_inputs_fail():
 
 # Calibration on the model plant
 
-def design_table(nominal=262, code=16):
-    return [(code, nominal)] * 64
+def design_trim(nominal=262, code=16):
+    return code * nominal
 
 
 def test_calibration_at_the_design_point():
-    difference, good, code = calibration.calibrate(design(), 20, 25, design_table())
+    difference, good, code = calibration.calibrate(design(), 20, 25, design_trim())
     assert difference in (261, 262, 263)
     assert good and code == 16
 
 
 def test_calibration_follows_gain_and_divide():
-    difference, good, code = calibration.calibrate(design(gain=2.4e9), 20, 25, design_table())
+    difference, good, code = calibration.calibrate(design(gain=2.4e9), 20, 25, design_trim())
     assert good and difference == pytest.approx(262.1 * 1.2, abs=1.5) and code == 13
-    difference, good, code = calibration.calibrate(design(), 20, 20, design_table())
+    difference, good, code = calibration.calibrate(design(), 20, 20, design_trim())
     assert good and difference == pytest.approx(262.1 * 25 / 20, abs=1.5) and code == 13
-    difference, good, code = calibration.calibrate(design(), 20, 28, design_table())
+    difference, good, code = calibration.calibrate(design(), 20, 28, design_trim())
     assert good and code == 18
 
 
-def test_calibration_fails_far_from_nominal():
-    assert calibration.calibrate(design(gain=0.9e9), 20, 25, design_table())[1:] == (False, None)
-    assert calibration.calibrate(design(gain=4.5e9), 20, 25, design_table())[1:] == (False, None)
+def test_calibration_fails_where_the_code_cannot_reach():
+    # 0.9 GHz/V asks for code 36 before the clamp
+    assert calibration.calibrate(design(gain=0.9e9), 20, 25, design_trim())[1:] == (False, None)
+    difference, good, code = calibration.calibrate(design(gain=4.5e9), 20, 25, design_trim())
+    assert good and code == 7
 
 
 def test_early_count_reads_the_gain_low():
     # With the ladder's resistance above R much of a step settles slowly, so 16 cycles are not
-    # enough while the sequencer's 300 are. The nominal of 250 puts the settled code (15.3) near
+    # enough while the sequencer's 300 are. K = 16 x 250 puts the settled code (15.3) near
     # a rounding step, so the few counts lost move the code.
     parameters = design(ladder_ohms=6e3)
-    settled = calibration.calibrate(parameters, 20, 25, design_table(nominal=250))
-    early = calibration.calibrate(parameters, 20, 25, design_table(nominal=250), settle_cycles=16)
+    settled = calibration.calibrate(parameters, 20, 25, design_trim(nominal=250))
+    early = calibration.calibrate(parameters, 20, 25, design_trim(nominal=250), settle_cycles=16)
     high, low = held_counts(parameters, 20, 25, [1, 2], 3000, 4096)
     assert abs(settled[0] - (high - low)) <= 1
     assert settled[0] - early[0] >= 3

@@ -40,34 +40,35 @@ def held_steps(high, low, middle=6.25e9):
     return {0: (middle, 0.0), 1: (high, 0.1), 2: (low, -0.1)}
 
 
+# code 16 at 262 counts
+TRIM = 16 * 262
+
+
 def test_held_code_follows_the_logic():
-    table = [(16, 262)] * 64
-    # 2.0 GHz/V over 0.2 V at N = 25: 262 counts, the table's own
-    difference, code = loop.held_code(held_steps(6.45e9, 6.05e9), 21, 25, table)
+    # 2.0 GHz/V over 0.2 V at N = 25: 262 counts
+    difference, code = loop.held_code(held_steps(6.45e9, 6.05e9), 25, TRIM)
     assert difference == 263
     assert code == 16
 
 
 def test_held_code_scales_inversely_with_the_difference():
-    table = [(16, 262)] * 64
-    difference, code = loop.held_code(held_steps(6.40e9, 6.10e9), 21, 25, table)
+    difference, code = loop.held_code(held_steps(6.40e9, 6.10e9), 25, TRIM)
     assert difference == 197
     assert code == 21
-    difference, code = loop.held_code(held_steps(6.55e9, 5.95e9), 21, 25, table)
+    difference, code = loop.held_code(held_steps(6.55e9, 5.95e9), 25, TRIM)
     assert difference == 393
     assert code == 11
 
 
 def test_held_code_needs_the_upper_step_faster():
-    table = [(16, 262)] * 64
     with pytest.raises(loop.spice.SimulationError, match="CAL_FAIL"):
-        loop.held_code(held_steps(6.05e9, 6.45e9), 21, 25, table)
+        loop.held_code(held_steps(6.05e9, 6.45e9), 25, TRIM)
 
 
-def test_held_code_refuses_an_implausible_difference():
-    table = [(16, 262)] * 64
+def test_held_code_refuses_a_difference_beyond_the_codes():
+    # 131 counts ask for code 32 before the clamp
     with pytest.raises(loop.spice.SimulationError, match="CAL_FAIL"):
-        loop.held_code(held_steps(6.35e9, 6.15e9), 21, 25, table)
+        loop.held_code(held_steps(6.35e9, 6.15e9), 25, TRIM)
 
 
 def test_worst_bandwidth_is_the_one_nearest_a_limit():

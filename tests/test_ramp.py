@@ -1,13 +1,11 @@
-import json
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import calibration, ramp
-from model import table
-from model.params import corner_parameters, read_ring, read_values
+from model import ramp
+from model.params import corner_parameters, read_values
 
 CASES = Path(__file__).parent / "cases"
 RING = CASES / "ramp_osc.txt"
@@ -27,13 +25,8 @@ def folder(tmp_path_factory):
     return path
 
 
-@pytest.fixture(scope="module")
-def ring_table(folder, tmp_path_factory):
-    """The current table made from the test ring itself, so that the tests don't follow the product's table."""
-    document = table.table(read_ring(folder / "osc-tt.txt"), "tests/cases/ramp_osc.txt")
-    path = tmp_path_factory.mktemp("table") / "current_table.json"
-    path.write_text(json.dumps(document))
-    return calibration.load_table(path)
+# A trim of the product's order, fixed here so that the tests don't follow the product's K
+TRIM = 4194
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +60,7 @@ def test_corner_at_an_end_uses_the_end_and_catches_a_swap(own_c, end):
         ramp.Drift(swapped, own_c).centre_hz(21, 42.5)
 
 
-def test_band_without_cold_or_hot_is_not_ramped(typical, ring_table):
+def test_band_without_cold_or_hot_is_not_ramped(typical):
     values, parameters = typical
     drift = ramp.Drift(three_bands(), 25)
     assert drift.ramped(21) and not drift.ramped(20)
@@ -76,7 +69,7 @@ def test_band_without_cold_or_hot_is_not_ramped(typical, ring_table):
     with pytest.raises(ValueError):
         ramp.Drift(values, 25).centre_hz(21, 130)
     with pytest.raises(ValueError, match="band 5"):
-        ramp.ramp("tt", parameters, ramp.Drift(values, 25), 5, "above", -40, 125, ring_table)
+        ramp.ramp("tt", parameters, ramp.Drift(values, 25), 5, "above", -40, 125, TRIM)
 
 
 # Worst lock points
@@ -120,10 +113,10 @@ def test_bands_picks_the_least_margin_then_the_worst_ramp():
 
 # Runs on the made-up ring
 
-def test_small_drift_holds_and_tracks(typical, ring_table):
+def test_small_drift_holds_and_tracks(typical):
     values, parameters = typical
     drift = ramp.Drift(values, 25)
-    result = ramp.ramp("tt", parameters, drift, 21, "above", -40, 125, ring_table, rate_c_per_us=5)
+    result = ramp.ramp("tt", parameters, drift, 21, "above", -40, 125, TRIM, rate_c_per_us=5)
     assert result.holds and result.slips == 0 and result.lost_at_c is None
     assert result.final_vdiff_v == pytest.approx(drift.end_control(21, "above", -40, 125), abs=2e-3)
     assert result.final_vdiff_v < 0
@@ -138,10 +131,10 @@ def test_small_drift_holds_and_tracks(typical, ring_table):
 
 @pytest.mark.parametrize("side, start_c, stop_c, key, factor", [("below", -40, 125, "hot", 1.10),
                                                                 ("above", 125, -40, "cold", 0.90)])
-def test_drift_beyond_the_tuning_is_lost(typical, side, start_c, stop_c, key, factor, ring_table):
+def test_drift_beyond_the_tuning_is_lost(typical, side, start_c, stop_c, key, factor):
     values, parameters = typical
     drift = ramp.Drift(dict(values, **{f"centre_{key}_ghz_b21": values["centre_ghz_b21"] * factor}), 25)
-    result = ramp.ramp("tt", parameters, drift, 21, side, start_c, stop_c, ring_table)
+    result = ramp.ramp("tt", parameters, drift, 21, side, start_c, stop_c, TRIM)
     assert not result.holds
     assert result.largest_vdiff_v >= ramp.TUNING_V
 
@@ -152,10 +145,11 @@ def test_drift_beyond_the_tuning_is_lost(typical, side, start_c, stop_c, key, fa
     assert result.lost_at_c == pytest.approx(crossing, abs=1.0)
 
 
-def test_implausible_gain_ends_in_cal_fail(typical, ring_table):
+def test_implausible_gain_ends_in_cal_fail(typical):
+    # At 0.3 of the gain the code before its clamp is about 54, which the pump can't reach.
     values, parameters = typical
-    drift = ramp.Drift(dict(values, kvco_ghz_per_v_b21=values["kvco_ghz_per_v_b21"] * 2), 25)
-    result = ramp.ramp("tt", parameters, drift, 21, "above", -40, 125, ring_table)
+    drift = ramp.Drift(dict(values, kvco_ghz_per_v_b21=values["kvco_ghz_per_v_b21"] * 0.3), 25)
+    result = ramp.ramp("tt", parameters, drift, 21, "above", -40, 125, TRIM)
     assert result.note == "CAL_FAIL" and not result.holds
 
 

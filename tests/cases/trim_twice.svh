@@ -1,0 +1,2 @@
+localparam logic [12:0] TRIM_RESET = 13'd4266;
+localparam logic [12:0] TRIM_RESET = 13'd4100;

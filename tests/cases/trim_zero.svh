@@ -1,0 +1,1 @@
+localparam logic [12:0] TRIM_RESET = 13'd0;

@@ -96,29 +96,6 @@ The current table resets to zero, which fails any calibration, so firmware must 
 
 A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.
 
-<!-- table: begin (written by doc/datasheet.py from model/current_table.json; do not edit) -->
-The table's entries, from the oscillator bench at tt (`make table`). Word is the value written to TABLE[b], the nominal count difference in bits 27:16 and the pump code in bits 4:0.
-
-| Band | Code | Nominal | Word | Band | Code | Nominal | Word | Band | Code | Nominal | Word | Band | Code | Nominal | Word |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 15 | 275 | 0x113000F | 16 | 13 | 334 | 0x14E000D | 32 | 12 | 338 | 0x152000C | 48 | 12 | 337 | 0x151000C |
-| 1 | 15 | 277 | 0x115000F | 17 | 13 | 335 | 0x14F000D | 33 | 12 | 338 | 0x152000C | 49 | 12 | 337 | 0x151000C |
-| 2 | 15 | 286 | 0x11E000F | 18 | 12 | 336 | 0x150000C | 34 | 12 | 338 | 0x152000C | 50 | 12 | 337 | 0x151000C |
-| 3 | 14 | 292 | 0x124000E | 19 | 12 | 337 | 0x151000C | 35 | 12 | 338 | 0x152000C | 51 | 12 | 337 | 0x151000C |
-| 4 | 14 | 299 | 0x12B000E | 20 | 12 | 338 | 0x152000C | 36 | 12 | 338 | 0x152000C | 52 | 12 | 337 | 0x151000C |
-| 5 | 14 | 304 | 0x130000E | 21 | 12 | 338 | 0x152000C | 37 | 12 | 338 | 0x152000C | 53 | 12 | 336 | 0x150000C |
-| 6 | 14 | 310 | 0x136000E | 22 | 12 | 339 | 0x153000C | 38 | 12 | 338 | 0x152000C | 54 | 12 | 336 | 0x150000C |
-| 7 | 13 | 314 | 0x13A000D | 23 | 12 | 339 | 0x153000C | 39 | 12 | 338 | 0x152000C | 55 | 12 | 336 | 0x150000C |
-| 8 | 13 | 318 | 0x13E000D | 24 | 12 | 338 | 0x152000C | 40 | 12 | 338 | 0x152000C | 56 | 12 | 336 | 0x150000C |
-| 9 | 13 | 319 | 0x13F000D | 25 | 12 | 338 | 0x152000C | 41 | 12 | 338 | 0x152000C | 57 | 12 | 336 | 0x150000C |
-| 10 | 13 | 322 | 0x142000D | 26 | 12 | 338 | 0x152000C | 42 | 12 | 338 | 0x152000C | 58 | 12 | 336 | 0x150000C |
-| 11 | 13 | 325 | 0x145000D | 27 | 12 | 338 | 0x152000C | 43 | 12 | 338 | 0x152000C | 59 | 12 | 336 | 0x150000C |
-| 12 | 13 | 328 | 0x148000D | 28 | 12 | 339 | 0x153000C | 44 | 12 | 338 | 0x152000C | 60 | 12 | 336 | 0x150000C |
-| 13 | 13 | 329 | 0x149000D | 29 | 12 | 338 | 0x152000C | 45 | 12 | 337 | 0x151000C | 61 | 12 | 336 | 0x150000C |
-| 14 | 13 | 332 | 0x14C000D | 30 | 12 | 339 | 0x153000C | 46 | 12 | 337 | 0x151000C | 62 | 12 | 336 | 0x150000C |
-| 15 | 13 | 333 | 0x14D000D | 31 | 12 | 339 | 0x153000C | 47 | 12 | 337 | 0x151000C | 63 | 12 | 336 | 0x150000C |
-<!-- table: end -->
-
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
