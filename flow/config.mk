@@ -4,6 +4,7 @@ export DESIGN_NAME        = dahtex_ctrl
 export DESIGN_NICKNAME    = dahtex
 
 export VERILOG_FILES      = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(DESIGN_DIR)/../rtl
 export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -13,13 +13,17 @@ create_clock -name DIV -period $div_period [get_ports DIV]
 set_clock_uncertainty -setup 50 [all_clocks]
 set_clock_uncertainty -hold 20 [all_clocks]
 
+# The timing script's 5% derate, given here as well so that the flow repairs against it
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # drivers and loads
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
 
-# APB, and LOCKED and IRQ, which come from PCLK registers
+# APB, and IRQ, which comes from PCLK registers
 set apb_inputs [get_ports {PSEL PENABLE PWRITE PADDR[*] PWDATA[*]}]
-set apb_outputs [get_ports {PRDATA[*] PREADY PSLVERR LOCKED IRQ}]
+set apb_outputs [get_ports {PRDATA[*] PREADY PSLVERR IRQ}]
 set_input_delay -clock PCLK -max [expr {0.2 * $pclk_period}] $apb_inputs
 set_input_delay -clock PCLK -min 0 $apb_inputs
 set_output_delay -clock PCLK -max [expr {0.2 * $pclk_period}] $apb_outputs
@@ -30,9 +34,10 @@ set_output_delay -clock PCLK -min 0 $apb_outputs
 set_max_delay $ref_period -from [get_ports PRESETn]
 set_false_path -hold -from [get_ports PRESETn]
 
-# The analog side takes its controls as levels and clocks none of them, so they carry a bound
-# from the REF (and for HOLD also DIV) edge that launches them: a quarter of the REF period.
-set analog_outputs [get_ports {EN SETTLE HOLD STEP[*] BAND[*] ICP[*] PSEL_DIV S[*]}]
+# The analog side and the LOCKED pin's reader take these as levels and clock none of them, so
+# they carry a bound from the REF (and for HOLD and LOCKED also DIV) edge that launches them:
+# a quarter of the REF period.
+set analog_outputs [get_ports {EN SETTLE HOLD STEP[*] BAND[*] ICP[*] PSEL_DIV S[*] LOCKED}]
 set_max_delay [expr {0.25 * $ref_period}] -to $analog_outputs
 set_false_path -hold -to $analog_outputs
 
@@ -49,8 +54,6 @@ set_false_path -to [get_pins *_sync.meta*/D]
 # Handshake words are taken two destination edges after the request flips, so a bound of one
 # destination period leaves the other for skew and setup.
 crossing_bound $ref_period [get_cells config_crossing.held*] [get_pins config_crossing.dst_data*/D]
-crossing_bound $ref_period [get_cells table_answer.held*] [get_pins table_answer.dst_data*/D]
-crossing_bound $pclk_period [get_cells table_request.held*] [get_pins table_request.dst_data*/D]
 crossing_bound $pclk_period [get_cells status_crossing.held*] [get_pins status_crossing.dst_data*/D]
 
 # A Gray count read on another clock is right while its bits arrive within one source period of

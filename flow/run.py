@@ -91,7 +91,8 @@ def check_problems(text):
 def inputs_digest():
     """What the routed result is made from: the RTL, the configuration, the SDC and the flow's own place."""
     digest = hashlib.sha256(os.environ.get("FLOW_HOME", "/opt/orfs/flow").encode())
-    for path in [*sorted((ROOT / "rtl").glob("*.sv")), CONFIG, HERE / "constraint.sdc"]:
+    for path in [*sorted((ROOT / "rtl").glob("*.sv")), *sorted((ROOT / "rtl").glob("*.svh")), CONFIG,
+                 HERE / "constraint.sdc"]:
         digest.update(path.name.encode() + b"\0" + path.read_bytes())
     return digest.hexdigest()
 

@@ -3,7 +3,8 @@
 // reference watchdog on DIV. Each domain has its own reset, asserted at once by PRESETn and
 // released on its own clock, so every output is known after reset even with REF or DIV
 // still. Words cross between domains only through toggle handshakes, and the DIV count in
-// Gray code.
+// Gray code. The REF domain keeps its own copy of the configuration and the trim, so
+// calibration and the LOCKED pin carry on with PCLK stopped.
 module dahtex_ctrl (
     // APB
     input  logic        PCLK,
@@ -36,9 +37,10 @@ module dahtex_ctrl (
     output logic        IRQ
 );
 
-    localparam int CONFIG_WIDTH = 30;
+    `include "dahtex_trim.svh"
+
+    localparam int CONFIG_WIDTH = 43;
     localparam int STATUS_WIDTH = 46;
-    localparam int ENTRY_WIDTH  = 23;
 
     // resets
     logic pclk_rst_n, ref_rst_n, div_rst_n;
@@ -53,9 +55,7 @@ module dahtex_ctrl (
     logic [4:0]  reg_manual_icp;
     logic [2:0]  reg_swallow;
     logic [11:0] reg_settle;
-    logic [5:0]  pclk_table_band;
-    logic [4:0]  pclk_table_code;
-    logic [11:0] pclk_table_nominal;
+    logic [12:0] reg_trim;
     logic [STATUS_WIDTH-1:0] pclk_status;
     logic        pclk_ref_missing, pclk_ref_lost_toggle;
 
@@ -65,15 +65,12 @@ module dahtex_ctrl (
         .prdata(PRDATA), .pready(PREADY), .pslverr(PSLVERR),
         .enable(reg_enable), .start_toggle(reg_start_toggle), .manual(reg_manual),
         .manual_band(reg_manual_band), .manual_icp(reg_manual_icp),
-        .psel_div(reg_psel), .swallow(reg_swallow), .settle_cycles(reg_settle),
-        .table_band(pclk_table_band), .table_code(pclk_table_code),
-        .table_nominal(pclk_table_nominal),
+        .psel_div(reg_psel), .swallow(reg_swallow), .settle_cycles(reg_settle), .trim(reg_trim),
         .status_state(pclk_status[45:43]), .status_band(pclk_status[42:37]),
         .status_icp(pclk_status[36:32]), .status_cal_done(pclk_status[31]),
         .status_cal_fail(pclk_status[30]), .status_loss_count(pclk_status[29:26]),
         .status_measured(pclk_status[25:10]), .status_search_count(pclk_status[9:0]),
-        .ref_missing(pclk_ref_missing), .ref_lost_toggle(pclk_ref_lost_toggle),
-        .locked(LOCKED), .irq(IRQ)
+        .ref_missing(pclk_ref_missing), .ref_lost_toggle(pclk_ref_lost_toggle), .irq(IRQ)
     );
 
     // configuration into the REF domain
@@ -83,20 +80,22 @@ module dahtex_ctrl (
     logic [4:0]  ref_manual_icp;
     logic [2:0]  ref_swallow;
     logic [11:0] ref_settle;
+    logic [12:0] ref_trim;
     logic [4:0]  ref_divide;
 
+    // With PCLK stopped the REF side keeps the last word it took.
     dahtex_bundle #(
         .WIDTH(CONFIG_WIDTH),
-        .RESET_VALUE({1'b0, 1'b0, 1'b0, 6'd32, 5'd16, 1'b1, 3'd1, 12'd300})
+        .RESET_VALUE({1'b0, 1'b0, 1'b0, 6'd32, 5'd16, 1'b1, 3'd1, 12'd300, TRIM_RESET})
     ) config_crossing (
         .src_clk(PCLK), .src_rst_n(pclk_rst_n),
         .src_data({reg_start_toggle, reg_enable, reg_manual, reg_manual_band, reg_manual_icp,
-                   reg_psel, reg_swallow, reg_settle}),
+                   reg_psel, reg_swallow, reg_settle, reg_trim}),
         .dst_clk(REF), .dst_rst_n(ref_rst_n), .dst_data(ref_config)
     );
 
     assign {ref_start_toggle, ref_enable, ref_manual, ref_manual_band, ref_manual_icp,
-            ref_psel, ref_swallow, ref_settle} = ref_config;
+            ref_psel, ref_swallow, ref_settle, ref_trim} = ref_config;
     assign ref_divide = (ref_psel ? 5'd24 : 5'd20) + {2'b00, ref_swallow};
 
     // REF's own edges, in Gray code for the watchdog
@@ -115,7 +114,8 @@ module dahtex_ctrl (
 
     // DIV domain
     logic [15:0] div_count;
-    logic        div_ref_missing, div_ref_lost_toggle;
+    logic        div_ref_missing, div_ref_lost_toggle, div_ref_unanswered;
+    logic        ref_lost_toggle, ref_lost_seen;
 
     dahtex_div_count counter (
         .div_clk(DIV), .div_rst_n(div_rst_n), .ref_clk(REF), .ref_rst_n(ref_rst_n),
@@ -123,12 +123,12 @@ module dahtex_ctrl (
     );
 
     dahtex_watchdog watchdog (
-        .div_clk(DIV), .div_rst_n(div_rst_n), .ref_gray(ref_gray),
-        .missing(div_ref_missing), .lost_toggle(div_ref_lost_toggle)
+        .div_clk(DIV), .div_rst_n(div_rst_n), .ref_gray(ref_gray), .answer_toggle(ref_lost_seen),
+        .missing(div_ref_missing), .lost_toggle(div_ref_lost_toggle),
+        .unanswered(div_ref_unanswered)
     );
 
     // reference loss into the REF and APB domains
-    logic ref_lost_toggle, ref_lost_seen;
 
     dahtex_sync ref_lost_sync (
         .clk(REF), .rst_n(ref_rst_n), .d(div_ref_lost_toggle), .q(ref_lost_toggle)
@@ -145,24 +145,9 @@ module dahtex_ctrl (
         .clk(PCLK), .rst_n(pclk_rst_n), .d(div_ref_lost_toggle), .q(pclk_ref_lost_toggle)
     );
 
-    // table entry on request
-    logic [5:0]  ref_table_band;
-    logic [ENTRY_WIDTH-1:0] ref_entry;
-
-    dahtex_bundle #(.WIDTH(6), .RESET_VALUE(6'd32)) table_request (
-        .src_clk(REF), .src_rst_n(ref_rst_n), .src_data(ref_table_band),
-        .dst_clk(PCLK), .dst_rst_n(pclk_rst_n), .dst_data(pclk_table_band)
-    );
-
-    dahtex_bundle #(.WIDTH(ENTRY_WIDTH), .RESET_VALUE({6'd32, 17'd0})) table_answer (
-        .src_clk(PCLK), .src_rst_n(pclk_rst_n),
-        .src_data({pclk_table_band, pclk_table_code, pclk_table_nominal}),
-        .dst_clk(REF), .dst_rst_n(ref_rst_n), .dst_data(ref_entry)
-    );
-
     // sequencer and lock detector
     logic        lock_run, lock_locked, lock_lost;
-    logic        seq_hold;
+    logic        seq_hold, seq_locked;
     logic [2:0]  seq_state;
     logic        seq_cal_done, seq_cal_fail;
     logic [3:0]  seq_loss_count;
@@ -174,11 +159,10 @@ module dahtex_ctrl (
         .enable(ref_enable), .manual(ref_manual), .manual_band(ref_manual_band),
         .manual_icp(ref_manual_icp), .divide(ref_divide), .settle_cycles(ref_settle),
         .start(ref_start_toggle != ref_start_seen), .ref_lost(ref_lost_toggle != ref_lost_seen),
-        .table_band(ref_table_band), .table_echo(ref_entry[22:17]),
-        .table_code(ref_entry[16:12]), .table_nominal(ref_entry[11:0]),
+        .trim(ref_trim),
         .div_count(div_count), .lock_run(lock_run), .locked(lock_locked), .lost(lock_lost),
         .enable_out(EN), .settle_out(SETTLE), .hold(seq_hold), .step(STEP), .band(BAND),
-        .icp(ICP),
+        .icp(ICP), .locked_out(seq_locked),
         .state(seq_state), .cal_done(seq_cal_done), .cal_fail(seq_cal_fail),
         .loss_count(seq_loss_count), .measured(seq_measured), .search_count(seq_search_count)
     );
@@ -191,6 +175,10 @@ module dahtex_ctrl (
     // While REF is missing the loop is held at the common mode, so that the pump cannot run
     // the ring down to its floor. Both terms are flop outputs.
     assign HOLD = seq_hold || div_ref_missing;
+
+    // LOCKED from the sequencer, low from a reference loss until the sequencer has taken it.
+    // Both terms are flop outputs.
+    assign LOCKED = seq_locked && !div_ref_unanswered;
 
     assign PSEL_DIV = ref_psel;
     assign S        = ref_swallow;

@@ -1,8 +1,7 @@
 // APB register block on PCLK.
-// It holds control, the divider setting, the settle time, the 64-entry current table and the
-// interrupt enables, and shows the status that arrives from the REF domain. Loss of lock and
-// reference loss are sticky until written with 1, and the table entry that the REF domain
-// asks for is presented on table_code and table_nominal.
+// It holds control, the divider setting, the settle time, the pump-code trim and the interrupt
+// enables, and shows the status that arrives from the REF domain. Loss of lock and reference
+// loss are sticky until written with 1.
 module dahtex_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,11 +28,7 @@ module dahtex_regs (
     output logic        psel_div,
     output logic [2:0]  swallow,
     output logic [11:0] settle_cycles,
-
-    // current table
-    input  logic [5:0]  table_band,
-    output logic [4:0]  table_code,
-    output logic [11:0] table_nominal,
+    output logic [12:0] trim,
 
     // status
     input  logic [2:0]  status_state,
@@ -46,9 +41,10 @@ module dahtex_regs (
     input  logic [9:0]  status_search_count,
     input  logic        ref_missing,
     input  logic        ref_lost_toggle,
-    output logic        locked,
     output logic        irq
 );
+
+    `include "dahtex_trim.svh"
 
     localparam logic [9:0] CTRL       = 10'h000;
     localparam logic [9:0] DIVIDER    = 10'h001;
@@ -56,26 +52,22 @@ module dahtex_regs (
     localparam logic [9:0] STATUS     = 10'h003;
     localparam logic [9:0] MEASURE    = 10'h004;
     localparam logic [9:0] IRQ_ENABLE = 10'h005;
+    localparam logic [9:0] TRIM       = 10'h006;
     localparam logic [2:0] LOCKED     = 3'd5;
 
     logic [9:0]  word;
-    logic [5:0]  entry;
-    logic        in_table, mapped, write;
-    logic [4:0]  codes    [64];
-    logic [11:0] nominals [64];
-    logic        loss_of_lock, ref_lost;
+    logic        mapped, write;
+    logic        locked, loss_of_lock, ref_lost;
     logic [3:0]  irq_enable;
     logic [3:0]  loss_count_seen;
     logic        ref_lost_seen;
     logic        new_loss, new_ref_lost;
 
-    assign word     = paddr[11:2];
-    assign entry    = paddr[7:2];
-    assign in_table = paddr[11:8] == 4'h1;
-    assign mapped   = paddr[1:0] == 2'b00 && (in_table || word <= IRQ_ENABLE);
-    assign write    = psel && penable && pwrite && mapped;
-    assign pready   = 1'b1;
-    assign pslverr  = psel && penable && !mapped;
+    assign word    = paddr[11:2];
+    assign mapped  = paddr[1:0] == 2'b00 && word <= TRIM;
+    assign write   = psel && penable && pwrite && mapped;
+    assign pready  = 1'b1;
+    assign pslverr = psel && penable && !mapped;
 
     // live status
     assign locked       = status_state == LOCKED && !ref_missing;
@@ -84,7 +76,7 @@ module dahtex_regs (
     assign new_ref_lost = ref_lost_toggle != ref_lost_seen;
     assign irq          = |(irq_enable & {status_cal_fail, status_cal_done, ref_lost, loss_of_lock});
 
-    // control, divider, settle time, interrupt enables
+    // control, divider, settle time, interrupt enables, trim
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             enable        <= 1'b0;
@@ -96,7 +88,8 @@ module dahtex_regs (
             swallow       <= 3'd1;
             settle_cycles <= 12'd300;
             irq_enable    <= '0;
-        end else if (write && !in_table) begin
+            trim          <= TRIM_RESET;
+        end else if (write) begin
             case (word)
                 CTRL: begin
                     enable       <= pwdata[0];
@@ -113,24 +106,10 @@ module dahtex_regs (
                 end
                 SETTLE:     settle_cycles <= pwdata[11:0];
                 IRQ_ENABLE: irq_enable    <= pwdata[4:1];
+                TRIM:       trim          <= pwdata[12:0];
                 default: ;
             endcase
         end
-
-    // current table
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            for (int i = 0; i < 64; i++) begin
-                codes[i]    <= '0;
-                nominals[i] <= '0;
-            end
-        end else if (write && in_table) begin
-            codes[entry]    <= pwdata[4:0];
-            nominals[entry] <= pwdata[27:16];
-        end
-
-    assign table_code    = codes[table_band];
-    assign table_nominal = nominals[table_band];
 
     // sticky status, set ahead of clear
     always_ff @(posedge clk or negedge rst_n)
@@ -144,11 +123,11 @@ module dahtex_regs (
             ref_lost_seen   <= ref_lost_toggle;
             if (new_loss)
                 loss_of_lock <= 1'b1;
-            else if (write && !in_table && word == STATUS && pwdata[1])
+            else if (write && word == STATUS && pwdata[1])
                 loss_of_lock <= 1'b0;
             if (new_ref_lost)
                 ref_lost <= 1'b1;
-            else if (write && !in_table && word == STATUS && pwdata[2])
+            else if (write && word == STATUS && pwdata[2])
                 ref_lost <= 1'b0;
         end
 
@@ -156,42 +135,39 @@ module dahtex_regs (
     always_comb begin
         prdata = '0;
         if (psel && !pwrite && mapped) begin
-            if (in_table) begin
-                prdata[4:0]   = codes[entry];
-                prdata[27:16] = nominals[entry];
-            end else begin
-                case (word)
-                    CTRL: begin
-                        prdata[0]     = enable;
-                        prdata[2]     = manual;
-                        prdata[13:8]  = manual_band;
-                        prdata[20:16] = manual_icp;
-                    end
-                    DIVIDER: begin
-                        prdata[0]   = psel_div;
-                        prdata[6:4] = swallow;
-                    end
-                    SETTLE:
-                        prdata[11:0] = settle_cycles;
-                    STATUS: begin
-                        prdata[0]     = locked;
-                        prdata[1]     = loss_of_lock;
-                        prdata[2]     = ref_lost;
-                        prdata[3]     = status_cal_done;
-                        prdata[4]     = status_cal_fail;
-                        prdata[10:8]  = status_state;
-                        prdata[21:16] = status_band;
-                        prdata[28:24] = status_icp;
-                    end
-                    MEASURE: begin
-                        prdata[15:0]  = status_measured;
-                        prdata[25:16] = status_search_count;
-                    end
-                    IRQ_ENABLE:
-                        prdata[4:1] = irq_enable;
-                    default: ;
-                endcase
-            end
+            case (word)
+                CTRL: begin
+                    prdata[0]     = enable;
+                    prdata[2]     = manual;
+                    prdata[13:8]  = manual_band;
+                    prdata[20:16] = manual_icp;
+                end
+                DIVIDER: begin
+                    prdata[0]   = psel_div;
+                    prdata[6:4] = swallow;
+                end
+                SETTLE:
+                    prdata[11:0] = settle_cycles;
+                STATUS: begin
+                    prdata[0]     = locked;
+                    prdata[1]     = loss_of_lock;
+                    prdata[2]     = ref_lost;
+                    prdata[3]     = status_cal_done;
+                    prdata[4]     = status_cal_fail;
+                    prdata[10:8]  = status_state;
+                    prdata[21:16] = status_band;
+                    prdata[28:24] = status_icp;
+                end
+                MEASURE: begin
+                    prdata[15:0]  = status_measured;
+                    prdata[25:16] = status_search_count;
+                end
+                IRQ_ENABLE:
+                    prdata[4:1] = irq_enable;
+                TRIM:
+                    prdata[12:0] = trim;
+                default: ;
+            endcase
         end
     end
 

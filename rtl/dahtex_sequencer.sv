@@ -2,8 +2,8 @@
 // EN starts the bias with the floor filter bypassed, and START then runs a binary search on
 // BAND with the loop held, counting DIV against 256 REF cycles, and takes the nearest of the
 // result and its neighbours. Two 4096-cycle counts at the held control steps give Kvco/N,
-// which scales the band's table code into ICP, and the loop is released from the common mode
-// for the lock detector to judge.
+// the trim K divided by that difference gives ICP, and the loop is released from the common
+// mode for the lock detector to judge.
 module dahtex_sequencer #(
     parameter int unsigned BIAS_CYCLES    = 1024,
     parameter int unsigned BAND_SETTLE    = 64,
@@ -22,12 +22,7 @@ module dahtex_sequencer #(
     input  logic [11:0] settle_cycles,
     input  logic        start,
     input  logic        ref_lost,
-
-    // current table
-    output logic [5:0]  table_band,
-    input  logic [5:0]  table_echo,
-    input  logic [4:0]  table_code,
-    input  logic [11:0] table_nominal,
+    input  logic [12:0] trim,
 
     // DIV count and lock detector
     input  logic [15:0] div_count,
@@ -44,6 +39,7 @@ module dahtex_sequencer #(
     output logic [4:0]  icp,
 
     // status
+    output logic        locked_out,
     output logic [2:0]  state,
     output logic        cal_done,
     output logic        cal_fail,
@@ -105,8 +101,7 @@ module dahtex_sequencer #(
     logic [4:0]  scale_code;
 
     dahtex_scale scale (
-        .clk(clk), .rst_n(rst_n), .start(scale_start),
-        .code(table_code), .nominal(table_nominal), .measured(kvco_difference),
+        .clk(clk), .rst_n(rst_n), .start(scale_start), .trim(trim), .measured(kvco_difference),
         .done(scale_done), .plausible(scale_plausible), .scaled(scale_code)
     );
 
@@ -117,7 +112,6 @@ module dahtex_sequencer #(
     assign difference = {1'b0, count_up} - {1'b0, window_count};
     assign measured = kvco_difference[15:0];
     assign state = current;
-    assign table_band = best;
 
     // reasons to calibrate again
     logic divide_changed, calibrating, acquire_timeout, loss, second_loss, begin_calibration;
@@ -158,6 +152,7 @@ module dahtex_sequencer #(
             icp_next        <= 5'd16;
             scale_start     <= 1'b0;
             lock_run        <= 1'b0;
+            locked_out      <= 1'b0;
             enable_out      <= 1'b0;
             settle_out      <= 1'b0;
             hold            <= 1'b1;
@@ -191,6 +186,7 @@ module dahtex_sequencer #(
                 biased        <= 1'b0;
                 loss_armed    <= 1'b0;
                 lock_run      <= 1'b0;
+                locked_out    <= 1'b0;
                 enable_out    <= 1'b0;
                 settle_out    <= 1'b0;
                 hold          <= 1'b1;
@@ -206,6 +202,7 @@ module dahtex_sequencer #(
                 start_pending <= 1'b0;
                 acquire_timer <= '0;
                 lock_run      <= 1'b0;
+                locked_out    <= 1'b0;
                 hold          <= 1'b0;
                 step          <= 2'd0;
                 cal_done      <= 1'b0;
@@ -218,6 +215,7 @@ module dahtex_sequencer #(
                 loss_armed    <= 1'b0;
                 divide_used   <= divide;
                 lock_run      <= 1'b0;
+                locked_out    <= 1'b0;
                 hold          <= 1'b1;
                 step          <= 2'd0;
                 bit_mask      <= 6'b100000;
@@ -315,12 +313,10 @@ module dahtex_sequencer #(
                                     kvco_step       <= SCALE;
                                 end
 
-                            SCALE:
-                                // wait for the searched band's table entry
-                                if (table_echo == best) begin
-                                    scale_start <= 1'b1;
-                                    kvco_step   <= SCALING;
-                                end
+                            SCALE: begin
+                                scale_start <= 1'b1;
+                                kvco_step   <= SCALING;
+                            end
 
                             SCALING:
                                 if (scale_done) begin
@@ -357,7 +353,8 @@ module dahtex_sequencer #(
                             acquire_timer <= '0;
                             lock_run      <= 1'b0;
                         end else if (locked && lock_run) begin
-                            current <= LOCKED;
+                            current    <= LOCKED;
+                            locked_out <= 1'b1;
                         end
                     end
 
@@ -366,6 +363,7 @@ module dahtex_sequencer #(
                             current       <= ACQUIRE;
                             acquire_timer <= '0;
                             lock_run      <= 1'b0;
+                            locked_out    <= 1'b0;
                             loss_armed    <= 1'b1;
                             loss_timer    <= '0;
                         end

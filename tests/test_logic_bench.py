@@ -109,3 +109,37 @@ def test_steady_divider_edges_follow_ref_and_the_error():
     edges = divider(0, 1e-6)
     assert len(edges) == 249
     assert (edges[-1] - edges[0]) / (len(edges) - 1) == pytest.approx(4.012e-9)
+
+
+def test_crossing_plant_moves_the_corner_to_its_passives():
+    from model.params import corner_parameters
+    corner = corner_parameters("ss")
+    parameters = loop.crossing_parameters("ss-passives-low", ROOT / "tests" / "cases" / "logic_crossing.json")
+    assert parameters.ring.centres_hz[38] == pytest.approx(5.03028e9)
+    assert parameters.ring.gains_hz_per_v[38] == pytest.approx(1.03054e9)
+    assert parameters.resistor_ohms == pytest.approx(3360)
+    assert parameters.c1_farads == pytest.approx(25.6e-12)
+    assert parameters.c2_farads == pytest.approx(0.32e-12)
+    # ss has passives 1.2, so the pump's current grows and the ladder's resistance shrinks by 1.5
+    assert parameters.pump_amps_per_code == pytest.approx(1.5 * corner.pump_amps_per_code)
+    assert parameters.ladder_ohms == pytest.approx(corner.ladder_ohms / 1.5)
+    assert parameters.ladder_volts == corner.ladder_volts
+    assert parameters.temperature_k == corner.temperature_k
+
+
+def test_the_committed_record_gives_the_same_crossing_ring():
+    committed = loop.crossing_parameters("ss-passives-low")
+    written = loop.crossing_parameters("ss-passives-low", ROOT / "tests" / "cases" / "logic_crossing.json")
+    assert list(committed.ring.centres_hz) == list(written.ring.centres_hz)
+
+
+@pytest.mark.parametrize("name", ["logic_crossing_garbled.json", "logic_crossing_no_osc.json", "absent.json",
+                                  "crossings_garbled_run.json"])
+def test_a_crossing_without_a_whole_oscillator_run_fails(name):
+    with pytest.raises(ValueError):
+        loop.crossing_parameters("ss-passives-low", ROOT / "tests" / "cases" / name)
+
+
+def test_an_unknown_crossing_fails():
+    with pytest.raises(ValueError):
+        loop.crossing_parameters("ss-passives-high", ROOT / "tests" / "cases" / "logic_crossing.json")

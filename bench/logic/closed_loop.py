@@ -1,7 +1,11 @@
 """The loop around dahtex_ctrl in cocotb: REF, PCLK, firmware over APB and the model plant."""
 
 import heapq
+import json
 import random
+import tempfile
+from dataclasses import replace
+from pathlib import Path
 
 from cocotb import start_soon
 from cocotb.clock import Clock
@@ -10,7 +14,9 @@ from cocotb.utils import get_sim_time
 
 from model import calibration
 from model.events import Plant
+from model.params import C1_FARADS, C2_FARADS, RESISTOR_OHMS, ROOT, corner_parameters, read_ring
 
+CROSSINGS = ROOT / "doc" / "crossings.json"
 REF_PERIOD_PS = 4000
 HALF_PERIOD_PS = REF_PERIOD_PS // 2
 PCLK_PERIOD_NS = 10
@@ -22,7 +28,7 @@ SETTLE = 0x008
 STATUS = 0x00C
 MEASURE = 0x010
 IRQ_ENABLE = 0x014
-TABLE = 0x100
+TRIM = 0x018
 
 EN = 1 << 0
 START = 1 << 1
@@ -75,6 +81,36 @@ def cycles_of_band(parameters, divide, band):
     return calibration.SEARCH_CYCLES * frequency / (divide * calibration.REFERENCE_HZ)
 
 
+def crossing_parameters(name, record=CROSSINGS):
+    """The plant at a crossing of the crossings record: its oscillator run's ring and passives.
+
+    The crossing keeps its corner's models, supply and temperature, so the pump and ladder are
+    the corner's measured ones with the resistors moved to the crossing's passives. The pump's
+    current is a Vgs over a resistor, so it goes as one over the resistors, and the ladder's
+    resistance follows them.
+    """
+    try:
+        table = json.loads(Path(record).read_text())
+        crossing = next(entry for entry in table["crossings"] if entry["name"] == name)
+        run = next(entry for entry in table["runs"]
+                   if entry["crossing"] == name and entry["job"] == "osc" and not entry["variant"])
+        lines = "".join(f"{key} = {value}\n" for key, value in run["printed"].items())
+        corner = corner_parameters(crossing["corner"])
+        passives = float(crossing["passives"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError, StopIteration) as error:
+        raise ValueError(f"no oscillator run of crossing {name} in {Path(record).name} ({error!r})") from None
+    if not passives > 0:
+        raise ValueError(f"crossing {name}: passives {passives} is not a positive scale")
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"osc-{name}.txt"
+        path.write_text(lines)
+        ring = read_ring(path)
+    resistor_share = RESISTOR_OHMS * passives / corner.resistor_ohms
+    return replace(corner, ring=ring, resistor_ohms=RESISTOR_OHMS * passives, c1_farads=C1_FARADS * passives,
+                   c2_farads=C2_FARADS * passives, pump_amps_per_code=corner.pump_amps_per_code / resistor_share,
+                   ladder_ohms=corner.ladder_ohms * resistor_share)
+
+
 class Loop:
     """REF and DIV for the logic, with DIV from the model plant closed around its outputs.
 
@@ -102,6 +138,9 @@ class Loop:
         self.last_rising = None
         self.search_windows = []
         self.kvco_step = None
+        self.pclk_running = True
+        self.pclk_level = None
+        self.pclk_toggles = 0
 
     # Start-up
 
@@ -135,7 +174,23 @@ class Loop:
 
     def stop(self):
         self.task.cancel()
+        if self.pclk_running:
+            self.clock.stop()
+
+    # PCLK
+
+    def stop_pclk(self):
+        """Gate PCLK low, as an APB fabric does once the firmware is idle."""
         self.clock.stop()
+        self.dut.PCLK.value = 0
+        self.pclk_running = False
+        self.pclk_level = 0
+        self.pclk_toggles = 0
+
+    def resume_pclk(self):
+        self.clock = Clock(self.dut.PCLK, PCLK_PERIOD_NS, "ns")
+        self.clock.start()
+        self.pclk_running = True
 
     # REF
 
@@ -144,6 +199,15 @@ class Loop:
 
     def resume_reference(self):
         self.ref_running = True
+
+    # Ring
+
+    def shift_ring(self, factor):
+        """Every band's centre times factor from now on, as a step of the ring's supply would."""
+        self.plant.parameters = replace(self.parameters, ring=self.parameters.ring.scaled(centre_factor=factor))
+
+    def restore_ring(self):
+        self.plant.parameters = self.parameters
 
     # Time
 
@@ -167,6 +231,14 @@ class Loop:
     def changes(self, name, start_ps=0, stop_ps=None):
         return [(when, value) for when, field, value in self.trace
                 if field == name and when >= start_ps and (stop_ps is None or when <= stop_ps)]
+
+    async def until_locked_pin(self, level, limit_cycles, step_cycles=16):
+        """Wait until the LOCKED pin is at `level`, at most limit_cycles REF periods."""
+        waited = 0
+        while self.controls[8] != level and waited < limit_cycles:
+            await self.cycles(step_cycles)
+            waited += step_cycles
+        return self.controls[8] == level
 
     def entered(self, state, start_ps=0):
         """Times at which the sequencer entered `state` after start_ps."""
@@ -209,16 +281,13 @@ class Loop:
     async def status(self):
         return status_fields(await self.read(STATUS))
 
-    async def write_table(self, table):
-        for band, (code, nominal) in enumerate(table):
-            await self.write(TABLE + 4 * band, code | nominal << 16)
-
-    async def bring_up(self, table, psel, swallow, settle=None):
-        """The firmware's bring-up: table, divider, settle time if given, EN, then START."""
-        await self.write_table(table)
+    async def bring_up(self, psel, swallow, settle=None, trim=None):
+        """The firmware's bring-up: divider, settle time and trim if given, EN, then START."""
         await self.write(DIVIDER, psel | swallow << 4)
         if settle is not None:
             await self.write(SETTLE, settle)
+        if trim is not None:
+            await self.write(TRIM, trim)
         await self.write(CTRL, EN)
         await self.write(CTRL, EN | START)
 
@@ -232,6 +301,10 @@ class Loop:
 
     def _sample(self, just_rose):
         controls = self._read_controls()
+        pclk = int(self.dut.PCLK.value)
+        if pclk != self.pclk_level:
+            self.pclk_level = pclk
+            self.pclk_toggles += 1
         sequencer = self.dut.sequencer
         state = STATES[int(sequencer.current.value)]
         if state != self.state:

@@ -1,22 +1,23 @@
 """Cases of the logic bench: dahtex_ctrl on Verilator, closed around the model plant."""
 
 import functools
-import math
 import json
+import math
 import os
 import time
 from dataclasses import replace
 
 import cocotb
 
-from closed_loop import (CTRL, DIVIDER, EN, LOL_BIT, MANUAL, MEASURE, REF_LOST_BIT, REF_PERIOD_PS, START, STATUS,
-                  CaseFailure, Loop, SteadyDivider, check, cycles_of_band, expected_search, measured_difference)
+from closed_loop import (CTRL, DIVIDER, EN, LOL_BIT, MANUAL, MEASURE, REF_LOST_BIT, REF_PERIOD_PS, START, STATUS, TRIM,
+                          CaseFailure, Loop, SteadyDivider, check, crossing_parameters, cycles_of_band, expected_search,
+                          measured_difference)
 from model import calibration
 from model.events import Ring
 from model.params import corner_parameters
 
 RESULTS = os.environ.get("DAHTEX_LOGIC_RESULTS")
-TABLE = calibration.load_table()
+TRIM_RESET = calibration.load_trim()
 DIVIDER_SETTINGS = {20: (0, 0), 24: (0, 4), 25: (1, 1), 26: (1, 2), 28: (1, 4)}
 
 # Limits in REF cycles
@@ -69,7 +70,7 @@ async def final_status(loop):
 
 def expected_calibration(parameters, divide, settle=calibration.SETTLE_CYCLES):
     band, count = expected_search(parameters, divide)
-    difference, plausible, code = calibration.calibrate(parameters, band, divide, TABLE, settle)
+    difference, plausible, code = calibration.calibrate(parameters, band, divide, TRIM_RESET, settle)
     return {"band": band, "count": count, "difference": difference, "plausible": plausible, "code": code}
 
 
@@ -116,13 +117,12 @@ def check_calibration(loop, parameters, divide, status, settle=calibration.SETTL
     arbitrary phase, and ICP must be exactly the model's scaled code of the logic's difference.
     """
     note = check_search(loop, parameters, divide, status["band"])
-    code, nominal = TABLE[status["band"]]
-    difference, plausible, model_code = calibration.calibrate(parameters, status["band"], divide, TABLE, settle)
+    difference, plausible, model_code = calibration.calibrate(parameters, status["band"], divide, TRIM_RESET, settle)
     check(abs(status["difference"] - difference) <= 1,
           f"count difference {status['difference']} where the model gives {difference}")
-    check(plausible and calibration.plausible(nominal, status["difference"]),
-          f"difference {status['difference']} against the table's {nominal} is not plausible")
-    scaled = calibration.scaled_code(code, nominal, status["difference"])
+    check(plausible and calibration.plausible(TRIM_RESET, status["difference"]),
+          f"difference {status['difference']} with K {TRIM_RESET} is not plausible")
+    scaled = calibration.scaled_code(TRIM_RESET, status["difference"])
     check(status["icp"] == scaled, f"ICP {status['icp']} where the model's arithmetic gives {scaled} "
                                    f"from the logic's difference {status['difference']}")
     if model_code != status["icp"]:
@@ -157,26 +157,24 @@ def check_settle_through_bias(loop):
     return high
 
 
-async def bring_up(dut, parameters, divide, settle=None, limit=BRING_UP_CYCLES, stop=("LOCKED", "FAILED")):
+async def bring_up(dut, parameters, divide, settle=None, limit=BRING_UP_CYCLES, stop=("LOCKED", "FAILED"), trim=None):
     loop = Loop(dut, parameters)
     await loop.start()
     psel, swallow = DIVIDER_SETTINGS[divide]
-    await loop.bring_up(TABLE, psel, swallow, settle)
+    await loop.bring_up(psel, swallow, settle, trim)
     await loop.until_state(stop, limit)
     return loop
 
 
-async def bring_up_to_lock(dut, corner, divide):
-    parameters = corner_parameters(corner)
+async def bring_up_to_lock(dut, corner, divide, parameters=None):
+    parameters = parameters or corner_parameters(corner)
     expected = expected_calibration(parameters, divide)
     loop = await bring_up(dut, parameters, divide)
     status = await final_status(loop)
     if not expected["plausible"]:
-        nominal = TABLE[expected["band"]][1]
         raise CaseFailure(f"ended in {status['state']} (CAL_FAIL {status['cal_fail']}) at band {status['band']}, "
                           f"difference {status['difference']}, because the model's own calibration finds "
-                          f"{expected['difference']} against the table's {nominal} ("
-                          f"{expected['difference'] / nominal:.2f} times), outside 0.6 to 1.6")
+                          f"{expected['difference']}, whose code with K {TRIM_RESET} lies outside 1 to 31")
     check(status["state"] == "LOCKED" and status["locked"],
           f"state {status['state']} with LOCKED {status['locked']} after the bring-up, BAND {status['band']}, "
           f"ICP {status['icp']}, CAL_FAIL {status['cal_fail']}")
@@ -236,6 +234,18 @@ async def bring_up_ff_n28(dut):
     return await bring_up_to_lock(dut, "ff", 28)
 
 
+# Crossing of slow transistors with passives 20% low
+
+@case
+async def bring_up_ss_passives_low_n20(dut):
+    parameters = crossing_parameters("ss-passives-low")
+    typical = expected_calibration(corner_parameters("tt"), 20)
+    expected = expected_calibration(parameters, 20)
+    result = await bring_up_to_lock(dut, "ss", 20, parameters)
+    return (f"{result}; difference {expected['difference'] / typical['difference']:.2f} of tt's "
+            f"{typical['difference']}")
+
+
 # A calibration that can't succeed
 
 @case
@@ -271,16 +281,15 @@ async def kvco_off_nominal_moves_icp(dut):
         status = await final_status(loop)
         check(status["state"] == "LOCKED", f"Kvco times {factor}: state {status['state']}")
         check_calibration(loop, parameters, divide, status)
-        code, table_nominal = TABLE[status["band"]]
-        gain = status["icp"] * status["difference"] / (code * table_nominal)
+        gain = status["icp"] * status["difference"] / TRIM_RESET
         check(abs(gain - 1) <= 0.5 / status["icp"] + 0.01,
-              f"Kvco times {factor}: loop gain {gain:.3f} of the table's after calibration")
+              f"Kvco times {factor}: loop gain {gain:.3f} of the trim's after calibration")
         results.append((factor, status["icp"], gain))
     (high, icp_high, gain_high), (low, icp_low, gain_low) = results
     check(icp_high < nominal["code"] < icp_low,
           f"ICP {icp_high} at Kvco times {high} and {icp_low} at {low}, against {nominal['code']} at nominal")
     return (f"ICP {icp_high} at Kvco times {high} and {icp_low} at {low} (nominal {nominal['code']}), "
-            f"loop gain {gain_high:.3f} and {gain_low:.3f} of the table's")
+            f"loop gain {gain_high:.3f} and {gain_low:.3f} of the trim's")
 
 
 # Lock detector with DIV on REF's edges
@@ -364,6 +373,58 @@ async def ref_stopped_while_locked(dut):
             f"after, relocked {us(loop.entered('LOCKED', resumed)[0] - resumed):.1f} us after REF came back")
 
 
+# PCLK gated after lock
+
+@case
+async def pclk_stopped_through_two_losses(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25)
+    check(loop.state == "LOCKED" and loop.controls[8] == 1, f"state {loop.state}, LOCKED pin {loop.controls[8]}")
+    loop.stop_pclk()
+    await loop.cycles(500)
+
+    # first loss: the ring 20% fast for 100 REF cycles, beyond the control's reach
+    disturbed = loop.now
+    loop.shift_ring(1.2)
+    await loop.cycles(100)
+    loop.restore_ring()
+    check(await loop.until_locked_pin(0, 64), "the LOCKED pin stayed high through the ring's step")
+    check(await loop.until_locked_pin(1, ACQUIRE_CYCLES), "the LOCKED pin did not rise again after the first loss")
+    first = loop.states_after(disturbed)
+    check(first == ["ACQUIRE", "LOCKED"], f"states after the first loss: {', '.join(first)}")
+    first_relock = us(loop.changes("LOCKED", disturbed)[-1][0] - disturbed)
+    await loop.cycles(500)
+
+    # second loss, REF stopped for 1 us
+    stopped = loop.now
+    loop.stop_reference()
+    await loop.cycles(250)
+    loop.resume_reference()
+    resumed = loop.now
+    check(await loop.until_locked_pin(1, BRING_UP_CYCLES), "the LOCKED pin did not rise again after the second loss")
+    second = loop.states_after(stopped)
+    check(second == ["SEARCH", "KVCO", "ACQUIRE", "LOCKED"],
+          f"states after the second loss: {', '.join(second)}")
+    pin = loop.changes("LOCKED", stopped)
+    check([value for _, value in pin] == [0, 1] and pin[1][0] >= loop.entered("LOCKED", resumed)[0],
+          f"the LOCKED pin moved {pin} after REF stopped")
+    check(us(pin[0][0] - stopped) < 0.1, f"the LOCKED pin fell {us(pin[0][0] - stopped):.2f} us after REF stopped")
+    second_relock = us(pin[1][0] - resumed)
+    check(loop.pclk_toggles == 0, f"PCLK moved {loop.pclk_toggles} times while gated")
+
+    # PCLK back: the status caught up and the calibration is the model's
+    loop.resume_pclk()
+    await loop.cycles(64)
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED" and status["locked"] and status["lol"] and status["ref_lost"],
+          f"after PCLK returned: state {status['state']}, LOCKED {status['locked']}, LOL {status['lol']}, "
+          f"REF_LOST {status['ref_lost']}")
+    note, _ = check_calibration(loop, parameters, 25, status)
+    return (f"PCLK gated after lock: the LOCKED pin fell and rose {first_relock:.1f} us after a ring step "
+            f"(ACQUIRE), and {second_relock:.1f} us after a REF stop within 1 ms (SEARCH and KVCO again, "
+            f"BAND {status['band']} and ICP {status['icp']} as the model{note})")
+
+
 # Divider setting
 
 @case
@@ -382,7 +443,6 @@ async def swallow_above_four_stored_as_four(dut):
     # used as 4: S written 7 locks where N = 28 does
     loop = Loop(dut, corner_parameters("tt"))
     await loop.start()
-    await loop.write_table(TABLE)
     await loop.write(DIVIDER, 1 | 7 << 4)
     await loop.write(CTRL, EN)
     await loop.write(CTRL, EN | START)
@@ -487,35 +547,33 @@ async def short_ref_dropout_in_count_restarts_search(dut):
 
 # Count difference out of range
 
-async def implausible_difference(dut, parameters, table):
+async def implausible_difference(dut, parameters, trim=TRIM_RESET):
     loop = Loop(dut, parameters)
     await loop.start()
-    await loop.bring_up(table, *DIVIDER_SETTINGS[25])
+    await loop.bring_up(*DIVIDER_SETTINGS[25], trim=None if trim == TRIM_RESET else trim)
     await loop.until_state(("FAILED", "ACQUIRE", "LOCKED"), BRING_UP_CYCLES)
+    written = await loop.read(TRIM)
+    check(written == trim, f"TRIM reads {written} where {trim} was meant")
     status = await final_status(loop)
     check(status["state"] == "FAILED" and status["cal_fail"],
           f"state {status['state']}, CAL_FAIL {status['cal_fail']}, difference {status['difference']}")
     check(loop.entered("KVCO"), "CAL_FAIL came from the search, not from the Kvco counts")
     check_search(loop, parameters, 25, status["band"])
-    code, nominal = table[status["band"]]
-    difference, plausible, _ = calibration.calibrate(parameters, status["band"], 25, table)
+    difference, plausible, _ = calibration.calibrate(parameters, status["band"], 25, trim)
     check(not plausible and abs(status["difference"] - difference) <= 1,
-          f"difference {status['difference']} where the model gives {difference}, against {nominal}")
+          f"difference {status['difference']} where the model gives {difference}, with K {trim}")
     check(status["icp"] == 16 and not loop.changes("ICP", loop.started + REF_PERIOD_PS),
           f"ICP moved to {status['icp']} in a failed calibration")
     check(not loop.entered("ACQUIRE"), "the loop was released after CAL_FAIL")
-    return status["difference"], nominal
+    return status["difference"], calibration.unclamped_code(trim, difference)
 
 
 @case
-async def table_entry_written_wrong_ends_in_cal_fail(dut):
-    parameters = corner_parameters("tt")
-    band, _ = expected_search(parameters, 25)
-    table = list(TABLE)
-    code, nominal = table[band]
-    table[band] = (code, 2 * nominal)
-    difference, nominal = await implausible_difference(dut, parameters, table)
-    return f"band {band} entry written with nominal {nominal}: difference {difference} gives CAL_FAIL, ICP untouched"
+async def trim_written_wrong_ends_in_cal_fail(dut):
+    # K far too small, so that the code rounds to 0
+    trim = 150
+    difference, code = await implausible_difference(dut, corner_parameters("tt"), trim)
+    return f"K written as {trim}: difference {difference} gives code {code}, CAL_FAIL with ICP untouched"
 
 
 @case
@@ -524,9 +582,18 @@ async def kvco_far_off_ends_in_cal_fail(dut):
     lines = []
     for factor in (0.5, 1.8):
         parameters = replace(typical, ring=typical.ring.scaled(gain_factor=factor))
-        difference, nominal = await implausible_difference(dut, parameters, TABLE)
-        lines.append(f"Kvco times {factor}: difference {difference} against {nominal}")
+        difference, code = await implausible_difference(dut, parameters)
+        lines.append(f"Kvco times {factor}: difference {difference}, code {code}")
     return ", ".join(lines) + ", each CAL_FAIL with ICP untouched"
+
+
+@case
+async def kvco_beyond_code_range_ends_in_cal_fail(dut):
+    # a tenth of typical Kvco asks for a code far above 31
+    typical = corner_parameters("tt")
+    parameters = replace(typical, ring=typical.ring.scaled(gain_factor=0.1))
+    difference, code = await implausible_difference(dut, parameters)
+    return f"Kvco times 0.1: difference {difference} asks for code {code}, CAL_FAIL with ICP untouched"
 
 
 # Target beyond the band's reach
@@ -640,10 +707,9 @@ async def kvco_count_before_ladder_settles(dut):
     # The ring sees about 72% of a ladder step at once, and each 4096-cycle count averages
     # the rest of the settling, so the early counts cost the model's tail below. ICP must
     # hold while that tail stays under half the way to ICP's rounding edge.
-    code, nominal = TABLE[settled["band"]]
-    edge = code * nominal / (settled["icp"] + 0.5)
-    model_short = calibration.calibrate(parameters, settled["band"], 25, TABLE, short_settle)[0]
-    model_settled = calibration.calibrate(parameters, settled["band"], 25, TABLE)[0]
+    edge = TRIM_RESET / (settled["icp"] + 0.5)
+    model_short = calibration.calibrate(parameters, settled["band"], 25, TRIM_RESET, short_settle)[0]
+    model_settled = calibration.calibrate(parameters, settled["band"], 25, TRIM_RESET)[0]
     tail = model_settled - model_short
     check(0 <= tail and 2 * tail < model_settled - edge,
           f"the model loses {tail} counts of {model_settled} when counting {short_settle} cycles after each step, "

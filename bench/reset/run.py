@@ -35,7 +35,8 @@ def build(sources, folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
     image.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset", str(TESTBENCH)] + [str(s) for s in sources]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", "tb_reset", str(TESTBENCH)]
+    command += [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     if result.returncode != 0 or not image.exists():
         raise ResetTestError(f"the build failed:\n{result.stdout}{result.stderr}")

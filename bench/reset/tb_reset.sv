@@ -90,7 +90,7 @@ module tb_reset;
         read_and_check(12'h00c, "reading STATUS");
         read_and_check(12'h010, "reading MEASURE");
         read_and_check(12'h014, "reading IRQ_ENABLE");
-        read_and_check(12'h180, "reading TABLE[32]");
+        read_and_check(12'h018, "reading TRIM");
         read_and_check(12'h7f0, "reading an unmapped address");
         #100 check_outputs("at the end");
 
