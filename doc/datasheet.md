@@ -77,22 +77,24 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 | 0x010 | MEASURE | 15:0 | Kvco count difference, two's complement | RO | 0 |
 | | | 25:16 | count of the chosen band over 256 cycles (1023 at most) | RO | 0 |
 | 0x014 | IRQ_ENABLE | 4:1 | enables for STATUS bits 4:1 | RW | 0 |
-| 0x100 + 4·b | TABLE[b] | 4:0 | pump code of band b | RW | 0 |
-| | | 27:16 | nominal count difference of band b, over 4096 cycles at N = 25 | RW | 0 |
+| 0x018 | TRIM | 12:0 | K, the pump code times the Kvco count difference | RW | 4266 |
 
 The states read in STATUS are OFF (0), BIAS (1), SEARCH (2), KVCO (3), ACQUIRE (4), LOCKED (5) and FAILED (6). How each is left is described in the control logic's design notes (`doc/logic.md`).
 
+The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter, and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
+
 ## Bring-up
 
-The current table resets to zero, which fails any calibration, so firmware must write it before starting. A bring-up is:
+Every register resets to a working value, so a bring-up at 6.25 GHz (N = 25) with this design's loop filter needs no writes but EN and START. A bring-up is:
 
 1. Hold PRESETn low until PCLK and REF run, then release it. Every output is known during and after reset, even with REF or DIV still.
-2. Write the 64 entries TABLE[0] to TABLE[63] from the table below.
-3. Write DIVIDER with the divide ratio (for 6.25 GHz, N = 25: PSEL = 1, S = 1, which is the reset value).
-4. Write SETTLE only if the loop filter differs from this design's (300 REF cycles is at least 6 R·C1 at the slowest passives).
-5. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 1024 REF cycles (4.1 us).
-6. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench (RTL around the model) the bring-ups lock 58 to 59 us after reset.
-7. Poll STATUS until LOCKED (bit 0) or CAL_FAIL (bit 4) is set, or enable them as interrupts in IRQ_ENABLE. Read BAND, ICP and MEASURE for the record.
+2. Write DIVIDER with the divide ratio, unless it is N = 25 (PSEL = 1, S = 1, the reset value).
+3. Write SETTLE only if the loop filter differs from this design's (300 REF cycles is at least 6 R·C1 at the slowest passives), and TRIM only to move the loop bandwidth or for another filter.
+4. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 1024 REF cycles (4.1 us).
+5. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench on revision 7abe8b6 (RTL around the model) the bring-ups lock 56 to 57 us after reset.
+6. Poll STATUS until LOCKED (bit 0) or CAL_FAIL (bit 4) is set, or enable them as interrupts in IRQ_ENABLE, or watch the LOCKED pin. Read BAND, ICP and MEASURE for the record.
+
+PCLK may be gated once the loop is locked. The sequencer keeps its own copy of every setting, so it relocks after a loss of lock or a lost reference, and searches again after a second loss within 1 ms, with PCLK stopped. The LOCKED pin follows it, and STATUS catches up when PCLK runs again.
 
 A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.
 

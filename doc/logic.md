@@ -2,6 +2,8 @@
 
 The control logic (`rtl/`, top module `dahtex_ctrl`) starts the PLL, picks the band, sets the pump current from a measured Kvco and watches lock. It has three clock domains. The registers sit on an APB target clocked by PCLK. The sequencer and the lock detector run on REF. A Gray counter of DIV edges and a reference watchdog run on DIV. PRESETn resets every domain at once, and each domain leaves reset on its own clock, so every output is known after reset even with REF or DIV still. Words cross between domains only through toggle handshakes (`dahtex_bundle`), apart from the DIV count, which is read in Gray code.
 
+Everything the sequencer reads lives in the REF domain. The configuration and the pump-code trim K are copied there by one handshake whenever a register changes, and the REF side keeps the last word it took, so a firmware that gates PCLK after bring-up leaves calibration, relock and the LOCKED pin working. Status goes the other way to the APB domain's own copy, which catches up once PCLK runs again.
+
 ## Ports
 
 | Port | Direction | Domain | Meaning |
@@ -13,7 +15,7 @@ The control logic (`rtl/`, top module `dahtex_ctrl`) starts the PLL, picks the b
 | DIV | in | | divided ring clock |
 | EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the bias, pump and ring (HOLD also from the watchdog) |
 | PSEL_DIV, S[2:0] | out | REF | divider setting, N = 4(5 + PSEL_DIV) + S |
-| LOCKED | out | PCLK | the STATUS register's LOCKED bit |
+| LOCKED | out | REF | the sequencer is in LOCKED, and no reference loss is waiting for the sequencer (also from DIV) |
 | IRQ | out | PCLK | any enabled sticky or calibration status bit |
 
 ## Sequencer
@@ -32,11 +34,11 @@ BIAS keeps SETTLE high for 1024 REF cycles (4.1 us) to bypass the floor filter's
 
 The search starts at band 32 and decides one bit per step, from bit 5 down. Each step waits 64 REF cycles for the ring to settle and then counts DIV over 256 REF cycles. A count above 256 means that the ring is too fast, so the bit is kept and a slower band (a higher code) is tried below it. The result and its neighbours are then counted again, and the one nearest 256 is taken, with ties going to the lower code. When even that count is more than 13 from 256, the search ends in CAL_FAIL.
 
-KVCO holds the control at STEP 1, waits the settle time (SETTLE register, 300 REF cycles after reset) and counts DIV over 4096 REF cycles. It does the same at STEP 2. The difference of the two counts is Kvco/N in counts. It must be within 0.6 to 1.6 times the band's nominal difference from the current table, checked as 5·measured ≥ 3·nominal and 5·measured ≤ 8·nominal before anything is divided, or the calibration ends in CAL_FAIL. A difference of zero or below also fails. Otherwise the pump code is the table's code scaled by nominal/measured, rounded half up and clamped to 1..31:
+KVCO holds the control at STEP 1, waits the settle time (SETTLE register, 300 REF cycles after reset) and counts DIV over 4096 REF cycles. It does the same at STEP 2. The difference of the two counts is Kvco/N in counts. The pump code is the trim K (TRIM register) over that difference, rounded half up:
 
-    ICP = (2·code·nominal + measured) div (2·measured)
+    ICP = (2·K + measured) div (2·measured)
 
-For example, a table entry of (16, 256) with a measured difference of 302 (Kvco 18% high) gives (8192 + 302) div 604 = 14. The control is then returned to STEP 0 and settled again for the settle time before HOLD is released. The new ICP reaches the pump only at that release, so a calibration that is restarted never leaves a wrong code behind. The search and this arithmetic are exactly those of the calibration model, and the logic bench compares them.
+The quotient is found one bit a cycle by a restoring division, from 32 down to 1. A difference of zero or below, or a quotient outside 1 to 31, is one that the pump's codes cannot correct, and the calibration then ends in CAL_FAIL. Any other difference is used as it is, so the clamp to 1..31 of the model never acts in the logic. With the reset K of 4266, the model's typical ring at N = 25 gives a difference of 338 and (8532 + 338) div 676 = 13. A ring whose Kvco is 18% high gives about 399 and code 11, and the ring at the crossing of slow transistors with passives 20% low gives 174 at N = 20 and code 25. The control is then returned to STEP 0 and settled again for the settle time before HOLD is released. The new ICP reaches the pump only at that release, so a calibration that is restarted never leaves a wrong code behind. The search and this arithmetic are exactly those of the calibration model, and the logic bench compares them.
 
 A change of the stored N (not a rewrite of the same N) in automatic mode, from any state after BIAS, holds the loop and starts the search again. The comparison is on N itself, so PSEL 0 with S 4 and PSEL 1 with S 0 are the same N = 24. A reference loss during SEARCH or KVCO restarts the search as soon as REF is back, and START restarts it from any state after BIAS. In manual mode BAND and ICP follow the CTRL register, and the sequencer goes from BIAS (or any restart) straight to ACQUIRE.
 
@@ -46,20 +48,22 @@ DIV drives a 16-bit Gray counter in its own domain. REF samples it on its fallin
 
 Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays exactly at its value where the four began. The running sum is DIV's phase against REF in whole cycles, and in lock it never moves, because the count is read 2 ns from every DIV edge. A steady frequency error above 1/1024 (0.098%) always slips a whole cycle within the four windows, so a loop whose control has clipped just short of the target is never declared locked and ACQUIRE times out. A smaller error can still qualify at some starting phases, and it then loses lock once the phase has moved by 2 (within 16 us at 0.05%), so either the ACQUIRE time-out or the second-loss rule sends it to SEARCH. Once locked, a window off by 2 or more, or the phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked on every REF cycle rather than at the end of each window, so that a 0.3% frequency error is caught within 2.7 us.
 
-The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED bit falls, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO).
+The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED pin and bit fall, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO). The REF domain answers each loss with a toggle back to the watchdog, and the LOCKED pin is held low until that answer arrives, because the sequencer still reads LOCKED for the two REF cycles that its synchroniser takes after REF returns.
 
 ## Registers
 
-The register map is in the datasheet (`doc/datasheet.md`, section Registers). The reset divider setting is N = 25. The table resets to zero, which fails any calibration, so firmware must write it before START. A bring-up writes the 64 table entries, DIVIDER, SETTLE if it differs from 300, then CTRL with EN and then with EN and START, and polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
+The register map is in the datasheet (`doc/datasheet.md`, section Registers). The reset divider setting is N = 25, and TRIM resets to K = 4266, so a bring-up at N = 25 with this design's loop needs no writes but CTRL with EN and then with EN and START. Otherwise it writes DIVIDER, SETTLE if it differs from 300 and TRIM if K differs, before EN, and then polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
+
+The code times the difference stays near K whatever the band, N and corner, and that product sets Icp·Kvco/N, the loop gain. K is therefore chosen once for the loop filter: `python3 -m model.trim` (`make trim`) takes the typical corner's measured pump slope and ladder steps and finds the whole K that puts the model's bandwidth at 11.31 MHz, the geometric middle of the specification's 8 to 16 MHz, and writes it to `rtl/dahtex_trim.svh`, which the RTL includes as TRIM_RESET. The bandwidth goes nearly in proportion to K. In the model's loop at tt (`model/trim.py`), K of 3413 and 5119 (20% less and more) give 8.89 and 13.99 MHz. A filter of other values needs its own K, written to TRIM before START.
 
 ## Benches
 
 | Bench | Command | Result |
 |---|---|---|
-| lint | `verilator --lint-only -Wall rtl/*.sv` | no warnings |
+| lint | `verilator --lint-only -Wall -Irtl rtl/*.sv` | no warnings |
 | reset | `python3 bench/reset/run.py` | `unknown_outputs = 0` |
 | logic | `python3 bench/logic/run.py` | one line a case, then `failures = N` |
 
 The reset test runs `dahtex_ctrl` in Icarus with REF running, held low and held high, and DIV still. It checks every output bit for X and Z during reset, after release and while reading each register.
 
-The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
+The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. One plant is the crossing of slow transistors with passives 20% low, with the ring of its oscillator run in the crossings record (`doc/crossings.json`) and the ss pump and ladder moved to its resistors. In one case PCLK is gated after lock, and the bench then steps the ring's centres by 20% for 100 REF cycles and later stops REF for 1 us, watching only the LOCKED pin and the sequencer's state until both losses have relocked. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
