@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -13,11 +14,9 @@ from bench import osc  # noqa: E402
 from bench import measure, spice  # noqa: E402
 from model import calibration  # noqa: E402
 
-SOLVER_OPTIONS = spice.SOLVER_OPTIONS
-SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"
-SLOPE_PARAMETERS = ".param offset=20e-12 vdiff=0 code=16"
+BENCH = spice.ROOT / "bench"
+SLOPE_DECK = BENCH / "cp_slope.sp"
 SLOPE_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12)
-LADDER_PROBE_AMPS = 1e-6
 STEPS = (0, 1, 2)
 
 
@@ -40,6 +39,48 @@ def icp_levels(code):
     if not (isinstance(code, int) and 1 <= code <= 31):
         raise ValueError(f"ICP code must be an integer from 1 to 31, got {code!r}")
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+
+
+# Plain decks
+
+def read_deck(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+
+
+def parameter_text(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"parameter value {value!r} is not a finite number")
+    return str(value) if isinstance(value, int) else f"{value:.6e}"
+
+
+def with_parameters(text, **values):
+    """A deck's text with each named .param set to a value, or ValueError unless the deck sets it exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(name)}=(\S+)")
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise ValueError(f"the deck sets .param {name} {len(found)} times, once expected")
+        text = pattern.sub(lambda match: f"{match.group(1)}{name}={parameter_text(value)}", text, count=1)
+    return text
+
+
+def with_control(text, lines):
+    """A deck's text with its .control block's lines replaced, or ValueError when it has no single such block."""
+    found = re.findall(r"(?ms)^\.control\n.*?^\.endc\n", text)
+    if len(found) != 1:
+        raise ValueError(f"the deck has {len(found)} .control blocks, one expected")
+    return text.replace(found[0], "\n".join([".control", *lines, ".endc"]) + "\n")
+
+
+def run_deck(deck, corner, folder, run_name, minutes=5, control=None, **parameters):
+    """Run a deck (a path, or a file name under bench/) at a corner with parameters set, in folder. Returns the log."""
+    text = with_parameters(read_deck(deck if isinstance(deck, Path) else BENCH / deck), **parameters)
+    if control is not None:
+        text = with_control(text, control)
+    return spice.run(spice.deck_with_setup(text, corner), folder, run_name, minutes=minutes)
 
 
 # Ring frequency
@@ -71,43 +112,6 @@ def search(corner, divide, folder):
 
 # Hold ladder
 
-LADDER_DECK = """* Dahtex hold ladder at STEP {step}
-{header}{netlist}{options}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vhold hold 0 {{vdd}}
-vstep0 step0 0 {step0}
-vstep1 step1 0 {step1}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
-xlpf outp outn vdd 0 dahtex_lpf
-iprobep 0 outp 0
-iproben 0 outn 0
-.control
-op
-let held = v(outp) - v(outn)
-let positive = v(outp)
-echo ladder_v = $&held
-set held = "$&held"
-set positive = "$&positive"
-alter iprobep dc = {probe}
-alter iproben dc = -{probe}
-op
-let differential = (v(outp) - v(outn) - $held) / {probe} / 2
-echo ladder_ohms = $&differential
-alter iproben dc = 0
-op
-let single = (v(outp) - $positive) / {probe}
-echo ladder_single_ohms = $&single
-.endc
-.end
-"""
-
-
 def ladder(corner, folder):
     """Held control at STEP 0, 1 and 2 in V, and the ladder's source resistance a side in ohms.
 
@@ -115,15 +119,11 @@ def ladder(corner, folder):
     filter sees while the control moves differentially. single_ohms is OUTP's own resistance
     with OUTN left on its tap. Both are the largest of the three steps, which settles slowest.
     """
+    found = spice.values(run_deck("cp_ladder.sp", corner, Path(folder) / "ladder", "ladder"))
     volts, ohms, single = {}, {}, {}
     for step in STEPS:
-        deck = LADDER_DECK.format(step=step, header=spice.header(corner), netlist=spice.netlist(["bias", "cp", "lpf"]),
-                                  options=SOLVER_OPTIONS, step0="{vdd}" if step == 1 else "0",
-                                  step1="{vdd}" if step == 2 else "0", icp=icp_levels(16), probe=LADDER_PROBE_AMPS)
-        name = f"ladder{step}"
-        log = spice.run(deck, Path(folder) / "ladder" / name, name, minutes=5)
         volts[step], ohms[step], single[step] = required(
-            spice.values(log), ["ladder_v", "ladder_ohms", "ladder_single_ohms"], name)
+            found, [f"ladder_v_{step}", f"ladder_ohms_{step}", f"ladder_single_ohms_{step}"], "ladder")
     return {"volts": volts, "ohms_by_step": ohms, "single_ohms_by_step": single, "ohms": max(ohms.values()),
             "single_ohms": max(single.values())}
 
@@ -148,35 +148,15 @@ def kvco(corner, band, steps, folder):
 
 # Loop filter
 
-FILTER_DECK = """* Dahtex loop filter values
-{header}{netlist}
-vdd vdd 0 {{vdd}}
-xlpf p n vdd 0 dahtex_lpf
-rloadp p 0 1k
-rloadn n 0 1k
-.control
-op
-{prints}
-.endc
-.end
-"""
-
-FILTER_INSTANCES = {"resistor": ("r", "r1", "resistance"), "c1": ("c", "c1", "capacitance"),
-                    "c2": ("c", "c2", "capacitance")}
+FILTER_NAMES = ("resistor", "c1", "c2")
 
 
 def filter_values(corner, folder):
     """(R, C1, C2) of each side in ohm and F, as ngspice holds them after the corner's scaling."""
-    prints = []
-    for side in "pn":
-        for name, (kind, instance, quantity) in FILTER_INSTANCES.items():
-            prints += [f"let {name}_{side} = @{kind}.xlpf.{instance}{side}[{quantity}]", f"echo {name}_{side} = $&{name}_{side}"]
-    deck = FILTER_DECK.format(header=spice.header(corner), netlist=spice.netlist(["lpf"]), prints="\n".join(prints))
-    log = spice.run(deck, Path(folder) / "filter", "filter", minutes=2)
-    found = spice.values(log)
+    found = spice.values(run_deck("lpf_values.sp", corner, Path(folder) / "filter", "filter", minutes=2))
     sides = {}
     for side in "pn":
-        values = required(found, [f"{name}_{side}" for name in FILTER_INSTANCES], "filter")
+        values = required(found, [f"{name}_{side}" for name in FILTER_NAMES], "filter")
         if not all(value > 0 for value in values):
             raise spice.SimulationError(f"filter side {side}: values {values} must be positive")
         sides[side] = tuple(values)
@@ -185,14 +165,8 @@ def filter_values(corner, folder):
 
 # Pump charge slope
 
-def slope_deck(text, offset, vdiff, code):
-    """cp_slope.sp with its parameter line set, or ValueError when the deck lacks that line."""
-    lines = text.split("\n")
-    if len(lines) < 2 or lines[1].strip() != SLOPE_PARAMETERS:
-        raise ValueError(f"the slope deck's second line must be {SLOPE_PARAMETERS!r}, found {lines[1] if len(lines) > 1 else ''!r}")
-    icp_levels(code)
-    lines[1] = f".param offset={offset:.6e} vdiff={vdiff:.6f} code={code}"
-    return "\n".join(lines)
+# the deck's window and step
+SLOPE_SETTINGS = {"settled": 2, "cycles": 4, "step": 1e-12}
 
 
 def charge_fit(offsets, charges):
@@ -209,40 +183,12 @@ def charge_fit(offsets, charges):
     return float(slope), float(intercept)
 
 
-PUMP_DECK = """* Dahtex pump current
-{header}{netlist}{options}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vup up 0 {{{up}*vdd}}
-vupb upb 0 {{{upb}*vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-voutp outp 0 {positive:.4f}
-voutn outn 0 {negative:.4f}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} 0 0 0 ibcp vdd 0 dahtex_cp
-.control
-op
-print (i(voutp)-i(voutn))/2
-.endc
-.end
-"""
-
-
 def pump_current(corner, code, vdiff, folder):
     """Differential current of one source pair with UP held, less the idle current, in A."""
-    vdd = spice.corners()[corner]["vdd"]
-    icp = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
-    results = []
-    for up in (1, 0):
-        text = PUMP_DECK.format(header=spice.header(corner), netlist=spice.netlist(["bias", "cp"]), options=SOLVER_OPTIONS, up=up, upb=1 - up,
-                                positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, icp=icp)
-        log = spice.run(text, folder / "pump", f"pump_up{up}_code{code}", minutes=5)
-        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("(i(voutp)-i(voutn))/2")]
-        if len(found) != 1:
-            raise spice.SimulationError(f"pump current at code {code}: no result in the log")
-        results.append(float(found[0]))
-    current = results[0] - results[1]
+    icp_levels(code)
+    name = f"pump_code{code}"
+    log = run_deck("cp_up_current.sp", corner, Path(folder) / "pump", name, code=code, vdiff=float(vdiff))
+    (current,) = required(spice.values(log), ["up_current_a"], f"pump current at code {code}")
     if current <= 0:
         raise spice.SimulationError(f"pump current at code {code} is {current * 1e6:.2f} uA: UP must charge OUTP")
     return current
@@ -250,16 +196,13 @@ def pump_current(corner, code, vdiff, folder):
 
 def charge_slope(corner, code, vdiff, folder):
     """The pump's charge slope against the REF to DIV offset, its DC current and its overlap."""
-    try:
-        text = SLOPE_DECK.read_text()
-    except OSError as error:
-        raise ValueError(f"{SLOPE_DECK}: cannot read ({error})") from None
+    icp_levels(code)
     base = Path(folder) / "slope"
     charges, overlaps = [], []
     for offset in SLOPE_OFFSETS:
         name = f"slope_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:03.0f}ps"
-        deck = spice.deck_with_setup(slope_deck(text, offset, vdiff, code), corner)
-        log = spice.run(deck, base / name, name, minutes=10)
+        log = run_deck(SLOPE_DECK, corner, base / name, name, minutes=10, offset=offset, vdiff=float(vdiff),
+                       code=code, **SLOPE_SETTINGS)
         charge, overlap = required(spice.values(log), ["charge_fc", "overlap_ps"], name)
         charges.append(charge * 1e-15)
         overlaps.append(overlap * 1e-12)
@@ -361,60 +304,17 @@ def kick_schedule(period):
     return kicks
 
 
-def kick_source(node, times):
-    rise, flat, fall = KICK_EDGES
-    peak = KICK_COULOMBS / (flat + (rise + fall) / 2)
-    points = ["0 0"]
-    for centre in times:
-        start = centre - flat / 2 - rise
-        points += [f"{start:.6e} 0", f"{start + rise:.6e} {peak:.6e}", f"{start + rise + flat:.6e} {peak:.6e}",
-                   f"{start + rise + flat + fall:.6e} 0"]
-    return f"ikick_{node.lower()} 0 {RING_NODES[node][0]} pwl({' '.join(points)})"
-
-
-def ring_circuit(corner, band, vdiff):
-    """The oscillator bench's circuit with a 0 V source in IRING, at fixed band levels."""
-    vdd = corner_vdd(corner)
-    levels = "\n".join(f"vband{bit} BAND{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(6))
-    body = osc.CIRCUIT.format(half=vdiff / 2, band_sources=levels, kick=0.4)
-    if body.count("xring IRING ") != 1:
-        raise ValueError("the oscillator circuit has no single 'xring IRING' instance to sense")
-    return body.replace("xring IRING ", "xring IRINGSENSE ") + "vsense IRING IRINGSENSE 0\n"
-
-
 def ring_transient(corner, band, vdiff, folder):
     """Run the kicked ring once. Returns (time axis, {name: wave}, kicks)."""
     period = 1 / ring_frequency(corner, band, vdiff, folder)
     kicks = kick_schedule(period)
-    sources = [kick_source(node, [centre for name, centre in kicks if name == node]) for node in RING_NODES]
-    step = period / STEPS_PER_CYCLE
-    stop = kicks[-1][1] + (KICK_SPACING_CYCLES + 1) * period
     names = ["RINGOUT", "R2", "R3", "iring", "ring_current", "supply_current"]
-    vectors = "v(ringout) v(xring.r2) v(xring.r3) v(iring) i(vsense) i(vring)"
-    deck = (f"* Dahtex ring kicks\n{spice.header(corner)}{spice.netlist(['bias', 'v2i', 'ring', 'outbuf'])}"
-            f"{ring_circuit(corner, band, vdiff)}" + "\n".join(sources) +
-            f"\n.tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
-            f".control\nset wr_singlescale\nrun\nwrdata kicks.txt {vectors}\n.endc\n.end\n")
     run_folder = Path(folder) / "isf" / f"band{band:02d}"
-    spice.run(deck, run_folder, "kicks", minutes=15)
+    run_deck("ring_kicks.sp", corner, run_folder, "kicks", minutes=15, band=int(band), vdiff=float(vdiff), period=period,
+             kicks=KICKS_PER_NODE, spacing=KICK_SPACING_CYCLES, warmup=WARM_UP_CYCLES, points=STEPS_PER_CYCLE,
+             charge=KICK_COULOMBS)
     axis, waves = measure.read_wrdata(run_folder / "kicks.txt", len(names))
     return axis, dict(zip(names, waves)), kicks
-
-
-STAGE_NOISE_DECK = """* Dahtex ring stage noise at points of the cycle
-{header}{netlist}
-vdd vdd 0 {{vdd}}
-{bands}
-vin in 0 dc 0 ac 1
-vout out 0 dc 0
-viring iring 0 dc 0
-xstage in out iring BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 vdd 0 dahtex_ring_stage
-hsense sense 0 vout 1
-.control
-{runs}
-.endc
-.end
-"""
 
 
 def noise_sweep():
@@ -445,17 +345,13 @@ def read_spectrum(path):
 
 def stage_noise(corner, band, points, folder):
     """Output noise current density (A^2/Hz) of one ring stage held at each (input, output, IRING) point."""
-    vdd = corner_vdd(corner)
-    levels = "\n".join(f"vband{bit} BAND{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(6))
     runs = []
     for index, (vin, vout, viring) in enumerate(points):
         runs += [f"alter vin dc = {vin:.6f}", f"alter vout dc = {vout:.6f}", f"alter viring dc = {viring:.6f}",
                  f"noise v(sense) vin {noise_sweep()}", "setplot previous", f"wrdata point{index}.txt onoise_spectrum",
                  "destroy all"]
-    deck = STAGE_NOISE_DECK.format(header=spice.header(corner), netlist=spice.netlist(["ring"]), bands=levels,
-                                   runs="\n".join(runs))
     run_folder = Path(folder)
-    spice.run(deck, run_folder, "stage_noise", minutes=5)
+    run_deck("ring_stage_noise.sp", corner, run_folder, "stage_noise", control=runs, band=int(band))
     spectra = [read_spectrum(run_folder / f"point{index}.txt") for index in range(len(points))]
     frequency = spectra[0][0]
     if any(spectrum[0].size != frequency.size or not np.allclose(spectrum[0], frequency) for spectrum in spectra):
@@ -468,6 +364,13 @@ def rising_edges(axis, wave, window):
     inside = (axis >= start) & (axis <= stop)
     level = (wave[inside].max() + wave[inside].min()) / 2
     return measure.crossings(axis, wave, level, "rise"), level
+
+
+def quiet_mean(axis, wave, quiet):
+    window = (axis >= quiet[0]) & (axis <= quiet[1])
+    if window.sum() < 2:
+        raise ValueError(f"no samples between {quiet[0]:.4g} and {quiet[1]:.4g} s")
+    return float(np.trapezoid(wave[window], axis[window]) / np.ptp(axis[window]))
 
 
 def ring_isf(corner, band, vdiff, folder):
@@ -520,9 +423,9 @@ def ring_isf(corner, band, vdiff, folder):
         nodes[node].update(noise_hz=frequency, noise_a2_per_hz=psd, white_a2_per_hz=np.array([part[0] for part in parts]),
                            flicker_a2=np.array([part[1] for part in parts]))
 
-    window = (axis >= quiet[0]) & (axis <= quiet[1])
-    ring_current = float(np.trapezoid(waves["ring_current"][window], axis[window]) / np.ptp(axis[window]))
-    supply_current = -float(np.trapezoid(waves["supply_current"][window], axis[window]) / np.ptp(axis[window]))
+    ring_current = quiet_mean(axis, waves["ring_current"], quiet)
+    supply_current = -quiet_mean(axis, waves["supply_current"], quiet)
+    _operating_points[operating_key(corner, band, vdiff)] = (quiet_mean(axis, waves["iring"], quiet), ring_current)
     rows = {key: np.array([nodes[node][key] for node in RING_NODES]) for key in ("isf_rad_per_c", "white_a2_per_hz", "flicker_a2")}
     return {"frequency_hz": 1 / undisturbed, "ring_current_a": ring_current, "ring_power_w": ring_current * vdd,
             "supply_power_w": supply_current * vdd, "kick_c": KICK_COULOMBS, "kicks": len(kicks),
@@ -540,53 +443,34 @@ def read_noise(folder, files):
     return spectra
 
 
-def noise_run(corner, blocks_used, body, control, folder, name):
-    deck = (f"* Dahtex {name.replace('_', ' ')}\n{spice.header(corner)}{spice.netlist(blocks_used)}{body}\n"
-            f".control\n{control}\n.endc\n.end\n")
-    return spice.run(deck, folder, name, minutes=5)
-
-
-def noise_to_file(output, source, stem, sweep=None):
-    return f"noise {output} {source} {sweep or noise_sweep()}\nsetplot previous\nwrdata {stem}.txt onoise_spectrum\ndestroy all"
-
-
 _operating_points = {}
+OPERATING_STEPS_PER_CYCLE = 50
+
+
+def operating_key(corner, band, vdiff):
+    return corner, int(band), round(float(vdiff), 9)
 
 
 def ring_operating_point(corner, band, vdiff, folder):
-    """Mean IRING voltage and ring current of the running ring, from a short transient."""
-    key = (corner, int(band), round(float(vdiff), 9))
+    """Mean IRING voltage and ring current of the running ring over the quiet cycles before the first kick.
+
+    ring_isf leaves them from its own run. Otherwise the kick deck runs without charge at
+    OPERATING_STEPS_PER_CYCLE.
+    """
+    key = operating_key(corner, band, vdiff)
     if key not in _operating_points:
         period = 1 / ring_frequency(corner, band, vdiff, folder)
-        start, stop = 20 * period, 30 * period
-        deck = (f"* Dahtex ring operating point\n{spice.header(corner)}{spice.netlist(['bias', 'v2i', 'ring', 'outbuf'])}"
-                f"{ring_circuit(corner, band, vdiff)}.tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e}\n"
-                f".control\nrun\nmeas tran iring_v avg v(iring) from={start:.4e} to={stop:.4e}\n"
-                f"meas tran iring_a avg i(vsense) from={start:.4e} to={stop:.4e}\n.endc\n.end\n")
         run_folder = Path(folder) / "ring" / f"operating_band{band:02d}_{vdiff * 1e3:+09.4f}mv"
-        log = spice.run(deck, run_folder, "operating", minutes=5)
-        volts, amps = required(spice.values(log), ["iring_v", "iring_a"], "ring operating point")
-        if not (0 < volts < corner_vdd(corner) and amps > 0):
-            raise spice.SimulationError(f"ring operating point {volts:.4f} V, {amps * 1e6:.2f} uA is not plausible")
-        _operating_points[key] = (volts, amps)
-    return _operating_points[key]
+        run_deck("ring_kicks.sp", corner, run_folder, "operating", band=int(band), vdiff=float(vdiff), period=period,
+                 kicks=1, spacing=KICK_SPACING_CYCLES, warmup=WARM_UP_CYCLES, points=OPERATING_STEPS_PER_CYCLE, charge=0.0)
+        axis, waves = measure.read_wrdata(run_folder / "kicks.txt", 6)
+        quiet = ((WARM_UP_CYCLES - 6) * period, WARM_UP_CYCLES * period)
+        _operating_points[key] = (quiet_mean(axis, waves[3], quiet), quiet_mean(axis, waves[4], quiet))
+    volts, amps = _operating_points[key]
+    if not (0 < volts < corner_vdd(corner) and amps > 0):
+        raise spice.SimulationError(f"ring operating point {volts:.4f} V, {amps * 1e6:.2f} uA is not plausible")
+    return volts, amps
 
-
-V2I_NOISE = """vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vcp vcp 0 dc {positive:.6f} ac 1
-vcn vcn 0 dc {negative:.6f}
-viring iring 0 dc {iring:.6f}
-hsense sense 0 viring 1
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
-Npump ibcp ibcp 0 0 nmos_lvt l=20n nfin=2
-Cw_ibcp ibcp 0 {{cwire}}
-Cw_pfloor pfloor 0 {{cwire}}
-Cw_pceil pceil 0 {{cwire}}
-Cw_nceil nceil 0 {{cwire}}
-Cw_iring iring 0 {{cwire}}
-{options}"""
 
 V2I_STEP = 0.05
 
@@ -607,17 +491,9 @@ def v2i_noise(corner, vdiff, folder, band):
     IRING is held at the running ring's mean voltage by a 0 V source, whose current is the
     noise. K_I is the ring's frequency change over the V2I's current change for vdiff +- 50 mV.
     """
-    vdd = corner_vdd(corner)
     iring, ring_current = ring_operating_point(corner, band, vdiff, folder)
-    body = V2I_NOISE.format(positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, iring=iring, options=SOLVER_OPTIONS)
-    control = ["op", "let current = i(viring)", "echo v2i_a = $&current"]
-    for name, offset in (("upper", V2I_STEP), ("lower", -V2I_STEP)):
-        control += [f"alter vcp dc = {vdd / 2 + (vdiff + offset) / 2:.6f}", f"alter vcn dc = {vdd / 2 - (vdiff + offset) / 2:.6f}",
-                    "op", "let current = i(viring)", f"echo v2i_{name}_a = $&current"]
-    control += [f"alter vcp dc = {vdd / 2 + vdiff / 2:.6f}", f"alter vcn dc = {vdd / 2 - vdiff / 2:.6f}",
-                noise_to_file("v(sense)", "vcp", "v2i")]
     run_folder = Path(folder) / "noise" / "v2i"
-    log = noise_run(corner, ["bias", "v2i"], body, "\n".join(control), run_folder, "v2i_noise")
+    log = run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), iring=float(iring), step=V2I_STEP)
     current, upper, lower = required(spice.values(log), ["v2i_a", "v2i_upper_a", "v2i_lower_a"], "v2i noise")
     frequency, psd = read_noise(run_folder, ["v2i"])["v2i"]
     transconductance = (upper - lower) / (2 * V2I_STEP)
@@ -632,37 +508,14 @@ def v2i_noise(corner, vdiff, folder, band):
             "iring_v": iring, "ring_current_a": ring_current, "relative_at_1mhz_per_hz": at_megahertz / ring_current ** 2}
 
 
-PUMP_NOISE = """vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vup up 0 dc {{vdd}} ac 1
-vupb upb 0 0
-vdn dn 0 {{vdd}}
-vdnb dnb 0 0
-vhold hold 0 0
-vstep0 step0 0 0
-vstep1 step1 0 0
-voutp outp 0 {positive:.6f}
-voutn outn 0 {negative:.6f}
-hp sensep 0 voutp 0.5
-hn sensen 0 voutn 0.5
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
-Cw_ibcp ibcp 0 {{cwire}}
-{options}"""
-
-
 def pump_noise(corner, code, folder, vdiff=0.0):
     """Noise of the pump's differential output current (i(OUTP) - i(OUTN)) / 2, outputs held.
 
     'both' has UP and DN on, as in the reset overlap of a locked loop, and 'up' has UP alone.
     """
-    vdd = corner_vdd(corner)
-    body = PUMP_NOISE.format(positive=vdd / 2 + vdiff / 2, negative=vdd / 2 - vdiff / 2, icp=icp_levels(code),
-                             options=SOLVER_OPTIONS)
-    control = [noise_to_file("v(sensep,sensen)", "vup", "pump_both"), "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-               noise_to_file("v(sensep,sensen)", "vup", "pump_up")]
+    icp_levels(code)
     run_folder = Path(folder) / "noise" / f"pump_code{code}"
-    noise_run(corner, ["bias", "cp"], body, "\n".join(control), run_folder, "pump_noise")
+    run_deck("cp_noise.sp", corner, run_folder, "pump_noise", code=code, vdiff=float(vdiff))
     spectra = read_noise(run_folder, ["pump_both", "pump_up"])
     frequency, both = spectra["pump_both"]
     _, up = spectra["pump_up"]
@@ -674,7 +527,6 @@ def pump_noise(corner, code, folder, vdiff=0.0):
 # Edge jitter of the PFD and the divider
 
 EDGE_SPAN = (1e4, 1e12)
-EDGE_PER_DECADE = 10
 
 
 def integrated(frequency, psd):
@@ -701,71 +553,8 @@ def edge_sigma(frequency, voltage_psd, slope):
     return math.sqrt(integrated(frequency, voltage_psd)) / abs(slope)
 
 
-# the divider's last stage and the PFD driving the pump, with the filter nodes held
-EDGE_BLOCKS = """vpsel psel 0 {{vdd}}
-vs0 s0 0 {{vdd}}
-vs1 s1 0 0
-vs2 s2 0 0
-vhold hold 0 0
-vstep0 step0 0 0
-vstep1 step1 0 0
-voutp outp 0 {{vdd/2}}
-voutn outn 0 {{vdd/2}}
-xcounters pre_out psel s0 s1 s2 mc div vdd 0 dahtex_counters
-xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn {icp} hold step0 step1 ibcp vdd 0 dahtex_cp
-Cw_div div 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-"""
-
-EDGE_NOISE = """vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vref ref 0 0
-vpre pre_out 0 0
-""" + EDGE_BLOCKS + """vforceup xpfd.xref.inv 0 dc {{vdd}} ac 1
-vforcedn xpfd.xdiv.inv 0 dc {{vdd}} ac 1
-vforcediv xcounters.q1b 0 dc {{vdd}} ac 1
-{options}"""
-
 # each edge: the source that holds its last stage's input, and the output
 EDGE_STAGES = {"up": ("vforceup", "up"), "dn": ("vforcedn", "dn"), "div": ("vforcediv", "div")}
-
-
-def edge_noise_control(vdd):
-    sweep = f"dec {EDGE_PER_DECADE} {EDGE_SPAN[0]:g} {EDGE_SPAN[1]:g}"
-    control = []
-    for name, (source, output) in EDGE_STAGES.items():
-        control += [f"dc {source} 0 {vdd} 0.5m", f"meas dc {name}_switch_v when v({output})={vdd / 2}",
-                    f'set switch = "$&{name}_switch_v"', "destroy all", f"alter {source} dc = $switch",
-                    "op", f"let level = v({output})", f"echo {name}_level_v = $&level", "destroy all",
-                    noise_to_file(f"v({output})", source, f"edge_{name}", sweep), f"alter {source} dc = {vdd}"]
-    return "\n".join(control)
-
-
-EDGE_TRANSIENT = """vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vclocks vddclk 0 {{vdd}}
-vrefsrc refsrc 0 pulse(0 {{vdd}} 300p 20p 20p 1n 4n)
-Nrefp1 refmid refsrc vddclk vddclk pmos_lvt l=20n nfin=4
-Nrefn1 refmid refsrc 0 0 nmos_lvt l=20n nfin=4
-Nrefp2 ref refmid vddclk vddclk pmos_lvt l=20n nfin=4
-Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=4
-vpresrc presrc 0 pulse(0 {{vdd}} 300p 20p 20p 380p 800p)
-Nprep1 premid presrc vddclk vddclk pmos_lvt l=20n nfin=4
-Npren1 premid presrc 0 0 nmos_lvt l=20n nfin=4
-Nprep2 pre_out premid vddclk vddclk pmos_lvt l=20n nfin=4
-Npren2 pre_out premid 0 0 nmos_lvt l=20n nfin=4
-""" + EDGE_BLOCKS + """Cw_ref ref 0 {{cwire}}
-Cw_pre_out pre_out 0 {{cwire}}
-.ic v(xcounters.q1b)={{vdd}} v(xcounters.q2)=0 v(xcounters.q3b)={{vdd}} v(pre_out)=0
-.ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
-{options} maxstep=0.5p
-.tran 0.5p 1n 0 0.5p
-"""
 
 
 def crossing_slope(axis, wave, level, window=2e-12):
@@ -782,12 +571,9 @@ def crossing_slope(axis, wave, level, window=2e-12):
 def edge_slopes(corner, folder):
     """Rising slopes of UP, DN and DIV in V/s at VDD/2, from one REF edge and one prescaler edge."""
     vdd = corner_vdd(corner)
-    body = EDGE_TRANSIENT.format(icp=icp_levels(16), options=SOLVER_OPTIONS)
     names = list(EDGE_STAGES)
-    deck = (f"* Dahtex PFD and divider edges\n{spice.header(corner)}{spice.netlist(['bias', 'pfd', 'cp', 'counters'])}"
-            f"{body}.control\nset wr_singlescale\nrun\nwrdata edges.txt {' '.join(f'v({name})' for name in names)}\n.endc\n.end\n")
     run_folder = Path(folder) / "noise" / "edges"
-    spice.run(deck, run_folder, "edges", minutes=5)
+    run_deck("edge_slopes.sp", corner, run_folder, "edges")
     axis, waves = measure.read_wrdata(run_folder / "edges.txt", len(names))
     return {name: crossing_slope(axis, wave, vdd / 2) for name, wave in zip(names, waves)}
 
@@ -800,9 +586,8 @@ def edge_jitter(corner, folder):
     the rising edge's slope at VDD/2 from a transient. Only the last stage is counted.
     """
     vdd = corner_vdd(corner)
-    body = EDGE_NOISE.format(icp=icp_levels(16), options=SOLVER_OPTIONS)
     run_folder = Path(folder) / "noise" / "edge_noise"
-    log = noise_run(corner, ["bias", "pfd", "cp", "counters"], body, edge_noise_control(vdd), run_folder, "edge_noise")
+    log = run_deck("edge_noise.sp", corner, run_folder, "edge_noise")
     levels = required(spice.values(log), [f"{name}_level_v" for name in EDGE_STAGES], "edge noise")
     off = [name for name, level in zip(EDGE_STAGES, levels) if abs(level - vdd / 2) > 0.02 * vdd]
     if off:

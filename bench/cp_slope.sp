@@ -3,6 +3,7 @@
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 .param period=4n first=1n
+.param settled=2 cycles=4 step=1p
 
 Vsupply vdd 0 {vdd}
 
@@ -49,17 +50,18 @@ Cw_outn outn 0 {cwire}
 .ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2+vdiff/2} v(filtern)={vdd/2-vdiff/2} v(xlpf.zeron)={vdd/2-vdiff/2}
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
 
-.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p
-.tran 1p {first+6*period-period/2}
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9
+.tran {step} {first+(settled+cycles)*period-period/2} 0 {step}
 
-* Cycles 2 to 5 are averaged, each window centred on its REF edge. The measures
-* write to /dev/null so that only the two results are printed under a name.
+* The REF edges after the first `settled` ones are measured, one cycle each, the window
+* centred on its edge. The measures write to /dev/null so that only the two results are
+* printed under a name.
+.csparam first={first} period={period} settled={settled} cycles={cycles}
 .control
 run
-let cycles = 4
-let start = 1n + 1.5*4n
-let stop = start + cycles*4n
-let last = stop - 4n
+let start = first + (settled - 0.5)*period
+let stop = start + cycles*period
+let last = stop - period
 let half = v(vdd)[0]/2
 meas tran chargep integ i(vsensep) from=$&start to=$&stop > /dev/null
 meas tran chargen integ i(vsensen) from=$&start to=$&stop > /dev/null

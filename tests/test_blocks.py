@@ -11,7 +11,8 @@ from bench import blocks  # noqa: E402
 from bench import spice  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-SLOPE_TEXT = "* pump slope\n" + blocks.SLOPE_PARAMETERS + "\n.param period=4n\n.tran 1p 10n\n.end\n"
+SLOPE_TEXT = ("* pump slope\n.param offset=20e-12 vdiff=0 code=16\n.param period=4n first=1n\n"
+              ".param settled=2 cycles=4 step=1p\n.tran {step} 10n\n.end\n")
 
 
 # Log parsing
@@ -30,25 +31,88 @@ def test_bad_slope_logs_fail(case):
 
 # Pump charge slope
 
-def test_slope_deck_sets_the_parameter_line():
-    deck = blocks.slope_deck(SLOPE_TEXT, -100e-12, 0.05, 21)
-    assert deck.split("\n")[1] == ".param offset=-1.000000e-10 vdiff=0.050000 code=21"
-    assert deck.split("\n")[2] == ".param period=4n"
+# Plain decks
+
+def test_with_parameters_sets_each_name_once():
+    deck = blocks.with_parameters(SLOPE_TEXT, offset=-100e-12, vdiff=0.05, code=21, cycles=1)
+    lines = deck.split("\n")
+    assert lines[1] == ".param offset=-1.000000e-10 vdiff=5.000000e-02 code=21"
+    assert lines[2] == ".param period=4n first=1n"
+    assert lines[3] == ".param settled=2 cycles=1 step=1p"
+    assert blocks.with_parameters(SLOPE_TEXT) == SLOPE_TEXT
 
 
-@pytest.mark.parametrize("text", [
-    "* pump slope\n.param offset=0 vdiff=0 code=16\n.end\n",
-    "* pump slope\n.param period=4n\n" + blocks.SLOPE_PARAMETERS + "\n.end\n",
-    "* pump slope",
-])
-def test_slope_deck_without_its_line_fails(text):
+@pytest.mark.parametrize("values", [{"width": 1}, {"offset": math.nan}, {"code": "16"}, {"step": True}])
+def test_with_parameters_bad_name_or_value_fails(values):
     with pytest.raises(ValueError):
-        blocks.slope_deck(text, 20e-12, 0.0, 16)
+        blocks.with_parameters(SLOPE_TEXT, **values)
 
 
-def test_slope_deck_rejects_a_code_out_of_range():
+def test_with_parameters_twice_set_fails():
     with pytest.raises(ValueError):
-        blocks.slope_deck(SLOPE_TEXT, 20e-12, 0.0, 32)
+        blocks.with_parameters(SLOPE_TEXT + ".param code=3\n", code=5)
+
+
+def test_with_control_replaces_the_block():
+    text = "* deck\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    assert blocks.with_control(text, ["tran 1p 1n", "wrdata a.txt v(a)"]) == \
+        "* deck\nR1 a 0 1k\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n.endc\n.end\n"
+    with pytest.raises(ValueError):
+        blocks.with_control("* deck\nR1 a 0 1k\n.end\n", ["op"])
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.run_deck(tmp_path / "absent.sp", "tt", tmp_path, "absent")
+
+
+DECKS = ["cp_ladder.sp", "cp_noise.sp", "cp_slope.sp", "cp_up_current.sp", "edge_noise.sp", "edge_slopes.sp",
+         "lpf_values.sp", "ring_kicks.sp", "ring_stage_noise.sp", "v2i_noise.sp"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_decks_are_plain(name):
+    text = (blocks.BENCH / name).read_text()
+    assert text.startswith("* Dahtex ")
+    assert text.rstrip().endswith(".end")
+    assert "{cwire}" in text or name in ("ring_stage_noise.sp",)
+    assert not any(mark in text for mark in ("{{", "}}", ".include"))
+
+
+def deck_parameters(text):
+    """The .param values of a deck, evaluated in order, with floor and engineering suffixes."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    values = {"floor": math.floor, "vdd": 0.7}
+
+    def number(word):
+        word = word.strip("{}")
+        if word[-1] in scale and word[:-1].replace(".", "").isdigit():
+            return float(word[:-1]) * scale[word[-1]]
+        return eval(re.sub(r"(\d)([fpnum])\b", lambda m: f"{m.group(1)}*{scale[m.group(2)]}", word), {}, values)
+
+    for line in text.split("\n"):
+        if line.startswith(".param"):
+            for name, word in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+                values[name] = number(word)
+    return values, number
+
+
+def test_kick_deck_places_the_kicks_of_the_schedule():
+    period = 161e-12
+    text = blocks.with_parameters((blocks.BENCH / "ring_kicks.sp").read_text(), period=period)
+    values, number = deck_parameters(text)
+    assert values["kicks"] == blocks.KICKS_PER_NODE and values["charge"] == pytest.approx(blocks.KICK_COULOMBS)
+    assert (values["rise"], values["top"], values["fall"]) == pytest.approx(blocks.KICK_EDGES)
+    schedule = blocks.kick_schedule(period)
+    for node, (net, _) in blocks.RING_NODES.items():
+        line = next(line for line in text.split("\n") if line.lower().startswith(f"ikick_{node.lower()} 0 {net} "))
+        words = re.findall(r"\{[^}]*\}|[^\s()]+", line[line.index("(") + 1:line.rindex(")")])
+        peak, delay, rise, fall, top, every, count = (number(word) for word in words[1:])
+        centres = delay + rise + top / 2 + every * np.arange(count)
+        assert centres == pytest.approx([time for name, time in schedule if name == node], rel=1e-9)
+        assert peak * (top + (rise + fall) / 2) == pytest.approx(blocks.KICK_COULOMBS)
+    stop = number(re.search(r"(?m)^\.tran \S+ (\{[^}]*\})", text).group(1))
+    assert schedule[-1][1] + (blocks.KICK_SPACING_CYCLES + 1) * period <= stop
 
 
 def test_charge_fit_known_line():
@@ -129,18 +193,25 @@ def test_filter_values_with_a_missing_value_fail(monkeypatch, tmp_path):
         blocks.filter_values("ss", tmp_path)
 
 
+def ladder_log(answers):
+    return "".join(f"ladder_v_{step} = {volts}\nladder_ohms_{step} = {ohms}\nladder_single_ohms_{step} = {single}\n"
+                   for step, (volts, ohms, single) in answers.items())
+
+
 def test_ladder_takes_the_largest_resistance(monkeypatch, tmp_path):
     answers = {0: (0.0, 500.0, 1200.0), 1: (0.1, 700.0, 1100.0), 2: (-0.1, 650.0, 1150.0)}
-
-    def run(text, folder, name, minutes):
-        volts, ohms, single = answers[int(name[-1])]
-        return f"ladder_v = {volts}\nladder_ohms = {ohms}\nladder_single_ohms = {single}\n"
-
-    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: ladder_log(answers))
     result = blocks.ladder("tt", tmp_path)
     assert result["volts"] == {0: 0.0, 1: 0.1, 2: -0.1}
     assert result["ohms"] == 700.0
     assert result["single_ohms"] == 1200.0
+
+
+def test_ladder_without_a_step_fails(monkeypatch, tmp_path):
+    answers = {0: (0.0, 500.0, 1200.0), 1: (0.1, 700.0, 1100.0)}
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: ladder_log(answers))
+    with pytest.raises(spice.SimulationError):
+        blocks.ladder("tt", tmp_path)
 
 
 # Ring frequency, search and gain
@@ -302,13 +373,6 @@ def test_kick_schedule_spreads_phases_and_nodes():
         assert fractions == pytest.approx((np.arange(blocks.KICKS_PER_NODE) + 0.5) / blocks.KICKS_PER_NODE)
     gaps = np.diff([time for _, time in kicks]) / 160e-12
     assert gaps.min() > blocks.KICK_SPACING_CYCLES - 1
-
-
-def test_kick_source_carries_the_charge():
-    line = blocks.kick_source("R2", [1e-9, 2e-9])
-    assert line.startswith("ikick_r2 0 xring.r2 pwl(")
-    values = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
-    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * blocks.KICK_COULOMBS)
 
 
 # Noise spectra

@@ -13,15 +13,17 @@ CASES = ROOT / "tests" / "cases"
 
 
 def measurement():
-    """The deck's own .control block, which the synthetic circuits below feed."""
+    """The deck's own .csparam line and .control block, which the synthetic circuits below feed."""
     text = DECK.read_text()
-    found = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
-    assert found, "bench/cp_slope.sp has no .control block"
+    found = re.search(r"(?ms)^\.csparam .*?^\.endc\n", text)
+    assert found, "bench/cp_slope.sp has no .csparam line before its .control block"
     return found.group(0)
 
 
-def run_case(name, tmp_path):
+def run_case(name, tmp_path, window=None):
     circuit = (CASES / name).read_text()
+    if window:
+        circuit = circuit.replace("settled=2 cycles=4", window)
     deck = circuit.replace("* measurement\n", measurement())
     log = spice.run(deck, tmp_path, "case", minutes=2)
     return spice.values(log)
@@ -31,6 +33,21 @@ def test_first_line_is_the_parameter_line():
     lines = DECK.read_text().split("\n")
     assert lines[0].startswith("*")
     assert lines[1] == ".param offset=20e-12 vdiff=0 code=16"
+
+
+def test_defaults_average_four_cycles_at_1_ps():
+    assert ".param settled=2 cycles=4 step=1p" in DECK.read_text().split("\n")
+
+
+def test_one_cycle_after_the_first_edge(tmp_path):
+    found = run_case("cp_slope_up_first.sp", tmp_path, "settled=1 cycles=1")
+    assert found["charge_fc"] == pytest.approx(1.875, rel=0.02)
+    assert found["overlap_ps"] == pytest.approx(50, abs=1)
+
+
+def test_window_past_the_run_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_case("cp_slope_up_first.sp", tmp_path, "settled=2 cycles=6")
 
 
 def test_up_first(tmp_path):

@@ -1,0 +1,58 @@
+* Dahtex bias and V2I current noise into the ring, IRING held at the running ring's level
+.param vdiff=0 iring=0.39 step=0.05
+
+Vsupply vdd 0 {vdd}
+Ven en 0 {vdd}
+Vcp vcp 0 dc {vdd/2+vdiff/2} ac 1
+Vcn vcn 0 dc {vdd/2-vdiff/2}
+Viring iring 0 dc {iring}
+Hsense sense 0 viring 1
+xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
+
+* pump pin
+Npump ibcp ibcp 0 0 nmos_lvt l=20n nfin=2
+
+Cw_ibcp ibcp 0 {cwire}
+Cw_pfloor pfloor 0 {cwire}
+Cw_pceil pceil 0 {cwire}
+Cw_nceil nceil 0 {cwire}
+Cw_iring iring 0 {cwire}
+
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
+
+* the current at the control and at +-step about it, then the noise at the control
+.csparam supply={vdd} vdiff={vdiff} step={step}
+.control
+op
+let current = i(viring)
+echo v2i_a = $&current
+let level = supply/2 + (vdiff + step)/2
+set positive = "$&level"
+let level = supply/2 - (vdiff + step)/2
+set negative = "$&level"
+alter vcp dc = $positive
+alter vcn dc = $negative
+op
+let current = i(viring)
+echo v2i_upper_a = $&current
+let level = supply/2 + (vdiff - step)/2
+set positive = "$&level"
+let level = supply/2 - (vdiff - step)/2
+set negative = "$&level"
+alter vcp dc = $positive
+alter vcn dc = $negative
+op
+let current = i(viring)
+echo v2i_lower_a = $&current
+let level = supply/2 + vdiff/2
+set positive = "$&level"
+let level = supply/2 - vdiff/2
+set negative = "$&level"
+alter vcp dc = $positive
+alter vcn dc = $negative
+noise v(sense) vcp dec 5 10k 100meg
+setplot previous
+wrdata v2i.txt onoise_spectrum
+.endc
+.end
