@@ -165,8 +165,9 @@ def filter_values(corner, folder):
 
 # Pump charge slope
 
-# the deck's window and step
-SLOPE_SETTINGS = {"settled": 2, "cycles": 4, "step": 1e-12}
+# One cycle after the first REF edge at 2 ps steps, in place of the deck's four cycles at 1 ps.
+# The slope barely moves, and the overlap comes out about 1% longer.
+SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
 
 
 def charge_fit(offsets, charges):
@@ -219,14 +220,16 @@ def charge_slope(corner, code, vdiff, folder):
 
 # each node, its net, and the node at the input of the stage that drives it
 RING_NODES = {"RINGOUT": ("ringout", "R3"), "R2": ("xring.r2", "RINGOUT"), "R3": ("xring.r3", "R2")}
-KICKS_PER_NODE = 14
+# 8 kicks a node at 100 steps a cycle, where 14 at 200 took three times as long for a ring
+# phase noise 0.2 dB higher
+KICKS_PER_NODE = 8
 # A 7 fC kick on the scaled ring made RINGOUT cross its mid level once more at tt and the fit
 # saw a whole period's shift, so the kicks stay at 2 fC, well inside the linear range.
 KICK_COULOMBS = 2e-15
 KICK_EDGES = (1e-12, 2e-12, 1e-12)
 KICK_SPACING_CYCLES = 5
 WARM_UP_CYCLES = 20
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 SETTLE_EDGES = 2
 FIT_EDGES = 3
 NOISE_POINTS = 24
