@@ -165,9 +165,10 @@ def filter_values(corner, folder):
 
 # Pump charge slope
 
-# One cycle after the first REF edge at 2 ps steps, in place of the deck's four cycles at 1 ps.
-# The slope barely moves, and the overlap comes out about 1% longer.
-SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
+# The first REF edge alone, 2 ns after the operating point, at 2 ps steps, in place of the deck's
+# four cycles after two edges at 1 ps. At tt the slope came out 0.3% lower and the overlap 1.2%
+# longer, in a sixth of the time.
+SLOPE_SETTINGS = {"first": 2e-9, "settled": 0, "cycles": 1, "step": 2e-12}
 
 
 def charge_fit(offsets, charges):
@@ -220,14 +221,15 @@ def charge_slope(corner, code, vdiff, folder):
 
 # each node, its net, and the node at the input of the stage that drives it
 RING_NODES = {"RINGOUT": ("ringout", "R3"), "R2": ("xring.r2", "RINGOUT"), "R3": ("xring.r3", "R2")}
-# 8 kicks a node at 100 steps a cycle, where 14 at 200 took three times as long for a ring
-# phase noise 0.2 dB higher
+# 8 kicks a node at 100 steps a cycle. Against 14 kicks at 200 steps this takes a third of the
+# time and puts the ring's phase noise 0.2 dB lower at tt.
 KICKS_PER_NODE = 8
 # A 7 fC kick on the scaled ring made RINGOUT cross its mid level once more at tt and the fit
 # saw a whole period's shift, so the kicks stay at 2 fC, well inside the linear range.
 KICK_COULOMBS = 2e-15
 KICK_EDGES = (1e-12, 2e-12, 1e-12)
-KICK_SPACING_CYCLES = 5
+# With 5 cycles, a kick just after a RINGOUT edge at ss left its last fitted edge behind the next kick.
+KICK_SPACING_CYCLES = 6
 WARM_UP_CYCLES = 20
 STEPS_PER_CYCLE = 100
 SETTLE_EDGES = 2
@@ -488,22 +490,27 @@ def current_gain(high_hz, low_hz, high_amps, low_amps):
     return gain
 
 
-def v2i_noise(corner, vdiff, folder, band):
+def v2i_noise(corner, vdiff, folder, band, controls=None):
     """Current noise of the bias and V2I into the ring, and the ring's current gain K_I.
 
     IRING is held at the running ring's mean voltage by a 0 V source, whose current is the
-    noise. K_I is the ring's frequency change over the V2I's current change for vdiff +- 50 mV.
+    noise. K_I is the ring's frequency change over the V2I's current change between the
+    (upper, lower) controls, vdiff +- 50 mV unless given.
     """
+    upper, lower = controls if controls is not None else (vdiff + V2I_STEP, vdiff - V2I_STEP)
+    if not upper - lower > 0.01:
+        raise ValueError(f"controls {upper:.4f} and {lower:.4f} V are not 10 mV apart in the right order")
     iring, ring_current = ring_operating_point(corner, band, vdiff, folder)
     run_folder = Path(folder) / "noise" / "v2i"
-    log = run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), iring=float(iring), step=V2I_STEP)
-    current, upper, lower = required(spice.values(log), ["v2i_a", "v2i_upper_a", "v2i_lower_a"], "v2i noise")
+    log = run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), upper=float(upper),
+                   lower=float(lower), iring=float(iring))
+    current, upper_amps, lower_amps = required(spice.values(log), ["v2i_a", "v2i_upper_a", "v2i_lower_a"], "v2i noise")
     frequency, psd = read_noise(run_folder, ["v2i"])["v2i"]
-    transconductance = (upper - lower) / (2 * V2I_STEP)
+    transconductance = (upper_amps - lower_amps) / (upper - lower)
     if not (current > 0 and transconductance > 0):
         raise spice.SimulationError(f"the V2I gives {current * 1e6:.2f} uA and {transconductance * 1e6:.2f} uA/V into IRING")
-    gain_hz_per_amp = current_gain(ring_frequency(corner, band, vdiff + V2I_STEP, folder),
-                                   ring_frequency(corner, band, vdiff - V2I_STEP, folder), upper, lower)
+    gain_hz_per_amp = current_gain(ring_frequency(corner, band, upper, folder), ring_frequency(corner, band, lower, folder),
+                                   upper_amps, lower_amps)
     at_megahertz = float(np.interp(6.0, np.log10(frequency), psd))
     white, flicker = white_and_flicker(frequency, psd)
     return {"frequency_hz": frequency, "psd_a2_per_hz": psd, "white_a2_per_hz": white, "flicker_a2": flicker,

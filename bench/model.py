@@ -77,24 +77,26 @@ def model_bench(corner, folder):
     figures["relock_us"] = max(relocks) * 1e6
     figures["relock_worst_n"] = MODEL_DIVIDES[int(np.argmax(relocks))]
 
-    figures.update(jitter_budget(corner, nominal, per_code, (resistor, c1, c2), slope, folder))
+    figures.update(jitter_budget(corner, nominal, per_code, (resistor, c1, c2), slope, (steps[1], steps[2]), folder))
     return figures
 
 
-def jitter_budget(corner, setting, per_code, filter_sides, slope, folder):
+def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, folder):
     """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
 
     An estimate from simulated sensitivities and device noise: the ring's impulse sensitivity
     from charge kicks with its stage noise from .noise over the cycle, the V2I and bias into
     IRING, both filter resistors, the pump during its overlap, and the PFD's and divider's edge
-    jitter. The reference is taken as noiseless, and the kit's model cards leave flicker at
-    BSIM-CMG's defaults. The spectra are written to phase_noise.json for the datasheet's plot.
+    jitter. The ring's current gain is taken between the STEP 1 and STEP 2 controls, where the
+    calibration has timed the ring already. The reference is taken as noiseless, and the kit's
+    model cards leave flicker at BSIM-CMG's defaults. The spectra are written to
+    phase_noise.json for the datasheet's plot.
     """
     band, divide, code = setting["band"], setting["divide"], setting["code"]
     resistor, c1, c2 = filter_sides
     kelvin = spice.corners()[corner]["temp"] + 273.15
     isf = blocks.ring_isf(corner, band, 0.0, folder)
-    v2i = blocks.v2i_noise(corner, 0.0, folder, band)
+    v2i = blocks.v2i_noise(corner, 0.0, folder, band, controls)
     pump = blocks.pump_noise(corner, code, folder)
     edges = blocks.edge_jitter(corner, folder)
 

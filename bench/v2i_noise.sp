@@ -1,5 +1,5 @@
 * Dahtex bias and V2I current noise into the ring, IRING held at the running ring's level
-.param vdiff=0 iring=0.39 step=0.05
+.param vdiff=0 upper=0.05 lower=-0.05 iring=0.39
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -21,24 +21,24 @@ Cw_iring iring 0 {cwire}
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e9
 
-* the current at the control and at +-step about it, then the noise at the control
-.csparam supply={vdd} vdiff={vdiff} step={step}
+* the current at the control, at the upper and lower controls, then the noise at the control
+.csparam supply={vdd} vdiff={vdiff} upper={upper} lower={lower}
 .control
 op
 let current = i(viring)
 echo v2i_a = $&current
-let level = supply/2 + (vdiff + step)/2
+let level = supply/2 + upper/2
 set positive = "$&level"
-let level = supply/2 - (vdiff + step)/2
+let level = supply/2 - upper/2
 set negative = "$&level"
 alter vcp dc = $positive
 alter vcn dc = $negative
 op
 let current = i(viring)
 echo v2i_upper_a = $&current
-let level = supply/2 + (vdiff - step)/2
+let level = supply/2 + lower/2
 set positive = "$&level"
-let level = supply/2 - (vdiff - step)/2
+let level = supply/2 - lower/2
 set negative = "$&level"
 alter vcp dc = $positive
 alter vcn dc = $negative

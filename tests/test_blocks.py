@@ -471,6 +471,93 @@ def write_spectrum(path, frequency, density):
 FREQUENCY = np.logspace(4, 8, 21)
 
 
+def test_pump_current_from_log(monkeypatch, tmp_path):
+    seen = []
+
+    def run(text, folder, name, minutes):
+        seen.append(text)
+        return "up_current_a = 5.35533e-05\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert blocks.pump_current("tt", 11, 0.1, tmp_path) == pytest.approx(53.5533e-6)
+    assert re.search(r"(?m)^\.param code=11 vdiff=1\.000000e-01$", seen[0])
+
+
+@pytest.mark.parametrize("log", ["up_current_a = -5.3e-05\n", "up_current_a = nan\n", "current = 5.3e-05\n"])
+def test_pump_current_of_the_wrong_sign_or_missing_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: log)
+    with pytest.raises(spice.SimulationError):
+        blocks.pump_current("tt", 11, 0.0, tmp_path)
+
+
+def test_quiet_mean_known_answer():
+    axis = np.linspace(0, 10e-9, 1001)
+    wave = 1e-3 + 2e-4 * np.sin(2 * np.pi * axis / 1e-9)
+    assert blocks.quiet_mean(axis, wave, (2e-9, 5e-9)) == pytest.approx(1e-3, rel=1e-6)
+    assert blocks.quiet_mean(axis, 3 * axis / 10e-9, (2e-9, 4e-9)) == pytest.approx(0.9, rel=1e-9)
+    with pytest.raises(ValueError):
+        blocks.quiet_mean(axis, wave, (11e-9, 12e-9))
+
+
+def test_operating_point_without_a_kick_run(monkeypatch, tmp_path):
+    # the kick deck with no charge: IRING at 0.42 V and 1.1 mA over the quiet cycles, other cycles far off
+    period = 160e-12
+    monkeypatch.setattr(blocks, "_operating_points", {})
+    monkeypatch.setattr(blocks, "ring_frequency", lambda corner, band, vdiff, folder: 1 / period)
+
+    def run(text, folder, name, minutes):
+        assert re.search(r"(?m)charge=0\.000000e\+00", text)
+        axis = np.arange(0, 40 * period, period / 50)
+        quiet = (axis >= 14 * period) & (axis <= 20 * period)
+        iring = np.where(quiet, 0.42, 0.1)
+        current = np.where(quiet, 1.1e-3, 5e-3)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        rows = zip(axis, *[np.zeros(axis.size)] * 3, iring, current, -current)
+        Path(folder, "kicks.txt").write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+        return "No. of Data Rows : 2000\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    volts, amps = blocks.ring_operating_point("tt", 16, 0.0, tmp_path)
+    assert volts == pytest.approx(0.42, rel=0.02)
+    assert amps == pytest.approx(1.1e-3, rel=0.02)
+
+
+def test_operating_point_left_by_the_kick_run_is_used(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "_operating_points", {blocks.operating_key("tt", 16, 0.0): (0.42, 1.1e-3)})
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: pytest.fail("no run expected"))
+    assert blocks.ring_operating_point("tt", 16, 0.0, tmp_path) == (0.42, 1.1e-3)
+    monkeypatch.setattr(blocks, "_operating_points", {blocks.operating_key("tt", 16, 0.0): (0.42, -1.1e-3)})
+    with pytest.raises(spice.SimulationError):
+        blocks.ring_operating_point("tt", 16, 0.0, tmp_path)
+
+
+def test_stage_noise_runs_every_point(monkeypatch, tmp_path):
+    seen = []
+
+    def run(text, folder, name, minutes):
+        seen.append(text)
+        for index in range(2):
+            write_spectrum(Path(folder) / f"point{index}.txt", FREQUENCY, np.full(21, (index + 1) * 1e-22))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    frequency, psd = blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4), (0.6, 0.1, 0.41)], tmp_path)
+    assert psd[:, 0] == pytest.approx([1e-22, 2e-22])
+    control = seen[0][seen[0].index(".control"):]
+    assert control.count("noise v(sense) vin") == 2 and "alter vout dc = 0.100000" in control
+    assert "wrdata point0.txt" not in seen[0][:seen[0].index(".control")]
+
+
+def test_stage_noise_with_a_missing_point_fails(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        write_spectrum(Path(folder) / "point0.txt", FREQUENCY, np.full(21, 1e-22))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(ValueError):
+        blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4), (0.6, 0.1, 0.41)], tmp_path)
+
+
 def test_v2i_noise_from_logs(monkeypatch, tmp_path):
     def run(text, folder, name, minutes):
         write_spectrum(Path(folder) / "v2i.txt", FREQUENCY, 5e-23 + 4e-16 / FREQUENCY)
@@ -485,6 +572,25 @@ def test_v2i_noise_from_logs(monkeypatch, tmp_path):
     assert result["white_a2_per_hz"] == pytest.approx(5e-23, rel=1e-4)
     assert result["flicker_a2"] == pytest.approx(4e-16, rel=1e-4)
     assert result["relative_at_1mhz_per_hz"] == pytest.approx((5e-23 + 4e-22) / 4e-4 ** 2, rel=1e-4)
+
+
+def test_v2i_noise_between_given_controls(monkeypatch, tmp_path):
+    seen = []
+
+    def run(text, folder, name, minutes):
+        seen.append(text)
+        write_spectrum(Path(folder) / "v2i.txt", FREQUENCY, np.full(21, 1e-22))
+        return "v2i_a = 0.000414\nv2i_upper_a = 0.000458\nv2i_lower_a = 0.000372\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "ring_operating_point", lambda corner, band, vdiff, folder: (0.42, 4e-4))
+    monkeypatch.setattr(blocks, "ring_frequency", lambda corner, band, vdiff, folder: 6.25e9 + 2.2e9 * vdiff)
+    result = blocks.v2i_noise("tt", 0.0, tmp_path, 21, (0.1, -0.1))
+    assert result["gain_hz_per_amp"] == pytest.approx(2.2e9 * 0.2 / 86e-6)
+    assert result["transconductance_a_per_v"] == pytest.approx(86e-6 / 0.2)
+    assert re.search(r"(?m)^\.param vdiff=0\.000000e\+00 upper=1\.000000e-01 lower=-1\.000000e-01 ", seen[0])
+    with pytest.raises(ValueError):
+        blocks.v2i_noise("tt", 0.0, tmp_path, 21, (-0.1, 0.1))
 
 
 def test_v2i_noise_with_a_missing_current_fails(monkeypatch, tmp_path):

@@ -20,10 +20,12 @@ def measurement():
     return found.group(0)
 
 
-def run_case(name, tmp_path, window=None):
+def run_case(name, tmp_path, window=None, first=None):
     circuit = (CASES / name).read_text()
     if window:
         circuit = circuit.replace("settled=2 cycles=4", window)
+    if first:
+        circuit = circuit.replace(".param first=1n\n", f".param first={first}\n")
     deck = circuit.replace("* measurement\n", measurement())
     log = spice.run(deck, tmp_path, "case", minutes=2)
     return spice.values(log)
@@ -41,6 +43,12 @@ def test_defaults_average_four_cycles_at_1_ps():
 
 def test_one_cycle_after_the_first_edge(tmp_path):
     found = run_case("cp_slope_up_first.sp", tmp_path, "settled=1 cycles=1")
+    assert found["charge_fc"] == pytest.approx(1.875, rel=0.02)
+    assert found["overlap_ps"] == pytest.approx(50, abs=1)
+
+
+def test_the_first_edge_alone(tmp_path):
+    found = run_case("cp_slope_up_first.sp", tmp_path, "settled=0 cycles=1", first="2n")
     assert found["charge_fc"] == pytest.approx(1.875, rel=0.02)
     assert found["overlap_ps"] == pytest.approx(50, abs=1)
 

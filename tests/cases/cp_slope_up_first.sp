@@ -1,15 +1,16 @@
 * charge slope measurement, UP first
 Vsupply vdd 0 0.7
-Vup up 0 pulse(0 0.7 1n 5p 5p 95p 4n)
-Vdn dn 0 pulse(0 0.7 1.05n 5p 5p 45p 4n)
-Iup 0 outp pulse(0 75u 1n 5p 5p 95p 4n)
-Idn 0 outn pulse(0 75u 1.05n 5p 5p 45p 4n)
+Vup up 0 pulse(0 0.7 {first} 5p 5p 95p 4n)
+Vdn dn 0 pulse(0 0.7 {first+50p} 5p 5p 45p 4n)
+Iup 0 outp pulse(0 75u {first} 5p 5p 95p 4n)
+Idn 0 outn pulse(0 75u {first+50p} 5p 5p 45p 4n)
 Vsensep outp filterp 0
 Vsensen outn filtern 0
 Rp filterp 0 1k
 Rn filtern 0 1k
 .options maxstep=1p
 .tran 1p 23n
-.param first=1n period=4n settled=2 cycles=4
+.param first=1n
+.param period=4n settled=2 cycles=4
 * measurement
 .end
