@@ -165,10 +165,10 @@ def filter_values(corner, folder):
 
 # Pump charge slope
 
-# The first REF edge alone, 2 ns after the operating point, at 2 ps steps, in place of the deck's
-# four cycles after two edges at 1 ps. At tt the slope came out 0.3% lower and the overlap 1.2%
-# longer, in a sixth of the time.
-SLOPE_SETTINGS = {"first": 2e-9, "settled": 0, "cycles": 1, "step": 2e-12}
+# One cycle after the first REF edge at 2 ps steps, in place of the deck's four cycles after two
+# edges at 1 ps. The slope moved by 0.1% at tt and ff, in a sixth of the time. The first edge
+# alone came out 1.3% low at ff.
+SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
 
 
 def charge_fit(offsets, charges):
@@ -221,9 +221,9 @@ def charge_slope(corner, code, vdiff, folder):
 
 # each node, its net, and the node at the input of the stage that drives it
 RING_NODES = {"RINGOUT": ("ringout", "R3"), "R2": ("xring.r2", "RINGOUT"), "R3": ("xring.r3", "R2")}
-# 8 kicks a node at 100 steps a cycle. Against 14 kicks at 200 steps this takes a third of the
-# time and puts the ring's phase noise 0.2 dB lower at tt.
-KICKS_PER_NODE = 8
+# 12 kicks a node at 100 steps a cycle gave the ring's phase noise of 14 at 200 within 0.1 dB at ss
+# in half the time. With 8 the interpolation rounded the ISF's peaks and took 0.8 dB off.
+KICKS_PER_NODE = 12
 # A 7 fC kick on the scaled ring made RINGOUT cross its mid level once more at tt and the fit
 # saw a whole period's shift, so the kicks stay at 2 fC, well inside the linear range.
 KICK_COULOMBS = 2e-15

@@ -1,6 +1,6 @@
 * Dahtex ring impulse sensitivity: small charge kicks on the running ring
 .param band=16 vdiff=0 period=160p
-.param kicks=8 spacing=6 warmup=20 points=100 charge=2f
+.param kicks=12 spacing=6 warmup=20 points=100 charge=2f
 .param g0={floor(band/1)-2*floor(band/2)} g1={floor(band/2)-2*floor(band/4)} g2={floor(band/4)-2*floor(band/8)}
 .param g3={floor(band/8)-2*floor(band/16)} g4={floor(band/16)-2*floor(band/32)} g5={floor(band/32)-2*floor(band/64)}
 
