@@ -30,6 +30,13 @@ PERIOD_FIT = {
 }
 FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
+# The control moves a band by 6 to 12 % of its centre at 0.25 V. The fit is up to 6 % fast
+# and the drift runs move a band by up to 6 % either way, so each transient's step allows
+# 10 % above its estimate and its window 20 % below.
+CONTROL_SHARE = 0.36
+FAST_MARGIN = 1.1
+SLOW_MARGIN = 0.8
+
 # drift margin
 SERVED_GHZ = (5.0, 7.0)
 COUNT_CYCLES = 256
@@ -71,37 +78,30 @@ Cw_PRE_IN PRE_IN 0 {{cwire}}
 .options method=trap noopiter
 """
 
-# The bench loads the tap with the prescaler itself in place of the capacitor above, which
-# the kick and operating-point decks of the model bench keep.
-PRESCALER_CAP = "Cprescaler PRE_IN 0 1.5f\n"
-PRESCALER = """vpre VDDPRE 0 {vdd}
-vmc MC 0 0
-xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler
-* counters' input, 24 fins on PRE_OUT at the 1.5 fF for 33 fins of the prescaler's tap
-Ccounters PRE_OUT 0 1.1f
-Cw_MC MC 0 {cwire}
-Cw_PRE_OUT PRE_OUT 0 {cwire}
-* The flip-flops' dynamic nodes float in the operating point, which then fails, so
-* they start in the cell's known state, 1 mV inside the rails.
-.ic v(xprescaler.q1)=1m v(xprescaler.q2)={vdd - 1m} v(xprescaler.q3)=1m
-"""
+RING_DECK = Path(__file__).resolve().with_name("osc_ring.sp")
+SETTLE_DECK = Path(__file__).resolve().with_name("osc_settle.sp")
 
-# Four periods are timed from the fourth rising edge, which lets IRING settle from the
-# clamped start.
-FIRST_RISE = 4
-PERIODS = 4
+# The ring settles within 0.02 % by 0.35 ns (band 0 at tt and ss), so two periods are timed
+# from the first rise after START.
+START = 0.35e-9
+PERIODS = 2
+STEPS_PER_CYCLE = 50
 
-# The ring needs time to leave the clamped start, and longest at ss.
-START_ALLOWANCE = 0.5e-9
-
-# With the prescaler on the tap, the slow bands stop with "timestep too small" at larger steps,
-# as the divider's speed sweep did.
-MAX_STEP = 2e-12
+# The prescaler's fast internal edges can stop a transient on "timestep too small" at any
+# step size once Newton fails, so a band that stops is run again with the 2 ps step that
+# the divider's speed sweep needed.
+MAX_STEP = 4e-12
+RETRY_STEP = 2e-12
+REACHED_TOLERANCE = 1e-9
+STOP_MESSAGES = re.compile(r"(?im)^.*(timestep too small|tran simulation\(s\) aborted).*$")
+LAST_STOP_MESSAGE = re.compile(r'(?m)^Error: incomplete or empty netlist\n\s+or no "\.plot", "\.print", or "\.fourier" '
+                               r"lines in batch mode;\nno simulations run!$")
 
 
-def estimate_ghz(corner, band):
-    """Expected centre frequency, for sizing a transient only."""
-    return 1 / sum(coefficient * band ** power for power, coefficient in enumerate(PERIOD_FIT.get(corner, PERIOD_FIT["tt"])))
+def estimate_ghz(corner, band, vdiff=0.0):
+    """Expected frequency, for sizing a transient only."""
+    centre = 1 / sum(coefficient * band ** power for power, coefficient in enumerate(PERIOD_FIT.get(corner, PERIOD_FIT["tt"])))
+    return centre * (1 + CONTROL_SHARE * vdiff)
 
 
 def header_parameter(text, name):
@@ -143,21 +143,34 @@ def period_span(corner):
     return min(factors), max(factors)
 
 
-def band_runs(corner, band, vdd, label, span):
-    """Control lines that set one band's code, run its transient and echo its figures.
+def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, temperature=None):
+    """Control lines that set one band's code and control, run its transient and echo its figures.
 
-    span is period_span(corner).
+    span is period_span(corner) and limit the largest step. supply and temperature, where
+    given, replace the corner's own. alterparam needs a reset, and a reset puts the
+    temperature back to the header's, so the temperature is set after it.
     """
     shortest, longest = span
-    slow_period = longest / (0.78 * estimate_ghz(corner, band) * 1e9)
-    fast_period = shortest / (1.25 * estimate_ghz(corner, band) * 1e9)
-    stop = (FIRST_RISE + PERIODS + 0.5) * slow_period + START_ALLOWANCE
-    step = min(fast_period / 50, MAX_STEP)
-    lines = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(6)]
+    gigahertz = estimate_ghz(corner, band, vdiff) * 1e9
+    slow_period = longest / (SLOW_MARGIN * gigahertz)
+    fast_period = shortest / (FAST_MARGIN * gigahertz)
+    stop = START + (PERIODS + 1.2) * slow_period
+    step = min(fast_period / STEPS_PER_CYCLE, limit)
+    lines = [f"alterparam band={band}", f"alterparam vdiff={vdiff}"]
+    if supply is not None:
+        lines.append(f"alterparam vdd={supply}")
+    lines.append("reset")
+    if temperature is not None:
+        lines.append(f"option temp={temperature}")
     lines += [
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-        f"meas tran first when v(clkout)={vdd / 2} rise={FIRST_RISE}",
-        f"meas tran last when v(clkout)={vdd / 2} rise={FIRST_RISE + PERIODS}",
+        f"let reached_{label} = time[length(time) - 1] / {stop:.3e}",
+        f'echo "reached_{label} = $&reached_{label}"',
+        f"if reached_{label} > {1 - REACHED_TOLERANCE}",
+        f"meas tran ring_supply avg v(iring) from={START:.3e} to={stop:.3e}",
+        "let level = ring_supply / 2",
+        f"meas tran first when v(ringout)=$&level rise=1 td={START:.3e}",
+        f"meas tran last when v(ringout)=$&level rise={PERIODS + 1} td={START:.3e}",
         "meas tran ring_current avg i(vring) from=$&first to=$&last",
         "meas tran buffer_current avg i(vbuf) from=$&first to=$&last",
         f"let freq_{label} = {PERIODS} / (last - first) / 1e9",
@@ -166,31 +179,43 @@ def band_runs(corner, band, vdd, label, span):
         f'echo "freq_{label} = $&freq_{label}"',
         f'echo "supply_{label} = $&supply_{label}"',
         f'echo "buffer_{label} = $&buffer_{label}"',
+        "end",
         "destroy all",
     ]
     return lines
 
 
-def circuit(vdiff):
-    band_sources = "\n".join(f"vband{bit} BAND{bit} 0 0" for bit in range(6))
-    body = CIRCUIT.format(half=vdiff / 2, band_sources=band_sources, kick=0.4)
-    if body.count(PRESCALER_CAP) != 1:
-        raise ValueError("the oscillator circuit has no single prescaler capacitor to replace")
-    return body.replace(PRESCALER_CAP, PRESCALER)
+def plain_deck(path):
+    """(title, circuit, control lines) of a plain deck file: its first line, the lines up to its
+    control section and the lines inside it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read the deck {path} ({error})") from None
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError(f"{path} has no title line")
+    marks = [line.strip().lower() for line in lines]
+    if marks.count(".control") != 1 or marks.count(".endc") != 1 or marks.index(".endc") < marks.index(".control"):
+        raise ValueError(f"{path} has no single control section")
+    start, end = marks.index(".control"), marks.index(".endc")
+    return lines[0], "\n".join(lines[1:start]).strip("\n") + "\n", lines[start + 1:end]
 
 
-def deck_text(corner, body, control):
-    blocks = spice.netlist(["bias", "v2i", "ring", "outbuf", "prescaler"])
-    return (f"* Dahtex oscillator bench\n{spice.header(corner)}{blocks}{body}{spice.SOLVER_OPTIONS}\n"
-            + "\n".join([".control", *control, ".endc"]) + "\n.end\n")
+def deck_text(corner, path, blocks, control=None):
+    """A plain deck at a corner with the blocks' netlist, and its control section replaced where control is given."""
+    title, body, own = plain_deck(path)
+    return (f"{title}\n{spice.header(corner)}{spice.netlist(blocks)}{body}"
+            + "\n".join([".control", *(own if control is None else control), ".endc"]) + "\n.end\n")
 
 
-def deck(corner, bands, vdiff):
+def ring_deck(corner, control):
+    return deck_text(corner, RING_DECK, ["bias", "v2i", "ring", "outbuf", "prescaler"], control)
+
+
+def deck(corner, bands, vdiff, limit=MAX_STEP):
     """One ngspice deck that runs a transient for each band at one control offset."""
-    vdd = spice.corners()[corner]["vdd"]
     span = period_span(corner)
-    control = [line for band in bands for line in band_runs(corner, band, vdd, f"b{band}", span)]
-    return deck_text(corner, circuit(vdiff), control)
+    return ring_deck(corner, [line for band in bands for line in band_runs(corner, band, vdiff, f"b{band}", span, limit)])
 
 
 def drift_point(corner, condition):
@@ -203,40 +228,82 @@ def drift_point(corner, condition):
     return points[condition]
 
 
-def drift_deck(corner, bands, condition):
+def drift_deck(corner, bands, condition, limit=MAX_STEP):
     """One deck that runs each band at the common mode at one temperature or supply end.
 
     signoff's header fixes the corner's temperature and supply, so both are moved inside
-    the control section. alterparam needs a reset, and a reset puts the temperature back to
-    the header's, so the temperature is set again after it.
+    the control section.
     """
     temperature, vdd = drift_point(corner, condition)
-    control = []
-    if condition in ("vlow", "vhigh"):
-        control += [f"alterparam vdd={vdd}", "reset"]
-    control.append(f"option temp={temperature}")
+    supply = vdd if condition in ("vlow", "vhigh") else None
     span = period_span(corner)
-    control += [line for band in bands for line in band_runs(corner, band, vdd, f"{condition}_b{band}", span)]
-    return deck_text(corner, circuit(0.0), control), temperature
+    control = [line for band in bands
+               for line in band_runs(corner, band, 0.0, f"{condition}_b{band}", span, limit, supply, temperature)]
+    return ring_deck(corner, control), temperature
 
 
 def analysis_temperatures(log):
     return [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
 
 
+def run_bands(bands, labels, make_deck, folder, name):
+    """Run a deck of the bands' transients. Returns (log, bands of the deck, bands taken from it) of each deck run.
+
+    A transient that stops on "timestep too small" leaves reached_LABEL short of 1, and only
+    then are those bands run again in a second deck at RETRY_STEP. When the deck's last
+    transient stops, ngspice also exits with code 1 and finds no simulation run. Any other
+    failure raises.
+    """
+    bands = list(bands)
+    try:
+        return [(spice.run(make_deck(bands, MAX_STEP), Path(folder) / name, name, minutes=10), bands, bands)]
+    except spice.SimulationError as error:
+        failure = error
+        log_path = Path(folder) / name / f"{name}.log"
+        if not log_path.exists():
+            raise
+        log = log_path.read_text()
+    found = spice.values(log)
+    reached = {band: found.get(f"reached_{labels[band]}") for band in bands}
+    stopped = [band for band in bands if reached[band] is not None and reached[band] < 1 - REACHED_TOLERANCE]
+    if not stopped:
+        raise failure
+    rest = STOP_MESSAGES.sub("", log)
+    if stopped[-1] == bands[-1]:
+        rest = LAST_STOP_MESSAGE.sub("", rest)
+    elif "exit code" in str(failure):
+        raise failure
+    if (spice.FAILURES.search(rest) or any(value is None for value in reached.values())
+            or len(stopped) != len(re.findall(r"(?i)timestep too small", log))):
+        raise spice.SimulationError(f"{name}: a transient failed other than by its step (see {log_path})")
+    retry = f"{name}_retry"
+    kept = [band for band in bands if band not in stopped]
+    return [(log, bands, kept), (spice.run(make_deck(stopped, RETRY_STEP), Path(folder) / retry, retry, minutes=10), stopped, stopped)]
+
+
+def band_values(runs, labels, names, job):
+    """{band: [value of each name]} from run_bands' logs, or SimulationError when one is missing."""
+    result = {}
+    for log, _, bands in runs:
+        found = spice.values(log)
+        for band in bands:
+            keys = [f"{name}_{labels[band]}" for name in names]
+            missing = [key for key in keys if key not in found]
+            if missing:
+                raise spice.SimulationError(f"{job}: no {', '.join(missing)} in the log")
+            if found[f"reached_{labels[band]}"] < 1 - REACHED_TOLERANCE:
+                raise spice.SimulationError(f"{job}: the transient of band {band} stopped early")
+            result[band] = [found[key] for key in keys]
+    return result
+
+
 def run_job(corner, bands, vdiff, folder):
     """Run one deck and return {band: (GHz, ring supply uA, buffer supply uA)}."""
     name = f"osc_{'m' if vdiff < 0 else 'p'}{abs(vdiff) * 1000:03.0f}_b{bands[0]:02d}"
-    log = spice.run(deck(corner, bands, vdiff), Path(folder) / name, name, minutes=10)
-    found = spice.values(log)
-    result = {}
-    for band in bands:
-        keys = (f"freq_b{band}", f"supply_b{band}", f"buffer_b{band}")
-        missing = [key for key in keys if key not in found]
-        if missing:
-            raise spice.SimulationError(f"{name}: no {', '.join(missing)} in the log")
-        result[band] = tuple(found[key] for key in keys)
-    return result
+    labels = {band: f"b{band}" for band in bands}
+    runs = run_bands(bands, labels, lambda part, limit: deck(corner, part, vdiff, limit), folder, name)
+    values = band_values(runs, labels, ("reached", "freq", "supply", "buffer"), name)
+    return {band: tuple(values[band][1:]) for band in bands}
 
 
 def measure(corner, bands=BANDS, vdiffs=VDIFFS, folder=None, workers=WORKERS):
@@ -257,20 +324,16 @@ def measure(corner, bands=BANDS, vdiffs=VDIFFS, folder=None, workers=WORKERS):
 def run_drift_job(corner, bands, condition, folder):
     """Run one drift deck and return {band: GHz}. The log must show every transient at the
     wanted temperature, because a temperature option that ngspice ignored would pass silently."""
-    text, temperature = drift_deck(corner, bands, condition)
+    temperature = drift_point(corner, condition)[0]
     name = f"osc_{condition}_b{bands[0]:02d}"
-    log = spice.run(text, Path(folder) / name, name, minutes=10)
-    seen = analysis_temperatures(log)
-    if len(seen) != len(bands) or any(abs(value - temperature) > 1e-6 for value in seen):
-        raise spice.SimulationError(f"{name}: transients ran at {seen} C, not {len(bands)} at {temperature} C")
-    found = spice.values(log)
-    result = {}
-    for band in bands:
-        key = f"freq_{condition}_b{band}"
-        if key not in found:
-            raise spice.SimulationError(f"{name}: no {key} in the log")
-        result[band] = found[key]
-    return result
+    labels = {band: f"{condition}_b{band}" for band in bands}
+    runs = run_bands(bands, labels, lambda part, limit: drift_deck(corner, part, condition, limit)[0], folder, name)
+    for log, part, _ in runs:
+        seen = analysis_temperatures(log)
+        if len(seen) != len(part) or any(abs(value - temperature) > 1e-6 for value in seen):
+            raise spice.SimulationError(f"{name}: transients ran at {seen} C, not {len(part)} at {temperature} C")
+    values = band_values(runs, labels, ("reached", "freq"), name)
+    return {band: values[band][1] for band in bands}
 
 
 def measure_drift(corner, bands, table, folder=None, workers=WORKERS, middle=VDIFFS[1]):
@@ -427,38 +490,9 @@ def drift_margin(table, drift, low=VDIFFS[0], middle=VDIFFS[1], high=VDIFFS[-1])
 
 
 # floor settling
-# The sequencer's BIAS state is 1024 REF cycles at 250 MHz, with EN and SETTLE raised together.
-ENABLE_AT = 10e-9
-BIAS_STATE = 1024 / 250e6
-SETTLED_RUN = 0.2e-6
 SETTLE_BAND = 0.01
 INJECTION_DELAY = 10e-9
 BEFORE_FALL = 1e-9
-
-# The bias and V2I alone, IRING held at the running ring's mean voltage (0.39 V at tt and ss)
-SETTLE_CIRCUIT = """
-vdd VDD 0 {{vdd}}
-ven EN 0 {enable}
-vsettle SETTLE 0 {settle}
-vcp VCP 0 {{vdd/2}}
-vcn VCN 0 {{vdd/2}}
-viring IRING 0 0.39
-xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD 0 dahtex_bias
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
-Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
-
-Cw_IBCP IBCP 0 {{cwire}}
-Cw_PFLOOR PFLOOR 0 {{cwire}}
-Cw_PCEIL PCEIL 0 {{cwire}}
-Cw_NCEIL NCEIL 0 {{cwire}}
-Cw_IRING IRING 0 {{cwire}}
-
-* With the harness's tolerances the transient stopped on "timestep too small" at the bias's
-* enable node just after EN rose (tt and ff), and trap rang by 0.2% on the ring current while
-* SETTLE was high. Gear with a tighter reltol and 1 ns steps passed at every corner.
-.options method=gear rshunt=1e9 reltol=1e-5
-"""
-SETTLE_VECTORS = "v(en) v(settle) v(pfloor) i(viring)"
 
 
 def settle_deck(corner, final=False):
@@ -467,18 +501,10 @@ def settle_deck(corner, final=False):
     The final current has its own run, because an operating point solved with a second copy
     beside the disabled one left that copy's PFLOOR 11 mV off (ss, with the bypass's gate on VSS).
     """
-    edge = 20e-12
-    fall = ENABLE_AT + BIAS_STATE
+    control = None
     if final:
-        body = SETTLE_CIRCUIT.format(enable="{vdd}", settle="0")
-        control = "op\nlet final = i(viring)\necho floor_final_a = $&final"
-    else:
-        body = SETTLE_CIRCUIT.format(
-            enable=f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + edge:.6e} {{vdd}})",
-            settle=f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + edge:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + edge:.6e} 0)")
-        control = f"tran 10p {fall + SETTLED_RUN:.4e} 0 1n\nwrdata settle.txt {SETTLE_VECTORS}"
-    return (f"* Dahtex floor settling\n{spice.header(corner)}{spice.netlist(['bias', 'v2i'])}{body}"
-            f".control\n{control}\n.endc\n.end\n")
+        control = ["alterparam final=1", "reset", "op", "let final = i(viring)", "echo floor_final_a = $&final"]
+    return deck_text(corner, SETTLE_DECK, ["bias", "v2i"], control)
 
 
 def read_settle(path):

@@ -84,14 +84,15 @@ def test_garbled_measurement_fails(garbled):
 
 
 def test_run_job_fails_on_a_missing_figure(monkeypatch, tmp_path):
-    log = "freq_b3 = 6.1\nsupply_b3 = 470\nfreq_b4 = 5.9\nsupply_b4 = 468\nbuffer_b4 = 120\n"
+    log = ("reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\n"
+           "reached_b4 = 1\nfreq_b4 = 5.9\nsupply_b4 = 468\nbuffer_b4 = 120\n")
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(osc.spice.SimulationError):
         osc.run_job("tt", [3, 4], 0.0, tmp_path)
 
 
 def test_run_job_reads_every_band(monkeypatch, tmp_path):
-    log = "freq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\n"
+    log = "reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\n"
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     assert osc.run_job("tt", [3], 0.25, tmp_path) == {3: (6.1, 470.0, 121.0)}
 
@@ -99,7 +100,7 @@ def test_run_job_reads_every_band(monkeypatch, tmp_path):
 def test_deck_times_every_band():
     text = osc.deck("tt", [0, 63], -0.25)
     assert text.count("\ntran ") == 2
-    assert "freq_b63" in text and "alter vband5 dc = 0.7" in text
+    assert "freq_b63" in text and "\nalterparam band=63\nalterparam vdiff=-0.25\nreset\n" in text
 
 
 # drift margin
@@ -222,8 +223,8 @@ def test_drift_margin_with_a_missing_control_limit_fails():
 def test_drift_deck_moves_the_temperature_inside_the_deck():
     text, temperature = osc.drift_deck("tt", [20, 21], "cold")
     assert temperature == -40
-    assert "\noption temp=-40\n" in text and "alterparam" not in text
-    assert text.count("\ntran ") == 2 and "freq_cold_b21" in text
+    assert text.count("\nreset\noption temp=-40\ntran ") == 2 and "alterparam vdd" not in text
+    assert "freq_cold_b21" in text
 
 
 def test_drift_deck_moves_the_supply_and_keeps_the_corner_temperature():
@@ -231,7 +232,7 @@ def test_drift_deck_moves_the_supply_and_keeps_the_corner_temperature():
     control = text[text.index(".control"):]
     assert temperature == 125
     assert control.index("alterparam vdd=0.735") < control.index("\nreset") < control.index("option temp=125")
-    assert "alter vband0 dc = 0.735" in control and "v(clkout)=0.3675" in control
+    assert "alterparam band=7\nalterparam vdiff=0.0\n" in control
 
 
 def test_drift_deck_rejects_an_unknown_condition():
@@ -240,25 +241,183 @@ def test_drift_deck_rejects_an_unknown_condition():
 
 
 def test_drift_job_fails_when_the_temperature_did_not_move(monkeypatch, tmp_path):
-    log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nfreq_hot_b3 = 6.1\n"
+    log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nreached_hot_b3 = 1\nfreq_hot_b3 = 6.1\n"
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(osc.spice.SimulationError):
         osc.run_drift_job("tt", [3], "hot", tmp_path)
 
 
 def test_drift_job_reads_its_bands(monkeypatch, tmp_path):
-    log = ("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nfreq_hot_b3 = 6.1\n"
-           "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nfreq_hot_b4 = 5.9\n")
+    log = ("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nreached_hot_b3 = 1\nfreq_hot_b3 = 6.1\n"
+           "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nreached_hot_b4 = 1\nfreq_hot_b4 = 5.9\n")
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     assert osc.run_drift_job("tt", [3, 4], "hot", tmp_path) == {3: 6.1, 4: 5.9}
 
 
 def test_drift_job_fails_on_a_missing_band(monkeypatch, tmp_path):
-    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nfreq_cold_b3 = 6.1\n"
-           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nreached_cold_b3 = 1\nfreq_cold_b3 = 6.1\n"
+           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nreached_cold_b4 = 1\n")
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(osc.spice.SimulationError):
         osc.run_drift_job("tt", [3, 4], "cold", tmp_path)
+
+
+# retry of a stopped transient
+
+def stopping_run(stopped, other_error=False, retry_log=None):
+    """A fake spice.run whose first deck stops the given bands on their step, and the calls it saw."""
+    calls = []
+
+    def run(deck, folder, name, minutes=30):
+        bands = [int(band) for band in re.findall(r"(?m)^alterparam band=(\d+)$", deck)]
+        step = float(re.search(r"(?m)^tran (\S+) ", deck).group(1))
+        calls.append((name, bands, step))
+        lines = []
+        for band in bands:
+            short = band in stopped and not name.endswith("_retry")
+            lines += [f"reached_b{band} = {0.4 if short else 1}", f"freq_b{band} = {6 + band / 100}",
+                      f"supply_b{band} = 470", f"buffer_b{band} = 120"]
+            if short:
+                lines.append("doAnalyses: TRAN:  Timestep too small; time = 4e-10")
+        if other_error:
+            lines.append("Error: unknown subckt")
+        last_stopped = bands[-1] in stopped and not name.endswith("_retry")
+        if last_stopped:
+            lines += ["Error: incomplete or empty netlist",
+                      '       or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!"]
+        log = retry_log if retry_log is not None and name.endswith("_retry") else "\n".join(lines) + "\n"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text(log)
+        if last_stopped:
+            raise osc.spice.SimulationError(f"{name}: ngspice exit code 1")
+        found = osc.spice.FAILURES.search(log)
+        if found:
+            raise osc.spice.SimulationError(f"{name}: {found.group(0)}")
+        return log
+
+    return run, calls
+
+
+def test_a_stopped_band_runs_again_at_the_retry_step(monkeypatch, tmp_path):
+    run, calls = stopping_run({51})
+    monkeypatch.setattr(osc.spice, "run", run)
+    result = osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)
+    assert [(name, bands) for name, bands, _ in calls] == [("osc_p000_b50", [50, 51, 52]), ("osc_p000_b50_retry", [51])]
+    assert calls[1][2] == osc.RETRY_STEP < calls[0][2]
+    assert result == {50: (6.5, 470.0, 120.0), 51: (6.51, 470.0, 120.0), 52: (6.52, 470.0, 120.0)}
+
+
+def test_a_stop_of_the_last_band_exits_with_an_error_and_runs_again(monkeypatch, tmp_path):
+    run, calls = stopping_run({52})
+    monkeypatch.setattr(osc.spice, "run", run)
+    assert osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)[52] == (6.52, 470.0, 120.0)
+    assert [bands for _, bands, _ in calls] == [[50, 51, 52], [52]]
+
+
+def test_an_exit_error_without_a_stop_of_the_last_band_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name, minutes=30):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text("reached_b50 = 0.5\nTimestep too small\nreached_b51 = 1\n")
+        raise osc.spice.SimulationError(f"{name}: ngspice exit code 1")
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    with pytest.raises(osc.spice.SimulationError, match="exit code"):
+        osc.run_job("tt", [50, 51], 0.0, tmp_path)
+
+
+def test_a_deck_without_a_stop_runs_once(monkeypatch, tmp_path):
+    run, calls = stopping_run(set())
+    monkeypatch.setattr(osc.spice, "run", run)
+    osc.run_job("tt", [4, 5], 0.0, tmp_path)
+    assert len(calls) == 1
+
+
+def test_another_failure_beside_a_stop_is_not_retried(monkeypatch, tmp_path):
+    run, calls = stopping_run({5}, other_error=True)
+    monkeypatch.setattr(osc.spice, "run", run)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.run_job("tt", [4, 5], 0.0, tmp_path)
+    assert len(calls) == 1
+
+
+def test_a_retry_that_stops_again_fails(monkeypatch, tmp_path):
+    run, _ = stopping_run({5}, retry_log="reached_b5 = 0.3\ndoAnalyses: TRAN:  Timestep too small; time = 2e-10\n")
+    monkeypatch.setattr(osc.spice, "run", run)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.run_job("tt", [4, 5], 0.0, tmp_path)
+
+
+def test_a_short_transient_without_a_stop_message_fails(monkeypatch, tmp_path):
+    log = "reached_b3 = 0.5\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\n"
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.run_job("tt", [3], 0.0, tmp_path)
+
+
+def test_a_stopped_drift_band_runs_again_at_the_temperature(monkeypatch, tmp_path):
+    def run(deck, folder, name, minutes=30):
+        bands = [int(band) for band in re.findall(r"(?m)^alterparam band=(\d+)$", deck)]
+        assert deck.count("\noption temp=125\n") == len(bands)
+        retry = name.endswith("_retry")
+        log = "".join(f"Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+                      f"reached_hot_b{band} = {0.2 if band == 8 and not retry else 1}\nfreq_hot_b{band} = {band}\n"
+                      for band in bands)
+        if not retry:
+            log += "Timestep too small\n"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text(log)
+        if not retry:
+            raise osc.spice.SimulationError(f"{name}: Timestep too small")
+        return log
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    assert osc.run_drift_job("tt", [7, 8], "hot", tmp_path) == {7: 7.0, 8: 8.0}
+
+
+# the decks
+
+def test_band_bits_of_the_ring_deck_decode_every_band():
+    text = osc.RING_DECK.read_text()
+    bits = dict(re.findall(r"(?m)^\.param (bit\d)=\{(.*)\}$", text))
+    assert sorted(bits) == [f"bit{bit}" for bit in range(6)]
+    for band in range(64):
+        decoded = [eval(bits[f"bit{bit}"], {"floor": math.floor, "band": band}) for bit in range(6)]
+        assert decoded == [band >> bit & 1 for bit in range(6)]
+
+
+def test_kicked_stage_starts_its_open_band_capacitors_charged():
+    text = osc.deck("tt", [21], 0.0)
+    assert ".ic v(RINGOUT)=0 v(xring.R2)={kick} v(xring.R3)=0" in text
+    for bit in range(6):
+        assert f"v(xring.xstage2.bank{bit})={{kick*(1 - bit{bit})}}" in text
+
+
+def test_deck_times_the_ring_output_after_the_start():
+    text = osc.deck("tt", [21], 0.0)
+    control = text[text.index(".control"):]
+    assert "meas tran first when v(ringout)=$&level rise=1 td=3.500e-10" in control
+    assert "meas tran last when v(ringout)=$&level rise=3 td=3.500e-10" in control
+    assert "let freq_b21 = 2 / (last - first) / 1e9" in control
+    assert text.count(".control") == 1 and "tran 2p 1.1n" not in text
+
+
+def test_slow_bands_keep_the_step_limit():
+    [(step, _)] = timing(osc.deck("tt", [63], -0.25))
+    assert step == osc.MAX_STEP == 4e-12
+
+
+@pytest.mark.parametrize("text", ["no title\n.control\nop\n.endc\n.end\n", "* title\nr1 a 0 1\n.end\n",
+                                  "* title\n.control\nop\n.control\n.endc\n.end\n"])
+def test_a_deck_without_a_title_or_one_control_section_fails(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        osc.plain_deck(path)
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(ValueError):
+        osc.plain_deck(tmp_path / "absent.sp")
 
 
 def test_deck_loads_the_tap_with_the_prescaler():
@@ -290,6 +449,12 @@ def test_estimate_follows_the_bank():
     assert osc.estimate_ghz("tt", 63) < osc.estimate_ghz("tt", 62)
 
 
+def test_estimate_follows_the_control():
+    centre = osc.estimate_ghz("tt", 21)
+    assert osc.estimate_ghz("tt", 21, -0.25) == pytest.approx(0.91 * centre)
+    assert osc.estimate_ghz("tt", 21, 0.25) == pytest.approx(1.09 * centre)
+
+
 # transient windows against the header's passives
 
 def use_header(monkeypatch, corner, name):
@@ -313,16 +478,17 @@ def test_passives_high_lengthen_the_windows(monkeypatch):
     use_header(monkeypatch, "ff", "osc_header_passives_high.spice")
     assert osc.period_span("ff") == pytest.approx((1.0, 2.25))
     [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
-    assert stop == pytest.approx(8.5 * 2.25 * 0.13277656e-9 / 0.78 + 0.5e-9, rel=2e-3, abs=0)
-    assert step == 2e-12
+    # 0.91 of the centre at -0.25 V, the first rise after 0.35 ns and two periods at 0.8 of the estimate
+    assert stop == pytest.approx(0.35e-9 + 3.2 * 2.25 * 0.13277656e-9 / 0.91 / 0.8, rel=2e-3, abs=0)
+    assert step == pytest.approx(0.13277656e-9 / 0.91 / 1.1 / 50, rel=2e-3, abs=0)
 
 
 def test_passives_low_shorten_the_steps(monkeypatch):
     # ss fit at band 20: 0.2153952 ns, periods down to 0.64 / 1.44 of it
     use_header(monkeypatch, "ss", "osc_header_passives_low.spice")
     [(step, stop)] = timing(osc.deck("ss", [20], 0.0))
-    assert stop == pytest.approx(8.5 * 0.2153952e-9 / 0.78 + 0.5e-9, rel=2e-3, abs=0)
-    assert step == pytest.approx(0.64 / 1.44 * 0.2153952e-9 / 1.25 / 50, rel=2e-3, abs=0)
+    assert stop == pytest.approx(0.35e-9 + 3.2 * 0.2153952e-9 / 0.8, rel=2e-3, abs=0)
+    assert step == pytest.approx(0.64 / 1.44 * 0.2153952e-9 / 1.1 / 50, rel=2e-3, abs=0)
     text, _ = osc.drift_deck("ss", [20], "cold")
     assert timing(text) == [(step, stop)]
 
@@ -448,10 +614,38 @@ def test_floor_settling_fails_without_its_wave_file(monkeypatch, tmp_path):
         osc.floor_settling("tt", tmp_path)
 
 
+def source_points(text, name, values):
+    """(time, level) points of a deck's pwl source, its braces evaluated with the given parameters."""
+    line = re.search(rf"(?m)^{name} \S+ 0 pwl\((.*(?:\n\+.*)*)\)$", text).group(1).replace("\n+", " ")
+    numbers = [eval(part[1:-1], {}, values) if part.startswith("{") else float(part)
+               for part in re.findall(r"\{[^}]*\}|\S+", line)]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def settle_parameters(text, final):
+    values = {"vdd": 0.7, "final": final}
+    units = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+    for name, number, unit in re.findall(r"(?m)^\.param (enable_at|bias_state|edge)=([0-9.]+)([nup])$", text):
+        values[name] = float(number) * units[unit]
+    return values
+
+
 def test_settle_deck_holds_settle_over_the_bias_state():
     text = osc.settle_deck("tt")
     assert "xbias EN SETTLE IBCP" in text
-    # 1024 REF cycles at 250 MHz after EN, with 20 ps edges
-    assert "vsettle SETTLE 0 pwl(0 0 1.000000e-08 0 1.002000e-08 {vdd} 4.106000e-06 {vdd} 4.106020e-06 0)" in text
-    final = osc.settle_deck("tt", final=True)
-    assert "ven EN 0 {vdd}" in final and "vsettle SETTLE 0 0" in final and "\nop\n" in final
+    # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 20 ps edges
+    values = settle_parameters(text, 0)
+    assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.02e-9, 0.7))
+    assert sum(source_points(text, "vsettle", values), ()) == pytest.approx(
+        (0, 0, 10e-9, 0, 10.02e-9, 0.7, 4.106e-6, 0.7, 4.10602e-6, 0))
+    assert "\n.csparam settle_stop={enable_at + bias_state + settled_run}\n" in text
+    assert "\n.param settled_run=0.2u\n" in text and "\ntran 10p $&settle_stop 0 1n\n" in text
+
+
+def test_final_settle_deck_holds_enable_high_and_settle_low():
+    text = osc.settle_deck("tt", final=True)
+    values = settle_parameters(text, 1)
+    assert {level for _, level in source_points(text, "ven", values)} == {0.7}
+    assert {level for _, level in source_points(text, "vsettle", values)} == {0}
+    control = text[text.index(".control"):]
+    assert "\nalterparam final=1\nreset\nop\n" in control and "tran" not in control

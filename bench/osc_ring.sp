@@ -1,0 +1,84 @@
+* Dahtex oscillator: ring with bias, V2I, output buffer and prescaler at one band
+
+.param band=21
+.param vdiff=0
+.param kick=0.4
+.param bit0={band - 2*floor(band/2)}
+.param bit1={floor(band/2) - 2*floor(band/4)}
+.param bit2={floor(band/4) - 2*floor(band/8)}
+.param bit3={floor(band/8) - 2*floor(band/16)}
+.param bit4={floor(band/16) - 2*floor(band/32)}
+.param bit5={floor(band/32) - 2*floor(band/64)}
+
+vring VDDRING 0 {vdd}
+vbuf VDDBUF 0 {vdd}
+vpre VDDPRE 0 {vdd}
+ven EN 0 {vdd}
+vcp VCP 0 {vdd/2 + vdiff/2}
+vcn VCN 0 {vdd/2 - vdiff/2}
+vband0 BAND0 0 {vdd*bit0}
+vband1 BAND1 0 {vdd*bit1}
+vband2 BAND2 0 {vdd*bit2}
+vband3 BAND3 0 {vdd*bit3}
+vband4 BAND4 0 {vdd*bit4}
+vband5 BAND5 0 {vdd*bit5}
+vmc MC 0 0
+
+xbias EN 0 IBCP PFLOOR PCEIL NCEIL VDDRING 0 dahtex_bias
+xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDDRING 0 dahtex_v2i
+xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
+xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf
+xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler
+
+* pump pin, counters' input and output load
+* The counters' 24 fins on PRE_OUT take 1.1 fF, scaled from 1.5 fF for the prescaler's 33.
+Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
+Ccounters PRE_OUT 0 1.1f
+Cload CLKOUT 0 20f
+
+Cw_IBCP IBCP 0 {cwire}
+Cw_PFLOOR PFLOOR 0 {cwire}
+Cw_PCEIL PCEIL 0 {cwire}
+Cw_NCEIL NCEIL 0 {cwire}
+Cw_IRING IRING 0 {cwire}
+Cw_RINGOUT RINGOUT 0 {cwire}
+Cw_CLKOUT CLKOUT 0 {cwire}
+Cw_PRE_IN PRE_IN 0 {cwire}
+Cw_MC MC 0 {cwire}
+Cw_PRE_OUT PRE_OUT 0 {cwire}
+
+* start-up kick
+.ic v(RINGOUT)=0 v(xring.R2)={kick} v(xring.R3)=0
+
+* The band capacitors of the kicked stage start charged with its output where their switch
+* is off. From 0 V their floating plate takes nanoseconds to pump back through the off
+* switch, and the ring ran up to 1.4 % fast in that time (band 20 at tt).
+.ic v(xring.xstage2.bank0)={kick*(1 - bit0)} v(xring.xstage2.bank1)={kick*(1 - bit1)}
+.ic v(xring.xstage2.bank2)={kick*(1 - bit2)} v(xring.xstage2.bank3)={kick*(1 - bit3)}
+.ic v(xring.xstage2.bank4)={kick*(1 - bit4)} v(xring.xstage2.bank5)={kick*(1 - bit5)}
+
+* The flip-flops' dynamic nodes float in the operating point, which then fails, so
+* they start in the cell's known state, 1 mV inside the rails.
+.ic v(xprescaler.q1)=1m v(xprescaler.q2)={vdd - 1m} v(xprescaler.q3)=1m
+
+* The operating point skips its first plain iteration and starts from gmin stepping,
+* because that iteration can go singular from the all-zero guess.
+* With the default abstol and no shunt the bias's enable node stalls at ff. The shunt is
+* 1 GOhm on every node, far below any leakage that matters.
+.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e9
+
+* timing
+* The ring is timed at its own output over two periods from the first rise after 0.35 ns,
+* by when IRING has settled. CLKOUT drifts for nanoseconds after the start while the buffer's
+* AC-coupled input finds its trip point.
+.control
+tran 2p 1.1n
+meas tran ring_supply avg v(iring) from=0.35n to=1.1n
+let level = ring_supply / 2
+meas tran first when v(ringout)=$&level rise=1 td=0.35n
+meas tran last when v(ringout)=$&level rise=3 td=0.35n
+let freq_ghz = 2 / (last - first) / 1e9
+echo "freq_ghz = $&freq_ghz"
+.endc
+
+.end
