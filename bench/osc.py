@@ -30,12 +30,12 @@ PERIOD_FIT = {
 }
 FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
-# The control moves a band by 6 to 12 % of its centre at 0.25 V. The fit is up to 6 % fast
-# and the drift runs move a band by up to 6 % either way, so each transient's step allows
-# 10 % above its estimate and its window 20 % below.
+# The control moves a band by 6 to 12 % of its centre at 0.25 V. With the fit within 1 %,
+# the drift runs' temperature and supply move a band by up to 6 % either way, so each
+# transient's step allows 5 % above its estimate and its window 15 % below.
 CONTROL_SHARE = 0.36
-FAST_MARGIN = 1.1
-SLOW_MARGIN = 0.8
+FAST_MARGIN = 1.05
+SLOW_MARGIN = 0.85
 
 # drift margin
 SERVED_GHZ = (5.0, 7.0)
@@ -81,9 +81,9 @@ Cw_PRE_IN PRE_IN 0 {{cwire}}
 RING_DECK = Path(__file__).resolve().with_name("osc_ring.sp")
 SETTLE_DECK = Path(__file__).resolve().with_name("osc_settle.sp")
 
-# The ring settles within 0.02 % by 0.35 ns (band 0 at tt and ss), so two periods are timed
-# from the first rise after START.
-START = 0.35e-9
+# IRING settles within 0.05 % of the ring's frequency by 0.3 ns (band 0 at tt and ss), so
+# two periods are timed from the first crossing of either direction after START.
+START = 0.3e-9
 PERIODS = 2
 STEPS_PER_CYCLE = 50
 
@@ -154,7 +154,7 @@ def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, tem
     gigahertz = estimate_ghz(corner, band, vdiff) * 1e9
     slow_period = longest / (SLOW_MARGIN * gigahertz)
     fast_period = shortest / (FAST_MARGIN * gigahertz)
-    stop = START + (PERIODS + 1.2) * slow_period
+    stop = START + (PERIODS + 0.7) * slow_period
     step = min(fast_period / STEPS_PER_CYCLE, limit)
     lines = [f"alterparam band={band}", f"alterparam vdiff={vdiff}"]
     if supply is not None:
@@ -169,8 +169,8 @@ def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, tem
         f"if reached_{label} > {1 - REACHED_TOLERANCE}",
         f"meas tran ring_supply avg v(iring) from={START:.3e} to={stop:.3e}",
         "let level = ring_supply / 2",
-        f"meas tran first when v(ringout)=$&level rise=1 td={START:.3e}",
-        f"meas tran last when v(ringout)=$&level rise={PERIODS + 1} td={START:.3e}",
+        f"meas tran first when v(ringout)=$&level cross=1 td={START:.3e}",
+        f"meas tran last when v(ringout)=$&level cross={2 * PERIODS + 1} td={START:.3e}",
         "meas tran ring_current avg i(vring) from=$&first to=$&last",
         "meas tran buffer_current avg i(vbuf) from=$&first to=$&last",
         f"let freq_{label} = {PERIODS} / (last - first) / 1e9",

@@ -51,8 +51,8 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 .ic v(RINGOUT)=0 v(xring.R2)={kick} v(xring.R3)=0
 
 * The band capacitors of the kicked stage start charged with its output where their switch
-* is off. From 0 V their floating plate takes nanoseconds to pump back through the off
-* switch, and the ring ran up to 1.4 % fast in that time (band 20 at tt).
+* is off. From 0 V their floating plates pump back through the off switches for many
+* nanoseconds, and the ring still ran 0.4 % fast 1 ns after the start (band 0 at +250 mV, tt).
 .ic v(xring.xstage2.bank0)={kick*(1 - bit0)} v(xring.xstage2.bank1)={kick*(1 - bit1)}
 .ic v(xring.xstage2.bank2)={kick*(1 - bit2)} v(xring.xstage2.bank3)={kick*(1 - bit3)}
 .ic v(xring.xstage2.bank4)={kick*(1 - bit4)} v(xring.xstage2.bank5)={kick*(1 - bit5)}
@@ -68,15 +68,15 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 .options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e9
 
 * timing
-* The ring is timed at its own output over two periods from the first rise after 0.35 ns,
+* The ring is timed at its own output over two periods from its first crossing after 0.3 ns,
 * by when IRING has settled. CLKOUT drifts for nanoseconds after the start while the buffer's
 * AC-coupled input finds its trip point.
 .control
-tran 2p 1.1n
-meas tran ring_supply avg v(iring) from=0.35n to=1.1n
+tran 2p 1.2n
+meas tran ring_supply avg v(iring) from=0.3n to=1.2n
 let level = ring_supply / 2
-meas tran first when v(ringout)=$&level rise=1 td=0.35n
-meas tran last when v(ringout)=$&level rise=3 td=0.35n
+meas tran first when v(ringout)=$&level cross=1 td=0.3n
+meas tran last when v(ringout)=$&level cross=5 td=0.3n
 let freq_ghz = 2 / (last - first) / 1e9
 echo "freq_ghz = $&freq_ghz"
 .endc

@@ -395,10 +395,11 @@ def test_kicked_stage_starts_its_open_band_capacitors_charged():
 def test_deck_times_the_ring_output_after_the_start():
     text = osc.deck("tt", [21], 0.0)
     control = text[text.index(".control"):]
-    assert "meas tran first when v(ringout)=$&level rise=1 td=3.500e-10" in control
-    assert "meas tran last when v(ringout)=$&level rise=3 td=3.500e-10" in control
+    # two periods between crossings of the same direction
+    assert "meas tran first when v(ringout)=$&level cross=1 td=3.000e-10" in control
+    assert "meas tran last when v(ringout)=$&level cross=5 td=3.000e-10" in control
     assert "let freq_b21 = 2 / (last - first) / 1e9" in control
-    assert text.count(".control") == 1 and "tran 2p 1.1n" not in text
+    assert text.count(".control") == 1 and "tran 2p 1.2n" not in text
 
 
 def test_slow_bands_keep_the_step_limit():
@@ -467,6 +468,11 @@ def timing(text):
     return [(float(step), float(stop)) for step, stop in re.findall(r"(?m)^tran (\S+) (\S+) 0 \S+$", text)]
 
 
+# the fits' periods at band 20, in s
+FF_BAND_20 = 0.13277656e-9
+SS_BAND_20 = 0.2153952e-9
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_corner_own_passives_keep_the_fit(monkeypatch, corner):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
@@ -474,21 +480,21 @@ def test_corner_own_passives_keep_the_fit(monkeypatch, corner):
 
 
 def test_passives_high_lengthen_the_windows(monkeypatch):
-    # ff fit at band 20: 0.13277656 ns, periods up to 1.2 * 1.2 / 0.64 longer
+    # periods up to 1.2 * 1.2 / 0.64 longer than the ff fit's
     use_header(monkeypatch, "ff", "osc_header_passives_high.spice")
     assert osc.period_span("ff") == pytest.approx((1.0, 2.25))
     [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
-    # 0.91 of the centre at -0.25 V, the first rise after 0.35 ns and two periods at 0.8 of the estimate
-    assert stop == pytest.approx(0.35e-9 + 3.2 * 2.25 * 0.13277656e-9 / 0.91 / 0.8, rel=2e-3, abs=0)
-    assert step == pytest.approx(0.13277656e-9 / 0.91 / 1.1 / 50, rel=2e-3, abs=0)
+    # 0.91 of the centre at -0.25 V, the first crossing after 0.3 ns and two periods, at 0.85 of the estimate
+    assert stop == pytest.approx(0.3e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.91 / 0.85, rel=2e-3, abs=0)
+    assert step == pytest.approx(FF_BAND_20 / 0.91 / 1.05 / 50, rel=2e-3, abs=0)
 
 
 def test_passives_low_shorten_the_steps(monkeypatch):
-    # ss fit at band 20: 0.2153952 ns, periods down to 0.64 / 1.44 of it
+    # periods down to 0.64 / 1.44 of the ss fit's
     use_header(monkeypatch, "ss", "osc_header_passives_low.spice")
     [(step, stop)] = timing(osc.deck("ss", [20], 0.0))
-    assert stop == pytest.approx(0.35e-9 + 3.2 * 0.2153952e-9 / 0.8, rel=2e-3, abs=0)
-    assert step == pytest.approx(0.64 / 1.44 * 0.2153952e-9 / 1.1 / 50, rel=2e-3, abs=0)
+    assert stop == pytest.approx(0.3e-9 + 2.7 * SS_BAND_20 / 0.85, rel=2e-3, abs=0)
+    assert step == pytest.approx(0.64 / 1.44 * SS_BAND_20 / 1.05 / 50, rel=2e-3, abs=0)
     text, _ = osc.drift_deck("ss", [20], "cold")
     assert timing(text) == [(step, stop)]
 
