@@ -21,17 +21,18 @@ WORKERS = 4
 CHUNKS = 4
 TARGET_GHZ = 6.25
 
-# 1/f in 1/GHz at the common mode as a cubic in the band, fitted to earlier runs at each
-# corner with its own passives (rscale, cscale), only to size the transients
+# 1/f in 1/GHz at the common mode as a cubic in the band, only to size the transients. The
+# fits are to the bench's runs of revision 5c71b69 at each corner with its own passives
+# (rscale, cscale), which read 0.1 to 0.8 % below the ring's settled frequency.
 PERIOD_FIT = {
-    "tt": (0.0945, 0.003251, 2.541e-05, -2.02e-07),
-    "ss": (0.115, 0.004111, 5.419e-05, -4.376e-07),
-    "ff": (0.08074, 0.002407, 1.15e-05, -8.793e-08),
+    "tt": (0.09796, 0.003556, 2.357e-05, -1.887e-07),
+    "ss": (0.1167, 0.004227, 5.423e-05, -4.393e-07),
+    "ff": (0.08263, 0.002497, 1.152e-05, -8.832e-08),
 }
 FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
-# The control moves a band by 6 to 12 % of its centre at 0.25 V. With the fit within 1 %,
-# the drift runs' temperature and supply move a band by up to 6 % either way, so each
+# The control moves a band by 6 to 12 % of its centre at 0.25 V, the fit is within 2 % and
+# the drift runs' temperature and supply move a band by up to 6 % either way. Each
 # transient's step allows 5 % above its estimate and its window 15 % below.
 CONTROL_SHARE = 0.36
 FAST_MARGIN = 1.05

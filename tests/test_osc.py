@@ -469,8 +469,8 @@ def timing(text):
 
 
 # the fits' periods at band 20, in s
-FF_BAND_20 = 0.13277656e-9
-SS_BAND_20 = 0.2153952e-9
+FF_BAND_20 = 0.1364714e-9
+SS_BAND_20 = 0.2194176e-9
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
