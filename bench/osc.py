@@ -82,11 +82,18 @@ Cw_PRE_IN PRE_IN 0 {{cwire}}
 RING_DECK = Path(__file__).resolve().with_name("osc_ring.sp")
 SETTLE_DECK = Path(__file__).resolve().with_name("osc_settle.sp")
 
-# IRING settles within 0.05 % of the ring's frequency by 0.3 ns (band 0 at tt and ss), so
-# two periods are timed from the first crossing of either direction after START.
-START = 0.3e-9
+# By 0.25 ns IRING has settled to within 0.1 % of the ring's frequency (band 0 at +250 mV,
+# slowest at ss), so two periods are timed from the first crossing of either direction
+# after START.
+START = 0.25e-9
 PERIODS = 2
 STEPS_PER_CYCLE = 50
+
+# The output buffer's supply has not settled by START: at ss it draws about 70 uA over
+# 0.3 to 0.8 ns and about 110 uA from 1 ns on (band 10), while its AC-coupled input finds
+# its trip point. The supplies are read in a run of their own from 2 ns.
+SETTLED_START = 2e-9
+SETTLED_PERIODS = 8
 
 # The prescaler's fast internal edges can stop a transient on "timestep too small" at any
 # step size once Newton fails, so a band that stops is run again with the 2 ps step that
@@ -144,18 +151,20 @@ def period_span(corner):
     return min(factors), max(factors)
 
 
-def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, temperature=None):
+def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, temperature=None,
+              start=START, periods=PERIODS):
     """Control lines that set one band's code and control, run its transient and echo its figures.
 
     span is period_span(corner) and limit the largest step. supply and temperature, where
     given, replace the corner's own. alterparam needs a reset, and a reset puts the
-    temperature back to the header's, so the temperature is set after it.
+    temperature back to the header's, so the temperature is set after it. The ring is timed
+    over periods from its first crossing after start.
     """
     shortest, longest = span
     gigahertz = estimate_ghz(corner, band, vdiff) * 1e9
     slow_period = longest / (SLOW_MARGIN * gigahertz)
     fast_period = shortest / (FAST_MARGIN * gigahertz)
-    stop = START + (PERIODS + 0.7) * slow_period
+    stop = start + (periods + 0.7) * slow_period
     step = min(fast_period / STEPS_PER_CYCLE, limit)
     lines = [f"alterparam band={band}", f"alterparam vdiff={vdiff}"]
     if supply is not None:
@@ -168,13 +177,13 @@ def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, tem
         f"let reached_{label} = time[length(time) - 1] / {stop:.3e}",
         f'echo "reached_{label} = $&reached_{label}"',
         f"if reached_{label} > {1 - REACHED_TOLERANCE}",
-        f"meas tran ring_supply avg v(iring) from={START:.3e} to={stop:.3e}",
+        f"meas tran ring_supply avg v(iring) from={start:.3e} to={stop:.3e}",
         "let level = ring_supply / 2",
-        f"meas tran first when v(ringout)=$&level cross=1 td={START:.3e}",
-        f"meas tran last when v(ringout)=$&level cross={2 * PERIODS + 1} td={START:.3e}",
+        f"meas tran first when v(ringout)=$&level cross=1 td={start:.3e}",
+        f"meas tran last when v(ringout)=$&level cross={2 * periods + 1} td={start:.3e}",
         "meas tran ring_current avg i(vring) from=$&first to=$&last",
         "meas tran buffer_current avg i(vbuf) from=$&first to=$&last",
-        f"let freq_{label} = {PERIODS} / (last - first) / 1e9",
+        f"let freq_{label} = {periods} / (last - first) / 1e9",
         f"let supply_{label} = -ring_current * 1e6",
         f"let buffer_{label} = -buffer_current * 1e6",
         f'echo "freq_{label} = $&freq_{label}"',
@@ -305,6 +314,17 @@ def run_job(corner, bands, vdiff, folder):
     runs = run_bands(bands, labels, lambda part, limit: deck(corner, part, vdiff, limit), folder, name)
     values = band_values(runs, labels, ("reached", "freq", "supply", "buffer"), name)
     return {band: tuple(values[band][1:]) for band in bands}
+
+
+def settled_supplies(corner, band, folder):
+    """(GHz, ring supply uA, buffer supply uA) of one band at the common mode, timed after
+    the output buffer's input has settled."""
+    name = f"osc_settled_b{band:02d}"
+    labels = {band: f"settled_b{band}"}
+    span = period_span(corner)
+    runs = run_bands([band], labels, lambda part, limit: ring_deck(corner, band_runs(
+        corner, band, 0.0, labels[band], span, limit, start=SETTLED_START, periods=SETTLED_PERIODS)), folder, name)
+    return tuple(band_values(runs, labels, ("reached", "freq", "supply", "buffer"), name)[band][1:])
 
 
 def measure(corner, bands=BANDS, vdiffs=VDIFFS, folder=None, workers=WORKERS):
@@ -614,12 +634,11 @@ def main():
         figures = summary(table)
         drift = measure_drift(corner, serving_bands(table), table, folder, arguments.workers)
         figures.update(drift_margin(table, drift))
+        nearest = int(figures["band_nearest_6g25"])
+        _, figures["supply_ring_ua"], figures["supply_outbuf_ua"] = settled_supplies(corner, nearest, folder)
     except (spice.SimulationError, ValueError) as error:
         sys.exit(f"osc: {error}")
 
-    nearest = int(figures["band_nearest_6g25"])
-    figures["supply_ring_ua"] = results[nearest, 0.0][1]
-    figures["supply_outbuf_ua"] = results[nearest, 0.0][2]
     for key, value in figures.items():
         if value is not None:
             print(f"{key} = {value:.6g}")

@@ -68,15 +68,15 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 .options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e9
 
 * timing
-* The ring is timed at its own output over two periods from its first crossing after 0.3 ns,
+* The ring is timed at its own output over two periods from its first crossing after 0.25 ns,
 * by when IRING has settled. CLKOUT drifts for nanoseconds after the start while the buffer's
 * AC-coupled input finds its trip point.
 .control
 tran 2p 1.2n
-meas tran ring_supply avg v(iring) from=0.3n to=1.2n
+meas tran ring_supply avg v(iring) from=0.25n to=1.2n
 let level = ring_supply / 2
-meas tran first when v(ringout)=$&level cross=1 td=0.3n
-meas tran last when v(ringout)=$&level cross=5 td=0.3n
+meas tran first when v(ringout)=$&level cross=1 td=0.25n
+meas tran last when v(ringout)=$&level cross=5 td=0.25n
 let freq_ghz = 2 / (last - first) / 1e9
 echo "freq_ghz = $&freq_ghz"
 .endc

@@ -396,10 +396,31 @@ def test_deck_times_the_ring_output_after_the_start():
     text = osc.deck("tt", [21], 0.0)
     control = text[text.index(".control"):]
     # two periods between crossings of the same direction
-    assert "meas tran first when v(ringout)=$&level cross=1 td=3.000e-10" in control
-    assert "meas tran last when v(ringout)=$&level cross=5 td=3.000e-10" in control
+    assert "meas tran first when v(ringout)=$&level cross=1 td=2.500e-10" in control
+    assert "meas tran last when v(ringout)=$&level cross=5 td=2.500e-10" in control
     assert "let freq_b21 = 2 / (last - first) / 1e9" in control
     assert text.count(".control") == 1 and "tran 2p 1.2n" not in text
+
+
+def test_supplies_are_read_after_the_buffer_settles(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, minutes=30):
+        decks.append(deck)
+        return "reached_settled_b16 = 1\nfreq_settled_b16 = 6.26\nsupply_settled_b16 = 1473\nbuffer_settled_b16 = 122\n"
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    assert osc.settled_supplies("tt", 16, tmp_path) == (6.26, 1473.0, 122.0)
+    [deck] = decks
+    assert "alterparam band=16\nalterparam vdiff=0.0\n" in deck
+    # eight periods from the first crossing after 2 ns
+    assert "cross=1 td=2.000e-09" in deck and "cross=17 td=2.000e-09" in deck and "let freq_settled_b16 = 8 /" in deck
+
+
+def test_supplies_fail_without_the_buffer_figure(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "reached_settled_b16 = 1\nfreq_settled_b16 = 6.26\nsupply_settled_b16 = 1473\n")
+    with pytest.raises(osc.spice.SimulationError):
+        osc.settled_supplies("tt", 16, tmp_path)
 
 
 def test_slow_bands_keep_the_step_limit():
@@ -484,8 +505,8 @@ def test_passives_high_lengthen_the_windows(monkeypatch):
     use_header(monkeypatch, "ff", "osc_header_passives_high.spice")
     assert osc.period_span("ff") == pytest.approx((1.0, 2.25))
     [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
-    # 0.91 of the centre at -0.25 V, the first crossing after 0.3 ns and two periods, at 0.85 of the estimate
-    assert stop == pytest.approx(0.3e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.91 / 0.85, rel=2e-3, abs=0)
+    # 0.91 of the centre at -0.25 V, the first crossing after 0.25 ns and two periods, at 0.85 of the estimate
+    assert stop == pytest.approx(0.25e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.91 / 0.85, rel=2e-3, abs=0)
     assert step == pytest.approx(FF_BAND_20 / 0.91 / 1.05 / 50, rel=2e-3, abs=0)
 
 
@@ -493,7 +514,7 @@ def test_passives_low_shorten_the_steps(monkeypatch):
     # periods down to 0.64 / 1.44 of the ss fit's
     use_header(monkeypatch, "ss", "osc_header_passives_low.spice")
     [(step, stop)] = timing(osc.deck("ss", [20], 0.0))
-    assert stop == pytest.approx(0.3e-9 + 2.7 * SS_BAND_20 / 0.85, rel=2e-3, abs=0)
+    assert stop == pytest.approx(0.25e-9 + 2.7 * SS_BAND_20 / 0.85, rel=2e-3, abs=0)
     assert step == pytest.approx(0.64 / 1.44 * SS_BAND_20 / 1.05 / 50, rel=2e-3, abs=0)
     text, _ = osc.drift_deck("ss", [20], "cold")
     assert timing(text) == [(step, stop)]
