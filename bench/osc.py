@@ -97,8 +97,10 @@ SETTLED_PERIODS = 8
 
 # The prescaler's fast internal edges can stop a transient on "timestep too small" at any
 # step size once Newton fails, so a band that stops is run again with the 2 ps step that
-# the divider's speed sweep needed.
-MAX_STEP = 4e-12
+# the divider's speed sweep needed. The limits keep such reruns rare. The fast models'
+# edges stopped 34 of the 48 transients of bands 16 to 63 at -250 mV at 4 ps, 17 at 3 ps
+# and none at 2.5 ps.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
 RETRY_STEP = 2e-12
 REACHED_TOLERANCE = 1e-9
 STOP_MESSAGES = re.compile(r"(?im)^.*(timestep too small|tran simulation\(s\) aborted).*$")
@@ -151,21 +153,21 @@ def period_span(corner):
     return min(factors), max(factors)
 
 
-def band_runs(corner, band, vdiff, label, span, limit=MAX_STEP, supply=None, temperature=None,
+def band_runs(corner, band, vdiff, label, span, limit=None, supply=None, temperature=None,
               start=START, periods=PERIODS):
     """Control lines that set one band's code and control, run its transient and echo its figures.
 
-    span is period_span(corner) and limit the largest step. supply and temperature, where
-    given, replace the corner's own. alterparam needs a reset, and a reset puts the
-    temperature back to the header's, so the temperature is set after it. The ring is timed
-    over periods from its first crossing after start.
+    span is period_span(corner) and limit the largest step, the corner's own by default.
+    supply and temperature, where given, replace the corner's own. alterparam needs a reset,
+    and a reset puts the temperature back to the header's, so the temperature is set after
+    it. The ring is timed over periods from its first crossing after start.
     """
     shortest, longest = span
     gigahertz = estimate_ghz(corner, band, vdiff) * 1e9
     slow_period = longest / (SLOW_MARGIN * gigahertz)
     fast_period = shortest / (FAST_MARGIN * gigahertz)
     stop = start + (periods + 0.7) * slow_period
-    step = min(fast_period / STEPS_PER_CYCLE, limit)
+    step = min(fast_period / STEPS_PER_CYCLE, limit or MAX_STEP.get(corner, min(MAX_STEP.values())))
     lines = [f"alterparam band={band}", f"alterparam vdiff={vdiff}"]
     if supply is not None:
         lines.append(f"alterparam vdd={supply}")
@@ -222,7 +224,7 @@ def ring_deck(corner, control):
     return deck_text(corner, RING_DECK, ["bias", "v2i", "ring", "outbuf", "prescaler"], control)
 
 
-def deck(corner, bands, vdiff, limit=MAX_STEP):
+def deck(corner, bands, vdiff, limit=None):
     """One ngspice deck that runs a transient for each band at one control offset."""
     span = period_span(corner)
     return ring_deck(corner, [line for band in bands for line in band_runs(corner, band, vdiff, f"b{band}", span, limit)])
@@ -238,7 +240,7 @@ def drift_point(corner, condition):
     return points[condition]
 
 
-def drift_deck(corner, bands, condition, limit=MAX_STEP):
+def drift_deck(corner, bands, condition, limit=None):
     """One deck that runs each band at the common mode at one temperature or supply end.
 
     signoff's header fixes the corner's temperature and supply, so both are moved inside
@@ -266,7 +268,7 @@ def run_bands(bands, labels, make_deck, folder, name):
     """
     bands = list(bands)
     try:
-        return [(spice.run(make_deck(bands, MAX_STEP), Path(folder) / name, name, minutes=10), bands, bands)]
+        return [(spice.run(make_deck(bands, None), Path(folder) / name, name, minutes=10), bands, bands)]
     except spice.SimulationError as error:
         failure = error
         log_path = Path(folder) / name / f"{name}.log"

@@ -303,7 +303,7 @@ def test_a_stopped_band_runs_again_at_the_retry_step(monkeypatch, tmp_path):
     monkeypatch.setattr(osc.spice, "run", run)
     result = osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)
     assert [(name, bands) for name, bands, _ in calls] == [("osc_p000_b50", [50, 51, 52]), ("osc_p000_b50_retry", [51])]
-    assert calls[1][2] == osc.RETRY_STEP < calls[0][2]
+    assert calls[1][2] == osc.RETRY_STEP < calls[0][2] == osc.MAX_STEP["tt"]
     assert result == {50: (6.5, 470.0, 120.0), 51: (6.51, 470.0, 120.0), 52: (6.52, 470.0, 120.0)}
 
 
@@ -423,9 +423,10 @@ def test_supplies_fail_without_the_buffer_figure(monkeypatch, tmp_path):
         osc.settled_supplies("tt", 16, tmp_path)
 
 
-def test_slow_bands_keep_the_step_limit():
-    [(step, _)] = timing(osc.deck("tt", [63], -0.25))
-    assert step == osc.MAX_STEP == 4e-12
+@pytest.mark.parametrize("corner, limit", [("tt", 4e-12), ("ss", 4e-12), ("ff", 2.5e-12)])
+def test_slow_bands_keep_the_corner_step_limit(corner, limit):
+    [(step, _)] = timing(osc.deck(corner, [63], -0.25))
+    assert step == limit
 
 
 @pytest.mark.parametrize("text", ["no title\n.control\nop\n.endc\n.end\n", "* title\nr1 a 0 1\n.end\n",
