@@ -508,7 +508,8 @@ def test_passives_high_lengthen_the_windows(monkeypatch):
     [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
     # 0.91 of the centre at -0.25 V, the first crossing after 0.25 ns and two periods, at 0.85 of the estimate
     assert stop == pytest.approx(0.25e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.91 / 0.85, rel=2e-3, abs=0)
-    assert step == pytest.approx(FF_BAND_20 / 0.91 / 1.05 / 50, rel=2e-3, abs=0)
+    # 50 steps a cycle would be 2.86 ps, above the ff limit
+    assert FF_BAND_20 / 0.91 / 1.05 / 50 > step == 2.5e-12
 
 
 def test_passives_low_shorten_the_steps(monkeypatch):
