@@ -19,13 +19,19 @@ Band 63 at -250 mV, tt, 3 ns, by step limit:
 | 6 and 8 ps | stopped | ran |
 | 20 ps | not run | stopped at 0.18 ns |
 
-Bands 32 to 63 at -250 mV and tt, each its own transient in one deck of the present bench:
+The slow bands at -250 mV, each its own transient in one deck of the present bench:
 
-| Limit | Transients that stopped |
-| --- | --- |
-| 8 ps | 30 of 32 |
-| 4 ps | 2 of 32 (bands 38 and 51) |
+| Corner and bands | Limit | Transients that stopped |
+| --- | --- | --- |
+| tt, 32 to 63 | 8 ps | 30 of 32 |
+| tt, 32 to 63 | 5 ps | 12 of 32 |
+| tt, 32 to 63 | 4 ps | 2 of 32 (bands 38 and 51) |
+| ff, 16 to 63 | 4 ps | 34 of 48 |
+| ff, 16 to 63 | 3 ps | 17 of 48 |
+| ff, 16 to 63 | 2.5 ps | none |
 
-The bench now steps at 50 a cycle of each band's estimate, at most 4 ps, and runs a band whose transient stopped again at 2 ps in a deck of its own. A deck's log must then show exactly one "timestep too small" for each band that fell short of its stop time, and no other failure, or the bench stops. The first whole run at tt (signoff, revision f60cc8a) ran 4 of its 248 transients again. At 4 ps the slow bands read 0.01 to 0.04 % below their 2 ps figures (bands 32 to 63 at -250 mV).
+The bench now steps at 50 a cycle of each band's estimate, at most 4 ps at tt and ss and 2.5 ps at ff, and runs a band whose transient stopped again at 2 ps in a deck of its own. A deck's log must then show exactly one "timestep too small" for each band that fell short of its stop time, and no other failure, or the bench stops. At 4 ps the slow bands at tt read 0.01 to 0.04 % below their 2 ps figures (bands 32 to 63 at -250 mV).
 
 With the prescaler a transient takes about 6 % more Newton iterations than with the capacitor (band 21 at tt), and each iteration evaluates 37 more devices, 139 in place of 102.
+
+In the final runs of the bench (signoff, revision 9d7fd3b at tt and ss, b35bd27 at ff) tt ran 3 of its 252 transients again and ss and ff none.

@@ -33,7 +33,7 @@ The reference is the new deck at 1 ps steps at most, timed over about 3 ns from 
 | 63 | 0 | 2.7321 | -0.77 | -0.027 |
 | 63 | +250 | 3.0068 | -0.82 | -0.032 |
 
-Over all 30 reference points (bands 0, 8, 16, 21, 24, 32, 40, 48, 56 and 63 at the three controls), the old bench was off by up to 0.82 % and the new one by up to 0.094 %, always low. What is left is mostly trap's error at about 50 steps a cycle against the reference's 100 and more. The old bench's gain (kvco) of band 0 was 3.4 % low, because its error differed between the control limits.
+Over all 30 reference points (bands 0, 8, 16, 21, 24, 32, 40, 48, 56 and 63 at the three controls), the old bench was off by up to 0.82 % and the new one by up to 0.094 %, always low. What is left is mostly trap's error at about 50 steps a cycle against the reference's 100 and more. The same check at ss, over bands 0, 10, 21, 40 and 63 at the three controls against the new bench on 9d7fd3b, found the old bench up to 1.31 % low and the new one up to 0.164 % low. The old bench's gain (kvco) of band 0 was 3.4 % low, because its error differed between the control limits.
 
 ## The buffer's supply
 
