@@ -45,40 +45,6 @@ TEMPERATURES = (-40, 125)
 SUPPLIES = (0.665, 0.735)
 CONDITIONS = ("cold", "hot", "vlow", "vhigh")
 
-CIRCUIT = """
-vring VDDRING 0 {{vdd}}
-vbuf VDDBUF 0 {{vdd}}
-ven EN 0 {{vdd}}
-vcp VCP 0 {{vdd/2 + {half}}}
-vcn VCN 0 {{vdd/2 - {half}}}
-{band_sources}
-xbias EN 0 IBCP PFLOOR PCEIL NCEIL VDDRING 0 dahtex_bias
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDDRING 0 dahtex_v2i
-xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
-xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf
-
-* pump pin, prescaler input and output load
-Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
-Cprescaler PRE_IN 0 1.5f
-Cload CLKOUT 0 20f
-
-Cw_IBCP IBCP 0 {{cwire}}
-Cw_PFLOOR PFLOOR 0 {{cwire}}
-Cw_PCEIL PCEIL 0 {{cwire}}
-Cw_NCEIL NCEIL 0 {{cwire}}
-Cw_IRING IRING 0 {{cwire}}
-Cw_RINGOUT RINGOUT 0 {{cwire}}
-Cw_CLKOUT CLKOUT 0 {{cwire}}
-Cw_PRE_IN PRE_IN 0 {{cwire}}
-
-* start-up kick
-.ic v(RINGOUT)=0 v(xring.R2)={kick} v(xring.R3)=0
-* The operating point skips its first plain iteration and starts from gmin stepping,
-* because that iteration can go singular from the all-zero guess (ngspice warns, and the
-* harness counts the warning as a failure).
-.options method=trap noopiter
-"""
-
 RING_DECK = Path(__file__).resolve().with_name("osc_ring.sp")
 SETTLE_DECK = Path(__file__).resolve().with_name("osc_settle.sp")
 

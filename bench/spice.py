@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.params import LIMITS, ROOT, corners
+from model.params import ROOT, corners
 
 LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"]
 

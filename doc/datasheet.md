@@ -47,7 +47,7 @@ The control logic is the module `dahtex_ctrl` (`rtl/`).
 | DIV | in | | the macro's DIV |
 | EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the macro's pins of the same names |
 | PSEL_DIV, S[2:0] | out | REF | to the macro's PSEL and S0 to S2 |
-| LOCKED | out | PCLK | the STATUS register's LOCKED bit |
+| LOCKED | out | REF | the sequencer is in LOCKED with no reference loss pending (STATUS bit 0 reads it through PCLK) |
 | IRQ | out | PCLK | any enabled sticky or calibration status bit |
 
 The PCLK frequency of 100 MHz is an assumption about the SoC. The logic's timing was closed for it, for REF at 250 MHz, and for DIV at up to 667 MHz, which covers the fastest band divided by 20 during the band search.
@@ -138,7 +138,7 @@ The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW
 
 The jitter is an estimate from simulated sensitivities and device noise. The ring's impulse sensitivity comes from 42 small charge kicks in one transient, with its stages' `.noise` at 24 points of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is about 162.6 dB at tt, near the thermal limit, so the ring's noise here is probably optimistic. The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
-The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP from the band's entry in the current table scaled by the count difference (`model/calibration.py`, `model/current_table.json`). At tt it chooses band 16 and code 12. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured pump slope), and the model match row is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, holds the whole loop by HOLD at STEP 0, 1 and 2, converts the held frequencies into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). At tt it chooses band 16 and code 12. The model then runs the same loop from the transistor run's own start (the measured first phase error, the same preset and code, the held ring and the measured pump slope), and the model match row is the rms difference of the two phase-error sequences, each less its settled mean, over the transistors' rms. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`.
 
 The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The charge slope is 0.95 to 0.98 of the DC current at every corner. The pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
 
