@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole loop on transistors from a calibrated start, and its comparison with the model."""
+"""Loop bench: the settling run with a behavioural ring and divider, ten reference cycles on transistors
+from lock, and the comparison with the model. --whole runs the whole loop on transistors as it settles."""
 
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +21,6 @@ from model import calibration, events  # noqa: E402
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 25
-PSEL, SWALLOW = 1, 1  # N = 4 * 6 + 1
 LEAD = 200e-12
 # The model settles within 10 ps after about 50 cycles at every corner, which leaves about 30
 # held cycles and a settled last quarter for the comparison.
@@ -27,14 +28,39 @@ REFERENCE_CYCLES = 80
 HELD_LIMIT = 10e-12
 TIMING_RUN = 10e-9
 
+# The transistor run starts in lock with DIV lagging by 10 ps, and ends half a period after its
+# tenth REF edge. Its timing run only needs DIV's first edge, about a reference period in.
+LOCKED_LEAD = 10e-12
+LOCKED_CYCLES = 10
+LOCKED_TIMING_RUN = 5e-9
+
+# A DIV period may differ from REF's by the phase error's change over the run, which stays far
+# below this in lock. A wrong count moves it by 4%.
+PERIOD_TOLERANCE = 2.5e-3
+# Smallest mean phase error and control move from which the correction's sign is read
+SIGN_ERROR = 2e-12
+SIGN_VOLTS = 10e-6
+# control sampled this long before a REF edge, when the pump has been idle for most of a period
+SAMPLE_AHEAD = 0.5e-9
+
 # ICP as the logic leaves it reset, which the held runs keep because the pump is idle in HOLD
 RESET_CODE = 16
 
 # held runs: the ring is timed once the output buffer's self-bias has settled
 HOLD_RUN = 16e-9
 HOLD_WINDOW = (10e-9, 16e-9)
+# The held run that presets the transistor run is shorter. Its window moved the frequency by
+# 0.02% against the one above at tt.
+PRESET_RUN = 8e-9
+PRESET_WINDOW = (4e-9, 8e-9)
 LADDER = calibration.STEP_VOLTS
 STEPS = (0, 1, 2)
+
+SETTLING_DECK = spice.ROOT / "bench" / "loop_settling.sp"
+TRANSISTOR_DECK = spice.ROOT / "bench" / "loop_transistor.sp"
+TOP_LEVEL = ".include ../../../ip/dahtex_pll.sp"
+SETTLING_VECTORS = ("ref", "div", "vcp", "vcn")
+TRANSISTOR_VECTORS = ("ref", "div", "clkout", "vcp", "vcn", "zerop", "zeron", "current")
 
 # Operating-point methods tried in turn when the one before fails: the plain first iteration,
 # gmin stepping from the start, and either with the bias's enable node held. At ff the whole
@@ -47,8 +73,9 @@ OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating
 
 # 64 steps a cycle at 6.25 GHz. At ff the whole loop's trap run stops on "timestep too small" at
 # one DN edge or another, depending on the step and on the bias netlist, and 2 ps passed more often.
-STEP = "2.5p"
-TIME_STEPS = {"ff": "2p"}
+# The settling run stopped that way at the first REF or DIV edge with any step from 4 ps up.
+STEP = 2.5e-12
+TIME_STEPS = {"ff": 2e-12}
 
 # Integration methods tried in turn when a transient stops that way after its operating point.
 # Trap with xmu=0.49 in place of 0.5 adds a little damping and went past the stops that plain trap
@@ -56,119 +83,35 @@ TIME_STEPS = {"ff": "2p"}
 # so gear stays as the last resort.
 INTEGRATION_RETRIES = ("method=trap", "method=trap xmu=0.49", "method=gear")
 
-PLL_PORTS = ("REF EN SETTLE HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 "
-             "PSEL S0 S1 S2 CLKOUT DIV VDD VSS")
+
+def time_step(corner):
+    return TIME_STEPS.get(corner, STEP)
 
 
-def bits(name, value, width, high="vdd", low="0"):
-    """Connections of a bus to the supply rails, as {'NAMEk': node}."""
-    return {f"{name}{bit}": high if value >> bit & 1 else low for bit in range(width)}
+def with_parameters(text, values):
+    """A deck with each named .param set, or ValueError unless the deck defines the name exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?m)^(\.param\b[^\n]*?\s){re.escape(name)}=\S+")
+        found = len(pattern.findall(text))
+        if found != 1:
+            raise ValueError(f"the deck defines .param {name} {found} times, once needed")
+        number = f"{value:d}" if isinstance(value, (int, np.integer)) else f"{float(value):.9e}"
+        text = pattern.sub(lambda match: f"{match.group(1)}{name}={number}", text)
+    return text
 
 
-def pll_instance(band, code, hold=0, step=0, subcircuit="dahtex_pll"):
-    pins = {"REF": "ref", "EN": "vdd", "SETTLE": "0", "HOLD": "vdd" if hold else "0", "STEP0": "vdd" if step == 1 else "0",
-            "STEP1": "vdd" if step == 2 else "0", **bits("ICP", code, 5), **bits("BAND", band, 6),
-            "PSEL": "vdd" if PSEL else "0", **bits("S", SWALLOW, 3), "CLKOUT": "clkout", "DIV": "div",
-            "VDD": "vdd", "VSS": "0"}
-    return "xpll " + " ".join(pins[port] for port in PLL_PORTS.split()) + " " + subcircuit
-
-
-# reference driver on its own supply, so that its power is not the PLL's
-REFERENCE_DRIVER = """
-vrefsupply vddref 0 {{vdd}}
-vrefsource refsource 0 pulse(0 {{vdd}} {start} 20p 20p {high} {period})
-Ndrive1p refmid refsource vddref vddref pmos_lvt l=20n nfin=4
-Ndrive1n refmid refsource 0 0 nmos_lvt l=20n nfin=4
-Ndrive2p ref refmid vddref vddref pmos_lvt l=20n nfin=4
-Ndrive2n ref refmid 0 0 nmos_lvt l=20n nfin=4
-"""
-
-
-def initial_conditions(vdd, vdiff, transistors):
-    """Filter preset to the control for the target, ring kicked, counters in state 100, PFD clear.
-
-    The operating point is solved with these nodes held, so the bias and its slow floor
-    filter start settled. DIV starts high, just after its rising edge, so the first edge
-    that the PFD sees comes about one reference period later. With DIV high, the DN
-    flip-flop's arm node must start high too, or the flip-flop sets as soon as it is let go.
-    """
-    positive, negative = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
-    lines = [f".ic v(xpll.vcp)={positive:.4f} v(xpll.xlpf.zerop)={positive:.4f} "
-             f"v(xpll.vcn)={negative:.4f} v(xpll.xlpf.zeron)={negative:.4f}",
-             f".ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd - 1e-3:.4f}"]
-    if "ring" in transistors:
-        lines.append(".ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0")
-    else:
-        lines.append(".ic v(xpll.phase)=0")
-    if "counters" in transistors:
-        lines.append(f".ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd - 1e-3:.4f} v(xpll.pre_out)=1m")
-    return "\n".join(lines) + "\n"
-
-
-# Blocks on transistors at each step of the swap, behavioural blocks standing in for the rest
-SWAPS = {
-    "pump": ("bias", "pfd", "cp", "lpf"),
-    "divider": ("bias", "pfd", "cp", "lpf", "prescaler", "counters"),
-    "all": spice.LEAF_BLOCKS,
-}
-
-# The ring is a phase integrator fitted to the oscillator bench at the corner, its phase
-# counted in cycles against N * fREF. A quarter cycle of offset starts every clock low.
-SWAPPED_TOP = """.subckt dahtex_pll_swap {ports}
-xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
-xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
-xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS dahtex_cp
-xlpf VCP VCN VDD VSS dahtex_lpf
-bring VSS phase i={{{centre:.6e} + {gain:.6e}*(v(VCP)-v(VCN)) - {target:.6e}}}
-cphase phase VSS 1
-{oscillator}
-.ends
-"""
-
-BEHAVIOURAL_DIVIDER = "bdiv DIV VSS v={{{vdd}/2*(1+tanh(40*sin(2*pi*({fref:.6e}*time + v(phase)/{divide} - 0.25))))}}"
-
-# driver inverters give the prescaler real edges from the behavioural ring
-BEHAVIOURAL_RING = """bring_out ringsource VSS v={{{vdd}/2*(1+tanh(8*sin(2*pi*({target:.6e}*time + v(phase) - 0.25))))}}
-Ndrive1p ringmid ringsource VDD VDD pmos_lvt l=20n nfin=4
-Ndrive1n ringmid ringsource VSS VSS nmos_lvt l=20n nfin=4
-Ndrive2p PRE_IN ringmid VDD VDD pmos_lvt l=20n nfin=4
-Ndrive2n PRE_IN ringmid VSS VSS nmos_lvt l=20n nfin=4
-xprescaler PRE_IN MC PRE_OUT VDD VSS dahtex_prescaler
-xcounters PRE_OUT PSEL S0 S1 S2 MC DIV VDD VSS dahtex_counters"""
-
-
-def top_level(swap, corner, setup):
-    """The .include of the transistor top level, or a top level with a behavioural ring fitted to setup's centre and gain."""
-    if swap == "all":
-        return f'.include "{spice.ROOT}/ip/dahtex_pll.sp"\n', "dahtex_pll"
-    centre, gain = setup["centre"], setup["gain"]
-    vdd = spice.corners()[corner]["vdd"]
-    target = DIVIDE * REFERENCE_HZ
-    oscillator = (BEHAVIOURAL_DIVIDER.format(vdd=vdd, fref=REFERENCE_HZ, divide=DIVIDE) if swap == "pump"
-                  else BEHAVIOURAL_RING.format(vdd=vdd, target=target))
-    return SWAPPED_TOP.format(ports=PLL_PORTS, centre=centre, gain=gain, target=target, oscillator=oscillator), "dahtex_pll_swap"
-
-
-def loop_deck(corner, setup, reference_start, stop, hold_reference=False):
-    vdd = spice.corners()[corner]["vdd"]
-    swap = setup["swap"]
-    if hold_reference:
-        reference = "vrefsupply vddref 0 {vdd}\nvrefsource ref 0 0\n"
-    else:
-        reference = REFERENCE_DRIVER.format(start=reference_start - 10e-12 - 20e-12, high=PERIOD / 2 - 20e-12, period=PERIOD)
-    top, name = top_level(swap, corner, setup)
-    vectors = "v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) i(vdd)" if swap == "all" else "v(ref) v(div) v(xpll.vcp) v(xpll.vcn)"
-    return (f"* Dahtex closed loop, {swap} on transistors\n{spice.header(corner)}{spice.netlist(SWAPS[swap])}{top}"
-            f"vdd vdd 0 {{vdd}}\n{reference}"
-            f"{pll_instance(setup['band'], setup['code'], setup.get('hold', 0), setup.get('step', 0), name)}\n"
-            "Cload clkout 0 20f\n"
-            f"{initial_conditions(vdd, setup['vdiff'], SWAPS[swap])}"
-            f"{spice.SOLVER_OPTIONS}\n"
-            f".save {vectors}\n"
-            f".tran {TIME_STEPS.get(corner, STEP)} {stop:.4e} 0 {TIME_STEPS.get(corner, STEP)}\n"
-            ".control\nset wr_singlescale\nrun\n"
-            f"wrdata loop.txt {vectors}\n"
-            ".endc\n.end\n")
+def loop_deck(path, corner, values):
+    """A loop deck under bench/ set for a corner and run, its top level included from ip/."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    text = with_parameters(text, dict(values, tstep=time_step(corner)))
+    if path == TRANSISTOR_DECK:
+        if text.count(TOP_LEVEL + "\n") != 1:
+            raise ValueError(f"{path}: no line {TOP_LEVEL!r} to point at the top level")
+        text = text.replace(TOP_LEVEL, f'.include "{spice.ROOT}/ip/dahtex_pll.sp"')
+    return spice.deck_with_setup(text, corner)
 
 
 def simulate(deck, folder, minutes):
@@ -206,35 +149,41 @@ def simulate(deck, folder, minutes):
                 raise
 
 
-def read_loop(folder, output=True):
-    names = ["ref", "div", "clkout", "vcp", "vcn", "current"] if output else ["ref", "div", "vcp", "vcn"]
+def read_loop(folder, names=TRANSISTOR_VECTORS):
     time_axis, vectors = measure.read_wrdata(Path(folder) / "loop.txt", len(names))
     return {"time": time_axis, **dict(zip(names, vectors))}
 
 
-def held_oscillator(corner, setup, folder):
-    """Ring frequency and control in the whole loop, held by HOLD at STEP 0, 1 and 2.
+def held_ring(corner, setup, step, folder, run=HOLD_RUN, window=HOLD_WINDOW):
+    """Ring frequency and control in the whole loop held by HOLD at one STEP, and DIV's first edge.
 
-    This is how the calibration sees the ring: the pump is off and the ladder holds the
-    filter, so the ring runs with the loop's own loads and solver settings. Returns
-    {step: (frequency, control)}.
+    This is how the calibration sees the ring: the pump is off and the ladder holds the filter,
+    so the ring runs with the loop's own loads and solver settings. REF is held low.
     """
     vdd = spice.corners()[corner]["vdd"]
+    name = f"hold{step}"
+    values = {"band": setup["band"], "code": setup["code"], "vdiff": LADDER[step], "hold": 1, "step": step,
+              "refon": 0, "stop": run}
+    simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / name, minutes=20)
+    waves = read_loop(folder / name)
+    start, stop = window
+    edges = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"held run at STEP {step} has no samples between {start} and {stop} s")
+    control = np.trapezoid((waves["vcp"] - waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside])
+    divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    if divided.size < 1:
+        raise spice.SimulationError(f"held run at STEP {step}: DIV has no rising edge in {run * 1e9:.0f} ns")
+    return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control, divided[0]
 
+
+def held_oscillator(corner, setup, folder, jobs=3):
+    """{step: (frequency, control)} of the ring held in the whole loop at STEP 0, 1 and 2."""
     def held(step):
-        name = f"hold{step}"
-        deck = loop_deck(corner, dict(setup, hold=1, step=step, vdiff=LADDER[step]), 0, HOLD_RUN, hold_reference=True)
-        simulate(deck, folder / name, minutes=20)
-        waves = read_loop(folder / name)
-        start, stop = HOLD_WINDOW
-        edges = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
-        inside = (waves["time"] >= start) & (waves["time"] <= stop)
-        if inside.sum() < 2:
-            raise ValueError(f"held run at STEP {step} has no samples between {start} and {stop} s")
-        control = np.trapezoid((waves["vcp"] - waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside])
-        return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control
+        return held_ring(corner, setup, step, folder)[:2]
 
-    with ThreadPoolExecutor(max_workers=spice.pool_size(3)) as pool:
+    with ThreadPoolExecutor(max_workers=spice.pool_size(jobs)) as pool:
         return dict(zip(STEPS, pool.map(held, STEPS)))
 
 
@@ -252,16 +201,17 @@ def held_code(held, divide, trim):
     return difference, calibration.scaled_code(trim, difference)
 
 
-def first_divided_edge(corner, setup, folder):
-    """Time the loop on its first 10 ns with REF held low, and find DIV's first rising edge."""
+def first_divided_edge(corner, setup, folder, run=TIMING_RUN):
+    """Time the whole loop on its first nanoseconds with REF held low, and find DIV's first rising edge."""
     vdd = spice.corners()[corner]["vdd"]
+    values = {"band": setup["band"], "code": setup["code"], "vdiff": setup["vdiff"], "refon": 0, "stop": run}
     began = time.monotonic()
-    simulate(loop_deck(corner, setup, 0, TIMING_RUN, hold_reference=True), folder / "timing", minutes=20)
+    simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "timing", minutes=20)
     seconds = time.monotonic() - began
-    waves = read_loop(folder / "timing", setup["swap"] == "all")
+    waves = read_loop(folder / "timing")
     edges = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     if len(edges) < 1:
-        raise spice.SimulationError(f"DIV has no rising edge in the first {TIMING_RUN * 1e9:.0f} ns")
+        raise spice.SimulationError(f"DIV has no rising edge in the first {run * 1e9:.0f} ns")
     return edges[0], seconds
 
 
@@ -275,6 +225,15 @@ def paired_from(reference, divided):
     raise ValueError("REF and DIV never pair: the loop did not lock")
 
 
+def output_figures(waves, vdd, start, stop):
+    """Spur, power and output frequency between two REF edges."""
+    output = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
+    window = output[(output >= start) & (output <= stop)]
+    return {"spur_dbc": measure.reference_spur_dbc(window, REFERENCE_HZ),
+            "power_mw": measure.average_power(waves["time"], waves["current"], vdd, start, stop) * 1e3,
+            "frequency_ghz": measure.frequency(window) / 1e9}
+
+
 def loop_figures(waves, vdd):
     """Phase error and held cycles of a finished run, and its spur and power where it has an output."""
     reference = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
@@ -284,14 +243,60 @@ def loop_figures(waves, vdd):
     figures = {"held_cycles": held, "first_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
                "reference_edges": len(reference), "slipped_cycles": first}
     if held >= 4 and "clkout" in waves:
-        start = reference[-held]
-        stop = reference[-1]
-        output = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
-        window = output[(output >= start) & (output <= stop)]
-        figures["spur_dbc"] = measure.reference_spur_dbc(window, REFERENCE_HZ)
-        figures["power_mw"] = measure.average_power(waves["time"], waves["current"], vdd, start, stop) * 1e3
-        figures["frequency_ghz"] = measure.frequency(window) / 1e9
+        figures.update(output_figures(waves, vdd, reference[-held], reference[-1]))
     return figures, errors
+
+
+def count_check(reference, divided, output, divide=DIVIDE, tolerance=PERIOD_TOLERANCE):
+    """Whether the divider counts right over a run: (ok, figures).
+
+    Every DIV period must hold exactly `divide` CLKOUT rising edges, every REF edge must pair
+    with a DIV edge of its own, and DIV's mean period must equal REF's within `tolerance`.
+    Too few edges to judge raise ValueError.
+    """
+    reference = measure._edges("reference", reference, 2)
+    divided = measure._edges("divided", divided, 3)
+    output = measure._edges("output", output, 2)
+    if output[0] > divided[0] or output[-1] < divided[-1]:
+        raise ValueError("CLKOUT's edges do not span DIV's")
+    inside = np.diff(np.searchsorted(output, divided))
+    errors = measure.phase_errors(reference, divided, PERIOD)
+    paired = errors.size == reference.size
+    divided_period = measure.mean_period(divided)
+    reference_period = measure.mean_period(reference)
+    period_error = divided_period / reference_period - 1
+    ok = bool(np.all(inside == divide) and paired and abs(period_error) <= tolerance)
+    return ok, {"clkout_per_div_min": int(inside.min()), "clkout_per_div_max": int(inside.max()),
+                "div_periods": int(inside.size), "div_period_error_pct": period_error * 100,
+                "unpaired_ref_edges": int(reference.size - errors.size)}
+
+
+def correction_sign(reference, errors, time_axis, control, ahead=SAMPLE_AHEAD):
+    """+1 when the filter's integrated control moved the way that reduces the phase error, -1 when not.
+
+    The control is sampled `ahead` before the first and the last REF edge, and its move is set
+    against the mean phase error of the cycles between, positive when DIV lags: a lagging DIV
+    must raise VCP - VCN so that the ring speeds up. A mean error under SIGN_ERROR or a move
+    under SIGN_VOLTS shows no sign and raises ValueError.
+    """
+    reference = measure._edges("reference", reference, 2)
+    errors = measure._samples("errors", errors, 1)
+    if errors.size != reference.size:
+        raise ValueError(f"{errors.size} phase errors for {reference.size} REF edges")
+    time_axis = measure._samples("time", time_axis, 2)
+    control = measure._samples("control", control, 2)
+    if time_axis.size != control.size:
+        raise ValueError(f"time has {time_axis.size} samples and control {control.size}")
+    first, last = reference[0] - ahead, reference[-1] - ahead
+    if first < time_axis[0] or last > time_axis[-1]:
+        raise ValueError(f"control sampled from {first:.6g} to {last:.6g} s, outside the record")
+    move = float(np.interp(last, time_axis, control) - np.interp(first, time_axis, control))
+    error = float(np.mean(errors[:-1]))
+    if abs(error) < SIGN_ERROR:
+        raise ValueError(f"mean phase error {error * 1e12:.2f} ps is too small to show a correction")
+    if abs(move) < SIGN_VOLTS:
+        raise ValueError(f"the control moved {move * 1e6:.2f} uV, too little to show a correction")
+    return (1 if (move > 0) == (error > 0) else -1), {"control_move_mv": move * 1e3, "mean_error_ps": error * 1e12}
 
 
 def ring_model(frequency, control, gain):
@@ -313,31 +318,145 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def closed_loop(corner, folder, swap="all"):
-    """Band from the logic's search, code from the held counts, then the loop from a 200 ps lead.
+def calibrated_ring(corner, folder):
+    """Band from the logic's search, and the ring at that band from the oscillator deck at STEP 0, 1 and 2."""
+    band, count = blocks.search(corner, DIVIDE, folder)
+    held = {step: (blocks.ring_frequency(corner, band, LADDER[step], folder), LADDER[step]) for step in STEPS}
+    print_figures({"band": band, "search_count": count, "band_centre_ghz": held[0][0] / 1e9})
+    return band, held
 
-    The model runs the same loop from the transistor run's own start, with the held ring, the
-    pump's charge slope at the chosen code and the filter as netlisted, and the two phase-error
-    sequences are compared.
+
+def fit(held):
+    """Frequency and control at STEP 0, gain, and the control at which the ring runs at N times REF."""
+    frequency, control = held[0]
+    gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    return frequency, control, gain, control + (DIVIDE * REFERENCE_HZ - frequency) / gain
+
+
+def compared(corner, folder, errors, ring, slope, code, sides, band, vdiff):
+    """The model from a run's own start, with the pump's charge slope and the filter as netlisted."""
+    parameters = loop_parameters(corner, ring, slope, code, sides)
+    modelled = events.lock_transient(parameters, band, code, DIVIDE, vdiff, lead=errors[0], cycles=errors.size)
+    (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
+    (folder / "model_phase_errors.json").write_text(json.dumps([error * 1e12 for error in modelled]))
+    return {"match_error_pct": measure.match_error_pct(modelled, errors),
+            "model_held_cycles": measure.held_cycles(modelled, HELD_LIMIT)}
+
+
+def settling_run(corner, folder):
+    """The settling run from the calibrated band and code and a 200 ps lead, and the model from its start.
+
+    The bias, PFD, pump and filter are transistors. The ring and the divider are behavioural,
+    fitted to the oscillator deck at the band, and the control is preset where that ring runs
+    at N times REF.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    band, held = calibrated_ring(corner, folder)
+    frequency, control, gain, vdiff = fit(held)
+    difference, code = held_code(held, DIVIDE, calibration.load_trim())
+    print_figures({"kvco_ghz_per_v": gain / 1e9, "preset_vdiff_v": vdiff, "count_difference": difference,
+                   "icp_code": code})
+
+    slope = blocks.charge_slope(corner, code, vdiff, folder)
+    sides = blocks.filter_values(corner, folder)
+    print_figures({"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_dc_ua": slope["dc_amps"] * 1e6,
+                   "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12})
+
+    print(f"loop: settling run, {REFERENCE_CYCLES} REF cycles from a {LEAD * 1e12:.0f} ps lead "
+          f"({SETTLING_DECK.name}): bias, PFD, pump and filter on transistors, ring and divider "
+          f"behavioural, fitted to the oscillator deck at band {band}; it gives held_cycles and "
+          "match_error_pct, and the model runs from its start")
+    values = {"code": code, "vdiff": vdiff, "centre": frequency - gain * control, "gain": gain, "lead": LEAD,
+              "cycles": REFERENCE_CYCLES}
+    began = time.monotonic()
+    simulate(loop_deck(SETTLING_DECK, corner, values), folder / "settling", minutes=60)
+    minutes = (time.monotonic() - began) / 60
+    waves = read_loop(folder / "settling", SETTLING_VECTORS)
+    figures, errors = loop_figures(waves, vdd)
+    figures = {"held_cycles": figures["held_cycles"], "settling_first_error_ps": figures["first_error_ps"],
+               "settling_final_error_ps": figures["final_error_ps"], "settling_slipped_cycles": figures["slipped_cycles"],
+               "settling_run_minutes": minutes}
+    figures.update(compared(corner, folder, errors, ring_model(frequency, control, gain), slope, code, sides, band,
+                            vdiff))
+    drive = reference_delay(waves, vdd, PERIOD / 4 - LEAD)
+    figures["reference_driver_ps"] = drive * 1e12
+    return figures, {"band": band, "code": code, "gain": gain, "drive": drive}
+
+
+def reference_delay(waves, vdd, source_edge):
+    """Delay of the REF driver, from its source's first mid-level crossing to REF's first rising edge."""
+    edges = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
+    if edges.size < 1 or not 0 < edges[0] - source_edge < 100e-12:
+        raise ValueError(f"REF's first edge {edges[:1]} s is not within 100 ps after its source's at {source_edge:.6g} s")
+    return float(edges[0] - source_edge)
+
+
+def transistor_run(corner, folder, band, code, gain, drive):
+    """Ten REF cycles of the whole loop on transistors from lock, with DIV lagging by LOCKED_LEAD.
+
+    The ring is first held in the loop at STEP 0, and the control is preset from that frequency
+    with the gain from the oscillator deck. REF's first edge goes LOCKED_LEAD ahead of DIV's
+    first edge in a timing run from that preset. The held run's own first DIV edge can't stand
+    in for it: with HOLD set, its DIV edge came about an output cycle earlier at tt. The
+    run must count right and correct the phase error the right way.
     """
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
-    trim = calibration.load_trim()
-    band, count = blocks.search(corner, DIVIDE, folder)
-    centre = blocks.ring_frequency(corner, band, 0.0, folder)
-    print_figures({"band": band, "search_count": count, "band_centre_ghz": centre / 1e9})
-
-    # The behavioural ring keeps the oscillator bench's deck; the transistor ring is held in place.
-    setup = {"swap": swap, "band": band, "code": RESET_CODE, "vdiff": 0.0}
-    if swap == "all":
-        held = held_oscillator(corner, setup, folder)
-    else:
-        held = {step: (blocks.ring_frequency(corner, band, LADDER[step], folder), LADDER[step]) for step in STEPS}
-    frequency, control = held[0]
-    gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    frequency, control, _ = held_ring(corner, {"band": band, "code": code}, 0, folder, PRESET_RUN, PRESET_WINDOW)
     vdiff = control + (target - frequency) / gain
+    divided_edge, _ = first_divided_edge(corner, {"band": band, "code": code, "vdiff": vdiff}, folder,
+                                         LOCKED_TIMING_RUN)
+    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "locked_vdiff_v": vdiff,
+                   "locked_div_edge_ns": divided_edge * 1e9})
+
+    print(f"loop: transistor run, {LOCKED_CYCLES} REF cycles from lock with DIV {LOCKED_LEAD * 1e12:.0f} ps "
+          f"behind ({TRANSISTOR_DECK.name}): every block on transistors at band {band} and code {code}; it gives "
+          "spur_dbc, power_mw, count_ok and correction_sign")
+    values = {"band": band, "code": code, "vdiff": vdiff, "hold": 0, "step": 0, "refon": 1,
+              "divedge": divided_edge, "lead": LOCKED_LEAD, "drive": drive,
+              "stop": divided_edge - LOCKED_LEAD + (LOCKED_CYCLES - 0.5) * PERIOD}
+    began = time.monotonic()
+    simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "transistor", minutes=30)
+    minutes = (time.monotonic() - began) / 60
+    return locked_figures(read_loop(folder / "transistor"), vdd) | {"transistor_run_minutes": minutes}
+
+
+def locked_figures(waves, vdd):
+    """Count, correction sign, spur and power of the transistor run; a wrong count or sign raises."""
+    reference = measure.crossings(waves["time"], waves["ref"], vdd / 2, "rise")
+    divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    output = measure.crossings(waves["time"], waves["clkout"], vdd / 2, "rise")
+    errors = measure.phase_errors(reference, divided, PERIOD)
+    ok, counts = count_check(reference, divided, output)
+    sign, correction = correction_sign(reference, errors, waves["time"], waves["zerop"] - waves["zeron"])
+    figures = {"count_ok": int(ok), "correction_sign": sign, **counts, **correction,
+               "transistor_first_error_ps": errors[0] * 1e12, "transistor_final_error_ps": errors[-1] * 1e12}
+    figures.update(output_figures(waves, vdd, reference[0], reference[-1]))
+    return figures
+
+
+def two_runs(corner, folder):
+    """The specification's two runs in place of the whole loop on transistors."""
+    figures, chosen = settling_run(corner, folder)
+    figures.update(transistor_run(corner, folder, chosen["band"], chosen["code"], chosen["gain"], chosen["drive"]))
+    return figures
+
+
+def whole_loop(corner, folder, jobs=3):
+    """The whole loop on transistors: band from the search, code from the held counts, then 80 cycles from a 200 ps lead.
+
+    The model runs the same loop from the transistor run's own start, with the held ring, the
+    pump's charge slope at the chosen code and the filter as netlisted.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    trim = calibration.load_trim()
+    band, _ = calibrated_ring(corner, folder)
+
+    setup = {"band": band, "code": RESET_CODE}
+    held = held_oscillator(corner, setup, folder, jobs)
+    frequency, control, gain, vdiff = fit(held)
     difference, code = held_code(held, DIVIDE, trim)
-    setup.update(code=code, vdiff=vdiff, gain=gain, centre=frequency - gain * control)
+    setup.update(code=code, vdiff=vdiff)
     print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "kvco_ghz_per_v": gain / 1e9,
                    "preset_vdiff_v": vdiff, "count_difference": difference, "icp_code": code})
 
@@ -348,25 +467,21 @@ def closed_loop(corner, folder, swap="all"):
 
     # the first 10 ns time the run and place REF 200 ps ahead of DIV's first edge
     divided_edge, seconds = first_divided_edge(corner, setup, folder)
-    reference_start = divided_edge - LEAD
-    if reference_start < 50e-12:
+    if divided_edge - LEAD < 50e-12:
         raise spice.SimulationError(f"DIV's first edge at {divided_edge * 1e12:.0f} ps leaves no room for REF ahead of it")
-    stop = reference_start + REFERENCE_CYCLES * PERIOD + 0.5e-9
+    stop = divided_edge - LEAD + REFERENCE_CYCLES * PERIOD + 0.5e-9
     minutes = seconds / 60 * stop / TIMING_RUN
     print_figures({"timing_run_s": seconds, "extrapolated_minutes": minutes})
 
+    print(f"loop: whole loop on transistors, {REFERENCE_CYCLES} REF cycles from a {LEAD * 1e12:.0f} ps lead "
+          f"({TRANSISTOR_DECK.name})")
+    values = dict(setup, hold=0, step=0, refon=1, divedge=divided_edge, lead=LEAD, stop=stop)
     began = time.monotonic()
-    simulate(loop_deck(corner, setup, reference_start, stop), folder / "loop", minutes=max(60, 2 * minutes))
+    simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
-    figures, errors = loop_figures(read_loop(folder / "loop", swap == "all"), vdd)
-    (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
-
-    # the model from the transistor run's own start
-    parameters = loop_parameters(corner, ring_model(frequency, control, gain), slope, code, sides)
-    modelled = events.lock_transient(parameters, band, code, DIVIDE, vdiff, lead=errors[0], cycles=errors.size)
-    (folder / "model_phase_errors.json").write_text(json.dumps([error * 1e12 for error in modelled]))
-    figures["match_error_pct"] = measure.match_error_pct(modelled, errors)
-    figures["model_held_cycles"] = measure.held_cycles(modelled, HELD_LIMIT)
+    figures, errors = loop_figures(read_loop(folder / "loop"), vdd)
+    figures.update(compared(corner, folder, errors, ring_model(frequency, control, gain), slope, code, sides, band,
+                            vdiff))
     return figures
 
 
@@ -384,24 +499,40 @@ def behavioural_loop(corner, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
-    parser.add_argument("--behavioural", action="store_true", help="the loop on behavioural blocks")
-    parser.add_argument("--swap", choices=sorted(SWAPS), default="all",
-                        help="blocks on transistors: the pump path, then the divider too, then all")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--whole", action="store_true", help="the whole loop on transistors as it settles, 80 cycles")
+    runs.add_argument("--settling", action="store_true", help="the settling run alone, with the model's comparison")
+    runs.add_argument("--behavioural", action="store_true", help="the loop on behavioural blocks")
+    parser.add_argument("--jobs", type=int, default=3, help="held runs at once in --whole")
+    parser.add_argument("--out", help="run folder (default build/run/loop/CORNER, or whole-CORNER with --whole)")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
-    name = corner if arguments.swap == "all" else f"{corner}-{arguments.swap}"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / name)
+    name = f"whole-{corner}" if arguments.whole else f"settling-{corner}" if arguments.settling else corner
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop" / name)
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if arguments.behavioural:
             figures = behavioural_loop(corner, folder)
+        elif arguments.whole:
+            figures = whole_loop(corner, folder, arguments.jobs)
+        elif arguments.settling:
+            figures = settling_run(corner, folder)[0]
         else:
-            figures = closed_loop(corner, folder, arguments.swap)
+            figures = two_runs(corner, folder)
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         sys.exit(f"loop: {error}")
     print_figures(figures)
-    if not arguments.behavioural and arguments.swap == "all" and "spur_dbc" not in figures:
+    if arguments.whole and "spur_dbc" not in figures:
         print(f"loop: held {figures['held_cycles']} cycles, too few for a spur and power window", file=sys.stderr)
+    if not (arguments.whole or arguments.settling or arguments.behavioural):
+        if figures["count_ok"] != 1:
+            sys.exit("loop: the transistor run counts wrong: DIV periods hold "
+                     f"{figures['clkout_per_div_min']} to {figures['clkout_per_div_max']} CLKOUT periods, "
+                     f"{figures['unpaired_ref_edges']} REF edges unpaired, DIV's period "
+                     f"{figures['div_period_error_pct']:+.3f}% from REF's")
+        if figures["correction_sign"] != 1:
+            sys.exit(f"loop: the transistor run corrects the wrong way: the control moved "
+                     f"{figures['control_move_mv']:+.4f} mV against a mean phase error of {figures['mean_error_ps']:+.2f} ps")
 
 
 if __name__ == "__main__":

@@ -51,7 +51,12 @@ def tuning(outputs, destination):
 
 def lock(loop_folder, vdd, corner, destination):
     folder = Path(loop_folder)
-    time_axis, (ref, div, _, vcp, vcn, _) = measure.read_wrdata(folder / "loop" / "loop.txt", 6)
+    if (folder / "settling" / "loop.txt").exists():
+        time_axis, (ref, div, vcp, vcn) = measure.read_wrdata(folder / "settling" / "loop.txt", 4)
+        run = "settling run, ring and divider behavioural"
+    else:
+        time_axis, (ref, div, _, vcp, vcn, _, _, _) = measure.read_wrdata(folder / "loop" / "loop.txt", 8)
+        run = "whole loop on transistors"
     errors = np.array(json.loads((folder / "phase_errors.json").read_text()))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=False)
     top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8, label="transistors")
@@ -62,7 +67,7 @@ def lock(loop_folder, vdd, corner, destination):
     top.axhspan(-10, 10, color="0.9", zorder=0)
     top.set_xlabel("reference cycle")
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"Lock from a 200 ps phase error, {corner}, schematic (loop bench)")
+    top.set_title(f"Lock from a 200 ps phase error, {corner}, schematic\n({run})", fontsize=9)
     step = max(1, len(time_axis) // 20000)
     bottom.plot(time_axis[::step] * 1e9, (vcp - vcn)[::step] * 1e3, linewidth=0.6)
     bottom.set_xlabel("time (ns)")

@@ -220,9 +220,209 @@ def test_deck_without_the_solver_options_fails(monkeypatch, tmp_path):
     assert decks == []
 
 
+SETTLING = {"code": 12, "vdiff": 0.0014, "centre": 6.246e9, "gain": 2.83e9, "lead": 200e-12, "cycles": 80}
+TRANSISTOR = {"band": 16, "code": 12, "vdiff": 0.007, "hold": 0, "step": 0, "refon": 1, "divedge": 3.66e-9,
+              "lead": 10e-12, "drive": 8e-12, "stop": 41.6e-9}
+
+
 def test_loop_deck_step_by_corner():
-    setup = {"swap": "all", "band": 28, "code": 10, "vdiff": 0.0}
-    for corner, step in (("tt", "2.5p"), ("ss", "2.5p"), ("ff", "2p")):
-        deck = loop.loop_deck(corner, setup, 3e-9, 12e-9)
-        assert f".tran {step} 1.2000e-08 0 {step}\n" in deck
-        assert loop.INTEGRATION_RETRIES[0] in deck
+    for corner, step in (("tt", "2.500000000e-12"), ("ss", "2.500000000e-12"), ("ff", "2.000000000e-12")):
+        for path, values in ((loop.TRANSISTOR_DECK, TRANSISTOR), (loop.SETTLING_DECK, SETTLING)):
+            deck = loop.loop_deck(path, corner, values)
+            assert f"tstep={step}" in deck
+            assert loop.spice.SOLVER_OPTIONS in deck and loop.INTEGRATION_RETRIES[0] in deck
+
+
+def test_loop_deck_sets_each_parameter():
+    deck = loop.loop_deck(loop.TRANSISTOR_DECK, "tt", TRANSISTOR)
+    assert ".param band=16 code=12 vdiff=7.000000000e-03\n" in deck
+    assert "divedge=3.660000000e-09 lead=1.000000000e-11 drive=8.000000000e-12 refon=1\n" in deck
+    assert f'.include "{loop.spice.ROOT}/ip/dahtex_pll.sp"' in deck and loop.TOP_LEVEL not in deck
+    deck = loop.loop_deck(loop.SETTLING_DECK, "ss", SETTLING)
+    assert ".param code=12 vdiff=1.400000000e-03\n" in deck and "cycles=80\n" in deck
+
+
+def test_parameter_not_in_the_deck_fails():
+    with pytest.raises(ValueError, match="swallow"):
+        loop.with_parameters(".param band=1 code=2\n", {"swallow": 1})
+
+
+def test_parameter_defined_twice_fails():
+    with pytest.raises(ValueError, match="2 times"):
+        loop.with_parameters(".param band=1\n.param code=2 band=3\n", {"band": 4})
+
+
+def test_parameter_is_not_matched_inside_another_name():
+    assert loop.with_parameters(".param subband=1 band=2\n", {"band": 5}) == ".param subband=1 band=5\n"
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        loop.loop_deck(tmp_path / "loop_transistor.sp", "tt", {})
+
+
+def test_transistor_deck_without_its_top_level_fails(monkeypatch, tmp_path):
+    path = tmp_path / "loop_transistor.sp"
+    text = loop.TRANSISTOR_DECK.read_text().replace(loop.TOP_LEVEL + "\n", "")
+    path.write_text(text)
+    monkeypatch.setattr(loop, "TRANSISTOR_DECK", path)
+    with pytest.raises(ValueError, match="top level"):
+        loop.loop_deck(path, "tt", TRANSISTOR)
+
+
+def locked_edges(divided_offset=5e-12, cycles=10, per_period=25, divided_period=None):
+    """REF, DIV and CLKOUT edges of a run in lock: DIV behind REF by divided_offset, CLKOUT per_period to a DIV period."""
+    reference = 4e-9 + np.arange(cycles) * loop.PERIOD
+    divided = reference[0] + divided_offset + np.arange(cycles) * (divided_period or loop.PERIOD)
+    output_period = (divided_period or loop.PERIOD) / per_period
+    output = np.arange(0.3e-9, divided[-1] + 2 * output_period, output_period)
+    return reference, divided, output
+
+
+def test_count_in_lock():
+    ok, figures = loop.count_check(*locked_edges())
+    assert ok
+    assert figures["clkout_per_div_min"] == figures["clkout_per_div_max"] == 25
+    assert figures["div_periods"] == 9 and figures["unpaired_ref_edges"] == 0
+    assert figures["div_period_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_count_of_24_or_26_fails():
+    for wrong in (24, 26):
+        reference, divided, _ = locked_edges()
+        output = np.arange(0.3e-9, divided[-1] + 1e-9, loop.PERIOD / wrong)
+        ok, figures = loop.count_check(reference, divided, output)
+        assert not ok
+        assert figures["clkout_per_div_min"] == figures["clkout_per_div_max"] == wrong
+
+
+def test_one_missing_output_edge_fails():
+    reference, divided, output = locked_edges()
+    output = np.delete(output, np.searchsorted(output, divided[4]) + 3)
+    ok, figures = loop.count_check(reference, divided, output)
+    assert not ok
+    assert figures["clkout_per_div_min"] == 24 and figures["clkout_per_div_max"] == 25
+
+
+def test_div_period_off_reference_fails():
+    ok, figures = loop.count_check(*locked_edges(divided_period=1.01 * loop.PERIOD))
+    assert not ok
+    assert figures["div_period_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["clkout_per_div_min"] == 25
+
+
+def test_div_period_within_tolerance_passes():
+    ok, figures = loop.count_check(*locked_edges(divided_period=1.001 * loop.PERIOD))
+    assert ok
+    assert figures["div_period_error_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_count_with_too_few_or_garbled_edges_fails():
+    reference, divided, output = locked_edges()
+    with pytest.raises(ValueError):
+        loop.count_check(reference, divided[:2], output)
+    with pytest.raises(ValueError):
+        loop.count_check(reference, np.where(np.arange(divided.size) == 3, np.nan, divided), output)
+    with pytest.raises(ValueError, match="span"):
+        loop.count_check(reference, divided, output[output < divided[-2]])
+
+
+def control_ramp(reference, start, move):
+    """A control that holds at start until the first REF edge, then moves linearly by `move` to the last."""
+    time_axis = np.linspace(0, reference[-1] + 1e-9, 20001)
+    control = start + move * np.clip((time_axis - reference[0]) / (reference[-1] - reference[0]), 0, 1)
+    return time_axis, control
+
+
+def test_lagging_div_raising_the_control_is_the_right_sign():
+    reference = 4e-9 + np.arange(10) * loop.PERIOD
+    errors = np.full(10, 10e-12)
+    time_axis, control = control_ramp(reference, 0.007, 0.3e-3)
+    sign, figures = loop.correction_sign(reference, errors, time_axis, control)
+    assert sign == 1
+    # sampled half a nanosecond early: 8.875 of the 9 periods' move
+    assert figures["control_move_mv"] == pytest.approx(0.3 * 8.875 / 9, rel=1e-3)
+    assert figures["mean_error_ps"] == pytest.approx(10)
+
+
+def test_correction_sign_in_both_directions():
+    reference = 4e-9 + np.arange(10) * loop.PERIOD
+    rising = control_ramp(reference, 0.0, 0.3e-3)
+    falling = control_ramp(reference, 0.0, -0.3e-3)
+    assert loop.correction_sign(reference, np.full(10, 10e-12), *falling)[0] == -1
+    assert loop.correction_sign(reference, np.full(10, -10e-12), *falling)[0] == 1
+    assert loop.correction_sign(reference, np.full(10, -10e-12), *rising)[0] == -1
+
+
+def test_correction_without_a_sign_fails():
+    reference = 4e-9 + np.arange(10) * loop.PERIOD
+    with pytest.raises(ValueError, match="too small"):
+        loop.correction_sign(reference, np.full(10, 1e-12), *control_ramp(reference, 0.0, 0.3e-3))
+    with pytest.raises(ValueError, match="too little"):
+        loop.correction_sign(reference, np.full(10, 10e-12), *control_ramp(reference, 0.0, 5e-6))
+
+
+def test_correction_with_bad_inputs_fails():
+    reference = 4e-9 + np.arange(10) * loop.PERIOD
+    time_axis, control = control_ramp(reference, 0.0, 0.3e-3)
+    with pytest.raises(ValueError):
+        loop.correction_sign(reference, np.full(9, 10e-12), time_axis, control)
+    with pytest.raises(ValueError):
+        loop.correction_sign(reference, np.full(10, 10e-12), time_axis, control[:-1])
+    with pytest.raises(ValueError):
+        loop.correction_sign(reference, np.full(10, 10e-12), time_axis, np.where(control > 1e-4, np.nan, control))
+    with pytest.raises(ValueError, match="outside the record"):
+        loop.correction_sign(reference, np.full(10, 10e-12), time_axis[time_axis < reference[-1] - 1e-9],
+                             control[time_axis < reference[-1] - 1e-9])
+
+
+def locked_run(move, per_period=25):
+    """Waves of ten REF cycles in lock, DIV 10 ps behind, the integrated control moving by `move`."""
+    waves = synthetic_run([10e-12] * 10)
+    reference = 1e-9 + np.arange(10) * loop.PERIOD
+    ramp = move * np.clip((waves["time"] - reference[0]) / (reference[-1] - reference[0]), 0, 1)
+    waves["zerop"], waves["zeron"] = 0.35 + ramp / 2, 0.35 - ramp / 2
+    if per_period != 25:
+        edges = np.arange(0.3e-9, waves["time"][-1] - 0.1e-9, loop.PERIOD / per_period)
+        waves["clkout"] = square(waves["time"], edges, loop.PERIOD / per_period / 2)
+    return waves
+
+
+def test_locked_figures_of_a_run_in_lock():
+    figures = loop.locked_figures(locked_run(0.3e-3), VDD)
+    assert figures["count_ok"] == 1 and figures["correction_sign"] == 1
+    assert figures["transistor_first_error_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["frequency_ghz"] == pytest.approx(6.25, rel=1e-4)
+
+
+def test_locked_figures_of_a_wrong_run():
+    assert loop.locked_figures(locked_run(-0.3e-3), VDD)["correction_sign"] == -1
+    assert loop.locked_figures(locked_run(0.3e-3, per_period=26), VDD)["count_ok"] == 0
+
+
+def test_bench_fails_on_a_wrong_count_or_sign(monkeypatch, tmp_path, capsys):
+    good = {"held_cycles": 30, "count_ok": 1, "correction_sign": 1, "clkout_per_div_min": 25, "clkout_per_div_max": 25,
+            "unpaired_ref_edges": 0, "div_period_error_pct": 0.0, "control_move_mv": 0.3, "mean_error_ps": 8.0}
+    for changed, message in (({}, None), ({"count_ok": 0, "clkout_per_div_min": 24}, "counts wrong"),
+                             ({"correction_sign": -1, "control_move_mv": -0.3}, "wrong way")):
+        monkeypatch.setattr(loop, "two_runs", lambda corner, folder, figures=dict(good, **changed): figures)
+        monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", "tt", "--out", str(tmp_path)])
+        if message is None:
+            loop.main()
+            assert "count_ok = 1" in capsys.readouterr().out
+        else:
+            with pytest.raises(SystemExit, match=message):
+                loop.main()
+
+
+def test_reference_driver_delay():
+    waves = synthetic_run([10e-12] * 5)
+    # the synthetic REF crosses mid-level at its listed edge, 1 ns
+    assert loop.reference_delay(waves, VDD, 1e-9 - 8e-12) == pytest.approx(8e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        loop.reference_delay(waves, VDD, 1e-9 + 8e-12)
+    with pytest.raises(ValueError):
+        loop.reference_delay(waves, VDD, 1e-9 - 150e-12)
+    with pytest.raises(ValueError):
+        loop.reference_delay(dict(waves, ref=np.zeros_like(waves["ref"])), VDD, 1e-9)

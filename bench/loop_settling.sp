@@ -1,0 +1,78 @@
+* Dahtex loop settling run, bias, PFD, pump and filter on transistors, ring and divider behavioural
+.param code=16 vdiff=0
+.param centre=6.25e9 gain=2.8e9
+.param lead=200p cycles=80
+.param fref=250e6 divide=25 tstep=2.5p
+.param first={0.25/fref}
+.param stop={first-lead+cycles/fref+0.5n}
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+
+* The ring is a phase integrator fitted to the oscillator deck at the band, its phase counted in
+* cycles against divide*fref. The phase node is 1 pF with its current scaled to match, which keeps
+* its companion conductance near the transistors' own at a 2.5 ps step (1 F gave 4e11 S). DIV
+* rises first while that phase is still zero, at time first.
+.subckt dahtex_loop_settling REF DIV ICP0 ICP1 ICP2 ICP3 ICP4 VDD VSS
+xbias VDD VSS IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
+xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 VSS VSS VSS IBCP VDD VSS dahtex_cp
+xlpf VCP VCN VDD VSS dahtex_lpf
+bring VSS phase i={1e-12*(centre + gain*(v(VCP)-v(VCN)) - divide*fref)}
+cphase phase VSS 1p
+bdiv divsource VSS v={vdd/2*(1+tanh(40*sin(2*pi*(fref*time + v(phase)/divide - 0.25))))}
+
+* DIV through two inverters, as REF
+Ndiv1p divmid divsource VDD VDD pmos_lvt l=20n nfin=4
+Ndiv1n divmid divsource VSS VSS nmos_lvt l=20n nfin=4
+Ndiv2p DIV divmid VDD VDD pmos_lvt l=20n nfin=4
+Ndiv2n DIV divmid VSS VSS nmos_lvt l=20n nfin=4
+
+* wires
+Cw_IBCP IBCP VSS {cwire}
+Cw_PFLOOR PFLOOR VSS {cwire}
+Cw_PCEIL PCEIL VSS {cwire}
+Cw_NCEIL NCEIL VSS {cwire}
+Cw_UP UP VSS {cwire}
+Cw_UPB UPB VSS {cwire}
+Cw_DN DN VSS {cwire}
+Cw_DNB DNB VSS {cwire}
+Cw_VCP VCP VSS {cwire}
+Cw_VCN VCN VSS {cwire}
+Cw_divmid divmid VSS {cwire}
+Cw_DIV DIV VSS {cwire}
+.ends dahtex_loop_settling
+
+vdd vdd 0 {vdd}
+
+* REF lead ahead of DIV's first edge, through two inverters on its own supply
+vrefsupply vddref 0 {vdd}
+vrefsource refsource 0 pulse(0 {vdd} {first-lead-10p} 20p 20p {0.5/fref-20p} {1/fref})
+Ndrive1p refmid refsource vddref vddref pmos_lvt l=20n nfin=4
+Ndrive1n refmid refsource 0 0 nmos_lvt l=20n nfin=4
+Ndrive2p ref refmid vddref vddref pmos_lvt l=20n nfin=4
+Ndrive2n ref refmid 0 0 nmos_lvt l=20n nfin=4
+Cw_refmid refmid 0 {cwire}
+Cw_ref ref 0 {cwire}
+
+* pump code
+vicp0 icp0 0 {b0*vdd}
+vicp1 icp1 0 {b1*vdd}
+vicp2 icp2 0 {b2*vdd}
+vicp3 icp3 0 {b3*vdd}
+vicp4 icp4 0 {b4*vdd}
+
+xpll ref div icp0 icp1 icp2 icp3 icp4 vdd 0 dahtex_loop_settling
+
+* filter preset, PFD clear, ring phase at zero
+.ic v(xpll.vcp)={vdd/2+vdiff/2} v(xpll.xlpf.zerop)={vdd/2+vdiff/2} v(xpll.vcn)={vdd/2-vdiff/2} v(xpll.xlpf.zeron)={vdd/2-vdiff/2}
+.ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.phase)=0
+
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9
+.save v(ref) v(div) v(xpll.vcp) v(xpll.vcn)
+.tran {tstep} {stop} 0 {tstep}
+.control
+set wr_singlescale
+run
+wrdata loop.txt v(ref) v(div) v(xpll.vcp) v(xpll.vcn)
+.endc
+.end
