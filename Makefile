@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean
+.PHONY: all setup test unit signoff loop loop-runs model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean
 
 all: setup
 
@@ -29,18 +29,22 @@ test: setup
 	signoff run signoff/dahtex.toml
 	@$(MAKE) --no-print-directory pending
 
-# Closed loop on transistors at one corner, by hand, after the block runs and the model
+# The whole loop on transistors, 80 cycles from a 200 ps lead, at tt, ss and ff side by side
+# (3 ngspice runs, about 40 minutes), then its record doc/loop.md
 loop: setup
+	$(PYTHON) doc/loop_record.py
+
+# The sign-off's loop bench at one corner: the settling run, then ten cycles on transistors
+loop-runs: setup
 	$(PYTHON) bench/loop.py --corner $(CORNER)
 
 # Block runs, .noise and the ring's kicks at one corner, then the model's rows
 model: setup
 	$(PYTHON) bench/model.py --corner $(CORNER)
 
-# The loop with the pump path (SWAP=pump) or the divider too (SWAP=divider) on transistors
-SWAP ?= pump
+# The settling run alone, with its comparison to the model
 swap: setup
-	$(PYTHON) bench/loop.py --swap $(SWAP) --corner $(CORNER)
+	$(PYTHON) bench/loop.py --settling --corner $(CORNER)
 
 osc: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER)
