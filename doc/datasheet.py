@@ -20,11 +20,15 @@ SOURCES = {
     "pump": "schematic, pump bench (30 mismatch seeds)",
     "settle": "schematic, settle bench (bias and V2I)",
     "model": "model, fed by block runs of the schematic",
-    "loop": "schematic, whole loop on transistors",
+    "loop": "schematic, ten cycles of the whole loop on transistors from lock",
     "logic": "RTL, cocotb on Verilator around the model",
     "reset": "RTL, Icarus",
     "flow": "routed layout, stock OpenROAD flow",
 }
+
+# Loop rows that the settling run makes, the pump path on transistors around the fitted ring and divider
+SETTLING_FIGURES = ("loop.held_cycles", "loop.match_error_pct")
+SETTLING_SOURCE = "schematic, settling run (pump path on transistors, ring and divider fitted)"
 
 
 def read_values(path):
@@ -95,7 +99,7 @@ def results(values, setup, run):
             margins.append(wires.margin(row, value))
         least = wires.number(min(margins)) if margins else ""
         title = f"{row.name} (stretch)" if row.stretch else row.name
-        source = SOURCES.get(row.bench, row.bench)
+        source = SETTLING_SOURCE if row.figure in SETTLING_FIGURES else SOURCES.get(row.bench, row.bench)
         lines.append(f"| {title} | {wires.limit_text(row)} | " + " | ".join(cells) + f" | {least} | {source} |")
     return "\n".join(lines), missing
 

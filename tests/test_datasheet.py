@@ -20,6 +20,9 @@ def test_results_give_each_corner_and_the_least_margin():
     # a miss shows as a negative margin, and a corner without a value is named
     assert row_line(table, "spur").split(" | ")[2:6] == ["-40", "-31", "no value", "-1"]
     assert "spur at ff" in missing
+    # the loop's rows name the run of the two that made them
+    assert "settling run" in row_line(table, "lock_corners") and "settling run" in row_line(table, "model_match")
+    assert "ten cycles" in row_line(table, "spur") and "ten cycles" in row_line(table, "power")
 
 
 def test_least_margin_does_not_depend_on_the_order(tmp_path):
