@@ -300,3 +300,122 @@ M4 minor).
      - minor
      - Only a change of the stored N does.
      - Logic-bench case that rewrites the same N while locked.
+
+Review of the built specification
+---------------------------------
+
+Every row was met at tt, ss and ff on the project's own run of 8dc568e when the whole project was
+read again as designers read it (netlists, decks, model, logic, flow and faults), with short runs
+where a number was needed. The findings are X1 to X15. A finding whose fix is not built yet stands
+on the open-items list under ``review_`` and its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - X1
+     - The reset test's scenarios are chosen by a string case, which Icarus 13 cannot take, so
+       all three ran with REF running and the REF-still cases were never seen.
+     - serious
+     - Scenario chosen without a string case, a real reset edge, a failure on any stderr line,
+       REF's edge count printed, and a planted fault for the reset row.
+     - To come (``review_X1``).
+   * - X2
+     - At ss with passives 0.8 the count difference is 0.53 of tt's, outside the old 0.6 to 1.6
+       window, so the logic ends in CAL_FAIL though code 23 would serve.
+     - serious
+     - The table is gone. The code is the trim K over the difference, and a difference is
+       plausible when that code lies in 1 to 31 before the clamp.
+     - Logic-bench case ``bring_up_ss_passives_low_n20`` on that crossing's ring: a difference
+       of 173 gives ICP 25, the model's code, and the loop locks
+       (``doc/notes/logic-plausibility-window.md``).
+   * - X3
+     - One missing or extra REF edge in lock moves the count's phase by one, which the lock rule
+       does not take as a loss.
+     - serious
+     - Any move of the count's phase in lock is a loss.
+     - To come (``review_X3``).
+   * - X4
+     - MANUAL written during SEARCH does not restart the sequencer, and the stored N is loaded
+       only on the automatic path.
+     - serious
+     - A change of MANUAL restarts, and N is loaded on every calibration.
+     - To come (``review_X4``).
+   * - X5
+     - With PCLK gated after lock, a second loss hangs the sequencer in KVCO waiting for a table
+       entry across PCLK, and the LOCKED pin stands still.
+     - serious
+     - Everything the sequencer reads is kept in the REF domain, and LOCKED is a REF-domain
+       flop.
+     - Logic-bench case ``pclk_stopped_through_two_losses``: PCLK gated after lock, a loss and
+       a second loss within 1 ms each relock with PCLK still stopped
+       (``doc/notes/logic-pclk-gated.md``).
+   * - X6
+     - The 64-entry current table is 1,088 of the logic's 1,796 flops and sets most of the flow's
+       time, while its codes are nearly constant.
+     - serious
+     - One 13-bit trim register K, whose reset value ``model/trim.py`` writes into
+       ``rtl/dahtex_trim.svh`` from the pump and ladder results at tt. The logic is 3,017
+       generic cells with 686 flops against 9,563 with 1,796, and the flow takes 33 minutes on
+       one core against 69.
+     - ``tests/test_calibration.py`` (the generator and the scaling), the logic bench's bring-up
+       cases, and the flow bench.
+   * - X7
+     - The noise model lumps each stage's flicker into one modulation, so NMOS and PMOS flicker
+       cancel between the ring's edges.
+     - serious
+     - Per-device flicker with its own ISF, summed over devices.
+     - To come (``review_X7``).
+   * - X8
+     - The model comparison starts from the transistors' first sample and removes each tail's
+       mean, so a 25% loop-gain error passes the 20% row.
+     - serious
+     - Compare the traces directly with only a measured static offset, and print the bandwidth
+       fitted from the transistor trace.
+     - To come (``review_X8``). The comparison now uses the settling run of the two-run form.
+   * - X9
+     - Jitter is judged at N = 25 only, and the ring's figure of merit is referred to VDD.
+     - serious
+     - Jitter at N = 20, 25 and 28 with each band's own ISF, the worst judged, and the figure of
+       merit on the ring's own rail too.
+     - To come (``review_X9``).
+   * - X10
+     - The ring's current follows the resistors and its period the capacitors, so the passive
+       crossings push the served codes to the bank's ends.
+     - serious
+     - A reference current that follows the bank's capacitors.
+     - To come (``review_X10`` and the crossing rows of the open items).
+   * - X11
+     - The static phase error is judged at code 16, where the calibration chooses 12 to 15.
+     - serious
+     - The pump bench at each corner's calibrated code and the lowest reachable one, and more
+       output resistance in the sources.
+     - To come (``review_X11``).
+   * - X12
+     - Within a few ps of lock the pump's gain is up to 1.5 times the ±20 ps chord the model uses.
+     - serious
+     - Find and remove the kink, and feed the model the slope at the lock point.
+     - To come (``review_X12``).
+   * - X13
+     - The PFD's complementary outputs are skewed, so each steering pair breaks before it makes.
+     - serious
+     - Matched stages off one node for each output and its complement.
+     - To come (``review_X13``).
+   * - X14
+     - DIV's next stage, the logic, is missing from the loop and edge decks.
+     - minor
+     - Load DIV with the routed logic's pin and clock-tree capacitance.
+     - To come (``review_X14``).
+   * - X15
+     - CI took 106 minutes against its 30-minute aim, and a slower machine timed out.
+     - serious
+     - The smaller logic (X6), the loop bench in the specification's two-run form with the
+       whole transistor loop kept as ``make loop``, and shorter oscillator, model, pump and loop
+       benches.
+     - CI's time and each bench's time and CPU in the README, from one whole run on a clean
+       clone.
