@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`) describes Dahtex as a user of the IP sees it:
 
 ## Running it
 
-Run the block runs, `.noise` and the ring's kicks at the typical corner, then the closed loop on transistors with its comparison to the model (about 40 minutes):
+Run the whole loop on transistors at tt, ss and ff side by side, 80 reference cycles from a 200 ps lead with the model beside it, and write its record `doc/loop.md` (about 40 minutes on 3 cores):
 
 ```
 make loop
@@ -81,7 +81,7 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Other targets
 
-`make loop CORNER=ss`, `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make table` writes the current table from the oscillator results in `model/params/`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m bench.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
+`make loop-runs CORNER=ss` (the sign-off's two-run loop bench), `make swap CORNER=ss` (its settling run alone), `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make trim` writes the pump-code trim K's reset value (`rtl/dahtex_trim.svh`) from the pump and ladder results at tt in `model/params.py`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m bench.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
 
 ## Run times
 
@@ -123,9 +123,9 @@ Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 1
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `bench/` | block testbenches (plain ngspice decks), the command benches `osc.py`, `pump.py` and `loop.py` (model and loop), the block runs of the model (`blocks.py`), the doubled wire loads (`wires.py`), the crossings (`crossings.py`), and the logic's benches in `logic/` and `reset/` |
-| `model/` | the ngspice run harness, the waveform measurements, the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`, `ramp.py`), the current table and the oscillator results it is made from |
+| `bench/` | testbenches as plain ngspice decks, the command benches that run them and measure (`osc.py`, `pump.py`, `model.py` with its block runs in `blocks.py`, and `loop.py`), the ngspice run harness (`spice.py`) and the waveform measurements (`measure.py`), the doubled wire loads (`wires.py`), the crossings (`crossings.py`), and the logic's benches in `logic/` and `reset/` |
+| `model/` | the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`, `ramp.py`), the trim K's generator (`trim.py`), and the oscillator results that the model's corners take |
 | `tests/` | pytest tests of the measurements and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its table generator, the design review table, the margins with doubled wire loads (`margins.md`), the crossings (`crossings.md`) and the temperature ramp's record (`ramp.md`), all three generated, design notes in `doc/notes/`, plots and their generator |
+| `doc/` | the datasheet and its table generator, the design review table, the margins with doubled wire loads (`margins.md`), the crossings (`crossings.md`), the temperature ramp's record (`ramp.md`) and the whole transistor loop's record (`loop.md`), all four generated, design notes in `doc/notes/`, plots and their generator |
 | `flow/` | the logic's stock OpenROAD flow: its configuration, SDC, run and timing scripts, and the layout plot's script |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
