@@ -148,6 +148,7 @@ def main():
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         sys.exit(f"model: {error}")
     print_figures(figures)
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -589,6 +589,7 @@ def main():
             sys.exit(f"settle: {error}")
         for key, value in settling.items():
             print(f"{key} = {value:.6g}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
         return
 
     bands = BANDS
@@ -610,6 +611,7 @@ def main():
     for key, value in figures.items():
         if value is not None:
             print(f"{key} = {value:.6g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +94,15 @@ def run(deck, folder, name="run", minutes=30):
         if not re.search(r"(?m)^\s*(No\. of Data Rows|Total analysis time|Note: Simulation executed)", log):
             raise SimulationError(f"{path}: the transient did not finish (see {folder / (name + '.log')})")
     return log
+
+
+def cpu_minutes():
+    """User and system time of this process and of every child it has waited for, in minutes."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def values(log):

@@ -183,6 +183,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
     return 0
 
 

@@ -66,3 +66,13 @@ def test_pool_by_hand_keeps_to_the_cores(monkeypatch):
     assert spice.pool_size(4) == 2
     assert spice.pool_size(1) == 1
     assert spice.pool_size(0) == 1
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    import subprocess
+
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = (spice.cpu_minutes() - before) * 60
+    assert 0.55 <= spent <= 1.1

@@ -136,6 +136,7 @@ def main():
     print(f"bench time {time.time() - began:.0f} s")
     if not arguments.cases:
         print(f"failures = {failures}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
     return 0
 
 
