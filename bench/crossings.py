@@ -78,10 +78,10 @@ JOBS = (
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
 )
 
-# The model bench spaces its charge kicks by the period that the oscillator deck measured, and
-# 14 kicks a node 15 cycles apart step their phase by 1/14 of a cycle. At ff with passives 20% high
-# the kick deck runs 0.5% slower than that period (band 8), which cancels the step and puts every
-# kick of a node at one phase. The second run spaces the kicks by the kick deck's own period, as
+# The model bench spaces its charge kicks by the period that the oscillator deck measured, so that
+# each node's kicks step through the cycle. In the crossing runs of 67c749a (14 kicks a node, 15
+# cycles apart, a step of 1/14 of a cycle) the kick deck ran 0.5% slower than that period at ff with
+# passives 20% high (band 8), which cancelled the step and put every kick of a node at one phase. The second run spaces the kicks by the kick deck's own period, as
 # the first run measured it. The oscillator windows' retry of the first runs is in the bench now.
 KICK_PERIOD = ("bench/blocks.py",
                "    period = 1 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
