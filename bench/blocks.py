@@ -309,9 +309,36 @@ def kick_schedule(period):
     return kicks
 
 
+# Each node's kicks are 3 spacings apart, so a period off by 0.46% cancels their 1/12-cycle step
+# and puts them all at one phase. The oscillator deck's ring carries the prescaler and the kick
+# deck's a capacitor in its place, so the kicks are spaced by the kick deck's own period, timed
+# without charge over the cycles where the kicks fall.
+PERIOD_RUN_KICKS = 2
+
+_kick_periods = {}
+
+
+def kick_period(corner, band, vdiff, folder):
+    """The kick deck's ring period in s, from a run without charge timed after the warm-up."""
+    key = operating_key(corner, band, vdiff)
+    if key not in _kick_periods:
+        estimate = 1 / ring_frequency(corner, band, vdiff, folder)
+        run_folder = Path(folder) / "isf" / f"period_band{band:02d}"
+        run_deck("ring_kicks.sp", corner, run_folder, "period", band=int(band), vdiff=float(vdiff), period=estimate,
+                 kicks=PERIOD_RUN_KICKS, spacing=KICK_SPACING_CYCLES, warmup=WARM_UP_CYCLES, points=STEPS_PER_CYCLE,
+                 charge=0.0)
+        axis, waves = measure.read_wrdata(run_folder / "kicks.txt", 6)
+        edges, _ = rising_edges(axis, waves[0], (WARM_UP_CYCLES * estimate, axis[-1]))
+        edges = edges[edges >= WARM_UP_CYCLES * estimate]
+        if edges.size < 10:
+            raise spice.SimulationError(f"band {band}: {edges.size} rising edges after the warm-up in the period run")
+        _kick_periods[key] = (edges[-1] - edges[0]) / (edges.size - 1)
+    return _kick_periods[key]
+
+
 def ring_transient(corner, band, vdiff, folder):
     """Run the kicked ring once. Returns (time axis, {name: wave}, kicks)."""
-    period = 1 / ring_frequency(corner, band, vdiff, folder)
+    period = kick_period(corner, band, vdiff, folder)
     kicks = kick_schedule(period)
     names = ["RINGOUT", "R2", "R3", "iring", "ring_current", "supply_current"]
     run_folder = Path(folder) / "isf" / f"band{band:02d}"
@@ -388,7 +415,7 @@ def ring_isf(corner, band, vdiff, folder):
     """
     axis, waves, kicks = ring_transient(corner, band, vdiff, folder)
     vdd = corner_vdd(corner)
-    period = 1 / ring_frequency(corner, band, vdiff, folder)
+    period = kick_period(corner, band, vdiff, folder)
     first_kick = kicks[0][1] - KICK_EDGES[0] - KICK_EDGES[1] / 2
     quiet = (first_kick - 6 * period, first_kick)
 

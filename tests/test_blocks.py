@@ -659,3 +659,35 @@ def test_edge_jitter_off_the_switching_point_fails(monkeypatch, tmp_path):
     fake_edge_runs(monkeypatch, (1e10, 2e10, 6e10), levels=(0.35, 0.1, 0.35))
     with pytest.raises(spice.SimulationError):
         blocks.edge_jitter("tt", tmp_path)
+
+
+def fake_period_run(monkeypatch, early_period, late_period, switch_cycles):
+    """A period run whose RINGOUT runs at early_period for switch_cycles, then at late_period."""
+    monkeypatch.setattr(blocks, "ring_frequency", lambda corner, band, vdiff, folder: 1 / early_period)
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments, **parameters: "")
+    blocks._kick_periods.clear()
+
+    def waves(path, count):
+        switch = switch_cycles * early_period
+        stop = switch + (blocks.WARM_UP_CYCLES + 6 * blocks.KICK_SPACING_CYCLES) * late_period
+        axis = np.arange(0, stop, early_period / 100)
+        phase = np.where(axis < switch, axis / early_period, switch_cycles + (axis - switch) / late_period)
+        ringout = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+        return axis, [ringout] + [np.zeros_like(axis)] * (count - 1)
+
+    monkeypatch.setattr(blocks.measure, "read_wrdata", waves)
+
+
+def test_kick_period_is_the_kick_decks_own_after_the_warm_up(monkeypatch, tmp_path):
+    fake_period_run(monkeypatch, 160e-12, 161e-12, 10)
+    assert blocks.kick_period("tt", 16, 0.0, tmp_path) == pytest.approx(161e-12, rel=2e-4)
+    fake_period_run(monkeypatch, 161e-12, 160e-12, 10)
+    assert blocks.kick_period("tt", 16, 0.0, tmp_path) == pytest.approx(160e-12, rel=2e-4)
+
+
+def test_kick_period_without_edges_fails(monkeypatch, tmp_path):
+    fake_period_run(monkeypatch, 160e-12, 160e-12, 10)
+    monkeypatch.setattr(blocks.measure, "read_wrdata",
+                        lambda path, count: (np.linspace(0, 10e-9, 1000), [np.full(1000, 0.35)] + [np.zeros(1000)] * 5))
+    with pytest.raises((spice.SimulationError, ValueError)):
+        blocks.kick_period("tt", 16, 0.0, tmp_path)
