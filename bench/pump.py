@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import spice  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "cp", "lpf"]
-SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"
 
 # Mismatch: delvtrand of 10 mV on one fin, over the square root of the fins, drawn
 # for each seed and device. The REF and DIV drivers are bench parts standing in for the
@@ -24,7 +23,12 @@ SLOPE_DECK = spice.ROOT / "bench" / "cp_slope.sp"
 SIGMA_ONE_FIN = 10e-3
 SEEDS = tuple(range(1, 31))
 
-LOCK_OFFSETS = (0.0, 0.25, -0.25)
+EDGE_DECK = Path(__file__).resolve().with_name("pump_edge.sp")
+SLOPE_DECK = Path(__file__).resolve().with_name("cp_slope.sp")
+
+# lock offsets by the deck's run names, filter preset in V differential
+LOCK = 0.25
+LOCK_OFFSETS = {"zero": 0.0, "high": LOCK, "low": -LOCK}
 SLOPE_OFFSET = 20e-12
 CODE = 16
 WORKERS = 2
@@ -161,88 +165,14 @@ def netlist_text():
 
 # Decks
 
-TESTBENCH = """
-.param offset=0 vdiff=0 code={code}
-.param b0={{floor(code/1)-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
-.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)-2*floor(code/32)}}
-.param first={first} period={period} pulses={pulses}
-
-Vsupply vdd 0 {{vdd}}
-
-* REF and DIV through two inverters each, on their own supply
-Vclocks vddclk 0 {{vdd}}
-Vrefsrc refsrc 0 pulse(0 {{pulses*vdd}} {{first}} 20p 20p {{period/2-20p}} {{period}})
-Nrefp1 refmid refsrc vddclk vddclk pmos_lvt l=20n nfin=4
-Nrefn1 refmid refsrc 0 0 nmos_lvt l=20n nfin=4
-Nrefp2 ref refmid vddclk vddclk pmos_lvt l=20n nfin=4
-Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=4
-Vdivsrc divsrc 0 pulse(0 {{pulses*vdd}} {{first+offset}} 20p 20p {{period/2-20p}} {{period}})
-Ndivp1 divmid divsrc vddclk vddclk pmos_lvt l=20n nfin=4
-Ndivn1 divmid divsrc 0 0 nmos_lvt l=20n nfin=4
-Ndivp2 div divmid vddclk vddclk pmos_lvt l=20n nfin=4
-Ndivn2 div divmid 0 0 nmos_lvt l=20n nfin=4
-
-* static controls
-Ven en 0 {{vdd}}
-Vicp0 icp0 0 {{b0*vdd}}
-Vicp1 icp1 0 {{b1*vdd}}
-Vicp2 icp2 0 {{b2*vdd}}
-Vicp3 icp3 0 {{b3*vdd}}
-Vicp4 icp4 0 {{b4*vdd}}
-Vhold hold 0 0
-Vstep0 step0 0 0
-Vstep1 step1 0 0
-
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
-xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
-{load}
-
-* wires between blocks
-Cw_ibcp ibcp 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Cw_outp outp 0 {{cwire}}
-Cw_outn outn 0 {{cwire}}
-
-.ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
-"""
-
-FILTER = """Vsensep outp filterp 0
-Vsensen outn filtern 0
-xlpf filterp filtern vdd 0 dahtex_lpf
-.ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2+vdiff/2} v(filtern)={vdd/2-vdiff/2} v(xlpf.zeron)={vdd/2-vdiff/2}"""
-
+# The REF edge and the measurement are in the plain deck. The leakage and drift runs
+# take its circuit with the pulses off and their own control section.
 HELD = """Vsensep outp 0 {vdd/2+vdiff/2}
 Vsensen outn 0 {vdd/2-vdiff/2}"""
 
-# The edge's charge, and the current at the window's end carried on over the rest
-# of the reference cycle, because the off-state leakage at 125 C is tens of nA.
-CYCLE = """meas tran chargep integ i(vsensep) from=0 to={stop} > /dev/null
-meas tran chargen integ i(vsensen) from=0 to={stop} > /dev/null
-meas tran tailp avg i(vsensep) from={tail} to={stop} > /dev/null
-meas tran tailn avg i(vsensen) from={tail} to={stop} > /dev/null
-let charge = ((chargep - chargen) + (tailp - tailn)*{rest})/2*1e15
-let tail = (tailp - tailn)/2*1e9
-echo charge_fc_{label} = $&charge
-echo tail_na_{label} = $&tail"""
-
-OVERLAP = """let half = v(vdd)[0]/2
-meas tran uprise when v(up)=$&half rise=1 > /dev/null
-meas tran upfall when v(up)=$&half fall=1 > /dev/null
-meas tran dnrise when v(dn)=$&half rise=1 > /dev/null
-meas tran dnfall when v(dn)=$&half fall=1 > /dev/null
-let later = (uprise + dnrise + abs(uprise - dnrise))/2
-let earlier = (upfall + dnfall - abs(upfall - dnfall))/2
-let overlap = (earlier - later)*1e12
-echo overlap_ps = $&overlap"""
-
-FIRST = 0.1e-9
-PERIOD = 4e-9
-WINDOW = 0.25e-9
-TAIL = 50e-12
+FILTER = re.compile(r"(?m)^Vsensep outp filterp 0\nVsensen outn filtern 0\nxlpf .*\n\.ic v\(filterp\).*$")
+CONTROL = re.compile(r"(?ms)^\.control$.*^\.endc$")
+MAXSTEP = re.compile(r"(?im)^(\.options\s.*\bmaxstep=)\S+")
 
 
 def label(vdiff, offset=0.0):
@@ -253,42 +183,50 @@ def label(vdiff, offset=0.0):
     return text
 
 
-def edge_control(runs, overlap=False, window=WINDOW):
-    """The control block: one reference edge for each (vdiff, offset) in runs, and its charge."""
-    stop = FIRST + window
-    control = [".control"]
-    for vdiff, offset in runs:
-        control += [f"alterparam vdiff={vdiff:.6f}", f"alterparam offset={offset:.6e}", "reset",
-                    f"tran 1p {stop:.6e}", CYCLE.format(stop=f"{stop:.6e}", tail=f"{stop - TAIL:.6e}",
-                                                         rest=f"{PERIOD - stop:.6e}", label=label(vdiff, offset))]
-        if overlap and vdiff == 0 and offset == 0:
-            control.append(OVERLAP)
-    return "\n".join(control + [".endc"]) + "\n"
+def replace_once(pattern, replacement, text, what):
+    changed, count = pattern.subn(replacement, text)
+    if count != 1:
+        raise BenchError(f"the edge deck has {count} {what} where one was expected")
+    return changed
 
 
-def edge_deck(corner, include, runs, overlap=False, window=WINDOW):
-    body = TESTBENCH.format(code=CODE, first=FIRST, period=PERIOD, pulses=1, load=FILTER)
-    return (f"* Dahtex pump charge a reference edge\n{spice.header(corner)}{include}{body}\n"
-            f"{spice.SOLVER_OPTIONS} maxstep=1p\n{edge_control(runs, overlap, window)}.end\n")
+def with_parameters(text, **values):
+    """The deck text with each named .param given a new value."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?im)^(\.param\s(?:.*\s)?){name}=\S+")
+        text = replace_once(pattern, lambda match: f"{match.group(1)}{name}={value:.6g}", text, f"'{name}=' on the .param lines")
+    return text
 
 
-def leakage_deck(corner, include):
+def edge_text(corner, include, deck=EDGE_DECK, **values):
+    """The plain deck at a corner with the given cells, and its parameters set."""
+    title, _, body = deck.read_text().partition("\n")
+    body = with_parameters(body, code=CODE, lock=LOCK, skew=SLOPE_OFFSET, **values)
+    return f"{title}\n{spice.header(corner)}{include}{body}"
+
+
+def edge_deck(corner, include, slope=False):
+    """One reference edge at each lock offset, and at the common mode DIV late and early where slope is set."""
+    return edge_text(corner, include, slope=int(slope))
+
+
+def leakage_deck(corner, include, deck=EDGE_DECK):
     """Outputs held at each lock point with no pulses, and the current into each."""
     control = [".control"]
-    for vdiff in LOCK_OFFSETS:
+    for vdiff in LOCK_OFFSETS.values():
         control += [f"alterparam vdiff={vdiff:.6f}", "reset", "op",
                     "let leakp = i(vsensep)*1e9", "let leakn = i(vsensen)*1e9",
                     f"echo leak_outp_na_{label(vdiff)} = $&leakp", f"echo leak_outn_na_{label(vdiff)} = $&leakn"]
-    control += [".endc", ".end"]
-    body = TESTBENCH.format(code=CODE, first=FIRST, period=PERIOD, pulses=0, load=HELD)
-    return (f"* Dahtex pump leakage with no pulses\n{spice.header(corner)}{include}{body}\n"
-            f"{spice.SOLVER_OPTIONS}\n" + "\n".join(control) + "\n")
+    control.append(".endc")
+    text = edge_text(corner, include, deck, pulses=0, slope=0)
+    text = replace_once(FILTER, lambda match: HELD, text, "filter blocks")
+    return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 
-def drift_deck(corner, include):
+def drift_deck(corner, include, deck=EDGE_DECK):
     """The filter preset to each lock point and left for 1 us with no pulses."""
     control = [".control"]
-    for vdiff in LOCK_OFFSETS:
+    for vdiff in LOCK_OFFSETS.values():
         control += [f"alterparam vdiff={vdiff:.6f}", "reset", "tran 1n 1u",
                     "meas tran cmstart find v(filterp) at=0 > /dev/null",
                     "meas tran cmstartn find v(filtern) at=0 > /dev/null",
@@ -296,10 +234,10 @@ def drift_deck(corner, include):
                     "meas tran cmendn find v(filtern) at=1u > /dev/null",
                     "let drift = ((cmend + cmendn) - (cmstart + cmstartn))/2*1e3",
                     f"echo cm_drift_mv_{label(vdiff)} = $&drift"]
-    control += [".endc", ".end"]
-    body = TESTBENCH.format(code=CODE, first=FIRST, period=PERIOD, pulses=0, load=FILTER)
-    return (f"* Dahtex filter common mode with no pulses\n{spice.header(corner)}{include}{body}\n"
-            f"{spice.SOLVER_OPTIONS} maxstep=1n\n" + "\n".join(control) + "\n")
+    control.append(".endc")
+    text = edge_text(corner, include, deck, pulses=0, slope=0)
+    text = replace_once(MAXSTEP, lambda match: f"{match.group(1)}1n", text, "maxstep options")
+    return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 
 # Log and statistics
@@ -370,9 +308,8 @@ simulate = timed(spice.run)
 
 def run_nominal(corner, folder):
     include = f'.include "{folder / "nominal.sp"}"\n'
-    runs = [(0.0, 0.0), (0.0, SLOPE_OFFSET), (0.0, -SLOPE_OFFSET), (0.25, 0.0), (-0.25, 0.0)]
-    log = simulate(edge_deck(corner, include, runs, overlap=True), folder / "nominal", "nominal", minutes=20)
-    keys = [f"charge_fc_{label(v, o)}" for v, o in runs] + ["overlap_ps"]
+    log = simulate(edge_deck(corner, include, slope=True), folder / "nominal", "nominal", minutes=20)
+    keys = [f"charge_fc_{name}" for name in (*LOCK_OFFSETS, "late", "early")] + ["overlap_ps"]
     return parse(log, keys, "nominal")
 
 
@@ -380,35 +317,32 @@ def run_seed(corner, folder, seed):
     path = folder / f"seed{seed:02d}" / "netlist.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(mismatched(netlist_text(), seed))
-    runs = [(vdiff, 0.0) for vdiff in LOCK_OFFSETS]
-    log = simulate(edge_deck(corner, f'.include "{path}"\n', runs), path.parent, "seed", minutes=20)
-    keys = [f"charge_fc_{label(vdiff)}" for vdiff in LOCK_OFFSETS]
-    return parse(log, keys, f"seed {seed}")
+    log = simulate(edge_deck(corner, f'.include "{path}"\n'), path.parent, "seed", minutes=20)
+    return parse(log, [f"charge_fc_{name}" for name in LOCK_OFFSETS], f"seed {seed}")
 
 
 def run_hold(corner, folder):
     include = f'.include "{folder / "nominal.sp"}"\n'
     found = {}
     log = simulate(leakage_deck(corner, include), folder / "leakage", "leakage", minutes=10)
-    found.update(parse(log, [f"leak_out{side}_na_{label(v)}" for v in LOCK_OFFSETS for side in "pn"], "leakage"))
+    found.update(parse(log, [f"leak_out{side}_na_{label(v)}" for v in LOCK_OFFSETS.values() for side in "pn"], "leakage"))
     log = simulate(drift_deck(corner, include), folder / "drift", "drift", minutes=10)
-    found.update(parse(log, [f"cm_drift_mv_{label(v)}" for v in LOCK_OFFSETS], "drift"))
+    found.update(parse(log, [f"cm_drift_mv_{label(v)}" for v in LOCK_OFFSETS.values()], "drift"))
     return found
 
 
 def compare(corner, folder):
     """cp_slope.sp's charge over its averaged cycles beside the edge form's, nominal cells, zero offset."""
     include = f'.include "{folder / "nominal.sp"}"\n'
-    runs = [(0.0, 0.0), (0.25, 0.0)]
-    found = parse(simulate(edge_deck(corner, include, runs), folder / "compare", "edge", minutes=20),
-                  [f"charge_fc_{label(v, o)}" for v, o in runs], "edge")
-    for vdiff, offset in runs:
+    found = parse(simulate(edge_deck(corner, include), folder / "compare", "edge", minutes=20),
+                  [f"charge_fc_{name}" for name in LOCK_OFFSETS], "edge")
+    for vdiff in (0.0, LOCK):
         lines = SLOPE_DECK.read_text().split("\n")
-        lines[1] = f".param offset={offset:.6e} vdiff={vdiff:.6f} code={CODE}"
+        lines[1] = f".param offset=0 vdiff={vdiff:.6f} code={CODE}"
         deck = "\n".join([lines[0], spice.header(corner) + include.rstrip()] + lines[1:])
-        name = f"slope_{label(vdiff, offset)}"
+        name = f"slope_{label(vdiff)}"
         log = simulate(deck, folder / "compare" / name, name, minutes=30)
-        found[f"slope_deck_fc_{label(vdiff, offset)}"] = parse(log, ["charge_fc"], name)["charge_fc"]
+        found[f"slope_deck_fc_{label(vdiff)}"] = parse(log, ["charge_fc"], name)["charge_fc"]
     return found
 
 
@@ -446,17 +380,17 @@ def main():
     except (spice.SimulationError, BenchError, ValueError) as error:
         sys.exit(f"pump: {error}")
 
-    slope = slope_of(nominal[f"charge_fc_{label(0, SLOPE_OFFSET)}"], nominal[f"charge_fc_{label(0, -SLOPE_OFFSET)}"])
-    errors = {label(vdiff): [phase_error_ps(seed[f"charge_fc_{label(vdiff)}"], slope) for seed in charges]
-              for vdiff in LOCK_OFFSETS}
+    slope = slope_of(nominal["charge_fc_late"], nominal["charge_fc_early"])
+    errors = {label(vdiff): [phase_error_ps(seed[f"charge_fc_{name}"], slope) for seed in charges]
+              for name, vdiff in LOCK_OFFSETS.items()}
     _, figure = worst(errors)
 
     print(f"spe_ps = {figure:.6g}")
     print(f"overlap_ps = {nominal['overlap_ps']:.6g}")
     print(f"slope_fc_per_ps = {slope:.6g}")
-    for vdiff in LOCK_OFFSETS:
+    for name, vdiff in LOCK_OFFSETS.items():
         mean, sigma, bound = spread(errors[label(vdiff)])
-        nominal_error = phase_error_ps(nominal[f"charge_fc_{label(vdiff)}"], slope)
+        nominal_error = phase_error_ps(nominal[f"charge_fc_{name}"], slope)
         print(f"mean_ps_{label(vdiff)} = {mean:.6g}")
         print(f"sigma_ps_{label(vdiff)} = {sigma:.6g}")
         print(f"bound_ps_{label(vdiff)} = {bound:.6g}")

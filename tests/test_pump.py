@@ -161,15 +161,15 @@ def test_labels():
 # log
 
 def test_log_read():
-    keys = [f"charge_fc_{pump.label(vdiff)}" for vdiff in pump.LOCK_OFFSETS]
+    keys = [f"charge_fc_{name}" for name in pump.LOCK_OFFSETS]
     found = pump.parse((CASES / "pump_seed.log").read_text(), keys, "case")
-    assert found == {"charge_fc_vp000": -0.0123, "charge_fc_vp250": 0.31, "charge_fc_vm250": -0.29}
+    assert found == {"charge_fc_zero": -0.0123, "charge_fc_high": 0.31, "charge_fc_low": -0.29}
 
 
 @pytest.mark.parametrize("name", ["pump_seed_missing.log", "pump_seed_garbled.log"])
 def test_log_missing_or_garbled_fails(name):
-    keys = [f"charge_fc_{pump.label(vdiff)}" for vdiff in pump.LOCK_OFFSETS]
-    with pytest.raises(pump.BenchError, match="charge_fc_vm250"):
+    keys = [f"charge_fc_{name}" for name in pump.LOCK_OFFSETS]
+    with pytest.raises(pump.BenchError, match="charge_fc_low"):
         pump.parse((CASES / name).read_text(), keys, name)
 
 
@@ -180,39 +180,75 @@ def test_non_finite_value_fails():
 
 # the deck's measurement on known pulses
 
+def measured(case, tmp_path, **values):
+    """The case circuit run under the plain deck's own control section."""
+    control = re.search(r"(?ms)^\.csparam .*^\.endc$", pump.EDGE_DECK.read_text()).group(0)
+    circuit = pump.with_parameters((CASES / case).read_text(), **values)
+    return spice.values(spice.run(circuit.replace("* measurement\n", control + "\n"), tmp_path, "case", minutes=2))
+
+
 def test_edge_measurement_on_known_pulses(tmp_path):
-    runs = [(0.0, 0.0), (0.0, 20e-12), (0.0, -20e-12), (0.25, 0.0)]
-    circuit = (CASES / "pump_edge.sp").read_text()
-    deck = circuit.replace("* measurement\n", pump.edge_control(runs, overlap=True))
-    found = spice.values(spice.run(deck, tmp_path, "case", minutes=2))
+    found = measured("pump_edge.sp", tmp_path)
     # 75 uA, UP 35 ps and DN 30 ps wide at zero offset, overlapping for 30 ps
-    assert found["charge_fc_vp000"] == pytest.approx(75e-6 * 5e-12 / 2 * 1e15, rel=0.03)
+    assert found["charge_fc_zero"] == pytest.approx(75e-6 * 5e-12 / 2 * 1e15, rel=0.03)
     assert found["overlap_ps"] == pytest.approx(30, abs=0.5)
     # DIV 20 ps late: UP 55 ps, DN 30 ps, and 20 ps early: UP 30 ps, DN 45 ps
-    assert found["charge_fc_vp000_op020"] == pytest.approx(75e-6 * 25e-12 / 2 * 1e15, rel=0.03)
-    assert found["charge_fc_vp000_om020"] == pytest.approx(-75e-6 * 15e-12 / 2 * 1e15, rel=0.03)
-    assert found["charge_fc_vp250"] == pytest.approx(found["charge_fc_vp000"], rel=0.01)
+    assert found["charge_fc_late"] == pytest.approx(75e-6 * 25e-12 / 2 * 1e15, rel=0.03)
+    assert found["charge_fc_early"] == pytest.approx(-75e-6 * 15e-12 / 2 * 1e15, rel=0.03)
+    assert found["charge_fc_high"] == pytest.approx(found["charge_fc_zero"], rel=0.01)
+    assert found["charge_fc_low"] == pytest.approx(found["charge_fc_zero"], rel=0.01)
 
 
-def test_edge_deck_runs_every_offset_at_one_picosecond():
-    runs = [(vdiff, 0.0) for vdiff in pump.LOCK_OFFSETS]
-    deck = pump.edge_deck("tt", ".include cells.sp\n", runs)
-    assert "maxstep=1p" in deck
-    assert deck.count("tran 1p ") == 3
-    for vdiff in pump.LOCK_OFFSETS:
-        assert f"alterparam vdiff={vdiff:.6f}" in deck
-        assert f"echo charge_fc_{pump.label(vdiff)} = " in deck
-    for name in ("rscale", "cscale", "cwire"):
-        assert name in spice.header("tt") + deck
+def test_edge_measurement_skips_the_slope_runs(tmp_path):
+    found = measured("pump_edge.sp", tmp_path, slope=0)
+    assert "charge_fc_low" in found
+    assert "charge_fc_late" not in found and "charge_fc_early" not in found
+
+
+def test_edge_deck_sets_its_parameters():
+    seed = pump.edge_deck("tt", ".include cells.sp\n")
+    nominal = pump.edge_deck("tt", ".include cells.sp\n", slope=True)
+    for deck, slope in ((seed, 0), (nominal, 1)):
+        assert deck.startswith("* Dahtex pump")
+        assert "maxstep=1p" in deck
+        assert deck.count("tran 1p ") == 5
+        assert re.search(rf"(?m)^\.param lock=0.25 skew=2e-11 slope={slope}$", deck)
+        assert re.search(r"(?m)^\.param code=16 ", deck)
+        assert deck.index(".include cells.sp") < deck.index("xcp ")
+        for name in ("rscale", "cscale", "cwire"):
+            assert name in deck
+
+
+def test_parameter_that_is_not_in_the_deck_fails():
+    with pytest.raises(pump.BenchError, match="nokit"):
+        pump.with_parameters(".param code=16\n", nokit=1)
+    with pytest.raises(pump.BenchError, match="code"):
+        pump.with_parameters(".param code=16\n.param code=8\n", code=4)
+    assert pump.with_parameters(".param code=16 slope=1\n", slope=0) == ".param code=16 slope=0\n"
+
+
+def test_hold_decks_take_the_deck_circuit():
+    leakage = pump.leakage_deck("ss", ".include cells.sp\n")
+    assert "xlpf" not in leakage and "Vsensep outp 0 {vdd/2+vdiff/2}" in leakage
+    assert re.search(r"(?m)^\.param code=16 vdiff=0 offset=0 pulses=0$", leakage)
+    assert leakage.count("\nop\n") == 3 and "tran" not in leakage.split(".control")[1]
+    drift = pump.drift_deck("ss", ".include cells.sp\n")
+    assert "xlpf filterp filtern" in drift and "maxstep=1n" in drift and "maxstep=1p" not in drift
+    assert drift.count("tran 1n 1u") == 3
+
+
+def test_deck_without_its_filter_fails(tmp_path):
+    deck = tmp_path / "edge.sp"
+    deck.write_text(pump.EDGE_DECK.read_text().replace("xlpf filterp", "xfilter filterp"))
+    with pytest.raises(pump.BenchError, match="filter"):
+        pump.leakage_deck("ss", "", deck=deck)
 
 
 def test_leakage_is_carried_over_the_whole_cycle(tmp_path):
-    circuit = (CASES / "pump_edge_leak.sp").read_text()
-    deck = circuit.replace("* measurement\n", pump.edge_control([(0.0, 0.0)]))
-    found = spice.values(spice.run(deck, tmp_path, "case", minutes=2))
+    found = measured("pump_edge_leak.sp", tmp_path, slope=0)
     # 100 nA over the 4 ns reference cycle adds 0.2 fC to half the difference
-    assert found["tail_na_vp000"] == pytest.approx(50, rel=0.01)
-    assert found["charge_fc_vp000"] == pytest.approx(75e-6 * 5e-12 / 2 * 1e15 + 100e-9 * 4e-9 / 2 * 1e15, rel=0.03)
+    assert found["tail_na_zero"] == pytest.approx(50, rel=0.01)
+    assert found["charge_fc_zero"] == pytest.approx(75e-6 * 5e-12 / 2 * 1e15 + 100e-9 * 4e-9 / 2 * 1e15, rel=0.03)
 
 
 def test_draw_does_not_depend_on_line_order():
