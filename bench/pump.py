@@ -235,7 +235,9 @@ def drift_deck(corner, include, deck=EDGE_DECK):
                     "let drift = ((cmend + cmendn) - (cmstart + cmstartn))/2*1e3",
                     f"echo cm_drift_mv_{label(vdiff)} = $&drift"]
     control.append(".endc")
-    text = edge_text(corner, include, deck, pulses=0, slope=0)
+    # A reference period longer than the run keeps the idle sources' edges, and the
+    # short steps after each, out of it. This cut a run at ss from 7149 points to 1022.
+    text = edge_text(corner, include, deck, pulses=0, slope=0, period=2e-6)
     text = replace_once(MAXSTEP, lambda match: f"{match.group(1)}1n", text, "maxstep options")
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 

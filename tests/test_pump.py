@@ -235,6 +235,8 @@ def test_hold_decks_take_the_deck_circuit():
     drift = pump.drift_deck("ss", ".include cells.sp\n")
     assert "xlpf filterp filtern" in drift and "maxstep=1n" in drift and "maxstep=1p" not in drift
     assert drift.count("tran 1n 1u") == 3
+    assert re.search(r"(?m)^\.param first=\S+ period=2e-06 ", drift)
+    assert re.search(r"(?m)^\.param first=\S+ period=4n ", leakage + pump.edge_deck("ss", ""))
 
 
 def test_deck_without_its_filter_fails(tmp_path):
