@@ -1,7 +1,7 @@
 * Dahtex pump charge from one reference edge at three lock offsets
 .param code=16 vdiff=0 offset=0 pulses=1
 .param lock=0.25 skew=20p slope=1
-.param first=20p period=4n window=250p tail=50p
+.param first=20p period=4n window=200p tail=50p
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
@@ -52,9 +52,10 @@ Cw_outn outn 0 {cwire}
 
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
 
-* Source stepping in 20 steps finds the operating point in 60 to 130 iterations, where
-* dynamic gmin stepping took about 700, and gives the same charges within 1e-5 fC.
-.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p gminsteps=0 srcsteps=20 noopiter
+* Source stepping finds the operating point in 60 to 240 iterations, where dynamic gmin
+* stepping took about 700, and gives the same charges within 1e-5 fC. A fixed 20 steps
+* failed at ss (leakage) and ff (seed 9), so it stays dynamic.
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p gminsteps=0 noopiter
 
 * Each run integrates the sense currents over the window and carries the current at its
 * end over the rest of the reference cycle, because the off-state leakage at 125 C is

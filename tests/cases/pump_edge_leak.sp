@@ -1,6 +1,6 @@
 * pump edge measurement with 100 nA leaking into OUTP
 .param vdiff=0 offset=0
-.param first=30p period=4n window=250p tail=50p lock=0.25 skew=20p slope=1
+.param first=20p period=4n window=200p tail=50p lock=0.25 skew=20p slope=1
 Vsupply vdd 0 0.7
 Vup up 0 pulse(0 0.7 120p 1p 1p {max(0, 5e-12+offset)+29e-12} 4n)
 Vdn dn 0 pulse(0 0.7 {125e-12+offset} 1p 1p {max(0, -5e-12-offset)+29e-12} 4n)
