@@ -20,7 +20,7 @@ Measured with the PFD and dump buffers as described under the failure below, cod
 | ss | 27.4 ps | 63.8 uA | -0.03, 1.02 ps | 4.24, 1.11 ps | -4.20, 1.12 ps | 7.58 |
 | ff | 16.3 ps | 93.5 uA | 0.07, 0.76 ps | 2.79, 0.83 ps | -2.60, 0.85 ps | 5.27 |
 
-Each corner took 3.0 to 3.3 minutes of one core by hand, and 4.0 minutes at tt under signoff beside other runs.
+Each corner took 3.0 to 3.3 minutes of one core by hand, and 4.0 minutes at tt under signoff beside other runs. The table was run with the REF edge at 100 ps and a 250 ps window. With the edge at 20 ps and a 200 ps window the bench gives 5.69, 7.57 and 5.04 ps at tt, ss and ff, in about 2.2 minutes of one core a corner (see the note on the pump bench's time, which also explains the move at ff).
 
 The mean at ±0.25 V is systematic (the nominal seed alone gives 2.80, 4.23 and 2.73 ps at tt, ss and ff). In the first cut at tt and +0.25 V the nominal charge was -0.31 fC. An ideal buffer in place of each dump buffer took 0.10 fC off it, because each buffer's offset depends on its output's level and is shared onto the output at every edge. Doubling the PFD took 0.08 fC off, because the pump's switch gates load UP and DN differently when the outputs are apart, and a slow edge turns that into a skew (UP rose 3.5 ps after DN in the first cut, 1.8 ps after the doubling). With both, -0.13 fC was left, from the sources' output conductance and from the switches, which see a different gate drive on the high and the low output.
 

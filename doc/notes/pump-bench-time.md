@@ -1,0 +1,49 @@
+# Pump bench: 4.6 CPU-minutes a corner, half of it in operating points and quiet time
+
+The pump bench took 278 s of CPU at tt (signoff sim of the pump bench at tt on 6f666eb, user and system time from /usr/bin/time, the machine shared with other runs). The dump_sense fault runs it again at every corner, so each corner is paid twice in CI.
+
+## Where the time went
+
+Each seed deck runs three transients, one for each lock offset. In seed 1 at tt each of them took about 1560 Newton iterations: about 700 for the operating point, which fell back to dynamic gmin stepping every time, and 840 for the 364 points of a 350 ps run at a 1 ps step. The first 100 ps of that run come before the REF edge and are quiet.
+
+At ss the drift runs took another 74 s. With the pulses off, the REF and DIV sources still put four breakpoints a period into the 1 us run, and each one restarts the step at 1.6 ps, so a run took 7149 points where 1000 would do.
+
+## Changes
+
+The deck is now a plain file (bench/pump_edge.sp), and bench/pump.py only sets its parameters, adds the seed's netlist and reads the charges.
+
+| Change | Effect in seed 1 at tt | Charges |
+|---|---|---|
+| Source stepping (`gminsteps=0 noopiter`) in place of dynamic gmin stepping | 203 in place of about 700 iterations an operating point | within 1e-5 fC |
+| REF edge at 20 ps in place of 100 ps | 80 fewer points a run | within 0.005 fC, the same as any other shift of the edge against the 1 ps grid |
+| Window of 200 ps in place of 250 ps | 50 fewer points a run | 0.001 fC closer to zero at the two lock offsets at tt, ss and ff |
+| Drift runs with a 2 us reference period | 1022 in place of 7149 points a run at ss | the same drifts to five digits |
+
+A run now takes 783 iterations, 580 of them for its 234 points. Source stepping in a fixed 20 steps (`srcsteps=20`) saved another 100 iterations at tt and ff, but it failed the leakage operating point at ss and seed 9 at ff, so the stepping stays dynamic. A 2 ps step moved a seed's charges by 0.01 to 0.05 fC, up to 0.6 ps, and was not used.
+
+## Results
+
+signoff sim of the pump bench with -j 1, CPU as user and system time from /usr/bin/time. The runs shared the machine with other work, at a load of 2.5 to 5. The figure before the change at ss is from the note on the static phase error, where the same bench took about 3 minutes of one core by hand.
+
+| Corner | spe_ps before | spe_ps after | CPU before | CPU after |
+|---|---|---|---|---|
+| tt | 5.7005 (6f666eb) | 5.6939 (6304e9c) | 278 s (6f666eb) | 126 s (6304e9c) |
+| ss | 7.58 | 7.5655 (6304e9c) | | 131 s (6304e9c) |
+| ff | 5.2668 (6f666eb) | 5.0392 (6304e9c) | 194 s (6f666eb) | 135 s (6304e9c) |
+
+At ss the leakage (74.6 nA at the common mode) and the drift (2.26 mV in 1 us) printed the same as before. With the dump_sense fault applied to a copy of 6304e9c, the bench gave 15.52 ps at tt (mean 12.73 ps at +0.25 V) in 118 s of CPU.
+
+## The figure at ff
+
+At ff the figure moved by 0.23 ps, all of it a shift of the mean at the two lock offsets that every seed and the nominal cells share. The old settings are the odd ones out. The nominal cells' charge at +0.25 V at ff, from the nominal deck of the run on 6304e9c with its first edge and window changed by hand:
+
+| First edge, window | 1 ps step | 0.5 ps step |
+|---|---|---|
+| 100 ps, 250 ps (before) | -0.2553 fC | -0.2234 fC |
+| 20 ps, 200 ps (now) | -0.2357 fC | -0.2236 fC |
+| 20 ps, 250 ps | -0.2369 fC | -0.2245 fC |
+| 100 ps, 200 ps | -0.2357 fC | |
+| 100 ps, 260 ps | -0.2367 fC | |
+| 50 ps, 200 ps | -0.2358 fC | |
+
+At a 1 ps step every setting but the old one lies within 0.0012 fC of the others, and at 0.5 ps the old and the new settings agree within 0.0002 fC. The 1 ps step itself still leaves the charge about 0.012 fC (0.13 ps) more negative than 0.5 ps does at ff, so the figure at ff carries about that much from the step. The 0.5 ps step was not run over the seeds.
