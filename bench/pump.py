@@ -175,12 +175,9 @@ CONTROL = re.compile(r"(?ms)^\.control$.*^\.endc$")
 MAXSTEP = re.compile(r"(?im)^(\.options\s.*\bmaxstep=)\S+")
 
 
-def label(vdiff, offset=0.0):
-    """A log name for one lock offset and REF to DIV offset (vdiff in V, offset in s)."""
-    text = f"v{'m' if vdiff < 0 else 'p'}{round(abs(vdiff) * 1000):03d}"
-    if offset:
-        text += f"_o{'m' if offset < 0 else 'p'}{round(abs(offset) * 1e12):03d}"
-    return text
+def label(vdiff):
+    """A printed name for one lock offset (vdiff in V)."""
+    return f"v{'m' if vdiff < 0 else 'p'}{round(abs(vdiff) * 1000):03d}"
 
 
 def replace_once(pattern, replacement, text, what):

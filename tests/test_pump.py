@@ -154,8 +154,6 @@ def test_labels():
     assert pump.label(0.0) == "vp000"
     assert pump.label(0.25) == "vp250"
     assert pump.label(-0.25) == "vm250"
-    assert pump.label(0.0, 20e-12) == "vp000_op020"
-    assert pump.label(0.0, -20e-12) == "vp000_om020"
 
 
 # log

@@ -6,7 +6,7 @@ The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and
 
 cp_slope.sp averages cycles 2 to 5 of a 23 ns run and takes about a minute. The bench instead starts each run from the operating point, lets one edge through and integrates the sense currents for 200 ps, then adds the current at the end of that window over the rest of the 4 ns cycle, because the off-state leakage at 125 C is tens of nA. A seed's three lock offsets run in one deck, bench/pump_edge.sp, in about 4 s (see the note on the pump bench's time). The deck runs by hand with `python3 -m bench.spice bench/pump_edge.sp --corner tt` and prints the nominal cells' charges, the overlap and the two slope runs.
 
-At zero offset the two forms agree, because in lock the pulses are nearly equal and the dump nodes start each edge where they settled. With the first-cut cells at ss (bench/pump.py `--compare`) the edge form gave -0.000824 fC at 0 V and -0.3852 fC at +0.25 V, and cp_slope.sp gave -0.000820 and -0.3839 fC, within 2% of the slope times 1 ps (0.064 fC). At tt and 0 V the first edge of the periodic run (-0.00130 fC) and its cycles 2 to 5 (-0.00140 fC) differ by 0.2% of the slope times 1 ps.
+At zero offset the two forms agree, because in lock the pulses are nearly equal and the dump nodes start each edge where they settled. With the first-cut cells at ss (bench/pump.py `--compare`) the edge form gave -0.000824 fC at 0 V and -0.3852 fC at +0.25 V, and cp_slope.sp gave -0.000820 and -0.3839 fC, within 2% of the slope times 1 ps (0.064 fC). At tt and 0 V the first edge of the periodic run (-0.00130 fC) and its cycles 2 to 5 (-0.00140 fC) differ by 0.2% of the slope times 1 ps. With the REF edge at 20 ps and a 200 ps window, at tt on beebfb0, the edge form gave -0.00118 fC at 0 V and -0.2095 fC at +0.25 V, and cp_slope.sp -0.00102 and -0.2095 fC.
 
 The single edge's slope is also close to the loop's. At tt and code 16, ±20 ps gave 72.0 uA from the single edge and 72.3 uA from cp_slope.sp with the first-cut cells, and 74.6 and 73.5 uA with the present ones.
 
