@@ -1,4 +1,4 @@
-# Pump bench: 4.6 CPU-minutes a corner, half of it in operating points and quiet time
+# Pump bench: 3.2 to 4.6 CPU-minutes a corner, half of it in operating points and quiet time
 
 The pump bench took 278 s of CPU at tt (signoff sim of the pump bench at tt on 6f666eb, user and system time from /usr/bin/time, the machine shared with other runs). The dump_sense fault runs it again at every corner, so each corner is paid twice in CI.
 
@@ -23,15 +23,15 @@ A run now takes 783 iterations, 580 of them for its 234 points. Source stepping 
 
 ## Results
 
-signoff sim of the pump bench with -j 1, CPU as user and system time from /usr/bin/time. The runs shared the machine with other work, at a load of 2.5 to 5. The figure before the change at ss is from the note on the static phase error, where the same bench took about 3 minutes of one core by hand.
+signoff sim of the pump bench with -j 1, CPU as user and system time from /usr/bin/time. The runs shared the machine with other work, at a load of 2.5 to 5.
 
 | Corner | spe_ps before | spe_ps after | CPU before | CPU after |
 |---|---|---|---|---|
 | tt | 5.7005 (6f666eb) | 5.6939 (6304e9c) | 278 s (6f666eb) | 126 s (6304e9c) |
-| ss | 7.58 | 7.5655 (6304e9c) | | 131 s (6304e9c) |
+| ss | 7.5818 (6f666eb) | 7.5655 (6304e9c) | 241 s (6f666eb) | 131 s (6304e9c) |
 | ff | 5.2668 (6f666eb) | 5.0392 (6304e9c) | 194 s (6f666eb) | 135 s (6304e9c) |
 
-At ss the leakage (74.6 nA at the common mode) and the drift (2.26 mV in 1 us) printed the same as before. With the dump_sense fault applied to a copy of 6304e9c, the bench gave 15.52 ps at tt (mean 12.73 ps at +0.25 V) in 118 s of CPU.
+At ss the leakage (74.6 nA at the common mode) moved by at most 0.001 nA and the drift (2.26 mV in 1 us) by at most 0.0003 mV. With the dump_sense fault applied to a copy of 6304e9c, the bench gave 15.52 ps at tt (mean 12.73 ps at +0.25 V) in 118 s of CPU. On 77ab283, which changed only how the offsets are named in the printout, tt gave the same 5.6939 ps in 121 s.
 
 ## The figure at ff
 
