@@ -4,9 +4,9 @@ The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and
 
 ## The shortened run
 
-cp_slope.sp averages cycles 2 to 5 of a 23 ns run and takes about a minute. The bench instead starts each run from the operating point, lets one edge through and integrates the sense currents for 250 ps, then adds the current at the end of that window over the rest of the 4 ns cycle, because the off-state leakage at 125 C is tens of nA. A seed's three lock offsets run in one deck, in about 6 s.
+cp_slope.sp averages cycles 2 to 5 of a 23 ns run and takes about a minute. The bench instead starts each run from the operating point, lets one edge through and integrates the sense currents for 200 ps, then adds the current at the end of that window over the rest of the 4 ns cycle, because the off-state leakage at 125 C is tens of nA. A seed's three lock offsets run in one deck, bench/pump_edge.sp, in about 4 s (see the note on the pump bench's time). The deck runs by hand with `python3 -m bench.spice bench/pump_edge.sp --corner tt` and prints the nominal cells' charges, the overlap and the two slope runs.
 
-At zero offset the two forms agree, because in lock the pulses are nearly equal and the dump nodes start each edge where they settled. With the first-cut cells at ss (bench/pump.py `--compare`) the edge form gave -0.000824 fC at 0 V and -0.3852 fC at +0.25 V, and cp_slope.sp gave -0.000820 and -0.3839 fC, within 2% of the slope times 1 ps (0.064 fC). At tt and 0 V the first edge of the periodic run (-0.00130 fC) and its cycles 2 to 5 (-0.00140 fC) differ by 0.2% of the slope times 1 ps.
+At zero offset the two forms agree, because in lock the pulses are nearly equal and the dump nodes start each edge where they settled. With the first-cut cells at ss (bench/pump.py `--compare`) the edge form gave -0.000824 fC at 0 V and -0.3852 fC at +0.25 V, and cp_slope.sp gave -0.000820 and -0.3839 fC, within 2% of the slope times 1 ps (0.064 fC). At tt and 0 V the first edge of the periodic run (-0.00130 fC) and its cycles 2 to 5 (-0.00140 fC) differ by 0.2% of the slope times 1 ps. With the REF edge at 20 ps and a 200 ps window, at tt on beebfb0, the edge form gave -0.00118 fC at 0 V and -0.2095 fC at +0.25 V, and cp_slope.sp -0.00102 and -0.2095 fC.
 
 The single edge's slope is also close to the loop's. At tt and code 16, ±20 ps gave 72.0 uA from the single edge and 72.3 uA from cp_slope.sp with the first-cut cells, and 74.6 and 73.5 uA with the present ones.
 
@@ -20,7 +20,7 @@ Measured with the PFD and dump buffers as described under the failure below, cod
 | ss | 27.4 ps | 63.8 uA | -0.03, 1.02 ps | 4.24, 1.11 ps | -4.20, 1.12 ps | 7.58 |
 | ff | 16.3 ps | 93.5 uA | 0.07, 0.76 ps | 2.79, 0.83 ps | -2.60, 0.85 ps | 5.27 |
 
-Each corner took 3.0 to 3.3 minutes of one core by hand, and 4.0 minutes at tt under signoff beside other runs.
+Each corner took 3.0 to 3.3 minutes of one core by hand, and 4.0 minutes at tt under signoff beside other runs. The table was run with the REF edge at 100 ps and a 250 ps window. With the edge at 20 ps and a 200 ps window the bench gives 5.69, 7.57 and 5.04 ps at tt, ss and ff, in about 2.2 minutes of one core a corner (see the note on the pump bench's time, which also explains the move at ff).
 
 The mean at ±0.25 V is systematic (the nominal seed alone gives 2.80, 4.23 and 2.73 ps at tt, ss and ff). In the first cut at tt and +0.25 V the nominal charge was -0.31 fC. An ideal buffer in place of each dump buffer took 0.10 fC off it, because each buffer's offset depends on its output's level and is shared onto the output at every edge. Doubling the PFD took 0.08 fC off, because the pump's switch gates load UP and DN differently when the outputs are apart, and a slow edge turns that into a skew (UP rose 3.5 ps after DN in the first cut, 1.8 ps after the doubling). With both, -0.13 fC was left, from the sources' output conductance and from the switches, which see a different gate drive on the high and the low output.
 
