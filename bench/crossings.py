@@ -78,19 +78,10 @@ JOBS = (
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
 )
 
-# The model bench spaces its charge kicks by the period that the oscillator deck measured, so that
-# each node's kicks step through the cycle. In the crossing runs of 67c749a (14 kicks a node, 15
-# cycles apart, a step of 1/14 of a cycle) the kick deck ran 0.5% slower than that period at ff with
-# passives 20% high (band 8), which cancelled the step and put every kick of a node at one phase. The second run spaces the kicks by the kick deck's own period, as
-# the first run measured it. The oscillator windows' retry of the first runs is in the bench now.
-KICK_PERIOD = ("bench/blocks.py",
-               "    period = 1 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
-               "    period = 1.005 / ring_frequency(corner, band, vdiff, folder)\n    kicks = kick_schedule(period)\n",
-               "bench/blocks.py spaces the kicks by 1.005 times the oscillator deck's period")
-
-RETRIES = (
-    Job("model", JOBS[1].blocks, 10, variant="kick-period", only=("ff-passives-high",), edit=KICK_PERIOD),
-)
+# Runs that edit a copy before running, each for the crossings it names, after the plain runs. The
+# model bench's kick spacing from the kick deck's own period, which the ff crossing with passives
+# 20% high needed as such an edit in the runs of 67c749a, is in the bench now.
+RETRIES = ()
 
 
 @dataclasses.dataclass(frozen=True)

@@ -288,26 +288,11 @@ def worst(by_offset):
 
 # Runs
 
-SECONDS = []
-
-
-def timed(run):
-    """spice.run that adds its own seconds to SECONDS, one core each."""
-    def wrapper(*arguments, **options):
-        began = time.time()
-        try:
-            return run(*arguments, **options)
-        finally:
-            SECONDS.append(time.time() - began)
-    return wrapper
-
-
-simulate = timed(spice.run)
 
 
 def run_nominal(corner, folder):
     include = f'.include "{folder / "nominal.sp"}"\n'
-    log = simulate(edge_deck(corner, include, slope=True), folder / "nominal", "nominal", minutes=20)
+    log = spice.run(edge_deck(corner, include, slope=True), folder / "nominal", "nominal", minutes=20)
     keys = [f"charge_fc_{name}" for name in (*LOCK_OFFSETS, "late", "early")] + ["overlap_ps"]
     return parse(log, keys, "nominal")
 
@@ -316,16 +301,16 @@ def run_seed(corner, folder, seed):
     path = folder / f"seed{seed:02d}" / "netlist.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(mismatched(netlist_text(), seed))
-    log = simulate(edge_deck(corner, f'.include "{path}"\n'), path.parent, "seed", minutes=20)
+    log = spice.run(edge_deck(corner, f'.include "{path}"\n'), path.parent, "seed", minutes=20)
     return parse(log, [f"charge_fc_{name}" for name in LOCK_OFFSETS], f"seed {seed}")
 
 
 def run_hold(corner, folder):
     include = f'.include "{folder / "nominal.sp"}"\n'
     found = {}
-    log = simulate(leakage_deck(corner, include), folder / "leakage", "leakage", minutes=10)
+    log = spice.run(leakage_deck(corner, include), folder / "leakage", "leakage", minutes=10)
     found.update(parse(log, [f"leak_out{side}_na_{label(v)}" for v in LOCK_OFFSETS.values() for side in "pn"], "leakage"))
-    log = simulate(drift_deck(corner, include), folder / "drift", "drift", minutes=10)
+    log = spice.run(drift_deck(corner, include), folder / "drift", "drift", minutes=10)
     found.update(parse(log, [f"cm_drift_mv_{label(v)}" for v in LOCK_OFFSETS.values()], "drift"))
     return found
 
@@ -333,14 +318,14 @@ def run_hold(corner, folder):
 def compare(corner, folder):
     """cp_slope.sp's charge over its averaged cycles beside the edge form's, nominal cells, zero offset."""
     include = f'.include "{folder / "nominal.sp"}"\n'
-    found = parse(simulate(edge_deck(corner, include), folder / "compare", "edge", minutes=20),
+    found = parse(spice.run(edge_deck(corner, include), folder / "compare", "edge", minutes=20),
                   [f"charge_fc_{name}" for name in LOCK_OFFSETS], "edge")
     for vdiff in (0.0, LOCK):
         lines = SLOPE_DECK.read_text().split("\n")
         lines[1] = f".param offset=0 vdiff={vdiff:.6f} code={CODE}"
         deck = "\n".join([lines[0], spice.header(corner) + include.rstrip()] + lines[1:])
         name = f"slope_{label(vdiff)}"
-        log = simulate(deck, folder / "compare" / name, name, minutes=30)
+        log = spice.run(deck, folder / "compare" / name, name, minutes=30)
         found[f"slope_deck_fc_{label(vdiff)}"] = parse(log, ["charge_fc"], name)["charge_fc"]
     return found
 
@@ -398,7 +383,7 @@ def main():
         print(f"{key} = {number:.6g}")
     print(f"seeds = {len(seeds)}")
     print(f"minutes = {(time.time() - began) / 60:.3g}")
-    print(f"core_minutes = {sum(SECONDS) / 60:.3g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

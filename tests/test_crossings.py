@@ -286,7 +286,9 @@ def test_every_leaf_block_runs_at_every_crossing():
 
 
 def test_plan_runs_the_longest_first_and_retries_last():
-    pairs = crossings.plan()
+    edit = ("bench/blocks.py", "a", "b", "an edit")
+    retry = crossings.Job("model", crossings.JOBS[1].blocks, 10, variant="kick-period", only=("ff-passives-high",), edit=edit)
+    pairs = crossings.plan(jobs=crossings.JOBS + (retry,))
     plain = [(crossing, job) for crossing, job in pairs if not job.variant]
     assert len(plain) == len(crossings.CROSSINGS) * len(crossings.JOBS)
     minutes = [job.minutes for _, job in plain]
@@ -307,8 +309,6 @@ def test_edit_must_find_its_text_once(tmp_path):
     (tmp_path / path).write_text(old + old)
     with pytest.raises(ValueError):
         crossings.apply_edit(tmp_path, edit)
-    path, old, _, _ = crossings.KICK_PERIOD
-    assert (crossings.ROOT / path).read_text().count(old) == 1
 
 
 def test_a_retry_stands_in_only_for_a_failed_run(record, setup):
