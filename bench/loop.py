@@ -49,10 +49,10 @@ RESET_CODE = 16
 # held runs: the ring is timed once the output buffer's self-bias has settled
 HOLD_RUN = 16e-9
 HOLD_WINDOW = (10e-9, 16e-9)
-# The held run that presets the transistor run is shorter. Its window moved the frequency by
-# 0.02% against the one above at tt.
-PRESET_RUN = 8e-9
-PRESET_WINDOW = (4e-9, 8e-9)
+# The held run that presets the transistor run is shorter. At tt its window moved the frequency
+# by 0.02% against the one above, and 3.5 to 6 ns of an 8 ns run gave 4 to 8 ns's within 0.001%.
+PRESET_RUN = 6e-9
+PRESET_WINDOW = (3.5e-9, 6e-9)
 LADDER = calibration.STEP_VOLTS
 STEPS = (0, 1, 2)
 
@@ -73,9 +73,15 @@ OPERATING_POINT_FAILED = ("Transient op failed", "initial timepoint", "operating
 
 # 64 steps a cycle at 6.25 GHz. At ff the whole loop's trap run stops on "timestep too small" at
 # one DN edge or another, depending on the step and on the bias netlist, and 2 ps passed more often.
-# The settling run stopped that way at the first REF or DIV edge with any step from 4 ps up.
 STEP = 2.5e-12
 TIME_STEPS = {"ff": 2e-12}
+
+# Nothing in the settling run is faster than the PFD's and the pump's edges, so it steps at up to
+# 10 ps between them, by its deck's own .options line: gear, with the truncation error made to
+# hold the step on its sub-fF nodes. Trap stopped on "timestep too small" at ff that way. Should
+# the run stop all the same, it is run again without that line at the whole loop's step.
+SETTLING_STEP = 10e-12
+SETTLING_OPTIONS = ".options method=gear chgtol=1e-16 trtol=1\n"
 
 # Integration methods tried in turn when a transient stops that way after its operating point.
 # Trap with xmu=0.49 in place of 0.5 adds a little damping and went past the stops that plain trap
@@ -101,12 +107,15 @@ def with_parameters(text, values):
 
 
 def loop_deck(path, corner, values):
-    """A loop deck under bench/ set for a corner and run, its top level included from ip/."""
+    """A loop deck under bench/ set for a corner and run, its top level included from ip/.
+
+    The step is the corner's unless values name one.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ValueError(f"{path}: cannot read ({error})") from None
-    text = with_parameters(text, dict(values, tstep=time_step(corner)))
+    text = with_parameters(text, {"tstep": time_step(corner), **values})
     if path == TRANSISTOR_DECK:
         if text.count(TOP_LEVEL + "\n") != 1:
             raise ValueError(f"{path}: no line {TOP_LEVEL!r} to point at the top level")
@@ -114,7 +123,7 @@ def loop_deck(path, corner, values):
     return spice.deck_with_setup(text, corner)
 
 
-def simulate(deck, folder, minutes):
+def simulate(deck, folder, minutes, integration_retries=INTEGRATION_RETRIES):
     """Run a loop deck, and again with the next operating-point method while only that fails.
 
     A transient that stops on "timestep too small" after its operating point is run again with
@@ -127,7 +136,7 @@ def simulate(deck, folder, minutes):
     while True:
         option, held = OPERATING_POINT_RETRIES[number]
         variant = deck.replace(spice.SOLVER_OPTIONS, held + spice.SOLVER_OPTIONS + option)
-        variant = variant.replace(INTEGRATION_RETRIES[0], INTEGRATION_RETRIES[integration])
+        variant = variant.replace(INTEGRATION_RETRIES[0], integration_retries[integration])
 
         # A run that times out writes no log, so the last attempt's log must not be read for it.
         log_path = Path(folder) / "loop.log"
@@ -141,9 +150,9 @@ def simulate(deck, folder, minutes):
                 option, held = OPERATING_POINT_RETRIES[number]
                 print(f"loop: operating point of {Path(folder).name} retried with{option or ' the first iteration'}"
                       f"{' and the enable node held' if held else ''}", file=sys.stderr)
-            elif TRANSIENT_STOPPED in log and integration < len(INTEGRATION_RETRIES) - 1:
+            elif TRANSIENT_STOPPED in log and integration < len(integration_retries) - 1:
                 integration += 1
-                print(f"loop: transient of {Path(folder).name} retried with {INTEGRATION_RETRIES[integration]}",
+                print(f"loop: transient of {Path(folder).name} retried with {integration_retries[integration]}",
                       file=sys.stderr)
             else:
                 raise
@@ -369,18 +378,37 @@ def settling_run(corner, folder):
     values = {"code": code, "vdiff": vdiff, "centre": frequency - gain * control, "gain": gain, "lead": LEAD,
               "cycles": REFERENCE_CYCLES}
     began = time.monotonic()
-    simulate(loop_deck(SETTLING_DECK, corner, values), folder / "settling", minutes=60)
+    step = settle(corner, values, folder / "settling")
     minutes = (time.monotonic() - began) / 60
     waves = read_loop(folder / "settling", SETTLING_VECTORS)
     figures, errors = loop_figures(waves, vdd)
     figures = {"held_cycles": figures["held_cycles"], "settling_first_error_ps": figures["first_error_ps"],
                "settling_final_error_ps": figures["final_error_ps"], "settling_slipped_cycles": figures["slipped_cycles"],
-               "settling_run_minutes": minutes}
+               "settling_step_ps": step * 1e12, "settling_run_minutes": minutes}
     figures.update(compared(corner, folder, errors, ring_model(frequency, control, gain), slope, code, sides, band,
                             vdiff))
     drive = reference_delay(waves, vdd, PERIOD / 4 - LEAD)
     figures["reference_driver_ps"] = drive * 1e12
     return figures, {"band": band, "code": code, "gain": gain, "drive": drive}
+
+
+def settle(corner, values, folder):
+    """Run the settling deck at SETTLING_STEP, or at the corner's step if that stops; the step that finished."""
+    deck = loop_deck(SETTLING_DECK, corner, dict(values, tstep=SETTLING_STEP))
+    if deck.count(SETTLING_OPTIONS) != 1:
+        raise ValueError(f"{SETTLING_DECK}: no line {SETTLING_OPTIONS.strip()!r} for its larger step")
+    try:
+        simulate(deck, folder, minutes=60, integration_retries=INTEGRATION_RETRIES[:1])
+        return SETTLING_STEP
+    except spice.SimulationError:
+        log_path = Path(folder) / "loop.log"
+        if not (log_path.exists() and TRANSIENT_STOPPED in log_path.read_text()):
+            raise
+    print(f"loop: settling run stopped at {SETTLING_STEP * 1e12:.0f} ps steps, run again at "
+          f"{time_step(corner) * 1e12:g} ps", file=sys.stderr)
+    deck = loop_deck(SETTLING_DECK, corner, values).replace(SETTLING_OPTIONS, "")
+    simulate(deck, folder, minutes=60)
+    return time_step(corner)
 
 
 def reference_delay(waves, vdd, source_edge):

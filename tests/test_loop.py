@@ -270,6 +270,55 @@ def test_transistor_deck_without_its_top_level_fails(monkeypatch, tmp_path):
         loop.loop_deck(path, "tt", TRANSISTOR)
 
 
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.00435e-09, timestep = 1.25e-23"
+
+
+def test_settling_run_steps_at_10_ps(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["ok"])
+    assert loop.settle("ff", SETTLING, tmp_path) == 10e-12
+    assert "tstep=1.000000000e-11" in decks[0] and loop.SETTLING_OPTIONS in decks[0]
+
+
+def test_stopped_settling_run_falls_back_to_the_corner_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [STOPPED, "ok"])
+    assert loop.settle("ff", SETTLING, tmp_path) == 2e-12
+    assert "tstep=2.000000000e-12" in decks[1] and loop.SETTLING_OPTIONS not in decks[1]
+    assert "method=gear" not in decks[1] and "xmu" not in decks[1]
+
+
+def test_settling_run_retries_integration_only_at_the_corner_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [STOPPED] * 4 + ["ok"])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.settle("tt", SETTLING, tmp_path)
+    assert len(decks) == 4
+    assert "tstep=1.000000000e-11" in decks[0] and "xmu" not in decks[0]
+    assert all("tstep=2.500000000e-12" in deck and loop.SETTLING_OPTIONS not in deck for deck in decks[1:])
+    assert "xmu=0.49" in decks[2] and "method=gear" in decks[3]
+
+
+def test_settling_run_keeps_its_operating_point_retries(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed", "ok"])
+    assert loop.settle("tt", SETTLING, tmp_path) == 10e-12
+    assert "noopiter" in decks[1] and loop.SETTLING_OPTIONS in decks[1]
+
+
+def test_settling_run_failing_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: no such vector xpll.vcp"])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.settle("tt", SETTLING, tmp_path)
+    assert len(decks) == 1
+
+
+def test_settling_deck_without_its_options_fails(monkeypatch, tmp_path):
+    path = tmp_path / "loop_settling.sp"
+    path.write_text(loop.SETTLING_DECK.read_text().replace(loop.SETTLING_OPTIONS, ""))
+    monkeypatch.setattr(loop, "SETTLING_DECK", path)
+    decks = fake_runs(monkeypatch, tmp_path, ["ok"])
+    with pytest.raises(ValueError, match="larger step"):
+        loop.settle("tt", SETTLING, tmp_path)
+    assert decks == []
+
+
 def locked_edges(divided_offset=5e-12, cycles=10, per_period=25, divided_period=None):
     """REF, DIV and CLKOUT edges of a run in lock: DIV behind REF by divided_offset, CLKOUT per_period to a DIV period."""
     reference = 4e-9 + np.arange(cycles) * loop.PERIOD
