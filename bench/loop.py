@@ -77,10 +77,10 @@ STEP = 2.5e-12
 TIME_STEPS = {"ff": 2e-12}
 
 # Nothing in the settling run is faster than the PFD's and the pump's edges, so it steps at up to
-# 10 ps between them, by its deck's own .options line: gear, with the truncation error made to
+# 20 ps between them, by its deck's own .options line: gear, with the truncation error made to
 # hold the step on its sub-fF nodes. Trap stopped on "timestep too small" at ff that way. Should
 # the run stop all the same, it is run again without that line at the whole loop's step.
-SETTLING_STEP = 10e-12
+SETTLING_STEP = 20e-12
 SETTLING_OPTIONS = ".options method=gear chgtol=1e-16 trtol=1\n"
 
 # Integration methods tried in turn when a transient stops that way after its operating point.

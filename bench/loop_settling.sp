@@ -2,7 +2,7 @@
 .param code=16 vdiff=0
 .param centre=6.25e9 gain=2.8e9
 .param lead=200p cycles=80
-.param fref=250e6 divide=25 tstep=10p
+.param fref=250e6 divide=25 tstep=20p
 .param first={0.25/fref}
 .param stop={first-lead+cycles/fref+0.5n}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
@@ -10,7 +10,7 @@
 
 * The ring is a phase integrator fitted to the oscillator deck at the band, its phase counted in
 * cycles against divide*fref. The phase node is 1 pF with its current scaled to match, which keeps
-* its companion conductance near the transistors' own at a 10 ps step (1 F gave 4e11 S). DIV
+* its companion conductance near the transistors' own at a 2.5 ps step (1 F gave 4e11 S). DIV
 * rises first while that phase is still zero, at time first.
 .subckt dahtex_loop_settling REF DIV ICP0 ICP1 ICP2 ICP3 ICP4 VDD VSS
 xbias VDD VSS IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
@@ -71,7 +71,7 @@ xpll ref div icp0 icp1 icp2 icp3 icp4 vdd 0 dahtex_loop_settling
 
 * The default chgtol of 10 fC is far above these nodes' charge, so the truncation error never held
 * the step at an edge, and trap stopped on "timestep too small" there. Gear with a tighter
-* truncation error steps at 10 ps between edges and gave trap's phase errors at 2.5 ps.
+* truncation error steps at 20 ps between edges and gave trap's phase errors at 2.5 ps.
 .options method=gear chgtol=1e-16 trtol=1
 .save v(ref) v(div) v(xpll.vcp) v(xpll.vcn)
 .tran {tstep} {stop} 0 {tstep}

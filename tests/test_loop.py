@@ -273,10 +273,10 @@ def test_transistor_deck_without_its_top_level_fails(monkeypatch, tmp_path):
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.00435e-09, timestep = 1.25e-23"
 
 
-def test_settling_run_steps_at_10_ps(monkeypatch, tmp_path):
+def test_settling_run_steps_at_20_ps(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["ok"])
-    assert loop.settle("ff", SETTLING, tmp_path) == 10e-12
-    assert "tstep=1.000000000e-11" in decks[0] and loop.SETTLING_OPTIONS in decks[0]
+    assert loop.settle("ff", SETTLING, tmp_path) == 20e-12
+    assert "tstep=2.000000000e-11" in decks[0] and loop.SETTLING_OPTIONS in decks[0]
 
 
 def test_stopped_settling_run_falls_back_to_the_corner_step(monkeypatch, tmp_path):
@@ -291,14 +291,14 @@ def test_settling_run_retries_integration_only_at_the_corner_step(monkeypatch, t
     with pytest.raises(loop.spice.SimulationError):
         loop.settle("tt", SETTLING, tmp_path)
     assert len(decks) == 4
-    assert "tstep=1.000000000e-11" in decks[0] and "xmu" not in decks[0]
+    assert "tstep=2.000000000e-11" in decks[0] and "xmu" not in decks[0]
     assert all("tstep=2.500000000e-12" in deck and loop.SETTLING_OPTIONS not in deck for deck in decks[1:])
     assert "xmu=0.49" in decks[2] and "method=gear" in decks[3]
 
 
 def test_settling_run_keeps_its_operating_point_retries(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed", "ok"])
-    assert loop.settle("tt", SETTLING, tmp_path) == 10e-12
+    assert loop.settle("tt", SETTLING, tmp_path) == 20e-12
     assert "noopiter" in decks[1] and loop.SETTLING_OPTIONS in decks[1]
 
 

@@ -20,4 +20,6 @@ Cause: the default `chgtol` (1e-14 C) is a hundred times the charge on a 0.15 fF
 
 With `chgtol=1e-16` and `trtol=1` the truncation error holds the step below 1 ps through each edge and lets it grow to 10 ps between them. Trap that way finished 10 cycles at tt in 36 s against 83 s at 2.5 ps, but at ff it still stopped at 118.8 ns, on a DIV edge next to a falling REF edge. Gear with the same options finished all 80 cycles at ff, and gear without `trtol=1` stopped at the first DIV edge.
 
-Fix: the settling deck carries `.options method=gear chgtol=1e-16 trtol=1` and a 10 ps largest step. Against trap at 2.5 ps at tt (80 cycles, the same preset, schematic), its phase errors differ by at most 0.44 ps, held cycles are 32 against 31, and the run took 4.0 CPU minutes against 8.3. A run that stops all the same is run again without that line at the whole loop's step (2.5 ps, 2 ps at ff), with the whole loop's integration retries, and the bench prints the step that finished as `settling_step_ps`.
+At ff (80 cycles, by hand) gear took 4.3 CPU minutes at a 10 ps largest step and 3.5 at 20 ps, and the two runs' phase errors differ by at most 0.02 ps.
+
+Fix: the settling deck carries `.options method=gear chgtol=1e-16 trtol=1` and a 20 ps largest step. At 10 ps against trap at 2.5 ps at tt (80 cycles, the same preset, schematic), its phase errors differ by at most 0.44 ps, held cycles are 32 against 31, and the run took 4.0 CPU minutes against 8.3. A run that stops all the same is run again without that line at the whole loop's step (2.5 ps, 2 ps at ff), with the whole loop's integration retries, and the bench prints the step that finished as `settling_step_ps`.
