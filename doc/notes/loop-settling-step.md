@@ -23,3 +23,5 @@ With `chgtol=1e-16` and `trtol=1` the truncation error holds the step below 1 ps
 At ff (80 cycles, by hand) gear took 4.3 CPU minutes at a 10 ps largest step and 3.5 at 20 ps, and the two runs' phase errors differ by at most 0.02 ps.
 
 Fix: the settling deck carries `.options method=gear chgtol=1e-16 trtol=1` and a 20 ps largest step. At 10 ps against trap at 2.5 ps at tt (80 cycles, the same preset, schematic), its phase errors differ by at most 0.44 ps, held cycles are 32 against 31, and the run took 4.0 CPU minutes against 8.3. A run that stops all the same is run again without that line at the whole loop's step (2.5 ps, 2 ps at ff), with the whole loop's integration retries, and the bench prints the step that finished as `settling_step_ps`.
+
+In the loop bench on ed39ac0 (schematic) the settling run finished at 20 ps at every corner and took 3.3, 2.3 and 3.0 minutes at tt, ss and ff, with 32, 34 and 38 held cycles. At ff with the wire loads doubled (`--at cwire=0.3e-15`) it also finished at 20 ps, in 3.4 minutes with 37 held cycles. At tt its phase errors differ from the 10 ps run's by at most 0.03 ps.
