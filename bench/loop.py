@@ -550,6 +550,7 @@ def main():
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         sys.exit(f"loop: {error}")
     print_figures(figures)
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
     if arguments.whole and "spur_dbc" not in figures:
         print(f"loop: held {figures['held_cycles']} cycles, too few for a spur and power window", file=sys.stderr)
     if not (arguments.whole or arguments.settling or arguments.behavioural):
