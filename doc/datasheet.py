@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fills the generated tables of doc/datasheet.md from a sign-off run, the current table and the sweep records."""
+"""Fills the generated tables of doc/datasheet.md from a sign-off run and the sweep records."""
 
 import argparse
 import csv

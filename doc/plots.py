@@ -59,7 +59,7 @@ def lock(loop_folder, vdd, corner, destination):
         run = "whole loop on transistors"
     errors = np.array(json.loads((folder / "phase_errors.json").read_text()))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=False)
-    top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8, label="transistors")
+    top.plot(np.arange(len(errors)), errors, marker=".", linewidth=0.8, label="settling run")
     modelled = folder / "model_phase_errors.json"
     if modelled.exists():
         top.plot(np.arange(len(errors)), json.loads(modelled.read_text()), linewidth=0.8, label="model")

@@ -18,33 +18,33 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 8dc568e (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision fd4c0de (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 13.52 | 9.585 | 15.41 | 6.585 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 2.429 | 1.871 | 3.333 | 1.667 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.9 | 8.906 | 13 | 1.906 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.17 | 12.35 | 10.93 | 2.931 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9366 | 0.6751 | 1.39 | 0.61 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.344 | 1.429 | 1.469 | 2.531 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.344 | 1.429 | 1.469 | 1.531 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.46 | 0.688 | 0.312 | 1.312 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.701 | 7.582 | 5.267 | 2.418 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 37 |  |  | 17 | schematic, whole loop on transistors |
-| lock_corners | at least 20 cycles | 37 | 71 | 37 | 17 | schematic, whole loop on transistors |
-| spur | at most -32 dBc | -53.04 | -53.2 | -53.95 | 21.04 | schematic, whole loop on transistors |
-| spur_stretch (stretch) | at most -35 dBc | -53.04 | -53.2 | -53.95 | 18.04 | schematic, whole loop on transistors |
-| power | at most 20 mW | 1.321 |  |  | 18.68 | schematic, whole loop on transistors |
-| model_match | at most 20 % | 2.735 | 8.497 | 3.916 | 11.5 | schematic, whole loop on transistors |
+| band_overlap | at least 3 % | 13.96 | 10.16 | 15.81 | 7.161 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 2.445 | 1.887 | 3.352 | 1.648 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.95 | 9.014 | 13.02 | 2.014 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 10.83 | 12.22 | 10.98 | 2.827 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9562 | 0.673 | 1.386 | 0.6142 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.393 | 1.444 | 1.474 | 2.526 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.393 | 1.444 | 1.474 | 1.526 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.48 | 0.708 | 0.312 | 1.292 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.694 | 7.565 | 5.039 | 2.435 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 32 |  |  | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 32 | 34 | 38 | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -49.92 | -50.2 | -46.91 | 14.91 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -49.92 | -50.2 | -46.91 | 11.91 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.31 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.33 | 1.715 | 2.061 | 17.67 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | 0.4295 |  |  | 0.4295 | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | 0.0139 |  |  | 0.0139 | routed layout, stock OpenROAD flow |
+| flow_setup | at least 0 ns | 0.4611 |  |  | 0.4611 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0228 |  |  | 0.0228 | routed layout, stock OpenROAD flow |
 | floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
 | floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
-| drift_margin | at least 0 % | 3.515 | 2.03 | 2.994 | 2.03 | schematic, oscillator bench |
+| drift_margin | at least 0 % | 3.597 | 2.611 | 2.871 | 2.611 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -85,19 +85,24 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision 8dc568e (`bash .ci/run` with an empty HOME, on this machine's 8 cores) took 105 min 47 s, far over the 30-minute aim. The flow bench set its length. For its first 11 minutes an earlier CI run on ed9361c shared the machine until it was stopped. It ended SIGNOFF FAIL on one item: every row of the specification and of the project passed, four of the five faults were caught, and the settle_gate fault made the settle bench stop with an error where it should have printed a failing figure, which signoff rightly does not count as a catch. The settle measurement now gives the whole span of a run that never settles (4.30 us at ss with the fault, against the 4.096 us limit, by hand on a copy), and CI was not run again after that change.
+CI on a clean clone of revision fd4c0de (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 47 min 56 s of wall time and 133.8 core-minutes of CPU (7,940 s user and 89 s system), and ended SIGNOFF PASS with all five faults caught. That is within the 150 core-minutes that keep a 2-core machine well inside CI's 120 minutes, but 2 min 56 s over the 45-minute bound and 18 minutes over the 30-minute aim, so it stands in `signoff/pending` as ci_time. Before the changes of this revision CI took 105 min 47 s on 8dc568e.
 
-| Bench | Ended, minutes after CI started (tt, ss, ff) | Notes |
-|---|---|---|
-| pump | 6, 7 and 12 | 30 seeds at three lock offsets |
-| model | 14, 15 and 15 | about 4 minutes of each are the pump's charge slope |
-| settle, logic, reset | 18, 18 and 18; 18; 15 | the settle bench takes about 10 s a corner by hand |
-| osc | 27, 31 and 23 | every band at three controls and the drift runs, one run at a time, with the prescaler on the tap |
-| loop | 40, 41 and 51 | the transistor runs were extrapolated at 29, 21 and 31 min from their 10 ns timing runs; ff takes 2 ps steps |
-| flow | 84, once | synthesis to timing on one core in 69 minutes, detailed routing most of it |
-| faults | 106, after the benches | five faults in 21 minutes, the pump_mirror fault's model reruns the longest |
+| Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
+|---|---|---|---|---|
+| tests | 0.7 | | | 582 pytest tests, after the Python packages are installed |
+| pump | 2.7, 2.6 and 6.1 | 2.0, 1.9 and 3.4 | 30 (signoff's) | 30 seeds at three lock offsets, source stepping for the operating point |
+| model | 4.6, 4.5 and 5.1 | 3.8, 3.8 and 4.3 | 30 | three searches on shared oscillator runs, the charge slope over one cycle, 36 ring kicks |
+| reset | 6.1 | under 0.1 | 5 | |
+| settle | 7.8, 7.9 and 8.0 | 0.1 each | 5 | |
+| osc | 8.8, 7.7 and 10.4 | 8.0, 6.9 and 9.5 | 40 | every band at three controls and the drift runs, each transient stepped for its own band |
+| logic | 9.8 | 4.4 | 20 | Verilator build and 30 cases |
+| loop | 13.7, 14.4 and 16.7 | 10.8, 9.8 and 11.9 | 60 | the settling run at up to 20 ps steps, then ten cycles of the whole loop on transistors |
+| flow | 36.4, once | 29.8 | 150 | synthesis to timing on one core in 30.3 minutes, detailed routing most of it |
+| faults | 47.9, after the benches | 31.2 in all | | 11.5 minutes: pump_mirror's three model runs (3.2, 4.1 and 4.2 CPU minutes) ran one after another and set the length |
 
-Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come last, starts once earlier benches have finished. The faults run after the benches. The flow_hold fault times the routed block again without routing it, because its patch touches only the timing script. At ff the transistor run was extrapolated at 30.6 minutes in this run, on a machine shared with the rest of CI, just over the specification's 30 minutes for one run on transistors. By hand on a lighter machine it took 24.6 minutes, so the two-run form was not built, and this is listed as open. By hand, `make loop` starts its three held runs side by side and takes about 30 minutes at tt.
+Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come after the analog benches', started 6 minutes into CI and was the only run for its last 20 minutes. The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
+
+The levers not taken yet are the flow's detailed routing (24 of its 30 minutes, for 5,445 routed cells; a utilisation of 30% in place of 45% saved about 2 CPU minutes and was not adopted) and the pump_mirror fault's three model runs, which a shorter model bench or a fault aimed at a shorter bench would cut.
 
 ## Blocks
 

@@ -101,33 +101,33 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 8dc568e (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision fd4c0de (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 13.52 | 9.585 | 15.41 | 6.585 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 2.429 | 1.871 | 3.333 | 1.667 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.9 | 8.906 | 13 | 1.906 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.17 | 12.35 | 10.93 | 2.931 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9366 | 0.6751 | 1.39 | 0.61 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.344 | 1.429 | 1.469 | 2.531 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.344 | 1.429 | 1.469 | 1.531 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.46 | 0.688 | 0.312 | 1.312 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.701 | 7.582 | 5.267 | 2.418 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 37 |  |  | 17 | schematic, whole loop on transistors |
-| lock_corners | at least 20 cycles | 37 | 71 | 37 | 17 | schematic, whole loop on transistors |
-| spur | at most -32 dBc | -53.04 | -53.2 | -53.95 | 21.04 | schematic, whole loop on transistors |
-| spur_stretch (stretch) | at most -35 dBc | -53.04 | -53.2 | -53.95 | 18.04 | schematic, whole loop on transistors |
-| power | at most 20 mW | 1.321 |  |  | 18.68 | schematic, whole loop on transistors |
-| model_match | at most 20 % | 2.735 | 8.497 | 3.916 | 11.5 | schematic, whole loop on transistors |
+| band_overlap | at least 3 % | 13.96 | 10.16 | 15.81 | 7.161 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 2.445 | 1.887 | 3.352 | 1.648 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.95 | 9.014 | 13.02 | 2.014 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 10.83 | 12.22 | 10.98 | 2.827 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9562 | 0.673 | 1.386 | 0.6142 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.393 | 1.444 | 1.474 | 2.526 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.393 | 1.444 | 1.474 | 1.526 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.48 | 0.708 | 0.312 | 1.292 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.694 | 7.565 | 5.039 | 2.435 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 32 |  |  | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 32 | 34 | 38 | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -49.92 | -50.2 | -46.91 | 14.91 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -49.92 | -50.2 | -46.91 | 11.91 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.31 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.33 | 1.715 | 2.061 | 17.67 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | 0.4295 |  |  | 0.4295 | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | 0.0139 |  |  | 0.0139 | routed layout, stock OpenROAD flow |
+| flow_setup | at least 0 ns | 0.4611 |  |  | 0.4611 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0228 |  |  | 0.0228 | routed layout, stock OpenROAD flow |
 | floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
 | floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
-| drift_margin | at least 0 % | 3.515 | 2.03 | 2.994 | 2.03 | schematic, oscillator bench |
+| drift_margin | at least 0 % | 3.597 | 2.611 | 2.871 | 2.611 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
