@@ -134,7 +134,7 @@ The rows drift_margin, floor_noise and floor_settle are the project's own, and t
 
 ## How the figures are made
 
-The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 4e01a49).
+The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 4e01a49 and the trim K).
 
 The jitter is an estimate from simulated sensitivities and device noise. The ring's impulse sensitivity comes from 36 small charge kicks in one transient (12 on each node, 6 cycles apart), with its stages' `.noise` at 24 points of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is about 162.6 dB at tt, near the thermal limit, so the ring's noise here is probably optimistic. The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
@@ -204,13 +204,13 @@ From the runs of revision 67c749a, schematic.
 | `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at N = 25, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
 
-`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision 8dc568e (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
+`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision fd4c0de (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
 
 ## What was not run
 
 No analog block has been drawn, so there is no DRC, LVS or extracted netlist for the PLL. Every net carries an estimated 0.15 fF instead, and the wire loads doubled stand in for a layout's margins. The control logic was placed and routed by the stock flow and timed with OpenSTA at the slow and fast corners. The flow's own `make lvs` fails as installed, so the routed logic has no LVS, and neither IR drop nor crosstalk was analysed.
 
-The closed loop runs on transistors for 90 reference cycles from a preset band, control and phase error at each corner. Cold start, the band search, the Kvco measurement, relock and the temperature ramp run in the phase-domain model and in the logic bench around it, not on transistors. The jitter and the phase noise are estimates from `.noise` and the ring's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults, so the ring's low-offset noise is probably optimistic.
+In the sign-off the loop runs as the specification's two runs: the settling run, with the ring and divider behavioural, for 80 reference cycles from a 200 ps phase error, and ten reference cycles of the whole loop on transistors from lock. The whole loop on transistors for 80 cycles from the same start is run by `make loop` and recorded in `doc/loop.md`, not in CI. Cold start, the band search, the Kvco measurement, relock and the temperature ramp run in the phase-domain model and in the logic bench around it, not on transistors. The jitter and the phase noise are estimates from `.noise` and the ring's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults, so the ring's low-offset noise is probably optimistic.
 
 Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. Supply noise and the ring's supply rejection were not simulated, because a regulator for the ring comes later.
 
