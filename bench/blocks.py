@@ -58,13 +58,7 @@ def parameter_text(value):
 
 def with_parameters(text, **values):
     """A deck's text with each named .param set to a value, or ValueError unless the deck sets it exactly once."""
-    for name, value in values.items():
-        pattern = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(name)}=(\S+)")
-        found = pattern.findall(text)
-        if len(found) != 1:
-            raise ValueError(f"the deck sets .param {name} {len(found)} times, once expected")
-        text = pattern.sub(lambda match: f"{match.group(1)}{name}={parameter_text(value)}", text, count=1)
-    return text
+    return spice.with_parameters(text, values, parameter_text)
 
 
 def with_control(text, lines):

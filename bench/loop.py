@@ -5,7 +5,6 @@ from lock, and the comparison with the model. --whole runs the whole loop on tra
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -94,16 +93,13 @@ def time_step(corner):
     return TIME_STEPS.get(corner, STEP)
 
 
+def parameter_text(value):
+    return f"{value:d}" if isinstance(value, (int, np.integer)) else f"{float(value):.9e}"
+
+
 def with_parameters(text, values):
     """A deck with each named .param set, or ValueError unless the deck defines the name exactly once."""
-    for name, value in values.items():
-        pattern = re.compile(rf"(?m)^(\.param\b[^\n]*?\s){re.escape(name)}=\S+")
-        found = len(pattern.findall(text))
-        if found != 1:
-            raise ValueError(f"the deck defines .param {name} {found} times, once needed")
-        number = f"{value:d}" if isinstance(value, (int, np.integer)) else f"{float(value):.9e}"
-        text = pattern.sub(lambda match: f"{match.group(1)}{name}={number}", text)
-    return text
+    return spice.with_parameters(text, values, parameter_text)
 
 
 def loop_deck(path, corner, values):

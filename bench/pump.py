@@ -189,10 +189,10 @@ def replace_once(pattern, replacement, text, what):
 
 def with_parameters(text, **values):
     """The deck text with each named .param given a new value."""
-    for name, value in values.items():
-        pattern = re.compile(rf"(?im)^(\.param\s(?:.*\s)?){name}=\S+")
-        text = replace_once(pattern, lambda match: f"{match.group(1)}{name}={value:.6g}", text, f"'{name}=' on the .param lines")
-    return text
+    try:
+        return spice.with_parameters(text, values, "{:.6g}".format)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def edge_text(corner, include, deck=EDGE_DECK, **values):

@@ -72,6 +72,18 @@ def spiceinit(folder):
     return str(folder)
 
 
+def with_parameters(text, values, number):
+    """Deck text with each named .param set to number(value), or ValueError unless the deck sets the name exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?im)^(\.param\b[^\n]*?\s){re.escape(name)}=\S+")
+        found = len(pattern.findall(text))
+        if found != 1:
+            raise ValueError(f"the deck sets .param {name} {found} times, once expected")
+        written = number(value)
+        text = pattern.sub(lambda match: f"{match.group(1)}{name}={written}", text)
+    return text
+
+
 def run(deck, folder, name="run", minutes=30):
     """Run a whole deck text in folder and return the log. Any error or an unfinished run raises."""
     folder = Path(folder)
