@@ -42,6 +42,10 @@ Cw_div DIV 0 {cwire}
 .control
 let half = @vsup[dc] / 2
 set halfv = "$&half"
+let tenth = @vsup[dc] / 10
+set low10 = "$&tenth"
+let ninetieth = 9 * @vsup[dc] / 10
+set high90 = "$&ninetieth"
 setplot const
 let period = 160p
 
@@ -85,6 +89,22 @@ foreach n 20 25 28
   echo "div_high_ps_n$n = $&high"
   echo "div_delay_ps_n$n = $&delay"
   echo "div_first_delay_ps_n$n = $&delay_first"
+
+  * DIV's 10 to 90% edges in its second period
+  if $n = 25
+    let trise10 = 0
+    let trise90 = 0
+    let tfall90 = 0
+    let tfall10 = 0
+    meas tran trise10 when v(div)=$low10 rise=2
+    meas tran trise90 when v(div)=$high90 rise=2
+    meas tran tfall90 when v(div)=$high90 fall=2
+    meas tran tfall10 when v(div)=$low10 fall=2
+    let rise = (trise90 - trise10) * 1e12
+    let fall = (tfall10 - tfall90) * 1e12
+    echo "div_rise_ps = $&rise"
+    echo "div_fall_ps = $&fall"
+  end
 
   * MC settles this long after the PRE_IN edge before it, and the prescaler
   * samples it four input cycles after that edge
