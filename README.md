@@ -132,5 +132,5 @@ Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 1
 | `model/` | the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`, `ramp.py`), the trim K's generator (`trim.py`), and the oscillator results that the model's corners take |
 | `tests/` | pytest tests of the measurements and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its table generator, the design review table, the margins with doubled wire loads (`margins.md`), the crossings (`crossings.md`), the temperature ramp's record (`ramp.md`) and the whole transistor loop's record (`loop.md`), all four generated, design notes in `doc/notes/`, plots and their generator |
-| `flow/` | the logic's stock OpenROAD flow: its configuration, SDC, run and timing scripts, and the layout plot's script |
+| `flow/` | the logic's stock OpenROAD flow: its configuration, SDC, run and timing scripts, the layout plot's script, and DIV's load read from the routed logic (`div_load.py`, which writes `div_load.txt`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
