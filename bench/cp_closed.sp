@@ -6,12 +6,12 @@ Ven en 0 {vdd}
 xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 Cw_ibcp ibcp 0 {cwire}
 
-* REF through 1 kohm, DIV from a kit inverter 200 ps later
+* REF through 1 kohm, DIV from the counters' DIV output stage 200 ps later
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 Rref refsrc ref 1k
 Vdivin divin 0 pulse({vdd} 0 1.2n 15p 15p 1.985n 4n)
-Ndivp div divin vdd vdd pmos_lvt l=20n nfin=4
-Ndivn div divin 0 0 nmos_lvt l=20n nfin=4
+Ndivp div divin vdd vdd pmos_lvt l=20n nfin=10
+Ndivn div divin 0 0 nmos_lvt l=20n nfin=10
 
 Vicp0 icp0 0 0
 Vicp1 icp1 0 0
@@ -25,6 +25,12 @@ Vstep1 step1 0 0
 x1 ref div up upb dn dnb vdd 0 dahtex_pfd
 x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 x3 outp outn vdd 0 dahtex_lpf
+
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cw_div div 0 {cwire}
+Cdiv_logic div 0 {cdiv_logic}
 
 * filter starts at the common mode
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(x3.zerop)={vdd/2} v(x3.zeron)={vdd/2}

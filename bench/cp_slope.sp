@@ -8,17 +8,19 @@
 Vsupply vdd 0 {vdd}
 
 * REF and DIV through two inverters each, on their own supply
+* Both last inverters are the counters' DIV output stage and both carry DIV's load from the
+* logic, so the two paths' delays match and the offset between the sources is the offset at the PFD.
 Vclocks vddclk 0 {vdd}
 Vrefsrc refsrc 0 pulse(0 {vdd} {first} 20p 20p {period/2-20p} {period})
 Nrefp1 refmid refsrc vddclk vddclk pmos_lvt l=20n nfin=4
 Nrefn1 refmid refsrc 0 0 nmos_lvt l=20n nfin=4
-Nrefp2 ref refmid vddclk vddclk pmos_lvt l=20n nfin=4
-Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=4
+Nrefp2 ref refmid vddclk vddclk pmos_lvt l=20n nfin=10
+Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=10
 Vdivsrc divsrc 0 pulse(0 {vdd} {first+offset} 20p 20p {period/2-20p} {period})
 Ndivp1 divmid divsrc vddclk vddclk pmos_lvt l=20n nfin=4
 Ndivn1 divmid divsrc 0 0 nmos_lvt l=20n nfin=4
-Ndivp2 div divmid vddclk vddclk pmos_lvt l=20n nfin=4
-Ndivn2 div divmid 0 0 nmos_lvt l=20n nfin=4
+Ndivp2 div divmid vddclk vddclk pmos_lvt l=20n nfin=10
+Ndivn2 div divmid 0 0 nmos_lvt l=20n nfin=10
 
 * static controls
 Ven en 0 {vdd}
@@ -46,6 +48,14 @@ Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 Cw_outp outp 0 {cwire}
 Cw_outn outn 0 {cwire}
+
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cw_div div 0 {cwire}
+Cdiv_logic div 0 {cdiv_logic}
+Cw_ref ref 0 {cwire}
+Cref_match ref 0 {cdiv_logic}
 
 .ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2+vdiff/2} v(filtern)={vdd/2-vdiff/2} v(xlpf.zeron)={vdd/2-vdiff/2}
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m

@@ -32,6 +32,11 @@ Cw_mc MC 0 {cwire}
 Cw_pre PRE_OUT 0 {cwire}
 Cw_div DIV 0 {cwire}
 
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic DIV 0 {cdiv_logic}
+
 * start state, the first DIV edge follows the first PRE_IN edge
 * Nodes are held 1 mV inside the rails, because a node held exactly at VDD made
 * the initial operating point report a singular matrix.

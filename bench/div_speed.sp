@@ -29,6 +29,11 @@ Cw_mc MC 0 {cwire}
 Cw_pre PRE_OUT 0 {cwire}
 Cw_div DIV 0 {cwire}
 
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic DIV 0 {cdiv_logic}
+
 * start state as in the count testbench
 .ic v(xpre.q1)=1m v(xpre.q2)={vdd-1m} v(xpre.q3)=1m
 .ic v(xcnt.q1b)={vdd-1m} v(xcnt.q2)=1m v(xcnt.q3b)={vdd-1m}

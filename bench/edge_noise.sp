@@ -24,10 +24,15 @@ Cw_upb upb 0 {cwire}
 Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic div 0 {cdiv_logic}
+
 * each last stage's input
 Vforceup xpfd.xref.inv 0 dc {vdd} ac 1
 Vforcedn xpfd.xdiv.inv 0 dc {vdd} ac 1
-Vforcediv xcounters.q1b 0 dc {vdd} ac 1
+Vforcediv xcounters.divb 0 dc {vdd} ac 1
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e9
 

@@ -37,6 +37,11 @@ Cw_dnb dnb 0 {cwire}
 Cw_ref ref 0 {cwire}
 Cw_pre_out pre_out 0 {cwire}
 
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic div 0 {cdiv_logic}
+
 .ic v(xcounters.q1b)={vdd} v(xcounters.q2)=0 v(xcounters.q3b)={vdd} v(pre_out)=0
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
 .options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9

@@ -21,11 +21,11 @@ bring VSS phase i={1e-12*(centre + gain*(v(VCP)-v(VCN)) - divide*fref)}
 cphase phase VSS 1p
 bdiv divsource VSS v={vdd/2*(1+tanh(40*sin(2*pi*(fref*time + v(phase)/divide - 0.25))))}
 
-* DIV through two inverters, as REF
+* DIV through two inverters, as REF, the last the counters' DIV output stage
 Ndiv1p divmid divsource VDD VDD pmos_lvt l=20n nfin=4
 Ndiv1n divmid divsource VSS VSS nmos_lvt l=20n nfin=4
-Ndiv2p DIV divmid VDD VDD pmos_lvt l=20n nfin=4
-Ndiv2n DIV divmid VSS VSS nmos_lvt l=20n nfin=4
+Ndiv2p DIV divmid VDD VDD pmos_lvt l=20n nfin=10
+Ndiv2n DIV divmid VSS VSS nmos_lvt l=20n nfin=10
 
 * wires
 Cw_IBCP IBCP VSS {cwire}
@@ -62,6 +62,11 @@ vicp3 icp3 0 {b3*vdd}
 vicp4 icp4 0 {b4*vdd}
 
 xpll ref div icp0 icp1 icp2 icp3 icp4 vdd 0 dahtex_loop_settling
+
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic div 0 {cdiv_logic}
 
 * filter preset, PFD clear, ring phase at zero
 .ic v(xpll.vcp)={vdd/2+vdiff/2} v(xpll.xlpf.zerop)={vdd/2+vdiff/2} v(xpll.vcn)={vdd/2-vdiff/2} v(xpll.xlpf.zeron)={vdd/2-vdiff/2}

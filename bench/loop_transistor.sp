@@ -45,6 +45,11 @@ xpll ref vdd 0 hold step0 step1 icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3
 + vdd vdd 0 0 clkout div vdd 0 dahtex_pll
 Cload clkout 0 20f
 
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cdiv_logic div 0 {cdiv_logic}
+
 * The operating point is solved with these nodes held, so the bias and its slow floor filter start
 * settled. The counters start in state 100 just after DIV's rise, so DIV's first edge comes about
 * a reference period later. With DIV high the DN flip-flop's arm node must start high too, or the

@@ -9,14 +9,20 @@ Ven en 0 {vdd}
 xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
 Cw_ibcp ibcp 0 {cwire}
 
-* reference through 1 kohm, divider from a kit inverter
+* reference through 1 kohm, divider from the counters' DIV output stage
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
 Rref refsrc ref 1k
 Vdivin divin 0 pulse({vdd} 0 {1n+skew} 15p 15p {period/2-15p} {period})
-Ndivp div divin vdd vdd pmos_lvt l=20n nfin=4
-Ndivn div divin 0 0 nmos_lvt l=20n nfin=4
+Ndivp div divin vdd vdd pmos_lvt l=20n nfin=10
+Ndivn div divin 0 0 nmos_lvt l=20n nfin=10
 
 x1 ref div up upb dn dnb vdd 0 dahtex_pfd
+
+* the routed logic's clock buffer and wire on DIV, the wire part following cwire
+.param cdiv_pins=0.938f cdiv_wire=1.344f
+.param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
+Cw_div div 0 {cwire}
+Cdiv_logic div 0 {cdiv_logic}
 
 * pump load at code 16, outputs held at the common mode
 Vicp0 icp0 0 0

@@ -21,7 +21,7 @@ Nn1q1  pd2 q1 VSS VSS nmos_lvt l=20n nfin=2        $ three-high pull-down
 Np1pre b1 PRE_OUT VDD VDD pmos_lvt l=20n nfin=2    $ precharge has the whole low phase
 Nn1eva b1 a1 e1 VSS nmos_lvt l=20n nfin=2          $ has a quarter of a prescaler cycle, so small
 Nn1clk e1 PRE_OUT VSS VSS nmos_lvt l=20n nfin=2    $ as the evaluating device
-Np1out q1b b1 VDD VDD pmos_lvt l=20n nfin=2        $ drives flip-flop 2, DIV buffer and decode
+Np1out q1b b1 VDD VDD pmos_lvt l=20n nfin=2        $ drives flip-flop 2, the q1 inverter and decode
 Nn1out q1b PRE_OUT h1 VSS nmos_lvt l=20n nfin=2    $ two-high, as the pull-up
 Nn1hld h1 b1 VSS VSS nmos_lvt l=20n nfin=2         $ two-high, as the pull-up
 
@@ -48,8 +48,8 @@ Nn3out q3b PRE_OUT h3 VSS nmos_lvt l=20n nfin=2    $ two-high, as the pull-up
 Nn3hld h3 b3 VSS VSS nmos_lvt l=20n nfin=2         $ two-high, as the pull-up
 
 * state inverters
-Npq1 q1 q1b VDD VDD pmos_lvt l=20n nfin=1          $ minimum, one gate pair
-Nnq1 q1 q1b VSS VSS nmos_lvt l=20n nfin=1          $ minimum, one gate pair
+Npq1 q1 q1b VDD VDD pmos_lvt l=20n nfin=2          $ flip-flop 1's gate pair and the DIV buffer
+Nnq1 q1 q1b VSS VSS nmos_lvt l=20n nfin=2          $ flip-flop 1's gate pair and the DIV buffer
 Npq2 q2b q2 VDD VDD pmos_lvt l=20n nfin=1          $ minimum, three gate pairs
 Nnq2 q2b q2 VSS VSS nmos_lvt l=20n nfin=1          $ minimum, three gate pairs
 
@@ -77,9 +77,14 @@ Npmc2  MC high VDD VDD pmos_lvt l=20n nfin=2       $ drives the prescaler modulu
 Nnmc1  MC low nmc VSS nmos_lvt l=20n nfin=3        $ two-high, wider than the pull-ups
 Nnmc2  nmc high VSS VSS nmos_lvt l=20n nfin=3      $ two-high, wider than the pull-ups
 
-* DIV is q1, high for two or three prescaler cycles
-Npdiv  DIV q1b VDD VDD pmos_lvt l=20n nfin=3       $ phase detector flip-flop and logic, a few fF
-Nndiv  DIV q1b VSS VSS nmos_lvt l=20n nfin=3       $ phase detector flip-flop and logic, a few fF
+* DIV buffer, DIV is q1, high for two or three prescaler cycles
+* DIV carries the PFD's input and the routed logic's clock buffer and wire, about 3 fF in all.
+* The single 3-fin inverter on q1b then took 43 ps to rise at ss, and still 21 ps at 10 fins,
+* because q1b's own edge is slow, so DIV is buffered from q1 in two stages.
+Npdiva divb q1 VDD VDD pmos_lvt l=20n nfin=3       $ about a third of the output stage
+Nndiva divb q1 VSS VSS nmos_lvt l=20n nfin=3       $ about a third of the output stage
+Npdiv  DIV divb VDD VDD pmos_lvt l=20n nfin=10     $ 15 ps edges at ss, no slower than before the logic's load
+Nndiv  DIV divb VSS VSS nmos_lvt l=20n nfin=10     $ 15 ps edges at ss, no slower than before the logic's load
 
 * wire loads
 Cw_pu1 pu1 VSS {cwire}
@@ -105,6 +110,7 @@ Cw_q2 q2 VSS {cwire}
 Cw_q3b q3b VSS {cwire}
 Cw_q1 q1 VSS {cwire}
 Cw_q2b q2b VSS {cwire}
+Cw_divb divb VSS {cwire}
 Cw_low low VSS {cwire}
 Cw_high high VSS {cwire}
 Cw_pl1 pl1 VSS {cwire}

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -78,3 +79,33 @@ def test_a_figure_given_twice_fails(tmp_path):
     with pytest.raises(div_load.FlowError):
         div_load.read_figures(path)
 
+
+# The behavioural loop's DIV is a B source, which a capacitor does not load.
+BEHAVIOURAL = {"loop_behavioural.sp"}
+
+
+def div_decks():
+    decks = []
+    for path in sorted((ROOT / "bench").glob("*.sp")):
+        text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", path.read_text())
+        lines = [line for line in text.splitlines() if line.strip() and line.strip()[0] not in "*."]
+        if any(re.search(r"\bdiv\b", line, re.I) for line in lines):
+            decks.append(path)
+    return decks
+
+
+def test_the_divider_decks_are_found():
+    names = {path.name for path in div_decks()}
+    assert {"div_count.sp", "div_speed.sp", "pump_edge.sp", "loop_transistor.sp", "edge_noise.sp"} <= names
+
+
+@pytest.mark.parametrize("path", [path for path in div_decks() if path.name not in BEHAVIOURAL], ids=lambda path: path.name)
+def test_every_deck_loads_div_with_the_routed_logic(path):
+    figures = div_load.read_figures()
+    text = path.read_text()
+    found = re.findall(r"(?m)^\.param cdiv_pins=(\S+)f cdiv_wire=(\S+)f\s*$", text)
+    assert len(found) == 1
+    assert float(found[0][0]) * 1e-15 == pytest.approx(figures["cdiv_pins"], abs=1e-19)
+    assert float(found[0][1]) * 1e-15 == pytest.approx(figures["cdiv_wire"], abs=1e-19)
+    assert re.search(r"(?m)^\.param cdiv_logic=\{cdiv_pins\+cdiv_wire\*cwire/0\.15e-15\}\s*$", text)
+    assert len(re.findall(r"(?im)^C\w* div (0|vss) \{cdiv_logic\}\s*$", text)) == 1

@@ -33,10 +33,10 @@ The analog macro is the subcircuit `dahtex_pll` in `ip/dahtex_pll.sp`. Bus bits 
 | BAND0 to BAND5 | in | capacitor bank code, 0 is the fastest band |
 | PSEL, S0 to S2 | in | divide ratio N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4 |
 | CLKOUT | out | 5.0 to 7.0 GHz output, designed for a 20 fF load |
-| DIV | out | divided clock, to the PFD inside and to the control logic |
+| DIV | out | divided clock, to the PFD inside and to the control logic, driven for the logic's 2.3 fF |
 | VDD, VSS | supply | 0.7 V ±5% |
 
-The control logic is the module `dahtex_ctrl` (`rtl/`).
+The control logic is the module `dahtex_ctrl` (`rtl/`). In the routed logic of commit fd4c0de, DIV reaches one clock buffer (BUFx8), whose input is 0.94 fF at the fast Liberty corner and 0.80 fF at the slow one, over 1.34 fF of wire from the extraction, so the macro's DIV sees 2.28 fF beyond its own wire (`flow/div_load.py`, which reads the routed result with OpenROAD). Every bench deck with DIV carries that load, its wire part scaled with the corner's wire load.
 
 | Port | Direction | Clock | Meaning |
 |---|---|---|---|
