@@ -30,3 +30,5 @@ edge_noise now holds the buffer's last stage at its switching point (the node `d
 The pump and charge-slope decks drive REF and DIV through two inverters each and take the offset between the two sources as the offset at the PFD. With only DIV's stand-in loaded, DIV arrived about 8 ps late, and the pump bench at ss read a static phase error of 15.2 ps, every lock offset's mean shifted by about -8 ps. Both stand-ins now end in the counters' 10-fin stage and both carry `cdiv_logic`, so their delays match again. A stand-in of that size with the load gave 12.0 ps rises and 9.5 ps falls at the PFD at ss, near the counters' own, where the old 4-fin stand-in gave 5.3 and 4.1 ps into the PFD alone (a deck of the stand-in and the PFD, run by hand and not kept).
 
 The pump bench at ss (`signoff sim signoff/dahtex.toml pump --corner ss -j 1`) gave 7.5575 ps against 7.5655 ps on f8b590e, with a reset overlap of 27.41 against 27.43 ps. pfd_deadzone, pfd_overlap and cp_closed drive DIV from a single inverter, now of 10 fins and with the same load, and REF through 1 kOhm. They were not run again.
+
+cp_slope at ss and its default 20 ps offset gave 1.2669 fC against 1.2698 fC, and a 26.65 ps overlap against 26.67 ps. The settling deck's DIV stand-in ends in the same stage and carries the load, while its REF stand-in does not, because the loop locks on the offset at the PFD. Run by hand at tt with the deck's defaults (80 cycles, code 16, a 200 ps lead, not the loop bench's calibrated run), it started 203.7 ps out against 198.7 ps, since DIV's stand-in is now 5 ps slower, and settled to -2.5 ps against -1.8 ps. Its last 43 cycles against 46 lay within 10 ps, in 3.5 against 3.2 CPU minutes.
