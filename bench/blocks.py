@@ -215,6 +215,11 @@ def charge_slope(corner, code, vdiff, folder):
 
 # each node, its net, and the node at the input of the stage that drives it
 RING_NODES = {"RINGOUT": ("ringout", "R3"), "R2": ("xring.r2", "RINGOUT"), "R3": ("xring.r3", "R2")}
+# R3 takes R2's ISF, each on its own node's phase, because both carry a 2 fF dummy and one stage's
+# input. With kicks on all three nodes at tt and ss and N = 20, 25 and 28, R2's ISF in place of
+# R3's moved the ring's phase noise by at most 0.5%, and two kicked nodes save a third of the run.
+KICKED_NODES = ("RINGOUT", "R2")
+ISF_OF = {"RINGOUT": "RINGOUT", "R2": "R2", "R3": "R2"}
 # 12 kicks a node at 100 steps a cycle gave the ring's phase noise of 14 at 200 within 0.1 dB at ss
 # in half the time. With 8 the interpolation rounded the ISF's peaks and took 0.8 dB off.
 KICKS_PER_NODE = 12
@@ -233,11 +238,17 @@ NOISE_SPAN = (1e4, 1e8)
 NOISE_PER_DECADE = 5
 
 
-def kick_shifts(edges, kick_times, settle=SETTLE_EDGES, span=FIT_EDGES):
+# An edge less than this before a kick's centre is left out of the fit, because the first half of
+# the kick's charge has already moved it. Counted as undisturbed, it took the ISF's sign wrong.
+KICK_GUARD = sum(KICK_EDGES) / 2
+
+
+def kick_shifts(edges, kick_times, settle=SETTLE_EDGES, span=FIT_EDGES, guard=KICK_GUARD):
     """Shift of the edge train at each kick, with the local period and the undisturbed edge before it.
 
     For each kick the `span` edges before it and the `span` edges after it, less the first
     `settle` ones, are fitted with one quadratic in the edge index plus a step at the kick.
+    An edge within `guard` before the kick's centre is left out of both.
     Returns (shift, period, previous edge) arrays in s, the shift positive when edges come later.
     """
     edges = np.asarray(edges, dtype=float)
@@ -249,8 +260,9 @@ def kick_shifts(edges, kick_times, settle=SETTLE_EDGES, span=FIT_EDGES):
     shifts, periods, previous = [], [], []
     used_until = -1
     for number, kick in enumerate(kick_times):
+        first_moved = int(np.searchsorted(edges, kick - guard))
         first_after = int(np.searchsorted(edges, kick))
-        before = np.arange(first_after - span, first_after)
+        before = np.arange(first_moved - span, first_moved)
         after = np.arange(first_after + settle, first_after + settle + span)
         if before[0] <= used_until or after[-1] >= edges.size:
             raise ValueError(f"kick {number} at {kick:.6g} s has too few settled edges around it")
@@ -258,7 +270,7 @@ def kick_shifts(edges, kick_times, settle=SETTLE_EDGES, span=FIT_EDGES):
         if edges[after[-1]] >= following:
             raise ValueError(f"kick {number + 1} comes before kick {number} has settled")
         used_until = after[-1] - span
-        index = np.concatenate([before, after]) - first_after
+        index = np.concatenate([before, after]) - first_moved
         basis = np.column_stack([np.ones(index.size), index, index ** 2, (index >= 0).astype(float)])
         fit = np.linalg.lstsq(basis, edges[np.concatenate([before, after])], rcond=None)[0]
         shifts.append(fit[3])
@@ -296,9 +308,9 @@ def on_cycle(phases, values, grid):
 def kick_schedule(period):
     """(node, centre time) of every kick, the nodes taken in turn, their phases spread over a cycle."""
     kicks = []
-    for index in range(KICKS_PER_NODE * len(RING_NODES)):
-        node = list(RING_NODES)[index % len(RING_NODES)]
-        fraction = (index // len(RING_NODES) + 0.5) / KICKS_PER_NODE
+    for index in range(KICKS_PER_NODE * len(KICKED_NODES)):
+        node = KICKED_NODES[index % len(KICKED_NODES)]
+        fraction = (index // len(KICKED_NODES) + 0.5) / KICKS_PER_NODE
         kicks.append((node, (WARM_UP_CYCLES + KICK_SPACING_CYCLES * index + fraction) * period))
     return kicks
 
@@ -369,20 +381,50 @@ def read_spectrum(path):
     return frequency, density
 
 
+# the stage's devices, each a noise source of its own into the stage's output
+STAGE_DEVICES = ("npup1", "npup2", "npdn1", "npdn2", "nsw0", "nsw1", "nsw2", "nsw3", "nsw4", "nsw5")
+# The devices' powers must add up to the stage's total, so that a device missing from the list fails.
+DEVICE_SUM_TOLERANCE = 0.01
+
+
+def device_vector(device):
+    return f"onoise_n.xstage.{device}"
+
+
 def stage_noise(corner, band, points, folder):
-    """Output noise current density (A^2/Hz) of one ring stage held at each (input, output, IRING) point."""
+    """Output noise current density (A^2/Hz) of one ring stage held at each (input, output, IRING) point.
+
+    Returns (frequency, total, devices): total holds one row a point, devices {name: rows} each
+    device's own part of it, from the noise analysis's summary of its sources.
+    """
+    vectors = " ".join(["onoise_spectrum", *(device_vector(device) for device in STAGE_DEVICES)])
     runs = []
     for index, (vin, vout, viring) in enumerate(points):
         runs += [f"alter vin dc = {vin:.6f}", f"alter vout dc = {vout:.6f}", f"alter viring dc = {viring:.6f}",
-                 f"noise v(sense) vin {noise_sweep()}", "setplot previous", f"wrdata point{index}.txt onoise_spectrum",
+                 f"noise v(sense) vin {noise_sweep()} 1", "setplot previous", f"wrdata point{index}.txt {vectors}",
                  "destroy all"]
     run_folder = Path(folder)
     run_deck("ring_stage_noise.sp", corner, run_folder, "stage_noise", control=runs, band=int(band))
-    spectra = [read_spectrum(run_folder / f"point{index}.txt") for index in range(len(points))]
-    frequency = spectra[0][0]
-    if any(spectrum[0].size != frequency.size or not np.allclose(spectrum[0], frequency) for spectrum in spectra):
-        raise ValueError("the stage noise points have different frequency grids")
-    return frequency, np.array([spectrum[1] ** 2 for spectrum in spectra])
+    frequency, total, devices = None, [], {device: [] for device in STAGE_DEVICES}
+    for index in range(len(points)):
+        path = run_folder / f"point{index}.txt"
+        axis, columns = measure.read_wrdata(path, 1 + len(STAGE_DEVICES))
+        if frequency is None:
+            frequency = axis
+        elif axis.size != frequency.size or not np.allclose(axis, frequency):
+            raise ValueError("the stage noise points have different frequency grids")
+        if np.any(np.concatenate(columns) < 0):
+            raise ValueError(f"{path}: negative noise density")
+        powers = [column ** 2 for column in columns]
+        added = np.sum(powers[1:], axis=0)
+        if np.any(np.abs(added - powers[0]) > DEVICE_SUM_TOLERANCE * powers[0]):
+            worst = float(np.max(np.abs(added / powers[0] - 1)))
+            raise spice.SimulationError(f"{path}: the devices' noise adds up to the total within {worst:.1%}, "
+                                        f"not {DEVICE_SUM_TOLERANCE:.0%}")
+        total.append(powers[0])
+        for device, power in zip(STAGE_DEVICES, powers[1:]):
+            devices[device].append(power)
+    return frequency, np.array(total), {device: np.array(rows) for device, rows in devices.items()}
 
 
 def rising_edges(axis, wave, window):
@@ -403,9 +445,12 @@ def ring_isf(corner, band, vdiff, folder):
     """The ring's ISF on each node from charge kicks, each stage's noise over the cycle, its power and frequency.
 
     isf_rad_per_c, white_a2_per_hz and flicker_a2 hold one row a node (RINGOUT, R2, R3) at
-    NOISE_POINTS even phases after that node's rising edge, the ISF interpolated from the kicks.
-    edge_estimate_rad_per_c is the ISF expected at the steepest edge when the whole ring
-    current charges the node there, a check of scale.
+    NOISE_POINTS even phases after that node's rising edge, the ISF interpolated from the kicks
+    and the noise the stage's total. The source_ rows hold the same for each device of the
+    stage that drives the node, named in sources as NODE.device, which is what the phase noise
+    takes. edge_estimate_rad_per_c is the ISF expected at the steepest edge when the whole ring
+    current charges the node there, a check of scale. ring_power_w is the ring's current at
+    VDD, rail_power_w the same current at IRING's mean voltage.
     """
     axis, waves, kicks = ring_transient(corner, band, vdiff, folder)
     vdd = corner_vdd(corner)
@@ -429,33 +474,50 @@ def ring_isf(corner, band, vdiff, folder):
         own = edges[(edges > quiet[0]) & (edges < quiet[1])]
         if own.size < 3:
             raise ValueError(f"{node} has {own.size} rising edges before the first kick, at least 3 needed")
-        lag = np.mod(own[-2] - quiet_reference[-2], undisturbed)
-        chosen = np.array([index for index, (name, _) in enumerate(kicks) if name == node])
-        phases, isf = isf_from_shifts(kick_times[chosen], shifts[chosen], periods[chosen], previous[chosen] + lag,
-                                      KICK_COULOMBS)
-        order = np.argsort(phases)
         grid = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
-        nodes[node] = {"kick_phase_rad": phases[order], "kick_isf_rad_per_c": isf[order], "level_v": level,
-                       "phase_rad": grid, "isf_rad_per_c": on_cycle(phases, isf, grid)}
+        nodes[node] = {"level_v": level, "phase_rad": grid, "isf_of": ISF_OF[node]}
+        if node in KICKED_NODES:
+            lag = np.mod(own[-2] - quiet_reference[-2], undisturbed)
+            chosen = np.array([index for index, (name, _) in enumerate(kicks) if name == node])
+            phases, isf = isf_from_shifts(kick_times[chosen], shifts[chosen], periods[chosen], previous[chosen] + lag,
+                                          KICK_COULOMBS)
+            order = np.argsort(phases)
+            nodes[node].update(kick_phase_rad=phases[order], kick_isf_rad_per_c=isf[order],
+                               isf_rad_per_c=on_cycle(phases, isf, grid))
 
         # bias points over the node's last quiet cycle
         sample = own[-2] + undisturbed * np.arange(NOISE_POINTS) / NOISE_POINTS
         points[node] = [(np.interp(t, axis, waves[driver]), np.interp(t, axis, waves[node]),
                          np.interp(t, axis, waves["iring"])) for t in sample]
-
     for node in RING_NODES:
-        frequency, psd = stage_noise(corner, band, points[node], Path(folder) / "isf" / f"noise_{node.lower()}")
+        nodes[node]["isf_rad_per_c"] = nodes[ISF_OF[node]]["isf_rad_per_c"]
+
+    # Each device's flicker is a process of its own, so each keeps its own row. One row a stage
+    # would let the NMOS's flicker on the falling edge cancel the PMOS's on the rising edge.
+    sources, source_rows = [], {"isf_rad_per_c": [], "white_a2_per_hz": [], "flicker_a2": []}
+    for node in RING_NODES:
+        run_folder = Path(folder) / "isf" / f"band{band:02d}" / f"noise_{node.lower()}"
+        frequency, psd, devices = stage_noise(corner, band, points[node], run_folder)
         parts = [white_and_flicker(frequency, row) for row in psd]
         nodes[node].update(noise_hz=frequency, noise_a2_per_hz=psd, white_a2_per_hz=np.array([part[0] for part in parts]),
-                           flicker_a2=np.array([part[1] for part in parts]))
+                           flicker_a2=np.array([part[1] for part in parts]), device_a2_per_hz=devices)
+        for device, rows in devices.items():
+            parts = [white_and_flicker(frequency, row) for row in rows]
+            sources.append(f"{node}.{device}")
+            source_rows["isf_rad_per_c"].append(nodes[node]["isf_rad_per_c"])
+            source_rows["white_a2_per_hz"].append([part[0] for part in parts])
+            source_rows["flicker_a2"].append([part[1] for part in parts])
 
     ring_current = quiet_mean(axis, waves["ring_current"], quiet)
     supply_current = -quiet_mean(axis, waves["supply_current"], quiet)
-    _operating_points[operating_key(corner, band, vdiff)] = (quiet_mean(axis, waves["iring"], quiet), ring_current)
+    iring = quiet_mean(axis, waves["iring"], quiet)
+    _operating_points[operating_key(corner, band, vdiff)] = (iring, ring_current)
     rows = {key: np.array([nodes[node][key] for node in RING_NODES]) for key in ("isf_rad_per_c", "white_a2_per_hz", "flicker_a2")}
-    return {"frequency_hz": 1 / undisturbed, "ring_current_a": ring_current, "ring_power_w": ring_current * vdd,
+    return {"frequency_hz": 1 / undisturbed, "ring_current_a": ring_current, "iring_v": iring,
+            "ring_power_w": ring_current * vdd, "rail_power_w": ring_current * iring,
             "supply_power_w": supply_current * vdd, "kick_c": KICK_COULOMBS, "kicks": len(kicks),
-            "edge_estimate_rad_per_c": 2 * np.pi / undisturbed / ring_current, "nodes": nodes, **rows}
+            "edge_estimate_rad_per_c": 2 * np.pi / undisturbed / ring_current, "nodes": nodes, **rows,
+            "sources": sources, **{f"source_{key}": np.array(value) for key, value in source_rows.items()}}
 
 
 # Noise into the ring and at the pump

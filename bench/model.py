@@ -77,31 +77,48 @@ def model_bench(corner, folder):
     figures["relock_us"] = max(relocks) * 1e6
     figures["relock_worst_n"] = MODEL_DIVIDES[int(np.argmax(relocks))]
 
-    figures.update(jitter_budget(corner, nominal, per_code, (resistor, c1, c2), slope, (steps[1], steps[2]), folder))
+    # jitter at every N with its own band and code, the worst printed
+    edges = blocks.edge_jitter(corner, folder)
+    budgets = {divide: jitter_budget(corner, setting, per_code, (resistor, c1, c2), slope, (steps[1], steps[2]), edges,
+                                     folder)
+               for divide, setting in settings.items()}
+    worst = worst_jitter({divide: budget[0]["jitter_ps"] for divide, budget in budgets.items()})
+    figures.update(budgets[worst][0])
+    figures.update({f"jitter_ps_n{divide}": budget[0]["jitter_ps"] for divide, budget in budgets.items()})
+    figures.update({f"ring_fom_rail_db_n{divide}": budget[0]["ring_fom_rail_db"] for divide, budget in budgets.items()})
+    figures["jitter_worst_n"] = worst
+    figures["v2i_relative_1mhz_per_hz"] = max(budget[0]["v2i_relative_1mhz_per_hz"] for budget in budgets.values())
+    (Path(folder) / "phase_noise.json").write_text(json.dumps(
+        {**budgets[worst][1], "jitter_ps_by_divide": {divide: budget[0]["jitter_ps"] for divide, budget in budgets.items()}}))
     return figures
 
 
-def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, folder):
+def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edges, folder):
     """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
 
-    An estimate from simulated sensitivities and device noise: the ring's impulse sensitivity
-    from charge kicks with its stage noise from .noise over the cycle, the V2I and bias into
-    IRING, both filter resistors, the pump during its overlap, and the PFD's and divider's edge
-    jitter. The ring's current gain is taken between the STEP 1 and STEP 2 controls, where the
-    calibration has timed the ring already. The reference is taken as noiseless, and the kit's
-    model cards leave flicker at BSIM-CMG's defaults. The spectra are written to
-    phase_noise.json for the datasheet's plot.
+    An estimate from simulated sensitivities and device noise. The ring enters through the ISF of
+    the N's own band from charge kicks, with the noise of every device of each stage from .noise
+    at 24 points of the cycle. Each device's flicker is weighted by the ISF over its own part of
+    the cycle and the devices add in power, so the NMOS's flicker on the falling edge and the
+    PMOS's on the rising edge no longer cancel. The other sources are the V2I and bias into IRING,
+    both filter resistors, the pump during its overlap at the N's code, and the PFD's and
+    divider's edge jitter. The ring's current gain is taken between the STEP 1 and STEP 2
+    controls, where the calibration has timed the ring already. The reference is taken as
+    noiseless, and the kit's model cards leave flicker at BSIM-CMG's defaults.
+
+    Returns the figures and the spectra for phase_noise.json. The ring's figure of merit is
+    given on its power from VDD and on its power from IRING's own rail.
     """
     band, divide, code = setting["band"], setting["divide"], setting["code"]
     resistor, c1, c2 = filter_sides
     kelvin = spice.corners()[corner]["temp"] + 273.15
     isf = blocks.ring_isf(corner, band, 0.0, folder)
-    v2i = blocks.v2i_noise(corner, 0.0, folder, band, controls)
+    v2i = blocks.v2i_noise(corner, 0.0, Path(folder) / f"n{divide}", band, controls)
     pump = blocks.pump_noise(corner, code, folder)
-    edges = blocks.edge_jitter(corner, folder)
 
     frequency = noise.grid()
-    ring = noise.ring_phase_noise(frequency, isf["isf_rad_per_c"], isf["white_a2_per_hz"], isf["flicker_a2"])
+    sources = (isf["source_isf_rad_per_c"], isf["source_white_a2_per_hz"], isf["source_flicker_a2"])
+    ring = noise.ring_phase_noise(frequency, *sources)
     bias = noise.current_phase_noise(frequency, noise.on_grid(frequency, v2i["frequency_hz"], v2i["psd_a2_per_hz"]),
                                      v2i["gain_hz_per_amp"])
     resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["gain_hz_per_v"], kelvin)
@@ -115,20 +132,36 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, fold
                                at_input={"pump": pumped,
                                          "pfd": noise.edge_input_noise(frequency, edges["pfd_s"], REFERENCE_HZ),
                                          "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)})
-    (Path(folder) / "phase_noise.json").write_text(json.dumps({
-        "corner": corner, "divide": divide, "frequency_hz": frequency.tolist(),
-        "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist()},
-        "closed_loop": {name: spectrum.tolist() for name, spectrum in budget.spectra.items()},
-        "total": budget.total.tolist()}))
+    (Path(folder) / f"ring_noise_n{divide}.json").write_text(json.dumps({
+        "corner": corner, "divide": divide, "band": band, "frequency_hz": isf["frequency_hz"],
+        "ring_current_a": isf["ring_current_a"], "iring_v": isf["iring_v"], "sources": isf["sources"],
+        **{key: isf[key].tolist() for key in ("isf_rad_per_c", "white_a2_per_hz", "flicker_a2", "source_isf_rad_per_c",
+                                               "source_white_a2_per_hz", "source_flicker_a2")}}))
+    spectra = {"corner": corner, "divide": divide, "band": band, "frequency_hz": frequency.tolist(),
+               "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist()},
+               "closed_loop": {name: spectrum.tolist() for name, spectrum in budget.spectra.items()},
+               "total": budget.total.tolist()}
 
     figures = {"jitter_ps": budget.jitter_s * 1e12,
                "ring_fom_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["ring_power_w"]),
+               "ring_fom_rail_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["rail_power_w"]),
                "ring_l1mhz_dbc": float(noise.phase_noise_dbc(np.interp(6.0, np.log10(frequency), ring))),
-               "ring_power_uw": isf["ring_power_w"] * 1e6, "pfd_jitter_fs": edges["pfd_s"] * 1e15,
-               "divider_jitter_fs": edges["divider_s"] * 1e15,
+               "ring_flicker_corner_khz": noise.ring_flicker_corner_hz(*sources) / 1e3,
+               "ring_power_uw": isf["ring_power_w"] * 1e6, "ring_rail_power_uw": isf["rail_power_w"] * 1e6,
+               "pfd_jitter_fs": edges["pfd_s"] * 1e15, "divider_jitter_fs": edges["divider_s"] * 1e15,
                "v2i_relative_1mhz_per_hz": v2i["relative_at_1mhz_per_hz"]}
     figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
-    return figures
+    return figures, spectra
+
+
+def worst_jitter(jitters):
+    """The N whose jitter is largest, from {N: jitter}."""
+    if not jitters:
+        raise ValueError("no jitter to judge")
+    bad = [divide for divide, jitter in jitters.items() if not (np.isfinite(jitter) and jitter > 0)]
+    if bad:
+        raise ValueError(f"the jitter at N = {bad[0]} is {jitters[bad[0]]}")
+    return max(jitters, key=jitters.get)
 
 
 def worst_bandwidth(bandwidths, low, high):

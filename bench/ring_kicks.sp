@@ -36,18 +36,18 @@ Cw_ringout ringout 0 {cwire}
 Cw_clkout clkout 0 {cwire}
 Cw_pre_in pre_in 0 {cwire}
 
-* Kicks of 1 ps rise, 2 ps top and 1 ps fall. The nodes take turns every `spacing` cycles,
-* and each node's kicks step by 1/kicks of a cycle, so they cover its whole cycle.
+* Kicks of 1 ps rise, 2 ps top and 1 ps fall. RINGOUT and R2 take turns every `spacing`
+* cycles, and each node's kicks step by 1/kicks of a cycle, so they cover its whole cycle.
+* R3 is not kicked, because it carries the same load as R2.
 .param rise=1p top=2p fall=1p
-.param peak={charge/(top + (rise + fall)/2)} every={(3*spacing + 1/kicks)*period}
+.param peak={charge/(top + (rise + fall)/2)} every={(2*spacing + 1/kicks)*period}
 Ikick_ringout 0 ringout pulse(0 {peak} {(warmup + 0.5/kicks)*period - top/2 - rise} {rise} {fall} {top} {every} {kicks})
 Ikick_r2 0 xring.r2 pulse(0 {peak} {(warmup + spacing + 0.5/kicks)*period - top/2 - rise} {rise} {fall} {top} {every} {kicks})
-Ikick_r3 0 xring.r3 pulse(0 {peak} {(warmup + 2*spacing + 0.5/kicks)*period - top/2 - rise} {rise} {fall} {top} {every} {kicks})
 
 * start-up kick
 .ic v(ringout)=0 v(xring.r2)=0.4 v(xring.r3)=0
 .options method=trap noopiter
-.tran {period/points} {(warmup + 3*spacing*kicks + 2)*period} 0 {period/points}
+.tran {period/points} {(warmup + 2*spacing*kicks + 2)*period} 0 {period/points}
 
 .control
 set wr_singlescale

@@ -65,11 +65,12 @@ def on_grid(frequency_hz, source_hz, spectrum):
 # Sources at the ring
 
 def ring_phase_noise(frequency_hz, isf_rad_per_coulomb, white_a2_per_hz, flicker_a2):
-    """Free-running phase noise of the ring from each node's ISF and its cyclostationary noise.
+    """Free-running phase noise of the ring from its devices' cyclostationary noise and the ISF.
 
-    Each argument after the frequency holds one row a node, sampled at the same points of one
-    period: the ISF in rad/C, the node's noise current's white part in A^2/Hz, and its flicker
-    coefficient in A^2 (the PSD is white + flicker / f at that point of the cycle).
+    Each argument after the frequency holds one row a device, sampled at the same points of one
+    period: the ISF in rad/C of the node that the device drives, the device's noise current into
+    that node, its white part in A^2/Hz, and its flicker coefficient in A^2 (the PSD is
+    white + flicker / f at that point of the cycle).
 
     A charge dq on a node moves the phase by ISF * dq, so a noise current i(t) gives
     phi(t) = integral of ISF(t) i(t) dt. For white noise of one-sided PSD S(t) at each point of the
@@ -78,30 +79,43 @@ def ring_phase_noise(frequency_hz, isf_rad_per_coulomb, white_a2_per_hz, flicker
 
         S_phi(f) = mean(Gamma^2) / (2 pi f)^2,   Gamma = ISF * sqrt(S_white).
 
-    Noise near DC is only carried into phase by the ISF's mean, c0 = mean(Gamma), and its flicker
-    part by c0f = mean(ISF * sqrt(flicker)), so a node adds
+    A device's flicker is one slow process whose strength follows that device's own bias over the
+    cycle, so it reaches the phase through c_k = mean(ISF * sqrt(flicker_k)) and adds
+    c_k^2 / f to the rate. Devices are independent and add in power:
 
-        S_phi(f) = [c0^2 (1 + corner / f) + (mean(Gamma^2) - c0^2)] / (2 pi f)^2,
+        S_phi(f) = [sum_k mean(Gamma_k^2) + sum_k c_k^2 / f] / (2 pi f)^2.
 
-    with corner = c0f^2 / c0^2, which reads as the white rate plus the up-converted flicker.
-    Nodes are uncorrelated and add.
+    Rows must not lump devices together. The NMOS of a stage is noisy on its falling edge, where
+    the ISF is negative, and the PMOS on its rising edge, where it is positive, so one row holding
+    both devices' flicker would let the two cancel in c_k.
     """
+    rate_white, rate_flicker = ring_rates(isf_rad_per_coulomb, white_a2_per_hz, flicker_a2)
     frequency = _offsets(frequency_hz)
+    return (rate_white + rate_flicker / frequency) / (2 * np.pi * frequency) ** 2
+
+
+def ring_rates(isf_rad_per_coulomb, white_a2_per_hz, flicker_a2):
+    """The ring's white rate sum_k mean(Gamma_k^2) in rad^2/s and flicker rate sum_k c_k^2 in rad^2 (see ring_phase_noise)."""
     isf = np.atleast_2d(_array("isf", isf_rad_per_coulomb))
     white = np.atleast_2d(_array("white", white_a2_per_hz))
     flicker = np.atleast_2d(_array("flicker", flicker_a2))
     if not isf.shape == white.shape == flicker.shape:
         raise ValueError(f"ISF {isf.shape}, white {white.shape} and flicker {flicker.shape} differ in shape")
+    if isf.ndim != 2:
+        raise ValueError(f"one row a device expected, got {isf.ndim} dimensions")
     if isf.shape[1] < 8:
         raise ValueError(f"{isf.shape[1]} points a period, at least 8 needed")
     if np.any(white < 0) or np.any(flicker < 0):
         raise ValueError("noise PSDs must not be negative")
-
-    effective = isf * np.sqrt(white)
-    square = (effective**2).mean(axis=1)
+    square = (isf**2 * white).mean(axis=1)
     upconverted = (isf * np.sqrt(flicker)).mean(axis=1)
-    rate = np.sum(square) + np.sum(upconverted**2) / frequency
-    return rate / (2 * np.pi * frequency) ** 2
+    return float(np.sum(square)), float(np.sum(upconverted**2))
+
+
+def ring_flicker_corner_hz(isf_rad_per_coulomb, white_a2_per_hz, flicker_a2):
+    """Offset where the ring's 1/f^3 part meets its 1/f^2 part: the flicker rate over the white rate."""
+    white, flicker = ring_rates(isf_rad_per_coulomb, white_a2_per_hz, flicker_a2)
+    return flicker / _positive("white rate", white)
 
 
 def current_phase_noise(frequency_hz, current_psd_a2_per_hz, gain_hz_per_amp):

@@ -104,7 +104,9 @@ def test_kick_deck_places_the_kicks_of_the_schedule():
     assert values["kicks"] == blocks.KICKS_PER_NODE and values["charge"] == pytest.approx(blocks.KICK_COULOMBS)
     assert (values["rise"], values["top"], values["fall"]) == pytest.approx(blocks.KICK_EDGES)
     schedule = blocks.kick_schedule(period)
-    for node, (net, _) in blocks.RING_NODES.items():
+    assert not any(line.lower().startswith("ikick_r3") for line in text.split("\n"))
+    for node in blocks.KICKED_NODES:
+        net = blocks.RING_NODES[node][0]
         line = next(line for line in text.split("\n") if line.lower().startswith(f"ikick_{node.lower()} 0 {net} "))
         words = re.findall(r"\{[^}]*\}|[^\s()]+", line[line.index("(") + 1:line.rindex(")")])
         peak, delay, rise, fall, top, every, count = (number(word) for word in words[1:])
@@ -344,6 +346,41 @@ def test_isf_of_a_negative_charge_flips_sign():
     assert np.allclose(isf, -wrong)
 
 
+def straddled_edges(period=160e-12, kick_edge=20, shift=-1e-12, moved_before=0.5):
+    """Edges of a train whose edge kick_edge falls within a kick: moved by part of the shift, the later ones by all of it."""
+    edges = np.arange(40) * period
+    edges[kick_edge] += moved_before * shift
+    edges[kick_edge + 1:] += shift
+    return edges
+
+
+@pytest.mark.parametrize("after_edge", [0.3e-12, 1.5e-12, -0.5e-12])
+def test_kick_on_an_edge_counts_that_edge_as_after(after_edge):
+    # A kick centred on a RINGOUT edge moved it by half of its charge, and taking that edge as
+    # undisturbed put the ISF's sign wrong there.
+    period = 160e-12
+    edges = straddled_edges(period)
+    kick = 20 * period + after_edge
+    shifts, periods, previous = blocks.kick_shifts(edges, [kick])
+    assert shifts[0] == pytest.approx(-1e-12, rel=1e-6)
+    phases, _ = blocks.isf_from_shifts([kick], shifts, periods, previous, 2e-15)
+    assert np.mod(phases[0] + np.pi, 2 * np.pi) - np.pi == pytest.approx(2 * np.pi * after_edge / period, abs=1e-6)
+    wrong, _, _ = blocks.kick_shifts(edges, [kick], guard=0.0)
+    if after_edge > 0:
+        assert abs(wrong[0] + 1e-12) > 0.2e-12
+
+
+def test_kick_past_the_guard_leaves_the_edge_before():
+    # 3 ps after edge 19, that edge is whole and the shift starts at edge 20
+    period = 160e-12
+    edges = np.arange(40) * period + np.where(np.arange(40) >= 20, -1e-12, 0.0)
+    kick = 19 * period + 3e-12
+    shifts, periods, previous = blocks.kick_shifts(edges, [kick])
+    assert shifts[0] == pytest.approx(-1e-12, rel=1e-6)
+    phases, _ = blocks.isf_from_shifts([kick], shifts, periods, previous, 2e-15)
+    assert phases[0] == pytest.approx(2 * np.pi * 3e-12 / period, abs=1e-6)
+
+
 def test_kicks_too_close_fail():
     period = 160e-12
     kicks = kick_times(period, count=10, spacing=3)
@@ -365,10 +402,63 @@ def test_isf_rejects_zero_charge():
         blocks.isf_from_shifts([1e-9], [1e-12], [160e-12], [0.95e-9], 0.0)
 
 
+def fake_kicked_ring(monkeypatch, shapes, period=160e-12):
+    """ring_isf's runs on a sine ring whose phase jumps at each kick by the kicked node's ISF, and a stage
+    whose npup1 and npdn1 carry flicker of 2e-17 and 5e-17 A^2 and the other devices white noise alone."""
+    kicks = blocks.kick_schedule(period)
+    lags = {"RINGOUT": 0.0, "R2": 1 / 3, "R3": 2 / 3}
+    axis = np.arange(0, kicks[-1][1] + 8 * period, period / 100)
+    phase = axis / period
+    jumped = 0.0
+    for node, time in kicks:
+        angle = 2 * np.pi * np.mod(time / period + jumped - lags[node], 1.0)
+        jump = shapes[node](angle) * blocks.KICK_COULOMBS / (2 * np.pi)
+        phase = phase + (axis >= time) * jump
+        jumped += jump
+    waves = {node: 0.35 + 0.3 * np.sin(2 * np.pi * (phase - lag)) for node, lag in lags.items()}
+    waves.update(iring=np.full(axis.size, 0.42), ring_current=np.full(axis.size, 1.1e-3),
+                 supply_current=np.full(axis.size, -1.3e-3))
+    monkeypatch.setattr(blocks, "kick_period", lambda *arguments: period)
+    monkeypatch.setattr(blocks, "ring_transient", lambda *arguments: (axis, waves, kicks))
+    monkeypatch.setattr(blocks, "_operating_points", {})
+
+    def stage(corner, band, points, folder):
+        devices = {device: np.full((len(points), FREQUENCY.size), 1e-23) for device in blocks.STAGE_DEVICES}
+        devices["npup1"] = devices["npup1"] + 2e-17 / FREQUENCY
+        devices["npdn1"] = devices["npdn1"] + 5e-17 / FREQUENCY
+        return FREQUENCY, np.sum(list(devices.values()), axis=0), devices
+
+    monkeypatch.setattr(blocks, "stage_noise", stage)
+
+
+def test_ring_isf_keeps_a_row_for_every_device(monkeypatch, tmp_path):
+    shapes = {"RINGOUT": lambda angle: 1e14 * np.sin(angle) + 3e13, "R2": lambda angle: 0.6e14 * np.sin(angle) + 1e13,
+              "R3": lambda angle: np.zeros_like(angle)}
+    fake_kicked_ring(monkeypatch, shapes)
+    result = blocks.ring_isf("tt", 16, 0.0, tmp_path)
+    grid = 2 * np.pi * np.arange(blocks.NOISE_POINTS) / blocks.NOISE_POINTS
+    # 12 kicks a node, interpolated linearly, round the peaks by up to 5%
+    assert result["nodes"]["RINGOUT"]["isf_rad_per_c"] == pytest.approx(shapes["RINGOUT"](grid), abs=8e12)
+    assert result["nodes"]["R2"]["isf_rad_per_c"] == pytest.approx(shapes["R2"](grid), abs=8e12)
+
+    # R3 is not kicked and takes R2's ISF
+    assert len(result["sources"]) == 3 * len(blocks.STAGE_DEVICES)
+    rows = dict(zip(result["sources"], result["source_isf_rad_per_c"]))
+    assert rows["R3.npup1"] == pytest.approx(rows["R2.npdn2"])
+    assert rows["RINGOUT.npup1"] == pytest.approx(result["nodes"]["RINGOUT"]["isf_rad_per_c"])
+    flicker = dict(zip(result["sources"], result["source_flicker_a2"]))
+    assert flicker["R2.npup1"] == pytest.approx(np.full(blocks.NOISE_POINTS, 2e-17), rel=1e-6)
+    assert flicker["R3.npdn1"] == pytest.approx(np.full(blocks.NOISE_POINTS, 5e-17), rel=1e-6)
+    assert flicker["RINGOUT.nsw3"] == pytest.approx(np.zeros(blocks.NOISE_POINTS), abs=1e-24)
+    assert result["rail_power_w"] == pytest.approx(0.42 * 1.1e-3)
+    assert result["ring_power_w"] == pytest.approx(0.7 * 1.1e-3)
+
+
 def test_kick_schedule_spreads_phases_and_nodes():
     kicks = blocks.kick_schedule(160e-12)
-    assert len(kicks) == 3 * blocks.KICKS_PER_NODE
-    for node in blocks.RING_NODES:
+    assert len(kicks) == 2 * blocks.KICKS_PER_NODE
+    assert {name for name, _ in kicks} == set(blocks.KICKED_NODES)
+    for node in blocks.KICKED_NODES:
         fractions = sorted(np.mod(time / 160e-12, 1.0) for name, time in kicks if name == node)
         assert fractions == pytest.approx((np.arange(blocks.KICKS_PER_NODE) + 0.5) / blocks.KICKS_PER_NODE)
     gaps = np.diff([time for _, time in kicks]) / 160e-12
@@ -531,31 +621,68 @@ def test_operating_point_left_by_the_kick_run_is_used(monkeypatch, tmp_path):
         blocks.ring_operating_point("tt", 16, 0.0, tmp_path)
 
 
+def write_stage_point(path, frequency, devices, total=None):
+    """A stage noise point as the deck writes it: the total, then each device's density, each with its frequency."""
+    powers = [devices.get(device, np.zeros(frequency.size)) for device in blocks.STAGE_DEVICES]
+    total = np.sum(powers, axis=0) if total is None else total
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(" ".join(f"{f:.10e} {math.sqrt(power[row]):.10e}" for power in [total, *powers]) + "\n"
+                            for row, f in enumerate(frequency)))
+
+
 def test_stage_noise_runs_every_point(monkeypatch, tmp_path):
     seen = []
 
     def run(text, folder, name, minutes):
         seen.append(text)
         for index in range(2):
-            write_spectrum(Path(folder) / f"point{index}.txt", FREQUENCY, np.full(21, (index + 1) * 1e-22))
+            write_stage_point(Path(folder) / f"point{index}.txt", FREQUENCY,
+                              {"npup1": np.full(21, (index + 1) * 1e-22), "npdn2": np.full(21, 3e-22)})
         return ""
 
     monkeypatch.setattr(spice, "run", run)
-    frequency, psd = blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4), (0.6, 0.1, 0.41)], tmp_path)
-    assert psd[:, 0] == pytest.approx([1e-22, 2e-22])
+    frequency, psd, devices = blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4), (0.6, 0.1, 0.41)], tmp_path)
+    assert psd[:, 0] == pytest.approx([4e-22, 5e-22])
+    assert devices["npup1"][:, 0] == pytest.approx([1e-22, 2e-22])
+    assert devices["npdn2"][:, 0] == pytest.approx([3e-22, 3e-22])
+    assert devices["npdn1"] == pytest.approx(np.zeros((2, 21)), abs=1e-40)
     control = seen[0][seen[0].index(".control"):]
     assert control.count("noise v(sense) vin") == 2 and "alter vout dc = 0.100000" in control
+    assert control.count("onoise_n.xstage.npdn2") == 2
     assert "wrdata point0.txt" not in seen[0][:seen[0].index(".control")]
 
 
 def test_stage_noise_with_a_missing_point_fails(monkeypatch, tmp_path):
     def run(text, folder, name, minutes):
-        write_spectrum(Path(folder) / "point0.txt", FREQUENCY, np.full(21, 1e-22))
+        write_stage_point(Path(folder) / "point0.txt", FREQUENCY, {"npup1": np.full(21, 1e-22)})
         return ""
 
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(ValueError):
         blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4), (0.6, 0.1, 0.41)], tmp_path)
+
+
+@pytest.mark.parametrize("total", [1.05e-22, 0.95e-22])
+def test_stage_noise_devices_short_of_the_total_fail(monkeypatch, tmp_path, total):
+    # a device left out of the list, or counted twice, shows as a sum 5% off the total
+    def run(text, folder, name, minutes):
+        write_stage_point(Path(folder) / "point0.txt", FREQUENCY, {"npup1": np.full(21, 1e-22)}, np.full(21, total))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4)], tmp_path)
+
+
+def test_stage_noise_with_a_device_column_missing_fails(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Path(folder, "point0.txt").write_text("".join(f"{f:.10e} 1e-11 {f:.10e} 1e-11\n" for f in FREQUENCY))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(ValueError):
+        blocks.stage_noise("tt", 16, [(0.1, 0.6, 0.4)], tmp_path)
 
 
 def test_v2i_noise_from_logs(monkeypatch, tmp_path):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from bench import model as bench_model
 from model import noise
 from model.loop import Loop
 
@@ -50,6 +51,56 @@ def test_flicker_needs_the_isf_mean():
     assert shifted == pytest.approx((0.5e14) ** 2 * 1e-18 / FREQUENCY / (2 * np.pi * FREQUENCY) ** 2, rel=1e-9)
 
 
+def toy_stage(points=1024, peak=1e14, nmos=1e-18, pmos=1e-18):
+    """A symmetric stage: the PMOS noisy on the rising half (ISF positive), the NMOS on the falling half."""
+    isf = sine_isf(points, peak)
+    rising = isf > 0
+    return isf, np.where(rising, pmos, 0.0), np.where(rising, 0.0, nmos)
+
+
+def test_flicker_of_each_device_adds():
+    # mean(ISF sqrt(F)) over one half of a sine is +-h sqrt(F) / pi, so each device gives h^2 F / pi^2.
+    isf, pmos, nmos = toy_stage()
+    silent = np.zeros(1024)
+    per_device = noise.ring_phase_noise(FREQUENCY, [isf, isf], [silent, silent], [pmos, nmos])
+    expected = 2 * (1e14 / np.pi) ** 2 * 1e-18 / FREQUENCY / (2 * np.pi * FREQUENCY) ** 2
+    assert per_device == pytest.approx(expected, rel=1e-3)
+
+    # one row holding both devices, as the stage's total: the two halves cancel
+    lumped = noise.ring_phase_noise(FREQUENCY, isf, silent, pmos + nmos)
+    assert np.all(lumped < 1e-20 * per_device)
+
+
+@pytest.mark.parametrize("nmos, pmos", [(4e-18, 1e-18), (1e-18, 4e-18)])
+def test_unequal_devices_in_both_orders(nmos, pmos):
+    isf, rising, falling = toy_stage(nmos=nmos, pmos=pmos)
+    silent = np.zeros(1024)
+    per_device = noise.ring_phase_noise(FREQUENCY, [isf, isf], [silent, silent], [rising, falling])
+    assert per_device == pytest.approx(5 * (1e14 / np.pi) ** 2 * 1e-18 / FREQUENCY / (2 * np.pi * FREQUENCY) ** 2,
+                                       rel=1e-3)
+    # the lumped form keeps only the difference, (2 - 1)^2 of 5
+    lumped = noise.ring_phase_noise(FREQUENCY, isf, silent, rising + falling)
+    assert lumped == pytest.approx(per_device / 5, rel=1e-3)
+
+
+def test_white_is_the_same_lumped_or_per_device():
+    isf, rising, falling = toy_stage(nmos=3e-24, pmos=1e-24)
+    silent = np.zeros(1024)
+    per_device = noise.ring_phase_noise(FREQUENCY, [isf, isf], [rising, falling], [silent, silent])
+    lumped = noise.ring_phase_noise(FREQUENCY, isf, rising + falling, silent)
+    assert per_device == pytest.approx(lumped, rel=1e-12)
+    assert per_device == pytest.approx(1e28 * 2e-24 / 2 / (2 * np.pi * FREQUENCY) ** 2, rel=1e-3)
+
+
+def test_flicker_corner():
+    isf, rising, falling = toy_stage()
+    white = np.full(1024, 1e-24)
+    corner = noise.ring_flicker_corner_hz([isf, isf], [white / 2, white / 2], [rising, falling])
+    assert corner == pytest.approx(2 * (1e14 / np.pi) ** 2 * 1e-18 / (1e28 * 1e-24 / 2), rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.ring_flicker_corner_hz([isf], [np.zeros(1024)], [rising])
+
+
 def test_bad_ring_input_fails():
     with pytest.raises(ValueError):
         noise.ring_phase_noise(FREQUENCY, sine_isf(), np.full(63, 1e-24), np.zeros(64))
@@ -59,6 +110,8 @@ def test_bad_ring_input_fails():
         noise.ring_phase_noise(FREQUENCY, np.full(64, np.nan), np.full(64, 1e-24), np.zeros(64))
     with pytest.raises(ValueError):
         noise.ring_phase_noise(FREQUENCY, sine_isf(), np.full(64, -1e-24), np.zeros(64))
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise(FREQUENCY, [[sine_isf()]], [[np.zeros(64)]], [[np.zeros(64)]])
 
 
 # Other sources
@@ -156,3 +209,17 @@ def test_figure_of_merit_of_a_known_ring():
     assert noise.figure_of_merit_db(FREQUENCY, free, 6.25e9, 0.2e-3) == pytest.approx(164.91, abs=0.01)
     with pytest.raises(ValueError):
         noise.figure_of_merit_db(FREQUENCY, free, 6.25e9, 0)
+
+
+# Worst N
+
+def test_worst_jitter_in_both_orders():
+    assert bench_model.worst_jitter({20: 1.40, 25: 1.39, 28: 1.37}) == 20
+    assert bench_model.worst_jitter({20: 1.37, 25: 1.39, 28: 1.40}) == 28
+    assert bench_model.worst_jitter({28: 1.40, 25: 1.39, 20: 1.37}) == 28
+
+
+@pytest.mark.parametrize("jitters", [{}, {20: 1.4, 25: math.nan}, {20: 1.4, 28: 0.0}, {25: -1.0}])
+def test_worst_jitter_of_a_missing_or_bad_figure_fails(jitters):
+    with pytest.raises(ValueError):
+        bench_model.worst_jitter(jitters)
