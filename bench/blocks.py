@@ -315,11 +315,12 @@ def kick_schedule(period):
     return kicks
 
 
-# Each node's kicks are 3 spacings apart, so a period off by 0.46% cancels their 1/12-cycle step
+# Each node's kicks are 2 spacings apart, so a period off by 0.69% cancels their 1/12-cycle step
 # and puts them all at one phase. The oscillator deck's ring carries the prescaler and the kick
 # deck's a capacitor in its place, so the kicks are spaced by the kick deck's own period, timed
-# without charge over the cycles where the kicks fall.
-PERIOD_RUN_KICKS = 2
+# without charge over the 14 cycles after the warm-up. Over 26 cycles it came out 0.015% longer
+# at tt (band 12).
+PERIOD_RUN_KICKS = 1
 
 _kick_periods = {}
 

@@ -93,6 +93,10 @@ def model_bench(corner, folder):
     return figures
 
 
+# the N often share a code
+_pump_spectra = {}
+
+
 def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edges, folder):
     """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
 
@@ -114,7 +118,9 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     kelvin = spice.corners()[corner]["temp"] + 273.15
     isf = blocks.ring_isf(corner, band, 0.0, folder)
     v2i = blocks.v2i_noise(corner, 0.0, Path(folder) / f"n{divide}", band, controls)
-    pump = blocks.pump_noise(corner, code, folder)
+    if (corner, code) not in _pump_spectra:
+        _pump_spectra[corner, code] = blocks.pump_noise(corner, code, folder)
+    pump = _pump_spectra[corner, code]
 
     frequency = noise.grid()
     sources = (isf["source_isf_rad_per_c"], isf["source_white_a2_per_hz"], isf["source_flicker_a2"])
