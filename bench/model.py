@@ -101,14 +101,15 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
 
     An estimate from simulated sensitivities and device noise. The ring enters through the ISF of
-    the N's own band from charge kicks, with the noise of every device of each stage from .noise
-    at 24 points of the cycle. Each device's flicker is weighted by the ISF over its own part of
-    the cycle and the devices add in power, so the NMOS's flicker on the falling edge and the
-    PMOS's on the rising edge no longer cancel. The other sources are the V2I and bias into IRING,
-    both filter resistors, the pump during its overlap at the N's code, and the PFD's and
-    divider's edge jitter. The ring's current gain is taken between the STEP 1 and STEP 2
-    controls, where the calibration has timed the ring already. The reference is taken as
-    noiseless, and the kit's model cards leave flicker at BSIM-CMG's defaults.
+    the N's own band from charge kicks on RINGOUT and R2 (R3 takes R2's), with the noise of every
+    device of each stage from .noise at 24 points of the cycle. Each device's flicker is weighted
+    by the ISF over its own part of the cycle and the devices add in power, so the NMOS's flicker
+    on the falling edge and the PMOS's on the rising edge add and do not cancel. The other
+    sources are the V2I and bias into IRING at the band's IRING voltage, both filter resistors,
+    the pump during its overlap at the N's code, and the PFD's and divider's edge jitter. The
+    ring's current gain is taken between the STEP 1 and STEP 2 controls, where the calibration
+    has timed the ring already. The reference is taken as noiseless, and the kit's model cards
+    leave flicker at BSIM-CMG's defaults.
 
     Returns the figures and the spectra for phase_noise.json. The ring's figure of merit is
     given on its power from VDD and on its power from IRING's own rail.

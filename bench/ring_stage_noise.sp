@@ -18,9 +18,10 @@ Viring iring 0 dc {viring}
 xstage in out iring band0 band1 band2 band3 band4 band5 vdd 0 dahtex_ring_stage
 Hsense sense 0 vout 1
 
+* the total, then each device's part
 .control
-noise v(sense) vin dec 5 10k 100meg
+noise v(sense) vin dec 5 10k 100meg 1
 setplot previous
-wrdata point0.txt onoise_spectrum
+wrdata point0.txt onoise_spectrum onoise_n.xstage.npup1 onoise_n.xstage.npup2 onoise_n.xstage.npdn1 onoise_n.xstage.npdn2
 .endc
 .end
