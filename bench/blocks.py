@@ -163,6 +163,10 @@ def filter_values(corner, folder):
 # edges at 1 ps. The slope moved by 0.1% at tt and ff, in a sixth of the time. The first edge
 # alone came out 1.3% low at ff.
 SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
+# In lock the loop works within a few ps of zero, where the charge is steeper than the chord
+# above, so the slope there is taken over +-2 ps. Its runs step at 1 ps to resolve that.
+LOCK_OFFSETS = (-2e-12, 2e-12)
+LOCK_SETTINGS = {"settled": 1, "cycles": 1, "step": 1e-12}
 
 
 def charge_fit(offsets, charges):
@@ -190,25 +194,54 @@ def pump_current(corner, code, vdiff, folder):
     return current
 
 
+def slope_charge(corner, code, vdiff, offset, folder, settings):
+    """Charge per REF cycle in C and overlap in s of one cp_slope.sp run at an offset."""
+    name = f"slope_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:05.1f}ps"
+    log = run_deck(SLOPE_DECK, corner, Path(folder) / name, name, minutes=10, offset=offset, vdiff=float(vdiff),
+                   code=code, **settings)
+    charge, overlap = required(spice.values(log), ["charge_fc", "overlap_ps"], name)
+    return charge * 1e-15, overlap * 1e-12
+
+
+def lock_line(charges):
+    """Slope in A and zero-charge offset in s of the line through {offset: charge} at two offsets about zero.
+
+    The loop settles where the filter's integrator gets no net charge, so the zero is the
+    pump's static phase error, positive when DIV lags.
+    """
+    if len(charges) != 2:
+        raise ValueError(f"{len(charges)} charges, the two of the lock offsets needed")
+    (early, early_charge), (late, late_charge) = sorted(charges.items())
+    if not early < 0 < late:
+        raise ValueError(f"offsets {early:.3g} and {late:.3g} s do not straddle zero")
+    slope = (late_charge - early_charge) / (late - early)
+    if not (math.isfinite(slope) and slope > 0):
+        raise spice.SimulationError(f"charge slope at lock {slope * 1e6:.2f} uA: a later DIV edge must add charge")
+    return slope, early - early_charge / slope
+
+
 def charge_slope(corner, code, vdiff, folder):
-    """The pump's charge slope against the REF to DIV offset, its DC current and its overlap."""
+    """The pump's charge slope against the REF to DIV offset, its DC current and its overlap.
+
+    slope_amps is the least-squares chord over SLOPE_OFFSETS. lock_slope_amps is the slope over
+    LOCK_OFFSETS, which the loop sees in lock, and zero_offset_s the offset at which that line
+    gives no charge.
+    """
     icp_levels(code)
     base = Path(folder) / "slope"
-    charges, overlaps = [], []
+    charges, overlaps = {}, {}
     for offset in SLOPE_OFFSETS:
-        name = f"slope_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:03.0f}ps"
-        log = run_deck(SLOPE_DECK, corner, base / name, name, minutes=10, offset=offset, vdiff=float(vdiff),
-                       code=code, **SLOPE_SETTINGS)
-        charge, overlap = required(spice.values(log), ["charge_fc", "overlap_ps"], name)
-        charges.append(charge * 1e-15)
-        overlaps.append(overlap * 1e-12)
-    slope, at_zero = charge_fit(SLOPE_OFFSETS, charges)
+        charges[offset], overlaps[offset] = slope_charge(corner, code, vdiff, offset, base, SLOPE_SETTINGS)
+    slope, at_zero = charge_fit(SLOPE_OFFSETS, [charges[offset] for offset in SLOPE_OFFSETS])
     if not slope > 0:
         raise spice.SimulationError(f"charge slope {slope * 1e6:.2f} uA: a later DIV edge must add charge")
     dc = pump_current(corner, code, vdiff, base)
-    small = [overlap for offset, overlap in zip(SLOPE_OFFSETS, overlaps) if abs(offset) < 50e-12]
-    return {"slope_amps": slope, "dc_amps": dc, "overlap_s": float(np.mean(small)), "charge_at_zero": at_zero,
-            "charges_c": dict(zip(SLOPE_OFFSETS, charges)), "overlaps_s": dict(zip(SLOPE_OFFSETS, overlaps))}
+    small = [overlaps[offset] for offset in SLOPE_OFFSETS if abs(offset) < 50e-12]
+    result = {"slope_amps": slope, "dc_amps": dc, "overlap_s": float(np.mean(small)), "charge_at_zero": at_zero,
+              "charges_c": dict(charges), "overlaps_s": dict(overlaps)}
+    near = {offset: slope_charge(corner, code, vdiff, offset, base, LOCK_SETTINGS)[0] for offset in LOCK_OFFSETS}
+    lock, zero = lock_line(near)
+    return result | {"lock_slope_amps": lock, "zero_offset_s": zero, "lock_charges_c": near}
 
 
 # Ring impulse sensitivity

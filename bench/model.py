@@ -46,9 +46,16 @@ def model_bench(corner, folder):
     settings = {divide: calibrated(corner, divide, steps, trim, folder) for divide in MODEL_DIVIDES}
     nominal = settings[calibration.NOMINAL_DIVIDE]
     slope = blocks.charge_slope(corner, nominal["code"], 0.0, folder)
-    per_code = slope["slope_amps"] / nominal["code"]
+
+    # The linear loop and the jitter take the slope within +-2 ps, where the loop works in lock.
+    # Relock is large-signal and takes the chord, because its time is spent at errors of tens to
+    # hundreds of ps and the chord's lower gain makes the figure err long.
+    per_code = slope["lock_slope_amps"] / nominal["code"]
+    chord_per_code = slope["slope_amps"] / nominal["code"]
     figures = {"r_ohms": resistor, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "ladder_ohms": ladder["ohms"],
                "step1_v": steps[1], "step2_v": steps[2], "icp_slope_ua": slope["slope_amps"] * 1e6,
+               "icp_slope_lock_ua": slope["lock_slope_amps"] * 1e6,
+               "icp_slope_lock_ratio": slope["lock_slope_amps"] / slope["slope_amps"],
                "icp_dc_ua": slope["dc_amps"] * 1e6, "slope_over_dc": slope["slope_amps"] / slope["dc_amps"],
                "overlap_ps": slope["overlap_s"] * 1e12}
 
@@ -69,7 +76,8 @@ def model_bench(corner, folder):
     relocks = []
     for divide, setting in settings.items():
         ring = events.Ring([setting["centre_hz"]] * calibration.BANDS, [setting["gain_hz_per_v"]] * calibration.BANDS)
-        parameters = events.LoopParameters(ring=ring, pump_amps_per_code=per_code, resistor_ohms=resistor, c1_farads=c1,
+        parameters = events.LoopParameters(ring=ring, pump_amps_per_code=chord_per_code, resistor_ohms=resistor,
+                                           c1_farads=c1,
                                            c2_farads=c2, ladder_ohms=ladder["ohms"], ladder_volts=dict(steps),
                                            overlap_s=slope["overlap_s"],
                                            temperature_k=spice.corners()[corner]["temp"] + 273.15)

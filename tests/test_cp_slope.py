@@ -89,3 +89,90 @@ def test_missing_sense_source_fails(tmp_path):
 def test_missing_dn_pulse_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_case("cp_slope_no_dn.sp", tmp_path)
+
+
+# slope at lock
+
+from bench import blocks  # noqa: E402
+
+
+def test_lock_line_of_a_known_pump():
+    # 70 uA through a charge of -0.2 fC at zero: the zero is 2.857 ps late.
+    slope, zero = blocks.lock_line({-2e-12: -0.2e-15 - 140e-18, 2e-12: -0.2e-15 + 140e-18})
+    assert slope == pytest.approx(70e-6, rel=1e-9)
+    assert zero == pytest.approx(0.2e-15 / 70e-6, rel=1e-9)
+
+
+def test_lock_line_zero_follows_the_charge_sign():
+    _, early = blocks.lock_line({-2e-12: -0.1e-15, 2e-12: 0.2e-15})
+    _, late = blocks.lock_line({-2e-12: -0.2e-15, 2e-12: 0.1e-15})
+    assert early == pytest.approx(-2e-12 / 3, rel=1e-9)
+    assert late == pytest.approx(2e-12 / 3, rel=1e-9)
+
+
+def test_lock_line_takes_the_offsets_in_either_order():
+    assert blocks.lock_line({2e-12: 0.3e-15, -2e-12: -0.1e-15}) == blocks.lock_line({-2e-12: -0.1e-15, 2e-12: 0.3e-15})
+
+
+def test_lock_line_of_the_wrong_sign_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.lock_line({-2e-12: 0.14e-15, 2e-12: -0.14e-15})
+
+
+@pytest.mark.parametrize("charges", [
+    {-2e-12: -0.1e-15},
+    {-2e-12: -0.1e-15, 2e-12: 0.1e-15, 5e-12: 0.3e-15},
+    {1e-12: -0.1e-15, 2e-12: 0.1e-15},
+    {-2e-12: float("nan"), 2e-12: 0.1e-15},
+])
+def test_lock_line_rejects(charges):
+    with pytest.raises((ValueError, spice.SimulationError)):
+        blocks.lock_line(charges)
+
+
+def fake_runs(monkeypatch, charge_of):
+    def run(text, folder, name, minutes):
+        offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
+        step = float(re.search(r"(?m)^\.param settled=\S+ cycles=\S+ step=(\S+)", text).group(1))
+        return f"No. of Data Rows : 100\ncharge_fc = {charge_of(offset, step) * 1e15:.9g}\noverlap_ps = 20\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vdiff, folder: 55e-6)
+
+
+def test_charge_slope_gives_the_chord_and_the_lock_slope(monkeypatch, tmp_path):
+    # a pump 1.25 times steeper within 5 ps of zero, as the kink at lock makes it
+    def charge(offset, step):
+        inner = max(-5e-12, min(5e-12, offset))
+        return 56e-6 * offset + 14e-6 * inner + 0.01e-15
+
+    fake_runs(monkeypatch, charge)
+    result = blocks.charge_slope("tt", 12, 0.0, tmp_path)
+    assert result["lock_slope_amps"] == pytest.approx(70e-6, rel=1e-6)
+    assert result["zero_offset_s"] == pytest.approx(-0.01e-15 / 70e-6, rel=1e-5)
+    assert 56e-6 < result["slope_amps"] < 60e-6
+
+
+def test_lock_runs_step_at_1_ps(monkeypatch, tmp_path):
+    steps = {}
+
+    def charge(offset, step):
+        steps[offset] = step
+        return 60e-6 * offset
+
+    fake_runs(monkeypatch, charge)
+    blocks.charge_slope("tt", 12, 0.0, tmp_path)
+    assert steps[-2e-12] == steps[2e-12] == pytest.approx(1e-12)
+    assert steps[-20e-12] == pytest.approx(2e-12)
+
+
+def test_a_missing_lock_charge_fails(monkeypatch, tmp_path):
+    def run(text, folder, name, minutes):
+        offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
+        charge = "" if abs(offset) < 5e-12 else f"charge_fc = {60e-6 * offset * 1e15:.9g}\n"
+        return f"No. of Data Rows : 100\n{charge}overlap_ps = 20\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vdiff, folder: 55e-6)
+    with pytest.raises(spice.SimulationError, match="charge_fc"):
+        blocks.charge_slope("tt", 12, 0.0, tmp_path)
