@@ -3,7 +3,9 @@
 from lock, and the comparison with the model. --whole runs the whole loop on transistors as it settles."""
 
 import argparse
+import dataclasses
 import json
+import math
 import os
 import sys
 import time
@@ -11,20 +13,24 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import blocks  # noqa: E402
 from bench import measure, spice  # noqa: E402
 from model import calibration, events  # noqa: E402
+from model import loop as transfer  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 25
 LEAD = 200e-12
 # The model settles within 10 ps after about 50 cycles at every corner, which leaves about 30
-# held cycles and a settled last quarter for the comparison.
+# held cycles for the lock rows. The comparison with the model covers the same 80 cycles.
 REFERENCE_CYCLES = 80
 HELD_LIMIT = 10e-12
+# pump gain scales searched when fitting the model to a run
+FIT_SCALES = (0.25, 4.0)
 TIMING_RUN = 10e-9
 
 # The transistor run starts in lock with DIV lagging by 10 ps, and ends half a period after its
@@ -311,11 +317,22 @@ def ring_model(frequency, control, gain):
 
 
 def loop_parameters(corner, ring, slope, code, sides, ladder_ohms=1e3):
-    """The model's loop from block runs: the pump's charge slope at its code and the filter as netlisted."""
+    """The model's loop from block runs: the pump's charge slope at its code and the filter as netlisted.
+
+    The event model takes the chord and not the slope at lock, because the settling run is a
+    transient from 200 ps, most of whose error lies far outside the +-2 ps where the pump is steeper.
+    """
     resistor, c1, c2 = sides["p"]
     return events.LoopParameters(ring=ring, pump_amps_per_code=slope["slope_amps"] / code, resistor_ohms=resistor,
                                  c1_farads=c1, c2_farads=c2, ladder_ohms=ladder_ohms, overlap_s=slope["overlap_s"],
                                  temperature_k=spice.corners()[corner]["temp"] + 273.15)
+
+
+def slope_figures(slope):
+    """The pump's chord and lock slopes, DC current and overlap, as printed."""
+    return {"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_slope_lock_ua": slope["lock_slope_amps"] * 1e6,
+            "icp_slope_lock_ratio": slope["lock_slope_amps"] / slope["slope_amps"], "icp_dc_ua": slope["dc_amps"] * 1e6,
+            "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12}
 
 
 def print_figures(figures):
@@ -338,14 +355,131 @@ def fit(held):
     return frequency, control, gain, control + (DIVIDE * REFERENCE_HZ - frequency) / gain
 
 
+def comparison_record(corner, errors, ring, slope, code, sides, band, vdiff):
+    """What the comparison with the model needs from a run: its phase errors and the model's loop."""
+    parameters = loop_parameters(corner, ring, slope, code, sides)
+    return {"errors_s": [float(error) for error in errors], "band": int(band), "code": int(code),
+            "divide": DIVIDE, "vdiff_v": float(vdiff), "centre_hz": float(ring.centres_hz[band]),
+            "gain_hz_per_v": float(ring.gains_hz_per_v[band]), "pump_amps_per_code": parameters.pump_amps_per_code,
+            "resistor_ohms": parameters.resistor_ohms, "c1_farads": parameters.c1_farads,
+            "c2_farads": parameters.c2_farads, "ladder_ohms": parameters.ladder_ohms,
+            "overlap_s": parameters.overlap_s, "temperature_k": parameters.temperature_k,
+            "static_offset_s": slope["zero_offset_s"]}
+
+
+RECORD_NUMBERS = ("band", "code", "divide", "vdiff_v", "centre_hz", "gain_hz_per_v", "pump_amps_per_code",
+                  "resistor_ohms", "c1_farads", "c2_farads", "ladder_ohms", "overlap_s", "temperature_k",
+                  "static_offset_s")
+
+
+def checked_record(record):
+    """A comparison record whose every number is there and finite, or ValueError."""
+    missing = [name for name in RECORD_NUMBERS + ("errors_s",) if name not in record]
+    if missing:
+        raise ValueError(f"the comparison record lacks {', '.join(missing)}")
+    for name in RECORD_NUMBERS:
+        value = record[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"the comparison record's {name} is {value!r}, not a finite number")
+    measure._samples("errors_s", record["errors_s"], 4)
+    return record
+
+
+def recorded_parameters(record, gain_scale=1.0):
+    """The model's loop of a comparison record, its pump gain scaled."""
+    record = checked_record(record)
+    ring = events.Ring([record["centre_hz"]] * calibration.BANDS, [record["gain_hz_per_v"]] * calibration.BANDS)
+    return events.LoopParameters(ring=ring, pump_amps_per_code=record["pump_amps_per_code"] * gain_scale,
+                                 resistor_ohms=record["resistor_ohms"], c1_farads=record["c1_farads"],
+                                 c2_farads=record["c2_farads"], ladder_ohms=record["ladder_ohms"],
+                                 overlap_s=record["overlap_s"], temperature_k=record["temperature_k"])
+
+
+def modelled_errors(record, gain_scale=1.0, tries=8):
+    """The model's phase errors, one a REF cycle as the run's, from the run's first error less its static offset.
+
+    The pump's first pulse moves the first DIV edge through the filter's resistor, so the lead
+    given to the model is found by secant steps at which the model's first error is the run's.
+    """
+    parameters = recorded_parameters(record, gain_scale)
+    errors = measure._samples("errors", record["errors_s"], 4)
+    first = errors[0] - record["static_offset_s"]
+
+    def run(lead):
+        modelled = events.lock_transient(parameters, record["band"], record["code"], record["divide"],
+                                         record["vdiff_v"], lead=lead, cycles=errors.size)
+        return modelled, modelled[0] - first
+
+    leads = [first]
+    modelled, miss = run(first)
+    misses = [miss]
+    for _ in range(tries):
+        if abs(miss) < 1e-16:
+            return modelled
+        if len(leads) == 1 or misses[-1] == misses[-2]:
+            lead = leads[-1] - miss
+        else:
+            lead = leads[-1] - miss * (leads[-1] - leads[-2]) / (misses[-1] - misses[-2])
+        modelled, miss = run(lead)
+        leads.append(lead)
+        misses.append(miss)
+    raise ValueError(f"the model's first error stays {miss * 1e12:+.3g} ps from the run's after {tries} leads")
+
+
+def linear_figures(record, gain_scale=1.0):
+    """Bandwidth and peaking of the model's linear loop at the record's code, its pump gain scaled."""
+    loop = transfer.Loop(pump_amps=record["code"] * record["pump_amps_per_code"] * gain_scale,
+                         resistor_ohms=record["resistor_ohms"], c1_farads=record["c1_farads"],
+                         c2_farads=record["c2_farads"], kvco_hz_per_v=record["gain_hz_per_v"], divide=record["divide"])
+    return transfer.bandwidth_hz(loop), transfer.peaking_db(loop)
+
+
+def fitted_scale(record, offset):
+    """The pump gain scale at which the model's trace best matches the run's, and the match there."""
+    def mismatch(logarithm):
+        return measure.match_error_pct(modelled_errors(record, math.exp(logarithm)), record["errors_s"], offset)
+
+    low, high = (math.log(scale) for scale in FIT_SCALES)
+    found = minimize_scalar(mismatch, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    if not (found.success and low + 0.01 < found.x < high - 0.01):
+        raise ValueError(f"the fit of the model's pump gain to the run ended at {math.exp(found.x):.3g} times, "
+                         f"at an end of {FIT_SCALES}")
+    return math.exp(found.x), float(found.fun)
+
+
+def compare(record, gain_scale=1.0, fit=True):
+    """The model against a run's phase errors: match_error_pct, and the linear loop fitted to the run.
+
+    The run is taken less the pump's static offset, the REF to DIV offset at which its charge
+    is zero in the lock runs of cp_slope.sp, because the loop settles where the filter's
+    integrator gets no net charge. With fit, the model's pump gain is fitted to the run, and the
+    fitted loop's bandwidth and peaking are given beside the model's.
+    """
+    record = checked_record(record)
+    errors = measure._samples("errors", record["errors_s"], 4)
+    offset = record["static_offset_s"]
+    modelled = modelled_errors(record, gain_scale)
+    figures = {"match_error_pct": measure.match_error_pct(modelled, errors, offset),
+               "static_offset_ps": offset * 1e12, "model_held_cycles": measure.held_cycles(modelled, HELD_LIMIT)}
+    if fit:
+        bandwidth, peaking = linear_figures(record, gain_scale)
+        scale, misfit = fitted_scale(record, offset)
+        fitted_bandwidth, fitted_peaking = linear_figures(record, scale)
+        figures.update({"model_bw_mhz": bandwidth / 1e6, "model_peaking_db": peaking,
+                        "fitted_bw_mhz": fitted_bandwidth / 1e6, "fitted_peaking_db": fitted_peaking,
+                        "fitted_bw_ratio": fitted_bandwidth / bandwidth, "fitted_gain_ratio": scale / gain_scale,
+                        "fitted_match_error_pct": misfit})
+    return figures, modelled
+
+
 def compared(corner, folder, errors, ring, slope, code, sides, band, vdiff):
     """The model from a run's own start, with the pump's charge slope and the filter as netlisted."""
-    parameters = loop_parameters(corner, ring, slope, code, sides)
-    modelled = events.lock_transient(parameters, band, code, DIVIDE, vdiff, lead=errors[0], cycles=errors.size)
+    record = comparison_record(corner, errors, ring, slope, code, sides, band, vdiff)
+    (folder / "comparison.json").write_text(json.dumps(record, indent=1))
     (folder / "phase_errors.json").write_text(json.dumps([error * 1e12 for error in errors]))
+    figures, modelled = compare(record)
     (folder / "model_phase_errors.json").write_text(json.dumps([error * 1e12 for error in modelled]))
-    return {"match_error_pct": measure.match_error_pct(modelled, errors),
-            "model_held_cycles": measure.held_cycles(modelled, HELD_LIMIT)}
+    return figures
 
 
 def settling_run(corner, folder):
@@ -364,13 +498,12 @@ def settling_run(corner, folder):
 
     slope = blocks.charge_slope(corner, code, vdiff, folder)
     sides = blocks.filter_values(corner, folder)
-    print_figures({"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_dc_ua": slope["dc_amps"] * 1e6,
-                   "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12})
+    print_figures(slope_figures(slope))
 
     print(f"loop: settling run, {REFERENCE_CYCLES} REF cycles from a {LEAD * 1e12:.0f} ps lead "
           f"({SETTLING_DECK.name}): bias, PFD, pump and filter on transistors, ring and divider "
           f"behavioural, fitted to the oscillator deck at band {band}; it gives held_cycles and "
-          "match_error_pct, and the model runs from its start")
+          "match_error_pct, and the model runs from its first error")
     values = {"code": code, "vdiff": vdiff, "centre": frequency - gain * control, "gain": gain, "lead": LEAD,
               "cycles": REFERENCE_CYCLES}
     began = time.monotonic()
@@ -486,8 +619,7 @@ def whole_loop(corner, folder, jobs=3):
 
     slope = blocks.charge_slope(corner, code, vdiff, folder)
     sides = blocks.filter_values(corner, folder)
-    print_figures({"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_dc_ua": slope["dc_amps"] * 1e6,
-                   "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12})
+    print_figures(slope_figures(slope))
 
     # the first 10 ns time the run and place REF 200 ps ahead of DIV's first edge
     divided_edge, seconds = first_divided_edge(corner, setup, folder)

@@ -261,25 +261,22 @@ def kvco(frequencies, controls):
     return float(np.sum(deviation * (frequencies - frequencies.mean())) / spread)
 
 
-def settled_mean(values):
-    """Mean of the last quarter of a trace."""
-    values = _samples("values", values, 4)
-    return float(np.mean(values[-(values.size // 4):]))
-
-
-def match_error_pct(model, transistors):
+def match_error_pct(model, transistors, offset=0.0):
     """Rms difference of two phase-error traces over the rms of the transistors' one, in percent.
 
-    Each trace is taken less its own settled mean, so a static offset that the model lacks
-    does not count as error. Both traces hold one sample a reference cycle from the same start.
+    Both traces hold one sample a reference cycle from the same start, and the model is started
+    from the transistors' first error, so that shared sample is left out. The transistors' trace
+    is taken less its static offset, measured on the transistors, and the model's is taken as it is.
     """
     model = _samples("model", model, 4)
     transistors = _samples("transistors", transistors, 4)
     if model.size != transistors.size:
         raise ValueError(f"the model has {model.size} samples and the transistors {transistors.size}")
-    model_response = model - settled_mean(model)
-    transistor_response = transistors - settled_mean(transistors)
-    scale = _rms(transistor_response)
+    offset = float(offset)
+    if not math.isfinite(offset):
+        raise ValueError(f"offset must be finite, got {offset}")
+    response = transistors[1:] - offset
+    scale = _rms(response)
     if scale == 0:
-        raise ValueError("the transistors' trace does not move from its settled mean")
-    return 100 * _rms(model_response - transistor_response) / scale
+        raise ValueError("the transistors' trace does not move from its static offset")
+    return 100 * _rms(model[1:] - response) / scale

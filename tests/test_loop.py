@@ -475,3 +475,92 @@ def test_reference_driver_delay():
         loop.reference_delay(waves, VDD, 1e-9 - 150e-12)
     with pytest.raises(ValueError):
         loop.reference_delay(dict(waves, ref=np.zeros_like(waves["ref"])), VDD, 1e-9)
+
+
+# comparison with the model
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def settling_case(corner="tt"):
+    """A settling run's phase errors and model loop from a run of the loop bench's deck (see made_by)."""
+    return loop.json.loads((CASES / f"loop_settling_{corner}.json").read_text())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_model_matches_the_settling_run(corner):
+    figures, _ = loop.compare(settling_case(corner))
+    assert figures["match_error_pct"] < 5
+    assert 0.95 < figures["fitted_gain_ratio"] < 1.05
+    assert 0.95 < figures["fitted_bw_ratio"] < 1.05
+
+
+# At ss a model gain 1.25 times the run's gives 19.5%, so the row does not catch it there.
+@pytest.mark.parametrize("corner, gain_scale", [
+    ("tt", 0.8), ("tt", 1.25), ("ss", 0.8),
+    pytest.param("ss", 1.25, marks=pytest.mark.xfail(strict=True, reason="listed miss: 19.5% at ss")),
+])
+def test_model_gain_a_quarter_off_fails_the_row(corner, gain_scale):
+    figures, _ = loop.compare(settling_case(corner), gain_scale, fit=False)
+    assert figures["match_error_pct"] > 20
+
+
+def test_match_grows_with_the_gain_error_either_way():
+    record = settling_case()
+    errors = [loop.compare(record, scale, fit=False)[0]["match_error_pct"] for scale in (0.7, 0.9, 1.0, 1.1, 1.4)]
+    assert errors[0] > errors[1] > errors[2] < errors[3] < errors[4]
+
+
+def model_as_run(gain_scale, offset=1.5e-12):
+    """The case's model at a gain scale standing in for the transistors, with a static offset added."""
+    record = dict(settling_case(), static_offset_s=offset)
+    record["errors_s"] = list(loop.modelled_errors(record, gain_scale) + offset)
+    return record
+
+
+def test_model_against_its_own_trace_matches_exactly():
+    figures, _ = loop.compare(model_as_run(1.0))
+    assert figures["match_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["fitted_gain_ratio"] == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("run_scale, model_scale", [(1.0, 0.8), (1.0, 1.25), (1.25, 1.0), (0.8, 1.0)])
+def test_fit_finds_the_run_gain_against_the_model(run_scale, model_scale):
+    record = model_as_run(run_scale)
+    figures, _ = loop.compare(record, model_scale)
+    assert figures["fitted_gain_ratio"] == pytest.approx(run_scale / model_scale, rel=2e-3)
+    fitted, _ = loop.linear_figures(record, run_scale)
+    modelled, _ = loop.linear_figures(record, model_scale)
+    assert figures["fitted_bw_ratio"] == pytest.approx(fitted / modelled, rel=3e-3)
+    assert figures["fitted_bw_mhz"] == pytest.approx(fitted / 1e6, rel=3e-3)
+    assert (figures["fitted_bw_ratio"] > 1) == (run_scale > model_scale)
+
+
+def test_offset_not_in_the_model_counts_against_it():
+    record = dict(model_as_run(1.0), static_offset_s=0.0)
+    assert loop.compare(record, fit=False)[0]["match_error_pct"] > 2
+
+
+def test_fit_beyond_its_range_fails():
+    with pytest.raises(ValueError, match="at an end"):
+        loop.compare(model_as_run(6.0))
+
+
+@pytest.mark.parametrize("change", [
+    {"static_offset_s": None},
+    {"static_offset_s": float("nan")},
+    {"code": "11"},
+    {"errors_s": [1e-12, 2e-12]},
+    {"errors_s": [200e-12, float("nan")] + [0.0] * 78},
+])
+def test_garbled_record_fails(change):
+    record = dict(settling_case(), **change)
+    with pytest.raises(ValueError):
+        loop.compare(record)
+
+
+def test_record_without_its_offset_fails():
+    record = settling_case()
+    del record["static_offset_s"]
+    with pytest.raises(ValueError, match="static_offset_s"):
+        loop.compare(record)

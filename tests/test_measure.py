@@ -285,37 +285,60 @@ def test_power_rejects(time, current, start, stop):
 
 # model match
 
-def test_match_of_offset_trace_is_zero():
-    cycles = np.arange(90)
-    transistors = 200e-12 * np.exp(-cycles / 12)
-    assert measure.match_error_pct(transistors + 5.6e-12, transistors) == pytest.approx(0, abs=1e-9)
+def decay(time_constant, lead=200e-12, cycles=200):
+    return lead * np.exp(-np.arange(cycles) / time_constant)
+
+
+def test_match_against_the_measured_offset_is_zero():
+    transistors = decay(12)
+    assert measure.match_error_pct(transistors, transistors + 5.6e-12, 5.6e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_offset_not_taken_counts_as_error():
+    transistors = decay(12)
+    assert measure.match_error_pct(transistors, transistors + 5.6e-12) > 10
+
+
+def test_the_model_is_not_shifted_to_the_transistors():
+    # An offset in the model is error, since only the transistors' trace is taken less its offset.
+    transistors = decay(12)
+    assert measure.match_error_pct(transistors + 5.6e-12, transistors) > 10
 
 
 def test_match_of_doubled_loop_gain_fails():
-    cycles = np.arange(90)
-    transistors = 200e-12 * np.exp(-cycles / 12)
-    model = 200e-12 * np.exp(-cycles / 6)
+    transistors, model = decay(12), decay(6)
     assert measure.match_error_pct(model, transistors) > 30
     assert measure.match_error_pct(transistors, model) > 30
 
 
 def test_match_known_ratio_in_both_orders():
-    transistors = np.array([4, 2, 1, 0, 0, 0, 0, 0]) * 1e-12
-    model = 2 * transistors + 7e-12
+    # The first sample is the shared start and is left out.
+    transistors = np.array([9, 4, 2, 1, 0, 0, 0, 0]) * 1e-12
+    model = 2 * transistors - 5e-12 * (np.arange(8) == 0)
     assert measure.match_error_pct(model, transistors) == pytest.approx(100, rel=1e-12)
     assert measure.match_error_pct(transistors, model) == pytest.approx(50, rel=1e-12)
 
 
-def test_settled_mean_uses_last_quarter():
-    assert measure.settled_mean([9, 9, 9, 9, 9, 9, 1, 3]) == pytest.approx(2)
+def test_match_of_the_wrong_sign_is_200_percent():
+    transistors = decay(12)
+    assert measure.match_error_pct(-transistors, transistors) == pytest.approx(200, rel=1e-12)
 
 
-@pytest.mark.parametrize("model, transistors", [
-    ([1, 2, 3, 4, 5], [1, 2, 3, 4]),
-    ([1, 2, 3], [1, 2, 3]),
-    ([1, 2, np.nan, 4], [1, 2, 3, 4]),
-    ([1, 2, 3, 4], [2, 2, 2, 2]),
+def test_match_leaves_out_the_first_sample():
+    transistors = decay(12)
+    model = transistors.copy()
+    model[0] = -1e-9
+    assert measure.match_error_pct(model, transistors) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistors, offset", [
+    ([1, 2, 3, 4, 5], [1, 2, 3, 4], 0),
+    ([1, 2, 3], [1, 2, 3], 0),
+    ([1, 2, np.nan, 4], [1, 2, 3, 4], 0),
+    ([1, 2, 3, 4], [5, 2, 2, 2], 2),
+    ([1, 2, 3, 4], [1, 2, 3, 4], np.nan),
+    ([1, 2, 3, 4], [1, 2, "x", 4], 0),
 ])
-def test_match_rejects(model, transistors):
+def test_match_rejects(model, transistors, offset):
     with pytest.raises(ValueError):
-        measure.match_error_pct(model, transistors)
+        measure.match_error_pct(model, transistors, offset)
