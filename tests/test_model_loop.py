@@ -110,3 +110,56 @@ def test_step_bandwidth_rejects_bad_records():
         step_bandwidth_hz(np.full(50, np.nan), 1e-12, 4e-9)
     with pytest.raises(ValueError):
         step_bandwidth_hz(1e-12 * 0.8 ** np.arange(100), 0, 4e-9)
+
+
+# the model bench's pump slopes
+
+def fake_model_bench(monkeypatch, chord, lock):
+    """bench/model.py's model_bench with its block runs replaced; what relock and the jitter were given.
+
+    A lock slope of None leaves it out of the pump's results.
+    """
+    from bench import model as bench_model
+
+    given = {}
+    monkeypatch.setattr(bench_model.calibration, "load_trim", lambda: 16 * 262)
+    monkeypatch.setattr(bench_model.blocks, "filter_values", lambda corner, folder: {"p": (4.2e3, 32e-12, 0.4e-12)})
+    monkeypatch.setattr(bench_model.blocks, "ladder", lambda corner, folder: {"volts": {0: 0.0, 1: 0.1, 2: -0.1},
+                                                                             "ohms": 1e3})
+    monkeypatch.setattr(bench_model, "calibrated", lambda corner, divide, steps, trim, folder: {
+        "divide": divide, "band": 20, "count": 256, "difference": 262, "code": 16, "centre_hz": divide * 250e6,
+        "gain_hz_per_v": 2.0e9})
+    slope = {"slope_amps": chord, "dc_amps": 75e-6, "overlap_s": 20e-12}
+    if lock is not None:
+        slope["lock_slope_amps"] = lock
+    monkeypatch.setattr(bench_model.blocks, "charge_slope", lambda corner, code, vdiff, folder: slope)
+
+    def relock(parameters, band, code, divide):
+        given.setdefault("relock", []).append(parameters.pump_amps_per_code)
+        return 0.4e-6
+
+    def jitter(corner, setting, per_code, *arguments):
+        given["jitter"] = per_code
+        return {"jitter_ps": 1.0}
+
+    monkeypatch.setattr(bench_model.events, "relock_time", relock)
+    monkeypatch.setattr(bench_model, "jitter_budget", jitter)
+    return bench_model.model_bench("tt", "unused"), given
+
+
+@pytest.mark.parametrize("chord, lock", [(60e-6, 75e-6), (75e-6, 60e-6)])
+def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_relock(monkeypatch, chord, lock):
+    figures, given = fake_model_bench(monkeypatch, chord, lock)
+    assert figures["icp_slope_ua"] == pytest.approx(chord * 1e6)
+    assert figures["icp_slope_lock_ua"] == pytest.approx(lock * 1e6)
+    assert figures["icp_slope_lock_ratio"] == pytest.approx(lock / chord)
+    loop = Loop(lock, 4.2e3, 32e-12, 0.4e-12, 2.0e9, 25)
+    assert figures["bw_mhz_n25"] == pytest.approx(bandwidth_hz(loop) / 1e6, rel=1e-9)
+    assert figures["peaking_db_n25"] == pytest.approx(peaking_db(loop), rel=1e-9)
+    assert given["jitter"] == pytest.approx(lock / 16)
+    assert given["relock"] == pytest.approx([chord / 16] * 3)
+
+
+def test_model_bench_without_a_lock_slope_fails(monkeypatch):
+    with pytest.raises(KeyError):
+        fake_model_bench(monkeypatch, 60e-6, None)
