@@ -51,9 +51,9 @@ The rows drift_margin, floor_noise and floor_settle are the project's own, and t
 
 ### How the model is compared with the transistors
 
-model_match compares the model with the loop bench's settling run, the first of the specification's two runs (bias, PFD, pump and filter on transistors, the ring and divider fitted to the oscillator deck). The run's phase error e(k) at each of its 80 REF edges is taken after a 200 ps lead, and the event-driven model runs the same loop at the same band, code and control, with the pump's chord slope and the filter as netlisted. The model is started so that its first error equals the run's first error less the static offset, and that shared first sample is left out. The row's figure is then
+model_match compares the model with the loop bench's settling run, the first of the specification's two runs (bias, PFD, pump and filter on transistors, the ring and divider fitted to the oscillator deck). The run starts with DIV 200 ps behind REF and lasts 80 cycles, and its phase error e(k) is taken at each of its 81 REF edges, and the event-driven model runs the same loop at the same band, code and control, with the pump's chord slope and the filter as netlisted. The model is started so that its first error equals the run's first error less the static offset, and that shared first sample is left out. The row's figure is then
 
-match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 79,
+match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 80,
 
 where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. It is 0.008 ps at tt and −0.548 ps at ss. Runs of the same deck over 200 cycles agree with it, since the run less the model averages −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
 
