@@ -3,7 +3,6 @@
 from lock, and the comparison with the model. --whole runs the whole loop on transistors as it settles."""
 
 import argparse
-import dataclasses
 import json
 import math
 import os
