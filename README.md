@@ -49,21 +49,21 @@ Every figure is from CI's sign-off run on a clean clone of revision fd4c0de (sch
 
 The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
 
+The datasheet (`doc/datasheet.md`) describes Dahtex as a user of the IP sees it: its pins and registers, the bring-up sequence, these results with the margins when the wire loads double and at the crossings of the corners, the plots, and what was not run. Rows not met, parts not built and the logic bench's listed misses are given with their reasons in `signoff/pending`, which CI prints.
+
 ### How the model is compared with the transistors
 
-model_match compares the model with the loop bench's settling run, the first of the specification's two runs (bias, PFD, pump and filter on transistors, the ring and divider fitted to the oscillator deck). The run starts with DIV 200 ps behind REF and lasts 80 cycles, and its phase error e(k) is taken at each of its 81 REF edges, and the event-driven model runs the same loop at the same band, code and control, with the pump's chord slope and the filter as netlisted. The model is started so that its first error equals the run's first error less the static offset, and that shared first sample is left out. The row's figure is then
+model_match compares the model with the loop bench's settling run, the first of the specification's two runs (bias, PFD, pump and filter on transistors, the ring and divider fitted to the oscillator deck). The run starts with DIV 200 ps behind REF and lasts 80 cycles, and its phase error e(k) is taken at each of its 81 REF edges. The event-driven model runs the same loop at the same band, code and control, with the pump's chord slope and the filter as netlisted. The model is started so that its first error equals the run's first error less the static offset, and that shared first sample is left out. The row's figure is then
 
 match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 80,
 
-where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. It is 0.008 ps at tt and −0.548 ps at ss. Runs of the same deck over 200 cycles agree with it, since the run less the model averages −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
+where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. It is 0.008 ps at tt, −0.548 ps at ss and −0.268 ps at ff. Runs of the same deck over 200 cycles agree with it, since the run less the model averages −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
 
-The figure is an rms of the whole response, and it grows roughly as 0.8 times a loop-gain error. On the tt and ss traces in `tests/cases/` (schematic, settling runs as above), the model with its pump gain at 0.8 times gives 21.9 and 22.2 %, and at 1.25 times 20.1 and 19.5 %, against 1.4 and 1.2 % at its own gain. So the row fails a gain error of a quarter at tt, and only just, and misses the 1.25 case at ss. The tests keep that case as a listed miss.
+The figure is an rms of the whole response, and it grows roughly as 0.8 times a loop-gain error. On the loop bench's tt and ss records in `tests/cases/` (schematic, its settling runs on 28e9f42), the model with its pump gain at 0.8 times gives 21.9 and 22.2 %, and at 1.25 times 20.1 and 19.5 %, against 1.4 and 1.2 % at its own gain. The loop bench's ff run (7afe046, not kept as a case) gives 23.6 and 20.1 %. So the row fails a gain error of a quarter at tt and ff, only just in the 1.25 case, and misses that case at ss. The tests keep it as a listed miss.
 
-The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). On the traces above the ratio of gains is 0.997 at tt and 1.004 at ss.
+The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). On the loop bench's runs the ratio of gains is 0.997 at tt, 1.004 at ss and 1.005 at ff.
 
 The pump is steeper within a few ps of lock than its chord. At tt and code 12, its charge slope is 82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps (schematic, `cp_slope.sp` at 1 ps steps). The model bench prints the chord as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua, and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
-
-The datasheet (`doc/datasheet.md`) describes Dahtex as a user of the IP sees it: its pins and registers, the bring-up sequence, these results with the margins when the wire loads double and at the crossings of the corners, the plots, and what was not run. Rows not met, parts not built and the logic bench's listed misses are given with their reasons in `signoff/pending`, which CI prints.
 
 ## Running it
 
