@@ -114,7 +114,7 @@ def test_step_bandwidth_rejects_bad_records():
 
 # the model bench's pump slopes
 
-def fake_model_bench(monkeypatch, chord, lock):
+def fake_model_bench(monkeypatch, chord, lock, folder):
     """bench/model.py's model_bench with its block runs replaced; what relock and the jitter were given.
 
     A lock slope of None leaves it out of the pump's results.
@@ -140,16 +140,17 @@ def fake_model_bench(monkeypatch, chord, lock):
 
     def jitter(corner, setting, per_code, *arguments):
         given["jitter"] = per_code
-        return {"jitter_ps": 1.0}
+        return {"jitter_ps": 1.0, "ring_fom_rail_db": 165.0, "v2i_relative_1mhz_per_hz": 1e-16}, {"divide": setting["divide"]}
 
     monkeypatch.setattr(bench_model.events, "relock_time", relock)
+    monkeypatch.setattr(bench_model.blocks, "edge_jitter", lambda corner, folder: {"pfd_s": 1e-15, "divider_s": 1e-15})
     monkeypatch.setattr(bench_model, "jitter_budget", jitter)
-    return bench_model.model_bench("tt", "unused"), given
+    return bench_model.model_bench("tt", folder), given
 
 
 @pytest.mark.parametrize("chord, lock", [(60e-6, 75e-6), (75e-6, 60e-6)])
-def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_relock(monkeypatch, chord, lock):
-    figures, given = fake_model_bench(monkeypatch, chord, lock)
+def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_relock(monkeypatch, tmp_path, chord, lock):
+    figures, given = fake_model_bench(monkeypatch, chord, lock, tmp_path)
     assert figures["icp_slope_ua"] == pytest.approx(chord * 1e6)
     assert figures["icp_slope_lock_ua"] == pytest.approx(lock * 1e6)
     assert figures["icp_slope_lock_ratio"] == pytest.approx(lock / chord)
@@ -160,6 +161,6 @@ def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_re
     assert given["relock"] == pytest.approx([chord / 16] * 3)
 
 
-def test_model_bench_without_a_lock_slope_fails(monkeypatch):
+def test_model_bench_without_a_lock_slope_fails(monkeypatch, tmp_path):
     with pytest.raises(KeyError):
-        fake_model_bench(monkeypatch, 60e-6, None)
+        fake_model_bench(monkeypatch, 60e-6, None, tmp_path)
