@@ -53,8 +53,10 @@ Cw_outn outn 0 {cwire}
 .param cdiv_pins=0.938f cdiv_wire=1.344f
 .param cdiv_logic={cdiv_pins+cdiv_wire*cwire/0.15e-15}
 Cw_div div 0 {cwire}
+Cw_divmid divmid 0 {cwire}
 Cdiv_logic div 0 {cdiv_logic}
 Cw_ref ref 0 {cwire}
+Cw_refmid refmid 0 {cwire}
 Cref_match ref 0 {cdiv_logic}
 
 .ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2+vdiff/2} v(filtern)={vdd/2-vdiff/2} v(xlpf.zeron)={vdd/2-vdiff/2}
