@@ -63,13 +63,43 @@ def test_missing_icarus_fails(tmp_path):
     assert "iverilog is not on PATH" in result.stderr
 
 
-def test_parse_reads_bits_and_needs_the_end_line():
+def test_outputs_reset_only_by_ref_are_unknown_with_ref_still(tmp_path):
+    result = run_script(tmp_path, "reset_ref_clocked.sv")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["unknown_outputs = 4"]
+    assert "unknown output PSEL_DIV[0]: ref-still-low during reset, ref-still-high during reset" in result.stdout
+    assert "ref-running during reset" not in result.stdout
+    assert "ref-running: 0 REF edges" not in result.stdout
+    assert "ref-still-low: 0 REF edges" in result.stdout
+
+
+def test_a_line_on_stderr_fails(tmp_path):
+    result = run_script(tmp_path, "reset_stderr.sv")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+    assert "a stand-in's message" in result.stderr
+
+
+def test_parse_reads_bits_edges_and_needs_the_end_line():
     text = "unknown BAND[3] in ref-running, after release\nunknown BAND[3] in ref-running, at the end\n" \
-           "done ref-running, 12 checks\n"
-    assert reset.parse(text, "ref-running") == {("BAND", 3): ["after release", "at the end"]}
+           "ref edges ref-running, 291\ndone ref-running, 12 checks\n"
+    assert reset.parse(text, "ref-running") == ({("BAND", 3): ["after release", "at the end"]}, 291)
+    assert reset.parse("ref edges ref-still-low, 0\ndone ref-still-low, 12 checks\n", "ref-still-low") == ({}, 0)
     with pytest.raises(reset.ResetTestError):
         reset.parse("unknown BAND[3] in ref-running, after release\n", "ref-running")
     with pytest.raises(reset.ResetTestError):
-        reset.parse("done ref-still-low, 12 checks\n", "ref-running")
+        reset.parse("ref edges ref-running, 12\ndone ref-still-low, 12 checks\n", "ref-running")
     with pytest.raises(reset.ResetTestError):
-        reset.parse("done ref-running, 0 checks\n", "ref-running")
+        reset.parse("ref edges ref-running, 12\ndone ref-running, 0 checks\n", "ref-running")
+    with pytest.raises(reset.ResetTestError):
+        reset.parse("done ref-running, 12 checks\n", "ref-running")
+    with pytest.raises(reset.ResetTestError):
+        reset.parse("ref edges ref-still-low, 0\ndone ref-running, 12 checks\n", "ref-running")
+
+
+def test_ref_edges_must_match_the_scenario(tmp_path, monkeypatch):
+    # REF still where it should run, and running where it should be still
+    for scenarios in ({"ref-still-low": (1, True)}, {"ref-running": (0, False)}):
+        monkeypatch.setattr(reset, "SCENARIOS", scenarios)
+        with pytest.raises(reset.ResetTestError, match="REF made"):
+            reset.unknown_outputs([CASES / "reset_tied.sv"], tmp_path, report=lambda line: None)

@@ -3,7 +3,7 @@
 
 module tb_reset;
 
-    logic        PCLK = 1'b0, PRESETn = 1'b0;
+    logic        PCLK = 1'b0, PRESETn = 1'b1;
     logic        PSEL = 1'b0, PENABLE = 1'b0, PWRITE = 1'b0;
     logic [11:0] PADDR = '0;
     logic [31:0] PWDATA = '0;
@@ -17,13 +17,21 @@ module tb_reset;
 
     dahtex_ctrl dut (.*);
 
+    // Icarus cannot take a case over a string, so the scenario is chosen by number.
+    int    scenario_number;
     string scenario;
     bit    ref_running;
+    bit    counting = 1'b0;
     int    checks = 0;
+    int    ref_edges = 0;
 
     // 100 MHz PCLK always, 250 MHz REF when the scenario runs it, DIV still
     always #5 PCLK = ~PCLK;
     always #2 if (ref_running) REF = ~REF;
+
+    // REF's edges from the fall of PRESETn on
+    always @(posedge REF or negedge REF)
+        if (counting) ref_edges++;
 
     task automatic check_bits(input string name, input logic [31:0] value, input int width,
                               input string moment);
@@ -64,22 +72,34 @@ module tb_reset;
     endtask
 
     initial begin
-        if (!$value$plusargs("scenario=%s", scenario)) begin
+        if (!$value$plusargs("scenario=%d", scenario_number)) begin
             $display("error: no +scenario given");
             $finish;
         end
-        case (scenario)
-            "ref-running":   begin ref_running = 1'b1; REF = 1'b0; end
-            "ref-still-low":  begin ref_running = 1'b0; REF = 1'b0; end
-            "ref-still-high": begin ref_running = 1'b0; REF = 1'b1; end
-            default: begin
-                $display("error: unknown scenario %s", scenario);
-                $finish;
-            end
-        endcase
+        if (scenario_number == 0) begin
+            scenario = "ref-running";
+            ref_running = 1'b1;
+            REF = 1'b0;
+        end else if (scenario_number == 1) begin
+            scenario = "ref-still-low";
+            ref_running = 1'b0;
+            REF = 1'b0;
+        end else if (scenario_number == 2) begin
+            scenario = "ref-still-high";
+            ref_running = 1'b0;
+            REF = 1'b1;
+        end else begin
+            $display("error: unknown scenario %0d", scenario_number);
+            $finish;
+        end
+
+        // A reset that starts low never fires an asynchronous reset in simulation, so PRESETn
+        // falls from high.
+        #3 PRESETn = 1'b0;
+        counting = 1'b1;
 
         // during reset
-        #43 check_outputs("during reset");
+        #40 check_outputs("during reset");
 
         // after release, idle and then reading every register
         @(negedge PCLK) PRESETn = 1'b1;
@@ -94,6 +114,7 @@ module tb_reset;
         read_and_check(12'h7f0, "reading an unmapped address");
         #100 check_outputs("at the end");
 
+        $display("ref edges %s, %0d", scenario, ref_edges);
         $display("done %s, %0d checks", scenario, checks);
         $finish;
     end
