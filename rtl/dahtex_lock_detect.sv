@@ -2,9 +2,8 @@
 // Lock is declared after four 256-cycle windows that each count within 1 of 256, while the
 // running sum of their differences (DIV's phase against REF, in whole cycles) stays exactly
 // where the four began. Any steady frequency error above 1/1024 slips a whole cycle within
-// the four, so it is never declared locked. Once locked, a window off by 2 or more, or the
-// phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked
-// every cycle, so a small frequency error is caught without waiting for a window to end.
+// the four, so it is never declared locked. Once locked, any move of that phase is a loss of
+// lock, checked every REF cycle, so one missing or extra REF edge is caught at once.
 module dahtex_lock_detect (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,7 +19,7 @@ module dahtex_lock_detect (
     logic [15:0] lock_anchor, lock_drift;
     logic [7:0]  window_cycle;
     logic [2:0]  good_windows;
-    logic        window_end, window_near, window_off, streak_steady, phase_moved;
+    logic        window_end, window_near, streak_steady, phase_moved;
 
     // DIV's phase against REF, modulo 2^16
     always_ff @(posedge clk or negedge rst_n)
@@ -39,10 +38,10 @@ module dahtex_lock_detect (
         return value == 16'd0 || value == 16'd1 || value == 16'hffff;
     endfunction
 
+    // The count is read 2 ns from every DIV edge, so in lock its phase cannot move without a slip.
     assign window_near   = within_one(window_difference);
-    assign window_off    = !window_near;
     assign streak_steady = streak_drift == 16'd0;
-    assign phase_moved   = !within_one(lock_drift);
+    assign phase_moved   = lock_drift != 16'd0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -68,7 +67,7 @@ module dahtex_lock_detect (
 
             if (locked) begin
                 // watch
-                if (phase_moved || (window_end && window_off)) begin
+                if (phase_moved) begin
                     locked        <= 1'b0;
                     lost          <= 1'b1;
                     good_windows  <= '0;
