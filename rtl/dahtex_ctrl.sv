@@ -40,7 +40,7 @@ module dahtex_ctrl (
     `include "dahtex_trim.svh"
 
     localparam int CONFIG_WIDTH = 43;
-    localparam int STATUS_WIDTH = 46;
+    localparam int STATUS_WIDTH = 52;
 
     // resets
     logic pclk_rst_n, ref_rst_n, div_rst_n;
@@ -66,9 +66,9 @@ module dahtex_ctrl (
         .enable(reg_enable), .start_toggle(reg_start_toggle), .manual(reg_manual),
         .manual_band(reg_manual_band), .manual_icp(reg_manual_icp),
         .psel_div(reg_psel), .swallow(reg_swallow), .settle_cycles(reg_settle), .trim(reg_trim),
-        .status_state(pclk_status[45:43]), .status_band(pclk_status[42:37]),
-        .status_icp(pclk_status[36:32]), .status_cal_done(pclk_status[31]),
-        .status_cal_fail(pclk_status[30]), .status_loss_count(pclk_status[29:26]),
+        .status_state(pclk_status[51:49]), .status_band(pclk_status[48:43]),
+        .status_icp(pclk_status[42:38]), .status_done_count(pclk_status[37:34]),
+        .status_fail_count(pclk_status[33:30]), .status_loss_count(pclk_status[29:26]),
         .status_measured(pclk_status[25:10]), .status_search_count(pclk_status[9:0]),
         .ref_missing(pclk_ref_missing), .ref_lost_toggle(pclk_ref_lost_toggle), .irq(IRQ)
     );
@@ -149,7 +149,7 @@ module dahtex_ctrl (
     logic        lock_run, lock_locked, lock_lost;
     logic        seq_hold, seq_locked;
     logic [2:0]  seq_state;
-    logic        seq_cal_done, seq_cal_fail;
+    logic [3:0]  seq_done_count, seq_fail_count;
     logic [3:0]  seq_loss_count;
     logic [15:0] seq_measured;
     logic [9:0]  seq_search_count;
@@ -163,7 +163,7 @@ module dahtex_ctrl (
         .div_count(div_count), .lock_run(lock_run), .locked(lock_locked), .lost(lock_lost),
         .enable_out(EN), .settle_out(SETTLE), .hold(seq_hold), .step(STEP), .band(BAND),
         .icp(ICP), .locked_out(seq_locked),
-        .state(seq_state), .cal_done(seq_cal_done), .cal_fail(seq_cal_fail),
+        .state(seq_state), .done_count(seq_done_count), .fail_count(seq_fail_count),
         .loss_count(seq_loss_count), .measured(seq_measured), .search_count(seq_search_count)
     );
 
@@ -186,10 +186,10 @@ module dahtex_ctrl (
     // status into the APB domain
     dahtex_bundle #(
         .WIDTH(STATUS_WIDTH),
-        .RESET_VALUE({3'd0, 6'd32, 5'd16, 1'b0, 1'b0, 4'd0, 16'd0, 10'd0})
+        .RESET_VALUE({3'd0, 6'd32, 5'd16, 4'd0, 4'd0, 4'd0, 16'd0, 10'd0})
     ) status_crossing (
         .src_clk(REF), .src_rst_n(ref_rst_n),
-        .src_data({seq_state, BAND, ICP, seq_cal_done, seq_cal_fail, seq_loss_count,
+        .src_data({seq_state, BAND, ICP, seq_done_count, seq_fail_count, seq_loss_count,
                    seq_measured, seq_search_count}),
         .dst_clk(PCLK), .dst_rst_n(pclk_rst_n), .dst_data(pclk_status)
     );

@@ -1,7 +1,7 @@
 // APB register block on PCLK.
 // It holds control, the divider setting, the settle time, the pump-code trim and the interrupt
-// enables, and shows the status that arrives from the REF domain. Loss of lock and reference
-// loss are sticky until written with 1.
+// enables, and shows the status that arrives from the REF domain. Loss of lock, reference
+// loss and the end of each calibration (CAL_DONE, CAL_FAIL) are sticky until written with 1.
 module dahtex_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -34,8 +34,8 @@ module dahtex_regs (
     input  logic [2:0]  status_state,
     input  logic [5:0]  status_band,
     input  logic [4:0]  status_icp,
-    input  logic        status_cal_done,
-    input  logic        status_cal_fail,
+    input  logic [3:0]  status_done_count,
+    input  logic [3:0]  status_fail_count,
     input  logic [3:0]  status_loss_count,
     input  logic [15:0] status_measured,
     input  logic [9:0]  status_search_count,
@@ -57,11 +57,12 @@ module dahtex_regs (
 
     logic [9:0]  word;
     logic        mapped, write;
-    logic        locked, loss_of_lock, ref_lost;
+    logic        locked, loss_of_lock, ref_lost, cal_done, cal_fail;
     logic [3:0]  irq_enable;
     logic [3:0]  loss_count_seen;
     logic        ref_lost_seen;
-    logic        new_loss, new_ref_lost;
+    logic [3:0]  done_seen, fail_seen;
+    logic        new_loss, new_ref_lost, clear_status;
 
     assign word    = paddr[11:2];
     assign mapped  = paddr[1:0] == 2'b00 && word <= TRIM;
@@ -74,7 +75,8 @@ module dahtex_regs (
     assign new_loss     = status_loss_count != loss_count_seen
                           || (new_ref_lost && status_state == LOCKED);
     assign new_ref_lost = ref_lost_toggle != ref_lost_seen;
-    assign irq          = |(irq_enable & {status_cal_fail, status_cal_done, ref_lost, loss_of_lock});
+    assign clear_status = write && word == STATUS;
+    assign irq          = |(irq_enable & {cal_fail, cal_done, ref_lost, loss_of_lock});
 
     // control, divider, settle time, interrupt enables, trim
     always_ff @(posedge clk or negedge rst_n)
@@ -116,19 +118,33 @@ module dahtex_regs (
         if (!rst_n) begin
             loss_of_lock    <= 1'b0;
             ref_lost        <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_fail        <= 1'b0;
             loss_count_seen <= '0;
             ref_lost_seen   <= 1'b0;
+            done_seen       <= '0;
+            fail_seen       <= '0;
         end else begin
             loss_count_seen <= status_loss_count;
             ref_lost_seen   <= ref_lost_toggle;
+            done_seen       <= status_done_count;
+            fail_seen       <= status_fail_count;
             if (new_loss)
                 loss_of_lock <= 1'b1;
-            else if (write && word == STATUS && pwdata[1])
+            else if (clear_status && pwdata[1])
                 loss_of_lock <= 1'b0;
             if (new_ref_lost)
                 ref_lost <= 1'b1;
-            else if (write && word == STATUS && pwdata[2])
+            else if (clear_status && pwdata[2])
                 ref_lost <= 1'b0;
+            if (status_done_count != done_seen)
+                cal_done <= 1'b1;
+            else if (clear_status && pwdata[3])
+                cal_done <= 1'b0;
+            if (status_fail_count != fail_seen)
+                cal_fail <= 1'b1;
+            else if (clear_status && pwdata[4])
+                cal_fail <= 1'b0;
         end
 
     // read
@@ -152,8 +168,8 @@ module dahtex_regs (
                     prdata[0]     = locked;
                     prdata[1]     = loss_of_lock;
                     prdata[2]     = ref_lost;
-                    prdata[3]     = status_cal_done;
-                    prdata[4]     = status_cal_fail;
+                    prdata[3]     = cal_done;
+                    prdata[4]     = cal_fail;
                     prdata[10:8]  = status_state;
                     prdata[21:16] = status_band;
                     prdata[28:24] = status_icp;

@@ -41,8 +41,8 @@ module dahtex_sequencer #(
     // status
     output logic        locked_out,
     output logic [2:0]  state,
-    output logic        cal_done,
-    output logic        cal_fail,
+    output logic [3:0]  done_count,
+    output logic [3:0]  fail_count,
     output logic [3:0]  loss_count,
     output logic [15:0] measured,
     output logic [9:0]  search_count
@@ -87,6 +87,7 @@ module dahtex_sequencer #(
     logic         loss_armed;
     logic         start_pending, biased;
     logic [4:0]   divide_used;
+    logic         manual_used;
 
     // search and count registers
     logic [5:0]  bit_mask, result, kept, last_candidate, best;
@@ -114,16 +115,18 @@ module dahtex_sequencer #(
     assign state = current;
 
     // reasons to calibrate again
-    logic divide_changed, calibrating, acquire_timeout, loss, second_loss, begin_calibration;
+    logic divide_changed, manual_changed, calibrating, acquire_timeout, loss, second_loss;
+    logic begin_calibration;
 
     assign divide_changed = !manual && divide != divide_used
                             && current != OFF && current != BIAS;
+    assign manual_changed = manual != manual_used && current != OFF && current != BIAS;
     assign calibrating = current == SEARCH || current == KVCO;
     assign acquire_timeout = current == ACQUIRE && !ref_lost && !(locked && lock_run)
                              && acquire_timer == 13'(ACQUIRE_CYCLES - 1);
     assign loss = current == LOCKED && (lost || ref_lost);
     assign second_loss = loss && loss_armed;
-    assign begin_calibration = divide_changed || (ref_lost && calibrating)
+    assign begin_calibration = divide_changed || manual_changed || (ref_lost && calibrating)
                                || (start && current != OFF && current != BIAS)
                                || (current == BIAS && biased && start_pending)
                                || acquire_timeout || second_loss;
@@ -140,6 +143,7 @@ module dahtex_sequencer #(
             start_pending   <= 1'b0;
             biased          <= 1'b0;
             divide_used     <= '0;
+            manual_used     <= 1'b0;
             bit_mask        <= '0;
             result          <= '0;
             last_candidate  <= '0;
@@ -159,8 +163,8 @@ module dahtex_sequencer #(
             step            <= 2'd0;
             band            <= 6'd32;
             icp             <= 5'd16;
-            cal_done        <= 1'b0;
-            cal_fail        <= 1'b0;
+            done_count      <= '0;
+            fail_count      <= '0;
             loss_count      <= '0;
             search_count    <= '0;
         end else begin
@@ -200,13 +204,13 @@ module dahtex_sequencer #(
                 // manual codes, no calibration
                 current       <= ACQUIRE;
                 start_pending <= 1'b0;
+                divide_used   <= divide;
+                manual_used   <= 1'b1;
                 acquire_timer <= '0;
                 lock_run      <= 1'b0;
                 locked_out    <= 1'b0;
                 hold          <= 1'b0;
                 step          <= 2'd0;
-                cal_done      <= 1'b0;
-                cal_fail      <= 1'b0;
             end else if (begin_calibration) begin
                 // search from the middle band with the loop held
                 current       <= SEARCH;
@@ -214,6 +218,7 @@ module dahtex_sequencer #(
                 start_pending <= 1'b0;
                 loss_armed    <= 1'b0;
                 divide_used   <= divide;
+                manual_used   <= 1'b0;
                 lock_run      <= 1'b0;
                 locked_out    <= 1'b0;
                 hold          <= 1'b1;
@@ -222,8 +227,6 @@ module dahtex_sequencer #(
                 result        <= '0;
                 band          <= 6'd32;
                 timer         <= '0;
-                cal_done      <= 1'b0;
-                cal_fail      <= 1'b0;
             end else begin
                 case (current)
                     BIAS:
@@ -276,8 +279,8 @@ module dahtex_sequencer #(
                                 search_count <= best_count > 16'd1023 ? 10'd1023 : best_count[9:0];
                                 timer        <= '0;
                                 if (best_distance > SEARCH_REACH) begin
-                                    current  <= FAILED;
-                                    cal_fail <= 1'b1;
+                                    current     <= FAILED;
+                                    fail_count  <= fail_count + 4'd1;
                                 end else begin
                                     current   <= KVCO;
                                     kvco_step <= SETTLE_UP;
@@ -326,8 +329,8 @@ module dahtex_sequencer #(
                                         icp_next  <= scale_code;
                                         kvco_step <= SETTLE_ZERO;
                                     end else begin
-                                        current  <= FAILED;
-                                        cal_fail <= 1'b1;
+                                        current     <= FAILED;
+                                        fail_count  <= fail_count + 4'd1;
                                     end
                                 end
 
@@ -336,7 +339,7 @@ module dahtex_sequencer #(
                                 if (timer >= {1'b0, settle_cycles}) begin
                                     current       <= ACQUIRE;
                                     icp           <= icp_next;
-                                    cal_done      <= 1'b1;
+                                    done_count    <= done_count + 4'd1;
                                     hold          <= 1'b0;
                                     acquire_timer <= '0;
                                     lock_run      <= 1'b0;
