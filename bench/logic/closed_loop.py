@@ -127,6 +127,9 @@ class Loop:
         self.ref_running = True
         self.ref_level = 0
         self.ref_edges = 0
+        self.ref_drop_pending = False
+        self.ref_extra_pending = False
+        self.ref_halves_skipped = 0
         self.events = []
         self.order = 0
         self.last_rise = None
@@ -199,6 +202,14 @@ class Loop:
 
     def resume_reference(self):
         self.ref_running = True
+
+    def drop_reference_edge(self):
+        """Leave out the next REF pulse, one rising and one falling edge."""
+        self.ref_drop_pending = True
+
+    def add_reference_edge(self):
+        """Add one 500 ps REF pulse in the middle of the next low half period."""
+        self.ref_extra_pending = True
 
     # Ring
 
@@ -349,28 +360,48 @@ class Loop:
             else:
                 high = max(50, int(0.45 * (rise - self.last_rise)))
             self.last_rise = rise
-            heapq.heappush(self.events, (rise, self.order, 1))
-            heapq.heappush(self.events, (rise + high, self.order + 1, 0))
+            heapq.heappush(self.events, (rise, self.order, "DIV", 1))
+            heapq.heappush(self.events, (rise + high, self.order + 1, "DIV", 0))
             self.order += 2
 
     async def _run(self):
         dut = self.dut
         while True:
             edge = self.now + HALF_PERIOD_PS
-            rising = self.ref_running and self.ref_level == 0
-            self._sample(self.ref_running and self.ref_level == 1)
+            running = self.ref_running
+            self._sample(running and self.ref_level == 1 and self.ref_halves_skipped == 0)
+
+            # a dropped pulse skips the two half periods ahead of the next rising edge
+            if running and self.ref_level == 0 and self.ref_drop_pending:
+                self.ref_drop_pending = False
+                self.ref_halves_skipped = 2
+            if self.ref_halves_skipped:
+                self.ref_halves_skipped -= 1
+                running = False
+            rising = running and self.ref_level == 0
+            references = [edge] if rising else []
+            if rising and self.ref_extra_pending:
+                self.ref_extra_pending = False
+                extra = self.now + HALF_PERIOD_PS // 4
+                references.insert(0, extra)
+                heapq.heappush(self.events, (extra, self.order, "REF", 1))
+                heapq.heappush(self.events, (extra + HALF_PERIOD_PS // 4, self.order + 1, "REF", 0))
+                self.order += 2
 
             # DIV edges up to the next REF edge
             if self.plant is not None:
-                self._schedule(self.plant.advance(edge * 1e-12, [edge * 1e-12] if rising else []))
+                self._schedule(self.plant.advance(edge * 1e-12, [time * 1e-12 for time in references]))
             elif self.source is not None:
                 self._schedule(self.source(self.now * 1e-12, edge * 1e-12))
             while self.events and self.events[0][0] <= edge:
-                when, _, level = heapq.heappop(self.events)
+                when, _, signal, level = heapq.heappop(self.events)
                 if when > self.now:
                     await Timer(when - self.now, "ps")
                     self.now = when
-                if level != self.div_level:
+                if signal == "REF":
+                    dut.REF.value = level
+                    self.ref_edges += level
+                elif level != self.div_level:
                     dut.DIV.value = level
                     self.div_level = level
 
@@ -378,7 +409,7 @@ class Loop:
             if edge > self.now:
                 await Timer(edge - self.now, "ps")
                 self.now = edge
-            if self.ref_running:
+            if running:
                 self.ref_level ^= 1
                 dut.REF.value = self.ref_level
                 if self.ref_level:

@@ -9,9 +9,9 @@ from dataclasses import replace
 
 import cocotb
 
-from closed_loop import (CTRL, DIVIDER, EN, LOL_BIT, MANUAL, MEASURE, REF_LOST_BIT, REF_PERIOD_PS, START, STATUS, TRIM,
-                          CaseFailure, Loop, SteadyDivider, check, crossing_parameters, cycles_of_band, expected_search,
-                          measured_difference)
+from closed_loop import (CAL_DONE_BIT, CAL_FAIL_BIT, CTRL, DIVIDER, EN, IRQ_ENABLE, LOL_BIT, MANUAL, MEASURE,
+                          REF_LOST_BIT, REF_PERIOD_PS, SETTLE, START, STATUS, TRIM, CaseFailure, Loop, SteadyDivider,
+                          check, crossing_parameters, cycles_of_band, expected_search, measured_difference)
 from model import calibration
 from model.events import Ring
 from model.params import corner_parameters
@@ -263,8 +263,9 @@ async def calibration_fails_beyond_every_band(dut):
     check("ACQUIRE" not in loop.states_after(0) and "LOCKED" not in loop.states_after(0),
           "the loop was released after a failed search")
     check(loop.controls[2] == 1, "HOLD is not high after CAL_FAIL")
+    await check_sticky_bit(loop, CAL_FAIL_BIT, "CAL_FAIL", CAL_DONE_BIT | REF_LOST_BIT)
     return (f"CAL_FAIL at band {status['band']} with {status['search_count']} counts against 256 "
-            f"(model {count}), never released")
+            f"(model {count}), never released; CAL_FAIL kept through writes of 0 and CAL_DONE, cleared by its 1")
 
 
 # Kvco off nominal
@@ -371,6 +372,42 @@ async def ref_stopped_while_locked(dut):
     check(not status["ref_lost"] and not status["lol"], "REF_LOST or LOL not cleared by writing 1")
     return (f"REF_LOST and LOL read over APB 1 us after REF stopped, HOLD high {us(held[0] - stopped):.2f} us "
             f"after, relocked {us(loop.entered('LOCKED', resumed)[0] - resumed):.1f} us after REF came back")
+
+
+# One REF edge more or less while locked
+
+async def ref_edge_while_locked(dut, change, extra_edges):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25)
+    check(loop.state == "LOCKED", f"state {loop.state} before the REF edge")
+    await loop.cycles(500)
+    edges = loop.ref_edges
+    changed = loop.now
+    change(loop)
+    await loop.cycles(64)
+    made = loop.ref_edges - edges
+    status = await loop.status()
+    check(made == 64 + extra_edges, f"REF made {made} rising edges in 64 cycles")
+    check(status["lol"], f"LOL not set 64 cycles after the REF edge, state {status['state']}")
+    check(not status["ref_lost"], "REF_LOST set by one REF edge")
+    losses = [when for when, value in loop.changes("LOCKED", changed) if value == 0]
+    check(losses, "the LOCKED pin stayed high")
+    taken = (losses[0] - changed) / REF_PERIOD_PS
+    check(await loop.until_state("LOCKED", ACQUIRE_CYCLES, 16), f"no relock, state {loop.state}")
+    states = loop.states_after(changed)
+    check(states == ["ACQUIRE", "LOCKED"], f"states after the REF edge: {', '.join(states)}")
+    relocked = us(loop.entered("LOCKED", changed)[0] - changed)
+    return f"LOL set and the LOCKED pin low {taken:.0f} REF cycles after it, relocked {relocked:.1f} us after it"
+
+
+@case
+async def ref_edge_missing_while_locked_sets_lol(dut):
+    return "one REF pulse left out: " + await ref_edge_while_locked(dut, Loop.drop_reference_edge, -1)
+
+
+@case
+async def ref_edge_extra_while_locked_sets_lol(dut):
+    return "one extra REF pulse: " + await ref_edge_while_locked(dut, Loop.add_reference_edge, 1)
 
 
 # PCLK gated after lock
@@ -489,6 +526,143 @@ async def same_n_rewritten_keeps_lock(dut):
     status = await loop.status()
     check(status["locked"] and not status["lol"], "lock lost after the rewrite")
     return "N 25 written twice more while locked: no search, LOCKED held for 8 us"
+
+
+# Writes during calibration
+
+# Points of a calibration at which the firmware writes, and REF cycles into each
+WRITE_POINTS = (("SEARCH", 100), ("COUNT_UP", 1000), ("COUNT_DOWN", 1000))
+
+
+async def until_point(loop, point, into_cycles):
+    if point == "SEARCH":
+        check(await loop.until_state("SEARCH", BRING_UP_CYCLES, 8), f"no SEARCH, state {loop.state}")
+    else:
+        waited = 0
+        while loop.kvco_step != point and waited < 20000:
+            await loop.cycles(8)
+            waited += 8
+        check(loop.kvco_step == point, f"never reached {point}, state {loop.state}")
+    await loop.cycles(into_cycles)
+
+
+async def check_sticky_bit(loop, bit, name, other):
+    """A set STATUS bit stays through writes of 0 and of another bit, and clears on its own 1."""
+    await loop.write(IRQ_ENABLE, bit)
+    await loop.cycles(2)
+    check(int(loop.dut.IRQ.value) == 1, f"IRQ low with {name} set and enabled")
+    for word in (0, other):
+        await loop.write(STATUS, word)
+        check(await loop.read(STATUS) & bit, f"{name} cleared by writing 0x{word:02x} to STATUS")
+    await loop.write(STATUS, bit)
+    check(not await loop.read(STATUS) & bit, f"{name} not cleared by writing 1")
+    await loop.cycles(2)
+    check(int(loop.dut.IRQ.value) == 0, f"IRQ high after {name} was cleared")
+    await loop.write(IRQ_ENABLE, 0)
+
+
+@case
+async def start_written_during_calibration_restarts_it(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    delays = []
+    for point, into in WRITE_POINTS:
+        await until_point(loop, point, into)
+        written = loop.now
+        await loop.write(CTRL, EN | START)
+        await loop.cycles(16)
+        restarts = loop.changes("calibration", written)
+        check(len(restarts) == 1 and loop.state == "SEARCH" and loop.controls[4] == 32,
+              f"START in {point}: {len(restarts)} restarts, state {loop.state}, BAND {loop.controls[4]}")
+        delays.append(us(restarts[0][0] - written) * 1000)
+    check(await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES), f"state {loop.state} after the last START")
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED" and status["cal_done"] and not status["cal_fail"],
+          f"state {status['state']}, CAL_DONE {status['cal_done']}, CAL_FAIL {status['cal_fail']}")
+    note, _ = check_calibration(loop, parameters, 25, status)
+    check_release_from_common_mode(loop)
+    await check_sticky_bit(loop, CAL_DONE_BIT, "CAL_DONE", CAL_FAIL_BIT | LOL_BIT)
+    return (f"START in SEARCH, COUNT_UP and COUNT_DOWN restarted the search from band 32 "
+            f"{max(delays):.0f} ns after each write at most, then LOCKED at BAND {status['band']} and ICP "
+            f"{status['icp']} as the model{note}; CAL_DONE kept through writes of 0 and CAL_FAIL, cleared by its 1")
+
+
+@case
+async def enable_cleared_during_calibration_turns_off(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    for number, (point, into) in enumerate(WRITE_POINTS):
+        if number:
+            await loop.write(CTRL, EN)
+            await loop.write(CTRL, EN | START)
+        await until_point(loop, point, into)
+        written = loop.now
+        await loop.write(CTRL, 0)
+        await loop.cycles(200)
+        enable, _, hold, step = loop.controls[:4]
+        check(loop.states_after(written) == ["OFF"] and (enable, hold, step) == (0, 1, 0),
+              f"EN cleared in {point}: states {loop.states_after(written)}, EN {enable}, HOLD {hold}, STEP {step}")
+    status = await final_status(loop)
+    check(status["state"] == "OFF" and not status["cal_done"] and not status["cal_fail"],
+          f"state {status['state']}, CAL_DONE {status['cal_done']}, CAL_FAIL {status['cal_fail']}")
+    return "EN cleared in SEARCH, COUNT_UP and COUNT_DOWN: OFF with EN low and HOLD high at STEP 0 each time"
+
+
+@case
+async def manual_written_during_calibration_restarts(dut):
+    parameters = corner_parameters("tt")
+    expected = expected_calibration(parameters, 25)
+    manual = EN | MANUAL | expected["band"] << 8 | expected["code"] << 16
+    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    for number, (point, into) in enumerate(WRITE_POINTS):
+        if number:
+            # MANUAL cleared alone restarts the automatic calibration
+            cleared = loop.now
+            await loop.write(CTRL, EN)
+            check(await loop.until_state("SEARCH", 64, 4), f"no SEARCH after MANUAL was cleared, state {loop.state}")
+            check(len(loop.changes("calibration", cleared)) == 1, "MANUAL cleared did not restart once")
+        await until_point(loop, point, into)
+        written = loop.now
+        await loop.write(CTRL, manual)
+        check(await loop.until_state("ACQUIRE", 64, 4), f"MANUAL in {point}: state {loop.state}")
+        _, _, hold, step, band, icp = loop.controls[:6]
+        check((hold, step, band, icp) == (0, 0, expected["band"], expected["code"]),
+              f"MANUAL in {point}: HOLD {hold}, STEP {step}, BAND {band}, ICP {icp}")
+        check(await loop.until_state(("LOCKED", "FAILED", "SEARCH"), ACQUIRE_CYCLES, 16),
+              f"MANUAL in {point}: state {loop.state}")
+        states = loop.states_after(written)
+        check(states == ["ACQUIRE", "LOCKED"], f"MANUAL in {point}: states {', '.join(states)}")
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED" and status["locked"] and not status["cal_fail"],
+          f"state {status['state']}, LOCKED {status['locked']}, CAL_FAIL {status['cal_fail']}")
+    return (f"MANUAL set in SEARCH, COUNT_UP and COUNT_DOWN went to ACQUIRE and LOCKED at BAND {expected['band']} and "
+            f"ICP {expected['code']}, and MANUAL cleared each time searched again without START")
+
+
+@case
+async def settle_written_during_calibration_is_used_next(dut):
+    parameters = corner_parameters("tt")
+    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    began = loop.now
+    settles = dict(zip((point for point, _ in WRITE_POINTS), (200, 250, 300)))
+    for point, into in WRITE_POINTS:
+        await until_point(loop, point, into)
+        await loop.write(SETTLE, settles[point])
+    check(await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES), f"state {loop.state}")
+    check(len(loop.changes("calibration", began)) == 0, "a SETTLE write restarted the calibration")
+    steps = loop.changes("STEP")
+    for count, value, settle in (("COUNT_UP", 1, 200), ("COUNT_DOWN", 2, 250)):
+        counted = [when for when, step in loop.changes("kvco_step") if step == count]
+        moved = [when for when, step in steps if step == value]
+        check(counted and moved and moved[-1] < counted[-1], f"no {count} after STEP {value}")
+        waited = (counted[-1] - moved[-1]) / REF_PERIOD_PS
+        check(settle <= waited <= settle + 2, f"{count} began {waited:.1f} cycles after STEP {value}, not {settle}")
+    check_release_from_common_mode(loop, 300)
+    status = await final_status(loop)
+    check(status["state"] == "LOCKED", f"state {status['state']}")
+    note, _ = check_calibration(loop, parameters, 25, status, 250)
+    return (f"SETTLE written 200 in SEARCH, 250 in COUNT_UP and 300 in COUNT_DOWN: no restart, each taken at the "
+            f"next settling, LOCKED at BAND {status['band']} and ICP {status['icp']} as the model{note}")
 
 
 # Reference loss during calibration
