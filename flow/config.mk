@@ -22,9 +22,9 @@ export PLACE_DENSITY      = 0.60
 
 # repair margins in ps
 # Hold is repaired on the global route's parasitics, and the routed block's extraction took up
-# to 3.5 ps from the repaired paths, so the repair aims 5 ps above the 20 ps wanted after routing.
+# to 3.5 ps from the repaired paths, so the repair aims 5 ps above the 25 ps wanted after routing.
 export SETUP_SLACK_MARGIN = 20
-export HOLD_SLACK_MARGIN  = 25
+export HOLD_SLACK_MARGIN  = 30
 
 # The REF domain's half-cycle paths from the falling-edge count sample are the tightest logic.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
