@@ -28,7 +28,7 @@ Everything the sequencer reads lives in the REF domain. The configuration and th
 | KVCO | 3 | HOLD high, STEP 1, then 2, then 0 | ICP is set (ACQUIRE), or CAL_FAIL (FAILED) |
 | ACQUIRE | 4 | HOLD low | lock (LOCKED), or 5000 REF cycles (20 us) without it (SEARCH) |
 | LOCKED | 5 | HOLD low | loss of lock (ACQUIRE), or a second loss within 1 ms of the first (SEARCH) |
-| FAILED | 6 | HOLD high at STEP 0, CAL_FAIL set | START, or a change of N |
+| FAILED | 6 | HOLD high at STEP 0, CAL_FAIL set | START, or a change of N or MANUAL |
 
 BIAS keeps SETTLE high for 1024 REF cycles (4.1 us) to bypass the floor filter's resistor. At ss the settle bench puts the ring current within 1% of its final value 1.16 us after EN, so the floor has settled before the search counts anything. The model settles the floor with a 250 ns time constant while SETTLE is high and 46 us once it is low.
 
@@ -40,19 +40,45 @@ KVCO holds the control at STEP 1, waits the settle time (SETTLE register, 300 RE
 
 The quotient is found one bit a cycle by a restoring division, from 32 down to 1. A difference of zero or below, or a quotient outside 1 to 31, is one that the pump's codes cannot correct, and the calibration then ends in CAL_FAIL. Any other difference is used as it is, so the clamp to 1..31 of the model never acts in the logic. With the reset K of 4266, the model's typical ring at N = 25 gives a difference of 338 and (8532 + 338) div 676 = 13. A ring whose Kvco is 18% high gives about 399 and code 11, and the ring at the crossing of slow transistors with passives 20% low gives 174 at N = 20 and code 25. The control is then returned to STEP 0 and settled again for the settle time before HOLD is released. The new ICP reaches the pump only at that release, so a calibration that is restarted never leaves a wrong code behind. The search and this arithmetic are exactly those of the calibration model, and the logic bench compares them.
 
-A change of the stored N (not a rewrite of the same N) in automatic mode, from any state after BIAS, holds the loop and starts the search again. The comparison is on N itself, so PSEL 0 with S 4 and PSEL 1 with S 0 are the same N = 24. A reference loss during SEARCH or KVCO restarts the search as soon as REF is back, and START restarts it from any state after BIAS. In manual mode BAND and ICP follow the CTRL register, and the sequencer goes from BIAS (or any restart) straight to ACQUIRE.
+A change of the stored N (not a rewrite of the same N) in automatic mode, from any state after BIAS, holds the loop and starts the search again. The comparison is on N itself, so PSEL 0 with S 4 and PSEL 1 with S 0 are the same N = 24. A reference loss during SEARCH or KVCO restarts the search as soon as REF is back, and START restarts it from any state after BIAS. In manual mode BAND and ICP follow the CTRL register, and the sequencer goes from BIAS (or any restart) straight to ACQUIRE. A change of MANUAL is a restart as well, from any state after BIAS, so setting it goes to ACQUIRE with the register's codes and clearing it starts a search without START. The stored N and MANUAL are taken at every restart, on the manual path as on the automatic one.
+
+### Writes during a calibration
+
+A write reaches the sequencer through the configuration handshake, about 50 ns after the APB write. The state that each write leads to, from SEARCH or from either Kvco count, is:
+
+| Write | Effect | Ends in |
+|---|---|---|
+| START | the search starts again from band 32 with the loop held | LOCKED, after a whole calibration |
+| EN cleared | everything off, EN low, HOLD high at STEP 0 | OFF, until EN and START are written again |
+| MANUAL set | the loop is released at once with BAND and ICP from CTRL | ACQUIRE, then LOCKED if the codes can lock |
+| MANUAL cleared (from manual ACQUIRE or LOCKED) | automatic calibration, without START | LOCKED, after a whole calibration |
+| SETTLE | no restart, the new time is used from the next settling on | LOCKED |
+| DIVIDER with another N | the search starts again (automatic mode only) | LOCKED at the new N |
 
 ## Counting and lock
 
 DIV drives a 16-bit Gray counter in its own domain. REF samples it on its falling edge through two flip-flops. In lock every DIV edge sits within picoseconds of a REF rising edge, so the falling edge is 2 ns from any DIV edge and the count reads the same every time.
 
-Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays exactly at its value where the four began. The running sum is DIV's phase against REF in whole cycles, and in lock it never moves, because the count is read 2 ns from every DIV edge. A steady frequency error above 1/1024 (0.098%) always slips a whole cycle within the four windows, so a loop whose control has clipped just short of the target is never declared locked and ACQUIRE times out. A smaller error can still qualify at some starting phases, and it then loses lock once the phase has moved by 2 (within 16 us at 0.05%), so either the ACQUIRE time-out or the second-loss rule sends it to SEARCH. Once locked, a window off by 2 or more, or the phase moving by 2 from where lock was declared, is a loss of lock. The phase is checked on every REF cycle rather than at the end of each window, so that a 0.3% frequency error is caught within 2.7 us.
+Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays exactly at its value where the four began. The running sum is DIV's phase against REF in whole cycles, and in lock it never moves, because the count is read 2 ns from every DIV edge. A steady frequency error above 1/1024 (0.098%) always slips a whole cycle within the four windows, so a loop whose control has clipped just short of the target is never declared locked and ACQUIRE times out. A smaller error can still qualify at some starting phases, and it then loses lock as soon as the phase moves (within 8 us at 0.05%), so either the ACQUIRE time-out or the second-loss rule sends it to SEARCH.
+
+Once locked, any move of the phase from where lock was declared is a loss of lock. It is checked on every REF cycle, so a 0.3% frequency error is caught once it has slipped one cycle (333 REF cycles, 1.3 us), and one missing or extra REF edge is caught within a few REF cycles, where the watchdog needs eight DIV cycles without REF. Such an edge moves the phase by one, and the loop then slips a DIV cycle back, so a rule with one cycle of tolerance never saw it. A locked loop cannot move the phase without a slip. The count changes its reading only when a DIV edge crosses REF's falling edge, which takes a phase error of half a REF period (2 ns), against the few picoseconds of error and jitter in lock. The window boundaries play no part, because the phase is the count less REF's own cycles and is compared on every cycle.
 
 The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED pin and bit fall, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO). The REF domain answers each loss with a toggle back to the watchdog, and the LOCKED pin is held low until that answer arrives, because the sequencer still reads LOCKED for the two REF cycles that its synchroniser takes after REF returns.
 
 ## Registers
 
-The register map is in the datasheet (`doc/datasheet.md`, section Registers). The reset divider setting is N = 25, and TRIM resets to K = 4266, so a bring-up at N = 25 with this design's loop needs no writes but CTRL with EN and then with EN and START. Otherwise it writes DIVIDER, SETTLE if it differs from 300 and TRIM if K differs, before EN, and then polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
+The register map is in the datasheet (`doc/datasheet.md`, section Registers). Four STATUS bits are sticky until a write of 1 to the bit, and a write of 0 leaves them as they are. Each is also an interrupt, enabled by the IRQ_ENABLE bit of the same position.
+
+| Bit | Name | Set when |
+|---|---|---|
+| 1 | LOL | lock is lost in LOCKED, by the lock detector or by a loss of REF |
+| 2 | REF_LOST | the watchdog takes REF as lost |
+| 3 | CAL_DONE | a calibration ends with ICP set and the loop released |
+| 4 | CAL_FAIL | a calibration ends in FAILED |
+
+CAL_DONE and CAL_FAIL come from 4-bit counts of ended calibrations in the status word, so a calibration that ends while PCLK is stopped still sets its bit once PCLK runs again. A restart does not clear them.
+
+The reset divider setting is N = 25, and TRIM resets to K = 4266, so a bring-up at N = 25 with this design's loop needs no writes but CTRL with EN and then with EN and START. Otherwise it writes DIVIDER, SETTLE if it differs from 300 and TRIM if K differs, before EN, and then polls STATUS for LOCKED or CAL_FAIL. Status reads come from the APB domain's own copy, so they work with REF stopped.
 
 The code times the difference stays near K whatever the band, N and corner, and that product sets Icp·Kvco/N, the loop gain. K is therefore chosen once for the loop filter: `python3 -m model.trim` (`make trim`) takes the typical corner's measured pump slope and ladder steps and finds the whole K that puts the model's bandwidth at 11.31 MHz, the geometric middle of the specification's 8 to 16 MHz, and writes it to `rtl/dahtex_trim.svh`, which the RTL includes as TRIM_RESET. The bandwidth goes nearly in proportion to K. In the model's loop at tt (`model/trim.py`), K of 3413 and 5119 (20% less and more) give 8.89 and 13.99 MHz. A filter of other values needs its own K, written to TRIM before START.
 
@@ -64,6 +90,6 @@ The code times the difference stays near K whatever the band, N and corner, and 
 | reset | `python3 bench/reset/run.py` | `unknown_outputs = 0` |
 | logic | `python3 bench/logic/run.py` | one line a case, then `failures = N` |
 
-The reset test runs `dahtex_ctrl` in Icarus with REF running, held low and held high, and DIV still. It checks every output bit for X and Z during reset, after release and while reading each register.
+The reset test runs `dahtex_ctrl` in Icarus with REF running, held low and held high, and DIV still. PRESETn starts high and falls 3 ns in, because a reset that starts low raises no edge and never fires an asynchronous reset in simulation. It checks every output bit for X and Z during reset, after release and while reading each register. The scenario is given to the testbench as a number (`+scenario=0`, 1 or 2), since Icarus 13 cannot take a `case` over a string and then runs the first branch for all three. Each run prints REF's edges from the fall of PRESETn, and the test fails when a REF-still scenario saw one, when the running one saw none, or when vvp writes anything on stderr.
 
-The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. One plant is the crossing of slow transistors with passives 20% low, with the ring of its oscillator run in the crossings record (`doc/crossings.json`) and the ss pump and ladder moved to its resistors. In one case PCLK is gated after lock, and the bench then steps the ring's centres by 20% for 100 REF cycles and later stops REF for 1 us, watching only the LOCKED pin and the sequencer's state until both losses have relocked. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
+The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. One plant is the crossing of slow transistors with passives 20% low, with the ring of its oscillator run in the crossings record (`doc/crossings.json`) and the ss pump and ladder moved to its resistors. In one case PCLK is gated after lock, and the bench then steps the ring's centres by 20% for 100 REF cycles and later stops REF for 1 us, watching only the LOCKED pin and the sequencer's state until both losses have relocked. Two cases leave out one REF pulse, or add a 500 ps pulse in REF's low half, in lock at tt and N = 25, and expect LOL, no REF_LOST and a relock through ACQUIRE. Four cases write START, EN, MANUAL and SETTLE in SEARCH and 1000 cycles into each Kvco count and expect the states of the table above. The cases that end a calibration also check that CAL_DONE or CAL_FAIL stays set through writes of 0 and of the other bits and clears on its own 1, with IRQ following it. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
