@@ -16,7 +16,7 @@ Everything the sequencer reads lives in the REF domain. The configuration and th
 | EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the bias, pump and ring (HOLD also from the watchdog) |
 | PSEL_DIV, S[2:0] | out | REF | divider setting, N = 4(5 + PSEL_DIV) + S |
 | LOCKED | out | REF | the sequencer is in LOCKED, and no reference loss is waiting for the sequencer (also from DIV) |
-| IRQ | out | PCLK | any enabled sticky or calibration status bit |
+| IRQ | out | PCLK | any enabled sticky STATUS bit |
 
 ## Sequencer
 
