@@ -44,7 +44,7 @@ A change of the stored N (not a rewrite of the same N) in automatic mode, from a
 
 ### Writes during a calibration
 
-A write reaches the sequencer through the configuration handshake, about 50 ns after the APB write. The state that each write leads to, from SEARCH or from either Kvco count, is:
+A write reaches the sequencer through the configuration handshake, within about 50 ns of the APB write. The state that each write leads to, from SEARCH or from either Kvco count, is:
 
 | Write | Effect | Ends in |
 |---|---|---|
@@ -61,7 +61,7 @@ DIV drives a 16-bit Gray counter in its own domain. REF samples it on its fallin
 
 Lock is declared after four 256-cycle windows that each count within 1 of 256, while the running sum of their differences stays exactly at its value where the four began. The running sum is DIV's phase against REF in whole cycles, and in lock it never moves, because the count is read 2 ns from every DIV edge. A steady frequency error above 1/1024 (0.098%) always slips a whole cycle within the four windows, so a loop whose control has clipped just short of the target is never declared locked and ACQUIRE times out. A smaller error can still qualify at some starting phases, and it then loses lock as soon as the phase moves (within 8 us at 0.05%), so either the ACQUIRE time-out or the second-loss rule sends it to SEARCH.
 
-Once locked, any move of the phase from where lock was declared is a loss of lock. It is checked on every REF cycle, so a 0.3% frequency error is caught once it has slipped one cycle (333 REF cycles, 1.3 us), and one missing or extra REF edge is caught within a few REF cycles, where the watchdog needs eight DIV cycles without REF. Such an edge moves the phase by one, and the loop then slips a DIV cycle back, so a rule with one cycle of tolerance never saw it. A locked loop cannot move the phase without a slip. The count changes its reading only when a DIV edge crosses REF's falling edge, which takes a phase error of half a REF period (2 ns), against the few picoseconds of error and jitter in lock. The window boundaries play no part, because the phase is the count less REF's own cycles and is compared on every cycle.
+Once locked, any move of the phase from where lock was declared is a loss of lock. It is checked on every REF cycle, so a 0.3% frequency error is caught once DIV's edges have moved half a REF period onto the sampling edge (167 REF cycles, 0.67 us), and one missing or extra REF edge is caught within a few REF cycles, where the watchdog needs eight DIV cycles without REF. Such an edge moves the phase by one, and the loop then slips a DIV cycle back, so a rule with one cycle of tolerance never saw it. A locked loop cannot move the phase without a slip. The count changes its reading only when a DIV edge crosses REF's falling edge, which takes a phase error of half a REF period (2 ns), against the few picoseconds of error and jitter in lock. The window boundaries play no part, because the phase is the count less REF's own cycles and is compared on every cycle.
 
 The watchdog counts DIV cycles in which REF's own 4-bit Gray count, brought into the DIV domain, has not changed. After eight such cycles REF is taken as lost. REF_LOST is set, LOL is set if the loop was locked, the LOCKED pin and bit fall, and HOLD is forced high so that the pump cannot run the ring down while REF is missing. HOLD is released again as soon as REF edges return, and the sequencer, which has stood still, takes the loss as a loss of lock (from LOCKED) or a restart (from SEARCH or KVCO). The REF domain answers each loss with a toggle back to the watchdog, and the LOCKED pin is held low until that answer arrives, because the sequencer still reads LOCKED for the two REF cycles that its synchroniser takes after REF returns.
 
@@ -92,4 +92,4 @@ The code times the difference stays near K whatever the band, N and corner, and 
 
 The reset test runs `dahtex_ctrl` in Icarus with REF running, held low and held high, and DIV still. PRESETn starts high and falls 3 ns in, because a reset that starts low raises no edge and never fires an asynchronous reset in simulation. It checks every output bit for X and Z during reset, after release and while reading each register. The scenario is given to the testbench as a number (`+scenario=0`, 1 or 2), since Icarus 13 cannot take a `case` over a string and then runs the first branch for all three. Each run prints REF's edges from the fall of PRESETn, and the test fails when a REF-still scenario saw one, when the running one saw none, or when vvp writes anything on stderr.
 
-The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. One plant is the crossing of slow transistors with passives 20% low, with the ring of its oscillator run in the crossings record (`doc/crossings.json`) and the ss pump and ladder moved to its resistors. In one case PCLK is gated after lock, and the bench then steps the ring's centres by 20% for 100 REF cycles and later stops REF for 1 us, watching only the LOCKED pin and the sequencer's state until both losses have relocked. Two cases leave out one REF pulse, or add a 500 ps pulse in REF's low half, in lock at tt and N = 25, and expect LOL, no REF_LOST and a relock through ACQUIRE. Four cases write START, EN, MANUAL and SETTLE in SEARCH and 1000 cycles into each Kvco count and expect the states of the table above. The cases that end a calibration also check that CAL_DONE or CAL_FAIL stays set through writes of 0 and of the other bits and clears on its own 1, with IRQ following it. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
+The logic bench runs `dahtex_ctrl` on Verilator under cocotb. Firmware writes the registers over APB at 100 MHz, REF runs at 250 MHz, and DIV comes from the event-driven plant of the model, which gets the logic's outputs every half REF period. The plants are the three corners' measured rings and passives, with Kvco spread by ±18% and more, and rings reshaped for the out-of-reach cases. One plant is the crossing of slow transistors with passives 20% low, with the ring of its oscillator run in the crossings record (`doc/crossings.json`) and the ss pump and ladder moved to its resistors. In one case PCLK is gated after lock, and the bench then steps the ring's centres by 20% for 100 REF cycles and later stops REF for 1 us, watching only the LOCKED pin and the sequencer's state until both losses have relocked. Two cases leave out one REF pulse, or add a 500 ps pulse in REF's low half, in lock at tt and N = 25, and expect LOL, no REF_LOST and a relock through ACQUIRE. Four cases write START, EN, MANUAL and SETTLE in SEARCH and 1000 cycles into each Kvco count and expect the states of the table above. The START case, which ends in CAL_DONE, and the failed search, which ends in CAL_FAIL, also check that the bit stays set through writes of 0 and of the other bits and clears on its own 1, with IRQ following it. A case that fails for a known reason is listed in the bench with that reason and printed as MISS. The bench compares the band against the model's search on the counts that the logic measured, after checking that each of those counts is the plant's count of DIV cycles rounded down or up. The model rounds its own counts down, and that can pick the other band of a near tie (at ss and N = 20, band 24 at 258.999 cycles against band 25 at 253.544), which the case then notes.
