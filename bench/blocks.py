@@ -16,7 +16,7 @@ from model import calibration  # noqa: E402
 
 BENCH = spice.ROOT / "bench"
 SLOPE_DECK = BENCH / "cp_slope.sp"
-SLOPE_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12)
+SLOPE_OFFSETS = (-20e-12, 20e-12)
 STEPS = (0, 1, 2)
 
 
@@ -164,9 +164,10 @@ def filter_values(corner, folder):
 # alone came out 1.3% low at ff.
 SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
 # In lock the loop works within a few ps of zero, where the charge is steeper than the chord
-# above, so the slope there is taken over +-2 ps. Its runs step at 1 ps to resolve that.
+# above, so the slope there is taken over +-2 ps. A 1 ps step read that slope 15% high at ff;
+# 2 ps with reltol 1e-6 came within 0.5% of 0.25 ps at tt and ff in a third of the 1 ps time.
 LOCK_OFFSETS = (-2e-12, 2e-12)
-LOCK_SETTINGS = {"settled": 1, "cycles": 1, "step": 1e-12}
+LOCK_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12, "reltol": 1e-6}
 
 
 def charge_fit(offsets, charges):
@@ -223,7 +224,7 @@ def lock_line(charges):
 def charge_slope(corner, code, vdiff, folder):
     """The pump's charge slope against the REF to DIV offset, its DC current and its overlap.
 
-    slope_amps is the least-squares chord over SLOPE_OFFSETS. lock_slope_amps is the slope over
+    slope_amps is the chord over SLOPE_OFFSETS (+-20 ps). lock_slope_amps is the slope over
     LOCK_OFFSETS, which the loop sees in lock, and zero_offset_s the offset at which that line
     gives no charge.
     """

@@ -3,7 +3,7 @@
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 .param period=4n first=1n
-.param settled=2 cycles=4 step=1p
+.param settled=2 cycles=4 step=1p reltol=1e-3
 
 Vsupply vdd 0 {vdd}
 
@@ -68,8 +68,9 @@ Cref_match ref 0 {cdiv_logic}
 * The REF edges after the first `settled` ones are measured, one cycle each, the window
 * centred on its edge. The measures write to /dev/null so that only the two results are
 * printed under a name.
-.csparam first={first} period={period} settled={settled} cycles={cycles}
+.csparam first={first} period={period} settled={settled} cycles={cycles} reltol={reltol}
 .control
+option reltol=$&reltol
 run
 let start = first + (settled - 0.5)*period
 let stop = start + cycles*period

@@ -12,7 +12,7 @@ from bench import spice  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SLOPE_TEXT = ("* pump slope\n.param offset=20e-12 vdiff=0 code=16\n.param period=4n first=1n\n"
-              ".param settled=2 cycles=4 step=1p\n.tran {step} 10n\n.end\n")
+              ".param settled=2 cycles=4 step=1p reltol=1e-3\n.tran {step} 10n\n.end\n")
 
 
 # Log parsing
@@ -38,7 +38,7 @@ def test_with_parameters_sets_each_name_once():
     lines = deck.split("\n")
     assert lines[1] == ".param offset=-1.000000e-10 vdiff=5.000000e-02 code=21"
     assert lines[2] == ".param period=4n first=1n"
-    assert lines[3] == ".param settled=2 cycles=1 step=1p"
+    assert lines[3] == ".param settled=2 cycles=1 step=1p reltol=1e-3"
     assert blocks.with_parameters(SLOPE_TEXT) == SLOPE_TEXT
 
 
@@ -126,7 +126,7 @@ def test_charge_fit_known_line():
 
 def test_charge_fit_is_least_squares():
     # equal and opposite errors at +-20 ps leave the slope from the outer points
-    offsets = np.array(blocks.SLOPE_OFFSETS)
+    offsets = np.array([-100e-12, -20e-12, 20e-12, 100e-12])
     charges = 80e-6 * offsets + np.array([0.0, 0.3e-15, -0.3e-15, 0.0])
     slope, _ = blocks.charge_fit(offsets, charges)
     deviation = offsets - offsets.mean()

@@ -38,7 +38,7 @@ def test_first_line_is_the_parameter_line():
 
 
 def test_defaults_average_four_cycles_at_1_ps():
-    assert ".param settled=2 cycles=4 step=1p" in DECK.read_text().split("\n")
+    assert ".param settled=2 cycles=4 step=1p reltol=1e-3" in DECK.read_text().split("\n")
 
 
 def test_one_cycle_after_the_first_edge(tmp_path):

@@ -10,6 +10,6 @@ Rp filterp 0 1k
 Rn filtern 0 1k
 .options maxstep=1p
 .tran 1p 23n
-.param first=1n period=4n settled=2 cycles=4
+.param first=1n period=4n settled=2 cycles=4 reltol=1e-3
 * measurement
 .end
