@@ -324,7 +324,11 @@ on the open-items list under ``review_`` and its number.
      - serious
      - Scenario chosen without a string case, a real reset edge, a failure on any stderr line,
        REF's edge count printed, and a planted fault for the reset row.
-     - To come (``review_X1``).
+     - The reset test picks its scenario by a number, PRESETn falls from high, any stderr line
+       fails the run, and REF's edges are counted in each scenario (291, 0 and 0). The planted
+       fault ``reset_flop`` takes the reset off the word crossing's destination register and
+       leaves 4 outputs unknown in the REF-still scenarios, which the old test read as 0
+       (``doc/notes/logic-reset-string-scenario.md``).
    * - X2
      - At ss with passives 0.8 the count difference is 0.53 of tt's, outside the old 0.6 to 1.6
        window, so the logic ends in CAL_FAIL though code 23 would serve.
@@ -339,13 +343,20 @@ on the open-items list under ``review_`` and its number.
        does not take as a loss.
      - serious
      - Any move of the count's phase in lock is a loss.
-     - To come (``review_X3``).
+     - Logic-bench cases ``ref_edge_missing_while_locked_sets_lol`` and
+       ``ref_edge_extra_while_locked_sets_lol``: LOL rises 6 and 4 REF cycles after the change,
+       and the loop locks again in 5.2 and 5.1 µs (``doc/notes/logic-lock-one-cycle-slip.md``).
    * - X4
      - MANUAL written during SEARCH does not restart the sequencer, and the stored N is loaded
        only on the automatic path.
      - serious
      - A change of MANUAL restarts, and N is loaded on every calibration.
-     - To come (``review_X4``).
+     - Logic-bench cases ``start_written_during_calibration_restarts_it``,
+       ``enable_cleared_during_calibration_turns_off``, ``manual_written_during_calibration_restarts``
+       and ``settle_written_during_calibration_is_used_next``, each written in SEARCH and in both
+       Kvco counts (``doc/notes/logic-writes-during-calibration.md``). The planted fault
+       ``kvco_live_difference`` scales the code from the live count difference and is caught at
+       ss, N = 25.
    * - X5
      - With PCLK gated after lock, a second loss hangs the sequencer in KVCO waiting for a table
        entry across PCLK, and the LOCKED pin stands still.
@@ -370,20 +381,30 @@ on the open-items list under ``review_`` and its number.
        cancel between the ring's edges.
      - serious
      - Per-device flicker with its own ISF, summed over devices.
-     - To come (``review_X7``).
+     - ``.noise`` keeps each of the stage's ten devices, and the 1/f³ term is the sum over
+       devices of each one's ISF-weighted flicker. A symmetric test stage with equal NMOS and
+       PMOS flicker gives the sum where the lumped form gave zero (``tests/test_noise.py``). The
+       ring's 1/f³ corner about doubles, and the jitter moves by under 0.2%
+       (``doc/notes/noise-ring-flicker-per-device.md``).
    * - X8
      - The model comparison starts from the transistors' first sample and removes each tail's
        mean, so a 25% loop-gain error passes the 20% row.
      - serious
      - Compare the traces directly with only a measured static offset, and print the bandwidth
        fitted from the transistor trace.
-     - To come (``review_X8``). The comparison now uses the settling run of the two-run form.
+     - The comparison uses the two-run form's settling run from its first error on, less only
+       the pump's zero-charge offset, and the loop bench prints the bandwidth and peaking of the
+       linear loop fitted to that run beside the model's. Of the two self-made cases (the model's
+       gain at 0.8 and 1.25 times against the same run), 0.8 fails at tt and ss and 1.25 fails at
+       tt (20.1%) but passes at ss (19.5%), a listed miss (``doc/notes/loop-model-match.md``).
    * - X9
      - Jitter is judged at N = 25 only, and the ring's figure of merit is referred to VDD.
      - serious
      - Jitter at N = 20, 25 and 28 with each band's own ISF, the worst judged, and the figure of
        merit on the ring's own rail too.
-     - To come (``review_X9``).
+     - The model bench prints the jitter at N = 20, 25 and 28, each from its own band's kicks
+       and stage noise, and judges the worst. The ring's figure of merit is printed on VDD and
+       on its own rail, about 2.5 dB higher (``doc/notes/model-jitter-every-n.md``).
    * - X10
      - The ring's current follows the resistors and its period the capacitors, so the passive
        crossings push the served codes to the bank's ends.
@@ -400,7 +421,10 @@ on the open-items list under ``review_`` and its number.
      - Within a few ps of lock the pump's gain is up to 1.5 times the ±20 ps chord the model uses.
      - serious
      - Find and remove the kink, and feed the model the slope at the lock point.
-     - To come (``review_X12``).
+     - Measured: the model bench and the loop bench print the slope over ±2 ps beside the ±20 ps
+       chord and their ratio, and the model's loop transfer and jitter take the ±2 ps slope while
+       relock keeps the chord (``doc/notes/pump-slope-at-lock.md``). The kink itself is still
+       there (``review_X12``).
    * - X13
      - The PFD's complementary outputs are skewed, so each steering pair breaks before it makes.
      - serious
@@ -410,7 +434,10 @@ on the open-items list under ``review_`` and its number.
      - DIV's next stage, the logic, is missing from the loop and edge decks.
      - minor
      - Load DIV with the routed logic's pin and clock-tree capacitance.
-     - To come (``review_X14``).
+     - ``flow/div_load.py`` reads DIV's load from the routed logic with OpenROAD (one BUFx8
+       input and 1.34 fF of wire, 2.28 fF at the fast corner, CI's flow run of fd4c0de). Every
+       deck with DIV carries it, and the counters' DIV driver is two stages, 3 and 10 fins
+       (``doc/notes/divider-div-load.md``).
    * - X15
      - CI took 106 minutes against its 30-minute aim, and a slower machine timed out.
      - serious
