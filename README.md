@@ -63,7 +63,7 @@ The figure is an rms of the whole response, and it grows roughly as 0.8 times a 
 
 The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). On the loop bench's runs the ratio of gains is 0.997 at tt, 1.004 at ss and 1.005 at ff.
 
-The pump is steeper within a few ps of lock than its chord. At tt and code 12, its charge slope is 82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps (schematic, `cp_slope.sp` at 1 ps steps). The model bench prints the chord as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua, and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
+The pump is steeper within a few ps of lock than its chord. At tt and code 12, its charge slope is 82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps (schematic, `cp_slope.sp` at 1 ps steps). The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
 
 ## Running it
 

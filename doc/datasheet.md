@@ -69,8 +69,8 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 | 0x00C | STATUS | 0 | LOCKED | RO | 0 |
 | | | 1 | LOL, loss of lock (write 1 to clear) | W1C | 0 |
 | | | 2 | REF_LOST (write 1 to clear) | W1C | 0 |
-| | | 3 | CAL_DONE | RO | 0 |
-| | | 4 | CAL_FAIL | RO | 0 |
+| | | 3 | CAL_DONE, a calibration ended with the loop released (write 1 to clear) | W1C | 0 |
+| | | 4 | CAL_FAIL, a calibration ended without a band or code (write 1 to clear) | W1C | 0 |
 | | | 10:8 | STATE | RO | 0 |
 | | | 21:16 | BAND | RO | 32 |
 | | | 28:24 | ICP | RO | 16 |
@@ -136,7 +136,7 @@ The rows drift_margin, floor_noise and floor_settle are the project's own, and t
 
 The ring and V2I were scaled 3.5 times for noise, so the ring draws about 0.8 mW at tt, and the ring's floor current is temperature-compensated. The floor's diode sums a copy of the beta multiplier's current, which rises with temperature, and a copy of a Vgs over a resistor, which falls, less a trim current that rises with the supply (`doc/notes/ring-temperature.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.153 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 4e01a49 and the trim K).
 
-The jitter is an estimate from simulated sensitivities and device noise. The ring's impulse sensitivity comes from 36 small charge kicks in one transient (12 on each node, 6 cycles apart), with its stages' `.noise` at 24 points of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is about 162.6 dB at tt, near the thermal limit, so the ring's noise here is probably optimistic. The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. The reference is taken as noiseless, and the kit's model cards leave flicker noise at BSIM-CMG's defaults. The ring's figure of merit from the same runs is about 162.6 dB at tt, near the thermal limit, so the ring's noise here is probably optimistic. The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
 The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 10 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
@@ -201,7 +201,7 @@ From the runs of revision 67c749a, schematic.
 |---|---|---|
 | `doc/plots/tuning.png` | every band at VCP - VCN = -0.25, 0 and +0.25 V, at tt, ss and ff | schematic, oscillator bench |
 | `doc/plots/lock_tt.png` | the phase error of every reference cycle from a 200 ps start, transistors and model, and the differential control | schematic and model, loop bench at tt |
-| `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at N = 25, with the integrated jitter | model estimate, model bench at tt |
+| `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at the N with the largest jitter, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
 
 `doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision fd4c0de (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
