@@ -21,10 +21,10 @@ export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
 
 # repair margins in ps
-# Hold is repaired on the global route's parasitics, and the routed block's extraction took up
-# to 3.5 ps from the repaired paths, so the repair aims 5 ps above the 25 ps wanted after routing.
+# Hold is repaired on the global route's parasitics, and the routed block's extraction took 1.4 to
+# 1.6 ps from the repaired paths, so the repair aims 2 ps above the 25 ps wanted after routing.
 export SETUP_SLACK_MARGIN = 20
-export HOLD_SLACK_MARGIN  = 30
+export HOLD_SLACK_MARGIN  = 27
 
 # The REF domain's half-cycle paths from the falling-edge count sample are the tightest logic.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
