@@ -18,31 +18,31 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision fd4c0de (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision d3b39ad (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
 | band_overlap | at least 3 % | 13.96 | 10.16 | 15.81 | 7.161 | schematic, oscillator bench |
 | range_low | at most 5 GHz | 2.445 | 1.887 | 3.352 | 1.648 | schematic, oscillator bench |
 | range_high | at least 7 GHz | 10.95 | 9.014 | 13.02 | 2.014 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 10.83 | 12.22 | 10.98 | 2.827 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9562 | 0.673 | 1.386 | 0.6142 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.393 | 1.444 | 1.474 | 2.526 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.393 | 1.444 | 1.474 | 1.526 | model, fed by block runs of the schematic |
+| bandwidth | 8 to 16 MHz | 14.5 | 14.5 | 15.02 | 0.9826 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.8156 | 0.6074 | 1.139 | 0.8614 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.276 | 1.381 | 1.301 | 2.619 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.276 | 1.381 | 1.301 | 1.619 | model, fed by block runs of the schematic |
 | relock | at most 2 us | 0.48 | 0.708 | 0.312 | 1.292 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.694 | 7.565 | 5.039 | 2.435 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 32 |  |  | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 32 | 34 | 38 | 12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -49.92 | -50.2 | -46.91 | 14.91 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -49.92 | -50.2 | -46.91 | 11.91 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.31 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.33 | 1.715 | 2.061 | 17.67 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| static_phase_error | at most 10 ps | 5.577 | 7.534 | 4.917 | 2.466 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 29 |  |  | 9 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 29 | 28 | 37 | 8 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -49.88 | -50.06 | -46.87 | 14.87 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -49.88 | -50.06 | -46.87 | 11.87 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.311 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 3.055 | 3.649 | 3.877 | 16.12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | 0.4611 |  |  | 0.4611 | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | 0.0228 |  |  | 0.0228 | routed layout, stock OpenROAD flow |
-| floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.663e-17 | model, fed by block runs of the schematic |
+| flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
+| floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.656e-17 | model, fed by block runs of the schematic |
 | floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
 | drift_margin | at least 0 % | 3.597 | 2.611 | 2.871 | 2.611 | schematic, oscillator bench |
 <!-- results: end -->
@@ -57,11 +57,11 @@ model_match compares the model with the loop bench's settling run, the first of 
 
 match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 80,
 
-where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. It is 0.008 ps at tt, −0.548 ps at ss and −0.268 ps at ff. Runs of the same deck over 200 cycles agree with it, since the run less the model averages −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
+where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. In CI's run of d3b39ad it is −0.020 ps at tt, −0.532 ps at ss and −0.089 ps at ff. Runs of the same deck over 200 cycles on 28e9f42 agree with it, since the run less the model averaged −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199, against offsets of 0.008 and −0.548 ps there. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
 
 The figure is an rms of the whole response, and it grows roughly as 0.8 times a loop-gain error. On the loop bench's tt and ss records in `tests/cases/` (schematic, its settling runs on 28e9f42), the model with its pump gain at 0.8 times gives 21.9 and 22.2 %, and at 1.25 times 20.1 and 19.5 %, against 1.4 and 1.2 % at its own gain. The loop bench's ff run (7afe046, not kept as a case) gives 23.6 and 20.1 %. So the row fails a gain error of a quarter at tt and ff, only just in the 1.25 case, and misses that case at ss. The tests keep it as a listed miss.
 
-The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). On the loop bench's runs the ratio of gains is 0.997 at tt, 1.004 at ss and 1.005 at ff.
+The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). In CI's run of d3b39ad the ratio of gains is 0.983 at tt, 1.011 at ss and 1.038 at ff, and the fitted bandwidth is 10.99, 11.87 and 11.14 MHz against the model's 11.21, 11.71 and 10.74 MHz at the chord.
 
 The pump is steeper within a few ps of lock than its chord. At tt and code 12, its charge slope is 82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps (schematic, `cp_slope.sp` at 1 ps steps). The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
 
@@ -99,24 +99,24 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision fd4c0de (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 47 min 56 s of wall time and 133.8 core-minutes of CPU (7,940 s user and 89 s system), and ended SIGNOFF PASS with all five faults caught. That is within the 150 core-minutes that keep a 2-core machine well inside CI's 120 minutes, but 2 min 56 s over the 45-minute bound and 18 minutes over the 30-minute aim, so it stands in `signoff/pending` as ci_time. Before the changes of this revision CI took 105 min 47 s on 8dc568e.
+CI on a clean clone of revision d3b39ad (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 49 min 14 s of wall time and 130.5 core-minutes of CPU (7,736 s user and 96 s system), and ended SIGNOFF PASS with all seven faults caught. That is within the 150 core-minutes that keep a 2-core machine well inside CI's 120 minutes, but 4 min 14 s over the 45-minute bound and 19 minutes over the 30-minute aim, so it stands in `signoff/pending` as ci_time. The run before, on fd4c0de, took 47 min 56 s and 133.8 core-minutes.
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
-| tests | 0.7 | | | 582 pytest tests, after the Python packages are installed |
-| pump | 2.7, 2.6 and 6.1 | 2.0, 1.9 and 3.4 | 30 (signoff's) | 30 seeds at three lock offsets, source stepping for the operating point |
-| model | 4.6, 4.5 and 5.1 | 3.8, 3.8 and 4.3 | 30 | three searches on shared oscillator runs, the charge slope over one cycle, 36 ring kicks |
-| reset | 6.1 | under 0.1 | 5 | |
-| settle | 7.8, 7.9 and 8.0 | 0.1 each | 5 | |
-| osc | 8.8, 7.7 and 10.4 | 8.0, 6.9 and 9.5 | 40 | every band at three controls and the drift runs, each transient stepped for its own band |
-| logic | 9.8 | 4.4 | 20 | Verilator build and 30 cases |
-| loop | 13.7, 14.4 and 16.7 | 10.8, 9.8 and 11.9 | 60 | the settling run at up to 20 ps steps, then ten cycles of the whole loop on transistors |
-| flow | 36.4, once | 29.8 | 150 | synthesis to timing on one core in 30.3 minutes, detailed routing most of it |
-| faults | 47.9, after the benches | 31.2 in all | | 11.5 minutes: pump_mirror's three model runs (3.2, 4.1 and 4.2 CPU minutes) ran one after another and set the length |
+| tests | 0.9 | | | 669 pytest tests and one listed miss, after the Python packages are installed |
+| pump | 3.2, 3.1 and 5.6 | 2.2, 2.1 and 2.6 | 30 (signoff's) | 30 seeds at three lock offsets, source stepping for the operating point |
+| model | 5.7, 5.8 and 6.2 | 4.8, 4.8 and 5.3 | 30 | three searches on shared oscillator runs, the charge slope over ±20 and ±2 ps, 24 ring kicks and the stages' noise at each of N = 20, 25 and 28 |
+| reset | 6.2 | under 0.1 | 5 | three scenarios |
+| settle | 7.3, 7.4 and 7.5 | 0.1 each | 5 | |
+| osc | 7.7, 7.2 and 8.5 | 6.8, 6.3 and 7.5 | 40 | every band at three controls and the drift runs, each transient stepped for its own band |
+| logic | 10.1 | 4.3 | 20 | Verilator build and 36 cases, two of them listed misses |
+| loop | 10.7, 12.1 and 15.5 | 7.5, 6.4 and 9.8 | 60 | the settling run at up to 20 ps steps, then ten cycles of the whole loop on transistors |
+| flow | 34.7, once | 28.5 | 150 | synthesis to timing on one core, detailed routing most of it |
+| faults | 49.2, after the benches | about 30 in all | | 14.4 minutes: pump_mirror's three model runs (4.6 to 5.1 CPU minutes each) ran one after another and set the length |
 
-Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come after the analog benches', started 6 minutes into CI and was the only run for its last 20 minutes. The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
+Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come after the analog benches', started 6 minutes into CI and was the only run for its last 19 minutes. The faults start once every bench has ended, each fault gets one core of the eight when there are seven of them, and a fault's corners run one after another. Every bench ended within a third of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
 
-The levers not taken yet are the flow's detailed routing (24 of its 30 minutes, for 5,445 routed cells; a utilisation of 30% in place of 45% saved about 2 CPU minutes and was not adopted) and the pump_mirror fault's three model runs, which a shorter model bench or a fault aimed at a shorter bench would cut.
+The levers not taken yet are the flow's detailed routing (the first two of its passes take about 16 minutes; a utilisation of 30% in place of 45%, a placement density of 0.45 and a routing-layer adjustment of 0.30 saved nothing that was adopted) and the pump_mirror fault's three model runs, which a shorter model bench or a fault aimed at a shorter bench would cut.
 
 ## Blocks
 
