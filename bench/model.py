@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import blocks, measure, spice  # noqa: E402
-from bench.loop import REFERENCE_HZ, STEPS, held_code, print_figures  # noqa: E402
+from bench.loop import REFERENCE_HZ, STEPS, held_code, print_figures, slope_figures  # noqa: E402
 from model import calibration, events, noise  # noqa: E402
 from model import loop as transfer  # noqa: E402
 
@@ -53,11 +53,7 @@ def model_bench(corner, folder):
     per_code = slope["lock_slope_amps"] / nominal["code"]
     chord_per_code = slope["slope_amps"] / nominal["code"]
     figures = {"r_ohms": resistor, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "ladder_ohms": ladder["ohms"],
-               "step1_v": steps[1], "step2_v": steps[2], "icp_slope_ua": slope["slope_amps"] * 1e6,
-               "icp_slope_lock_ua": slope["lock_slope_amps"] * 1e6,
-               "icp_slope_lock_ratio": slope["lock_slope_amps"] / slope["slope_amps"],
-               "icp_dc_ua": slope["dc_amps"] * 1e6, "slope_over_dc": slope["slope_amps"] / slope["dc_amps"],
-               "overlap_ps": slope["overlap_s"] * 1e12}
+               "step1_v": steps[1], "step2_v": steps[2], **slope_figures(slope)}
 
     # loop transfer at each N with the calibrated code
     rows = []
