@@ -32,3 +32,7 @@ The pump and charge-slope decks drive REF and DIV through two inverters each and
 The pump bench at ss (`signoff sim signoff/dahtex.toml pump --corner ss -j 1`) gave 7.5575 ps against 7.5655 ps on f8b590e, with a reset overlap of 27.41 against 27.43 ps. pfd_deadzone, pfd_overlap and cp_closed drive DIV from a single inverter, now of 10 fins and with the same load, and REF through 1 kOhm. They were not run again.
 
 cp_slope at ss and its default 20 ps offset gave 1.2669 fC against 1.2698 fC, and a 26.65 ps overlap against 26.67 ps. The settling deck's DIV stand-in ends in the same stage and carries the load, while its REF stand-in does not, because the loop locks on the offset at the PFD. Run by hand at tt with the deck's defaults (80 cycles, code 16, a 200 ps lead, not the loop bench's calibrated run), it started 203.7 ps out against 198.7 ps, since DIV's stand-in is now 5 ps slower, and settled to -2.5 ps against -1.8 ps. Its last 43 cycles against 46 lay within 10 ps, in 3.5 against 3.2 CPU minutes.
+
+## The stand-ins' first inverters
+
+With the REF and DIV stand-ins of `cp_slope.sp` and `pump_edge.sp` ending in the 10-fin stage, the model bench's slope run at ff and +100 ps stopped at 5.14 ns on a too-small time step, "trouble with node refmid" (model bench at ff on the merged branch, before d3b39ad). refmid and divmid, the 4-fin first inverters' outputs, carried only the 10-fin gates and no wire. Fix: 0.15 fF of wire (cwire) on refmid and divmid in both decks, as on every other local net. The run then finished at ff, and the pump bench at ff gave 4.92 ps.
