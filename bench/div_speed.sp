@@ -43,17 +43,18 @@ Cdiv_logic DIV 0 {cdiv_logic}
 let half = @vsup[dc] / 2
 set halfv = "$&half"
 setplot const
+let fmax = 0
+let fmiss = 0
 let fmin = 6
-let fmax = 6
 let period = 0
 let first = 0
 let second = 0
 
-* upward from 12 GHz, then downward from 4 GHz, each until the first miscount
-* The step is held to 2 ps, because longer steps stopped the ff run at the
-* driver's first edges with a timestep too small.
-let ok = 1
-foreach fghz 12 16 20 24 28 32 36 40
+* upward from 8 GHz to the first miscount, then downward from 4 GHz to the first miscount
+* The upward sweep starts below the 12 GHz that the divider must count, in 2 GHz steps up to
+* 16 GHz and 4 GHz steps above. The step is held to 2 ps, because longer steps stopped the ff
+* run at the driver's first edges with a timestep too small.
+foreach fghz 8 10 12 14 16 20 24 28 32 36 40 44 48 52 56 60
   let const.period = 1e-9 / $fghz
   let edge = const.period / 8
   if edge > 12e-12
@@ -77,10 +78,11 @@ foreach fghz 12 16 20 24 28 32 36 40
   let const.second = (tdiv3 - tdiv2) / const.period
   destroy all
   echo "f $fghz GHz, counts $&const.first and $&const.second"
-  if abs(const.first - 25) < 0.05 & abs(const.second - 25) < 0.05 & const.ok = 1
+  if abs(const.first - 25) < 0.05 & abs(const.second - 25) < 0.05
     let const.fmax = $fghz
   else
-    let const.ok = 0
+    let const.fmiss = $fghz
+    break
   end
 end
 
@@ -116,7 +118,17 @@ foreach fghz 4 2 1.5
   end
 end
 
-echo "div_fmax_ghz = $&const.fmax"
+* No figure when the first point miscounts, so that the limit reads it as missing.
+if const.fmax > 0
+  echo "div_fmax_ghz = $&const.fmax"
+else
+  echo "div_speed: miscounted at 8 GHz, the lowest point of the upward sweep"
+end
+if const.fmiss > 0
+  echo "div_fmiss_ghz = $&const.fmiss"
+else
+  echo "div_speed: counted up to 60 GHz, the top of the sweep, so div_fmax_ghz is a lower bound"
+end
 echo "div_fmin_ghz = $&const.fmin"
 .endc
 .end

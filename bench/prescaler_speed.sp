@@ -28,11 +28,12 @@ let half = @vsup[dc] / 2
 set halfv = "$&half"
 setplot const
 let fmax = 0
-let ok = 1
+let fmiss = 0
 
-* each modulus at each frequency, upward until the first miscount
-* The ratio is taken over three output periods after two to settle.
-foreach fghz 8 12 16 20 24 28 32 36 40 45 50
+* each modulus at each frequency, upward from 8 GHz to the first miscount
+* The sweep starts below the 12 GHz that the prescaler must count, in 2 GHz steps up to 16 GHz
+* and 4 GHz steps above. The ratio is taken over three output periods after two to settle.
+foreach fghz 8 10 12 14 16 20 24 28 32 36 40 44 48 52 56 60
   let period = 1e-9 / $fghz
   let edge = period / 8
   let width = period / 2 - edge
@@ -56,12 +57,24 @@ foreach fghz 8 12 16 20 24 28 32 36 40 45 50
     destroy all
   end
   echo "f $fghz GHz, divides by $&const.ratio4 and $&const.ratio5"
-  if abs(const.ratio4 - 4) < 0.05 & abs(const.ratio5 - 5) < 0.05 & const.ok = 1
+  if abs(const.ratio4 - 4) < 0.05 & abs(const.ratio5 - 5) < 0.05
     let const.fmax = $fghz
   else
-    let const.ok = 0
+    let const.fmiss = $fghz
+    break
   end
 end
-echo "prescaler_fmax_ghz = $&const.fmax"
+
+* No figure when the first point miscounts, so that the limit reads it as missing.
+if const.fmax > 0
+  echo "prescaler_fmax_ghz = $&const.fmax"
+else
+  echo "prescaler_speed: miscounted at 8 GHz, the lowest point of the sweep"
+end
+if const.fmiss > 0
+  echo "prescaler_fmiss_ghz = $&const.fmiss"
+else
+  echo "prescaler_speed: counted up to 60 GHz, the top of the sweep, so prescaler_fmax_ghz is a lower bound"
+end
 .endc
 .end
