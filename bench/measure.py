@@ -181,6 +181,9 @@ def frequency(edges):
     return 1 / mean_period(edges)
 
 
+SPUR_FLOOR_DBC = -200.0
+
+
 def reference_spur_dbc(edges, reference_frequency):
     """Reference spur in dBc of a clock, from its rising edges over a window.
 
@@ -214,9 +217,12 @@ def reference_spur_dbc(edges, reference_frequency):
 
     output_frequency = 1 / (period + fit[1])
     beta = 2 * np.pi * output_frequency * math.hypot(fit[2], fit[3])
-    if beta == 0:
-        return -math.inf
-    return 20 * math.log10(beta / 2)
+
+    # A clean clock can fit a tone of exactly zero, and -inf is no figure to judge, so the spur is
+    # held at SPUR_FLOOR_DBC, far below any limit and above the fit's rounding (near -300 dBc).
+    if beta <= 0:
+        return SPUR_FLOOR_DBC
+    return max(20 * math.log10(beta / 2), SPUR_FLOOR_DBC)
 
 
 def average_power(time, current, voltage, start, stop, delivered=True):

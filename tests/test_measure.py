@@ -233,6 +233,15 @@ def test_spur_ignores_other_tones():
     assert measure.reference_spur_dbc(clean, 250e6) < -150
 
 
+def test_spur_of_an_exact_clock_is_the_floor():
+    # edges on a binary grid fit a tone of exactly zero
+    exact = np.arange(260) * 2.0**-33
+    assert measure.reference_spur_dbc(exact, 2.0**33 / 32) == measure.SPUR_FLOOR_DBC
+    assert measure.reference_spur_dbc(np.arange(260) / 6.25e9, 250e6) == measure.SPUR_FLOOR_DBC
+    assert measure.reference_spur_dbc(modulated_edges(6.25e9, 2e-9, 250e6, 300), 250e6) \
+        == pytest.approx(20 * math.log10(1e-9), abs=0.3)
+
+
 @pytest.mark.parametrize("edges, reference_frequency", [
     (np.arange(37) / 6.25e9, 250e6),
     (np.arange(260) / 6.25e9, 4e9),
