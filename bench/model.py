@@ -83,8 +83,9 @@ def model_bench(corner, folder):
 
     # jitter at every N with its own band and code, the worst printed
     edges = blocks.edge_jitter(corner, folder)
+    ripple = blocks.reference_ripple(corner, folder)
     budgets = {divide: jitter_budget(corner, setting, per_code, (resistor, c1, c2), slope, (steps[1], steps[2]), edges,
-                                     folder)
+                                     folder, ripple)
                for divide, setting in settings.items()}
     worst = worst_jitter({divide: budget[0]["jitter_ps"] for divide, budget in budgets.items()})
     figures.update(budgets[worst][0])
@@ -92,6 +93,7 @@ def model_bench(corner, folder):
     figures.update({f"ring_fom_rail_db_n{divide}": budget[0]["ring_fom_rail_db"] for divide, budget in budgets.items()})
     figures["jitter_worst_n"] = worst
     figures["v2i_relative_1mhz_per_hz"] = max(budget[0]["v2i_relative_1mhz_per_hz"] for budget in budgets.values())
+    figures["reference_ripple_spur_dbc"] = max(budget[0]["reference_ripple_spur_dbc"] for budget in budgets.values())
     (Path(folder) / "phase_noise.json").write_text(json.dumps(
         {**budgets[worst][1], "jitter_ps_by_divide": {divide: budget[0]["jitter_ps"] for divide, budget in budgets.items()}}))
     return figures
@@ -101,7 +103,7 @@ def model_bench(corner, folder):
 _pump_spectra = {}
 
 
-def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edges, folder):
+def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edges, folder, ripple):
     """Phase noise by source at one N and the jitter integrated over 10 kHz to 100 MHz.
 
     An estimate from simulated sensitivities and device noise. The ring enters through the ISF of
@@ -109,11 +111,13 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     device of each stage from .noise at 24 points of the cycle. Each device's flicker is weighted
     by the ISF over its own part of the cycle and the devices add in power, so the NMOS's flicker
     on the falling edge and the PMOS's on the rising edge add and do not cancel. The other
-    sources are the V2I and bias into IRING at the band's IRING voltage, both filter resistors,
-    the pump during its overlap at the N's code, and the PFD's and divider's edge jitter. The
-    ring's current gain is taken between the STEP 1 and STEP 2 controls, where the calibration
-    has timed the ring already. The reference is taken as noiseless, and the kit's model cards
-    leave flicker at BSIM-CMG's defaults.
+    sources are the V2I and bias into IRING at the band's IRING voltage, the ring reference's
+    switched capacitors, both filter resistors, the pump during its overlap at the N's code, and
+    the PFD's and divider's edge jitter. The ring reference's ripple at REF is a tone pair at
+    +-250 MHz, outside the jitter's band. The ring's current gain is taken between the STEP 1 and
+    STEP 2 controls, where the calibration has timed the ring already, and serves the V2I, the
+    ring reference and its ripple alike. REF's edges are taken as noiseless, and the kit's model
+    cards leave flicker at BSIM-CMG's defaults.
 
     Returns the figures and the spectra for phase_noise.json. The ring's figure of merit is
     given on its power from VDD and on its power from IRING's own rail.
@@ -123,6 +127,7 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     kelvin = spice.corners()[corner]["temp"] + 273.15
     isf = blocks.ring_isf(corner, band, 0.0, folder)
     v2i = blocks.v2i_noise(corner, 0.0, Path(folder) / f"n{divide}", band, controls)
+    reference = blocks.reference_noise(corner, 0.0, Path(folder) / f"n{divide}", band)
     if (corner, code) not in _pump_spectra:
         _pump_spectra[corner, code] = blocks.pump_noise(corner, code, folder)
     pump = _pump_spectra[corner, code]
@@ -132,6 +137,9 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     ring = noise.ring_phase_noise(frequency, *sources)
     bias = noise.current_phase_noise(frequency, noise.on_grid(frequency, v2i["frequency_hz"], v2i["psd_a2_per_hz"]),
                                      v2i["gain_hz_per_amp"])
+    referenced = noise.current_phase_noise(
+        frequency, noise.on_grid(frequency, reference["frequency_hz"], reference["psd_a2_per_hz"]), v2i["gain_hz_per_amp"])
+    rippled = (REFERENCE_HZ, noise.ripple_phase_variance(ripple_amps(ripple), v2i["gain_hz_per_amp"], REFERENCE_HZ))
     resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["gain_hz_per_v"], kelvin)
     pump_amps = code * per_code
     pumped = noise.pump_input_noise(frequency, noise.on_grid(frequency, pump["frequency_hz"], pump["psd_a2_per_hz"]),
@@ -139,19 +147,26 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     loop = transfer.Loop(pump_amps=pump_amps, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
                          kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
     budget = noise.closed_loop(loop, frequency,
-                               at_ring={"ring": ring, "v2i_bias": bias, "filter_resistors": resistors},
+                               at_ring={"ring": ring, "v2i_bias": bias, "reference": referenced,
+                                        "filter_resistors": resistors},
                                at_input={"pump": pumped,
                                          "pfd": noise.edge_input_noise(frequency, edges["pfd_s"], REFERENCE_HZ),
-                                         "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)})
+                                         "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)},
+                               ring_tones={"reference_ripple": rippled})
     (Path(folder) / f"ring_noise_n{divide}.json").write_text(json.dumps({
         "corner": corner, "divide": divide, "band": band, "frequency_hz": isf["frequency_hz"],
         "ring_current_a": isf["ring_current_a"], "iring_v": isf["iring_v"], "sources": isf["sources"],
         **{key: isf[key].tolist() for key in ("isf_rad_per_c", "white_a2_per_hz", "flicker_a2", "source_isf_rad_per_c",
                                                "source_white_a2_per_hz", "source_flicker_a2")}}))
     spectra = {"corner": corner, "divide": divide, "band": band, "frequency_hz": frequency.tolist(),
-               "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist()},
+               "free_running": {"ring": ring.tolist(), "v2i_bias": bias.tolist(), "reference": referenced.tolist()},
                "closed_loop": {name: spectrum.tolist() for name, spectrum in budget.spectra.items()},
-               "total": budget.total.tolist()}
+               "total": budget.total.tolist(),
+               "tones": {name: {"offset_hz": offset, "variance_rad2": variance, "level_dbc": noise.tone_dbc(variance)}
+                         for name, (offset, variance) in budget.tones.items()}}
+    output_hz = divide * REFERENCE_HZ
+    reference_variance = (noise.integrated_phase(frequency, budget.spectra["reference"])
+                          + noise.tones_in_band({"reference_ripple": budget.tones["reference_ripple"]}))
 
     figures = {"jitter_ps": budget.jitter_s * 1e12,
                "ring_fom_db": noise.figure_of_merit_db(frequency, ring, isf["frequency_hz"], isf["ring_power_w"]),
@@ -160,9 +175,26 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
                "ring_flicker_corner_khz": noise.ring_flicker_corner_hz(*sources) / 1e3,
                "ring_power_uw": isf["ring_power_w"] * 1e6, "ring_rail_power_uw": isf["rail_power_w"] * 1e6,
                "pfd_jitter_fs": edges["pfd_s"] * 1e15, "divider_jitter_fs": edges["divider_s"] * 1e15,
-               "v2i_relative_1mhz_per_hz": v2i["relative_at_1mhz_per_hz"]}
+               "v2i_relative_1mhz_per_hz": v2i["relative_at_1mhz_per_hz"],
+               "jitter_reference_ps": float(np.sqrt(reference_variance) / (2 * np.pi * output_hz) * 1e12),
+               "reference_ripple_spur_dbc": noise.tone_dbc(budget.tones["reference_ripple"][1]),
+               "reference_ripple_relative": ripple_amps(ripple) / ripple["ring_current_a"]}
     figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
     return figures, spectra
+
+
+def ripple_amps(ripple):
+    """The ripple's amplitude at REF in A from reference_ripple's result, checked against its ring current."""
+    try:
+        amps, current = float(ripple["ripple_a"]), float(ripple["ring_current_a"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"reference ripple: no ripple_a and ring_current_a numbers in {ripple!r}") from None
+    if not (np.isfinite(current) and current > 0):
+        raise ValueError(f"reference ripple: ring current {current}")
+    # a ripple of exactly zero means the run never saw REF's clock, so it fails
+    if not (np.isfinite(amps) and 0 < amps < current):
+        raise ValueError(f"reference ripple: {amps} A on a ring current of {current} A")
+    return amps
 
 
 def worst_jitter(jitters):

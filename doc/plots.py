@@ -87,9 +87,16 @@ def phase_noise(model_folder, corner, destination):
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     output_hz = budget["divide"] * REFERENCE_HZ
-    jitter_ps = noise.integrated_jitter_s(frequency, np.array(budget["total"]), output_hz) * 1e12
-    axis.set_title(f"Phase noise by source, {corner}, N = {budget['divide']} (model estimate)\n"
-                   f"{jitter_ps:.2f} ps rms from 10 kHz to 100 MHz", fontsize=9)
+    tones = {name: (tone["offset_hz"], tone["variance_rad2"]) for name, tone in budget.get("tones", {}).items()}
+    variance = noise.integrated_phase(frequency, np.array(budget["total"])) + noise.tones_in_band(tones)
+    jitter_ps = np.sqrt(variance) / (2 * np.pi * output_hz) * 1e12
+    lines = [f"Phase noise by source, {corner}, N = {budget['divide']} (model estimate)",
+             f"{jitter_ps:.2f} ps rms from 10 kHz to 100 MHz"]
+    for name, (offset, tone) in tones.items():
+        lines.append(f"{name} spurs {noise.tone_dbc(tone):.1f} dBc at +-{offset / 1e6:.0f} MHz")
+        if frequency[0] <= offset <= frequency[-1]:
+            axis.semilogx([offset] * 2, [-160, noise.tone_dbc(tone)], linewidth=1.0, label=f"{name} (dBc)")
+    axis.set_title("\n".join(lines), fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(destination)

@@ -3,12 +3,13 @@
 Every figure here is an estimate from simulated sensitivities and device noise: ngspice has no
 periodic noise analysis, so the ring's noise comes from its impulse sensitivity function and
 `.noise` at points of its cycle. The kit's model cards leave flicker noise at BSIM-CMG's
-defaults, so every flicker term is only as good as those defaults. The reference is noiseless.
-Spectra are one-sided phase spectra in rad^2/Hz at the output.
+defaults, so every flicker term is only as good as those defaults. REF's edges are noiseless, and
+the ring's switched-capacitor reference enters as a current into the ring like the V2I. Spectra are
+one-sided phase spectra in rad^2/Hz at the output, and a tone is the phase variance that it adds.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -128,6 +129,24 @@ def current_phase_noise(frequency_hz, current_psd_a2_per_hz, gain_hz_per_amp):
     return gain**2 * current / frequency**2
 
 
+def ripple_phase_variance(ripple_amps, gain_hz_per_amp, tone_hz):
+    """Phase variance in rad^2 of a ring whose current carries a ripple of amplitude i at tone_hz.
+
+    The ripple moves the ring's frequency by K_I i cos(2 pi f t), so its phase by
+    beta sin(2 pi f t) with beta = K_I i / f. For small beta each sideband at +-f is beta / 2 of the
+    carrier, and the pair holds beta^2 / 2, which is the phase's variance at any beta. Beyond small
+    beta the sidebands are J1(beta), a little under beta / 2, so tone_dbc then reads high.
+    """
+    beta = _positive("current gain", abs(gain_hz_per_amp)) * _positive("ripple", ripple_amps) \
+        / _positive("tone", tone_hz)
+    return beta**2 / 2
+
+
+def tone_dbc(variance_rad2):
+    """Level of each sideband of a tone pair of the given phase variance: (beta / 2)^2 in dBc."""
+    return 10 * math.log10(_positive("tone variance", variance_rad2) / 2)
+
+
 def resistor_phase_noise(frequency_hz, resistor_ohms, c1_farads, c2_farads, kvco_hz_per_v, temperature_k):
     """Phase noise from both sides' filter resistors, 4 k T R each, through the filter to the control.
 
@@ -176,13 +195,18 @@ def edge_input_noise(frequency_hz, sigma_s, reference_hz):
 
 @dataclass
 class Budget:
-    """Closed-loop spectra by source, their total, and the integrated figures."""
+    """Closed-loop spectra by source, their total, the tones, and the integrated figures.
+
+    tones holds {name: (offset in Hz, phase variance in rad^2 at the output)}, and the jitter and
+    shares count a tone only inside 10 kHz to 100 MHz.
+    """
 
     frequency_hz: np.ndarray
     spectra: dict
     total: np.ndarray
     jitter_s: float
     shares: dict
+    tones: dict = field(default_factory=dict)
 
 
 def integrated_jitter_s(frequency_hz, phase_psd, output_hz, low=LOW_HZ, high=HIGH_HZ):
@@ -222,18 +246,20 @@ def integrated_phase(frequency_hz, phase_psd, low=LOW_HZ, high=HIGH_HZ):
     return float(np.sum(np.where(positive, law, trapezoid)))
 
 
-def closed_loop(loop, frequency_hz, at_ring=None, at_input=None):
+def closed_loop(loop, frequency_hz, at_ring=None, at_input=None, ring_tones=None):
     """Each source through the loop: ring-side ones by |1 / (1 + G)|^2, input ones by |N G / (1 + G)|^2.
 
-    Returns a Budget whose jitter is integrated over 10 kHz to 100 MHz at the loop's output
-    frequency, N times the reference.
+    ring_tones holds {name: (offset in Hz, phase variance in rad^2)} of tones at the ring. Returns a
+    Budget whose jitter is integrated over 10 kHz to 100 MHz at the loop's output frequency, N
+    times the reference, with the tones that fall inside that band.
     """
     frequency = _offsets(frequency_hz)
-    at_ring, at_input = dict(at_ring or {}), dict(at_input or {})
+    at_ring, at_input, ring_tones = dict(at_ring or {}), dict(at_input or {}), dict(ring_tones or {})
     if not at_ring and not at_input:
         raise ValueError("no noise source given")
-    if set(at_ring) & set(at_input):
-        raise ValueError(f"source named twice: {sorted(set(at_ring) & set(at_input))}")
+    named = [*at_ring, *at_input, *ring_tones]
+    if len(set(named)) < len(named):
+        raise ValueError(f"source named twice: {sorted({name for name in named if named.count(name) > 1})}")
     error = np.abs(loop.error(frequency)) ** 2
     transfer = np.abs(loop.closed_loop(frequency)) ** 2
     spectra = {}
@@ -241,11 +267,45 @@ def closed_loop(loop, frequency_hz, at_ring=None, at_input=None):
         spectra[name] = _shaped(name, spectrum, frequency) * error
     for name, spectrum in at_input.items():
         spectra[name] = _shaped(name, spectrum, frequency) * transfer
+    tones = {name: (offset, variance * ring_tone_shaping(loop, offset)) for name, (offset, variance) in
+             ((name, _tone(name, tone)) for name, tone in ring_tones.items())}
     total = np.sum(list(spectra.values()), axis=0)
     output = loop.divide * loop.reference_hz
-    variance = integrated_phase(frequency, total)
+    variance = integrated_phase(frequency, total) + tones_in_band(tones)
     shares = {name: integrated_phase(frequency, spectrum) / variance for name, spectrum in spectra.items()}
-    return Budget(frequency, spectra, total, integrated_jitter_s(frequency, total, output), shares)
+    shares.update({name: tones_in_band({name: tone}) / variance for name, tone in tones.items()})
+    jitter = math.sqrt(variance) / (2 * np.pi * output)
+    return Budget(frequency, spectra, total, jitter, shares, tones)
+
+
+def ring_tone_shaping(loop, offset_hz):
+    """|1 / (1 + G)|^2 for a tone at the ring, or 1 at and above half the reference.
+
+    The PFD samples at the reference, so a tone there reaches the pump as a fixed phase and the
+    loop can't take it out. The continuous transfer does not hold above half the reference, so we
+    leave such a tone unsuppressed. With the loop's bandwidth near 10 MHz the continuous figure at
+    the reference would be close to 1 in any case.
+    """
+    offset = _positive("tone offset", offset_hz)
+    if offset >= loop.reference_hz / 2:
+        return 1.0
+    return float(np.abs(loop.error(offset)) ** 2)
+
+
+def tones_in_band(tones, low=LOW_HZ, high=HIGH_HZ):
+    """Phase variance in rad^2 of the tones {name: (offset, variance)} whose offset is within low to high."""
+    return float(sum(variance for offset, variance in (_tone(name, tone) for name, tone in tones.items())
+                     if low <= offset <= high))
+
+
+def _tone(name, tone):
+    try:
+        offset, variance = (float(value) for value in tone)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: a tone is an offset and a variance, got {tone!r}") from None
+    if not (math.isfinite(variance) and variance >= 0):
+        raise ValueError(f"{name}: the tone's variance is {variance}")
+    return _positive(f"{name} offset", offset), variance
 
 
 def _shaped(name, spectrum, frequency):

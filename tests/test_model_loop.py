@@ -114,10 +114,10 @@ def test_step_bandwidth_rejects_bad_records():
 
 # the model bench's pump slopes
 
-def fake_model_bench(monkeypatch, chord, lock, folder):
+def fake_model_bench(monkeypatch, chord, lock, folder, spurs=None):
     """bench/model.py's model_bench with its block runs replaced; what relock and the jitter were given.
 
-    A lock slope of None leaves it out of the pump's results.
+    A lock slope of None leaves it out of the pump's results. spurs gives the ripple's spur at each N.
     """
     from bench import model as bench_model
 
@@ -140,11 +140,16 @@ def fake_model_bench(monkeypatch, chord, lock, folder):
 
     def jitter(corner, setting, per_code, *arguments):
         given["jitter"] = per_code
-        return {"jitter_ps": 1.0, "ring_fom_rail_db": 165.0, "v2i_relative_1mhz_per_hz": 1e-16}, {"divide": setting["divide"]}
+        given["ripple"] = arguments[-1]
+        spur = (spurs or {}).get(setting["divide"], -70.0)
+        return {"jitter_ps": 1.0, "ring_fom_rail_db": 165.0, "v2i_relative_1mhz_per_hz": 1e-16,
+                "reference_ripple_spur_dbc": spur}, {"divide": setting["divide"]}
 
     monkeypatch.setattr(bench_model.events, "relock_time", relock)
     monkeypatch.setattr(bench_model.blocks, "edge_jitter", lambda corner, folder: {"pfd_s": 1e-15, "divider_s": 1e-15})
     monkeypatch.setattr(bench_model, "jitter_budget", jitter)
+    monkeypatch.setattr(bench_model.blocks, "reference_ripple",
+                        lambda corner, folder: {"ripple_a": 10e-9, "ring_current_a": 140e-6}, raising=False)
     return bench_model.model_bench("tt", folder), given
 
 
@@ -164,3 +169,12 @@ def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_re
 def test_model_bench_without_a_lock_slope_fails(monkeypatch, tmp_path):
     with pytest.raises(KeyError):
         fake_model_bench(monkeypatch, 60e-6, None, tmp_path)
+
+
+@pytest.mark.parametrize("spurs, worst", [({20: -58.0, 25: -61.0, 28: -64.0}, -58.0),
+                                          ({20: -64.0, 25: -61.0, 28: -58.0}, -58.0),
+                                          ({20: -64.0, 25: -57.5, 28: -58.0}, -57.5)])
+def test_model_bench_prints_the_highest_ripple_spur_of_every_n(monkeypatch, tmp_path, spurs, worst):
+    figures, given = fake_model_bench(monkeypatch, 60e-6, 75e-6, tmp_path, spurs)
+    assert figures["reference_ripple_spur_dbc"] == worst
+    assert given["ripple"] == {"ripple_a": 10e-9, "ring_current_a": 140e-6}

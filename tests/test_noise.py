@@ -223,3 +223,140 @@ def test_worst_jitter_in_both_orders():
 def test_worst_jitter_of_a_missing_or_bad_figure_fails(jitters):
     with pytest.raises(ValueError):
         bench_model.worst_jitter(jitters)
+
+
+# Ring reference: noise and ripple
+
+def test_ripple_of_known_amplitude():
+    # 10 nA at 250 MHz through 50 GHz/mA is beta = 2e-3, so each spur is 1e-3 of the carrier
+    variance = noise.ripple_phase_variance(10e-9, 5e13, 250e6)
+    assert variance == pytest.approx(2e-6, rel=1e-12)
+    assert noise.tone_dbc(variance) == pytest.approx(-60.0, abs=1e-9)
+    assert noise.tone_dbc(noise.ripple_phase_variance(20e-9, 5e13, 250e6)) == pytest.approx(-53.98, abs=0.01)
+    assert noise.tone_dbc(noise.ripple_phase_variance(10e-9, 5e13, 500e6)) == pytest.approx(-66.02, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple, gain, tone", [(0, 5e13, 250e6), (-1e-9, 5e13, 250e6), (math.nan, 5e13, 250e6),
+                                               (1e-9, 0, 250e6), (1e-9, 5e13, 0), ("ten", 5e13, 250e6)])
+def test_bad_ripple_fails(ripple, gain, tone):
+    with pytest.raises(ValueError):
+        noise.ripple_phase_variance(ripple, gain, tone)
+
+
+def test_tone_at_the_reference_is_not_suppressed_and_in_band_one_is():
+    flat = np.full(FREQUENCY.size, 1e-16)
+    budget = noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": flat},
+                               ring_tones={"at_reference": (250e6, 2e-6), "in_band": (1e6, 2e-6)})
+    assert budget.tones["at_reference"] == (250e6, pytest.approx(2e-6, rel=1e-12))
+    assert budget.tones["in_band"][1] == pytest.approx(2e-6 * abs(DESIGN.error(1e6)) ** 2, rel=1e-12)
+    assert budget.tones["in_band"][1] < 0.1 * 2e-6
+
+
+def test_tones_count_in_the_jitter_only_inside_the_band():
+    flat = np.full(FREQUENCY.size, 1e-16)
+    quiet = noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": flat})
+    outside = noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": flat}, ring_tones={"ripple": (250e6, 2e-6)})
+    assert outside.jitter_s == quiet.jitter_s
+    assert outside.shares["ripple"] == 0
+    inside = noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": flat}, ring_tones={"ripple": (50e6, 2e-6)})
+    tone = 2e-6 * abs(DESIGN.error(50e6)) ** 2
+    variance = noise.integrated_phase(FREQUENCY, quiet.total) + tone
+    assert inside.jitter_s == pytest.approx(math.sqrt(variance) / (2 * np.pi * 6.25e9), rel=1e-12)
+    assert inside.shares["ripple"] == pytest.approx(tone / variance, rel=1e-12)
+    assert noise.tones_in_band({"low": (10e3, 1.0), "high": (100e6, 2.0), "out": (100.1e6, 4.0)}) == 3.0
+
+
+@pytest.mark.parametrize("tones", [{"ripple": (250e6,)}, {"ripple": (250e6, math.nan)}, {"ripple": (0, 1e-6)},
+                                   {"ripple": (250e6, -1e-6)}, {"ring": (250e6, 1e-6)}])
+def test_bad_tone_fails(tones):
+    with pytest.raises(ValueError):
+        noise.closed_loop(DESIGN, FREQUENCY, at_ring={"ring": np.full(FREQUENCY.size, 1e-16)}, ring_tones=tones)
+
+
+# The model bench's budget at one N, with stand-ins for the block runs
+
+GAIN_HZ_PER_AMP = 5e13
+
+
+def stand_in_blocks(monkeypatch, reference_psd=1e-24, ripple=None):
+    """Block results of a plausible size in place of the runs; reference_psd is the reference's white current noise."""
+    points = 64
+    spectrum_hz = np.logspace(3, 9, 61)
+    isf = {"source_isf_rad_per_c": [sine_isf(points)], "source_white_a2_per_hz": [np.full(points, 1e-24)],
+           "source_flicker_a2": [np.full(points, 1e-18)], "isf_rad_per_c": sine_isf(points),
+           "white_a2_per_hz": np.full(points, 1e-24), "flicker_a2": np.full(points, 1e-18),
+           "frequency_hz": 6.25e9, "ring_power_w": 100e-6, "rail_power_w": 60e-6, "ring_current_a": 140e-6,
+           "iring_v": 0.42, "sources": ["stage"]}
+    isf.update({key: np.array(isf[key]) for key in ("source_isf_rad_per_c", "source_white_a2_per_hz", "source_flicker_a2")})
+    v2i = {"frequency_hz": spectrum_hz, "psd_a2_per_hz": np.full(61, 1e-23), "gain_hz_per_amp": GAIN_HZ_PER_AMP,
+           "relative_at_1mhz_per_hz": 1e-16}
+    pump = {"frequency_hz": spectrum_hz, "psd_a2_per_hz": np.full(61, 1e-22)}
+    monkeypatch.setattr(bench_model, "_pump_spectra", {})
+    monkeypatch.setattr(bench_model.blocks, "ring_isf", lambda corner, band, vdiff, folder: isf)
+    monkeypatch.setattr(bench_model.blocks, "v2i_noise", lambda corner, vdiff, folder, band, controls=None: v2i)
+    monkeypatch.setattr(bench_model.blocks, "pump_noise", lambda corner, code, folder, vdiff=0.0: pump)
+    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band: {
+        "frequency_hz": spectrum_hz, "psd_a2_per_hz": np.full(61, reference_psd)}, raising=False)
+
+
+def stand_in_budget(folder, ripple_amps=10e-9, ripple=None):
+    setting = {"band": 20, "divide": 25, "code": 16, "gain_hz_per_v": 2.0e9}
+    ripple = ripple if ripple is not None else {"ripple_a": ripple_amps, "ring_current_a": 140e-6}
+    return bench_model.jitter_budget("tt", setting, 75e-6 / 16, (4.2e3, 32e-12, 0.4e-12), {"overlap_s": 40e-12},
+                                     (0.1, -0.1), {"pfd_s": 100e-15, "divider_s": 100e-15}, folder, ripple)
+
+
+def test_white_reference_noise_gives_the_known_phase_noise(monkeypatch, tmp_path):
+    stand_in_blocks(monkeypatch, reference_psd=1e-24)
+    figures, spectra = stand_in_budget(tmp_path)
+    frequency = np.array(spectra["frequency_hz"])
+    free = GAIN_HZ_PER_AMP**2 * 1e-24 / frequency**2
+    assert np.array(spectra["free_running"]["reference"]) == pytest.approx(free, rel=1e-9)
+    assert np.array(spectra["closed_loop"]["reference"]) == pytest.approx(free * np.abs(DESIGN.error(frequency)) ** 2,
+                                                                          rel=1e-9)
+    closed = np.array(spectra["closed_loop"]["reference"])
+    jitter = math.sqrt(noise.integrated_phase(frequency, closed)) / (2 * np.pi * 6.25e9)
+    assert figures["jitter_reference_ps"] == pytest.approx(jitter * 1e12, rel=1e-9)
+    assert figures["jitter_share_reference"] == pytest.approx(
+        noise.integrated_phase(frequency, closed) / noise.integrated_phase(frequency, np.array(spectra["total"])), rel=1e-9)
+
+    # four times the current noise is twice the jitter
+    stand_in_blocks(monkeypatch, reference_psd=4e-24)
+    louder, _ = stand_in_budget(tmp_path)
+    assert louder["jitter_reference_ps"] == pytest.approx(2 * figures["jitter_reference_ps"], rel=1e-9)
+    assert louder["jitter_ps"] > figures["jitter_ps"]
+
+
+def test_ripple_gives_the_known_spur_and_leaves_the_jitter(monkeypatch, tmp_path):
+    stand_in_blocks(monkeypatch)
+    small, spectra = stand_in_budget(tmp_path, ripple_amps=10e-9)
+    large, _ = stand_in_budget(tmp_path, ripple_amps=20e-9)
+    assert small["reference_ripple_spur_dbc"] == pytest.approx(-60.0, abs=1e-6)
+    assert large["reference_ripple_spur_dbc"] == pytest.approx(-53.98, abs=0.01)
+    assert spectra["tones"]["reference_ripple"]["level_dbc"] == pytest.approx(-60.0, abs=1e-6)
+    assert small["reference_ripple_relative"] == pytest.approx(10e-9 / 140e-6)
+    # 250 MHz lies outside 10 kHz to 100 MHz
+    assert large["jitter_ps"] == small["jitter_ps"] and large["jitter_share_reference_ripple"] == 0
+
+
+@pytest.mark.parametrize("ripple", [{}, {"ripple_a": 1e-9}, {"ripple_a": "none", "ring_current_a": 1e-4},
+                                    {"ripple_a": math.nan, "ring_current_a": 1e-4}, {"ripple_a": 0.0, "ring_current_a": 1e-4},
+                                    {"ripple_a": 1e-9, "ring_current_a": 0.0}, {"ripple_a": 2e-4, "ring_current_a": 1e-4},
+                                    None])
+def test_missing_or_garbled_ripple_fails(monkeypatch, tmp_path, ripple):
+    stand_in_blocks(monkeypatch)
+    with pytest.raises(ValueError):
+        bench_model.ripple_amps(ripple)
+
+
+@pytest.mark.parametrize("reference", [{"frequency_hz": np.logspace(3, 9, 61), "psd_a2_per_hz": np.full(61, math.nan)},
+                                       {"frequency_hz": np.logspace(5, 9, 41), "psd_a2_per_hz": np.full(41, 1e-24)},
+                                       {"frequency_hz": np.logspace(3, 9, 61), "psd_a2_per_hz": np.full(60, 1e-24)},
+                                       {"frequency_hz": np.logspace(3, 9, 61), "psd_a2_per_hz": np.zeros(61)},
+                                       {"psd_a2_per_hz": np.full(61, 1e-24)}])
+def test_missing_or_garbled_reference_noise_fails(monkeypatch, tmp_path, reference):
+    stand_in_blocks(monkeypatch)
+    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band: reference,
+                        raising=False)
+    with pytest.raises((ValueError, KeyError)):
+        stand_in_budget(tmp_path)
