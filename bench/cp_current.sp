@@ -30,6 +30,8 @@ Voutn outn 0 {vdd/2-0.125}
 
 x1 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 
+.options abstol=1e-10 vntol=1e-5 rshunt=1e9
+
 .control
 
 * UP on then DN on, OUTP high and OUTN low
@@ -57,40 +59,97 @@ foreach c 1 16 31
   echo diff_mismatch_ua_$c = $&mismatch
 end
 
-* output resistance, 0.2 V across source and switch, common mode fixed
+* output resistance at the lock points
+* The outputs move in opposite directions, as the lock offsets hold them, so that the
+* two CMFB pairs cancel. The source is read on OUTP and the sink on OUTN, each over +-5 mV,
+* low, mid and high naming the level of the output that the device drives.
 alterparam code=16
 alterparam up=1
 alterparam dn=0
 reset
 op
-let plow = v(vdd) - 0.21
-let phigh = v(vdd) - 0.19
-let nlow = v(vdd) - phigh
-let nhigh = v(vdd) - plow
-set nlow = "$&nlow"
-set nhigh = "$&nhigh"
-set plow = "$&plow"
-set phigh = "$&phigh"
-alter voutp dc = $plow
-alter voutn dc = $nhigh
-op
-let isource = i(voutp)
-let isink = -i(voutn)
-set isource = "$&isource"
-set isink = "$&isink"
-alter voutp dc = $phigh
-alter voutn dc = $nlow
-op
-let rsource = 0.02/($isource - i(voutp))
-let rsink = 0.02/($isink + i(voutn))
-let rsourcek = rsource/1000
-let rsinkk = rsink/1000
-let easource = rsource*i(voutp)
-let easink = -rsink*i(voutn)
+let mid = v(vdd)/2
+set mid = "$&mid"
+set sides = ( low mid high )
+set mirrored = ( high mid low )
+foreach k 1 2 3
+  let plow = $mid + ($k - 2)*0.125 - 0.005
+  let phigh = plow + 0.01
+  let nlow = 2*$mid - phigh
+  let nhigh = 2*$mid - plow
+  set plow = "$&plow"
+  set phigh = "$&phigh"
+  set nlow = "$&nlow"
+  set nhigh = "$&nhigh"
+  alter voutp dc = $plow
+  alter voutn dc = $nhigh
+  op
+  let sourcelow = i(voutp)
+  let sinkhigh = -i(voutn)
+  set sourcelow = "$&sourcelow"
+  set sinkhigh = "$&sinkhigh"
+  alter voutp dc = $phigh
+  alter voutn dc = $nlow
+  op
+  let sourcemean = ($sourcelow + i(voutp))/2
+  let sinkmean = ($sinkhigh - i(voutn))/2
+  let rsource = 0.01/($sourcelow - i(voutp))
+  let rsink = 0.01/($sinkhigh + i(voutn))
+  let rsourcek = rsource/1000
+  let rsinkk = rsink/1000
+  let easource = rsource*sourcemean
+  let easink = rsink*sinkmean
+  echo rout_source_kohm_$sides[$k] = $&rsourcek
+  echo rout_sink_kohm_$mirrored[$k] = $&rsinkk
+  echo early_source_v_$sides[$k] = $&easource
+  echo early_sink_v_$mirrored[$k] = $&easink
+end
 print v(x1.vbp) v(x1.vbn) v(x1.uppdrain) v(x1.uppmid) v(x1.upndrain) v(x1.upnmid) v(x1.vref) v(ibcp)
-echo rout_source_kohm = $&rsourcek
-echo rout_sink_kohm = $&rsinkk
-echo early_source_v = $&easource
-echo early_sink_v = $&easink
+
+* differential current with UP and DN both on, as in the reset overlap, at each lock offset
+* Its change from the common mode, over the overlap, is the charge that the outputs' offset
+* leaves in every cycle.
+alterparam up=1
+alterparam dn=1
+reset
+set offsets = ( m250 p000 p250 )
+foreach k 1 2 3
+  let plevel = $mid + ($k - 2)*0.125
+  let nlevel = 2*$mid - plevel
+  set plevel = "$&plevel"
+  set nlevel = "$&nlevel"
+  alter voutp dc = $plevel
+  alter voutn dc = $nlevel
+  op
+  let both = (i(voutp) - i(voutn))/2*1e6
+  let common = (i(voutp) + i(voutn))/2*1e6
+  echo overlap_diff_ua_$offsets[$k] = $&both
+  echo overlap_common_ua_$offsets[$k] = $&common
+end
+
+* headroom at code 31, each output at its far lock point against the common mode
+alterparam code=31
+alterparam up=1
+alterparam dn=0
+reset
+alter voutp dc = $mid
+alter voutn dc = $mid
+op
+let sourcemid = i(voutp)
+let sinkmid = -i(voutn)
+set sourcemid = "$&sourcemid"
+set sinkmid = "$&sinkmid"
+let far = $mid + 0.125
+let near = $mid - 0.125
+set far = "$&far"
+set near = "$&near"
+alter voutp dc = $far
+alter voutn dc = $near
+op
+let sourcedrop = (1 - i(voutp)/$sourcemid)*100
+let sinkdrop = (1 + i(voutn)/$sinkmid)*100
+echo headroom_source_drop_pct_31 = $&sourcedrop
+echo headroom_sink_drop_pct_31 = $&sinkdrop
+print v(x1.uppdrain) v(x1.uppmid) v(x1.upndrain) v(x1.upnmid)
 .endc
 .end

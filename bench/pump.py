@@ -30,8 +30,16 @@ SLOPE_DECK = Path(__file__).resolve().with_name("cp_slope.sp")
 LOCK = 0.25
 LOCK_OFFSETS = {"zero": 0.0, "high": LOCK, "low": -LOCK}
 SLOPE_OFFSET = 20e-12
-CODE = 16
 WORKERS = 2
+
+# Pump codes the bench judges, the worst of them giving the row's figure. Each corner runs at
+# the lowest code that the calibration chooses there over N = 20 to 28 (the model's calibration
+# on the oscillator results in model/params with the trim K's reset value gives 12 to 13 at tt,
+# 14 to 17 at ss and 11 to 12 at ff), and every corner also runs at the lowest code of any
+# corner or crossing, 9, from the crossing run of ff with passives 1.2 on 67c749a. A lower code
+# is worse, because part of the error is a fixed charge. Update both when the ring or K changes.
+CORNER_CODES = {"tt": 12, "ss": 14, "ff": 11}
+LOWEST_CODE = 9
 
 # Sign: a positive REF to DIV offset is DIV later than REF, which gives positive charge
 # into OUTP. The static phase error is the offset at which the charge is zero, so a
@@ -195,19 +203,37 @@ def with_parameters(text, **values):
         raise BenchError(str(error)) from None
 
 
-def edge_text(corner, include, deck=EDGE_DECK, **values):
-    """The plain deck at a corner with the given cells, and its parameters set."""
+def codes(corner, table=None, lowest=None):
+    """The pump codes run at a corner, lowest first, or BenchError for a code outside 1 to 31."""
+    table = CORNER_CODES if table is None else table
+    lowest = LOWEST_CODE if lowest is None else lowest
+    if corner not in table:
+        raise BenchError(f"no pump code for corner {corner}")
+    found = {table[corner], lowest}
+    for code in found:
+        if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= 31:
+            raise BenchError(f"pump code {code!r} is not an integer from 1 to 31")
+    return sorted(found)
+
+
+def code_label(code):
+    """A printed name for one pump code."""
+    return f"c{code:02d}"
+
+
+def edge_text(corner, include, code, deck=EDGE_DECK, **values):
+    """The plain deck at a corner and code with the given cells, and its parameters set."""
     title, _, body = deck.read_text().partition("\n")
-    body = with_parameters(body, code=CODE, lock=LOCK, skew=SLOPE_OFFSET, **values)
+    body = with_parameters(body, code=code, lock=LOCK, skew=SLOPE_OFFSET, **values)
     return f"{title}\n{spice.header(corner)}{include}{body}"
 
 
-def edge_deck(corner, include, slope=False):
+def edge_deck(corner, include, code, slope=False):
     """One reference edge at each lock offset, and at the common mode DIV late and early where slope is set."""
-    return edge_text(corner, include, slope=int(slope))
+    return edge_text(corner, include, code, slope=int(slope))
 
 
-def leakage_deck(corner, include, deck=EDGE_DECK):
+def leakage_deck(corner, include, code, deck=EDGE_DECK):
     """Outputs held at each lock point with no pulses, and the current into each."""
     control = [".control"]
     for vdiff in LOCK_OFFSETS.values():
@@ -215,12 +241,12 @@ def leakage_deck(corner, include, deck=EDGE_DECK):
                     "let leakp = i(vsensep)*1e9", "let leakn = i(vsensen)*1e9",
                     f"echo leak_outp_na_{label(vdiff)} = $&leakp", f"echo leak_outn_na_{label(vdiff)} = $&leakn"]
     control.append(".endc")
-    text = edge_text(corner, include, deck, pulses=0, slope=0)
+    text = edge_text(corner, include, code, deck, pulses=0, slope=0)
     text = replace_once(FILTER, lambda match: HELD, text, "filter blocks")
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 
-def drift_deck(corner, include, deck=EDGE_DECK):
+def drift_deck(corner, include, code, deck=EDGE_DECK):
     """The filter preset to each lock point and left for 1 us with no pulses."""
     control = [".control"]
     for vdiff in LOCK_OFFSETS.values():
@@ -234,7 +260,7 @@ def drift_deck(corner, include, deck=EDGE_DECK):
     control.append(".endc")
     # A reference period longer than the run keeps the idle sources' edges, and the
     # short steps after each, out of it. This cut a run at ss from 7149 points to 1022.
-    text = edge_text(corner, include, deck, pulses=0, slope=0, period=2e-6)
+    text = edge_text(corner, include, code, deck, pulses=0, slope=0, period=2e-6)
     text = replace_once(MAXSTEP, lambda match: f"{match.group(1)}1n", text, "maxstep options")
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
@@ -288,46 +314,74 @@ def worst(by_offset):
 
 # Runs
 
-
-
-def run_nominal(corner, folder):
+def run_nominal(corner, folder, code):
     include = f'.include "{folder / "nominal.sp"}"\n'
-    log = spice.run(edge_deck(corner, include, slope=True), folder / "nominal", "nominal", minutes=20)
+    name = f"nominal_{code_label(code)}"
+    log = spice.run(edge_deck(corner, include, code, slope=True), folder / name, "nominal", minutes=20)
     keys = [f"charge_fc_{name}" for name in (*LOCK_OFFSETS, "late", "early")] + ["overlap_ps"]
-    return parse(log, keys, "nominal")
+    return parse(log, keys, name)
 
 
-def run_seed(corner, folder, seed):
+def run_seed(corner, folder, seed, judged):
+    """The seed's charges at each code, by code."""
     path = folder / f"seed{seed:02d}" / "netlist.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(mismatched(netlist_text(), seed))
-    log = spice.run(edge_deck(corner, f'.include "{path}"\n'), path.parent, "seed", minutes=20)
-    return parse(log, [f"charge_fc_{name}" for name in LOCK_OFFSETS], f"seed {seed}")
+    found = {}
+    for code in judged:
+        log = spice.run(edge_deck(corner, f'.include "{path}"\n', code), path.parent, f"seed_{code_label(code)}",
+                        minutes=20)
+        found[code] = parse(log, [f"charge_fc_{name}" for name in LOCK_OFFSETS], f"seed {seed} at code {code}")
+    return found
 
 
-def run_hold(corner, folder):
+def run_hold(corner, folder, code):
     include = f'.include "{folder / "nominal.sp"}"\n'
     found = {}
-    log = spice.run(leakage_deck(corner, include), folder / "leakage", "leakage", minutes=10)
+    log = spice.run(leakage_deck(corner, include, code), folder / "leakage", "leakage", minutes=10)
     found.update(parse(log, [f"leak_out{side}_na_{label(v)}" for v in LOCK_OFFSETS.values() for side in "pn"], "leakage"))
-    log = spice.run(drift_deck(corner, include), folder / "drift", "drift", minutes=10)
+    log = spice.run(drift_deck(corner, include, code), folder / "drift", "drift", minutes=10)
     found.update(parse(log, [f"cm_drift_mv_{label(v)}" for v in LOCK_OFFSETS.values()], "drift"))
     return found
 
 
-def compare(corner, folder):
+def compare(corner, folder, code):
     """cp_slope.sp's charge over its averaged cycles beside the edge form's, nominal cells, zero offset."""
     include = f'.include "{folder / "nominal.sp"}"\n'
-    found = parse(spice.run(edge_deck(corner, include), folder / "compare", "edge", minutes=20),
+    found = parse(spice.run(edge_deck(corner, include, code), folder / "compare", "edge", minutes=20),
                   [f"charge_fc_{name}" for name in LOCK_OFFSETS], "edge")
     for vdiff in (0.0, LOCK):
         lines = SLOPE_DECK.read_text().split("\n")
-        lines[1] = f".param offset=0 vdiff={vdiff:.6f} code={CODE}"
+        lines[1] = f".param offset=0 vdiff={vdiff:.6f} code={code}"
         deck = "\n".join([lines[0], spice.header(corner) + include.rstrip()] + lines[1:])
         name = f"slope_{label(vdiff)}"
         log = spice.run(deck, folder / "compare" / name, name, minutes=30)
         found[f"slope_deck_fc_{label(vdiff)}"] = parse(log, ["charge_fc"], name)["charge_fc"]
     return found
+
+
+def code_figures(nominal, charges):
+    """Printed figures of one code from its nominal run and its seeds' charges, the row's figure first."""
+    slope = slope_of(nominal["charge_fc_late"], nominal["charge_fc_early"])
+    errors = {label(vdiff): [phase_error_ps(seed[f"charge_fc_{name}"], slope) for seed in charges]
+              for name, vdiff in LOCK_OFFSETS.items()}
+    _, figure = worst(errors)
+    figures = {"spe_ps": figure, "overlap_ps": nominal["overlap_ps"], "slope_fc_per_ps": slope}
+    for name, vdiff in LOCK_OFFSETS.items():
+        mean, sigma, bound = spread(errors[label(vdiff)])
+        figures[f"mean_ps_{label(vdiff)}"] = mean
+        figures[f"sigma_ps_{label(vdiff)}"] = sigma
+        figures[f"bound_ps_{label(vdiff)}"] = bound
+        figures[f"nominal_ps_{label(vdiff)}"] = phase_error_ps(nominal[f"charge_fc_{name}"], slope)
+    return figures
+
+
+def worst_code(by_code):
+    """The code with the largest spe_ps, and that figure."""
+    if not by_code:
+        raise BenchError("no pump codes to judge")
+    code = max(by_code, key=lambda key: by_code[key]["spe_ps"])
+    return code, by_code[code]["spe_ps"]
 
 
 def main():
@@ -347,7 +401,7 @@ def main():
 
     if arguments.compare:
         try:
-            found = compare(corner, folder)
+            found = compare(corner, folder, CORNER_CODES[corner])
         except (spice.SimulationError, BenchError) as error:
             sys.exit(f"pump: {error}")
         for key, number in found.items():
@@ -355,30 +409,24 @@ def main():
         return
 
     try:
+        judged = codes(corner)
         with ThreadPoolExecutor(spice.pool_size(arguments.workers)) as pool:
-            nominal = pool.submit(run_nominal, corner, folder)
-            hold = pool.submit(run_hold, corner, folder) if corner == "ss" else None
-            charges = list(pool.map(lambda seed: run_seed(corner, folder, seed), seeds))
-            nominal = nominal.result()
+            nominal = {code: pool.submit(run_nominal, corner, folder, code) for code in judged}
+            hold = pool.submit(run_hold, corner, folder, CORNER_CODES[corner]) if corner == "ss" else None
+            by_seed = list(pool.map(lambda seed: run_seed(corner, folder, seed, judged), seeds))
+            nominal = {code: future.result() for code, future in nominal.items()}
             hold = hold.result() if hold else {}
+        by_code = {code: code_figures(nominal[code], [found[code] for found in by_seed]) for code in judged}
+        code, figure = worst_code(by_code)
     except (spice.SimulationError, BenchError, ValueError) as error:
         sys.exit(f"pump: {error}")
 
-    slope = slope_of(nominal["charge_fc_late"], nominal["charge_fc_early"])
-    errors = {label(vdiff): [phase_error_ps(seed[f"charge_fc_{name}"], slope) for seed in charges]
-              for name, vdiff in LOCK_OFFSETS.items()}
-    _, figure = worst(errors)
-
     print(f"spe_ps = {figure:.6g}")
-    print(f"overlap_ps = {nominal['overlap_ps']:.6g}")
-    print(f"slope_fc_per_ps = {slope:.6g}")
-    for name, vdiff in LOCK_OFFSETS.items():
-        mean, sigma, bound = spread(errors[label(vdiff)])
-        nominal_error = phase_error_ps(nominal[f"charge_fc_{name}"], slope)
-        print(f"mean_ps_{label(vdiff)} = {mean:.6g}")
-        print(f"sigma_ps_{label(vdiff)} = {sigma:.6g}")
-        print(f"bound_ps_{label(vdiff)} = {bound:.6g}")
-        print(f"nominal_ps_{label(vdiff)} = {nominal_error:.6g}")
+    print(f"spe_code = {code}")
+    print(f"overlap_ps = {max(figures['overlap_ps'] for figures in by_code.values()):.6g}")
+    for code, figures in by_code.items():
+        for key, number in figures.items():
+            print(f"{key}_{code_label(code)} = {number:.6g}")
     for key, number in hold.items():
         print(f"{key} = {number:.6g}")
     print(f"seeds = {len(seeds)}")

@@ -140,6 +140,48 @@ def test_worst_offset_in_both_orders():
         pump.worst({})
 
 
+def test_codes_of_a_corner():
+    assert pump.codes("tt", {"tt": 12}, 9) == [9, 12]
+    assert pump.codes("ff", {"ff": 9}, 9) == [9]
+    for corner in ("tt", "ss", "ff"):
+        assert pump.LOWEST_CODE in pump.codes(corner)
+        assert pump.CORNER_CODES[corner] in pump.codes(corner)
+
+
+@pytest.mark.parametrize("table, lowest", [({"tt": 32}, 9), ({"tt": 0}, 9), ({"tt": 12}, 0), ({"tt": 12.0}, 9),
+                                           ({"tt": 12}, "9"), ({"ss": 12}, 9)])
+def test_code_outside_the_range_fails(table, lowest):
+    with pytest.raises(pump.BenchError):
+        pump.codes("tt", table, lowest)
+
+
+def figures_with(error_high):
+    """A code's figures from a nominal run and two seeds whose +0.25 V charge gives error_high ps."""
+    nominal = {"charge_fc_zero": 0.0, "charge_fc_high": 0.0, "charge_fc_low": 0.0, "charge_fc_late": 1.0,
+               "charge_fc_early": -1.0, "overlap_ps": 20.0}
+    slope = 2.0 / 40
+    seeds = [{"charge_fc_zero": 0.0, "charge_fc_high": -(error_high + step) * slope, "charge_fc_low": 0.0}
+             for step in (-0.5, 0.5)]
+    return pump.code_figures(nominal, seeds)
+
+
+def test_code_figures_take_the_worst_offset():
+    figures = figures_with(3.0)
+    sigma = math.sqrt(0.5)
+    assert figures["mean_ps_vp250"] == pytest.approx(3.0)
+    assert figures["spe_ps"] == pytest.approx(3.0 + 3 * sigma)
+    assert figures["bound_ps_vp000"] == pytest.approx(0.0)
+
+
+def test_worst_code_in_either_order():
+    low, high = figures_with(5.0), figures_with(2.0)
+    assert pump.worst_code({9: low, 12: high}) == (9, low["spe_ps"])
+    assert pump.worst_code({12: high, 9: low}) == (9, low["spe_ps"])
+    assert pump.worst_code({9: high, 12: low}) == (12, low["spe_ps"])
+    with pytest.raises(pump.BenchError):
+        pump.worst_code({})
+
+
 def test_slope_and_sign():
     # DIV late gives positive charge, so a positive charge at zero offset locks with DIV early
     slope = pump.slope_of(1.27, -1.25)
@@ -204,14 +246,14 @@ def test_edge_measurement_skips_the_slope_runs(tmp_path):
 
 
 def test_edge_deck_sets_its_parameters():
-    seed = pump.edge_deck("tt", ".include cells.sp\n")
-    nominal = pump.edge_deck("tt", ".include cells.sp\n", slope=True)
+    seed = pump.edge_deck("tt", ".include cells.sp\n", 9)
+    nominal = pump.edge_deck("tt", ".include cells.sp\n", 9, slope=True)
     for deck, slope in ((seed, 0), (nominal, 1)):
         assert deck.startswith("* Dahtex pump")
         assert "maxstep=1p" in deck
         assert deck.count("tran 1p ") == 5
         assert re.search(rf"(?m)^\.param lock=0.25 skew=2e-11 slope={slope}$", deck)
-        assert re.search(r"(?m)^\.param code=16 ", deck)
+        assert re.search(r"(?m)^\.param code=9 ", deck)
         assert deck.index(".include cells.sp") < deck.index("xcp ")
         for name in ("rscale", "cscale", "cwire"):
             assert name in deck
@@ -226,22 +268,22 @@ def test_parameter_that_is_not_in_the_deck_fails():
 
 
 def test_hold_decks_take_the_deck_circuit():
-    leakage = pump.leakage_deck("ss", ".include cells.sp\n")
+    leakage = pump.leakage_deck("ss", ".include cells.sp\n", 16)
     assert "xlpf" not in leakage and "Vsensep outp 0 {vdd/2+vdiff/2}" in leakage
     assert re.search(r"(?m)^\.param code=16 vdiff=0 offset=0 pulses=0$", leakage)
     assert leakage.count("\nop\n") == 3 and "tran" not in leakage.split(".control")[1]
-    drift = pump.drift_deck("ss", ".include cells.sp\n")
+    drift = pump.drift_deck("ss", ".include cells.sp\n", 16)
     assert "xlpf filterp filtern" in drift and "maxstep=1n" in drift and "maxstep=1p" not in drift
     assert drift.count("tran 1n 1u") == 3
     assert re.search(r"(?m)^\.param first=\S+ period=2e-06 ", drift)
-    assert re.search(r"(?m)^\.param first=\S+ period=4n ", leakage + pump.edge_deck("ss", ""))
+    assert re.search(r"(?m)^\.param first=\S+ period=4n ", leakage + pump.edge_deck("ss", "", 16))
 
 
 def test_deck_without_its_filter_fails(tmp_path):
     deck = tmp_path / "edge.sp"
     deck.write_text(pump.EDGE_DECK.read_text().replace("xlpf filterp", "xfilter filterp"))
     with pytest.raises(pump.BenchError, match="filter"):
-        pump.leakage_deck("ss", "", deck=deck)
+        pump.leakage_deck("ss", "", 16, deck=deck)
 
 
 def test_leakage_is_carried_over_the_whole_cycle(tmp_path):
