@@ -79,23 +79,30 @@ Cw_vref vref VSS {cwire}
 * a unity-gain buffer holds at its output's voltage, so its drain node does not move
 * when the pulse starts. Each dump node takes one source and one sink, whose currents
 * cancel between pulses, and its capacitor carries the other during a pulse.
-* Each buffer also carries the difference of its source and sink, and the offset that
-* this leaves on the dump node is shared onto the output at every edge. Away from the
-* common mode the two sides' offsets differ, so the buffers run at 40 uA to keep it small.
+* Any difference of a dump node from its output is shared onto the output at every edge.
+* At 0.665 V the buffers' gain falls about 7% short of one over the outputs' +-0.125 V,
+* and the two sides' errors add in the differential charge. The string between the dump
+* nodes feeds each buffer's feedback gate 3% of the way toward the other dump node, which
+* puts that gain back. It carries 0.25 uA at the +-0.25 V lock points.
 Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ 40 uA, four times the bias input
 Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=16 $ stacked like the bias input
-Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=16 $ senses OUTP, a gate only
-Nfbp dumpp dumpp buftailp VSS nmos_slvt l=20n nfin=16 $ matched to the sense device
-Nmirpd bufmirp bufmirp VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
-Nmirpo dumpp bufmirp VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
+Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=64 $ senses OUTP, a gate only, wide to leave the tail room at the low lock point
+Nfbp dumpp fbgatep buftailp VSS nmos_slvt l=20n nfin=64 $ matched to the sense device
+Nmirpd bufmirp bufmirp VDD VDD pmos_slvt l=20n nfin=16 $ mirror load, slvt for room at the high lock point
+Nmirpo dumpp bufmirp VDD VDD pmos_slvt l=20n nfin=16 $ mirror load
 Cdumpp dumpp VSS {1p*cscale}
 Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ as the other buffer
 Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=16 $ as the other buffer
-Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=16 $ senses OUTN, a gate only
-Nfbn dumpn dumpn buftailn VSS nmos_slvt l=20n nfin=16 $ matched to the sense device
-Nmirnd bufmirn bufmirn VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
-Nmirno dumpn bufmirn VDD VDD pmos_lvt l=20n nfin=8 $ mirror load
+Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=64 $ senses OUTN, a gate only
+Nfbn dumpn fbgaten buftailn VSS nmos_slvt l=20n nfin=64 $ matched to the sense device
+Nmirnd bufmirn bufmirn VDD VDD pmos_slvt l=20n nfin=16 $ as the other mirror
+Nmirno dumpn bufmirn VDD VDD pmos_slvt l=20n nfin=16 $ as the other mirror
 Cdumpn dumpn VSS {1p*cscale}
+Rgainp dumpp fbgatep {30k*rscale}
+Rgainmid fbgatep fbgaten {940k*rscale}
+Rgainn fbgaten dumpn {30k*rscale}
+Cw_fbgatep fbgatep VSS {cwire}
+Cw_fbgaten fbgaten VSS {cwire}
 Cw_tailpmid2 tailpmid2 VSS {cwire}
 Cw_buftailp buftailp VSS {cwire}
 Cw_bufmirp bufmirp VSS {cwire}
@@ -109,7 +116,7 @@ Cw_dumpn dumpn VSS {cwire}
 * The dummies leave their far end open because a device with source and
 * drain on one node makes the kit model's thermal node singular.
 Nupp1 uppmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ 75 uA at code 16, sized for headroom at ss and code 31
-Nupp2 uppdrain vbp uppmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage near 3 V
+Nupp2 uppdrain vbp uppmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage 2.6 V at ss at the high lock point, 8.2 V at the common mode
 Nupps uppdrain UPB OUTP VDD pmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
 Nuppk uppdrain UP dumpp VDD pmos_slvt l=20n nfin=32 $ steers the source into the dump while UP is low
 Nuppd OUTP UP upsourcedummy VDD pmos_slvt l=20n nfin=16 $ half-size dummy
@@ -120,7 +127,7 @@ Cw_uppdrain uppdrain VSS {cwire}
 * UP sink out of OUTN
 Nupns OUTN UP upndrain VSS nmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
 Nupnk dumpn UPB upndrain VSS nmos_slvt l=20n nfin=32 $ steers the sink into the dump while UP is low
-Nupn2 upndrain vbn upnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage near 3 V
+Nupn2 upndrain vbn upnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage 3.6 V at ss at the low lock point, 13 V at the common mode
 Nupn1 upnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ 75 uA at code 16, n devices need fewer fins
 Nupnd OUTN UPB upsinkdummy VSS nmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_upsinkdummy upsinkdummy VSS {cwire}
@@ -129,7 +136,7 @@ Cw_upnmid upnmid VSS {cwire}
 
 * DN source into OUTN
 Ndnp1 dnpmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ as in the UP source
-Ndnp2 dnpdrain vbp dnpmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage near 3 V
+Ndnp2 dnpdrain vbp dnpmid VDD pmos_lvt l=20n nfin=480 $ as in the UP source
 Ndnps dnpdrain DNB OUTN VDD pmos_slvt l=20n nfin=32 $ as the UP switch
 Ndnpk dnpdrain DN dumpn VDD pmos_slvt l=20n nfin=32 $ as the UP steering switch
 Ndnpd OUTN DN dnsourcedummy VDD pmos_slvt l=20n nfin=16 $ half-size dummy
@@ -140,7 +147,7 @@ Cw_dnpdrain dnpdrain VSS {cwire}
 * DN sink out of OUTP
 Ndnns OUTP DN dnndrain VSS nmos_slvt l=20n nfin=32 $ as the UP switch
 Ndnnk dumpp DNB dnndrain VSS nmos_slvt l=20n nfin=32 $ as the UP steering switch
-Ndnn2 dnndrain vbn dnnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage near 3 V
+Ndnn2 dnndrain vbn dnnmid VSS nmos_lvt l=20n nfin=240 $ as in the UP sink
 Ndnn1 dnnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ as in the UP sink
 Ndnnd OUTP DNB dnsinkdummy VSS nmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_dnsinkdummy dnsinkdummy VSS {cwire}
