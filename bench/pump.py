@@ -178,6 +178,8 @@ def netlist_text():
 HELD = """Vsensep outp 0 {vdd/2+vdiff/2}
 Vsensen outn 0 {vdd/2-vdiff/2}"""
 
+NOOPITER = re.compile(r"(?im)^(\.options\s.*?)\s+noopiter\b")
+ICS = re.compile(r"(?im)^\.ic\s.*$")
 FILTER = re.compile(r"(?m)^Vsensep outp filterp 0\nVsensen outn filtern 0\nxlpf .*\n\.ic v\(filterp\).*$")
 CONTROL = re.compile(r"(?ms)^\.control$.*^\.endc$")
 MAXSTEP = re.compile(r"(?im)^(\.options\s.*\bmaxstep=)\S+")
@@ -265,6 +267,56 @@ def drift_deck(corner, include, code, deck=EDGE_DECK):
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 
+# Starting guess for the seeds' operating points
+# A seed's operating point from source stepping took about 200 of a run's 790 Newton
+# iterations. From the nominal cells' operating point at the common mode it takes under 10 at
+# every lock offset, and the charges agree within 1e-4 fC.
+
+def start_deck(corner, include, code, raw):
+    """The plain deck at a code that writes its operating point at the common mode to raw."""
+    control = "\n".join([".control", "tran 1p 1p", "set filetype=ascii", f"write {raw} all", ".endc"])
+    text = edge_text(corner, include, code, slope=0)
+    return replace_once(CONTROL, lambda match: control, text, "control sections")
+
+
+def nodesets(raw, deck):
+    """.nodeset lines for every node voltage at the first point of an ascii raw file, less the
+    nodes that the deck already sets with .ic. BenchError when the file is not such a raw file."""
+    lines = raw.split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise BenchError("the operating point's raw file has no variables or values") from None
+    entries = [line.split() for line in lines[names + 1:names + 1 + count]]
+    numbers = [line.split()[-1] for line in lines[values + 1:values + 1 + count] if line.strip()]
+    if len(numbers) != count or any(len(entry) != 3 for entry in entries):
+        raise BenchError(f"the operating point's raw file is cut short ({len(numbers)} of {count} values)")
+    fixed = {name.lower() for line in ICS.findall(deck) for name in re.findall(r"(?i)v\(([^)]+)\)", line)}
+    found = []
+    for (_, name, kind), number in zip(entries, numbers):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind != "voltage" or "#" in node or node.lower() in fixed:
+            continue
+        try:
+            value = float(number)
+        except ValueError:
+            raise BenchError(f"the operating point's raw file gives {number!r} for {name}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"the operating point's raw file gives {number!r} for {name}")
+        found.append(f".nodeset v({node})={value:.9g}")
+    if not found:
+        raise BenchError("the operating point's raw file has no node voltages")
+    return "\n".join(found) + "\n"
+
+
+def seed_deck(corner, include, code, start):
+    """The seed's deck at a code, started from the nominal operating point in the file start."""
+    text = edge_deck(corner, f'{include}.include "{start}"\n', code)
+    return replace_once(NOOPITER, lambda match: match.group(1), text, "noopiter options")
+
+
 # Log and statistics
 
 def required(found, keys, where):
@@ -322,15 +374,31 @@ def run_nominal(corner, folder, code):
     return parse(log, keys, name)
 
 
-def run_seed(corner, folder, seed, judged):
-    """The seed's charges at each code, by code."""
+def run_start(corner, folder, code):
+    """The nominal operating point at a code as a file of .nodeset lines, its path returned."""
+    include = f'.include "{folder / "nominal.sp"}"\n'
+    run_folder = folder / f"start_{code_label(code)}"
+    raw = run_folder / "start.raw"
+    deck = start_deck(corner, include, code, raw)
+    spice.run(deck, run_folder, "start", minutes=5)
+    try:
+        text = raw.read_text()
+    except OSError as error:
+        raise BenchError(f"no operating point at code {code} ({error})") from None
+    path = run_folder / "nodeset.sp"
+    path.write_text(nodesets(text, deck))
+    return path
+
+
+def run_seed(corner, folder, seed, starts):
+    """The seed's charges at each code, by code, from the codes' nodeset files."""
     path = folder / f"seed{seed:02d}" / "netlist.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(mismatched(netlist_text(), seed))
     found = {}
-    for code in judged:
-        log = spice.run(edge_deck(corner, f'.include "{path}"\n', code), path.parent, f"seed_{code_label(code)}",
-                        minutes=20)
+    for code, start in starts.items():
+        deck = seed_deck(corner, f'.include "{path}"\n', code, start)
+        log = spice.run(deck, path.parent, f"seed_{code_label(code)}", minutes=20)
         found[code] = parse(log, [f"charge_fc_{name}" for name in LOCK_OFFSETS], f"seed {seed} at code {code}")
     return found
 
@@ -410,10 +478,11 @@ def main():
 
     try:
         judged = codes(corner)
+        starts = {code: run_start(corner, folder, code) for code in judged}
         with ThreadPoolExecutor(spice.pool_size(arguments.workers)) as pool:
             nominal = {code: pool.submit(run_nominal, corner, folder, code) for code in judged}
             hold = pool.submit(run_hold, corner, folder, CORNER_CODES[corner]) if corner == "ss" else None
-            by_seed = list(pool.map(lambda seed: run_seed(corner, folder, seed, judged), seeds))
+            by_seed = list(pool.map(lambda seed: run_seed(corner, folder, seed, starts), seeds))
             nominal = {code: future.result() for code, future in nominal.items()}
             hold = hold.result() if hold else {}
         by_code = {code: code_figures(nominal[code], [found[code] for found in by_seed]) for code in judged}

@@ -182,6 +182,31 @@ def test_worst_code_in_either_order():
         pump.worst_code({})
 
 
+# starting guess for the seeds
+
+START_DECK = ".ic v(filterp)={vdd/2+vdiff/2} v(xlpf.zerop)={vdd/2}\n"
+
+
+def test_nodesets_take_the_first_point_of_the_node_voltages():
+    lines = pump.nodesets((CASES / "pump_start_raw.txt").read_text(), START_DECK).split("\n")
+    assert lines == [".nodeset v(dumpp)=0.353683032", ".nodeset v(xcp.vbp)=0.4123", ""]
+
+
+@pytest.mark.parametrize("name", ["pump_start_cut_raw.txt", "pump_start_nan_raw.txt", "pump_seed.log"])
+def test_nodesets_from_a_cut_or_garbled_file_fail(name):
+    with pytest.raises(pump.BenchError):
+        pump.nodesets((CASES / name).read_text(), START_DECK)
+
+
+def test_seed_deck_starts_from_the_nodesets():
+    deck = pump.seed_deck("tt", ".include cells.sp\n", 9, "/runs/start.sp")
+    assert deck.index(".include cells.sp") < deck.index('.include "/runs/start.sp"') < deck.index("xcp ")
+    assert re.search(r"(?m)^\.options .*gminsteps=0$", deck)
+    start = pump.start_deck("tt", ".include cells.sp\n", 9, "/runs/start.raw")
+    assert "write /runs/start.raw all" in start and start.count("tran ") == 1
+    assert re.search(r"(?m)^\.options .*noopiter$", start)
+
+
 def test_slope_and_sign():
     # DIV late gives positive charge, so a positive charge at zero offset locks with DIV early
     slope = pump.slope_of(1.27, -1.25)
