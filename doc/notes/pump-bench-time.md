@@ -47,3 +47,17 @@ At ff the figure moved by 0.23 ps, all of it a shift of the mean at the two lock
 | 50 ps, 200 ps | -0.2358 fC | |
 
 At a 1 ps step every setting but the old one lies within 0.0012 fC of the others, and at 0.5 ps the old and the new settings agree within 0.0002 fC. The 1 ps step itself still leaves the charge about 0.012 fC (0.13 ps) more negative than 0.5 ps does at ff, so the figure at ff carries about that much from the step. The 0.5 ps step was not run over the seeds.
+
+## Two codes
+
+The bench now runs every seed at two codes, which doubles its seed runs. Each seed's operating point starts from the nominal cells' operating point at the same code and the common mode, written once a code as `.nodeset` lines, and `noopiter` is dropped from the seed decks so that Newton starts from there. In seed 5 at tt and code 9 a run's operating point then took 4 to 8 iterations in place of about 200 from source stepping (584 in place of 787 for the whole run), and the charges moved by at most 2e-4 fC (0.005 ps). Run by hand three times each, alternating, that seed's deck took 2.5, 2.7 and 3.9 s of CPU against 3.5, 4.6 and 5.7 s without the starting point.
+
+signoff sim of the pump bench with -j 1, CPU as user and system time from /usr/bin/time. The machine was shared with other runs at a load of 4 to 5 on 8 cores, which spreads a run's CPU time by up to 60%, so the runs with and without the starting point do not show its saving.
+
+| Corner | Codes | spe_ps | CPU without the starting point (a364c2d) | CPU with it |
+|---|---|---|---|---|
+| tt | 9, 12 | 5.07 | 4.33 min | 4.62 min |
+| ss | 9, 14 | 7.36 | 3.99 min | 4.92 min |
+| ff | 9, 11 | 4.62 | 5.10 min | 5.07 min |
+
+One code alone took 2.25, 1.71 and 2.09 minutes at tt, ss and ff on e19fdfd earlier the same day, at a lighter load. Counted in Newton iterations, which the load does not move, the bench now does about 1.5 times the work of one code without the starting point (60 seed decks of about 584 iterations a run against 30 of 787), which on the machine that gave 2.2 minutes at tt would be about 3.3 minutes. That estimate was not measured.

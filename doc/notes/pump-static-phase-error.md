@@ -1,6 +1,10 @@
 # Pump and PFD: static phase error over mismatch
 
-The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and filter a threshold shift (`delvtrand`) drawn from a normal distribution with a sigma of 10 mV over the square root of its fins, for 30 fixed seeds. Every instance of a shared subcircuit (the PFD's two flip-flops, the pump's gates) gets its own copy, so that the two flip-flops differ. Each device's draw depends only on the seed and its instance path, so the netlist that signoff writes and the sources in ip/ give the same figures. The REF and DIV drivers are bench parts and stay without mismatch. For each seed and each lock offset (filter preset to 0 and ±0.25 V differential) one reference edge is simulated at zero REF to DIV offset and code 16, and the static phase error is that edge's net differential charge over the charge slope. A positive error means the loop locks with DIV late. The slope comes from the same edge at ±20 ps at the nominal seed. The row's figure is the worst of the three offsets' |mean| + 3σ.
+The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and filter a threshold shift (`delvtrand`) drawn from a normal distribution with a sigma of 10 mV over the square root of its fins, for 30 fixed seeds. Every instance of a shared subcircuit (the PFD's two flip-flops, the pump's gates) gets its own copy, so that the two flip-flops differ. Each device's draw depends only on the seed and its instance path, so the netlist that signoff writes and the sources in ip/ give the same figures. The REF and DIV drivers are bench parts and stay without mismatch. For each seed, each pump code and each lock offset (filter preset to 0 and ±0.25 V differential) one reference edge is simulated at zero REF to DIV offset, and the static phase error is that edge's net differential charge over the charge slope. A positive error means the loop locks with DIV late. The slope comes from the same edge at ±20 ps at the nominal seed and the same code. A code's figure is the worst of the three offsets' |mean| + 3σ, and the row's figure is the worst code's.
+
+## Codes
+
+Part of the error is a fixed charge, so it grows in time as the code falls. Each corner runs at the lowest code that the calibration chooses there over N = 20 to 28 (12 at tt, 14 at ss, 11 at ff, from the model's calibration on the oscillator results in model/params with the trim K's reset value) and at code 9, the lowest of any corner or crossing (ff with passives 1.2). The codes sit in one place at the top of bench/pump.py. The bench prints spe_ps, the code that gave it (spe_code) and the worst overlap, then every code's figures with the code as a suffix (spe_ps_c09, mean_ps_vp250_c09 and so on).
 
 ## The shortened run
 
@@ -25,6 +29,21 @@ Each corner took 3.0 to 3.3 minutes of one core by hand, and 4.0 minutes at tt u
 The mean at ±0.25 V is systematic (the nominal seed alone gives 2.80, 4.23 and 2.73 ps at tt, ss and ff). In the first cut at tt and +0.25 V the nominal charge was -0.31 fC. An ideal buffer in place of each dump buffer took 0.10 fC off it, because each buffer's offset depends on its output's level and is shared onto the output at every edge. Doubling the PFD took 0.08 fC off, because the pump's switch gates load UP and DN differently when the outputs are apart, and a slow edge turns that into a skew (UP rose 3.5 ps after DN in the first cut, 1.8 ps after the doubling). With both, -0.13 fC was left, from the sources' output conductance and from the switches, which see a different gate drive on the high and the low output.
 
 Without pulses at ss, 74.6 nA leaks into each output at the common mode, and 64.4 nA and 85.5 nA at ±0.25 V. The common-mode part is left to the CMFB, which acts only during pulses, and the filter's common mode rises 2.26 mV in 1 us. The differential part (10.5 nA at ±0.25 V) is about 0.66 ps of the ss mean.
+
+## Results at the calibrated codes
+
+signoff sim of the pump bench with the bench and cells of 6aa3673 (the dump buffers of the note on their gain error), 30 seeds. The figures at code 16 are from e19fdfd, before that change.
+
+| Corner | Code | Slope | +0.25 V mean, σ | spe_ps | spe_ps at code 16 before |
+|---|---|---|---|---|---|
+| tt | 9 | 42.8 uA | 1.82, 1.09 ps | 5.07 | 5.58 |
+| tt | 12 | 56.6 uA | 1.87, 0.93 ps | 4.68 | |
+| ss | 9 | 36.6 uA | 3.39, 1.30 ps | 7.36 | 7.53 |
+| ss | 14 | 55.9 uA | 3.02, 1.06 ps | 6.35 | |
+| ff | 9 | 55.8 uA | 1.78, 0.95 ps | 4.62 | 4.92 |
+| ff | 11 | 67.9 uA | 1.81, 0.85 ps | 4.36 | |
+
+Before the dump buffers were changed, ss gave 10.20 ps at code 9 and 8.09 ps at code 14 (4aa0d54).
 
 ## Failure: the first cut missed 10 ps at ss
 
