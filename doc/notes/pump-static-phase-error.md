@@ -55,4 +55,4 @@ The larger PFD shortens the reset overlap at the switches from 26.1 to 20.8 ps a
 
 ## What the bench does not see
 
-The dummies' phase barely matters here. With all four dummies driven in phase with their switches, the bench gave 5.09 ps at tt against 6.35 ps for the correct circuit on the same draws (mean 1.73 against 2.90 ps at +0.25 V), because the extra injection happens to offset part of the systematic term. A wrong dummy phase is therefore not caught by this bench. A dump buffer that senses the wrong output, on the other hand, gives 15.5 ps at tt, all of it at ±0.25 V (mean 12.8 ps), while 0 V is unchanged, so a slip that acts only away from the common mode is caught at the two lock offsets alone.
+The dummies' phase barely matters here. With all four dummies driven in phase with their switches, the bench gave 5.09 ps at tt against 6.35 ps for the correct circuit on the same draws (mean 1.73 against 2.90 ps at +0.25 V), because the extra injection happens to offset part of the systematic term. A wrong dummy phase is therefore not caught by this bench. A dump buffer that senses the wrong output, on the other hand, gives 15.5 ps at tt, all of it at ±0.25 V (mean 12.8 ps), while 0 V is unchanged, so a slip that acts only away from the common mode is caught at the two lock offsets alone. With the dump buffers of a364c2d the same slip (tests/faults/dump_sense.patch applied to a copy of 0bc4587) gives 27.95 ps at tt and code 9 (mean 24.37 ps at +0.25 V, 0.09 ps at 0 V) and 20.75 ps at code 12.
