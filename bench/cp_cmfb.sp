@@ -1,9 +1,4 @@
 * Dahtex pump common-mode feedback in lock, driven from the PFD
-* The sinks reach the outputs only while UP or DN is high, so the common-mode loop acts in
-* the reset overlap alone. Each run starts the filter with its common mode cm away from VDD/2
-* and integrates the common-mode charge into the filter over whole reference cycles. The
-* charges at three offsets give the loop's gain a cycle, its time constant in cycles and the
-* level where the CMFB balances the pump's leakage.
 .param code=12 cm=0 skew=2p step=2p
 .param first=20p period=4n cycles=4 offset=0.05
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
