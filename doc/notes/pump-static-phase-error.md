@@ -1,6 +1,10 @@
 # Pump and PFD: static phase error over mismatch
 
-The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and filter a threshold shift (`delvtrand`) drawn from a normal distribution with a sigma of 10 mV over the square root of its fins, for 30 fixed seeds. Every instance of a shared subcircuit (the PFD's two flip-flops, the pump's gates) gets its own copy, so that the two flip-flops differ. Each device's draw depends only on the seed and its instance path, so the netlist that signoff writes and the sources in ip/ give the same figures. The REF and DIV drivers are bench parts and stay without mismatch. For each seed and each lock offset (filter preset to 0 and ±0.25 V differential) one reference edge is simulated at zero REF to DIV offset and code 16, and the static phase error is that edge's net differential charge over the charge slope. A positive error means the loop locks with DIV late. The slope comes from the same edge at ±20 ps at the nominal seed. The row's figure is the worst of the three offsets' |mean| + 3σ.
+The pump bench (bench/pump.py) gives every transistor of the bias, PFD, pump and filter a threshold shift (`delvtrand`) drawn from a normal distribution with a sigma of 10 mV over the square root of its fins, for 30 fixed seeds. Every instance of a shared subcircuit (the PFD's two flip-flops, the pump's gates) gets its own copy, so that the two flip-flops differ. Each device's draw depends only on the seed and its instance path, so the netlist that signoff writes and the sources in ip/ give the same figures. The REF and DIV drivers are bench parts and stay without mismatch. For each seed, each pump code and each lock offset (filter preset to 0 and ±0.25 V differential) one reference edge is simulated at zero REF to DIV offset, and the static phase error is that edge's net differential charge over the charge slope. A positive error means the loop locks with DIV late. The slope comes from the same edge at ±20 ps at the nominal seed and the same code. A code's figure is the worst of the three offsets' |mean| + 3σ, and the row's figure is the worst code's.
+
+## Codes
+
+Part of the error is a fixed charge, so it grows in time as the code falls. Each corner runs at the lowest code that the calibration chooses there over N = 20 to 28 (12 at tt, 14 at ss, 11 at ff, from the model's calibration on the oscillator results in model/params with the trim K's reset value) and at code 9, the lowest of any corner or crossing (ff with passives 1.2). The codes sit in one place at the top of bench/pump.py. The bench prints spe_ps, the code that gave it (spe_code) and the worst overlap, then every code's figures with the code as a suffix (spe_ps_c09, mean_ps_vp250_c09 and so on).
 
 ## The shortened run
 
@@ -26,6 +30,21 @@ The mean at ±0.25 V is systematic (the nominal seed alone gives 2.80, 4.23 and 
 
 Without pulses at ss, 74.6 nA leaks into each output at the common mode, and 64.4 nA and 85.5 nA at ±0.25 V. The common-mode part is left to the CMFB, which acts only during pulses, and the filter's common mode rises 2.26 mV in 1 us. The differential part (10.5 nA at ±0.25 V) is about 0.66 ps of the ss mean.
 
+## Results at the calibrated codes
+
+signoff sim of the pump bench with the bench and cells of 6aa3673 (the dump buffers of the note on their gain error), 30 seeds. The figures at code 16 are from e19fdfd, before that change.
+
+| Corner | Code | Slope | +0.25 V mean, σ | spe_ps | spe_ps at code 16 before |
+|---|---|---|---|---|---|
+| tt | 9 | 42.8 uA | 1.82, 1.09 ps | 5.07 | 5.58 |
+| tt | 12 | 56.6 uA | 1.87, 0.93 ps | 4.68 | |
+| ss | 9 | 36.6 uA | 3.39, 1.30 ps | 7.36 | 7.53 |
+| ss | 14 | 55.9 uA | 3.02, 1.06 ps | 6.35 | |
+| ff | 9 | 55.8 uA | 1.78, 0.95 ps | 4.62 | 4.92 |
+| ff | 11 | 67.9 uA | 1.81, 0.85 ps | 4.36 | |
+
+Before the dump buffers were changed, ss gave 10.20 ps at code 9 and 8.09 ps at code 14 (4aa0d54).
+
 ## Failure: the first cut missed 10 ps at ss
 
 With 2-fin clock inverters and a 12-fin output driver in each PFD flip-flop, and 20 uA dump buffers, the bench gave 12.37 ps at ss (mean -6.21 ps and σ 2.05 ps at -0.25 V, the nominal seed alone -6.10 ps, overlap 34.9 ps) and 9.26 ps at tt (σ 1.52 to 1.70 ps). The cause is in the schematic. Mismatch on the PFD alone gave 1.71 ps σ at tt over 8 seeds, against 0.95 ps for the pump's sources and 0.1 to 0.2 ps each for the switches, the dump buffers and the CMFB, and the systematic term at ±0.25 V took the rest.
@@ -36,4 +55,4 @@ The larger PFD shortens the reset overlap at the switches from 26.1 to 20.8 ps a
 
 ## What the bench does not see
 
-The dummies' phase barely matters here. With all four dummies driven in phase with their switches, the bench gave 5.09 ps at tt against 6.35 ps for the correct circuit on the same draws (mean 1.73 against 2.90 ps at +0.25 V), because the extra injection happens to offset part of the systematic term. A wrong dummy phase is therefore not caught by this bench. A dump buffer that senses the wrong output, on the other hand, gives 15.5 ps at tt, all of it at ±0.25 V (mean 12.8 ps), while 0 V is unchanged, so a slip that acts only away from the common mode is caught at the two lock offsets alone.
+The dummies' phase barely matters here. With all four dummies driven in phase with their switches, the bench gave 5.09 ps at tt against 6.35 ps for the correct circuit on the same draws (mean 1.73 against 2.90 ps at +0.25 V), because the extra injection happens to offset part of the systematic term. A wrong dummy phase is therefore not caught by this bench. A dump buffer that senses the wrong output, on the other hand, gives 15.5 ps at tt, all of it at ±0.25 V (mean 12.8 ps), while 0 V is unchanged, so a slip that acts only away from the common mode is caught at the two lock offsets alone. With the dump buffers of a364c2d the same slip (tests/faults/dump_sense.patch applied to a copy of 0bc4587) gives 27.95 ps at tt and code 9 (mean 24.37 ps at +0.25 V, 0.09 ps at 0 V) and 20.75 ps at code 12.
