@@ -32,6 +32,12 @@ x3 outp outn vdd 0 dahtex_lpf
 Cw_div div 0 {cwire}
 Cdiv_logic div 0 {cdiv_logic}
 
+* the same on REF, whose clock buffer is a BUFx8 over 3.20 fF of wire
+.param cref_pins=0.938f cref_wire=3.20f
+.param cref_logic={cref_pins+cref_wire*cwire/0.15e-15}
+Cw_ref ref 0 {cwire}
+Cref_logic ref 0 {cref_logic}
+
 * filter starts at the common mode
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(x3.zerop)={vdd/2} v(x3.zeron)={vdd/2}
 
@@ -39,7 +45,7 @@ Bdiff diff 0 v=(v(outp)-v(outn))*1000
 Bcapdiff capdiffuv 0 v=(v(x3.zerop)-v(x3.zeron))*1e6
 Bcm cm 0 v=(v(outp)+v(outn))*500-v(vdd)*500
 
-.options method=trap maxstep=1p
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p
 .tran 0.5p 17n
 
 * differential on the filter capacitors just before each REF edge

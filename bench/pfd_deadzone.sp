@@ -24,6 +24,12 @@ x1 ref div up upb dn dnb vdd 0 dahtex_pfd
 Cw_div div 0 {cwire}
 Cdiv_logic div 0 {cdiv_logic}
 
+* the same on REF, whose clock buffer is a BUFx8 over 3.20 fF of wire
+.param cref_pins=0.938f cref_wire=3.20f
+.param cref_logic={cref_pins+cref_wire*cwire/0.15e-15}
+Cw_ref ref 0 {cwire}
+Cref_logic ref 0 {cref_logic}
+
 * pump load at code 16, outputs held at the common mode
 Vicp0 icp0 0 0
 Vicp1 icp1 0 0
@@ -37,7 +43,7 @@ Voutp outp 0 {vdd/2}
 Voutn outn 0 {vdd/2}
 x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 
-.options method=trap maxstep=1p
+.options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9 maxstep=1p
 
 .control
 foreach s 20 6 3 1 0
