@@ -19,6 +19,8 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+# DIV comes from the counters' 10-fin lvt inverter, which at tt drives as much current as the 12 rvt fins of BUFx4's output stage
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [get_ports DIV]
 set_load 4 [all_outputs]
 
 # APB, and IRQ, which comes from PCLK registers
