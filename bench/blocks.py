@@ -168,6 +168,9 @@ SLOPE_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12}
 # 2 ps with reltol 1e-6 came within 0.5% of 0.25 ps at tt and ff in a third of the 1 ps time.
 LOCK_OFFSETS = (-2e-12, 2e-12)
 LOCK_SETTINGS = {"settled": 1, "cycles": 1, "step": 2e-12, "reltol": 1e-6}
+# make-before-break margins of the four steering pairs on each edge, as the deck names them
+MARGINS = tuple(f"{side}_{pair}_{edge}_margin_ps" for side in ("up", "dn") for pair in ("source", "sink")
+                for edge in ("rise", "fall"))
 
 
 def charge_fit(offsets, charges):
@@ -196,12 +199,21 @@ def pump_current(corner, code, vdiff, folder):
 
 
 def slope_charge(corner, code, vdiff, offset, folder, settings):
-    """Charge per REF cycle in C and overlap in s of one cp_slope.sp run at an offset."""
+    """Charge per REF cycle in C, overlap in s and the steering pairs' margins in ps of one cp_slope.sp run at an offset."""
     name = f"slope_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:05.1f}ps"
     log = run_deck(SLOPE_DECK, corner, Path(folder) / name, name, minutes=10, offset=offset, vdiff=float(vdiff),
                    code=code, **settings)
-    charge, overlap = required(spice.values(log), ["charge_fc", "overlap_ps"], name)
-    return charge * 1e-15, overlap * 1e-12
+    found = spice.values(log)
+    charge, overlap = required(found, ["charge_fc", "overlap_ps"], name)
+    margins = dict(zip(MARGINS, required(found, list(MARGINS), name)))
+    return charge * 1e-15, overlap * 1e-12, margins
+
+
+def least_margins(runs):
+    """Each steering pair's least margin in ps over a list of runs' {name: margin}."""
+    if not runs:
+        raise ValueError("no runs to take the margins from")
+    return {name: min(run[name] for run in runs) for name in MARGINS}
 
 
 def lock_line(charges):
@@ -226,13 +238,14 @@ def charge_slope(corner, code, vdiff, folder):
 
     slope_amps is the chord over SLOPE_OFFSETS (+-20 ps). lock_slope_amps is the slope over
     LOCK_OFFSETS, which the loop sees in lock, and zero_offset_s the offset at which that line
-    gives no charge.
+    gives no charge. margins_ps holds each steering pair's least margin over all the runs.
     """
     icp_levels(code)
     base = Path(folder) / "slope"
-    charges, overlaps = {}, {}
+    charges, overlaps, margins = {}, {}, []
     for offset in SLOPE_OFFSETS:
-        charges[offset], overlaps[offset] = slope_charge(corner, code, vdiff, offset, base, SLOPE_SETTINGS)
+        charges[offset], overlaps[offset], margin = slope_charge(corner, code, vdiff, offset, base, SLOPE_SETTINGS)
+        margins.append(margin)
     slope, at_zero = charge_fit(SLOPE_OFFSETS, [charges[offset] for offset in SLOPE_OFFSETS])
     if not slope > 0:
         raise spice.SimulationError(f"charge slope {slope * 1e6:.2f} uA: a later DIV edge must add charge")
@@ -240,9 +253,13 @@ def charge_slope(corner, code, vdiff, folder):
     small = [overlaps[offset] for offset in SLOPE_OFFSETS if abs(offset) < 50e-12]
     result = {"slope_amps": slope, "dc_amps": dc, "overlap_s": float(np.mean(small)), "charge_at_zero": at_zero,
               "charges_c": dict(charges), "overlaps_s": dict(overlaps)}
-    near = {offset: slope_charge(corner, code, vdiff, offset, base, LOCK_SETTINGS)[0] for offset in LOCK_OFFSETS}
+    near = {}
+    for offset in LOCK_OFFSETS:
+        near[offset], _, margin = slope_charge(corner, code, vdiff, offset, base, LOCK_SETTINGS)
+        margins.append(margin)
     lock, zero = lock_line(near)
-    return result | {"lock_slope_amps": lock, "zero_offset_s": zero, "lock_charges_c": near}
+    return result | {"lock_slope_amps": lock, "zero_offset_s": zero, "lock_charges_c": near,
+                     "margins_ps": least_margins(margins)}
 
 
 # Ring impulse sensitivity

@@ -4,6 +4,7 @@
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 .param period=4n first=1n
 .param settled=2 cycles=4 step=1p reltol=1e-3
+.param von=0.15
 
 Vsupply vdd 0 {vdd}
 
@@ -66,9 +67,13 @@ Cref_match ref 0 {cdiv_logic}
 .tran {step} {first+(settled+cycles)*period-period/2} 0 {step}
 
 * The REF edges after the first `settled` ones are measured, one cycle each, the window
-* centred on its edge. The measures write to /dev/null so that only the two results are
+* centred on its edge. The measures write to /dev/null so that only the results are
 * printed under a name.
-.csparam first={first} period={period} settled={settled} cycles={cycles} reltol={reltol}
+* A steering switch is taken as on once its gate is von past the common mode, where a
+* 32-fin switch carries about a tenth of the pump's current at tt. Each pair's margin, on
+* the last cycle, runs from the switch that turns on reaching that level to the one that
+* turns off leaving it, so a positive margin means the pair makes before it breaks.
+.csparam first={first} period={period} settled={settled} cycles={cycles} reltol={reltol} von={von}
 .control
 option reltol=$&reltol
 run
@@ -88,5 +93,39 @@ let earlier = (upfall + dnfall - abs(upfall - dnfall))/2
 let overlap = (earlier - later)*1e12
 echo charge_fc = $&charge
 echo overlap_ps = $&overlap
+let below = half - von
+let above = half + von
+meas tran up_source_rise_on when v(upb)=$&below fall=1 from=$&last > /dev/null
+meas tran up_source_rise_off when v(up)=$&below rise=1 from=$&last > /dev/null
+meas tran up_source_fall_on when v(up)=$&below fall=1 from=$&last > /dev/null
+meas tran up_source_fall_off when v(upb)=$&below rise=1 from=$&last > /dev/null
+meas tran up_sink_rise_on when v(up)=$&above rise=1 from=$&last > /dev/null
+meas tran up_sink_rise_off when v(upb)=$&above fall=1 from=$&last > /dev/null
+meas tran up_sink_fall_on when v(upb)=$&above rise=1 from=$&last > /dev/null
+meas tran up_sink_fall_off when v(up)=$&above fall=1 from=$&last > /dev/null
+meas tran dn_source_rise_on when v(dnb)=$&below fall=1 from=$&last > /dev/null
+meas tran dn_source_rise_off when v(dn)=$&below rise=1 from=$&last > /dev/null
+meas tran dn_source_fall_on when v(dn)=$&below fall=1 from=$&last > /dev/null
+meas tran dn_source_fall_off when v(dnb)=$&below rise=1 from=$&last > /dev/null
+meas tran dn_sink_rise_on when v(dn)=$&above rise=1 from=$&last > /dev/null
+meas tran dn_sink_rise_off when v(dnb)=$&above fall=1 from=$&last > /dev/null
+meas tran dn_sink_fall_on when v(dnb)=$&above rise=1 from=$&last > /dev/null
+meas tran dn_sink_fall_off when v(dn)=$&above fall=1 from=$&last > /dev/null
+let up_source_rise = (up_source_rise_off - up_source_rise_on)*1e12
+echo up_source_rise_margin_ps = $&up_source_rise
+let up_source_fall = (up_source_fall_off - up_source_fall_on)*1e12
+echo up_source_fall_margin_ps = $&up_source_fall
+let up_sink_rise = (up_sink_rise_off - up_sink_rise_on)*1e12
+echo up_sink_rise_margin_ps = $&up_sink_rise
+let up_sink_fall = (up_sink_fall_off - up_sink_fall_on)*1e12
+echo up_sink_fall_margin_ps = $&up_sink_fall
+let dn_source_rise = (dn_source_rise_off - dn_source_rise_on)*1e12
+echo dn_source_rise_margin_ps = $&dn_source_rise
+let dn_source_fall = (dn_source_fall_off - dn_source_fall_on)*1e12
+echo dn_source_fall_margin_ps = $&dn_source_fall
+let dn_sink_rise = (dn_sink_rise_off - dn_sink_rise_on)*1e12
+echo dn_sink_rise_margin_ps = $&dn_sink_rise
+let dn_sink_fall = (dn_sink_fall_off - dn_sink_fall_on)*1e12
+echo dn_sink_fall_margin_ps = $&dn_sink_fall
 .endc
 .end

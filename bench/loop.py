@@ -328,10 +328,11 @@ def loop_parameters(corner, ring, slope, code, sides, ladder_ohms=1e3):
 
 
 def slope_figures(slope):
-    """The pump's chord and lock slopes, DC current and overlap, as printed."""
+    """The pump's chord and lock slopes, DC current, overlap and steering pairs' margins, as printed."""
     return {"icp_slope_ua": slope["slope_amps"] * 1e6, "icp_slope_lock_ua": slope["lock_slope_amps"] * 1e6,
             "icp_slope_lock_ratio": slope["lock_slope_amps"] / slope["slope_amps"], "icp_dc_ua": slope["dc_amps"] * 1e6,
-            "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12}
+            "slope_over_dc": slope["slope_amps"] / slope["dc_amps"], "overlap_ps": slope["overlap_s"] * 1e12,
+            **slope["margins_ps"]}
 
 
 def print_figures(figures):

@@ -144,7 +144,8 @@ def test_charge_fit_bad_input_fails(offsets, charges):
         blocks.charge_fit(offsets, charges)
 
 
-def fake_slope_runs(monkeypatch, tmp_path, current, at_zero, overlap_ps=23.0, drop=None):
+def fake_slope_runs(monkeypatch, tmp_path, current, at_zero, overlap_ps=23.0, drop=None,
+                    margin=lambda offset, name: -2.0):
     """charge_slope on a pump of known slope, with the ngspice runs replaced by their logs."""
     deck = tmp_path / "cp_slope.sp"
     deck.write_text(SLOPE_TEXT)
@@ -153,6 +154,7 @@ def fake_slope_runs(monkeypatch, tmp_path, current, at_zero, overlap_ps=23.0, dr
     def run(text, folder, name, minutes):
         offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
         lines = [f"charge_fc = {(current * offset + at_zero) * 1e15:.6g}", f"overlap_ps = {overlap_ps}"]
+        lines += [f"{name} = {margin(offset, name):.6g}" for name in blocks.MARGINS]
         return "No. of Data Rows : 100\n" + "\n".join(line for line in lines if not (drop and line.startswith(drop)))
 
     monkeypatch.setattr(spice, "run", run)
@@ -166,6 +168,27 @@ def test_charge_slope_from_logs(monkeypatch, tmp_path):
     assert result["dc_amps"] == 75e-6
     assert result["charge_at_zero"] == pytest.approx(0.2e-15, rel=1e-3)
     assert result["overlap_s"] == pytest.approx(23e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_charge_slope_takes_each_pairs_least_margin(monkeypatch, tmp_path, sign):
+    # each name's margin differs between the runs, its least at +20 ps or at -20 ps by the sign
+    names = {name: index for index, name in enumerate(blocks.MARGINS)}
+    fake_slope_runs(monkeypatch, tmp_path, 90e-6, 0.0,
+                    margin=lambda offset, name: names[name] + sign * offset * 1e12 / 10)
+    result = blocks.charge_slope("tt", 16, 0.0, tmp_path)
+    assert result["margins_ps"] == {name: pytest.approx(index - 2.0) for name, index in names.items()}
+
+
+def test_charge_slope_with_a_missing_margin_fails(monkeypatch, tmp_path):
+    fake_slope_runs(monkeypatch, tmp_path, 90e-6, 0.0, drop="dn_sink_fall_margin_ps")
+    with pytest.raises(spice.SimulationError, match="dn_sink_fall_margin_ps"):
+        blocks.charge_slope("tt", 16, 0.0, tmp_path)
+
+
+def test_least_margins_of_no_runs_fails():
+    with pytest.raises(ValueError):
+        blocks.least_margins([])
 
 
 def test_charge_slope_of_the_wrong_sign_fails(monkeypatch, tmp_path):

@@ -77,8 +77,34 @@ def test_dn_inside_up(tmp_path):
     assert found["overlap_ps"] == pytest.approx(30, abs=1)
 
 
-def test_only_two_names(tmp_path):
-    assert set(run_case("cp_slope_up_first.sp", tmp_path)) == {"charge_fc", "overlap_ps"}
+MARGINS = {f"{side}_{pair}_{edge}_margin_ps" for side in ("up", "dn") for pair in ("source", "sink")
+           for edge in ("rise", "fall")}
+
+
+def test_only_the_charge_overlap_and_margins(tmp_path):
+    assert set(run_case("cp_slope_up_first.sp", tmp_path)) == {"charge_fc", "overlap_ps"} | MARGINS
+
+
+def test_aligned_edges_break_before_they_make(tmp_path):
+    # 5 ps edges crossing at mid-rail pass the 0.2 and 0.5 V levels 2.14 ps apart
+    found = run_case("cp_slope_up_first.sp", tmp_path)
+    for name in MARGINS:
+        assert found[name] == pytest.approx(-2.143, abs=0.05), name
+
+
+def test_margins_of_skewed_complements(tmp_path):
+    # UPB 3 ps early helps UP's source pair on the rise and its sink pair on the fall;
+    # DNB 3 ps late does the opposite
+    found = run_case("cp_slope_skewed.sp", tmp_path)
+    expected = {"up_source_rise": 0.857, "up_sink_rise": -5.143, "up_source_fall": -5.143, "up_sink_fall": 0.857,
+                "dn_source_rise": -5.143, "dn_sink_rise": 0.857, "dn_source_fall": 0.857, "dn_sink_fall": -5.143}
+    for name, value in expected.items():
+        assert found[f"{name}_margin_ps"] == pytest.approx(value, abs=0.05), name
+
+
+def test_missing_complement_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_case("cp_slope_no_upb.sp", tmp_path)
 
 
 def test_missing_sense_source_fails(tmp_path):
@@ -134,7 +160,8 @@ def fake_runs(monkeypatch, charge_of):
     def run(text, folder, name, minutes):
         offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
         step = float(re.search(r"(?m)^\.param settled=\S+ cycles=\S+ step=(\S+)", text).group(1))
-        return f"No. of Data Rows : 100\ncharge_fc = {charge_of(offset, step) * 1e15:.9g}\noverlap_ps = 20\n"
+        margins = "".join(f"{name} = -2\n" for name in blocks.MARGINS)
+        return f"No. of Data Rows : 100\ncharge_fc = {charge_of(offset, step) * 1e15:.9g}\noverlap_ps = 20\n{margins}"
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vdiff, folder: 55e-6)
@@ -170,7 +197,8 @@ def test_a_missing_lock_charge_fails(monkeypatch, tmp_path):
     def run(text, folder, name, minutes):
         offset = float(re.search(r"(?m)^\.param offset=(\S+) ", text).group(1))
         charge = "" if abs(offset) < 5e-12 else f"charge_fc = {60e-6 * offset * 1e15:.9g}\n"
-        return f"No. of Data Rows : 100\n{charge}overlap_ps = 20\n"
+        margins = "".join(f"{name} = -2\n" for name in blocks.MARGINS)
+        return f"No. of Data Rows : 100\n{charge}overlap_ps = 20\n{margins}"
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vdiff, folder: 55e-6)

@@ -129,7 +129,8 @@ def fake_model_bench(monkeypatch, chord, lock, folder):
     monkeypatch.setattr(bench_model, "calibrated", lambda corner, divide, steps, trim, folder: {
         "divide": divide, "band": 20, "count": 256, "difference": 262, "code": 16, "centre_hz": divide * 250e6,
         "gain_hz_per_v": 2.0e9})
-    slope = {"slope_amps": chord, "dc_amps": 75e-6, "overlap_s": 20e-12}
+    slope = {"slope_amps": chord, "dc_amps": 75e-6, "overlap_s": 20e-12,
+             "margins_ps": {name: -2.0 for name in bench_model.blocks.MARGINS}}
     if lock is not None:
         slope["lock_slope_amps"] = lock
     monkeypatch.setattr(bench_model.blocks, "charge_slope", lambda corner, code, vdiff, folder: slope)
