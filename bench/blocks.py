@@ -799,11 +799,17 @@ def main():
     parser = argparse.ArgumentParser(description="Block measurements for the phase-domain model at one corner.")
     parser.add_argument("--corner", default=spice.corner_from_environment() or "tt", choices=sorted(spice.corners()))
     parser.add_argument("--out", help="run folder (default build/run/blocks/CORNER)")
+    parser.add_argument("--slope", type=int, metavar="CODE", help="only the pump's slope runs at this code, "
+                        "with the figures that the model bench prints for them")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
     folder = Path(arguments.out or spice.ROOT / "build" / "run" / "blocks" / corner)
     try:
-        found = figures(summary(corner, folder))
+        if arguments.slope is not None:
+            from bench.loop import slope_figures
+            found = slope_figures(charge_slope(corner, arguments.slope, 0.0, folder))
+        else:
+            found = figures(summary(corner, folder))
     except (spice.SimulationError, ValueError) as error:
         sys.exit(f"blocks: {error}")
     for name, value in found.items():

@@ -841,3 +841,14 @@ def test_kick_period_without_edges_fails(monkeypatch, tmp_path):
                         lambda path, count: (np.linspace(0, 10e-9, 1000), [np.full(1000, 0.35)] + [np.zeros(1000)] * 5))
     with pytest.raises((spice.SimulationError, ValueError)):
         blocks.kick_period("tt", 16, 0.0, tmp_path)
+
+
+def test_slope_option_runs_only_the_slope(monkeypatch, tmp_path, capsys):
+    fake_slope_runs(monkeypatch, tmp_path, 90e-6, 0.0)
+    monkeypatch.setattr(blocks, "summary", lambda *arguments: pytest.fail("the whole summary ran"))
+    monkeypatch.setattr(sys, "argv", ["blocks.py", "--corner", "tt", "--slope", "12", "--out", str(tmp_path)])
+    blocks.main()
+    printed = spice.values(capsys.readouterr().out)
+    assert printed["icp_slope_ua"] == pytest.approx(90, rel=1e-4)
+    assert printed["icp_slope_lock_ratio"] == pytest.approx(1, rel=1e-4)
+    assert printed["up_source_rise_margin_ps"] == -2
