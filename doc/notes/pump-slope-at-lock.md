@@ -13,7 +13,7 @@ In lock the loop works within a few ps of zero, so its small-signal gain is that
 
 The ±2 ps runs need a finer step than the chord's. At 2 ps steps they gave 89.4 uA, at 1 ps 70.6, at 0.5 ps 70.4 and at 0.25 ps 69.8 uA (tt, code 12). The bench runs them at 1 ps, within 1.2% of the finest, for about 30 s a run against 110 s at 0.25 ps.
 
-Fix: `charge_slope` adds the two runs at ±2 ps, and the model bench gives their slope to the loop transfer and the jitter's loop, while relock keeps the chord. The cause of the steeper slope near zero offset is not yet found, so the pump itself is unchanged.
+Fix: `charge_slope` adds the two runs at ±2 ps, and the model bench gives their slope to the loop transfer and the jitter's loop, while relock keeps the chord. The pump itself was left unchanged until the cause was found (below).
 
 ## The step at ff, and the chord over ±20 ps
 
@@ -29,3 +29,38 @@ After DIV was loaded with the routed logic (the stand-ins in `cp_slope.sp` now e
 | 1 ps, 1e-5 | 75.3 | 64.6 | 31 s |
 
 The lock runs now step at 2 ps with reltol 1e-6, which `cp_slope.sp` takes as a parameter (1e-3, ngspice's default, elsewhere). The chord is now the line through ±20 ps alone, the chord that the design review names, which saves two runs of each slope. Against the least-squares line through ±20 and ±100 ps it reads 1.5% higher at tt, 0.3% lower at ss and 3.1% lower at ff (the model bench's runs above).
+
+## The cause: switching kicks on the bias lines
+
+Near zero offset the shorter of the two pulses should carry a fixed charge, since its width is the reset overlap. With 0 V sources in series with each output switch (tt, code 12, one cycle at 2 ps steps and reltol 1e-6), the UP path's charge when UP is the later pulse was 1.11 fC at zero offset, 1.07 fC with DIV 2 to 5 ps early and 1.15 fC with DIV 20 ps early, and the DN path did the same on the other side. The pulses' mid-rail widths differ from the offset by 3% at every offset, so the timing is linear and the current is not.
+
+Every switching edge moves the steering switches' drain nodes, because both switches of a pair are off for a few ps as their gates pass the common mode (see the note on the PFD's output skew). At tt and 20 ps offset `uppdrain` rose by 75 mV and `upndrain` fell by 118 mV. The cascodes under them (480 and 240 fins) couple this onto `vbp` and `vbn`, which moved by up to 21 and 25 mV and took about 20 ps to recover. That changes every source's and sink's current, including those of the side that has not switched yet. The kick of the leading edge falls inside the offset window, so it adds charge in proportion to the offset while the offset is short against the kick, and it has little net area, so the chord over ±20 ps sees little of it.
+
+Each suspect was changed alone in a copy of the cells (not kept) and the ratio of the ±2 ps slope to the ±20 ps chord measured at tt, code 12:
+
+| Change | Ratio |
+|---|---|
+| none | 1.246 |
+| the reset NAND's UP and DN inputs swapped | 1.247 |
+| dump capacitors 50 pF in place of 1 pF | 1.246 |
+| dummies removed | 1.159 |
+| the PFD's outputs aligned (see the note on its output skew) | 1.161 |
+| 50 pF from `vbp` to VDD | 1.122 |
+| 50 pF from `vbn` to VSS | 1.147 |
+| 50 pF on both | 1.033 |
+| 5 pF on both | 1.034 |
+| 2 pF on both | 1.035 |
+| 2 pF on both and the PFD's outputs aligned | 1.020 |
+
+The reset path's asymmetry and the dumps play no part. The dummies and the PFD's edges change how hard the drain nodes are kicked, and the bias lines are where the kick reaches the other side.
+
+Fix: a capacitor on each bias line, from `vbp` to VDD and from `vbn` to VSS, which holds them through the edges. The model bench's slope runs (`python3 bench/blocks.py --slope CODE --corner CORNER`, at the codes that CI's model bench chose on d3b39ad) give these ratios. The first row repeats CI's figures exactly.
+
+| Cells | tt, code 11 | ss, code 14 | ff, code 10 |
+|---|---|---|---|
+| e19fdfd | 1.224 | 1.158 | 1.357 |
+| the PFD's outputs aligned | 1.148 | 1.111 | 1.200 |
+| aligned, 2 pF on each bias line | 0.999 | 1.021 | 1.027 |
+| aligned, 1 pF on each bias line | 1.001 | 1.022 | 1.034 |
+
+The capacitors also raise the chord by 4.5 to 6% (2 pF), because part of the kick's effect was a net loss of current. The ±2 ps slope that the loop transfer takes falls by 8% at ss to 20% at ff against e19fdfd, so the model's bandwidth will fall with it. With 2 pF in a copy of the cells, the pump bench by hand (`python3 bench/pump.py --corner CORNER`) gave a static phase error of 5.24, 6.95 and 4.79 ps and an overlap of 20.66, 27.51 and 16.21 ps at tt, ss and ff. The capacitors are not yet in the pump, so the `lock_slope_ratio` row, 0.9 to 1.1 on `model.icp_slope_lock_ratio`, fails at every corner until they are.
