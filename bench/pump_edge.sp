@@ -64,6 +64,13 @@ Cref_match ref 0 {cdiv_logic}
 
 .ic v(xpfd.stateup)=1m v(xpfd.statedn)=1m
 
+* idle state without pulses
+* With no REF or DIV edge nothing resets the flip-flops, so the operating point of the
+* leakage run can land on either state of each, or between them. Both are held clear
+* while pulses is 0, and the resistors are 1e15 ohm in every run with pulses.
+Ridleup xpfd.stateup 0 {10k+1e15*pulses}
+Ridledn xpfd.statedn 0 {10k+1e15*pulses}
+
 * Source stepping finds the operating point in 60 to 240 iterations, where dynamic gmin
 * stepping took about 700, and gives the same charges within 1e-5 fC. A fixed 20 steps
 * failed at ss (leakage) and ff (seed 9), so it stays dynamic.

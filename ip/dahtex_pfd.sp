@@ -20,9 +20,9 @@ Cw_statedn statedn VSS {cwire}
 
 * One dynamic flip-flop with its data tied high. STATE rises on the rising
 * edge of CK and falls while RSTB is low. OUT follows STATE and OUTB is its
-* complement. Both come off the node inv, OUT through an inverter and OUTB
-* through an always-on pass gate, and a weak latch across the two outputs
-* pulls their crossings together at mid-rail.
+* complement. OUTB is driven from inv through an always-on pass gate, which
+* leads OUT, and from OUT through an inverter, which lags it, so it crosses
+* with OUT and keeps a fast edge.
 .subckt dahtex_pfd_flop CK RSTB STATE OUT OUTB VDD VSS
 
 * Every timed device is twice the size that speed needs, because the two flops'
@@ -56,17 +56,15 @@ Ninvp inv STATE VDD VDD pmos_lvt l=20n nfin=16 $ drives the output inverter and 
 Ninvn inv STATE VSS VSS nmos_lvt l=20n nfin=12 $ balanced against the pull-up
 Noutp OUT inv VDD VDD pmos_lvt l=20n nfin=24 $ 80 fins of pump switch and dummy gates, a fast edge
 Noutn OUT inv VSS VSS nmos_lvt l=20n nfin=20 $ balanced against the pull-up
-Npassn inv VDD OUTB VSS nmos_lvt l=20n nfin=6 $ always on, sized with the latch for OUTB to cross with OUT
-Npassp inv VSS OUTB VDD pmos_lvt l=20n nfin=12 $ twice the n device, since OUTB's rise came late
-
-* output latch
-* With the pass gate alone OUTB led OUT by 3.5 ps at tt and 4.6 ps at ss, because
-* the gate is faster than an inverter into the same load. The latch holds the
-* two within 0.7 ps of each other at every corner.
-Nlatchp OUTB OUT VDD VDD pmos_lvt l=20n nfin=4
-Nlatchn OUTB OUT VSS VSS nmos_lvt l=20n nfin=4
-Nlatchbp OUT OUTB VDD VDD pmos_lvt l=20n nfin=4
-Nlatchbn OUT OUTB VSS VSS nmos_lvt l=20n nfin=4
+* OUTB's two drivers
+* The pass gate alone (20 and 24 fins) led OUT by 3.5 ps at tt and 4.6 ps at ss,
+* and one small enough to match OUT slowed OUTB's edge, which steepened the pump's
+* charge near zero offset. The follower has no path back to OUT, so OUT stays a
+* plain function of inv.
+Npassn inv VDD OUTB VSS nmos_lvt l=20n nfin=8 $ always on
+Npassp inv VSS OUTB VDD pmos_lvt l=20n nfin=10 $ always on
+Nfollowp OUTB OUT VDD VDD pmos_lvt l=20n nfin=8 $ with the pass gate, centres OUTB's crossing on OUT's
+Nfollown OUTB OUT VSS VSS nmos_lvt l=20n nfin=8 $ as the p device
 Cw_setmid setmid VSS {cwire}
 Cw_inv inv VSS {cwire}
 
