@@ -44,23 +44,25 @@ Each suspect was changed alone in a copy of the cells (not kept) and the ratio o
 | the reset NAND's UP and DN inputs swapped | 1.247 |
 | dump capacitors 50 pF in place of 1 pF | 1.246 |
 | dummies removed | 1.159 |
-| the PFD's outputs aligned (see the note on its output skew) | 1.161 |
+| the PFD's outputs aligned by a latch, a form since dropped (see the note on its output skew) | 1.161 |
 | 50 pF from `vbp` to VDD | 1.122 |
 | 50 pF from `vbn` to VSS | 1.147 |
 | 50 pF on both | 1.033 |
 | 5 pF on both | 1.034 |
 | 2 pF on both | 1.035 |
-| 2 pF on both and the PFD's outputs aligned | 1.020 |
+| 2 pF on both and the latch | 1.020 |
 
-The reset path's asymmetry and the dumps play no part. The dummies and the PFD's edges change how hard the drain nodes are kicked, and the bias lines are where the kick reaches the other side.
+The reset path's asymmetry and the dumps play no part. The dummies and the PFD's edges change how hard the drain nodes are kicked, and the bias lines are where the kick reaches the other side. A slow OUTB edge keeps a pair floating longer, which is why a small pass gate made the kink worse and OUTB's added inverter made it smaller.
 
 Fix: a capacitor on each bias line, from `vbp` to VDD and from `vbn` to VSS, which holds them through the edges. The model bench's slope runs (`python3 bench/blocks.py --slope CODE --corner CORNER`, at the codes that CI's model bench chose on d3b39ad) give these ratios. The first row repeats CI's figures exactly.
 
 | Cells | tt, code 11 | ss, code 14 | ff, code 10 |
 |---|---|---|---|
 | e19fdfd | 1.224 | 1.158 | 1.357 |
-| the PFD's outputs aligned | 1.148 | 1.111 | 1.200 |
-| aligned, 2 pF on each bias line | 0.999 | 1.021 | 1.027 |
-| aligned, 1 pF on each bias line | 1.001 | 1.022 | 1.034 |
+| OUTB's pass gate cut to 4 and 8 fins, a form since dropped | 1.302 | 1.209 | 1.362 |
+| the latch, a form since dropped | 1.148 | 1.111 | 1.200 |
+| the latch and 1 pF on each bias line | 1.001 | 1.022 | 1.034 |
+| the PFD now committed | 1.132 | 1.108 | 1.110 |
+| the PFD now committed and 2 pF on each bias line | 1.003 | 1.020 | 0.981 |
 
-The capacitors also raise the chord by 4.5 to 6% (2 pF), because part of the kick's effect was a net loss of current. The ±2 ps slope that the loop transfer takes falls by 8% at ss to 20% at ff against e19fdfd, so the model's bandwidth will fall with it. With 2 pF in a copy of the cells, the pump bench by hand (`python3 bench/pump.py --corner CORNER`) gave a static phase error of 5.24, 6.95 and 4.79 ps and an overlap of 20.66, 27.51 and 16.21 ps at tt, ss and ff. The capacitors are not yet in the pump, so the `lock_slope_ratio` row, 0.9 to 1.1 on `model.icp_slope_lock_ratio`, fails at every corner until they are.
+With the committed PFD the capacitors raise the chord by 4.6 to 5.9%, because part of the kick's effect was a net loss of current. The ±2 ps slope that the loop transfer takes falls by 10% at ss to 22% at ff against e19fdfd, so the model's bandwidth will fall with it. With the committed PFD and 2 pF in a copy of the cells, the pump bench by hand (`python3 bench/pump.py --corner CORNER`) gave a static phase error of 4.95, 6.65 and 4.65 ps and an overlap of 21.67, 29.05 and 16.95 ps at tt, ss and ff. The model bench at tt without the capacitors (`signoff sim signoff/dahtex.toml model --corner tt -j 1`, 4.9 CPU minutes) read the ratio as 1.132, the same as the slope runs alone, with a bandwidth of 12.48 MHz. The capacitors are not yet in the pump, so the `lock_slope_ratio` row, 0.9 to 1.1 on `model.icp_slope_lock_ratio`, fails at every corner until they are.
