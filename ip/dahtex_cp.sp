@@ -50,6 +50,12 @@ Cw_feedmid feedmid VSS {cwire}
 Cw_vbn vbn VSS {cwire}
 Cw_refnmid refnmid VSS {cwire}
 
+* bias line capacitors
+* Every switching edge kicks the steering switches' drain nodes, and the cascodes carried
+* the kick onto vbp and vbn for about 20 ps, which steepened the charge slope near zero offset.
+Cvbp vbp VDD {2p*cscale}
+Cvbn vbn VSS {2p*cscale}
+
 * common-mode feedback
 * Each output has its own pair against VDD/2, and the two reference sides add
 * their currents to the sink reference, so a high common mode strengthens the
