@@ -1,5 +1,5 @@
 * Dahtex bias
-.subckt dahtex_bias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS
+.subckt dahtex_bias EN IBCP PCEIL NCEIL VDD VSS
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
@@ -47,61 +47,6 @@ Noffsense sense ENB VSS VSS nmos_lvt l=20n nfin=2 $ holds the reference off
 Nbcpa bcpa pref VDD VDD pmos_slvt l=20n nfin=32 $ 1:1 with the diode, 10 uA
 Nbcpb IBCP pref bcpa VDD pmos_slvt l=20n nfin=32 $ stack for output resistance
 
-* falling reference
-* A second Vgs over R like the pump reference, with its own resistor and a wide
-* Vgs device deep in weak inversion, where its Vgs falls fastest with temperature.
-Nvgs2 sense2 vres2 VSS VSS nmos_rvt l=20n nfin=160 $ about 0.06 uA a fin, for a steep Vgs
-Nfollow2 pref2 sense2 vres2 VSS nmos_slvt l=20n nfin=8 $ as Nfollow
-Rctat vres2 VSS {27.5k*rscale} $ balances the two shares over the bands that serve 5 to 7 GHz
-Npref2 pref2 pref2 VDD VDD pmos_slvt l=20n nfin=16 $ as Npref
-Nfeed2 sense2 pref2 VDD VDD pmos_slvt l=20n nfin=16 $ as Nfeed
-Nkick2a kick2a PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
-Nkick2b kick2b PCEIL kick2a VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
-Nkick2c kick2c PCEIL kick2b VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
-Nkick2d sense2 PCEIL kick2c VDD pmos_lvt l=20n nfin=1 $ stacked to keep it small
-Noffref2 pref2 EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the reference off
-Noffsense2 sense2 ENB VSS VSS nmos_lvt l=20n nfin=2 $ holds the reference off
-
-* floor reference
-* The beta multiplier's current rises with temperature and the one over Rctat falls.
-* PMOS copies of both are summed in an NMOS diode. Copies taken from the NMOS gates
-* (NCEIL, vres2) sat at other drain voltages and DIBL moved their ratio with supply.
-Nptata ptata PCEIL VDD VDD pmos_lvt l=20n nfin=9 $ 9/4 of the beta current, sets the rising share
-Nptatb nsum PCEIL ptata VDD pmos_lvt l=20n nfin=9 $ second half of the stack
-Nctata ctata pref2 VDD VDD pmos_slvt l=20n nfin=176 $ 5.5 x the loop, sets the falling share
-Nctatb nsum pref2 ctata VDD pmos_slvt l=20n nfin=176 $ second half of the stack
-Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16 $ summing diode, about 5 uA a fin
-Nsumb suma nsum VSS VSS nmos_lvt l=20n nfin=16 $ second half of the stack
-Nsinka psum nsum sinka VSS nmos_lvt l=20n nfin=16 $ 1:1 with the summing diode
-Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16 $ second half of the stack
-
-* supply trim
-* The V2I's two halves see VDD/2 and the mirrors' drains follow VDD, so the ring current
-* rises with the supply. This branch takes (VDD - Vgs)/Rtrim out of the summing diode
-* to cancel that. Its Vgs falls when hot, so it also steepens the falling share.
-Rtrim VDD trimtop {8.2k*rscale} $ sets the trim's slope, about 50 uA at 0.7 V
-Ntrimen trimtop EN trim VSS nmos_lvt l=20n nfin=64 $ off while disabled, wide to add little to Rtrim
-Ntrim trim trim VSS VSS nmos_lvt l=20n nfin=16 $ diode, wide for a low Vgs
-Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin=16 $ 1:1 copy, saturated at the summing diode's Vgs
-
-* floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ diode of the floor mirror, stacked like it
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12 $ second half of the stack
-
-* floor gate filter
-* The floor carries most of the ring current, so its gate is filtered near 5 kHz to keep
-* the reference noise out of the ring. Above the pole Rfloor's own noise at the gate goes
-* as 1/(R C^2), and the cap is sized for that. Rfloor stays at 1 MOhm because the floor
-* mirror's gate leakage flows through it and grows when hot.
-* The cap goes to VDD to follow supply steps.
-Rfloor psum PFLOOR {1Meg*rscale}
-Cfloor PFLOOR VDD {32p*cscale} $ keeps Rfloor's share of the ring current noise under a tenth at 1 MHz
-
-* filter bypass
-* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
-* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
-Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16 $ 1.2 us to settle at ss against 1.9 us with 4 fins, and little faster wider
-
 Cw_ENB ENB VSS {cwire}
 Cw_refa refa VSS {cwire}
 Cw_refb refb VSS {cwire}
@@ -118,19 +63,4 @@ Cw_kicka kicka VSS {cwire}
 Cw_kickb kickb VSS {cwire}
 Cw_kickc kickc VSS {cwire}
 Cw_bcpa bcpa VSS {cwire}
-Cw_sense2 sense2 VSS {cwire}
-Cw_vres2 vres2 VSS {cwire}
-Cw_pref2 pref2 VSS {cwire}
-Cw_kick2a kick2a VSS {cwire}
-Cw_kick2b kick2b VSS {cwire}
-Cw_kick2c kick2c VSS {cwire}
-Cw_ptata ptata VSS {cwire}
-Cw_ctata ctata VSS {cwire}
-Cw_nsum nsum VSS {cwire}
-Cw_suma suma VSS {cwire}
-Cw_sinka sinka VSS {cwire}
-Cw_psum psum VSS {cwire}
-Cw_psumb psumb VSS {cwire}
-Cw_trim trim VSS {cwire}
-Cw_trimtop trimtop VSS {cwire}
 .ends dahtex_bias
