@@ -3,7 +3,7 @@ Vsupply vdd 0 {vdd}
 
 * pump bias from the bias block
 Ven en 0 {vdd}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 Cw_ibcp ibcp 0 {cwire}
 
 * REF through 1 kohm, DIV from the counters' DIV output stage 200 ps later

@@ -3,7 +3,7 @@
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 Cw_ibcp ibcp 0 {cwire}
 
 Vup up 0 0

@@ -21,7 +21,7 @@ Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
 
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 xlpf outp outn vdd 0 dahtex_lpf
 Iprobep 0 outp 0

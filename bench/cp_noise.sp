@@ -24,7 +24,7 @@ Voutn outn 0 {vdd/2-vdiff/2}
 Hp sensep 0 voutp 0.5
 Hn sensen 0 voutn 0.5
 
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 Cw_ibcp ibcp 0 {cwire}
 

@@ -33,7 +33,7 @@ Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
 
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
 xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
 Vsensep outp filterp 0

@@ -3,7 +3,7 @@
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 
 Vup up 0 0
 Vupb upb 0 {vdd}

@@ -13,7 +13,7 @@
 * its companion conductance near the transistors' own at a 2.5 ps step (1 F gave 4e11 S). DIV
 * rises first while that phase is still zero, at time first.
 .subckt dahtex_loop_settling REF DIV ICP0 ICP1 ICP2 ICP3 ICP4 VDD VSS
-xbias VDD VSS IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xbias VDD IBCP PCEIL NCEIL VDD VSS dahtex_bias
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
 xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 VSS VSS VSS IBCP VDD VSS dahtex_cp
 xlpf VCP VCN VDD VSS dahtex_lpf
@@ -29,7 +29,6 @@ Ndiv2n DIV divmid VSS VSS nmos_lvt l=20n nfin=10
 
 * wires
 Cw_IBCP IBCP VSS {cwire}
-Cw_PFLOOR PFLOOR VSS {cwire}
 Cw_PCEIL PCEIL VSS {cwire}
 Cw_NCEIL NCEIL VSS {cwire}
 Cw_UP UP VSS {cwire}

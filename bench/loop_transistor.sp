@@ -9,7 +9,9 @@
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
-* top level, from the run folder that bench.spice makes by default
+* top level, from the run folder that bench.spice makes by default, with the ring reference
+* averaged, as the run starts from an operating point
+.param refmean=1
 .include ../../../ip/dahtex_pll.sp
 
 vdd vdd 0 {vdd}

@@ -4,17 +4,15 @@ vdd VDD 0 {vdd}
 * start-up from an enable edge, SETTLE raised with EN as in the sequencer's BIAS state
 ven EN 0 pwl(0 0 10n 0 10.02n {vdd})
 vbcp IBCP 0 0.35
-x1 EN EN IBCP PFLOOR PCEIL NCEIL VDD 0 dahtex_bias
+x1 EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
 
 * always on, for the pump pin sweep
 ven2 EN2 0 {vdd}
 vbcp2 IBCP2 0 0.35
-x2 EN2 0 IBCP2 PFLOOR2 PCEIL2 NCEIL2 VDD 0 dahtex_bias
+x2 EN2 IBCP2 PCEIL2 NCEIL2 VDD 0 dahtex_bias
 
-Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
-Cw_PFLOOR2 PFLOOR2 0 {cwire}
 Cw_PCEIL2 PCEIL2 0 {cwire}
 Cw_NCEIL2 NCEIL2 0 {cwire}
 * With EN low the stack nodes float on leakage alone, and at ff (-40 C) the operating

@@ -24,7 +24,8 @@ vband4 BAND4 0 {vdd*bit4}
 vband5 BAND5 0 {vdd*bit5}
 vmc MC 0 0
 
-xbias EN 0 IBCP PFLOOR PCEIL NCEIL VDDRING 0 dahtex_bias
+xbias EN IBCP PCEIL NCEIL VDDRING 0 dahtex_bias
+xringref 0 EN 0 PCEIL PFLOOR VDDRING 0 dahtex_ringref_mean
 xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDDRING 0 dahtex_v2i
 xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
 xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf

@@ -1,4 +1,4 @@
-* Dahtex floor settling: bias and V2I from EN's rise with SETTLE high for the BIAS state
+* Dahtex floor settling: bias, ring reference and V2I from EN's rise with SETTLE high for the BIAS state
 
 * The sequencer's BIAS state is 1024 REF cycles at 250 MHz, with EN and SETTLE raised
 * together. With final=1, EN is high and SETTLE low from the start, for the final current.
@@ -18,7 +18,10 @@ vcp VCP 0 {vdd/2}
 vcn VCN 0 {vdd/2}
 viring IRING 0 0.39
 
-xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD 0 dahtex_bias
+xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
+* The ring reference's averaged view, because its switched view did not yet run here past
+* REF's first edges (timestep too small at steps above 5 ps).
+xringref 0 EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean
 xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 

@@ -6,7 +6,7 @@ Vsupply vdd 0 {vdd}
 
 * pump bias from the bias block
 Ven en 0 {vdd}
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
 Cw_ibcp ibcp 0 {cwire}
 
 * reference through 1 kohm, divider from the counters' DIV output stage

@@ -16,7 +16,8 @@ Vband3 band3 0 {g3*vdd}
 Vband4 band4 0 {g4*vdd}
 Vband5 band5 0 {g5*vdd}
 
-xbias en 0 ibcp pfloor pceil nceil vddring 0 dahtex_bias
+xbias en ibcp pceil nceil vddring 0 dahtex_bias
+xringref 0 en 0 pceil pfloor vddring 0 dahtex_ringref_mean
 xv2i vcp vcn iring pfloor pceil nceil vddring 0 dahtex_v2i
 Vsense iring iringsense 0
 xring iringsense band0 band1 band2 band3 band4 band5 ringout vddring 0 dahtex_ring

@@ -7,7 +7,8 @@ Vcp vcp 0 dc {vdd/2+vdiff/2} ac 1
 Vcn vcn 0 dc {vdd/2-vdiff/2}
 Viring iring 0 dc {iring}
 Hsense sense 0 viring 1
-xbias en 0 ibcp pfloor pceil nceil vdd 0 dahtex_bias
+xbias en ibcp pceil nceil vdd 0 dahtex_bias
+xringref 0 en 0 pceil pfloor vdd 0 dahtex_ringref_mean
 xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
 
 * pump pin

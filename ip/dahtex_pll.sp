@@ -3,7 +3,16 @@
 + PSEL S0 S1 S2 CLKOUT DIV VDD VSS
 
 * bias
-xbias EN SETTLE IBCP PFLOOR PCEIL NCEIL VDD VSS dahtex_bias
+xbias EN IBCP PCEIL NCEIL VDD VSS dahtex_bias
+
+* ring reference
+* A deck that starts from an operating point and runs far shorter than the reference
+* settles sets refmean=1 for the averaged view, because the switched one has no DC path.
+.if (refmean == 1)
+xringref REF EN SETTLE PCEIL PFLOOR VDD VSS dahtex_ringref_mean
+.else
+xringref REF EN SETTLE PCEIL PFLOOR VDD VSS dahtex_ringref
+.endif
 
 * phase detector, pump and filter
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
