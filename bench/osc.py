@@ -187,7 +187,7 @@ def deck_text(corner, path, blocks, control=None):
 
 
 def ring_deck(corner, control):
-    return deck_text(corner, RING_DECK, ["bias", "v2i", "ring", "outbuf", "prescaler"], control)
+    return deck_text(corner, RING_DECK, ["bias", "ringref", "v2i", "ring", "outbuf", "prescaler"], control)
 
 
 def deck(corner, bands, vdiff, limit=None):
@@ -493,7 +493,7 @@ def settle_deck(corner, final=False):
     control = None
     if final:
         control = ["alterparam final=1", "reset", "op", "let final = i(viring)", "echo floor_final_a = $&final"]
-    return deck_text(corner, SETTLE_DECK, ["bias", "v2i"], control)
+    return deck_text(corner, SETTLE_DECK, ["bias", "ringref", "v2i"], control)
 
 
 def read_settle(path):
@@ -560,7 +560,7 @@ def settle_figures(time, waves, final):
 
 
 def floor_settling(corner, folder):
-    """Figures of the floor's settling at one corner, from two short runs of the bias and V2I."""
+    """Figures of the floor's settling at one corner, from two short runs of the bias, ring reference and V2I."""
     run_folder = Path(folder) / "settle"
     log = spice.run(settle_deck(corner, final=True), run_folder, "final", minutes=5)
     found = spice.values(log)

@@ -661,7 +661,7 @@ def settle_parameters(text, final):
 
 def test_settle_deck_holds_settle_over_the_bias_state():
     text = osc.settle_deck("tt")
-    assert "xbias EN SETTLE IBCP" in text
+    assert "xringref 0 EN SETTLE PCEIL PFLOOR" in text
     # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 20 ps edges
     values = settle_parameters(text, 0)
     assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.02e-9, 0.7))
