@@ -1,6 +1,6 @@
 * Dahtex ring reference
 .subckt dahtex_ringref REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ crise=435f cfall=145.5f ctrim=218f rrise=276k rfall=825k rtrim=57k nrise=5 nfall=117 ntrim=16 nvgs=18
++ cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
@@ -28,38 +28,25 @@ Nbuf2an PHI2B nor2 VSS VSS nmos_lvt l=20n nfin=2
 Nbuf2bp PHI2 PHI2B VDD VDD pmos_lvt l=20n nfin=6
 Nbuf2bn PHI2 PHI2B VSS VSS nmos_lvt l=20n nfin=6
 
-* rising reference
-* A beta multiplier in weak inversion, so its current is n Vt ln(4) over the switched
-* capacitor's resistance, proportional to absolute temperature and to the capacitor.
-Nrisea risea rgate VDD VDD pmos_lvt l=20n nfin=8 $ stacked for 40 nm
-Nriseb rdio rgate risea VDD pmos_lvt l=20n nfin=8
-Nrisec risec rgate VDD VDD pmos_lvt l=20n nfin=8
-Nrised rgate rgate risec VDD pmos_lvt l=20n nfin=8
-Nrise1 rdio rdio VSS VSS nmos_lvt l=20n nfin=16 $ about 0.4 uA a fin
-Nrise2 rgate rdio rdeg VSS nmos_lvt l=20n nfin=64
-Chrise rdeg VSS {20p*cscale} $ holds the ripple near 5% of the node
-Rrise rdeg VSS {rrise*rscale} $ keeps the core running without REF
-Crise rtop VSS {crise*cscale}
-Nsrise1 rdeg PHI1 rtop VSS nmos_lvt l=20n nfin=32
-Nsrise2 rtop PHI2 VSS VSS nmos_lvt l=20n nfin=32
-Nrkicka rkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
-Nrkickb rkickb PCEIL rkicka VDD pmos_lvt l=20n nfin=1
-Nrkickc rkickc PCEIL rkickb VDD pmos_lvt l=20n nfin=1
-Nrkickd rdio PCEIL rkickc VDD pmos_lvt l=20n nfin=1
-Nroff rgate EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
-Nroffn rdio ENB VSS VSS nmos_lvt l=20n nfin=2
-
 * falling reference
-* The Vgs of a wide device deep in weak inversion over the switched capacitor.
-Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs} $ deep in weak inversion, for a steep Vgs
+* The Vgs of Nvgs over the switched capacitor. Its density sets how fast the Vgs falls when
+* hot, which with the trim balances the ring's temperature drift.
+Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
 Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
-Chfall vres VSS {5p*cscale}
 Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
 Cfall ftop VSS {cfall*cscale}
 Nsfall1 vres PHI1 ftop VSS nmos_lvt l=20n nfin=8
 Nsfall2 ftop PHI2 VSS VSS nmos_lvt l=20n nfin=8
+* The hold cap keeps vres steady while the capacitor charges. With the feed mirror unfiltered
+* the loop relaxed with a period near 1 us, because the hold cap takes the follower's source
+* out of the loop at high frequency and leaves the mirror's positive loop. The feed's gate is
+* filtered below the hold cap's pole, and Ccfall sets the loop's dominant pole.
 Nfpref fpref fpref VDD VDD pmos_slvt l=20n nfin=16
-Nffeed sense fpref VDD VDD pmos_slvt l=20n nfin=16
+Nffeed sense fgate VDD VDD pmos_slvt l=20n nfin=16
+Rffilt fpref fgate {200k*rscale}
+Cffilt fgate VDD {1p*cscale}
+Chfall vres VSS {2p*cscale}
+Ccfall sense VSS {0.5p*cscale}
 Nfkicka fkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
 Nfkickb fkickb PCEIL fkicka VDD pmos_lvt l=20n nfin=1
 Nfkickc fkickc PCEIL fkickb VDD pmos_lvt l=20n nfin=1
@@ -68,8 +55,6 @@ Nfoff fpref EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
 Nfoffn sense ENB VSS VSS nmos_lvt l=20n nfin=2
 
 * sum
-Nprisea prisea rgate VDD VDD pmos_lvt l=20n nfin={nrise}
-Npriseb nsum rgate prisea VDD pmos_lvt l=20n nfin={nrise}
 Npfalla pfalla fpref VDD VDD pmos_slvt l=20n nfin={nfall}
 Npfallb nsum fpref pfalla VDD pmos_slvt l=20n nfin={nfall}
 Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16
@@ -90,8 +75,8 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor mirror
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
@@ -114,23 +99,14 @@ Cw_PHI1B PHI1B VSS {cwire}
 Cw_PHI1 PHI1 VSS {cwire}
 Cw_PHI2B PHI2B VSS {cwire}
 Cw_PHI2 PHI2 VSS {cwire}
-Cw_risea risea VSS {cwire}
-Cw_risec risec VSS {cwire}
-Cw_rdio rdio VSS {cwire}
-Cw_rgate rgate VSS {cwire}
-Cw_rdeg rdeg VSS {cwire}
-Cw_rtop rtop VSS {cwire}
-Cw_rkicka rkicka VSS {cwire}
-Cw_rkickb rkickb VSS {cwire}
-Cw_rkickc rkickc VSS {cwire}
 Cw_sense sense VSS {cwire}
 Cw_vres vres VSS {cwire}
 Cw_ftop ftop VSS {cwire}
 Cw_fpref fpref VSS {cwire}
+Cw_fgate fgate VSS {cwire}
 Cw_fkicka fkicka VSS {cwire}
 Cw_fkickb fkickb VSS {cwire}
 Cw_fkickc fkickc VSS {cwire}
-Cw_prisea prisea VSS {cwire}
 Cw_pfalla pfalla VSS {cwire}
 Cw_nsum nsum VSS {cwire}
 Cw_suma suma VSS {cwire}
@@ -147,41 +123,30 @@ Cw_psumb psumb VSS {cwire}
 * than the reference's settling). Each switched capacitor is a resistor of 1/(C f_REF), whose
 * 4kT/R equals the capacitor's folded kT/C noise at low offsets. refnoise=0 makes them noiseless.
 .subckt dahtex_ringref_mean REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ fref=250meg crise=435f cfall=145.5f ctrim=218f rrise=276k rfall=825k rtrim=57k nrise=5 nfall=117 ntrim=16 nvgs=18
++ fref=250meg cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
 + refnoise=1
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
 Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1
 
-* rising reference
-* A beta multiplier in weak inversion, so its current is n Vt ln(4) over the switched
-* capacitor's resistance, proportional to absolute temperature and to the capacitor.
-Nrisea risea rgate VDD VDD pmos_lvt l=20n nfin=8 $ stacked for 40 nm
-Nriseb rdio rgate risea VDD pmos_lvt l=20n nfin=8
-Nrisec risec rgate VDD VDD pmos_lvt l=20n nfin=8
-Nrised rgate rgate risec VDD pmos_lvt l=20n nfin=8
-Nrise1 rdio rdio VSS VSS nmos_lvt l=20n nfin=16 $ about 0.4 uA a fin
-Nrise2 rgate rdio rdeg VSS nmos_lvt l=20n nfin=64
-Chrise rdeg VSS {20p*cscale} $ holds the ripple near 5% of the node
-Rrise rdeg VSS {rrise*rscale} $ keeps the core running without REF
-Rrisesc rdeg VSS {1/(crise*cscale*fref)} noisy={refnoise}
-Nrkicka rkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
-Nrkickb rkickb PCEIL rkicka VDD pmos_lvt l=20n nfin=1
-Nrkickc rkickc PCEIL rkickb VDD pmos_lvt l=20n nfin=1
-Nrkickd rdio PCEIL rkickc VDD pmos_lvt l=20n nfin=1
-Nroff rgate EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
-Nroffn rdio ENB VSS VSS nmos_lvt l=20n nfin=2
-
 * falling reference
-* The Vgs of a wide device deep in weak inversion over the switched capacitor.
-Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs} $ deep in weak inversion, for a steep Vgs
+* The Vgs of Nvgs over the switched capacitor. Its density sets how fast the Vgs falls when
+* hot, which with the trim balances the ring's temperature drift.
+Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
 Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
-Chfall vres VSS {5p*cscale}
 Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
 Rfallsc vres VSS {1/(cfall*cscale*fref)} noisy={refnoise}
+* The hold cap keeps vres steady while the capacitor charges. With the feed mirror unfiltered
+* the loop relaxed with a period near 1 us, because the hold cap takes the follower's source
+* out of the loop at high frequency and leaves the mirror's positive loop. The feed's gate is
+* filtered below the hold cap's pole, and Ccfall sets the loop's dominant pole.
 Nfpref fpref fpref VDD VDD pmos_slvt l=20n nfin=16
-Nffeed sense fpref VDD VDD pmos_slvt l=20n nfin=16
+Nffeed sense fgate VDD VDD pmos_slvt l=20n nfin=16
+Rffilt fpref fgate {200k*rscale}
+Cffilt fgate VDD {1p*cscale}
+Chfall vres VSS {2p*cscale}
+Ccfall sense VSS {0.5p*cscale}
 Nfkicka fkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
 Nfkickb fkickb PCEIL fkicka VDD pmos_lvt l=20n nfin=1
 Nfkickc fkickc PCEIL fkickb VDD pmos_lvt l=20n nfin=1
@@ -190,8 +155,6 @@ Nfoff fpref EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
 Nfoffn sense ENB VSS VSS nmos_lvt l=20n nfin=2
 
 * sum
-Nprisea prisea rgate VDD VDD pmos_lvt l=20n nfin={nrise}
-Npriseb nsum rgate prisea VDD pmos_lvt l=20n nfin={nrise}
 Npfalla pfalla fpref VDD VDD pmos_slvt l=20n nfin={nfall}
 Npfallb nsum fpref pfalla VDD pmos_slvt l=20n nfin={nfall}
 Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16
@@ -210,8 +173,8 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor mirror
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
@@ -225,21 +188,13 @@ Cfloor PFLOOR VDD {32p*cscale}
 Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
 
 Cw_ENB ENB VSS {cwire}
-Cw_risea risea VSS {cwire}
-Cw_risec risec VSS {cwire}
-Cw_rdio rdio VSS {cwire}
-Cw_rgate rgate VSS {cwire}
-Cw_rdeg rdeg VSS {cwire}
-Cw_rkicka rkicka VSS {cwire}
-Cw_rkickb rkickb VSS {cwire}
-Cw_rkickc rkickc VSS {cwire}
 Cw_sense sense VSS {cwire}
 Cw_vres vres VSS {cwire}
 Cw_fpref fpref VSS {cwire}
+Cw_fgate fgate VSS {cwire}
 Cw_fkicka fkicka VSS {cwire}
 Cw_fkickb fkickb VSS {cwire}
 Cw_fkickc fkickc VSS {cwire}
-Cw_prisea prisea VSS {cwire}
 Cw_pfalla pfalla VSS {cwire}
 Cw_nsum nsum VSS {cwire}
 Cw_suma suma VSS {cwire}
