@@ -2,9 +2,9 @@
 .subckt dahtex_v2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD VSS
 
 * floor
-* Mirrors the bias's summed reference off the filtered gate, stacked like its diode.
-Nfloor1 floormid PFLOOR VDD VDD pmos_lvt l=20n nfin=420 $ 35 x the diode's 12 fins, about 1.1 mA
-Nfloor2 IRING PFLOOR floormid VDD pmos_lvt l=20n nfin=420 $ second half of the stack
+* Mirrors the ring reference's summed current off the filtered gate, stacked like its diode.
+Nfloor1 floormid PFLOOR VDD VDD pmos_lvt l=20n nfin=840 $ 35 x the diode's 24 fins, wide for headroom above IRING
+Nfloor2 IRING PFLOOR floormid VDD pmos_lvt l=20n nfin=840 $ second half of the stack
 
 * PMOS half, driven by VCN
 Npceil ptop PCEIL VDD VDD pmos_lvt l=20n nfin=84 $ ceiling, 3.5 x with the ring, in triode over the control range
@@ -15,8 +15,8 @@ Npgm IRING VCN psrc VDD pmos_slvt l=20n nfin=42 $ slvt for headroom at 0.665 V, 
 Nngm nmirror VCP nsrc VSS nmos_lvt l=20n nfin=42 $ with 343 Ohm, about +-77 uA over +-0.125 V
 Rndegen nsrc nlimit {343*rscale}
 Nnceil nlimit NCEIL VSS VSS nmos_lvt l=20n nfin=84 $ ceiling, 3.5 x with the ring, in triode over the control range
-Nmirdio nmirror nmirror VDD VDD pmos_slvt l=20n nfin=28 $ diode of the 1:1 mirror
-Nmirout IRING nmirror VDD VDD pmos_slvt l=20n nfin=28 $ adds the NMOS half into IRING
+Nmirdio nmirror nmirror VDD VDD pmos_slvt l=20n nfin=56 $ diode of the 1:1 mirror
+Nmirout IRING nmirror VDD VDD pmos_slvt l=20n nfin=56 $ adds the NMOS half into IRING, wide for headroom
 
 Cw_floormid floormid VSS {cwire}
 Cw_ptop ptop VSS {cwire}
