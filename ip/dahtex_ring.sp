@@ -5,10 +5,11 @@ xstage2 RINGOUT R2 IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 VDD VSS dahtex_ring
 xstage3 R2 R3 IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 VDD VSS dahtex_ring_stage
 
 * output buffer dummies
-* RINGOUT carries the buffer's coupling cap, so the other two nodes get the same
-* load to keep the three stage delays equal.
-Cdummy2 R2 VSS {2f*cscale}
-Cdummy3 R3 VSS {2f*cscale}
+* RINGOUT carries the buffer's 2 fF coupling cap in series with its first gates, which an AC
+* run (tt, prescaler on PRE_IN) put at 0.34 fF from 3.5 to 6 GHz. The other two nodes get
+* that load to keep the three stage delays equal.
+Cdummy2 R2 VSS 0.34f
+Cdummy3 R3 VSS 0.34f
 
 * supply decoupling
 Cdecouple IRING VSS {350f*cscale}
@@ -28,22 +29,22 @@ Npdn1 OUT IN nmid VSS nmos_slvt l=20n nfin=336 $ 40 nm stack, matched to the pul
 Npdn2 nmid IN VSS VSS nmos_slvt l=20n nfin=336 $ 40 nm stack
 
 * fixed load
-Cfixed OUT VSS {17.5f*cscale}
+Cfixed OUT VSS {10f*cscale}
 
 * band capacitors
-* Switch fins follow the bit weight so every bit sees about 6 ps of RC.
-Cbank0 OUT bank0 {4.375f*cscale}
-Nsw0 bank0 BAND0 VSS VSS nmos_lvt l=20n nfin=4 $ weight 1
-Cbank1 OUT bank1 {8.75f*cscale}
-Nsw1 bank1 BAND1 VSS VSS nmos_lvt l=20n nfin=7 $ weight 2
-Cbank2 OUT bank2 {17.5f*cscale}
-Nsw2 bank2 BAND2 VSS VSS nmos_lvt l=20n nfin=14 $ weight 4
-Cbank3 OUT bank3 {35f*cscale}
-Nsw3 bank3 BAND3 VSS VSS nmos_lvt l=20n nfin=28 $ weight 8
-Cbank4 OUT bank4 {70f*cscale}
-Nsw4 bank4 BAND4 VSS VSS nmos_lvt l=20n nfin=56 $ weight 16
-Cbank5 OUT bank5 {140f*cscale}
-Nsw5 bank5 BAND5 VSS VSS nmos_lvt l=20n nfin=112 $ weight 32
+* Switch fins follow the bit weight, two a unit, so every bit sees the same RC.
+Cbank0 OUT bank0 {1.875f*cscale}
+Nsw0 bank0 BAND0 VSS VSS nmos_lvt l=20n nfin=2 $ weight 1
+Cbank1 OUT bank1 {3.75f*cscale}
+Nsw1 bank1 BAND1 VSS VSS nmos_lvt l=20n nfin=4 $ weight 2
+Cbank2 OUT bank2 {7.5f*cscale}
+Nsw2 bank2 BAND2 VSS VSS nmos_lvt l=20n nfin=8 $ weight 4
+Cbank3 OUT bank3 {15f*cscale}
+Nsw3 bank3 BAND3 VSS VSS nmos_lvt l=20n nfin=16 $ weight 8
+Cbank4 OUT bank4 {30f*cscale}
+Nsw4 bank4 BAND4 VSS VSS nmos_lvt l=20n nfin=32 $ weight 16
+Cbank5 OUT bank5 {60f*cscale}
+Nsw5 bank5 BAND5 VSS VSS nmos_lvt l=20n nfin=64 $ weight 32
 
 Cw_pmid pmid VSS {cwire}
 Cw_nmid nmid VSS {cwire}
