@@ -157,6 +157,7 @@ def band_runs(corner, band, vdiff, label, span, limit=None, supply=None, tempera
         f'echo "freq_{label} = $&freq_{label}"',
         f'echo "supply_{label} = $&supply_{label}"',
         f'echo "buffer_{label} = $&buffer_{label}"',
+        f'echo "iring_{label} = $&ring_supply"',
         "end",
         "destroy all",
     ]
@@ -276,11 +277,11 @@ def band_values(runs, labels, names, job):
 
 
 def run_job(corner, bands, vdiff, folder):
-    """Run one deck and return {band: (GHz, ring supply uA, buffer supply uA)}."""
+    """Run one deck and return {band: (GHz, ring supply uA, buffer supply uA, mean IRING V)}."""
     name = f"osc_{'m' if vdiff < 0 else 'p'}{abs(vdiff) * 1000:03.0f}_b{bands[0]:02d}"
     labels = {band: f"b{band}" for band in bands}
     runs = run_bands(bands, labels, lambda part, limit: deck(corner, part, vdiff, limit), folder, name)
-    values = band_values(runs, labels, ("reached", "freq", "supply", "buffer"), name)
+    values = band_values(runs, labels, ("reached", "freq", "supply", "buffer", "iring"), name)
     return {band: tuple(values[band][1:]) for band in bands}
 
 
@@ -484,16 +485,56 @@ INJECTION_DELAY = 10e-9
 BEFORE_FALL = 1e-9
 
 
-def settle_deck(corner, final=False):
-    """The start-up transient, or with final the operating point enabled and with SETTLE low.
+# The switched reference starts from the averaged view's operating point with SETTLE high and
+# runs SWITCHED_RUN at 5 ps steps, because larger steps stopped on "timestep too small" at the
+# clock gates on REF's edges. Its current is averaged over the last SETTLED_SPAN.
+REFERENCE_NODES = ("vres", "sense", "fpref", "pfalla", "nsum", "suma", "sinka", "trimtop", "trim", "psum", "psumb")
+SWITCHED_RUN = 200e-9
+SETTLED_SPAN = 100e-9
+SWITCHED_STEP = 5e-12
+HELD_LEVELS = {"low": 0, "high": 1}
+
+# With REF held the floor settles within 1 us of EN's rise with SETTLE high.
+HELD_RUN = 1.5e-6
+
+
+def settle_deck(corner, final=False, held=None, start=None):
+    """The start-up transient from EN's rise, with the ring reference's averaged view.
+
+    final gives the averaged view's operating point, enabled with SETTLE low, and echoes the
+    reference's node voltages. held (0 or 1) runs the switched view with REF held at that
+    level. start, the {node: volts} of such an operating point, runs the switched view with
+    REF from there, SETTLE held high, and echoes its mean current.
 
     The final current has its own run, because an operating point solved with a second copy
     beside the disabled one left that copy's PFLOOR 11 mV off (ss, with the bypass's gate on VSS).
     """
     control = None
+    values = {}
     if final:
         control = ["alterparam final=1", "reset", "op", "let final = i(viring)", "echo floor_final_a = $&final"]
-    return deck_text(corner, SETTLE_DECK, ["bias", "ringref", "v2i"], control)
+        for node in ("pfloor", *(f"xringref.{name}" for name in REFERENCE_NODES)):
+            label = node.replace("xringref.", "")
+            control += [f"let node_{label} = v({node})", f'echo "node_{label} = $&node_{label}"']
+    if held is not None:
+        values.update(refmean=0, refrun=0, reflevel=int(held))
+        control = [f"tran 10p {HELD_RUN:.4e} 0 1n",
+                   f"meas tran held_a avg i(viring) from={HELD_RUN - SETTLED_SPAN:.4e} to={HELD_RUN:.4e}",
+                   "echo held_a = $&held_a"]
+    if start is not None:
+        values.update(refmean=0, refrun=1, final=1, bypass=1)
+        control = ["option method=trap", f"tran 1p {SWITCHED_RUN:.4e} 0 {SWITCHED_STEP:.4e}",
+                   f"meas tran switched_a avg i(viring) from={SWITCHED_RUN - SETTLED_SPAN:.4e} to={SWITCHED_RUN:.4e}",
+                   "echo switched_a = $&switched_a"]
+    text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "v2i"], control)
+    text = spice.with_parameters(text, values, lambda value: f"{value:g}")
+    if start is not None:
+        missing = [name for name in ("pfloor", *REFERENCE_NODES) if name not in start]
+        if missing:
+            raise ValueError(f"no starting voltage for {', '.join(missing)}")
+        lines = [f".ic v({'pfloor' if name == 'pfloor' else 'xringref.' + name})={start[name]:.6g}" for name in ("pfloor", *REFERENCE_NODES)]
+        text = text.replace("\n.options ", "\n" + "\n".join(lines) + "\n.options ", 1)
+    return text
 
 
 def read_settle(path):
@@ -559,17 +600,96 @@ def settle_figures(time, waves, final):
             "floor_current_ua": 1e6 * abs(final)}
 
 
+def reference_figures(switched, averaged, held):
+    """The switched reference's ring current against its averaged view's, and the ring current
+    with REF held low and high, in uA and as ratios to the averaged view's."""
+    for name, value in [("switched", switched), ("averaged", averaged), *held.items()]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"the {name} current is {value!r}, not a number")
+    if averaged == 0:
+        raise ValueError("the averaged view carries no current")
+    figures = {"ref_mean_ua": 1e6 * abs(averaged), "ref_switched_ua": 1e6 * abs(switched), "ref_ratio": switched / averaged}
+    for level, value in held.items():
+        figures[f"ref_held_{level}_ua"] = 1e6 * abs(value)
+        figures[f"ref_held_{level}_ratio"] = value / averaged
+    return figures
+
+
 def floor_settling(corner, folder):
-    """Figures of the floor's settling at one corner, from two short runs of the bias, ring reference and V2I."""
+    """Figures of the floor's settling and of the switched ring reference at one corner.
+
+    The settling runs on the averaged view. The switched view runs from the averaged view's
+    operating point with REF running, and from EN's rise with REF held low and held high.
+    """
     run_folder = Path(folder) / "settle"
     log = spice.run(settle_deck(corner, final=True), run_folder, "final", minutes=5)
     found = spice.values(log)
     if "floor_final_a" not in found:
         raise spice.SimulationError(f"{run_folder}: no floor_final_a in the log")
+    missing = [name for name in ("pfloor", *REFERENCE_NODES) if f"node_{name}" not in found]
+    if missing:
+        raise spice.SimulationError(f"{run_folder}: no voltage of {', '.join(missing)} in the log")
+    start = {name: found[f"node_{name}"] for name in ("pfloor", *REFERENCE_NODES)}
+    log = spice.run(settle_deck(corner, start=start), run_folder, "switched", minutes=5)
+    switched = spice.values(log).get("switched_a")
+    held = {}
+    for level, value in HELD_LEVELS.items():
+        log = spice.run(settle_deck(corner, held=value), run_folder, f"held_{level}", minutes=5)
+        held[level] = spice.values(log).get("held_a")
+    if switched is None or None in held.values():
+        raise spice.SimulationError(f"{run_folder}: no switched_a or held_a in the logs")
     waves = run_folder / "settle.txt"
     waves.unlink(missing_ok=True)
     spice.run(settle_deck(corner), run_folder, "settle", minutes=5)
-    return settle_figures(*read_settle(waves), found["floor_final_a"])
+    settling = settle_figures(*read_settle(waves), found["floor_final_a"])
+    return {**settling, **reference_figures(switched, found["floor_final_a"], held)}
+
+
+# headroom
+HEADROOM_DECK = Path(__file__).resolve().with_name("osc_headroom.sp")
+HEADROOM_SUPPLY = 0.665
+HEADROOM_TEMPERATURE = 125
+HEADROOM_NAMES = ("floor", "pgm", "mirout", "ngm")
+
+
+def headroom_level(results, bands, vdiff=VDIFFS[-1]):
+    """The highest mean IRING in V over the bands at the top control, from measure's results."""
+    levels = []
+    for band in bands:
+        figures = results.get((band, vdiff))
+        if figures is None or len(figures) < 4:
+            raise ValueError(f"band {band} at {vdiff:+.3f} V has no IRING level")
+        level = figures[3]
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not 0 < level < 1:
+            raise ValueError(f"band {band} at {vdiff:+.3f} V has IRING at {level!r} V")
+        levels.append(level)
+    if not levels:
+        raise ValueError("no band for the headroom")
+    return max(levels)
+
+
+def headroom(corner, iring, folder, vdiff=VDIFFS[-1]):
+    """Least saturation margin in mV of the floor's and the V2I's output devices, from an
+    operating point at 0.665 V and 125 C with the corner's models and passives, the V2I at the
+    top control and IRING held at the given level."""
+    control = [f"alterparam vdd={HEADROOM_SUPPLY}", f"alterparam vdiff={vdiff}", f"alterparam iring={iring:.6f}", "reset",
+               f"option temp={HEADROOM_TEMPERATURE}"] + plain_deck(HEADROOM_DECK)[2]
+    log = spice.run(deck_text(corner, HEADROOM_DECK, ["bias", "ringref", "v2i"], control), Path(folder) / "headroom", "headroom",
+                    minutes=5)
+    return headroom_figures(spice.values(log), analysis_temperatures(log))
+
+
+def headroom_figures(found, temperatures):
+    """headroom_mv, the least margin, and each device's margin from a headroom run's values."""
+    if temperatures != [HEADROOM_TEMPERATURE]:
+        raise spice.SimulationError(f"the headroom ran at {temperatures} C, not once at {HEADROOM_TEMPERATURE} C")
+    keys = [f"headroom_{name}_mv" for name in HEADROOM_NAMES]
+    missing = [key for key in keys if not isinstance(found.get(key), float) or not math.isfinite(found[key])]
+    if missing:
+        raise spice.SimulationError(f"no {', '.join(missing)} in the headroom run")
+    figures = {key: found[key] for key in keys}
+    figures["headroom_mv"] = min(figures.values())
+    return figures
 
 
 def main():
@@ -603,6 +723,9 @@ def main():
         figures = summary(table)
         drift = measure_drift(corner, serving_bands(table), table, folder, arguments.workers)
         figures.update(drift_margin(table, drift))
+        serving = serving_bands(table)
+        figures["headroom_iring_v"] = headroom_level(results, serving)
+        figures.update(headroom(corner, figures["headroom_iring_v"], folder))
         nearest = int(figures["band_nearest_6g25"])
         _, figures["supply_ring_ua"], figures["supply_outbuf_ua"] = settled_supplies(corner, nearest, folder)
     except (spice.SimulationError, ValueError) as error:

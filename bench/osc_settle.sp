@@ -1,30 +1,49 @@
 * Dahtex floor settling: bias, ring reference and V2I from EN's rise with SETTLE high for the BIAS state
 
 * The sequencer's BIAS state is 1024 REF cycles at 250 MHz, with EN and SETTLE raised
-* together. With final=1, EN is high and SETTLE low from the start, for the final current.
+* together. With final=1, EN is high and SETTLE low from the start, for the final current,
+* and bypass=1 holds SETTLE high from the start. refmean=1 takes the ring reference's
+* averaged view, which needs no clock. refrun=1 runs REF, and refrun=0 holds it at reflevel.
 .param enable_at=10n
 .param bias_state=4.096u
 .param settled_run=0.2u
 .param edge=20p
-.param final=0
+.param final=0 bypass=0 refmean=1
+.param fref=250e6 refrun=0 reflevel=0
 .csparam settle_stop={enable_at + bias_state + settled_run}
 
 * IRING is held at the running ring's mean voltage (0.39 V at tt and ss)
 vdd VDD 0 {vdd}
-ven EN 0 pwl(0 {final*vdd} {enable_at} {final*vdd} {enable_at + edge} {vdd})
-vsettle SETTLE 0 pwl(0 0 {enable_at} 0 {enable_at + edge} {vdd*(1 - final)}
-+ {enable_at + bias_state} {vdd*(1 - final)} {enable_at + bias_state + edge} 0)
+ven ENSOURCE 0 pwl(0 {final*vdd} {enable_at} {final*vdd} {enable_at + edge} {vdd})
+vsettle SETTLESOURCE 0 pwl(0 {bypass*vdd} {enable_at} {bypass*vdd} {enable_at + edge} {vdd*max(1 - final, bypass)}
++ {enable_at + bias_state} {vdd*max(1 - final, bypass)} {enable_at + bias_state + edge} {bypass*vdd})
 vcp VCP 0 {vdd/2}
 vcn VCN 0 {vdd/2}
 viring IRING 0 0.39
 
+* the sequencer's outputs through 1 kOhm
+Ren ENSOURCE EN 1k
+Rsettle SETTLESOURCE SETTLE 1k
+
+* REF through two inverters on its own supply
+vrefsupply VDDREF 0 {vdd}
+vrefsource REFSOURCE 0 pulse({vdd*(1 - refrun)*reflevel} {vdd*(refrun + (1 - refrun)*reflevel)} 1n 20p 20p {0.5/fref - 20p} {1/fref})
+Ndrive1p REFMID REFSOURCE VDDREF VDDREF pmos_lvt l=20n nfin=4
+Ndrive1n REFMID REFSOURCE 0 0 nmos_lvt l=20n nfin=4
+Ndrive2p REF REFMID VDDREF VDDREF pmos_lvt l=20n nfin=4
+Ndrive2n REF REFMID 0 0 nmos_lvt l=20n nfin=4
+
 xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
-* The ring reference's averaged view, because its switched view did not yet run here past
-* REF's first edges (timestep too small at steps above 5 ps).
-xringref 0 EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean
+.if (refmean == 1)
+xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean
+.else
+xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref
+.endif
 xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 
+Cw_REFMID REFMID 0 {cwire}
+Cw_REF REF 0 {cwire}
 Cw_IBCP IBCP 0 {cwire}
 Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}

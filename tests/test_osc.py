@@ -84,17 +84,17 @@ def test_garbled_measurement_fails(garbled):
 
 
 def test_run_job_fails_on_a_missing_figure(monkeypatch, tmp_path):
-    log = ("reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\n"
-           "reached_b4 = 1\nfreq_b4 = 5.9\nsupply_b4 = 468\nbuffer_b4 = 120\n")
+    log = ("reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\niring_b3 = 0.4\n"
+           "reached_b4 = 1\nfreq_b4 = 5.9\nsupply_b4 = 468\nbuffer_b4 = 120\niring_b4 = 0.4\n")
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(osc.spice.SimulationError):
         osc.run_job("tt", [3, 4], 0.0, tmp_path)
 
 
 def test_run_job_reads_every_band(monkeypatch, tmp_path):
-    log = "reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\n"
+    log = "reached_b3 = 1\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\niring_b3 = 0.41\n"
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
-    assert osc.run_job("tt", [3], 0.25, tmp_path) == {3: (6.1, 470.0, 121.0)}
+    assert osc.run_job("tt", [3], 0.25, tmp_path) == {3: (6.1, 470.0, 121.0, 0.41)}
 
 
 def test_deck_times_every_band():
@@ -276,7 +276,7 @@ def stopping_run(stopped, other_error=False, retry_log=None):
         for band in bands:
             short = band in stopped and not name.endswith("_retry")
             lines += [f"reached_b{band} = {0.4 if short else 1}", f"freq_b{band} = {6 + band / 100}",
-                      f"supply_b{band} = 470", f"buffer_b{band} = 120"]
+                      f"supply_b{band} = 470", f"buffer_b{band} = 120", f"iring_b{band} = 0.4"]
             if short:
                 lines.append("doAnalyses: TRAN:  Timestep too small; time = 4e-10")
         if other_error:
@@ -304,13 +304,13 @@ def test_a_stopped_band_runs_again_at_the_retry_step(monkeypatch, tmp_path):
     result = osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)
     assert [(name, bands) for name, bands, _ in calls] == [("osc_p000_b50", [50, 51, 52]), ("osc_p000_b50_retry", [51])]
     assert calls[1][2] == osc.RETRY_STEP < calls[0][2] == osc.MAX_STEP["tt"]
-    assert result == {50: (6.5, 470.0, 120.0), 51: (6.51, 470.0, 120.0), 52: (6.52, 470.0, 120.0)}
+    assert result == {50: (6.5, 470.0, 120.0, 0.4), 51: (6.51, 470.0, 120.0, 0.4), 52: (6.52, 470.0, 120.0, 0.4)}
 
 
 def test_a_stop_of_the_last_band_exits_with_an_error_and_runs_again(monkeypatch, tmp_path):
     run, calls = stopping_run({52})
     monkeypatch.setattr(osc.spice, "run", run)
-    assert osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)[52] == (6.52, 470.0, 120.0)
+    assert osc.run_job("tt", [50, 51, 52], 0.0, tmp_path)[52] == (6.52, 470.0, 120.0, 0.4)
     assert [bands for _, bands, _ in calls] == [[50, 51, 52], [52]]
 
 
@@ -348,7 +348,7 @@ def test_a_retry_that_stops_again_fails(monkeypatch, tmp_path):
 
 
 def test_a_short_transient_without_a_stop_message_fails(monkeypatch, tmp_path):
-    log = "reached_b3 = 0.5\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\n"
+    log = "reached_b3 = 0.5\nfreq_b3 = 6.1\nsupply_b3 = 470\nbuffer_b3 = 121\niring_b3 = 0.4\n"
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(osc.spice.SimulationError):
         osc.run_job("tt", [3], 0.0, tmp_path)
@@ -628,6 +628,51 @@ def test_read_settle_fails_on_a_bad_file(name):
         osc.read_settle(CASES / name)
 
 
+def test_reference_figures_of_known_currents():
+    figures = osc.reference_figures(-0.95e-3, -1e-3, {"low": -0.2e-3, "high": -0.3e-3})
+    assert figures["ref_ratio"] == pytest.approx(0.95)
+    assert figures["ref_mean_ua"] == pytest.approx(1000) and figures["ref_switched_ua"] == pytest.approx(950)
+    assert figures["ref_held_low_ua"] == pytest.approx(200) and figures["ref_held_high_ua"] == pytest.approx(300)
+    assert figures["ref_held_low_ratio"] == pytest.approx(0.2) and figures["ref_held_high_ratio"] == pytest.approx(0.3)
+    # a switched current above the averaged one gives a ratio above 1
+    assert osc.reference_figures(-1.05e-3, -1e-3, {})["ref_ratio"] == pytest.approx(1.05)
+
+
+@pytest.mark.parametrize("switched, averaged, held", [
+    (None, -1e-3, {}), (-1e-3, 0.0, {}), (-1e-3, math.nan, {}), (-1e-3, -1e-3, {"low": None}), (True, -1e-3, {})])
+def test_reference_figures_fail_on_a_missing_or_garbled_current(switched, averaged, held):
+    with pytest.raises(ValueError):
+        osc.reference_figures(switched, averaged, held)
+
+
+def test_switched_deck_starts_from_the_given_voltages():
+    start = {name: 0.1 * index for index, name in enumerate(("pfloor", *osc.REFERENCE_NODES))}
+    text = osc.settle_deck("tt", start=start)
+    assert "refmean=0" in text and "refrun=1" in text and "bypass=1" in text and "final=1" in text
+    assert ".ic v(pfloor)=0" in text and f".ic v(xringref.{osc.REFERENCE_NODES[1]})=0.2" in text
+    assert "\ntran 1p 2.0000e-07 0 5.0000e-12\n" in text and "from=1.0000e-07 to=2.0000e-07" in text
+    # SETTLE high from the start
+    values = settle_parameters(text, 1, 1)
+    assert {level for _, level in source_points(text, "vsettle", values)} == {0.7}
+    del start["psum"]
+    with pytest.raises(ValueError):
+        osc.settle_deck("tt", start=start)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_held_deck_holds_ref_at_its_level(level):
+    text = osc.settle_deck("tt", held=level)
+    assert "refmean=0" in text and "refrun=0" in text and f"reflevel={level}" in text
+    assert "meas tran held_a avg i(viring) from=1.4000e-06 to=1.5000e-06" in text
+
+
+def test_floor_settling_fails_without_the_switched_current(monkeypatch, tmp_path):
+    log = "floor_final_a = -1e-3\nheld_a = -2e-4\n" + "".join(f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.floor_settling("tt", tmp_path)
+
+
 def test_floor_settling_fails_without_the_final_current(monkeypatch, tmp_path):
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "floor_final = -1e-3\n")
     with pytest.raises(osc.spice.SimulationError):
@@ -638,7 +683,9 @@ def test_floor_settling_fails_without_its_wave_file(monkeypatch, tmp_path):
     # a file left from an earlier run must not be read
     (tmp_path / "settle").mkdir()
     (tmp_path / "settle" / "settle.txt").write_text((CASES / "bias_settle_known.txt").read_text())
-    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "floor_final_a = -1e-3\n")
+    log = "floor_final_a = -1e-3\nswitched_a = -1e-3\nheld_a = -2e-4\n" + "".join(
+        f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
     with pytest.raises(ValueError):
         osc.floor_settling("tt", tmp_path)
 
@@ -651,8 +698,8 @@ def source_points(text, name, values):
     return list(zip(numbers[::2], numbers[1::2]))
 
 
-def settle_parameters(text, final):
-    values = {"vdd": 0.7, "final": final}
+def settle_parameters(text, final, bypass=0):
+    values = {"vdd": 0.7, "final": final, "bypass": bypass, "max": max}
     units = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
     for name, number, unit in re.findall(r"(?m)^\.param (enable_at|bias_state|edge)=([0-9.]+)([nup])$", text):
         values[name] = float(number) * units[unit]
@@ -661,7 +708,7 @@ def settle_parameters(text, final):
 
 def test_settle_deck_holds_settle_over_the_bias_state():
     text = osc.settle_deck("tt")
-    assert "xringref 0 EN SETTLE PCEIL PFLOOR" in text
+    assert "xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean" in text
     # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 20 ps edges
     values = settle_parameters(text, 0)
     assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.02e-9, 0.7))
@@ -669,6 +716,8 @@ def test_settle_deck_holds_settle_over_the_bias_state():
         (0, 0, 10e-9, 0, 10.02e-9, 0.7, 4.106e-6, 0.7, 4.10602e-6, 0))
     assert "\n.csparam settle_stop={enable_at + bias_state + settled_run}\n" in text
     assert "\n.param settled_run=0.2u\n" in text and "\ntran 10p $&settle_stop 0 1n\n" in text
+    # the averaged view with REF held
+    assert "refmean=1" in text and "refrun=0" in text
 
 
 def test_final_settle_deck_holds_enable_high_and_settle_low():
