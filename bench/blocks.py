@@ -636,6 +636,77 @@ def v2i_noise(corner, vdiff, folder, band, controls=None):
             "iring_v": iring, "ring_current_a": ring_current, "relative_at_1mhz_per_hz": at_megahertz / ring_current ** 2}
 
 
+def reference_noise(corner, vdiff, folder, band):
+    """Noise of the ring current at IRING (A^2/Hz) from the ring reference's switched capacitors alone.
+
+    The V2I noise deck runs once with the averaged view's resistors noisy and once without, with
+    IRING held as v2i_noise holds it, and the difference is theirs. A difference below zero by
+    more than REFERENCE_NOISE_TOLERANCE of the total fails.
+    """
+    iring, _ = ring_operating_point(corner, band, vdiff, folder)
+    spectra = []
+    for refnoise in (1, 0):
+        run_folder = Path(folder) / "noise" / f"reference{refnoise}"
+        run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), upper=float(vdiff + V2I_STEP),
+                 lower=float(vdiff - V2I_STEP), iring=float(iring), refnoise=refnoise)
+        spectra.append(read_noise(run_folder, ["v2i"])["v2i"])
+    return reference_spectrum(spectra[0], spectra[1])
+
+
+REFERENCE_NOISE_TOLERANCE = 1e-6
+
+
+def reference_spectrum(with_reference, without):
+    """{"frequency_hz", "psd_a2_per_hz"}: the first (frequency, PSD) spectrum less the second."""
+    frequency, total = (np.asarray(part, dtype=float) for part in with_reference)
+    other, rest = (np.asarray(part, dtype=float) for part in without)
+    if frequency.shape != other.shape or not np.allclose(frequency, other, rtol=1e-9):
+        raise ValueError("the two noise runs have different frequencies")
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(rest))):
+        raise ValueError("a noise spectrum is not finite")
+    difference = total - rest
+    if np.any(difference < -REFERENCE_NOISE_TOLERANCE * total):
+        raise ValueError("the spectrum with the reference's noise lies below the one without")
+    return {"frequency_hz": frequency, "psd_a2_per_hz": np.maximum(difference, 0.0)}
+
+
+# The ring current's ripple at f_REF, from the switched reference over its last REF cycles
+RIPPLE_CYCLES = 20
+REFERENCE_HZ = 250e6
+
+
+def reference_ripple(corner, folder):
+    """{"ripple_a": amplitude of the ring current at f_REF, "ring_current_a": its mean}, from the
+    switched reference started at the averaged view's operating point, as the settle bench runs it."""
+    run_folder = Path(folder) / "ripple"
+    log = spice.run(osc.settle_deck(corner, final=True), run_folder, "final", minutes=5)
+    found = spice.values(log)
+    names = ["pfloor", *osc.REFERENCE_NODES]
+    start = dict(zip(names, required(found, [f"node_{name}" for name in names], "ripple start")))
+    deck = osc.settle_deck(corner, start=start)
+    deck = deck.replace("echo switched_a = $&switched_a", "echo switched_a = $&switched_a\nwrdata ripple.txt i(viring)")
+    waves = run_folder / "ripple.txt"
+    waves.unlink(missing_ok=True)
+    spice.run(deck, run_folder, "switched", minutes=5)
+    time_axis, (current,) = measure.read_wrdata(waves, 1)
+    return ripple_figures(time_axis, current, REFERENCE_HZ, RIPPLE_CYCLES)
+
+
+def ripple_figures(time_axis, current, frequency, cycles):
+    """Amplitude at frequency and mean of a current over its last whole cycles, on a uniform grid."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_axis.size != current.size or time_axis.size < 2 or not np.all(np.isfinite(current)):
+        raise ValueError("the ripple trace is not a finite current over time")
+    start = time_axis[-1] - cycles / frequency
+    if start < time_axis[0]:
+        raise ValueError(f"the trace is shorter than {cycles} cycles")
+    grid = start + np.arange(cycles * 64) / (64 * frequency)
+    samples = np.interp(grid, time_axis, current)
+    amplitude = 2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))
+    return {"ripple_a": float(amplitude), "ring_current_a": float(abs(np.mean(samples)))}
+
+
 def pump_noise(corner, code, folder, vdiff=0.0):
     """Noise of the pump's differential output current (i(OUTP) - i(OUTN)) / 2, outputs held.
 

@@ -1,5 +1,7 @@
 * Dahtex bias and V2I current noise into the ring, IRING held at the running ring's level
 .param vdiff=0 upper=0.05 lower=-0.05 iring=0.39
+* refnoise=1 adds the ring reference's switched capacitors' noise, which is left out by default
+.param refnoise=0
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -8,7 +10,7 @@ Vcn vcn 0 dc {vdd/2-vdiff/2}
 Viring iring 0 dc {iring}
 Hsense sense 0 viring 1
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
-xringref 0 en 0 pceil pfloor vdd 0 dahtex_ringref_mean
+xringref 0 en 0 pceil pfloor vdd 0 dahtex_ringref_mean refnoise={refnoise}
 xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
 
 * pump pin

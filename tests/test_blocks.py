@@ -818,3 +818,60 @@ def test_kick_period_without_edges_fails(monkeypatch, tmp_path):
                         lambda path, count: (np.linspace(0, 10e-9, 1000), [np.full(1000, 0.35)] + [np.zeros(1000)] * 5))
     with pytest.raises((spice.SimulationError, ValueError)):
         blocks.kick_period("tt", 16, 0.0, tmp_path)
+
+
+# ring reference noise and ripple
+
+def test_reference_spectrum_is_the_difference():
+    frequency = np.array([1e4, 1e5, 1e6])
+    result = blocks.reference_spectrum((frequency, np.array([3e-22, 2e-22, 1.5e-22])), (frequency, np.array([1e-22, 1e-22, 1e-22])))
+    assert result["psd_a2_per_hz"] == pytest.approx([2e-22, 1e-22, 0.5e-22])
+    assert np.all(result["frequency_hz"] == frequency)
+
+
+def test_reference_spectrum_fails_in_the_wrong_order_or_on_other_frequencies():
+    frequency = np.array([1e4, 1e5])
+    high, low = np.array([3e-22, 2e-22]), np.array([1e-22, 1e-22])
+    with pytest.raises(ValueError):
+        blocks.reference_spectrum((frequency, low), (frequency, high))
+    with pytest.raises(ValueError):
+        blocks.reference_spectrum((frequency, high), (frequency * 2, low))
+    with pytest.raises(ValueError):
+        blocks.reference_spectrum((frequency, np.array([np.nan, 1e-22])), (frequency, low))
+
+
+def test_reference_noise_runs_with_and_without_the_reference(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ring_operating_point", lambda *args: (0.41, 1e-3))
+    seen = []
+
+    def fake_run(deck, corner, folder, name, **parameters):
+        seen.append(parameters)
+        level = 3e-22 if parameters["refnoise"] == 1 else 1e-22
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "v2i.txt").write_text("".join(f"{f:.6e} {math.sqrt(level):.6e}\n" for f in (1e4, 1e5, 1e6)))
+        return ""
+
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    result = blocks.reference_noise("tt", 0.0, tmp_path, 21)
+    assert result["psd_a2_per_hz"] == pytest.approx([2e-22] * 3)
+    assert [entry["refnoise"] for entry in seen] == [1, 0] and all(entry["iring"] == 0.41 for entry in seen)
+
+
+def test_ripple_of_a_known_current():
+    time_axis = np.linspace(0, 200e-9, 20001)
+    current = 1e-3 + 2e-6 * np.sin(2 * np.pi * 250e6 * time_axis + 0.3) + 1e-6 * np.sin(2 * np.pi * 500e6 * time_axis)
+    figures = blocks.ripple_figures(time_axis, current, 250e6, 20)
+    assert figures["ripple_a"] == pytest.approx(2e-6, rel=1e-3)
+    assert figures["ring_current_a"] == pytest.approx(1e-3, rel=1e-6)
+    # half the rate gives nothing at f_REF
+    slow = 1e-3 + 2e-6 * np.sin(2 * np.pi * 125e6 * time_axis)
+    assert blocks.ripple_figures(time_axis, slow, 250e6, 20)["ripple_a"] < 2e-8
+
+
+@pytest.mark.parametrize("cycles", [60, 0.5e9])
+def test_ripple_fails_on_a_short_or_garbled_trace(cycles):
+    time_axis = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(ValueError):
+        blocks.ripple_figures(time_axis, np.ones_like(time_axis), 250e6, cycles)
+    with pytest.raises(ValueError):
+        blocks.ripple_figures(time_axis, np.full_like(time_axis, np.nan), 250e6, 20)
