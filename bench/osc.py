@@ -22,12 +22,13 @@ CHUNKS = 4
 TARGET_GHZ = 6.25
 
 # 1/f in 1/GHz at the common mode as a cubic in the band, only to size the transients. The
-# fits are to the bench's runs of revision 5c71b69 at each corner with its own passives
-# (rscale, cscale), which read 0.1 to 0.8 % below the ring's settled frequency.
+# tt and ss fits are to the bench's runs of revision 82eda0d, with the ring reference that
+# follows the capacitors. ff stopped there on band 0 at -250 mV with the fit of the earlier
+# bias, so it takes tt's fit with periods 8% longer.
 PERIOD_FIT = {
-    "tt": (0.09796, 0.003556, 2.357e-05, -1.887e-07),
-    "ss": (0.1167, 0.004227, 5.423e-05, -4.393e-07),
-    "ff": (0.08263, 0.002497, 1.152e-05, -8.832e-08),
+    "tt": (0.1031, 0.001838, 8.258e-06, -5.909e-08),
+    "ss": (0.09764, 0.001559, 1.69e-05, -1.116e-07),
+    "ff": (0.1113, 0.001985, 8.919e-06, -6.382e-08),
 }
 FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
