@@ -75,8 +75,8 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor mirror
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
@@ -173,8 +173,8 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor mirror
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.

@@ -3,8 +3,8 @@
 
 * floor
 * Mirrors the ring reference's summed current off the filtered gate, stacked like its diode.
-Nfloor1 floormid PFLOOR VDD VDD pmos_lvt l=20n nfin=840 $ 35 x the diode's 24 fins, wide for headroom above IRING
-Nfloor2 IRING PFLOOR floormid VDD pmos_lvt l=20n nfin=840 $ second half of the stack
+Nfloor1 floormid PFLOOR VDD VDD pmos_lvt l=20n nfin=420 $ 35 x the diode's 12 fins, about 1.1 mA
+Nfloor2 IRING PFLOOR floormid VDD pmos_lvt l=20n nfin=420 $ second half of the stack
 
 * PMOS half, driven by VCN
 Npceil ptop PCEIL VDD VDD pmos_lvt l=20n nfin=84 $ ceiling, 3.5 x with the ring, in triode over the control range
