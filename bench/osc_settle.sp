@@ -52,8 +52,10 @@ Cw_IRING IRING 0 {cwire}
 
 * With the harness's tolerances the transient stopped on "timestep too small" at the bias's
 * enable node just after EN rose (tt and ff), and trap rang by 0.2% on the ring current while
-* SETTLE was high. Gear with a tighter reltol and 1 ns steps passed at every corner.
-.options method=gear rshunt=1e9 reltol=1e-5
+* SETTLE was high. Gear with a tighter reltol and 1 ns steps passed at every corner. The
+* operating point with EN low and REF held went to NaN at tt from its first plain iteration,
+* so it starts from gmin stepping.
+.options method=gear rshunt=1e9 reltol=1e-5 noopiter
 
 .control
 tran 10p $&settle_stop 0 1n
