@@ -68,8 +68,8 @@ class Job:
 
 # minutes of one core, to start the longest first
 JOBS = (
-    Job("osc", ("bias", "ringref", "v2i", "ring", "outbuf", "prescaler"), 22),
-    Job("model", ("bias", "ringref", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"), 10),
+    Job("osc", ("bias", "ringref", "ringref_mean", "v2i", "ring", "outbuf", "prescaler"), 22),
+    Job("model", ("bias", "ringref", "ringref_mean", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"), 10),
     Job("div_speed", ("prescaler", "counters"), 6, "bench/div_speed.sp"),
     Job("pump", ("bias", "pfd", "cp", "lpf"), 5),
     Job("prescaler_speed", ("prescaler",), 4, "bench/prescaler_speed.sp"),

@@ -189,7 +189,7 @@ def deck_text(corner, path, blocks, control=None):
 
 
 def ring_deck(corner, control):
-    return deck_text(corner, RING_DECK, ["bias", "ringref", "v2i", "ring", "outbuf", "prescaler"], control)
+    return deck_text(corner, RING_DECK, ["bias", "ringref", "ringref_mean", "v2i", "ring", "outbuf", "prescaler"], control)
 
 
 def deck(corner, bands, vdiff, limit=None):
@@ -527,7 +527,7 @@ def settle_deck(corner, final=False, held=None, start=None):
         control = ["option method=trap", f"tran 1p {SWITCHED_RUN:.4e} 0 {SWITCHED_STEP:.4e}",
                    f"meas tran switched_a avg i(viring) from={SWITCHED_RUN - SETTLED_SPAN:.4e} to={SWITCHED_RUN:.4e}",
                    "echo switched_a = $&switched_a"]
-    text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "v2i"], control)
+    text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "ringref_mean", "v2i"], control)
     text = spice.with_parameters(text, values, lambda value: f"{value:g}")
     if start is not None:
         missing = [name for name in ("pfloor", *REFERENCE_NODES) if name not in start]
@@ -675,7 +675,7 @@ def headroom(corner, iring, folder, vdiff=VDIFFS[-1]):
     top control and IRING held at the given level."""
     control = [f"alterparam vdd={HEADROOM_SUPPLY}", f"alterparam vdiff={vdiff}", f"alterparam iring={iring:.6f}", "reset",
                f"option temp={HEADROOM_TEMPERATURE}"] + plain_deck(HEADROOM_DECK)[2]
-    log = spice.run(deck_text(corner, HEADROOM_DECK, ["bias", "ringref", "v2i"], control), Path(folder) / "headroom", "headroom",
+    log = spice.run(deck_text(corner, HEADROOM_DECK, ["bias", "ringref", "ringref_mean", "v2i"], control), Path(folder) / "headroom", "headroom",
                     minutes=5)
     return headroom_figures(spice.values(log), analysis_temperatures(log))
 

@@ -117,90 +117,3 @@ Cw_trim trim VSS {cwire}
 Cw_psum psum VSS {cwire}
 Cw_psumb psumb VSS {cwire}
 .ends dahtex_ringref
-
-* averaged view
-* For decks that cannot switch (.op, .noise, and transients from an operating point far shorter
-* than the reference's settling). Each switched capacitor is a resistor of 1/(C f_REF), whose
-* 4kT/R equals the capacitor's folded kT/C noise at low offsets. refnoise=0 makes them noiseless.
-.subckt dahtex_ringref_mean REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ fref=250meg cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
-+ refnoise=1
-
-* enable
-Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
-Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1
-
-* falling reference
-* The Vgs of Nvgs over the switched capacitor. Its density sets how fast the Vgs falls when
-* hot, which with the trim balances the ring's temperature drift.
-Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
-Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
-Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
-Rfallsc vres VSS {1/(cfall*cscale*fref)} noisy={refnoise}
-* The hold cap keeps vres steady while the capacitor charges. With the feed mirror unfiltered
-* the loop relaxed with a period near 1 us, because the hold cap takes the follower's source
-* out of the loop at high frequency and leaves the mirror's positive loop. The feed's gate is
-* filtered below the hold cap's pole, and Ccfall sets the loop's dominant pole.
-Nfpref fpref fpref VDD VDD pmos_slvt l=20n nfin=16
-Nffeed sense fgate VDD VDD pmos_slvt l=20n nfin=16
-Rffilt fpref fgate {200k*rscale}
-Cffilt fgate VDD {1p*cscale}
-Chfall vres VSS {2p*cscale}
-Ccfall sense VSS {0.5p*cscale}
-Nfkicka fkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
-Nfkickb fkickb PCEIL fkicka VDD pmos_lvt l=20n nfin=1
-Nfkickc fkickc PCEIL fkickb VDD pmos_lvt l=20n nfin=1
-Nfkickd sense PCEIL fkickc VDD pmos_lvt l=20n nfin=1
-Nfoff fpref EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
-Nfoffn sense ENB VSS VSS nmos_lvt l=20n nfin=2
-
-* sum
-Npfalla pfalla fpref VDD VDD pmos_slvt l=20n nfin={nfall}
-Npfallb nsum fpref pfalla VDD pmos_slvt l=20n nfin={nfall}
-Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16
-Nsumb suma nsum VSS VSS nmos_lvt l=20n nfin=16
-Nsinka psum nsum sinka VSS nmos_lvt l=20n nfin=16
-Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16
-
-* supply trim
-* (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
-* V2I's rise with the supply.
-Chtrim trimtop VSS {5p*cscale}
-Rtrim VDD trimtop {rtrim*rscale} $ keeps a trim without REF
-Rtrimsc VDD trimtop {1/(ctrim*cscale*fref)} noisy={refnoise}
-Ntrimen trimtop EN trim VSS nmos_lvt l=20n nfin=64 $ off while disabled
-Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
-Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
-
-* floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
-
-* floor gate filter
-* The floor carries most of the ring current, so its gate is filtered near 5 kHz.
-* Rfloor stays at 1 MOhm because the floor mirror's gate leakage grows when hot.
-Rfloor psum PFLOOR {1Meg*rscale}
-Cfloor PFLOOR VDD {32p*cscale}
-
-* filter bypass
-* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
-* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
-Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
-
-Cw_ENB ENB VSS {cwire}
-Cw_sense sense VSS {cwire}
-Cw_vres vres VSS {cwire}
-Cw_fpref fpref VSS {cwire}
-Cw_fgate fgate VSS {cwire}
-Cw_fkicka fkicka VSS {cwire}
-Cw_fkickb fkickb VSS {cwire}
-Cw_fkickc fkickc VSS {cwire}
-Cw_pfalla pfalla VSS {cwire}
-Cw_nsum nsum VSS {cwire}
-Cw_suma suma VSS {cwire}
-Cw_sinka sinka VSS {cwire}
-Cw_trimtop trimtop VSS {cwire}
-Cw_trim trim VSS {cwire}
-Cw_psum psum VSS {cwire}
-Cw_psumb psumb VSS {cwire}
-.ends dahtex_ringref_mean
