@@ -1,0 +1,119 @@
+* Dahtex ring reference
+.subckt dahtex_ringref REF EN SETTLE PCEIL PFLOOR VDD VSS
++ cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
+
+* enable
+Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
+Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1
+
+* clock phases
+* Two non-overlapping phases from REF. Each phase's NOR waits for the other's buffered
+* output to fall, so no switch pair conducts at once.
+Nrefp REFB REF VDD VDD pmos_lvt l=20n nfin=1
+Nrefn REFB REF VSS VSS nmos_lvt l=20n nfin=1
+Nnor1pa nor1a REFB VDD VDD pmos_lvt l=20n nfin=2
+Nnor1pb nor1 PHI2 nor1a VDD pmos_lvt l=20n nfin=2
+Nnor1na nor1 REFB VSS VSS nmos_lvt l=20n nfin=1
+Nnor1nb nor1 PHI2 VSS VSS nmos_lvt l=20n nfin=1
+Nnor2pa nor2a REF VDD VDD pmos_lvt l=20n nfin=2
+Nnor2pb nor2 PHI1 nor2a VDD pmos_lvt l=20n nfin=2
+Nnor2na nor2 REF VSS VSS nmos_lvt l=20n nfin=1
+Nnor2nb nor2 PHI1 VSS VSS nmos_lvt l=20n nfin=1
+Nbuf1ap PHI1B nor1 VDD VDD pmos_lvt l=20n nfin=2
+Nbuf1an PHI1B nor1 VSS VSS nmos_lvt l=20n nfin=2
+Nbuf1bp PHI1 PHI1B VDD VDD pmos_lvt l=20n nfin=6
+Nbuf1bn PHI1 PHI1B VSS VSS nmos_lvt l=20n nfin=6
+Nbuf2ap PHI2B nor2 VDD VDD pmos_lvt l=20n nfin=2
+Nbuf2an PHI2B nor2 VSS VSS nmos_lvt l=20n nfin=2
+Nbuf2bp PHI2 PHI2B VDD VDD pmos_lvt l=20n nfin=6
+Nbuf2bn PHI2 PHI2B VSS VSS nmos_lvt l=20n nfin=6
+
+* falling reference
+* The Vgs of Nvgs over the switched capacitor. Its density sets how fast the Vgs falls when
+* hot, which with the trim balances the ring's temperature drift.
+Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
+Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
+Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
+Cfall ftop VSS {cfall*cscale}
+Nsfall1 vres PHI1 ftop VSS nmos_lvt l=20n nfin=8
+Nsfall2 ftop PHI2 VSS VSS nmos_lvt l=20n nfin=8
+* The hold cap keeps vres steady while the capacitor charges. With the feed mirror unfiltered
+* the loop relaxed with a period near 1 us, because the hold cap takes the follower's source
+* out of the loop at high frequency and leaves the mirror's positive loop. The feed's gate is
+* filtered below the hold cap's pole, and Ccfall sets the loop's dominant pole.
+Nfpref fpref fpref VDD VDD pmos_slvt l=20n nfin=16
+Nffeed sense fgate VDD VDD pmos_slvt l=20n nfin=16
+Rffilt fpref fgate {200k*rscale}
+Cffilt fgate VDD {1p*cscale}
+Chfall vres VSS {2p*cscale}
+Ccfall sense VSS {0.5p*cscale}
+Nfkicka fkicka PCEIL VDD VDD pmos_lvt l=20n nfin=1 $ start-up, about 0.5 uA
+Nfkickb fkickb PCEIL fkicka VDD pmos_lvt l=20n nfin=1
+Nfkickc fkickc PCEIL fkickb VDD pmos_lvt l=20n nfin=1
+Nfkickd sense PCEIL fkickc VDD pmos_lvt l=20n nfin=1
+Nfoff fpref EN VDD VDD pmos_lvt l=20n nfin=2 $ holds the core off
+Nfoffn sense ENB VSS VSS nmos_lvt l=20n nfin=2
+
+* sum
+Npfalla pfalla fpref VDD VDD pmos_slvt l=20n nfin={nfall}
+Npfallb nsum fpref pfalla VDD pmos_slvt l=20n nfin={nfall}
+Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16
+Nsumb suma nsum VSS VSS nmos_lvt l=20n nfin=16
+Nsinka psum nsum sinka VSS nmos_lvt l=20n nfin=16
+Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16
+
+* supply trim
+* (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
+* V2I's rise with the supply.
+Chtrim trimtop VSS {5p*cscale}
+Rtrim VDD trimtop {rtrim*rscale} $ keeps a trim without REF
+Ctrim ttop VSS {ctrim*cscale}
+Nstrim1 ttop PHI1B VDD VDD pmos_lvt l=20n nfin=16
+Nstrim2 ttop PHI2 trimtop VSS nmos_lvt l=20n nfin=16
+Ntrimen trimtop EN trim VSS nmos_lvt l=20n nfin=64 $ off while disabled
+Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
+Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
+
+* floor diode
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
+
+* floor gate filter
+* The floor carries most of the ring current, so its gate is filtered near 5 kHz.
+* Rfloor stays at 1 MOhm because the floor mirror's gate leakage grows when hot.
+Rfloor psum PFLOOR {1Meg*rscale}
+Cfloor PFLOOR VDD {32p*cscale}
+
+* filter bypass
+* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
+* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
+Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
+
+Cw_ENB ENB VSS {cwire}
+Cw_REFB REFB VSS {cwire}
+Cw_nor1a nor1a VSS {cwire}
+Cw_nor1 nor1 VSS {cwire}
+Cw_nor2a nor2a VSS {cwire}
+Cw_nor2 nor2 VSS {cwire}
+Cw_PHI1B PHI1B VSS {cwire}
+Cw_PHI1 PHI1 VSS {cwire}
+Cw_PHI2B PHI2B VSS {cwire}
+Cw_PHI2 PHI2 VSS {cwire}
+Cw_sense sense VSS {cwire}
+Cw_vres vres VSS {cwire}
+Cw_ftop ftop VSS {cwire}
+Cw_fpref fpref VSS {cwire}
+Cw_fgate fgate VSS {cwire}
+Cw_fkicka fkicka VSS {cwire}
+Cw_fkickb fkickb VSS {cwire}
+Cw_fkickc fkickc VSS {cwire}
+Cw_pfalla pfalla VSS {cwire}
+Cw_nsum nsum VSS {cwire}
+Cw_suma suma VSS {cwire}
+Cw_sinka sinka VSS {cwire}
+Cw_trimtop trimtop VSS {cwire}
+Cw_ttop ttop VSS {cwire}
+Cw_trim trim VSS {cwire}
+Cw_psum psum VSS {cwire}
+Cw_psumb psumb VSS {cwire}
+.ends dahtex_ringref
