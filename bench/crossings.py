@@ -76,6 +76,7 @@ JOBS = (
     Job("cp_hold", ("bias", "cp", "lpf"), 4, "bench/cp_hold.sp"),
     Job("div_count", ("prescaler", "counters"), 3, "bench/div_count.sp"),
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
+    Job("settle", ("bias", "ringref", "ringref_mean", "v2i"), 3),
 )
 
 # Runs that edit a copy before running, each for the crossings it names, after the plain runs. The
