@@ -33,13 +33,12 @@ SLOPE_OFFSET = 20e-12
 WORKERS = 2
 
 # Pump codes the bench judges, the worst of them giving the row's figure. Each corner runs at
-# the lowest code that the calibration chooses there over N = 20 to 28 (the model's calibration
-# on the oscillator results in model/params with the trim K's reset value gives 12 to 13 at tt,
-# 14 to 17 at ss and 11 to 12 at ff), and every corner also runs at the lowest code of any
-# corner or crossing, 9, from the crossing run of ff with passives 1.2 on 67c749a. A lower code
-# is worse, because part of the error is a fixed charge. Update both when the ring or K changes.
-CORNER_CODES = {"tt": 12, "ss": 14, "ff": 11}
-LOWEST_CODE = 9
+# the code that the model bench's calibration chose there (8 at tt, 15 at ss and 5 at ff for
+# N = 20 and 25, signoff sim of the model bench on the ring reference that follows the
+# capacitors), and every corner also runs at the lowest code of any corner or crossing. A lower
+# code is worse, because part of the error is a fixed charge. Update both when the ring or K changes.
+CORNER_CODES = {"tt": 8, "ss": 15, "ff": 5}
+LOWEST_CODE = 5
 
 # Sign: a positive REF to DIV offset is DIV later than REF, which gives positive charge
 # into OUTP. The static phase error is the offset at which the charge is zero, so a
