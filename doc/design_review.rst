@@ -410,26 +410,44 @@ on the open-items list under ``review_`` and its number.
        crossings push the served codes to the bank's ends.
      - serious
      - A reference current that follows the bank's capacitors.
-     - To come (``review_X10`` and the crossing rows of the open items).
+     - The ring reference, a block of its own, makes the floor from a Vgs and a supply trim across
+       capacitors of the bank's kind switched at REF, so the ring's I/C no longer follows the
+       passives. The bank shrank (unit 1.875 fF, fixed load 10 fF), and the band switches follow
+       the bits' weights. The settle bench runs the switched block against its averaged view
+       (``reference_ratio``) and with REF held low and high, and the planted fault
+       ``reference_cap_kind`` (a capacitor that does not follow cscale) is caught at ss. The
+       crossing runs are in ``doc/crossings.md``. The headroom of the V2I's PMOS at its top control
+       is still short (``ring_headroom`` on the open items,
+       ``doc/notes/ring-reference-switched-capacitor.md``).
    * - X11
      - The static phase error is judged at code 16, where the calibration chooses 12 to 15.
      - serious
      - The pump bench at each corner's calibrated code and the lowest reachable one, and more
        output resistance in the sources.
-     - To come (``review_X11``).
+     - The pump bench judges each corner's calibrated code and the lowest found at any corner or
+       crossing. Raising the sources' output resistance did not help (a third stacked device left
+       no headroom), and the dump buffers' gain error was the larger share of the error at the
+       low codes, so the buffers were widened and cross-fed
+       (``doc/notes/cp-dump-buffer-gain.md``). The 5 ps aimed at is not reached (``review_X11``).
    * - X12
      - Within a few ps of lock the pump's gain is up to 1.5 times the ±20 ps chord the model uses.
      - serious
      - Find and remove the kink, and feed the model the slope at the lock point.
      - Measured: the model bench and the loop bench print the slope over ±2 ps beside the ±20 ps
        chord and their ratio, and the model's loop transfer and jitter take the ±2 ps slope while
-       relock keeps the chord (``doc/notes/pump-slope-at-lock.md``). The kink itself is still
-       there (``review_X12``).
+       relock keeps the chord (``doc/notes/pump-slope-at-lock.md``). The kink came from the
+       switching edges' kicks on the steering drains, which the cascodes carried onto vbp and vbn
+       for about 20 ps. With 2 pF on each line the ±2 ps slope is 1.009, 1.019 and 0.982 times the
+       chord at tt, ss and ff (model bench, ``signoff sim`` on bc1114a), and the row
+       ``lock_slope_ratio`` holds it within 0.9 to 1.1.
    * - X13
      - The PFD's complementary outputs are skewed, so each steering pair breaks before it makes.
      - serious
      - Matched stages off one node for each output and its complement.
-     - To come (``review_X13``).
+     - OUTB comes from a pass gate that leads OUT and an inverter off OUT that lags it, and now
+       crosses within 1.2 ps of OUT at every corner. The model and loop benches print each
+       steering pair's make-before-break margin, which stays negative (``review_X13``,
+       ``doc/notes/pfd-output-skew.md``).
    * - X14
      - DIV's next stage, the logic, is missing from the loop and edge decks.
      - minor

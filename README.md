@@ -12,7 +12,8 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
            └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
                          └───────────────┘  MC ────►│ prescaler     │
                            PSEL, S[2:0]             └───────────────┘
- bias: resistor-defined currents with start-up feed the pump (IBCP) and the V2I, whose temperature-compensated floor gate is low-passed.
+ bias: resistor-defined currents with start-up feed the pump (IBCP) and the V2I's ceilings.
+ ring reference: capacitors switched at REF set the V2I's floor, so the ring's current follows the bank's capacitors; its gate is low-passed.
 ```
 
 ## Results
@@ -122,7 +123,8 @@ The levers not taken yet are the flow's detailed routing (the first two of its p
 
 | Block | File | Ports besides VDD, VSS |
 |---|---|---|
-| bias | `ip/dahtex_bias.sp` | EN, SETTLE, IBCP, PFLOOR, PCEIL, NCEIL |
+| bias | `ip/dahtex_bias.sp` | EN, IBCP, PCEIL, NCEIL |
+| ring reference | `ip/dahtex_ringref.sp` (averaged view `ip/dahtex_ringref_mean.sp`) | REF, EN, SETTLE, PCEIL, PFLOOR |
 | PFD | `ip/dahtex_pfd.sp` | REF, DIV, UP, UPB, DN, DNB |
 | charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP4, HOLD, STEP0, STEP1, IBCP |
 | loop filter | `ip/dahtex_lpf.sp` | OUTP, OUTN |

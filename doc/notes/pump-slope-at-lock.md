@@ -65,4 +65,6 @@ Fix: a capacitor on each bias line, from `vbp` to VDD and from `vbn` to VSS, whi
 | the PFD now committed | 1.132 | 1.108 | 1.110 |
 | the PFD now committed and 2 pF on each bias line | 1.003 | 1.020 | 0.981 |
 
-With the committed PFD the capacitors raise the chord by 4.6 to 5.9%, because part of the kick's effect was a net loss of current. The ±2 ps slope that the loop transfer takes falls by 10% at ss to 22% at ff against e19fdfd, so the model's bandwidth will fall with it. With the committed PFD and 2 pF in a copy of the cells, the pump bench by hand (`python3 bench/pump.py --corner CORNER`) gave a static phase error of 4.95, 6.65 and 4.65 ps and an overlap of 21.67, 29.05 and 16.95 ps at tt, ss and ff. The model bench at tt without the capacitors (`signoff sim signoff/dahtex.toml model --corner tt -j 1`, 4.9 CPU minutes) read the ratio as 1.132, the same as the slope runs alone, with a bandwidth of 12.48 MHz. The capacitors are not yet in the pump, so the `lock_slope_ratio` row, 0.9 to 1.1 on `model.icp_slope_lock_ratio`, fails at every corner until they are.
+With the committed PFD the capacitors raise the chord by 4.6 to 5.9%, because part of the kick's effect was a net loss of current. The ±2 ps slope that the loop transfer takes falls by 10% at ss to 22% at ff against e19fdfd, so the model's bandwidth will fall with it. With the committed PFD and 2 pF in a copy of the cells, the pump bench by hand (`python3 bench/pump.py --corner CORNER`) gave a static phase error of 4.95, 6.65 and 4.65 ps and an overlap of 21.67, 29.05 and 16.95 ps at tt, ss and ff. The model bench at tt without the capacitors (`signoff sim signoff/dahtex.toml model --corner tt -j 1`, 4.9 CPU minutes) read the ratio as 1.132, the same as the slope runs alone, with a bandwidth of 12.48 MHz. The row `lock_slope_ratio` holds `model.icp_slope_lock_ratio` within 0.9 to 1.1.
+
+The capacitors are now in the pump (2 pF times cscale on each line). On the merged cells, with the ring reference that follows the capacitors, the slope runs gave 1.003, 1.020 and 0.977 at tt, ss and ff (codes 12, 14 and 11), and the model bench under signoff (`signoff sim signoff/dahtex.toml model --corner C -j 1`, revision bc1114a) read 1.009, 1.019 and 0.982 at its own codes of 8, 15 and 5, with bandwidths of 10.9, 12.5 and 12.4 MHz. Hold's clamps were not timed with the added capacitance. The hold ladder deck at ss (`python3 -m bench.spice bench/cp_hold.sp --corner ss`) gave steps of 101.5 mV after 1 us, as before.
