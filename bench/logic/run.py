@@ -24,11 +24,6 @@ KNOWN_MISSES = {
     "kvco_far_off_ends_in_cal_fail": "the case expects the old window of 0.6 to 1.6 times a table's nominal difference; "
                                      "the logic now accepts any difference whose code lies in 1 to 31, and Kvco times "
                                      "0.5 and 1.8 give codes 25 and 7, so the calibration goes on to ACQUIRE",
-    "kvco_count_before_ladder_settles": "with one trim K the ss difference at N = 25 (276) lies 0.8 counts above ICP "
-                                        "15's rounding edge (275.2), so the model's 1-count tail of a 16-cycle settle "
-                                        "is more than half of that distance, which the case's premise needs it to stay "
-                                        "under, and the model itself gives ICP 16 after 16 cycles against 15 after "
-                                        "300; the table's codes had put this plant further from an edge",
 }
 
 

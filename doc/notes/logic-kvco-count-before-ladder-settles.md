@@ -23,3 +23,7 @@ ICP moves only when the difference crosses a rounding edge. ICP 15 covers differ
 ## Corrected case
 
 The case still counts 16 cycles after each step at ss. It now checks that each count begins exactly the SETTLE register's cycles after its step, that the release waits the same time at STEP 0, that the logic's difference is within one count of the model's at the same settle time, that the model's loss stays below half the way to ICP's rounding edge, and that ICP is the same as after 300 cycles. With the settle wait removed from the sequencer, the case failed (COUNT_UP began 1 cycle after STEP 1), and a ladder of twice R in the plant fails it on the model's loss. The sequencer's 300 cycles stay, with a wide margin.
+
+## With the ring reference that follows the capacitors
+
+On the oscillator tables of the ring reference (model/params, revision 86b6a39) the ss difference at N = 25 is 254 counts, with ICP 17 and its lower edge at 243.8, so the 16-cycle count gives the same code as 300 cycles and the case passes (logic bench under `signoff sim`, revision bc1114a). It is no longer a listed miss.
