@@ -56,6 +56,8 @@ These ran on revision e7f72fa (`python3 bench/osc.py --settle --corner C`). The 
 
 Twice the fins on the NMOS half's output mirror (56) raised its margin by about 50 mV. Twice the fins on the floor mirror and its diode (840 and 24) raised the floor's by about 40 mV (38 mV at ss on 82eda0d, against -3 mV now), but the floor's higher gm/I then turned the settle testbench's 1 GOhm node shunt, 0.65 mV across Rfloor once SETTLE falls, into 1.04% of the ring current at ff, so the settle run ended outside the 1% band of its final current. The floor is back at 420 and 12 fins. Npgm, the PMOS half's gm device, stays short at all corners. With its gate at VCN's low end and a square law, its margin is about VCN + |Vt| - V(IRING) whatever its width, so only a higher threshold or a lower IRING helps. In operating points at ss, 0.665 V and 125 C with IRING at 0.40 V, pmos_rvt (84 fins) gave -32 mV and pmos_sram (84 fins) -5 mV against -116 mV for the slvt, but pmos_sram raised the ring current's rise from -40 to 125 C at ff from 4.5% to 9.2% and was not kept. Meeting 50 mV at ss needs IRING near 0.345 V at +0.25 V there, against 0.420 V now, so a ring current about half as dense in the ring's devices.
 
+A fourth attempt widened the ring's stage devices from 336 to 504 fins (oscillator bench at ss in a copy of revision bc1114a, `python3 bench/osc.py --corner ss --workers 2`, 7.0 CPU minutes). IRING at the headroom point fell from 0.420 to 0.368 V and the floor's margin rose to 47 mV, but Npgm's only to -86 mV, about one millivolt for each millivolt of IRING, so 50 mV would need IRING near 0.23 V. The other figures held at ss (drift margin 3.85%, overlap 12.5%, 3.91 to 9.25 GHz, 1409 uA at the band nearest 6.25 GHz), and the change was not kept. The PMOS half's gm device needs a higher control level or a different form (for example the PMOS half folded through an NMOS mirror like the NMOS half), which was not tried.
+
 ## Attempts at the passive crossings
 
 Each attempt ran in its own copy of the tree, with the corner's entry in the limits file set to the crossing. All results are schematic.
