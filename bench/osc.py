@@ -616,6 +616,24 @@ def reference_figures(switched, averaged, held):
     return figures
 
 
+def held_current(corner, level, folder, name):
+    """The mean current of a run from EN's rise with REF held at level, or None.
+
+    Its operating point went to NaN at tt from a plain first iteration, so the deck starts
+    from gmin stepping (noopiter). That failed at the two cold crossings, where the plain
+    iteration converges, so a failed run is repeated without noopiter.
+    """
+    text = settle_deck(corner, held=level)
+    try:
+        found = spice.values(spice.run(text, folder, name, minutes=5)).get("held_a")
+    except spice.SimulationError:
+        found = None
+    if found is not None or not spice.NOOPITER.search(text):
+        return found
+    plain = spice.NOOPITER.sub(r"\1", text, count=1)
+    return spice.values(spice.run(plain, folder, f"{name}_plain", minutes=5)).get("held_a")
+
+
 def floor_settling(corner, folder):
     """Figures of the floor's settling and of the switched ring reference at one corner.
 
@@ -633,10 +651,7 @@ def floor_settling(corner, folder):
     start = {name: found[f"node_{name}"] for name in ("pfloor", *REFERENCE_NODES)}
     log = spice.run(settle_deck(corner, start=start), run_folder, "switched", minutes=5)
     switched = spice.values(log).get("switched_a")
-    held = {}
-    for level, value in HELD_LEVELS.items():
-        log = spice.run(settle_deck(corner, held=value), run_folder, f"held_{level}", minutes=5)
-        held[level] = spice.values(log).get("held_a")
+    held = {level: held_current(corner, value, run_folder, f"held_{level}") for level, value in HELD_LEVELS.items()}
     if switched is None or None in held.values():
         raise spice.SimulationError(f"{run_folder}: no switched_a or held_a in the logs")
     waves = run_folder / "settle.txt"

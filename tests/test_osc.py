@@ -728,3 +728,30 @@ def test_final_settle_deck_holds_enable_high_and_settle_low():
     assert {level for _, level in source_points(text, "vsettle", values)} == {0}
     control = text[text.index(".control"):]
     assert "\nalterparam final=1\nreset\nop\n" in control and "tran" not in control
+
+
+def test_held_current_repeats_a_failed_run_without_noopiter(monkeypatch, tmp_path):
+    texts = []
+
+    def fake_run(text, folder, name, minutes):
+        texts.append((name, text))
+        if "noopiter" in text:
+            raise osc.spice.SimulationError("ngspice exit code 1")
+        return "held_a = -2.5e-4\n"
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    assert osc.held_current("tt", 1, tmp_path, "held_high") == -2.5e-4
+    assert [name for name, _ in texts] == ["held_high", "held_high_plain"]
+    assert "reltol=1e-5\n" in texts[1][1] and "noopiter" not in texts[1][1]
+
+
+def test_held_current_keeps_the_first_run_when_it_converges(monkeypatch, tmp_path):
+    names = []
+    monkeypatch.setattr(osc.spice, "run", lambda text, folder, name, minutes: names.append(name) or "held_a = -1e-4\n")
+    assert osc.held_current("tt", 0, tmp_path, "held_low") == -1e-4
+    assert names == ["held_low"]
+
+
+def test_held_current_gives_none_when_both_runs_lack_the_figure(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "held = -1e-4\n")
+    assert osc.held_current("tt", 0, tmp_path, "held_low") is None
