@@ -499,6 +499,9 @@ HELD_LEVELS = {"low": 0, "high": 1}
 HELD_RUN = 1.5e-6
 
 
+SHUNTS = ("rshunt=1e9", "rshunt=1e12")
+
+
 def settle_deck(corner, final=False, held=None, start=None):
     """The start-up transient from EN's rise, with the ring reference's averaged view.
 
@@ -529,6 +532,13 @@ def settle_deck(corner, final=False, held=None, start=None):
                    "echo switched_a = $&switched_a"]
     text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "ringref_mean", "v2i"], control)
     text = spice.with_parameters(text, values, lambda value: f"{value:g}")
+    if final:
+        # The transients need the 1 GOhm node shunts to converge, but in the final operating
+        # point PFLOOR's shunt draws its current through Rfloor, which moved the ring current
+        # by 1.3% at ff with passives 1.2. SETTLE shorts Rfloor in every other run.
+        if text.count(SHUNTS[0]) != 1:
+            raise ValueError(f"the settle deck's options do not hold {SHUNTS[0]} once")
+        text = text.replace(*SHUNTS)
     if start is not None:
         missing = [name for name in ("pfloor", *REFERENCE_NODES) if name not in start]
         if missing:

@@ -755,3 +755,8 @@ def test_held_current_keeps_the_first_run_when_it_converges(monkeypatch, tmp_pat
 def test_held_current_gives_none_when_both_runs_lack_the_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "held = -1e-4\n")
     assert osc.held_current("tt", 0, tmp_path, "held_low") is None
+
+
+def test_only_the_final_operating_point_drops_the_node_shunts():
+    assert "rshunt=1e12" in osc.settle_deck("tt", final=True) and "rshunt=1e9" not in osc.settle_deck("tt", final=True)
+    assert "rshunt=1e9" in osc.settle_deck("tt") and "rshunt=1e9" in osc.settle_deck("tt", held=1)
