@@ -74,7 +74,7 @@ def run_deck(deck, corner, folder, run_name, minutes=5, control=None, **paramete
     text = with_parameters(read_deck(deck if isinstance(deck, Path) else BENCH / deck), **parameters)
     if control is not None:
         text = with_control(text, control)
-    return spice.run_plain_on_failure(spice.deck_with_setup(text, corner), folder, run_name, minutes=minutes)
+    return spice.run(spice.deck_with_setup(text, corner), folder, run_name, minutes=minutes)
 
 
 # Ring frequency

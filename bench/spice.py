@@ -111,22 +111,6 @@ def run(deck, folder, name="run", minutes=30):
 NOOPITER = re.compile(r"(?im)^(\.options\s.*?)\s+noopiter\b")
 
 
-def run_plain_on_failure(deck, folder, name="run", minutes=30):
-    """run(), and once more without noopiter if the deck has it and the run fails.
-
-    Decks that start from gmin stepping do so because a plain first iteration went to NaN
-    somewhere, and at the cold crossings gmin stepping failed where the plain iteration
-    converged. The repeat is named NAME_plain.
-    """
-    try:
-        return run(deck, folder, name, minutes)
-    except SimulationError:
-        plain = NOOPITER.sub(r"\1", deck, count=1)
-        if plain == deck:
-            raise
-        return run(plain, folder, f"{name}_plain", minutes)
-
-
 def cpu_minutes():
     """User and system time of this process and of every child it has waited for, in minutes."""
     total = 0.0

@@ -76,28 +76,3 @@ def test_cpu_minutes_counts_a_waited_child():
                    check=True)
     spent = (spice.cpu_minutes() - before) * 60
     assert 0.55 <= spent <= 1.1
-
-
-def test_a_failed_run_is_repeated_without_noopiter(monkeypatch, tmp_path):
-    seen = []
-
-    def fake_run(deck, folder, name="run", minutes=30):
-        seen.append((name, deck))
-        if "noopiter" in deck:
-            raise spice.SimulationError("ngspice exit code 1")
-        return "done = 1\n"
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    deck = "* title\n.options method=trap noopiter abstol=1e-10\n.end\n"
-    assert spice.run_plain_on_failure(deck, tmp_path, "period") == "done = 1\n"
-    assert [name for name, _ in seen] == ["period", "period_plain"]
-    assert ".options method=trap abstol=1e-10\n" in seen[1][1]
-
-
-def test_a_failed_run_without_noopiter_fails(monkeypatch, tmp_path):
-    def fake_run(deck, folder, name="run", minutes=30):
-        raise spice.SimulationError("ngspice exit code 1")
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    with pytest.raises(spice.SimulationError):
-        spice.run_plain_on_failure("* title\n.options method=trap\n.end\n", tmp_path, "period")

@@ -8,4 +8,6 @@ These decks start from gmin stepping (`noopiter`), because at tt a plain first i
 
 ## Fix
 
-A run that starts from gmin stepping and fails is run once more without `noopiter` (`spice.run_plain_on_failure`, used by every block deck of the model bench, and the settle bench's REF-held runs). The repeat is named with `_plain` in the run folder, and a deck that still fails stops the bench as before.
+The settle bench's REF-held runs are repeated once without `noopiter` when they fail, and the run is named with `_plain` in the run folder. The held currents are judged against the averaged view by the rows `reference_held_low` and `reference_held_high`, so a wrong operating point would show there.
+
+The same repeat was tried for every block deck of the model bench. At ff with passives 1.2 every kick deck then ran without `noopiter`, and the jitter at N = 25 (band 31) came out as 56.3 ps with the ring's figure of merit at 130 dB, against 2.4 ps and 165 dB at the other two N. The kick run's result there is wrong, not the ring, so the repeat was taken back from the model bench, whose run at that crossing stops at the period run of band 48 and stays on the open items.
