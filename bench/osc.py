@@ -32,10 +32,12 @@ PERIOD_FIT = {
 }
 FIT_PASSIVES = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
 
-# The control moves a band by 6 to 12 % of its centre at 0.25 V, the fit is within 2 % and
-# the drift runs' temperature and supply move a band by up to 6 % either way. Each
-# transient's step allows 5 % above its estimate and its window 15 % below.
-CONTROL_SHARE = 0.36
+# With the ring reference the control moves a band down by up to 8 % of its centre at -0.25 V
+# at ss, 14 % at tt and 27 % at ff (the wire-load runs of 7f36cc2), because the V2I's halves
+# follow the resistors while the floor follows the capacitors. The fit is within 2 % and the
+# drift runs' temperature and supply move a band by up to 6 % either way. Each transient's
+# step allows 5 % above its estimate and its window 15 % below.
+CONTROL_SHARE = {"tt": 0.6, "ss": 0.36, "ff": 1.1}
 FAST_MARGIN = 1.05
 SLOW_MARGIN = 0.85
 
@@ -78,7 +80,7 @@ LAST_STOP_MESSAGE = re.compile(r'(?m)^Error: incomplete or empty netlist\n\s+or 
 def estimate_ghz(corner, band, vdiff=0.0):
     """Expected frequency, for sizing a transient only."""
     centre = 1 / sum(coefficient * band ** power for power, coefficient in enumerate(PERIOD_FIT.get(corner, PERIOD_FIT["tt"])))
-    return centre * (1 + CONTROL_SHARE * vdiff)
+    return centre * (1 + CONTROL_SHARE.get(corner, max(CONTROL_SHARE.values())) * vdiff)
 
 
 def header_parameter(text, name):

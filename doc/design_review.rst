@@ -336,7 +336,8 @@ on the open-items list under ``review_`` and its number.
      - The table is gone. The code is the trim K over the difference, and a difference is
        plausible when that code lies in 1 to 31 before the clamp.
      - Logic-bench case ``bring_up_ss_passives_low_n20`` on that crossing's ring: a difference
-       of 173 gives ICP 25, the model's code, and the loop locks
+       of 173 gives ICP 25, the model's code, and the loop locks (on the ring of 67c749a; on the ring
+       reference's crossing run the difference is 510 and ICP 8, as the model's)
        (``doc/notes/logic-plausibility-window.md``).
    * - X3
      - One missing or extra REF edge in lock moves the count's phase by one, which the lock rule

@@ -475,8 +475,11 @@ def test_estimate_follows_the_bank():
 
 def test_estimate_follows_the_control():
     centre = osc.estimate_ghz("tt", 21)
-    assert osc.estimate_ghz("tt", 21, -0.25) == pytest.approx(0.91 * centre)
-    assert osc.estimate_ghz("tt", 21, 0.25) == pytest.approx(1.09 * centre)
+    assert osc.estimate_ghz("tt", 21, -0.25) == pytest.approx(0.85 * centre)
+    assert osc.estimate_ghz("tt", 21, 0.25) == pytest.approx(1.15 * centre)
+    # ff's control moves a band furthest, ss's least
+    assert osc.estimate_ghz("ff", 21, -0.25) == pytest.approx(0.725 * osc.estimate_ghz("ff", 21))
+    assert osc.estimate_ghz("ss", 21, -0.25) == pytest.approx(0.91 * osc.estimate_ghz("ss", 21))
 
 
 # transient windows against the header's passives
@@ -507,10 +510,10 @@ def test_passives_high_lengthen_the_windows(monkeypatch):
     use_header(monkeypatch, "ff", "osc_header_passives_high.spice")
     assert osc.period_span("ff") == pytest.approx((1.0, 2.25))
     [(step, stop)] = timing(osc.deck("ff", [20], -0.25))
-    # 0.91 of the centre at -0.25 V, the first crossing after 0.25 ns and two periods, at 0.85 of the estimate
-    assert stop == pytest.approx(0.25e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.91 / 0.85, rel=2e-3, abs=0)
+    # 0.725 of the centre at -0.25 V, the first crossing after 0.25 ns and two periods, at 0.85 of the estimate
+    assert stop == pytest.approx(0.25e-9 + 2.7 * 2.25 * FF_BAND_20 / 0.725 / 0.85, rel=2e-3, abs=0)
     # 50 steps a cycle would be above the ff limit
-    assert FF_BAND_20 / 0.91 / 1.05 / 50 > step == 2.5e-12
+    assert FF_BAND_20 / 0.725 / 1.05 / 50 > step == 2.5e-12
 
 
 def test_passives_low_shorten_the_steps(monkeypatch):

@@ -176,7 +176,7 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). Two crossings miss the drift margin row. With slow transistors and passives 20% low, the ring draws 1.45 times its ss current, the floor source and the V2I leave saturation, and the model bench there ends in CAL_FAIL. With fast transistors and passives 20% high the margin is -0.17%. Both are listed as open, with three recorded attempts each (`doc/notes/crossing-ring-low-passives.md`, `doc/notes/crossing-ring-ff-large-passives.md`).
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference the drift margin holds at all four crossings (3.4 to 10.8%), and so do every oscillator, pump and settle row except the headroom row, which misses at the corners as well. Two misses remain open. With slow transistors and passives 20% low the floor_noise row, kept to ss, reads 5.85e-16 per Hz against 4e-16, because the ring current now follows the capacitors while the V2I's noise follows the resistors. With fast transistors and passives 20% high the model bench stops before any figure, on an operating point of the kick deck at -40 C (`doc/notes/cold-crossing-operating-points.md`).
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 From the runs of revision 67c749a, schematic.
