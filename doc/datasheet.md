@@ -149,29 +149,34 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions 4e01a49 and 44b05f5 (schematic), before the floor capacitor grew from 4 to 32 pF and SETTLE was added, and no row missed its limit at either load. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two. The floor_noise and floor_settle rows came after those runs and were not run with the doubled load.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of the circuits of bc1114a, with the benches of 7f36cc2 (model, pump and settle) and acfbba0 (oscillator and loop) (schematic). The only row that misses its limit at either load is ring_headroom, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
 |---|---|---|---|---|
-| band_overlap | at least 3 % | 6.632 | 6.696 | +0.292 |
-| range_low | at most 5 GHz | 1.677 | 1.679 | +0.00201 |
-| range_high | at least 7 GHz | 1.895 | 1.82 | -0.163 |
-| bandwidth | 8 to 16 MHz | 2.932 | 2.911 | -0.376 |
-| peaking | at most 2 dB | 0.6102 | 0.6083 | -0.0143 |
-| jitter | at most 4 ps | 2.242 | 2.244 | -0.0199 |
-| jitter_stretch (stretch) | at most 3 ps | 1.242 | 1.244 | -0.0199 |
-| relock | at most 2 us | 1.272 | 1.264 | -0.028 |
-| static_phase_error | at most 10 ps | 2.418 | 2.167 | -0.251 |
-| lock_typical | at least 20 cycles | 14 | 13 | -1 |
-| lock_corners | at least 20 cycles | 14 | 13 | -36 |
-| spur | at most -32 dBc | 20.65 | 20.58 | +0.447 |
-| spur_stretch (stretch) | at most -35 dBc | 17.65 | 17.58 | +0.447 |
-| power | at most 20 mW | 18.68 | 18.66 | -0.018 |
-| model_match | at most 20 % | 4.23 | 14.71 | +13.8 |
-| floor_noise | at most 4e-16 /Hz | not run | not run | |
-| floor_settle | at most 4.096 us | not run | not run | |
-| drift_margin | at least 0 % | 2.111 | 2.31 | +0.2 |
+| band_overlap | at least 3 % | 7.581 | 7.63 | +0.129 |
+| range_low | at most 5 GHz | 1.159 | 1.162 | +0.00326 |
+| range_high | at least 7 GHz | 3.114 | 3.01 | -0.121 |
+| bandwidth | 8 to 16 MHz | 2.912 | 3.164 | +0.253 |
+| peaking | at most 2 dB | 0.685 | 0.6982 | +0.0144 |
+| jitter | at most 4 ps | 1.211 | 1.241 | +0.0299 |
+| jitter_stretch (stretch) | at most 3 ps | 0.2106 | 0.2405 | +0.0299 |
+| relock | at most 2 us | 1.356 | 1.376 | +0.02 |
+| static_phase_error | at most 10 ps | 1.426 | 1.155 | +0.31 |
+| lock_typical | at least 20 cycles | 15 | 14 | -1 |
+| lock_corners | at least 20 cycles | 13 | 9 | -4 |
+| spur | at most -32 dBc | 16.54 | 18.49 | +1.95 |
+| spur_stretch (stretch) | at most -35 dBc | 13.54 | 15.49 | +1.95 |
+| power | at most 20 mW | 18.93 | 18.92 | -0.0125 |
+| model_match | at most 20 % | 16.69 | 14.8 | -2.47 |
+| lock_slope_ratio | 0.9 to 1.1 | 0.08055 | 0.04044 | -0.0413 |
+| floor_noise | at most 4e-16 /Hz | 5.107e-17 | 5.107e-17 | -1e-21 |
+| floor_settle | at most 4.096 us | 2.552 | 2.552 | -0.00021 |
+| reference_ratio | 0.95 to 1.05 | 0.0161 | 0.01497 | -0.00113 |
+| reference_held_low | 0.1 to 1 | 0.1275 | 0.1275 | +3e-06 |
+| reference_held_high | 0.1 to 1 | 0.131 | 0.131 | +3e-06 |
+| drift_margin | at least 0 % | 2.575 | 2.369 | -0.206 |
+| ring_headroom | at least 50 mV | -184.3 | -184.4 | -0.111 |
 <!-- margins: end -->
 
 ## Crossings
@@ -179,21 +184,27 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference the drift margin holds at all four crossings (3.4 to 10.8%), and so do every oscillator, pump and settle row except the headroom row, which misses at the corners as well. Two misses remain open. With slow transistors and passives 20% low the floor_noise row, kept to ss, reads 5.85e-16 per Hz against 4e-16, because the ring current now follows the capacitors while the V2I's noise follows the resistors. With fast transistors and passives 20% high the model bench stops before any figure, on an operating point of the kick deck at -40 C (`doc/notes/cold-crossing-operating-points.md`).
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
-From the runs of revision 67c749a, schematic.
+From the runs of revision bc1114a and c6e076f and c8b82d9, schematic.
 
 | Row | Limit | ss-cold | ff-hot | ss-passives-low | ff-passives-high |
 |---|---|---|---|---|---|
-| band_overlap (osc.overlap_min_pct) | at least 3 % | 10.87 met | 11.32 met | 5.372 met | 17.48 met (long-windows run) |
-| range_low (osc.f_low_ghz) | at most 5 GHz | 1.816 met | 3.654 met | 3.376 met | 1.67 met (long-windows run) |
-| range_high (osc.f_high_ghz) | at least 7 GHz | 9.674 met | 12.35 met | 11.38 met | 9.198 met (long-windows run) |
-| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.02 met | 10.84 met | failed | 10.79 met (kick-period run) |
-| peaking (model.peaking_db) | at most 2 dB | 0.7037 met | 1.399 met | failed | 0.7133 met (kick-period run) |
-| jitter (model.jitter_ps) | at most 4 ps | 1.536 met | 1.45 met | failed | 2.952 met (kick-period run) |
-| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.536 met | 1.45 met | failed | 2.952 met (kick-period run) |
-| relock (model.relock_us) | at most 2 us | 0.748 met | 0.316 met | failed | 0.712 met (kick-period run) |
-| static_phase_error (pump.spe_ps) | at most 10 ps | 7.025 met | 6.19 met | 6.378 met | 6.787 met |
-| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | missing | missing | failed | missing (kick-period run) |
-| drift_margin (osc.drift_margin_pct) | at least 0 % | 1.601 met | 1.83 met | -10.37 missed | -0.1657 missed (long-windows run) |
+| band_overlap (osc.overlap_min_pct) | at least 3 % | 11.87 met | 33.56 met | 25.37 met | 16.11 met |
+| range_low (osc.f_low_ghz) | at most 5 GHz | 3.845 met | 3.565 met | 3.445 met | 3.736 met |
+| range_high (osc.f_high_ghz) | at least 7 GHz | 11.66 met | 10.19 met | 9.548 met | 11.27 met |
+| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.08 met | 12.35 met | 12.58 met | failed |
+| peaking (model.peaking_db) | at most 2 dB | 0.7013 met | 1.321 met | 1.307 met | failed |
+| jitter (model.jitter_ps) | at most 4 ps | 1.231 met | 2.05 met | 1.569 met | failed |
+| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.231 met | 2.05 met | 1.569 met | failed |
+| relock (model.relock_us) | at most 2 us | 0.6 met | 0.308 met | 0.312 met | failed |
+| static_phase_error (pump.spe_ps) | at most 10 ps | 6.297 met | 7.327 met | 7.031 met | 5.991 met |
+| lock_slope_ratio (model.icp_slope_lock_ratio) | 0.9 to 1.1 | 0.994 met | 1.019 met | 1.024 met | failed |
+| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | 3.117e-16 met | 1.2e-15 information, missed | 5.848e-16 missed | failed |
+| floor_settle (settle.floor_settle_us) | at most 4.096 us | 1.517 met | 1.011 met | 1.107 met | 1.648 met |
+| reference_ratio (settle.ref_ratio) | 0.95 to 1.05 | 1.05 met | 1.013 met | 1.006 met | 1.007 met |
+| reference_held_low (settle.ref_held_low_ratio) | 0.1 to 1 | 0.1162 met | 0.5324 met | 0.3882 met | 0.2276 met |
+| reference_held_high (settle.ref_held_high_ratio) | 0.1 to 1 | 0.1163 met | 0.5336 met | 0.3895 met | 0.2277 met |
+| drift_margin (osc.drift_margin_pct) | at least 0 % | 3.354 met | 7.542 met | 10.75 met | 3.994 met |
+| ring_headroom (osc.headroom_mv) | at least 50 mV | -147.5 missed | -28.73 missed | -91.75 missed | -81.19 missed |
 <!-- crossings: end -->
 
 ## Plots
