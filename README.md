@@ -19,33 +19,38 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision d3b39ad (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision f0a5572 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 13.96 | 10.16 | 15.81 | 7.161 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 2.445 | 1.887 | 3.352 | 1.648 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.95 | 9.014 | 13.02 | 2.014 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 14.5 | 14.5 | 15.02 | 0.9826 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.8156 | 0.6074 | 1.139 | 0.8614 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.276 | 1.381 | 1.301 | 2.619 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.276 | 1.381 | 1.301 | 1.619 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.48 | 0.708 | 0.312 | 1.292 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.577 | 7.534 | 4.917 | 2.466 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 29 |  |  | 9 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 29 | 28 | 37 | 8 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -49.88 | -50.06 | -46.87 | 14.87 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -49.88 | -50.06 | -46.87 | 11.87 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.311 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 3.055 | 3.649 | 3.877 | 16.12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| band_overlap | at least 3 % | 22.71 | 10.58 | 41.46 | 7.581 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.571 | 3.841 | 2.994 | 1.159 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.69 | 10.6 | 10.11 | 3.114 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 10.92 | 12.54 | 12.43 | 2.917 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9509 | 0.6757 | 1.315 | 0.6848 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.762 | 1.343 | 2.789 | 1.211 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.762 | 1.343 | 2.789 | 0.2106 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.448 | 0.644 | 0.312 | 1.356 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.345 | 8.574 | 5.12 | 1.426 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 35 |  |  | 15 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 35 | 33 | 40 | 13 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -53.94 | -56.5 | -48.54 | 16.54 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -53.94 | -56.5 | -48.54 | 13.54 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.072 |  |  | 18.93 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.134 | 3.314 | 2.906 | 16.69 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
-| floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.656e-17 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
-| drift_margin | at least 0 % | 3.597 | 2.611 | 2.871 | 2.611 | schematic, oscillator bench |
+| lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.019 | 0.9817 | 0.08055 | model, fed by block runs of the schematic |
+| floor_noise | at most 4e-16 /Hz |  | 3.489e-16 |  | 5.107e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.308 | 1.544 | 1.14 | 2.552 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.006 | 1.005 | 1.034 | 0.0161 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_held_low | 0.1 to 1 | 0.2787 | 0.2275 | 0.4447 | 0.1275 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_held_high | 0.1 to 1 | 0.2796 | 0.231 | 0.4449 | 0.131 | schematic, settle bench (bias, ring reference and V2I) |
+| drift_margin | at least 0 % | 9.684 | 2.575 | 9.308 | 2.575 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | -93.63 | -134.3 | -53.49 | -184.3 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -58,13 +63,13 @@ model_match compares the model with the loop bench's settling run, the first of 
 
 match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 80,
 
-where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. In CI's run of d3b39ad it is −0.020 ps at tt, −0.532 ps at ss and −0.089 ps at ff. Runs of the same deck over 200 cycles on 28e9f42 agree with it, since the run less the model averaged −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199, against offsets of 0.008 and −0.548 ps there. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
+where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. In CI's run of f0a5572 it is −0.007 ps at tt, −0.009 ps at ss and +0.016 ps at ff (−0.020, −0.532 and −0.089 ps on d3b39ad, before the pump's bias-line capacitors). Runs of the same deck over 200 cycles on 28e9f42 agree with it, since the run less the model averaged −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199, against offsets of 0.008 and −0.548 ps there. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
 
 The figure is an rms of the whole response, and it grows roughly as 0.8 times a loop-gain error. On the loop bench's tt and ss records in `tests/cases/` (schematic, its settling runs on 28e9f42), the model with its pump gain at 0.8 times gives 21.9 and 22.2 %, and at 1.25 times 20.1 and 19.5 %, against 1.4 and 1.2 % at its own gain. The loop bench's ff run (7afe046, not kept as a case) gives 23.6 and 20.1 %. So the row fails a gain error of a quarter at tt and ff, only just in the 1.25 case, and misses that case at ss. The tests keep it as a listed miss.
 
-The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). In CI's run of d3b39ad the ratio of gains is 0.983 at tt, 1.011 at ss and 1.038 at ff, and the fitted bandwidth is 10.99, 11.87 and 11.14 MHz against the model's 11.21, 11.71 and 10.74 MHz at the chord.
+The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). In CI's run of f0a5572 the ratio of gains is 1.007 at tt, 1.007 at ss and 0.973 at ff, and the fitted bandwidth is 12.47, 12.51 and 11.93 MHz against the model's 12.37, 12.40 and 12.28 MHz at the chord.
 
-The pump is steeper within a few ps of lock than its chord. At tt and code 12, its charge slope is 82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps (schematic, `cp_slope.sp` at 1 ps steps). The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
+The pump used to be steeper within a few ps of lock than its chord (82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps at tt and code 12, schematic), because each switching edge's kick reached the other sources through the bias lines. With 2 pF on vbp and vbn the slope over ±2 ps is 1.009, 1.019 and 0.982 times the chord at tt, ss and ff in CI's run of f0a5572, and the row lock_slope_ratio holds it within 10%. The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
 
 ## Running it
 

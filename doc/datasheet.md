@@ -82,7 +82,7 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 
 The states read in STATUS are OFF (0), BIAS (1), SEARCH (2), KVCO (3), ACQUIRE (4), LOCKED (5) and FAILED (6). How each is left is described in the control logic's design notes (`doc/logic.md`).
 
-The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which now takes the steeper slope in lock, gives 14.5 MHz at tt in CI's run of d3b39ad), and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
+The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which takes the slope over ±2 ps in lock, gives 10.9 MHz at tt in CI's run of f0a5572), and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
 
 ## Bring-up
 
@@ -102,33 +102,38 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision d3b39ad (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision f0a5572 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 13.96 | 10.16 | 15.81 | 7.161 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 2.445 | 1.887 | 3.352 | 1.648 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.95 | 9.014 | 13.02 | 2.014 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 14.5 | 14.5 | 15.02 | 0.9826 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.8156 | 0.6074 | 1.139 | 0.8614 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.276 | 1.381 | 1.301 | 2.619 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.276 | 1.381 | 1.301 | 1.619 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.48 | 0.708 | 0.312 | 1.292 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.577 | 7.534 | 4.917 | 2.466 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 29 |  |  | 9 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 29 | 28 | 37 | 8 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -49.88 | -50.06 | -46.87 | 14.87 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -49.88 | -50.06 | -46.87 | 11.87 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.311 |  |  | 18.69 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 3.055 | 3.649 | 3.877 | 16.12 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| band_overlap | at least 3 % | 22.71 | 10.58 | 41.46 | 7.581 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.571 | 3.841 | 2.994 | 1.159 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.69 | 10.6 | 10.11 | 3.114 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 10.92 | 12.54 | 12.43 | 2.917 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9509 | 0.6757 | 1.315 | 0.6848 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.762 | 1.343 | 2.789 | 1.211 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.762 | 1.343 | 2.789 | 0.2106 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.448 | 0.644 | 0.312 | 1.356 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.345 | 8.574 | 5.12 | 1.426 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 35 |  |  | 15 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 35 | 33 | 40 | 13 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -53.94 | -56.5 | -48.54 | 16.54 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -53.94 | -56.5 | -48.54 | 13.54 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.072 |  |  | 18.93 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.134 | 3.314 | 2.906 | 16.69 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
-| floor_noise | at most 4e-16 /Hz |  | 3.834e-16 |  | 1.656e-17 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 0.8448 | 1.158 | 0.535 | 2.938 | schematic, settle bench (bias and V2I) |
-| drift_margin | at least 0 % | 3.597 | 2.611 | 2.871 | 2.611 | schematic, oscillator bench |
+| lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.019 | 0.9817 | 0.08055 | model, fed by block runs of the schematic |
+| floor_noise | at most 4e-16 /Hz |  | 3.489e-16 |  | 5.107e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.308 | 1.544 | 1.14 | 2.552 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.006 | 1.005 | 1.034 | 0.0161 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_held_low | 0.1 to 1 | 0.2787 | 0.2275 | 0.4447 | 0.1275 | schematic, settle bench (bias, ring reference and V2I) |
+| reference_held_high | 0.1 to 1 | 0.2796 | 0.231 | 0.4449 | 0.131 | schematic, settle bench (bias, ring reference and V2I) |
+| drift_margin | at least 0 % | 9.684 | 2.575 | 9.308 | 2.575 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | -93.63 | -134.3 | -53.49 | -184.3 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -137,7 +142,7 @@ The rows drift_margin, floor_noise and floor_settle are the project's own, and t
 
 The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at about a quarter of its current, which the settle bench checks with REF held low and held high. The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the settle bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
 
-The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.5 dB on VDD and 165.0 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of d3b39ad). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of f0a5572). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
 The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 10 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
@@ -216,7 +221,7 @@ From the runs of revision bc1114a and c6e076f and c8b82d9, schematic.
 | `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at the N with the largest jitter, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
 
-`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision d3b39ad (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
+`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision f0a5572 (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
 
 ## What was not run
 
