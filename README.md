@@ -105,7 +105,7 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision d3b39ad (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 49 min 14 s of wall time and 130.5 core-minutes of CPU (7,736 s user and 96 s system), and ended SIGNOFF PASS with all seven faults caught. That is within the 150 core-minutes that keep a 2-core machine well inside CI's 120 minutes, but 4 min 14 s over the 45-minute bound and 19 minutes over the 30-minute aim, so it stands in `signoff/pending` as ci_time. The run before, on fd4c0de, took 47 min 56 s and 133.8 core-minutes.
+CI on a clean clone of revision f0a5572 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 1 h 2 min 19 s of wall time and 186 core-minutes of CPU (11,038 s user and 131 s system), and ended SIGNOFF FAIL: every row held except ring_headroom, which is open, and seven of the eight faults were caught, but kvco_live_difference was not (both in `signoff/pending`). That is over the 45-minute and 150-core-minute bounds, so ci_time stands in `signoff/pending`. The run before, on d3b39ad, took 49 min 14 s and 130.5 core-minutes. The flow ended 42.1 minutes in (34.5 CPU minutes), and the faults' 20 minutes came after it. The benches ended (minutes after CI started, and CPU minutes, at tt, ss and ff): pump 4.9, 4.7 and 6.9 (3.7, 3.6 and 2.2), model 7.3, 7.5 and 7.8 (6.2, 6.3 and 6.6), settle 10.4, 12.8 and 13.5 (2.7, 3.2 and 3.0), osc 9.6, 7.3 and 11.5 (8.4, 6.2 and 10.3), logic 12.7 (5.3), loop 14.3, 15.1 and 18.0 (9.4, 8.1 and 10.7). The table below is of the run of d3b39ad.
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
