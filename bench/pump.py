@@ -177,7 +177,6 @@ def netlist_text():
 HELD = """Vsensep outp 0 {vdd/2+vdiff/2}
 Vsensen outn 0 {vdd/2-vdiff/2}"""
 
-NOOPITER = re.compile(r"(?im)^(\.options\s.*?)\s+noopiter\b")
 ICS = re.compile(r"(?im)^\.ic\s.*$")
 FILTER = re.compile(r"(?m)^Vsensep outp filterp 0\nVsensen outn filtern 0\nxlpf .*\n\.ic v\(filterp\).*$")
 CONTROL = re.compile(r"(?ms)^\.control$.*^\.endc$")
@@ -313,7 +312,7 @@ def nodesets(raw, deck):
 def seed_deck(corner, include, code, start):
     """The seed's deck at a code, started from the nominal operating point in the file start."""
     text = edge_deck(corner, f'{include}.include "{start}"\n', code)
-    return replace_once(NOOPITER, lambda match: match.group(1), text, "noopiter options")
+    return replace_once(spice.NOOPITER, lambda match: match.group(1), text, "noopiter options")
 
 
 # Log and statistics
