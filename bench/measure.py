@@ -286,3 +286,26 @@ def match_error_pct(model, transistors, offset=0.0):
     if scale == 0:
         raise ValueError("the transistors' trace does not move from its static offset")
     return 100 * _rms(model[1:] - response) / scale
+
+
+def tone_deviation(edges, tone_hz, start):
+    """Peak deviation in Hz of the frequency of rising edges at tone_hz, from start on.
+
+    Each period between two edges gives one frequency at its middle, and a least-squares fit of
+    a mean, a linear drift and the tone's sine and cosine gives the tone's amplitude. The fit
+    needs at least one whole tone period after start.
+    """
+    edges = _samples("edges", edges, 3)
+    _positive("tone frequency", tone_hz)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges do not increase")
+    middles = (edges[1:] + edges[:-1]) / 2
+    rates = 1 / np.diff(edges)
+    keep = middles >= start
+    if not keep.any() or middles[-1] - start < 1 / tone_hz:
+        raise ValueError(f"the edges span less than one tone period after {start:.4g} s")
+    middles, rates = middles[keep], rates[keep]
+    phase = 2 * np.pi * tone_hz * middles
+    basis = np.column_stack([np.ones_like(middles), middles - middles[0], np.sin(phase), np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(basis, rates, rcond=None)
+    return float(math.hypot(fit[2], fit[3]))

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import spice  # noqa: E402
-from bench.measure import crossings, read_wrdata  # noqa: E402
+from bench.measure import crossings, read_wrdata, tone_deviation  # noqa: E402
 
 BANDS = tuple(range(64))
 VDIFFS = (-0.25, 0.0, 0.25)
@@ -673,11 +673,40 @@ def floor_settling(corner, folder):
     return {**settling, **reference_figures(switched, found["floor_final_a"], held)}
 
 
+# supply tone
+SUPPLY_TONE_HZ = 10e6
+SUPPLY_TONE_V = 0.01
+SUPPLY_SKIP = 50e-9
+SUPPLY_TONE_PERIODS = 2
+SUPPLY_SOURCE = "vring VDDRING 0 {vdd}"
+
+
+def supply_sensitivity(corner, band, folder, tone_hz=SUPPLY_TONE_HZ):
+    """The ring's peak frequency deviation per volt of a sine on the ring's supply, in Hz/V.
+
+    The bias, ring reference, V2I and ring share VDDRING, which carries the tone, and the
+    control sits at the common mode. The first SUPPLY_SKIP of the run is left out.
+    """
+    stop = SUPPLY_SKIP + SUPPLY_TONE_PERIODS / tone_hz
+    step = min(1 / (estimate_ghz(corner, band) * 1e9 * FAST_MARGIN * STEPS_PER_CYCLE), MAX_STEP.get(corner, 2e-12))
+    control = [f"alterparam band={band}", "alterparam vdiff=0", "reset", f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+               "wrdata supply.txt v(ringout) v(iring)"]
+    text = ring_deck(corner, control)
+    if text.count(SUPPLY_SOURCE) != 1:
+        raise ValueError(f"the ring deck does not hold '{SUPPLY_SOURCE}' once")
+    text = text.replace(SUPPLY_SOURCE, f"vring VDDRING 0 sin({{vdd}} {SUPPLY_TONE_V} {tone_hz:g})")
+    run_folder = Path(folder) / f"supply_b{band:02d}"
+    spice.run(text, run_folder, "supply", minutes=10)
+    time, (output, level) = read_wrdata(run_folder / "supply.txt", 2)
+    edges = crossings(time, output, float(np.mean(level[time >= SUPPLY_SKIP])) / 2, "rise")
+    return tone_deviation(edges, tone_hz, SUPPLY_SKIP) / SUPPLY_TONE_V
+
+
 # headroom
 HEADROOM_DECK = Path(__file__).resolve().with_name("osc_headroom.sp")
 HEADROOM_SUPPLY = 0.665
 HEADROOM_TEMPERATURE = 125
-HEADROOM_NAMES = ("floor", "pgm", "mirout", "ngm")
+HEADROOM_NAMES = ("floor", "mirout", "gm", "tail")
 
 
 def headroom_level(results, bands, vdiff=VDIFFS[-1]):
@@ -726,9 +755,19 @@ def main():
     parser.add_argument("--bands", help="first:last band, inclusive (default every band)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--settle", action="store_true", help="only the floor's settling from EN with SETTLE high")
+    parser.add_argument("--supply", type=int, metavar="BAND", help="only the ring's frequency per volt of a 10 MHz tone on its supply at BAND")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "osc" / corner)
+
+    if arguments.supply is not None:
+        try:
+            sensitivity = supply_sensitivity(corner, arguments.supply, folder)
+        except (spice.SimulationError, ValueError) as error:
+            sys.exit(f"osc: {error}")
+        print(f"supply_ghz_per_v_10mhz = {sensitivity / 1e9:.6g}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
+        return
 
     if arguments.settle:
         try:

@@ -10,7 +10,7 @@ viring IRING 0 {iring}
 
 xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
 xringref 0 EN 0 PCEIL PFLOOR VDD 0 dahtex_ringref_mean
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
+xv2i VCP VCN IRING PFLOOR 0 VDD 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 
 Cw_IBCP IBCP 0 {cwire}
@@ -21,20 +21,20 @@ Cw_IRING IRING 0 {cwire}
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e9
 
-* Each margin is |Vds| less BSIM-CMG's vdssat, in mV. The stacks' upper devices and the
-* ceilings run in triode by design, so the output device of each path is judged.
+* Each margin is |Vds| less BSIM-CMG's vdssat, in mV. The floor's upper device and the VCN
+* side's tail run in triode by design at the top control, so they are not judged.
 .control
 op
 let ring_a = i(viring)
 echo headroom_ring_a = $&ring_a
 let floor_mv = 1000 * (abs(v(xv2i.floormid) - v(iring)) - abs(@n.xv2i.nfloor2[vdssat]))
 echo headroom_floor_mv = $&floor_mv
-let pgm_mv = 1000 * (abs(v(xv2i.psrc) - v(iring)) - abs(@n.xv2i.npgm[vdssat]))
-echo headroom_pgm_mv = $&pgm_mv
 let mirout_mv = 1000 * (abs(v(vdd) - v(iring)) - abs(@n.xv2i.nmirout[vdssat]))
 echo headroom_mirout_mv = $&mirout_mv
-let ngm_mv = 1000 * (abs(v(xv2i.nmirror) - v(xv2i.nsrc)) - abs(@n.xv2i.nngm[vdssat]))
-echo headroom_ngm_mv = $&ngm_mv
+let gm_mv = 1000 * (abs(v(xv2i.mirror) - v(xv2i.srcp)) - abs(@n.xv2i.ngmp[vdssat]))
+echo headroom_gm_mv = $&gm_mv
+let tail_mv = 1000 * (abs(v(xv2i.srcp)) - abs(@n.xv2i.ntailp[vdssat]))
+echo headroom_tail_mv = $&tail_mv
 .endc
 
 .end

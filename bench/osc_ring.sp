@@ -26,7 +26,7 @@ vmc MC 0 0
 
 xbias EN IBCP PCEIL NCEIL VDDRING 0 dahtex_bias
 xringref 0 EN 0 PCEIL PFLOOR VDDRING 0 dahtex_ringref_mean
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDDRING 0 dahtex_v2i
+xv2i VCP VCN IRING PFLOOR 0 VDDRING 0 dahtex_v2i
 xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
 xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf
 xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler

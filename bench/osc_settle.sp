@@ -7,7 +7,9 @@
 .param enable_at=10n
 .param bias_state=4.096u
 .param settled_run=0.2u
-.param edge=20p
+* With 20 ps edges the REF-held run at ff stopped on a too-small time step at EN just after
+* its rise, once the floor's bypass had its PMOS, so EN and SETTLE rise in 100 ps.
+.param edge=100p
 .param final=0 bypass=0 refmean=1
 .param fref=250e6 refrun=0 reflevel=0
 .csparam settle_stop={enable_at + bias_state + settled_run}
@@ -39,7 +41,7 @@ xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean
 .else
 xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref
 .endif
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD 0 dahtex_v2i
+xv2i VCP VCN IRING PFLOOR SETTLE VDD 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 
 Cw_REFMID REFMID 0 {cwire}

@@ -18,7 +18,7 @@ Vband5 band5 0 {g5*vdd}
 
 xbias en ibcp pceil nceil vddring 0 dahtex_bias
 xringref 0 en 0 pceil pfloor vddring 0 dahtex_ringref_mean
-xv2i vcp vcn iring pfloor pceil nceil vddring 0 dahtex_v2i
+xv2i vcp vcn iring pfloor 0 vddring 0 dahtex_v2i
 Vsense iring iringsense 0
 xring iringsense band0 band1 band2 band3 band4 band5 ringout vddring 0 dahtex_ring
 xbuf ringout clkout pre_in vddbuf 0 dahtex_outbuf

@@ -11,7 +11,7 @@ Viring iring 0 dc {iring}
 Hsense sense 0 viring 1
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xringref 0 en 0 pceil pfloor vdd 0 dahtex_ringref_mean refnoise={refnoise}
-xv2i vcp vcn iring pfloor pceil nceil vdd 0 dahtex_v2i
+xv2i vcp vcn iring pfloor 0 vdd 0 dahtex_v2i
 
 * pump pin
 Npump ibcp ibcp 0 0 nmos_lvt l=20n nfin=2

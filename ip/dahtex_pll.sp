@@ -20,7 +20,7 @@ xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS
 xlpf VCP VCN VDD VSS dahtex_lpf
 
 * oscillator and output
-xv2i VCP VCN IRING PFLOOR PCEIL NCEIL VDD VSS dahtex_v2i
+xv2i VCP VCN IRING PFLOOR SETTLE VDD VSS dahtex_v2i
 xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDD VSS dahtex_ring
 xoutbuf RINGOUT CLKOUT PRE_IN VDD VSS dahtex_outbuf
 

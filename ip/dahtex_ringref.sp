@@ -1,6 +1,6 @@
 * Dahtex ring reference
 .subckt dahtex_ringref REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
++ cfall=87f ctrim=179f rfall=307k rtrim=5Meg nfall=133 ntrim=8 nvgs=10
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
@@ -33,7 +33,7 @@ Nbuf2bn PHI2 PHI2B VSS VSS nmos_lvt l=20n nfin=6
 * hot, which with the trim balances the ring's temperature drift.
 Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
 Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
-Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
+Rfall vres VSS {rfall*rscale} $ 15% of the core's conductance, which keeps it running without REF
 Cfall ftop VSS {cfall*cscale}
 Nsfall1 vres PHI1 ftop VSS nmos_lvt l=20n nfin=8
 Nsfall2 ftop PHI2 VSS VSS nmos_lvt l=20n nfin=8
@@ -64,9 +64,10 @@ Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16
 
 * supply trim
 * (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
-* V2I's rise with the supply.
+* core's own rise with the supply. Without REF the trim fades, so the ring keeps a sixth to a
+* third of its current.
 Chtrim trimtop VSS {5p*cscale}
-Rtrim VDD trimtop {rtrim*rscale} $ keeps a trim without REF
+Rtrim VDD trimtop {rtrim*rscale} $ a DC path for trimtop only
 Ctrim ttop VSS {ctrim*cscale}
 Nstrim1 ttop PHI1B VDD VDD pmos_lvt l=20n nfin=16
 Nstrim2 ttop PHI2 trimtop VSS nmos_lvt l=20n nfin=16
@@ -75,21 +76,27 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor's current
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
-* Rfloor stays at 1 MOhm because the floor mirror's gate leakage grows when hot.
-Rfloor psum PFLOOR {1Meg*rscale}
-Cfloor PFLOOR VDD {32p*cscale}
+* Rfloor is kept at 500 kOhm because the floor mirror's gate leakage grows when hot, and its
+* drop across Rfloor moves the floor once SETTLE falls.
+Rfloor psum PFLOOR {500k*rscale}
+Cfloor PFLOOR VDD {64p*cscale}
 
 * filter bypass
-* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
-* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
+* SETTLE shorts Rfloor while the bias starts. Running, both ends sit near 0.33 V and the
+* NMOS conducts. With REF held the floor's current is small and its gate sits near 0.5 V,
+* where the NMOS alone charged Cfloor for microseconds, so a PMOS is placed beside it.
 Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
+Nsettlep psum SETTLEB PFLOOR VDD pmos_lvt l=20n nfin=16
+Nsetinp SETTLEB SETTLE VDD VDD pmos_lvt l=20n nfin=1
+Nsetinn SETTLEB SETTLE VSS VSS nmos_lvt l=20n nfin=1
 
 Cw_ENB ENB VSS {cwire}
+Cw_SETTLEB SETTLEB VSS {cwire}
 Cw_REFB REFB VSS {cwire}
 Cw_nor1a nor1a VSS {cwire}
 Cw_nor1 nor1 VSS {cwire}

@@ -4,7 +4,7 @@
 * 1/(C f_REF), whose 4kT/R equals the capacitor's folded kT/C noise at low offsets.
 * refnoise=0 makes them noiseless. Keep the two files' values equal.
 .subckt dahtex_ringref_mean REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ fref=250meg cfall=145.5f ctrim=266f rfall=825k rtrim=52k nfall=133 ntrim=16 nvgs=12
++ fref=250meg cfall=87f ctrim=179f rfall=307k rtrim=5Meg nfall=133 ntrim=8 nvgs=10
 + refnoise=1
 
 * enable
@@ -16,7 +16,7 @@ Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1
 * hot, which with the trim balances the ring's temperature drift.
 Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
 Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
-Rfall vres VSS {rfall*rscale} $ keeps the core running without REF
+Rfall vres VSS {rfall*rscale} $ 15% of the core's conductance, which keeps it running without REF
 Rfallsc vres VSS {1/(cfall*cscale*fref)} noisy={refnoise}
 * The hold cap keeps vres steady while the capacitor charges. With the feed mirror unfiltered
 * the loop relaxed with a period near 1 us, because the hold cap takes the follower's source
@@ -45,30 +45,37 @@ Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16
 
 * supply trim
 * (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
-* V2I's rise with the supply.
+* core's own rise with the supply. Without REF the trim fades, so the ring keeps a sixth to a
+* third of its current.
 Chtrim trimtop VSS {5p*cscale}
-Rtrim VDD trimtop {rtrim*rscale} $ keeps a trim without REF
+Rtrim VDD trimtop {rtrim*rscale} $ a DC path for trimtop only
 Rtrimsc VDD trimtop {1/(ctrim*cscale*fref)} noisy={refnoise}
 Ntrimen trimtop EN trim VSS nmos_lvt l=20n nfin=64 $ off while disabled
 Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=12 $ a 35th of the floor mirror
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=12
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor's current
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
-* Rfloor stays at 1 MOhm because the floor mirror's gate leakage grows when hot.
-Rfloor psum PFLOOR {1Meg*rscale}
-Cfloor PFLOOR VDD {32p*cscale}
+* Rfloor is kept at 500 kOhm because the floor mirror's gate leakage grows when hot, and its
+* drop across Rfloor moves the floor once SETTLE falls.
+Rfloor psum PFLOOR {500k*rscale}
+Cfloor PFLOOR VDD {64p*cscale}
 
 * filter bypass
-* SETTLE shorts Rfloor while the bias starts. Both ends sit near 0.33 V, so the NMOS
-* conducts with its gate at VDD and is held off by a negative Vgs with its gate at VSS.
+* SETTLE shorts Rfloor while the bias starts. Running, both ends sit near 0.33 V and the
+* NMOS conducts. With REF held the floor's current is small and its gate sits near 0.5 V,
+* where the NMOS alone charged Cfloor for microseconds, so a PMOS is placed beside it.
 Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
+Nsettlep psum SETTLEB PFLOOR VDD pmos_lvt l=20n nfin=16
+Nsetinp SETTLEB SETTLE VDD VDD pmos_lvt l=20n nfin=1
+Nsetinn SETTLEB SETTLE VSS VSS nmos_lvt l=20n nfin=1
 
 Cw_ENB ENB VSS {cwire}
+Cw_SETTLEB SETTLEB VSS {cwire}
 Cw_sense sense VSS {cwire}
 Cw_vres vres VSS {cwire}
 Cw_fpref fpref VSS {cwire}

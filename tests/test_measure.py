@@ -351,3 +351,34 @@ def test_match_leaves_out_the_first_sample():
 def test_match_rejects(model, transistors, offset):
     with pytest.raises(ValueError):
         measure.match_error_pct(model, transistors, offset)
+
+
+# tone deviation
+
+def tone_edges(mean_hz, peak_hz, tone_hz, stop, drift=0.0):
+    """Edges of a clock whose frequency is mean + drift t + peak sin(2 pi tone t)."""
+    time = np.linspace(0, stop, 400001)
+    rate = mean_hz + drift * time + peak_hz * np.sin(2 * np.pi * tone_hz * time)
+    cycles = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))])
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_tone_deviation_known_answer():
+    edges = tone_edges(6.25e9, 30e6, 10e6, 300e-9)
+    assert measure.tone_deviation(edges, 10e6, 50e-9) == pytest.approx(30e6, rel=0.02)
+
+
+def test_tone_deviation_ignores_drift_and_other_tones():
+    edges = tone_edges(6.25e9, 12e6, 10e6, 300e-9, drift=1e14)
+    assert measure.tone_deviation(edges, 10e6, 50e-9) == pytest.approx(12e6, rel=0.03)
+    assert measure.tone_deviation(edges, 30e6, 50e-9) < 2e6
+
+
+def test_tone_deviation_needs_a_tone_period_and_rising_edges():
+    edges = tone_edges(6.25e9, 30e6, 10e6, 300e-9)
+    with pytest.raises(ValueError):
+        measure.tone_deviation(edges, 10e6, 250e-9)
+    with pytest.raises(ValueError):
+        measure.tone_deviation(edges[::-1], 10e6, 50e-9)
+    with pytest.raises(ValueError):
+        measure.tone_deviation(edges[:2], 10e6, 0.0)

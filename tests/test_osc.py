@@ -713,11 +713,11 @@ def settle_parameters(text, final, bypass=0):
 def test_settle_deck_holds_settle_over_the_bias_state():
     text = osc.settle_deck("tt")
     assert "xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean" in text
-    # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 20 ps edges
+    # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 100 ps edges
     values = settle_parameters(text, 0)
-    assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.02e-9, 0.7))
+    assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.1e-9, 0.7))
     assert sum(source_points(text, "vsettle", values), ()) == pytest.approx(
-        (0, 0, 10e-9, 0, 10.02e-9, 0.7, 4.106e-6, 0.7, 4.10602e-6, 0))
+        (0, 0, 10e-9, 0, 10.1e-9, 0.7, 4.106e-6, 0.7, 4.1061e-6, 0))
     assert "\n.csparam settle_stop={enable_at + bias_state + settled_run}\n" in text
     assert "\n.param settled_run=0.2u\n" in text and "\ntran 10p $&settle_stop 0 1n\n" in text
     # the averaged view with REF held
