@@ -63,10 +63,10 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 .ic v(xprescaler.q1)=1m v(xprescaler.q2)={vdd - 1m} v(xprescaler.q3)=1m
 
 * The operating point skips its first plain iteration and starts from gmin stepping,
-* because that iteration can go singular from the all-zero guess.
-* With the default abstol and no shunt the bias's enable node stalls at ff. The shunt is
-* 1 GOhm on every node, far below any leakage that matters.
-.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e9
+* because that iteration can go singular from the all-zero guess. No node shunt is set,
+* because a 1 GOhm shunt on PFLOOR drew its current through Rfloor and moved the ring
+* current by about 1%.
+.options method=trap noopiter abstol=1e-10 vntol=1e-5
 
 * timing
 * The ring is timed at its own output over two periods from its first crossing after 0.25 ns,
