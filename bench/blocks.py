@@ -653,21 +653,22 @@ def v2i_noise(corner, vdiff, folder, band, controls=None):
             "iring_v": iring, "ring_current_a": ring_current, "relative_at_1mhz_per_hz": at_megahertz / ring_current ** 2}
 
 
-def reference_noise(corner, vdiff, folder, band):
+def reference_noise(corner, vdiff, folder, band, without=None):
     """Noise of the ring current at IRING (A^2/Hz) from the ring reference's switched capacitors alone.
 
     The V2I noise deck runs once with the averaged view's resistors noisy and once without, with
     IRING held as v2i_noise holds it, and the difference is theirs. A difference below zero by
-    more than REFERENCE_NOISE_TOLERANCE of the total fails.
+    more than REFERENCE_NOISE_TOLERANCE of the total fails. without, a (frequency, PSD) pair
+    such as v2i_noise's own spectrum at the same band and control, stands for the second run.
     """
     iring, _ = ring_operating_point(corner, band, vdiff, folder)
     spectra = []
-    for refnoise in (1, 0):
+    for refnoise in (1, 0) if without is None else (1,):
         run_folder = Path(folder) / "noise" / f"reference{refnoise}"
         run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), upper=float(vdiff + V2I_STEP),
                  lower=float(vdiff - V2I_STEP), iring=float(iring), refnoise=refnoise)
         spectra.append(read_noise(run_folder, ["v2i"])["v2i"])
-    return reference_spectrum(spectra[0], spectra[1])
+    return reference_spectrum(spectra[0], spectra[1] if without is None else without)
 
 
 REFERENCE_NOISE_TOLERANCE = 1e-6
@@ -692,6 +693,24 @@ RIPPLE_CYCLES = 20
 REFERENCE_HZ = 250e6
 
 
+# The ripple run takes steps of up to 10 ps, where the settle bench's switched run keeps to 5 ps.
+# The ripple and the mean current moved by less than 0.02% at tt, ss and ff, in two thirds of the
+# time. At 20 ps it stopped on its step at ff once the V2I had changed, so a run that stops is
+# repeated with the settle bench's step.
+RIPPLE_MAX_STEP = 10e-12
+TRAN_LINE = re.compile(r"(?m)^(tran \S+ \S+ \S+ )\S+$")
+
+
+def with_max_step(deck, step):
+    """A deck's text with the largest step of its one tran line set to step in s, or ValueError."""
+    if not (isinstance(step, float) and math.isfinite(step) and step > 0):
+        raise ValueError(f"largest step {step!r} is not a positive number")
+    changed, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{step:.4e}", deck)
+    if count != 1:
+        raise ValueError(f"the deck has {count} tran lines with a largest step, one expected")
+    return changed
+
+
 def reference_ripple(corner, folder):
     """{"ripple_a": amplitude of the ring current at f_REF, "ring_current_a": its mean}, from the
     switched reference started at the averaged view's operating point, as the settle bench runs it."""
@@ -704,7 +723,11 @@ def reference_ripple(corner, folder):
     deck = deck.replace("echo switched_a = $&switched_a", "echo switched_a = $&switched_a\nwrdata ripple.txt i(viring)")
     waves = run_folder / "ripple.txt"
     waves.unlink(missing_ok=True)
-    spice.run(deck, run_folder, "switched", minutes=5)
+    try:
+        spice.run(with_max_step(deck, RIPPLE_MAX_STEP), run_folder, "switched", minutes=5)
+    except spice.SimulationError:
+        waves.unlink(missing_ok=True)
+        spice.run(deck, run_folder, "switched_settle_step", minutes=5)
     time_axis, (current,) = measure.read_wrdata(waves, 1)
     return ripple_figures(time_axis, current, REFERENCE_HZ, RIPPLE_CYCLES)
 

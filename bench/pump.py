@@ -246,11 +246,16 @@ def leakage_deck(corner, include, code, deck=EDGE_DECK):
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 
+# Nothing switches in the drift runs, so their steps may grow to 10 ns. The drifts at ss
+# came out the same to six digits as with 1 ns steps, on 126 points a run in place of 1023.
+DRIFT_MAX_STEP = "10n"
+
+
 def drift_deck(corner, include, code, deck=EDGE_DECK):
     """The filter preset to each lock point and left for 1 us with no pulses."""
     control = [".control"]
     for vdiff in LOCK_OFFSETS.values():
-        control += [f"alterparam vdiff={vdiff:.6f}", "reset", "tran 1n 1u",
+        control += [f"alterparam vdiff={vdiff:.6f}", "reset", f"tran 1n 1u 0 {DRIFT_MAX_STEP}",
                     "meas tran cmstart find v(filterp) at=0 > /dev/null",
                     "meas tran cmstartn find v(filtern) at=0 > /dev/null",
                     "meas tran cmend find v(filterp) at=1u > /dev/null",
@@ -261,7 +266,7 @@ def drift_deck(corner, include, code, deck=EDGE_DECK):
     # A reference period longer than the run keeps the idle sources' edges, and the
     # short steps after each, out of it. This cut a run at ss from 7149 points to 1022.
     text = edge_text(corner, include, code, deck, pulses=0, slope=0, period=2e-6)
-    text = replace_once(MAXSTEP, lambda match: f"{match.group(1)}1n", text, "maxstep options")
+    text = replace_once(MAXSTEP, lambda match: f"{match.group(1)}{DRIFT_MAX_STEP}", text, "maxstep options")
     return replace_once(CONTROL, lambda match: "\n".join(control), text, "control sections")
 
 

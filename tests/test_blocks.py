@@ -891,6 +891,73 @@ def test_reference_noise_runs_with_and_without_the_reference(monkeypatch, tmp_pa
     assert [entry["refnoise"] for entry in seen] == [1, 0] and all(entry["iring"] == 0.41 for entry in seen)
 
 
+def test_reference_noise_takes_the_v2i_spectrum_for_the_run_without(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ring_operating_point", lambda *args: (0.41, 1e-3))
+    seen = []
+
+    def fake_run(deck, corner, folder, name, **parameters):
+        seen.append(parameters["refnoise"])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "v2i.txt").write_text("".join(f"{f:.6e} {math.sqrt(3e-22):.6e}\n" for f in (1e4, 1e5, 1e6)))
+        return ""
+
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    frequency = np.array([1e4, 1e5, 1e6])
+    result = blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency, np.full(3, 1e-22)))
+    assert seen == [1]
+    assert result["psd_a2_per_hz"] == pytest.approx([2e-22] * 3)
+    with pytest.raises(ValueError):
+        blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency * 10, np.full(3, 1e-22)))
+    with pytest.raises(ValueError):
+        blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency, np.full(3, 5e-22)))
+
+
+def test_ripple_deck_takes_the_larger_step():
+    deck = "* title\n.control\noption method=trap\ntran 1p 2.0000e-07 0 5.0000e-12\nmeas tran x avg i(v) from=1n to=2n\n.endc\n"
+    changed = blocks.with_max_step(deck, blocks.RIPPLE_MAX_STEP)
+    assert "tran 1p 2.0000e-07 0 1.0000e-11\n" in changed
+    assert changed.replace("1.0000e-11", "5.0000e-12") == deck
+
+
+@pytest.mark.parametrize("deck", ["* title\n.control\nop\n.endc\n",
+                                  "* title\ntran 1p 2n 0 5p\ntran 1p 4n 0 5p\n",
+                                  "* title\ntran 1p 2n\n"])
+def test_ripple_deck_without_one_tran_line_fails(deck):
+    with pytest.raises(ValueError):
+        blocks.with_max_step(deck, 20e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-12, math.nan, "20p", None])
+def test_ripple_step_must_be_a_positive_number(step):
+    with pytest.raises(ValueError):
+        blocks.with_max_step("tran 1p 2n 0 5p\n", step)
+
+
+def test_ripple_run_that_stops_is_repeated_with_the_settle_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.osc, "settle_deck", lambda corner, final=False, start=None: (
+        "* t\necho node_pfloor = 0.3\n" if final else
+        "* t\n.control\ntran 1p 2.0000e-07 0 5.0000e-12\necho switched_a = $&switched_a\n.endc\n"))
+    monkeypatch.setattr(blocks.osc, "REFERENCE_NODES", ())
+    steps = []
+
+    def fake_run(deck, folder, name, minutes=30):
+        if "node_pfloor" in deck:
+            return "node_pfloor = 0.3\n"
+        steps.append(deck.split("tran 1p 2.0000e-07 0 ")[1].split("\n")[0])
+        if len(steps) == 1:
+            raise blocks.spice.SimulationError("timestep too small")
+        time_axis = np.linspace(0, 200e-9, 20001)
+        current = 1e-3 + 2e-6 * np.sin(2 * np.pi * 250e6 * time_axis)
+        (Path(folder) / "ripple.txt").write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in zip(time_axis, current)))
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    (tmp_path / "ripple").mkdir()
+    figures = blocks.reference_ripple("tt", tmp_path)
+    assert steps == ["1.0000e-11", "5.0000e-12"]
+    assert figures["ripple_a"] == pytest.approx(2e-6, rel=1e-3)
+
+
 def test_ripple_of_a_known_current():
     time_axis = np.linspace(0, 200e-9, 20001)
     current = 1e-3 + 2e-6 * np.sin(2 * np.pi * 250e6 * time_axis + 0.3) + 1e-6 * np.sin(2 * np.pi * 500e6 * time_axis)

@@ -298,8 +298,8 @@ def test_hold_decks_take_the_deck_circuit():
     assert re.search(r"(?m)^\.param code=16 vdiff=0 offset=0 pulses=0$", leakage)
     assert leakage.count("\nop\n") == 3 and "tran" not in leakage.split(".control")[1]
     drift = pump.drift_deck("ss", ".include cells.sp\n", 16)
-    assert "xlpf filterp filtern" in drift and "maxstep=1n" in drift and "maxstep=1p" not in drift
-    assert drift.count("tran 1n 1u") == 3
+    assert "xlpf filterp filtern" in drift and "maxstep=10n" in drift and "maxstep=1p" not in drift
+    assert drift.count("tran 1n 1u 0 10n\n") == 3
     assert re.search(r"(?m)^\.param first=\S+ period=2e-06 ", drift)
     assert re.search(r"(?m)^\.param first=\S+ period=4n ", leakage + pump.edge_deck("ss", "", 16))
 

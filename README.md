@@ -120,9 +120,9 @@ CI on a clean clone of revision f0a5572 (`bash .ci/run` with an empty HOME and `
 | flow | 34.7, once | 28.5 | 150 | synthesis to timing on one core, detailed routing most of it |
 | faults | 49.2, after the benches | about 30 in all | | 14.4 minutes: pump_mirror's three model runs (4.6 to 5.1 CPU minutes each) ran one after another and set the length |
 
-Every bench runs one ngspice (or one Verilator build job, or the flow on one core) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come after the analog benches', started 6 minutes into CI and was the only run for its last 19 minutes. The faults start once every bench has ended, each fault gets one core of the eight when there are seven of them, and a fault's corners run one after another. Every bench ended within a third of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. signoff starts the runs in the order of the locked limits' rows, so the flow, whose rows come after the analog benches', started 6 minutes into CI and was the only run for its last 19 minutes. The flow now runs with NUM_CORES 4 under signoff as well, which by hand gave the same routed result in 8 minutes and 17 CPU minutes (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, each fault gets one core of the eight when there are seven of them, and a fault's corners run one after another. Every bench ended within a third of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
 
-The levers not taken yet are the flow's detailed routing (the first two of its passes take about 16 minutes; a utilisation of 30% in place of 45%, a placement density of 0.45 and a routing-layer adjustment of 0.30 saved nothing that was adopted) and the pump_mirror fault's three model runs, which a shorter model bench or a fault aimed at a shorter bench would cut.
+The levers not taken yet are a shorter detailed route for the logic (on one core the first two of its passes took about 16 minutes; a utilisation of 30% in place of 45%, a placement density of 0.45 and a routing-layer adjustment of 0.30 saved nothing that was adopted) and the pump_mirror fault's three model runs, which a shorter model bench or a fault aimed at a shorter bench would cut.
 
 ## Blocks
 
