@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -17,9 +18,15 @@ from model import loop as transfer  # noqa: E402
 
 MODEL_DIVIDES = (20, 25, 28)
 
+# The ring's gain in lock is taken over 50 mV around the lock point, kept inside the +-0.25 V
+# that the oscillator bench measures.
+LOCK_SPAN = 0.05
+LOCK_REACH = 0.25 - LOCK_SPAN / 2
+
 
 def calibrated(corner, divide, steps, trim, folder):
-    """The band and code that the logic's search and KVCO counts give at one N, from oscillator runs."""
+    """The band and code that the logic's search and KVCO counts give at one N, from oscillator
+    runs, and the ring's gain at the control where that band locks."""
     band, count = blocks.search(corner, divide, folder)
     if abs(count - calibration.SEARCH_CYCLES) > calibration.SEARCH_REACH_COUNTS:
         raise spice.SimulationError(f"N = {divide}: the nearest band counts {count} of {calibration.SEARCH_CYCLES}, "
@@ -27,8 +34,19 @@ def calibrated(corner, divide, steps, trim, folder):
     held = {step: (blocks.ring_frequency(corner, band, steps[step], folder), steps[step]) for step in STEPS}
     difference, code = held_code(held, divide, trim)
     gain = measure.kvco([held[step][0] for step in STEPS], [held[step][1] for step in STEPS])
+    centre = held[0][0] - gain * held[0][1]
+    lock = lock_control(centre, gain, divide * REFERENCE_HZ)
+    controls = (lock - LOCK_SPAN / 2, lock + LOCK_SPAN / 2)
+    lock_gain = measure.kvco([blocks.ring_frequency(corner, band, control, folder) for control in controls], controls)
     return {"divide": divide, "band": band, "count": count, "difference": difference, "code": code,
-            "centre_hz": held[0][0] - gain * held[0][1], "gain_hz_per_v": gain}
+            "centre_hz": centre, "gain_hz_per_v": gain, "lock_vdiff_v": lock, "lock_gain_hz_per_v": lock_gain}
+
+
+def lock_control(centre_hz, gain_hz_per_v, target_hz, reach=LOCK_REACH):
+    """The differential control at which a line through the centre reaches the target, within +-reach."""
+    if not (math.isfinite(centre_hz) and math.isfinite(target_hz) and math.isfinite(gain_hz_per_v) and gain_hz_per_v > 0):
+        raise ValueError(f"no lock point for a centre of {centre_hz} Hz, a gain of {gain_hz_per_v} Hz/V and {target_hz} Hz")
+    return min(reach, max(-reach, (target_hz - centre_hz) / gain_hz_per_v))
 
 
 def model_bench(corner, folder):
@@ -47,9 +65,10 @@ def model_bench(corner, folder):
     nominal = settings[calibration.NOMINAL_DIVIDE]
     slope = blocks.charge_slope(corner, nominal["code"], 0.0, folder)
 
-    # The linear loop and the jitter take the slope within +-2 ps, where the loop works in lock.
-    # Relock is large-signal and takes the chord, because its time is spent at errors of tens to
-    # hundreds of ps and the chord's lower gain makes the figure err long.
+    # The linear loop and the jitter take the slope within +-2 ps and the ring's gain at its lock
+    # point, where the loop works in lock. Relock is large-signal and takes the pump's chord and
+    # the ring's line through the calibration's steps, because its time is spent at errors of tens
+    # to hundreds of ps and from the common mode on.
     per_code = slope["lock_slope_amps"] / nominal["code"]
     chord_per_code = slope["slope_amps"] / nominal["code"]
     figures = {"r_ohms": resistor, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "ladder_ohms": ladder["ohms"],
@@ -59,11 +78,13 @@ def model_bench(corner, folder):
     rows = []
     for divide, setting in settings.items():
         loop = transfer.Loop(pump_amps=setting["code"] * per_code, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
-                             kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+                             kvco_hz_per_v=setting["lock_gain_hz_per_v"], divide=divide)
         rows.append((divide, transfer.bandwidth_hz(loop), transfer.peaking_db(loop)))
         figures.update({f"band_n{divide}": setting["band"], f"icp_code_n{divide}": setting["code"],
                         f"count_difference_n{divide}": setting["difference"],
                         f"kvco_ghz_per_v_n{divide}": setting["gain_hz_per_v"] / 1e9,
+                        f"lock_vdiff_v_n{divide}": setting["lock_vdiff_v"],
+                        f"kvco_lock_ghz_per_v_n{divide}": setting["lock_gain_hz_per_v"] / 1e9,
                         f"bw_mhz_n{divide}": rows[-1][1] / 1e6, f"peaking_db_n{divide}": rows[-1][2]})
     figures["bw_mhz"] = worst_bandwidth([row[1] for row in rows], 8e6, 16e6) / 1e6
     figures["peaking_db"] = max(row[2] for row in rows)
@@ -142,12 +163,12 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     referenced = noise.current_phase_noise(
         frequency, noise.on_grid(frequency, reference["frequency_hz"], reference["psd_a2_per_hz"]), v2i["gain_hz_per_amp"])
     rippled = (REFERENCE_HZ, noise.ripple_phase_variance(ripple_amps(ripple), v2i["gain_hz_per_amp"], REFERENCE_HZ))
-    resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["gain_hz_per_v"], kelvin)
+    resistors = noise.resistor_phase_noise(frequency, resistor, c1, c2, setting["lock_gain_hz_per_v"], kelvin)
     pump_amps = code * per_code
     pumped = noise.pump_input_noise(frequency, noise.on_grid(frequency, pump["frequency_hz"], pump["psd_a2_per_hz"]),
                                     slope["overlap_s"], pump_amps, REFERENCE_HZ)
     loop = transfer.Loop(pump_amps=pump_amps, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
-                         kvco_hz_per_v=setting["gain_hz_per_v"], divide=divide)
+                         kvco_hz_per_v=setting["lock_gain_hz_per_v"], divide=divide)
     budget = noise.closed_loop(loop, frequency,
                                at_ring={"ring": ring, "v2i_bias": bias, "reference": referenced,
                                         "filter_resistors": resistors},

@@ -71,6 +71,23 @@ def test_held_code_refuses_a_difference_beyond_the_codes():
         loop.held_code(held_steps(6.35e9, 6.15e9), 25, TRIM)
 
 
+def test_lock_control_is_where_the_line_meets_the_target():
+    assert model.lock_control(6.0e9, 4.0e9, 6.25e9) == pytest.approx(0.0625)
+    assert model.lock_control(6.5e9, 4.0e9, 6.25e9) == pytest.approx(-0.0625)
+
+
+def test_lock_control_stays_inside_the_measured_control():
+    assert model.lock_control(5.0e9, 2.0e9, 6.25e9) == pytest.approx(model.LOCK_REACH)
+    assert model.lock_control(7.5e9, 2.0e9, 6.25e9) == pytest.approx(-model.LOCK_REACH)
+    assert model.LOCK_REACH + model.LOCK_SPAN / 2 == pytest.approx(0.25)
+
+
+def test_lock_control_needs_a_rising_line():
+    for centre, gain in ((6.0e9, 0.0), (6.0e9, -4.0e9), (float("nan"), 4.0e9), (6.0e9, float("inf"))):
+        with pytest.raises(ValueError):
+            model.lock_control(centre, gain, 6.25e9)
+
+
 def test_worst_bandwidth_is_the_one_nearest_a_limit():
     assert model.worst_bandwidth([11e6, 15e6, 9.5e6], 8e6, 16e6) == 15e6
     assert model.worst_bandwidth([9.5e6, 15e6, 11e6], 8e6, 16e6) == 15e6
