@@ -489,8 +489,9 @@ BEFORE_FALL = 1e-9
 
 
 # The switched reference starts from the averaged view's operating point with SETTLE high and
-# runs SWITCHED_RUN at 5 ps steps, because larger steps stopped on "timestep too small" at the
-# clock gates on REF's edges. Its current is averaged over the last SETTLED_SPAN.
+# runs SWITCHED_RUN at 5 ps steps. Its current is averaged over the last SETTLED_SPAN. From 20 ps
+# up the clock gates stopped on "timestep too small" at REF's edges, and at 10 ps, the model
+# bench's ripple step, the current moved by 12 ppm at ff against 5 ps.
 REFERENCE_NODES = ("vres", "sense", "fpref", "pfalla", "nsum", "suma", "sinka", "trimtop", "trim", "psum", "psumb")
 SWITCHED_RUN = 200e-9
 SETTLED_SPAN = 100e-9
@@ -646,31 +647,40 @@ def held_current(corner, level, folder, name):
     return spice.values(spice.run(plain, folder, f"{name}_plain", minutes=5)).get("held_a")
 
 
-def floor_settling(corner, folder):
-    """Figures of the floor's settling and of the switched ring reference at one corner.
-
-    The settling runs on the averaged view. The switched view runs from the averaged view's
-    operating point with REF running, and from EN's rise with REF held low and held high.
-    """
-    run_folder = Path(folder) / "settle"
-    log = spice.run(settle_deck(corner, final=True), run_folder, "final", minutes=5)
-    found = spice.values(log)
-    if "floor_final_a" not in found:
-        raise spice.SimulationError(f"{run_folder}: no floor_final_a in the log")
-    missing = [name for name in ("pfloor", *REFERENCE_NODES) if f"node_{name}" not in found]
+def final_point(corner, folder, nodes=()):
+    """Values of the averaged view's final operating point, which must hold its current and the named nodes."""
+    found = spice.values(spice.run(settle_deck(corner, final=True), folder, "final", minutes=5))
+    missing = [name for name in ("floor_final_a", *(f"node_{node}" for node in nodes)) if name not in found]
     if missing:
-        raise spice.SimulationError(f"{run_folder}: no voltage of {', '.join(missing)} in the log")
-    start = {name: found[f"node_{name}"] for name in ("pfloor", *REFERENCE_NODES)}
-    log = spice.run(settle_deck(corner, start=start), run_folder, "switched", minutes=5)
-    switched = spice.values(log).get("switched_a")
-    held = {level: held_current(corner, value, run_folder, f"held_{level}") for level, value in HELD_LEVELS.items()}
-    if switched is None or None in held.values():
-        raise spice.SimulationError(f"{run_folder}: no switched_a or held_a in the logs")
+        raise spice.SimulationError(f"{folder}: no {', '.join(missing)} in the log")
+    return found
+
+
+def floor_settling(corner, folder):
+    """Figures of the floor's settling from EN's rise at one corner, on the averaged view."""
+    run_folder = Path(folder) / "settle"
+    final = final_point(corner, run_folder)["floor_final_a"]
     waves = run_folder / "settle.txt"
     waves.unlink(missing_ok=True)
     spice.run(settle_deck(corner), run_folder, "settle", minutes=5)
-    settling = settle_figures(*read_settle(waves), found["floor_final_a"])
-    return {**settling, **reference_figures(switched, found["floor_final_a"], held)}
+    return settle_figures(*read_settle(waves), final)
+
+
+def reference_check(corner, folder):
+    """The switched ring reference against its averaged view at one corner.
+
+    The switched view runs from the averaged view's operating point with REF running, and from
+    EN's rise with REF held low and held high.
+    """
+    run_folder = Path(folder) / "reference"
+    nodes = ("pfloor", *REFERENCE_NODES)
+    found = final_point(corner, run_folder, nodes)
+    start = {name: found[f"node_{name}"] for name in nodes}
+    switched = spice.values(spice.run(settle_deck(corner, start=start), run_folder, "switched", minutes=5)).get("switched_a")
+    held = {level: held_current(corner, value, run_folder, f"held_{level}") for level, value in HELD_LEVELS.items()}
+    if switched is None or None in held.values():
+        raise spice.SimulationError(f"{run_folder}: no switched_a or held_a in the logs")
+    return reference_figures(switched, found["floor_final_a"], held)
 
 
 # supply tone
@@ -754,8 +764,11 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--bands", help="first:last band, inclusive (default every band)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
-    parser.add_argument("--settle", action="store_true", help="only the floor's settling from EN with SETTLE high")
-    parser.add_argument("--supply", type=int, metavar="BAND", help="only the ring's frequency per volt of a 10 MHz tone on its supply at BAND")
+    only = parser.add_mutually_exclusive_group()
+    only.add_argument("--settle", action="store_true", help="only the floor's settling from EN with SETTLE high")
+    only.add_argument("--reference", action="store_true",
+                      help="only the switched ring reference against its averaged view, REF running and held")
+    only.add_argument("--supply", type=int, metavar="BAND", help="only the ring's frequency per volt of a 10 MHz tone on its supply at BAND")
     arguments = parser.parse_args()
     corner = spice.corner_from_environment() or arguments.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "osc" / corner)
@@ -769,12 +782,13 @@ def main():
         print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
         return
 
-    if arguments.settle:
+    if arguments.settle or arguments.reference:
+        name = "settle" if arguments.settle else "reference"
         try:
-            settling = floor_settling(corner, folder)
+            figures = floor_settling(corner, folder) if arguments.settle else reference_check(corner, folder)
         except (spice.SimulationError, ValueError) as error:
-            sys.exit(f"settle: {error}")
-        for key, value in settling.items():
+            sys.exit(f"{name}: {error}")
+        for key, value in figures.items():
             print(f"{key} = {value:.6g}")
         print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
         return

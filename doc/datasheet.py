@@ -18,7 +18,8 @@ CORNERS = ("tt", "ss", "ff")
 SOURCES = {
     "osc": "schematic, oscillator bench",
     "pump": "schematic, pump bench (30 mismatch seeds)",
-    "settle": "schematic, settle bench (bias, ring reference and V2I)",
+    "settle": "schematic, settle bench (bias, averaged ring reference and V2I)",
+    "reference": "schematic, reference bench (bias, switched and averaged ring reference, V2I)",
     "model": "model, fed by block runs of the schematic",
     "loop": "schematic, ten cycles of the whole loop on transistors from lock",
     "logic": "RTL, cocotb on Verilator around the model",

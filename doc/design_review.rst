@@ -414,7 +414,7 @@ on the open-items list under ``review_`` and its number.
      - The ring reference, a block of its own, makes the floor from a Vgs and a supply trim across
        capacitors of the bank's kind switched at REF, so the ring's I/C no longer follows the
        passives. The bank shrank (unit 1.875 fF, fixed load 10 fF), and the band switches follow
-       the bits' weights. The settle bench runs the switched block against its averaged view
+       the bits' weights. The reference bench runs the switched block against its averaged view
        (``reference_ratio``) and with REF held low and high, and the planted fault
        ``reference_cap_kind`` (a capacitor that does not follow cscale) is caught at ss. The
        crossing runs are in ``doc/crossings.md``. The headroom of the V2I's PMOS at its top control

@@ -154,6 +154,15 @@ def test_table_names_benches_blocks_and_runs(record, setup):
 
 
 
+def test_rows_of_a_bench_that_the_record_lacks_show_as_not_run(record, setup):
+    # a record made before the reference bench had its own crossing runs
+    setup.rows.append(wires.Row("reference_ratio", "reference.ref_ratio", "", 0.95, 1.05, ("tt", "ss", "ff")))
+    assert "reference" in JOBS and "reference" not in {job["name"] for job in record["jobs"]}
+    text, failed = crossings.render(record, setup)
+    assert failed
+    assert table_row(text, "reference_ratio")[2:] == ["not run", "not run"]
+
+
 def test_short_reason_keeps_the_bench_words():
     line = ("model ss cscale=0.8 rscale=0.8 temp=125.0 vdd=0.665: the command of bench model exited with 1: "
             "model: count difference 178 against 338; see build/signoff/dahtex.sim.model/spec/model/x/command.log")

@@ -71,3 +71,7 @@ def test_printed_values_read_each_run(tmp_path):
 def test_printed_values_twice_or_garbled_raise():
     with pytest.raises(ValueError, match="printed 2 times|five"):
         datasheet.printed_values(CASES + "datasheet_printed", wires.load_setup())
+
+
+def test_every_bench_with_rows_has_a_source():
+    assert {row.bench for row in wires.load_setup().rows} <= set(datasheet.SOURCES)

@@ -670,28 +670,89 @@ def test_held_deck_holds_ref_at_its_level(level):
     assert "meas tran held_a avg i(viring) from=1.4000e-06 to=1.5000e-06" in text
 
 
-def test_floor_settling_fails_without_the_switched_current(monkeypatch, tmp_path):
-    log = "floor_final_a = -1e-3\nheld_a = -2e-4\n" + "".join(f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
-    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+FINAL_LOG = "floor_final_a = -1e-3\n" + "".join(f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
+
+
+def test_reference_check_fails_without_the_switched_current(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: FINAL_LOG + "held_a = -2e-4\n")
     with pytest.raises(osc.spice.SimulationError):
-        osc.floor_settling("tt", tmp_path)
+        osc.reference_check("tt", tmp_path)
 
 
-def test_floor_settling_fails_without_the_final_current(monkeypatch, tmp_path):
+@pytest.mark.parametrize("part", [osc.floor_settling, osc.reference_check])
+def test_both_parts_fail_without_the_final_current(monkeypatch, tmp_path, part):
     monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: "floor_final = -1e-3\n")
     with pytest.raises(osc.spice.SimulationError):
-        osc.floor_settling("tt", tmp_path)
+        part("tt", tmp_path)
+
+
+def test_reference_check_fails_without_a_starting_voltage(monkeypatch, tmp_path):
+    log = FINAL_LOG.replace("node_psum = 0.3\n", "") + "switched_a = -1e-3\nheld_a = -2e-4\n"
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(osc.spice.SimulationError, match="node_psum"):
+        osc.reference_check("tt", tmp_path)
 
 
 def test_floor_settling_fails_without_its_wave_file(monkeypatch, tmp_path):
     # a file left from an earlier run must not be read
     (tmp_path / "settle").mkdir()
     (tmp_path / "settle" / "settle.txt").write_text((CASES / "bias_settle_known.txt").read_text())
-    log = "floor_final_a = -1e-3\nswitched_a = -1e-3\nheld_a = -2e-4\n" + "".join(
-        f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
-    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: log)
+    monkeypatch.setattr(osc.spice, "run", lambda *args, **kwargs: FINAL_LOG)
     with pytest.raises(ValueError):
         osc.floor_settling("tt", tmp_path)
+
+
+def test_floor_settling_runs_the_averaged_view_alone(monkeypatch, tmp_path):
+    names = []
+
+    def fake_run(text, folder, name, minutes):
+        names.append(name)
+        assert "refmean=1" in text and Path(folder) == tmp_path / "settle"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if name == "settle":
+            (Path(folder) / "settle.txt").write_text((CASES / "bias_settle_known.txt").read_text())
+        return FINAL_LOG
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    figures = osc.floor_settling("tt", tmp_path)
+    assert names == ["final", "settle"]
+    assert set(figures) == {"floor_settle_us", "floor_settled_at_fall_pct", "floor_injection_mv", "floor_injection_ppm",
+                            "floor_current_ua"}
+    assert figures["floor_current_ua"] == pytest.approx(1000)
+
+
+def test_reference_check_runs_the_switched_view_from_the_final_point(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(text, folder, name, minutes):
+        decks[name] = text
+        assert Path(folder) == tmp_path / "reference"
+        return {"final": FINAL_LOG, "switched": "switched_a = -1.01e-3\n"}.get(name, "held_a = -2.5e-4\n")
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    figures = osc.reference_check("tt", tmp_path)
+    assert list(decks) == ["final", "switched", "held_low", "held_high"]
+    assert ".ic v(xringref.psum)=0.3" in decks["switched"] and "\ntran 1p 2.0000e-07 0 5.0000e-12\n" in decks["switched"]
+    assert "reflevel=0" in decks["held_low"] and "reflevel=1" in decks["held_high"]
+    assert figures["ref_ratio"] == pytest.approx(1.01) and figures["ref_held_high_ratio"] == pytest.approx(0.25)
+    assert all(name.startswith("ref_") for name in figures)
+
+
+@pytest.mark.parametrize("option, part, figures", [
+    ("--settle", "floor_settling", {"floor_settle_us": 1.5}),
+    ("--reference", "reference_check", {"ref_ratio": 1.002, "ref_held_low_ratio": 0.3})])
+def test_each_part_prints_only_its_own_figures(monkeypatch, capsys, option, part, figures):
+    monkeypatch.setattr(osc, part, lambda corner, folder: figures)
+    monkeypatch.setattr(sys, "argv", ["osc.py", option, "--corner", "tt"])
+    osc.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {*figures, "cpu_minutes"}
+
+
+def test_settle_and_reference_are_not_run_together(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["osc.py", "--settle", "--reference"])
+    with pytest.raises(SystemExit):
+        osc.main()
 
 
 def source_points(text, name, values):
