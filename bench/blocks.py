@@ -693,10 +693,10 @@ RIPPLE_CYCLES = 20
 REFERENCE_HZ = 250e6
 
 
-# The ripple run takes steps of up to 10 ps, where the settle bench's switched run keeps to 5 ps.
+# The ripple run takes steps of up to 10 ps, where the reference bench's switched run keeps to 5 ps.
 # The ripple and the mean current moved by less than 0.02% at tt, ss and ff, in two thirds of the
 # time. At 20 ps it stopped on its step at ff once the V2I had changed, so a run that stops is
-# repeated with the settle bench's step.
+# repeated with the reference bench's step.
 RIPPLE_MAX_STEP = 10e-12
 TRAN_LINE = re.compile(r"(?m)^(tran \S+ \S+ \S+ )\S+$")
 
@@ -713,7 +713,7 @@ def with_max_step(deck, step):
 
 def reference_ripple(corner, folder):
     """{"ripple_a": amplitude of the ring current at f_REF, "ring_current_a": its mean}, from the
-    switched reference started at the averaged view's operating point, as the settle bench runs it."""
+    switched reference started at the averaged view's operating point, as the reference bench runs it."""
     run_folder = Path(folder) / "ripple"
     log = spice.run(osc.settle_deck(corner, final=True), run_folder, "final", minutes=5)
     found = spice.values(log)

@@ -61,6 +61,10 @@ Cdiv_logic div 0 {cdiv_logic}
 .ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0
 .ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd-1m} v(xpll.pre_out)=1m
 
+* The loop bench's retries rewrite these options as they stand, shunt included. The 1 GOhm
+* shunts on PFLOOR and on the V2I's tail gate draw their currents through the filters'
+* resistors and move the ring current by under 1%, which the loop's control takes up within
+* about 10 mV of where it starts.
 .options method=trap abstol=1e-10 vntol=1e-5 rshunt=1e9
 .save v(ref) v(div) v(clkout) v(xpll.vcp) v(xpll.vcn) v(xpll.xlpf.zerop) v(xpll.xlpf.zeron) i(vdd)
 .tran {tstep} {stop} 0 {tstep}

@@ -417,9 +417,9 @@ on the open-items list under ``review_`` and its number.
        the bits' weights. The reference bench runs the switched block against its averaged view
        (``reference_ratio``) and with REF held low and high, and the planted fault
        ``reference_cap_kind`` (a capacitor that does not follow cscale) is caught at ss. The
-       crossing runs are in ``doc/crossings.md``. The headroom of the V2I's PMOS at its top control
-       is still short (``ring_headroom`` on the open items,
-       ``doc/notes/ring-reference-switched-capacitor.md``).
+       crossing runs are in ``doc/crossings.md``. The V2I's halves now follow the reference too,
+       and every device that feeds IRING keeps at least 50 mV above Vdsat at 0.665 V and 125 C
+       (``ring_headroom``, ``doc/notes/v2i-halves-from-ring-reference.md``).
    * - X11
      - The static phase error is judged at code 16, where the calibration chooses 12 to 15.
      - serious
@@ -465,3 +465,33 @@ on the open-items list under ``review_`` and its number.
        benches.
      - CI's time and each bench's time and CPU in the README, from one whole run on a clean
        clone.
+
+Review of the ring reference and the crossings' repairs
+-------------------------------------------------------
+
+Revision 8715c22 was read with its netlists, logic, model bench and faults side by side, with the
+figures of a clean-clone CI run of the same revision. The findings are Y1 to Y6. Those not listed
+here stand on the open-items list until their fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - Y2
+     - The V2I's halves take their ceilings from the beta multiplier and their gain from resistors,
+       so their share of the ring current grows as 1/(rscale·cscale). S_I/I² at 1 MHz is 8.4e-16,
+       3.5e-16 and 2.7e-15 /Hz at tt, ss and ff against a 4e-16 budget judged at ss alone, and the
+       jitter at ff rose to 2.79 ps.
+     - serious
+     - The halves' currents from the ring reference, and the noise judged at every corner.
+     - The V2I is one NMOS pair whose split tails take a filtered current from the floor's gate,
+       into one PMOS mirror. S_I/I² is 4.81e-16, 3.66e-16 and 6.51e-16 /Hz and the jitter 1.54,
+       1.44 and 1.63 ps at tt, ss and ff (model bench by hand). ``floor_noise`` is judged at every
+       corner and is on the open items at tt and ff, where the sources' channel noise sets it
+       (``doc/notes/v2i-halves-from-ring-reference.md``).
+

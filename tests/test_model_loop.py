@@ -128,7 +128,7 @@ def fake_model_bench(monkeypatch, chord, lock, folder, spurs=None):
                                                                              "ohms": 1e3})
     monkeypatch.setattr(bench_model, "calibrated", lambda corner, divide, steps, trim, folder: {
         "divide": divide, "band": 20, "count": 256, "difference": 262, "code": 16, "centre_hz": divide * 250e6,
-        "gain_hz_per_v": 2.0e9})
+        "gain_hz_per_v": 2.0e9, "lock_vdiff_v": 0.01, "lock_gain_hz_per_v": 2.4e9})
     slope = {"slope_amps": chord, "dc_amps": 75e-6, "overlap_s": 20e-12,
              "margins_ps": {name: -2.0 for name in bench_model.blocks.MARGINS}}
     if lock is not None:
@@ -137,6 +137,7 @@ def fake_model_bench(monkeypatch, chord, lock, folder, spurs=None):
 
     def relock(parameters, band, code, divide):
         given.setdefault("relock", []).append(parameters.pump_amps_per_code)
+        given.setdefault("relock_gain", []).append(parameters.ring.gains_hz_per_v[band])
         return 0.4e-6
 
     def jitter(corner, setting, per_code, *arguments):
@@ -160,11 +161,15 @@ def test_model_bench_feeds_the_lock_slope_to_the_linear_loop_and_the_chord_to_re
     assert figures["icp_slope_ua"] == pytest.approx(chord * 1e6)
     assert figures["icp_slope_lock_ua"] == pytest.approx(lock * 1e6)
     assert figures["icp_slope_lock_ratio"] == pytest.approx(lock / chord)
-    loop = Loop(lock, 4.2e3, 32e-12, 0.4e-12, 2.0e9, 25)
+    # the linear loop at the ring's lock-point gain, relock on the calibration's line
+    loop = Loop(lock, 4.2e3, 32e-12, 0.4e-12, 2.4e9, 25)
     assert figures["bw_mhz_n25"] == pytest.approx(bandwidth_hz(loop) / 1e6, rel=1e-9)
     assert figures["peaking_db_n25"] == pytest.approx(peaking_db(loop), rel=1e-9)
+    assert figures["kvco_lock_ghz_per_v_n25"] == pytest.approx(2.4)
+    assert figures["kvco_ghz_per_v_n25"] == pytest.approx(2.0)
     assert given["jitter"] == pytest.approx(lock / 16)
     assert given["relock"] == pytest.approx([chord / 16] * 3)
+    assert given["relock_gain"] == pytest.approx([2.0e9] * 3)
 
 
 def test_model_bench_without_a_lock_slope_fails(monkeypatch, tmp_path):

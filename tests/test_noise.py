@@ -300,7 +300,7 @@ def stand_in_blocks(monkeypatch, reference_psd=1e-24, ripple=None):
 
 
 def stand_in_budget(folder, ripple_amps=10e-9, ripple=None):
-    setting = {"band": 20, "divide": 25, "code": 16, "gain_hz_per_v": 2.0e9}
+    setting = {"band": 20, "divide": 25, "code": 16, "gain_hz_per_v": 2.0e9, "lock_gain_hz_per_v": 2.0e9}
     ripple = ripple if ripple is not None else {"ripple_a": ripple_amps, "ring_current_a": 140e-6}
     return bench_model.jitter_budget("tt", setting, 75e-6 / 16, (4.2e3, 32e-12, 0.4e-12), {"overlap_s": 40e-12},
                                      (0.1, -0.1), {"pfd_s": 100e-15, "divider_s": 100e-15}, folder, ripple)
