@@ -32,9 +32,12 @@ HELD_LIMIT = 10e-12
 FIT_SCALES = (0.25, 4.0)
 TIMING_RUN = 10e-9
 
-# The transistor run starts in lock with DIV lagging by 10 ps, and ends half a period after its
-# tenth REF edge. Its timing run only needs DIV's first edge, about a reference period in.
-LOCKED_LEAD = 10e-12
+# The transistor run starts in lock with DIV lagging by 20 ps, and ends half a period after its
+# tenth REF edge. Its timing run only needs DIV's first edge, about a reference period in. From
+# 10 ps the loop took the error through zero within about five cycles, and the mean error of the
+# ten (2.1 ps at tt, 1.7 ps with doubled wire loads) came within the 2 ps that the correction's
+# sign needs.
+LOCKED_LEAD = 20e-12
 LOCKED_CYCLES = 10
 LOCKED_TIMING_RUN = 5e-9
 

@@ -443,7 +443,7 @@ def test_correction_with_bad_inputs_fails():
 
 
 def locked_run(move, per_period=25):
-    """Waves of ten REF cycles in lock, DIV 10 ps behind, the integrated control moving by `move`."""
+    """Waves of ten REF cycles in lock, DIV behind, the integrated control moving by `move`."""
     waves = synthetic_run([10e-12] * 10)
     reference = 1e-9 + np.arange(10) * loop.PERIOD
     ramp = move * np.clip((waves["time"] - reference[0]) / (reference[-1] - reference[0]), 0, 1)

@@ -12,8 +12,8 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
            └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
                          └───────────────┘  MC ────►│ prescaler     │
                            PSEL, S[2:0]             └───────────────┘
- bias: resistor-defined currents with start-up feed the pump (IBCP) and the V2I's ceilings.
- ring reference: capacitors switched at REF set the V2I's floor, so the ring's current follows the bank's capacitors; its gate is low-passed.
+ bias: resistor-defined currents with start-up feed the pump (IBCP) and start the ring reference.
+ ring reference: capacitors switched at REF set the V2I's floor and its pair's tails, so the ring's current follows the bank's capacitors; the gates are low-passed.
 ```
 
 ## Results
@@ -133,7 +133,7 @@ The levers not taken yet are a shorter detailed route for the logic (on one core
 | PFD | `ip/dahtex_pfd.sp` | REF, DIV, UP, UPB, DN, DNB |
 | charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP4, HOLD, STEP0, STEP1, IBCP |
 | loop filter | `ip/dahtex_lpf.sp` | OUTP, OUTN |
-| V2I | `ip/dahtex_v2i.sp` | VCP, VCN, IRING, PFLOOR, PCEIL, NCEIL |
+| V2I | `ip/dahtex_v2i.sp` | VCP, VCN, IRING, PFLOOR, SETTLE |
 | ring | `ip/dahtex_ring.sp` | IRING, BAND0 to BAND5, RINGOUT |
 | output buffer | `ip/dahtex_outbuf.sp` | RINGOUT, CLKOUT, PRE_IN |
 | prescaler | `ip/dahtex_prescaler.sp` | PRE_IN, MC, PRE_OUT |

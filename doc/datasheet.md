@@ -14,8 +14,8 @@ The loop is type II and third order, with a bandwidth near 11 MHz. The oscillato
            └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
                          └───────────────┘  MC ────►│ prescaler     │
                            PSEL, S[2:0]             └───────────────┘
- bias: EN ──► resistor-defined currents with start-up for the pump (IBCP) and the V2I's ceilings
- ring reference: REF, EN, SETTLE ──► the V2I's floor from capacitors switched at REF, low-passed
+ bias: EN ──► resistor-defined currents with start-up for the pump (IBCP) and the ring reference
+ ring reference: REF, EN, SETTLE ──► the V2I's floor and tails from capacitors switched at REF, low-passed
                       (SETTLE bypasses the filter)
 ```
 
@@ -97,7 +97,7 @@ Every register resets to a working value, so a bring-up at 6.25 GHz (N = 25) wit
 
 PCLK may be gated once the loop is locked. The sequencer keeps its own copy of every setting, so it relocks after a loss of lock or a lost reference, and searches again after a second loss within 1 ms, with PCLK stopped. The LOCKED pin follows it, and STATUS catches up when PCLK runs again.
 
-A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's ceiling stops it, so a manual band should be chosen from the band centres of the oscillator bench.
+A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's tails, which bound its current, stop it, so a manual band should be chosen from the band centres of the oscillator bench.
 
 ## Results
 
@@ -142,9 +142,9 @@ The rows drift_margin, floor_noise and floor_settle are the project's own, and t
 
 The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at about a quarter of its current, which the reference bench checks with REF held low and held high. The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
 
-The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of f0a5572). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias through the V2I, to the design review's budget of 4e-16 per Hz at ss. The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of f0a5572). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
-The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 10 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 20 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
 The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The chord of the charge slope through ±20 ps is 0.93 to 0.98 of the DC current at the three corners. The switching edges kick the steering switches' drains, and 2 pF on each of the sources' and sinks' bias lines keeps that kick off the other sources, so the slope within ±2 ps of lock stays within 10% of the chord through ±20 ps (row lock_slope_ratio). The model's bandwidth, peaking and jitter take the ±2 ps slope, which the loop sees in lock. The pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
 
@@ -229,8 +229,8 @@ No analog block has been drawn, so there is no DRC, LVS or extracted netlist for
 
 In the sign-off the loop runs as the specification's two runs: the settling run, with the ring and divider behavioural, for 80 reference cycles from a 200 ps phase error, and ten reference cycles of the whole loop on transistors from lock. The whole loop on transistors for 80 cycles from the same start is run by `make loop` and recorded in `doc/loop.md`, not in CI. Cold start, the band search, the Kvco measurement, relock and the temperature ramp run in the phase-domain model and in the logic bench around it, not on transistors. The jitter and the phase noise are estimates from `.noise` and the ring's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. REF's edges are taken as noiseless, the ring reference's noise and ripple are included, and the kit's model cards leave flicker noise at BSIM-CMG's defaults, so the ring's low-offset noise is probably optimistic.
 
-Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. Supply noise and the ring's supply rejection were not simulated, because a regulator for the ring comes later.
+Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. The ring's supply rejection was measured only in the oscillator deck, as information: a 10 mV, 10 MHz tone on the supply of the bias, ring reference, V2I and ring moves the ring by 2.10, 2.05 and 2.90 GHz per volt at tt, ss and ff (`python3 bench/osc.py --corner C --supply BAND` at the band nearest 6.25 GHz, schematic), against 5.66, 4.67 and 9.50 GHz per volt with the V2I of revision 8715c22. No closed-loop run carries supply noise, and a regulator for the ring comes later.
 
 At the crossings only the oscillator, model and pump benches and the divider's and pump's block decks were run, not the closed loop on transistors. Two crossings miss the drift margin row, and are listed with their figures in `signoff/pending`.
 
-A manual band far from the target, or a prescaler running past its speed, was not simulated on transistors. The loop's recovery from such a runaway rests on the V2I's ceiling and on the loss-of-lock detector in the logic bench.
+A manual band far from the target, or a prescaler running past its speed, was not simulated on transistors. The loop's recovery from such a runaway rests on the V2I's bounded tails and on the loss-of-lock detector in the logic bench.
