@@ -64,10 +64,10 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 
 * The operating point skips its first plain iteration and starts from gmin stepping,
 * because that iteration can go singular from the all-zero guess. With no node shunt the
-* bias's enable node stalled at ss and -40 C, and a 1 GOhm shunt on PFLOOR drew its current
-* through Rfloor and moved the ring current by about 1%, so the shunt is 1 TOhm. That moved
-* band 26 there by 5 ppm against a run that converged without it.
-.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e12
+* bias's enable node stalled at ss and -40 C, and so it did with 1 TOhm at ff and -40 C with
+* passives 1.2. A 1 GOhm shunt on PFLOOR draws its current through Rfloor and moved the ring
+* there by 0.7%, so the shunt is 100 GOhm, which moved it by 70 ppm.
+.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e11
 
 * timing
 * The ring is timed at its own output over two periods from its first crossing after 0.25 ns,
