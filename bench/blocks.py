@@ -653,22 +653,23 @@ def v2i_noise(corner, vdiff, folder, band, controls=None):
             "iring_v": iring, "ring_current_a": ring_current, "relative_at_1mhz_per_hz": at_megahertz / ring_current ** 2}
 
 
-def reference_noise(corner, vdiff, folder, band, without=None):
+def reference_noise(corner, vdiff, folder, band):
     """Noise of the ring current at IRING (A^2/Hz) from the ring reference's switched capacitors alone.
 
     The V2I noise deck runs once with the averaged view's resistors noisy and once without, with
     IRING held as v2i_noise holds it, and the difference is theirs. A difference below zero by
-    more than REFERENCE_NOISE_TOLERANCE of the total fails. without, a (frequency, PSD) pair
-    such as v2i_noise's own spectrum at the same band and control, stands for the second run.
+    more than REFERENCE_NOISE_TOLERANCE of the total fails. The second run can't be v2i_noise's
+    own: its operating point, solved after the controls' steps, differed by 4e-7 of the noise at
+    ff with doubled wire loads, more than the reference gives at 60 to 100 MHz.
     """
     iring, _ = ring_operating_point(corner, band, vdiff, folder)
     spectra = []
-    for refnoise in (1, 0) if without is None else (1,):
+    for refnoise in (1, 0):
         run_folder = Path(folder) / "noise" / f"reference{refnoise}"
         run_deck("v2i_noise.sp", corner, run_folder, "v2i_noise", vdiff=float(vdiff), upper=float(vdiff + V2I_STEP),
                  lower=float(vdiff - V2I_STEP), iring=float(iring), refnoise=refnoise)
         spectra.append(read_noise(run_folder, ["v2i"])["v2i"])
-    return reference_spectrum(spectra[0], spectra[1] if without is None else without)
+    return reference_spectrum(spectra[0], spectra[1])
 
 
 REFERENCE_NOISE_TOLERANCE = 1e-6

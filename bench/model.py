@@ -148,9 +148,7 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     kelvin = spice.corners()[corner]["temp"] + 273.15
     isf = blocks.ring_isf(corner, band, 0.0, folder)
     v2i = blocks.v2i_noise(corner, 0.0, Path(folder) / f"n{divide}", band, controls)
-    # v2i_noise's spectrum is the reference's run without its noise, at the same IRING and control
-    reference = blocks.reference_noise(corner, 0.0, Path(folder) / f"n{divide}", band,
-                                       without=(v2i["frequency_hz"], v2i["psd_a2_per_hz"]))
+    reference = blocks.reference_noise(corner, 0.0, Path(folder) / f"n{divide}", band)
     if (corner, code) not in _pump_spectra:
         _pump_spectra[corner, code] = blocks.pump_noise(corner, code, folder)
     pump = _pump_spectra[corner, code]

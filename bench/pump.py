@@ -35,10 +35,11 @@ WORKERS = 2
 # Pump codes the bench judges, the worst of them giving the row's figure. Each corner runs at
 # the lowest code that the model bench's calibration chose there over N = 20, 25 and 28 (8 at tt,
 # 11 at ss and 6 at ff, by hand on the V2I whose halves follow the ring reference), and every
-# corner also runs at the lowest code of any corner or crossing. A lower code is worse, because
-# part of the error is a fixed charge. Update both when the ring or K changes.
+# corner also runs at the lowest code of any corner or crossing (6 at ff, where the crossings
+# chose 8 and 9). A lower code is worse, because part of the error is a fixed charge. Update
+# both when the ring or K changes.
 CORNER_CODES = {"tt": 8, "ss": 11, "ff": 6}
-LOWEST_CODE = 5
+LOWEST_CODE = 6
 
 # Sign: a positive REF to DIV offset is DIV later than REF, which gives positive charge
 # into OUTP. The static phase error is the offset at which the charge is zero, so a

@@ -891,27 +891,6 @@ def test_reference_noise_runs_with_and_without_the_reference(monkeypatch, tmp_pa
     assert [entry["refnoise"] for entry in seen] == [1, 0] and all(entry["iring"] == 0.41 for entry in seen)
 
 
-def test_reference_noise_takes_the_v2i_spectrum_for_the_run_without(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks, "ring_operating_point", lambda *args: (0.41, 1e-3))
-    seen = []
-
-    def fake_run(deck, corner, folder, name, **parameters):
-        seen.append(parameters["refnoise"])
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "v2i.txt").write_text("".join(f"{f:.6e} {math.sqrt(3e-22):.6e}\n" for f in (1e4, 1e5, 1e6)))
-        return ""
-
-    monkeypatch.setattr(blocks, "run_deck", fake_run)
-    frequency = np.array([1e4, 1e5, 1e6])
-    result = blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency, np.full(3, 1e-22)))
-    assert seen == [1]
-    assert result["psd_a2_per_hz"] == pytest.approx([2e-22] * 3)
-    with pytest.raises(ValueError):
-        blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency * 10, np.full(3, 1e-22)))
-    with pytest.raises(ValueError):
-        blocks.reference_noise("tt", 0.0, tmp_path, 21, without=(frequency, np.full(3, 5e-22)))
-
-
 def test_ripple_deck_takes_the_larger_step():
     deck = "* title\n.control\noption method=trap\ntran 1p 2.0000e-07 0 5.0000e-12\nmeas tran x avg i(v) from=1n to=2n\n.endc\n"
     changed = blocks.with_max_step(deck, blocks.RIPPLE_MAX_STEP)

@@ -295,7 +295,7 @@ def stand_in_blocks(monkeypatch, reference_psd=1e-24, ripple=None):
     monkeypatch.setattr(bench_model.blocks, "ring_isf", lambda corner, band, vdiff, folder: isf)
     monkeypatch.setattr(bench_model.blocks, "v2i_noise", lambda corner, vdiff, folder, band, controls=None: v2i)
     monkeypatch.setattr(bench_model.blocks, "pump_noise", lambda corner, code, folder, vdiff=0.0: pump)
-    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band, without=None: {
+    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band: {
         "frequency_hz": spectrum_hz, "psd_a2_per_hz": np.full(61, reference_psd)}, raising=False)
 
 
@@ -356,7 +356,7 @@ def test_missing_or_garbled_ripple_fails(monkeypatch, tmp_path, ripple):
                                        {"psd_a2_per_hz": np.full(61, 1e-24)}])
 def test_missing_or_garbled_reference_noise_fails(monkeypatch, tmp_path, reference):
     stand_in_blocks(monkeypatch)
-    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band, without=None: reference,
+    monkeypatch.setattr(bench_model.blocks, "reference_noise", lambda corner, vdiff, folder, band: reference,
                         raising=False)
     with pytest.raises((ValueError, KeyError)):
         stand_in_budget(tmp_path)

@@ -19,7 +19,7 @@ The flow now routes with NUM_CORES 4 under signoff too (`flow/run.py`), where it
 Two changes, both in `bench/blocks.py`:
 
 - The ripple run (the switched ring reference from the averaged view's operating point, 200 ns with REF running) takes steps of up to 10 ps in place of the settle bench's 5 ps. A run that stops on its step is repeated at 5 ps, because at 20 ps it stopped on node EN at ff after the V2I changed.
-- The ring reference's noise is the difference of two V2I noise runs, with and without the reference's noise. The run without it is v2i_noise's own run at the same IRING and control, whose spectrum matched it to 5e-9 at every corner and N (8715c22 with the V2I's rework in progress), so it is no longer run twice.
+- The ring reference's noise is the difference of two V2I noise runs, with and without the reference's noise. The run without it is v2i_noise's own run at the same IRING and control, whose spectrum matched it to 5e-9 at every corner and N (8715c22 with the V2I's rework in progress), so it is no longer run twice. This was taken back after the wire-load sweep: at ff with doubled wire loads the two spectra differed by 4e-7 of the noise, because v2i_noise's operating point is solved after the controls' steps, and at 60 to 100 MHz that is more than the reference gives, so the difference came out below zero there and the model bench stopped. The reference's noise has its own run without it again.
 
 The ripple run's study on 1d86823 (`reference_ripple` alone, CPU of the whole function):
 
