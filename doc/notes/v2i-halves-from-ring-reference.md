@@ -47,3 +47,7 @@ The ring's frequency per volt of a 10 mV, 10 MHz tone on its supply (`python3 be
 | Output mirror at 112 fins | 4.76e-16 | | 6.50e-16 | mirror margin 47.4 mV at ss |
 
 The model bench's figures are 4.81e-16, 3.66e-16 and 6.51e-16 at tt, ss and ff, against 8.4e-16, 3.5e-16 and 2.7e-15 before, and the jitter at ff fell from 2.79 to 1.63 ps.
+
+## Crossings
+
+`make crossings` on c20d56e (and d1389ea for the model bench at ff-passives-high, whose oscillator runs had stalled with a 1 TOhm node shunt) holds every row at the four crossings except two. floor_noise misses at ff-hot, ss-passives-low and ff-passives-high (6.59e-16, 5.37e-16 and 4.23e-16 /Hz), for the reason above. The REF-held rows miss at the two cold crossings (0.012 at ss-cold and 0.024 at ff-passives-high, 1.5 us after EN's rise). With REF held the ring reference's current is a sixth of its running value, and at -40 C it takes several microseconds to pull Cfloor, now 64 pF times cscale, down from VDD, so the ring's current has started but has not yet reached its held level. Both stay on the open items.
