@@ -19,7 +19,7 @@ Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
 Cw_IRING IRING 0 {cwire}
 
-.options abstol=1e-10 vntol=1e-5 rshunt=1e11
+.options abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * Each margin is |Vds| less BSIM-CMG's vdssat, in mV. The floor's upper device and the VCN
 * side's tail run in triode by design at the top control, so they are not judged.

@@ -63,11 +63,11 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 .ic v(xprescaler.q1)=1m v(xprescaler.q2)={vdd - 1m} v(xprescaler.q3)=1m
 
 * The operating point skips its first plain iteration and starts from gmin stepping,
-* because that iteration can go singular from the all-zero guess. With no node shunt the
-* bias's enable node stalled at ss and -40 C, and so it did with 1 TOhm at ff and -40 C with
-* passives 1.2. A 1 GOhm shunt on PFLOOR draws its current through Rfloor and moved the ring
-* there by 0.7%, so the shunt is 100 GOhm, which moved it by 70 ppm.
-.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e11
+* because that iteration can go singular from the all-zero guess. With no node shunt, or
+* with 100 GOhm, the bias's nodes stalled in operating points at -40 C (ss, and ff with
+* passives 1.2). A 1 GOhm shunt on PFLOOR draws its current through Rfloor and moved the ring
+* there by 0.7%, so the shunt is 10 GOhm, which moved it by 0.08%.
+.options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * timing
 * The ring is timed at its own output over two periods from its first crossing after 0.25 ns,

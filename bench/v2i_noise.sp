@@ -22,7 +22,7 @@ Cw_pceil pceil 0 {cwire}
 Cw_nceil nceil 0 {cwire}
 Cw_iring iring 0 {cwire}
 
-.options abstol=1e-10 vntol=1e-5 rshunt=1e11
+.options abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * the current at the control, at the upper and lower controls, then the noise at the control
 .csparam supply={vdd} vdiff={vdiff} upper={upper} lower={lower}

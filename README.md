@@ -53,7 +53,7 @@ Every figure is from CI's sign-off run on a clean clone of revision f0a5572 (sch
 | ring_headroom | at least 50 mV | -93.63 | -134.3 | -53.49 | -184.3 | schematic, oscillator bench |
 <!-- results: end -->
 
-The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
+The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
 
 The datasheet (`doc/datasheet.md`) describes Dahtex as a user of the IP sees it: its pins and registers, the bring-up sequence, these results with the margins when the wire loads double and at the crossings of the corners, the plots, and what was not run. Rows not met, parts not built and the logic bench's listed misses are given with their reasons in `signoff/pending`, which CI prints.
 

@@ -136,7 +136,7 @@ Every figure is from CI's sign-off run on a clean clone of revision f0a5572 (sch
 | ring_headroom | at least 50 mV | -93.63 | -134.3 | -53.49 | -184.3 | schematic, oscillator bench |
 <!-- results: end -->
 
-The rows drift_margin, floor_noise and floor_settle are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
+The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
 
 ## How the figures are made
 
@@ -186,7 +186,7 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference the drift margin holds at all four crossings (3.4 to 10.8%), and so do every oscillator, pump and settle row except the headroom row, which misses at the corners as well. Two misses remain open. With slow transistors and passives 20% low the floor_noise row, kept to ss, reads 5.85e-16 per Hz against 4e-16, because the ring current now follows the capacitors while the V2I's noise follows the resistors. With fast transistors and passives 20% high the model bench stops before any figure, on an operating point of the kick deck at -40 C (`doc/notes/cold-crossing-operating-points.md`).
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference and the V2I's halves taken from it, the drift margin holds at all four crossings (5.1 to 8.7%), and so do the headroom row (59 to 124 mV) and every oscillator, model, pump and settle row, with two exceptions that stay open. floor_noise, judged at every corner, misses at three crossings (4.2e-16 to 6.6e-16 per Hz), as it does at tt and ff, because the channel noise of the ring current's sources sets it. With REF held at the two cold crossings the ring's current has reached only 1 to 2.5% of its running value 1.5 us after EN's rise, against the 10% that the REF-held rows ask, because the small held current takes several microseconds to pull the floor filter's capacitor down from VDD (`doc/notes/v2i-halves-from-ring-reference.md`).
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 From the runs of revision bc1114a and c6e076f and c8b82d9, schematic.
