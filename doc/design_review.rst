@@ -356,8 +356,9 @@ on the open-items list under ``review_`` and its number.
        ``enable_cleared_during_calibration_turns_off``, ``manual_written_during_calibration_restarts``
        and ``settle_written_during_calibration_is_used_next``, each written in SEARCH and in both
        Kvco counts (``doc/notes/logic-writes-during-calibration.md``). The planted fault
-       ``kvco_live_difference`` scales the code from the live count difference and is caught at
-       ss, N = 25.
+       ``kvco_live_difference`` scales the code from the live count difference. It is caught only
+       where a plant's difference sits near a rounding edge: at ss, N = 25 on the first ring, by no
+       case on the first ring reference, and by ``bring_up_ss_n20`` in CI's run of e8272d2 (see Y4).
    * - X5
      - With PCLK gated after lock, a second loss hangs the sequencer in KVCO waiting for a table
        entry across PCLK, and the LOCKED pin stands still.
@@ -494,4 +495,15 @@ here stand on the open-items list until their fix is built.
        1.44 and 1.63 ps at tt, ss and ff (model bench by hand). ``floor_noise`` is judged at every
        corner and is on the open items at tt and ff, where the sources' channel noise sets it
        (``doc/notes/v2i-halves-from-ring-reference.md``).
-
+   * - Y5
+     - CI took 62 minutes and 186 core-minutes: the flow routed alone on one core until 42
+       minutes in, and the faults followed for 20 minutes, set by the pump fault's three model
+       runs.
+     - serious
+     - The flow's detailed routing with more threads, and shorter benches under the faults.
+     - The flow routes with NUM_CORES 4 under signoff (same routed result, 17 CPU minutes). The
+       model bench's ripple run takes 10 ps steps with a 5 ps repeat, the pump's drift runs 10 ns
+       steps, and the settle bench is split so that each reference fault reruns only its half
+       (``doc/notes/ci-time-flow-threads.md``). CI on a clean clone of e8272d2 took 22 min 24 s and
+       94.3 core-minutes, with every bench ended by 11.2 minutes. The model bench itself was not
+       split, because the locked rows name all four of its figures.

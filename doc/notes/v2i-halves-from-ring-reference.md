@@ -51,3 +51,7 @@ The model bench's figures are 4.81e-16, 3.66e-16 and 6.51e-16 at tt, ss and ff, 
 ## Crossings
 
 `make crossings` on c20d56e (and d1389ea for the model bench at ff-passives-high, whose oscillator runs had stalled with a 1 TOhm node shunt) holds every row at the four crossings except two. floor_noise misses at ff-hot, ss-passives-low and ff-passives-high (6.59e-16, 5.37e-16 and 4.23e-16 /Hz), for the reason above. The REF-held rows miss at the two cold crossings (0.012 at ss-cold and 0.024 at ff-passives-high, 1.5 us after EN's rise). With REF held the ring reference's current is a sixth of its running value, and at -40 C it takes several microseconds to pull Cfloor, now 64 pF times cscale, down from VDD, so the ring's current has started but has not yet reached its held level. Both stay on the open items.
+
+## Node shunts
+
+The oscillator, headroom and V2I-noise decks carried `rshunt=1e9`, a 1 GOhm shunt on every node. On PFLOOR and on the tails' gate its current flows through the filters' resistors, and it moved the ring by 0.7% at ff, -40 C and passives 1.2. Without any shunt, and with 100 GOhm or 1 TOhm, operating points at -40 C stalled on the bias's nodes (ss cold drift runs in CI's run of aece6ad, and band 19 at ff with passives 1.2), and the V2I noise run at ff went to NaN with 1 TOhm. These decks now use 10 GOhm, which converged in all of those cases and moves the ring by 0.08% and the V2I's current by 0.09%. The settle deck keeps 1 GOhm in its transients, where SETTLE shorts both filters' resistors, and drops it in its final operating point. The loop deck keeps 1 GOhm too, because its retries rewrite its options as they stand, and the closed loop takes the shift up in its control.
