@@ -105,7 +105,7 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision e8272d2 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 24 s of wall time and 94.3 core-minutes of CPU (5,563 s user and 96 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF FAIL for one reason: the fault kvco_live_difference, listed as not caught, was caught (by the logic bench's case bring_up_ss_n20, whose plant now sits next to a rounding edge), and signoff asks that a pending row under which nothing fails be removed. That row was removed after the run, which changes no behaviour. The run before, on f0a5572, took 1 h 2 min and 186 core-minutes.
+CI on a clean clone of revision e8272d2 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 24 s of wall time and 94.3 core-minutes of CPU (5,563 s user and 96 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF FAIL for one reason: the fault kvco_live_difference, listed as not caught, was caught (by the logic bench's case bring_up_ss_n20, whose plant now sits next to a rounding edge), and signoff asks that a pending row under which nothing fails be removed. That row was removed after the run, which changes no behaviour. CI on a clean clone of 2857fc3, the same circuits and benches with that row removed and these records, took 24 min 17 s and 104.2 core-minutes (6,141 s user and 108 s system) and ended SIGNOFF OPEN: every fault was caught, and floor_noise at tt and ff is the one open row. The run before, on f0a5572, took 1 h 2 min and 186 core-minutes.
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
