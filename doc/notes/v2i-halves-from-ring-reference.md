@@ -55,3 +55,7 @@ The model bench's figures are 4.81e-16, 3.66e-16 and 6.51e-16 at tt, ss and ff, 
 ## Node shunts
 
 The oscillator, headroom and V2I-noise decks carried `rshunt=1e9`, a 1 GOhm shunt on every node. On PFLOOR and on the tails' gate its current flows through the filters' resistors, and it moved the ring by 0.7% at ff, -40 C and passives 1.2. Without any shunt, and with 100 GOhm or 1 TOhm, operating points at -40 C stalled on the bias's nodes (ss cold drift runs in CI's run of aece6ad, and band 19 at ff with passives 1.2), and the V2I noise run at ff went to NaN with 1 TOhm. These decks now use 10 GOhm, which converged in all of those cases and moves the ring by 0.08% and the V2I's current by 0.09%. The settle deck keeps 1 GOhm in its transients, where SETTLE shorts both filters' resistors, and drops it in its final operating point. The loop deck keeps 1 GOhm too, because its retries rewrite its options as they stand, and the closed loop takes the shift up in its control.
+
+## Settle deck edges
+
+With the bypass's PMOS and its inverter in place, the REF-held run at ff stopped on a too-small time step at EN just after its rise, with 20 ps edges on EN and SETTLE. The edges are now 100 ps, which every run of the settle and reference benches passed at the corners and crossings.
