@@ -502,7 +502,7 @@ HELD_LEVELS = {"low": 0, "high": 1}
 HELD_RUN = 1.5e-6
 
 
-SHUNTS = ("rshunt=1e9", "rshunt=1e12")
+SHUNTS = ("rshunt=1e9", "rshunt=1e10")
 
 
 def settle_deck(corner, final=False, held=None, start=None):
@@ -537,8 +537,10 @@ def settle_deck(corner, final=False, held=None, start=None):
     text = spice.with_parameters(text, values, lambda value: f"{value:g}")
     if final:
         # The transients need the 1 GOhm node shunts to converge, but in the final operating
-        # point PFLOOR's shunt draws its current through Rfloor, which moved the ring current
-        # by 1.3% at ff with passives 1.2. SETTLE shorts Rfloor in every other run.
+        # point the shunts draw through the reference's resistors, which moved the ring current
+        # by 1.3% at ff with passives 1.2 (0.9% at ff). 10 GOhm moves it by 0.09% against
+        # 1 TOhm at ff, where 1 TOhm and 100 GOhm found no operating point once the reference
+        # had its start-up pull-down, as in the oscillator decks.
         if text.count(SHUNTS[0]) != 1:
             raise ValueError(f"the settle deck's options do not hold {SHUNTS[0]} once")
         text = text.replace(*SHUNTS)
@@ -629,27 +631,31 @@ def reference_figures(switched, averaged, held):
     return figures
 
 
-def held_current(corner, level, folder, name):
-    """The mean current of a run from EN's rise with REF held at level, or None.
+def values_with_retry(text, folder, name):
+    """The echoed values of a settle-deck run, repeated without noopiter if the first run fails.
 
-    Its operating point went to NaN at tt from a plain first iteration, so the deck starts
-    from gmin stepping (noopiter). That failed at the two cold crossings, where the plain
-    iteration converges, so a failed run is repeated without noopiter.
+    The deck starts its operating point from gmin stepping (noopiter), because with EN low and
+    REF held it went to NaN at tt from a plain first iteration. Gmin stepping went to NaN in
+    its turn at the two cold crossings (REF held) and at ff (the averaged view's final point,
+    once the ring reference had its start-up pull-down), where the plain iteration converges.
     """
-    text = settle_deck(corner, held=level)
     try:
-        found = spice.values(spice.run(text, folder, name, minutes=5)).get("held_a")
+        return spice.values(spice.run(text, folder, name, minutes=5))
     except spice.SimulationError:
-        found = None
-    if found is not None or not spice.NOOPITER.search(text):
-        return found
+        if not spice.NOOPITER.search(text):
+            raise
     plain = spice.NOOPITER.sub(r"\1", text, count=1)
-    return spice.values(spice.run(plain, folder, f"{name}_plain", minutes=5)).get("held_a")
+    return spice.values(spice.run(plain, folder, f"{name}_plain", minutes=5))
+
+
+def held_current(corner, level, folder, name):
+    """The mean current of a run from EN's rise with REF held at level, or None."""
+    return values_with_retry(settle_deck(corner, held=level), folder, name).get("held_a")
 
 
 def final_point(corner, folder, nodes=()):
     """Values of the averaged view's final operating point, which must hold its current and the named nodes."""
-    found = spice.values(spice.run(settle_deck(corner, final=True), folder, "final", minutes=5))
+    found = values_with_retry(settle_deck(corner, final=True), folder, "final")
     missing = [name for name in ("floor_final_a", *(f"node_{node}" for node in nodes)) if name not in found]
     if missing:
         raise spice.SimulationError(f"{folder}: no {', '.join(missing)} in the log")

@@ -821,6 +821,30 @@ def test_held_current_gives_none_when_both_runs_lack_the_figure(monkeypatch, tmp
     assert osc.held_current("tt", 0, tmp_path, "held_low") is None
 
 
+def test_final_point_repeats_a_failed_run_without_noopiter(monkeypatch, tmp_path):
+    texts = []
+
+    def fake_run(text, folder, name, minutes):
+        texts.append((name, text))
+        if "noopiter" in text:
+            raise osc.spice.SimulationError("ngspice exit code 1")
+        return "floor_final_a = -8e-4\n"
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    assert osc.final_point("ff", tmp_path)["floor_final_a"] == -8e-4
+    assert [name for name, _ in texts] == ["final", "final_plain"]
+    assert "rshunt=1e10" in texts[1][1] and "noopiter" not in texts[1][1]
+
+
+def test_final_point_fails_when_the_plain_run_fails_too(monkeypatch, tmp_path):
+    def fake_run(text, folder, name, minutes):
+        raise osc.spice.SimulationError("ngspice exit code 1")
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    with pytest.raises(osc.spice.SimulationError):
+        osc.final_point("ff", tmp_path)
+
+
 def test_only_the_final_operating_point_drops_the_node_shunts():
-    assert "rshunt=1e12" in osc.settle_deck("tt", final=True) and "rshunt=1e9" not in osc.settle_deck("tt", final=True)
+    assert "rshunt=1e10" in osc.settle_deck("tt", final=True) and "rshunt=1e9" not in osc.settle_deck("tt", final=True)
     assert "rshunt=1e9" in osc.settle_deck("tt") and "rshunt=1e9" in osc.settle_deck("tt", held=1)
