@@ -75,35 +75,27 @@ Nsetinp SETTLEB SETTLE VDD VDD pmos_lvt l=20n nfin=1
 Nsetinn SETTLEB SETTLE VSS VSS nmos_lvt l=20n nfin=1
 
 * start-up pull-down
-* With REF held the floor diode's current, a sixth of its running value, slewed Cfloor down
-* from VDD for 3 to 5 us at -40 C. While SETTLE is high and the diode carries less than half
-* the sink's current, eight times the sink's current pulls psum, and Cfloor with it through the
-* bypass. The detector compares an eighth of the diode with a sixteenth of the sink; once it
-* trips the floor's own pair finishes alone, so nothing here has to match the pair. A matched
-* second diode and sink in its place leaked 0.35% of the ring current at ss once off, and a
-* pull-down from the rail overshot the held current by 64% at -40 C.
-Ndeta deta psum VDD VDD pmos_lvt l=20n nfin=3 $ an eighth of the floor diode
-Ndetb detx psum deta VDD pmos_lvt l=20n nfin=3
-Ndrefa detx nsum drefa VSS nmos_lvt l=20n nfin=1 $ a sixteenth of the summing diode
-Ndrefb drefa nsum VSS VSS nmos_lvt l=20n nfin=1
-Ndetoff detx ENB VSS VSS nmos_lvt l=20n nfin=1 $ defined while disabled
-* pull-down gate: SETTLE and not detx
-Npdpa pdgatea detx VDD VDD pmos_lvt l=20n nfin=2
-Npdpb pdgate SETTLEB pdgatea VDD pmos_lvt l=20n nfin=2
-Npdna pdgate detx VSS VSS nmos_lvt l=20n nfin=1
-Npdnb pdgate SETTLEB VSS VSS nmos_lvt l=20n nfin=1
-Npulla psum nsum pulla VSS nmos_lvt l=20n nfin=128 $ eight times the sink
-Npullb pulla nsum pullb VSS nmos_lvt l=20n nfin=128
-Npull pullb pdgate VSS VSS nmos_lvt l=20n nfin=8 $ the switch, off at 0 V, leaks under the stack
-
+* With REF held the floor diode carries a sixth of its running current, which alone slewed
+* Cfloor down from VDD for 3 to 5 us at -40 C. While SETTLE is high, a copy of the diode's
+* current is compared with a copy of the sink's, and the shortfall is mirrored about 64 times
+* onto psum, which pulls Cfloor through the bypass. It fades out as the diode reaches about
+* half the sink's current, so the floor's own pair finishes alone and nothing here has to
+* match it. A logic detector stalled transients on a too-small time step where it switched.
+Ndet short psum VDD VDD pmos_lvt l=20n nfin=6 $ about a quarter of the floor diode
+Nshortref short nsum VSS VSS nmos_lvt l=20n nfin=1 $ about an eighth of the sink
+Nshortdio short short VDD VDD pmos_lvt l=20n nfin=1 $ carries the shortfall
+Nshortmir pulldio short VDD VDD pmos_lvt l=20n nfin=8
+Nshortoff short EN VDD VDD pmos_lvt l=20n nfin=1 $ disabled state
+Npulldio pulldio pulldio VSS VSS nmos_lvt l=20n nfin=1
+Npulloff pulldio ENB VSS VSS nmos_lvt l=20n nfin=1 $ disabled state
+Npullbleed pulldio nsum VSS VSS nmos_lvt l=20n nfin=1 $ a dead zone, so the mirror's leakage stays off psum
+Npullm pulla pulldio VSS VSS nmos_lvt l=20n nfin=8
+Npull psum SETTLE pulla VSS nmos_lvt l=20n nfin=8 $ the switch
+Npullk pulla SETTLEB VSS VSS nmos_lvt l=20n nfin=1 $ holds the switch's source once off
 Cw_ENB ENB VSS {cwire}
-Cw_deta deta VSS {cwire}
-Cw_detx detx VSS {cwire}
-Cw_drefa drefa VSS {cwire}
-Cw_pdgatea pdgatea VSS {cwire}
-Cw_pdgate pdgate VSS {cwire}
+Cw_short short VSS {cwire}
+Cw_pulldio pulldio VSS {cwire}
 Cw_pulla pulla VSS {cwire}
-Cw_pullb pullb VSS {cwire}
 Cw_SETTLEB SETTLEB VSS {cwire}
 Cw_sense sense VSS {cwire}
 Cw_vres vres VSS {cwire}
