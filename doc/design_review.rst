@@ -420,7 +420,10 @@ on the open-items list under ``review_`` and its number.
        ``reference_cap_kind`` (a capacitor that does not follow cscale) is caught at ss. The
        crossing runs are in ``doc/crossings.md``. The V2I's halves now follow the reference too,
        and every device that feeds IRING keeps at least 50 mV above Vdsat at 0.665 V and 125 C
-       (``ring_headroom``, ``doc/notes/v2i-halves-from-ring-reference.md``).
+       (``ring_headroom``, ``doc/notes/v2i-halves-from-ring-reference.md``). With REF held, a
+       linear pull-down on the floor diode's node helps it slew Cfloor while SETTLE is high, so
+       the held current is reached within about 1.5 us at the cold crossings, where it took 3 to
+       4 us (``reference_held_low`` 0.145 at ss-cold, ``doc/notes/ring-reference-held-start.md``).
    * - X11
      - The static phase error is judged at code 16, where the calibration chooses 12 to 15.
      - serious
