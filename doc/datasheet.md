@@ -140,7 +140,7 @@ The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference
 
 ## How the figures are made
 
-The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at about a quarter of its current, which the reference bench checks with REF held low and held high. The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
+The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at about a quarter of its current, which the reference bench checks with REF held low and held high. While SETTLE is high, a start-up pull-down on the floor diode's node mirrors the diode's shortfall against its sink about 64 times, so the floor filter's capacitor is pulled down from VDD within about 1.5 us even at -40 C (`doc/notes/ring-reference-held-start.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
 
 The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of e8272d2). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
@@ -154,7 +154,7 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of the circuits of bc1114a, with the benches of 7f36cc2 (model, pump and settle) and acfbba0 (oscillator and loop) (schematic). The only row that misses its limit at either load is ring_headroom, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions c20d56e, d1389ea and f883cef (schematic). The start-up pull-down of 426209e acts only while SETTLE is high, so of those rows it can move only floor_settle and the REF-held rows, and the settle and reference benches were not run again with doubled loads. The only row that misses its limit at either load is floor_noise, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
@@ -186,7 +186,7 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference and the V2I's halves taken from it, the drift margin holds at all four crossings (5.1 to 8.7%), and so do the headroom row (59 to 124 mV) and every oscillator, model, pump and settle row, with two exceptions that stay open. floor_noise, judged at every corner, misses at three crossings (4.2e-16 to 6.6e-16 per Hz), as it does at tt and ff, because the channel noise of the ring current's sources sets it. With REF held at the two cold crossings the ring's current has reached only 1 to 2.5% of its running value 1.5 us after EN's rise, against the 10% that the REF-held rows ask, because the small held current takes several microseconds to pull the floor filter's capacitor down from VDD (`doc/notes/v2i-halves-from-ring-reference.md`).
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference and the V2I's halves taken from it, the drift margin holds at all four crossings (5.0 to 8.8%), and so do the headroom row (59 to 124 mV), the REF-held rows (0.145 to 0.54) and every oscillator, model, pump and settle row but one. floor_noise, judged at every corner, misses at three crossings (4.2e-16 to 6.6e-16 per Hz), as it does at tt and ff, because the channel noise of the ring current's sources sets it. The table is from `make crossings` on revision 426209e.
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 From the runs of revision c20d56e and d1389ea, schematic.
@@ -231,6 +231,6 @@ In the sign-off the loop runs as the specification's two runs: the settling run,
 
 Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. The ring's supply rejection was measured only in the oscillator deck, as information: a 10 mV, 10 MHz tone on the supply of the bias, ring reference, V2I and ring moves the ring by 2.10, 2.05 and 2.90 GHz per volt at tt, ss and ff (`python3 bench/osc.py --corner C --supply BAND` at the band nearest 6.25 GHz, schematic), against 5.66, 4.67 and 9.50 GHz per volt with the V2I of revision 8715c22. No closed-loop run carries supply noise, and a regulator for the ring comes later.
 
-At the crossings only the oscillator, model and pump benches and the divider's and pump's block decks were run, not the closed loop on transistors. Two crossings miss the drift margin row, and are listed with their figures in `signoff/pending`.
+At the crossings only the oscillator, model, pump, reference and settle benches and the divider's and pump's block decks were run, not the closed loop on transistors. The floor_noise misses at three crossings are listed with their figures in `signoff/pending`.
 
 A manual band far from the target, or a prescaler running past its speed, was not simulated on transistors. The loop's recovery from such a runaway rests on the V2I's bounded tails and on the loss-of-lock detector in the logic bench.
