@@ -154,7 +154,7 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revisions c20d56e, d1389ea and f883cef (schematic). The start-up pull-down of 426209e acts only while SETTLE is high, so of those rows it can move only floor_settle and the REF-held rows, and the settle and reference benches were not run again with doubled loads. The only row that misses its limit at either load is floor_noise, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 8e1066b (schematic). The only row that misses its limit at either load is floor_noise, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
