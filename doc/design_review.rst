@@ -452,7 +452,9 @@ on the open-items list under ``review_`` and its number.
      - OUTB comes from a pass gate that leads OUT and an inverter off OUT that lags it, and now
        crosses within 1.2 ps of OUT at every corner. The model and loop benches print each
        steering pair's make-before-break margin, which stays negative (``review_X13``,
-       ``doc/notes/pfd-output-skew.md``).
+       ``doc/notes/pfd-output-skew.md``). Steering gates made inside the pump from UP and a late
+       copy of it made every pair overlap by 1.2 to 2.1 ps at tt, ss and ff, but took
+       ``lock_slope_ratio`` to 1.132 at ss, so they were not adopted.
    * - X14
      - DIV's next stage, the logic, is missing from the loop and edge decks.
      - minor
