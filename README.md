@@ -19,38 +19,38 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision e8272d2 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 28b7312. A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 24.08 | 16.37 | 31.85 | 13.37 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.394 | 3.406 | 3.579 | 1.421 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.38 | 10.21 | 10.65 | 3.214 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.04 | 12.57 | 11.42 | 3.043 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9437 | 0.665 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
+| band_overlap | at least 3 % | 24.08 | 16.36 | 31.85 | 13.36 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.394 | 3.408 | 3.579 | 1.421 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.38 | 10.22 | 10.65 | 3.217 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.04 | 12.59 | 11.42 | 3.043 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9437 | 0.6644 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
 | jitter | at most 4 ps | 1.542 | 1.442 | 1.632 | 2.368 | model, fed by block runs of the schematic |
 | jitter_stretch (stretch) | at most 3 ps | 1.542 | 1.442 | 1.632 | 1.368 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.468 | 0.652 | 0.308 | 1.348 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.468 | 0.656 | 0.308 | 1.344 | model, fed by block runs of the schematic |
 | static_phase_error | at most 10 ps | 5.2 | 7.983 | 5.012 | 2.017 | schematic, pump bench (30 mismatch seeds) |
 | lock_typical | at least 20 cycles | 36 |  |  | 16 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | lock_corners | at least 20 cycles | 36 | 34 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.66 | -58.42 | -42.36 | 10.36 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.66 | -58.42 | -42.36 | 7.364 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.286 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.135 | 3.492 | 2.878 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.68 | -58.88 | -42.38 | 10.38 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.68 | -58.88 | -42.38 | 7.376 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.288 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.133 | 3.49 | 2.874 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
 | lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.024 | 0.9823 | 0.07557 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.664e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.67 | 1.962 | 1.269 | 2.134 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.008 | 0.04197 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.1651 | 0.221 | 0.3344 | 0.06507 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.1698 | 0.2316 | 0.3392 | 0.06981 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.541 | 3.781 | 8.61 | 3.781 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.2 | 124.1 | 23.2 | schematic, oscillator bench |
+| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.662e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.486 | 1.941 | 0.991 | 2.155 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04202 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2676 | 0.2397 | 0.4119 | 0.1397 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2703 | 0.2485 | 0.4126 | 0.1485 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.454 | 3.823 | 8.465 | 3.823 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 123.7 | 73.09 | 124.1 | 23.09 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -63,13 +63,13 @@ model_match compares the model with the loop bench's settling run, the first of 
 
 match_error_pct = 100 · rms(m(k) − (e(k) − e0)) / rms(e(k) − e0), over k = 1 to 80,
 
-where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. In CI's run of e8272d2 it is +0.006 ps at tt, −0.171 ps at ss and −0.017 ps at ff (−0.020, −0.532 and −0.089 ps on d3b39ad, before the pump's bias-line capacitors). Runs of the same deck over 200 cycles on 28e9f42 agree with it, since the run less the model averaged −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199, against offsets of 0.008 and −0.548 ps there. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
+where m(k) is the model's error and e0 the pump's static offset. Nothing else is removed from either trace. e0 is measured on transistors in `cp_slope.sp` at the run's code and control: the REF to DIV offset at which the line through the pump's charge at −2 and +2 ps gives no charge, because a type II loop settles where its integrator gets no net charge. In CI's run of 28b7312 it is +0.006 ps at tt, −0.180 ps at ss and −0.018 ps at ff (−0.020, −0.532 and −0.089 ps on d3b39ad, before the pump's bias-line capacitors). Runs of the same deck over 200 cycles on 28e9f42 agree with it, since the run less the model averaged −0.050 ps at tt and −0.561 ps at ss over cycles 180 to 199, against offsets of 0.008 and −0.548 ps there. Taken over all 200 cycles, those runs give a figure at most 0.3 points higher than over the first 80, and the gain cases below move by under 0.2 points. The slow tail left after 80 cycles (4.6 ps at ss) is in both traces, so the run stays at 80 cycles.
 
 The figure is an rms of the whole response, and it grows roughly as 0.8 times a loop-gain error. On the loop bench's tt and ss records in `tests/cases/` (schematic, its settling runs on 28e9f42), the model with its pump gain at 0.8 times gives 21.9 and 22.2 %, and at 1.25 times 20.1 and 19.5 %, against 1.4 and 1.2 % at its own gain. The loop bench's ff run (7afe046, not kept as a case) gives 23.6 and 20.1 %. So the row fails a gain error of a quarter at tt and ff, only just in the 1.25 case, and misses that case at ss. The tests keep it as a listed miss.
 
-The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). In CI's run of e8272d2 the ratio of gains is 1.007 at tt, 1.011 at ss and 0.973 at ff, and the fitted bandwidth is 12.51, 13.15 and 11.49 MHz against the model's 12.41, 12.97 and 11.82 MHz at the chord.
+The bench therefore prints the loop gain fitted to the run beside the row. The model's pump gain is scaled until its trace matches the run's best by the same measure, and the linear loop is taken at that gain. fitted_gain_ratio is the scale, fitted_bw_mhz and fitted_peaking_db are that loop's bandwidth and peaking, and fitted_bw_ratio is the fitted bandwidth over the model's (model_bw_mhz, the linear loop at the chord slope). In CI's run of 28b7312 the ratio of gains is 1.007 at tt, 1.011 at ss and 0.973 at ff, and the fitted bandwidth is 12.51, 13.15 and 11.49 MHz against the model's 12.41, 12.97 and 11.82 MHz at the chord.
 
-The pump used to be steeper within a few ps of lock than its chord (82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps at tt and code 12, schematic), because each switching edge's kick reached the other sources through the bias lines. With 2 pF on vbp and vbn the slope over ±2 ps is 1.009, 1.024 and 0.982 times the chord at tt, ss and ff in the model bench of CI's run of e8272d2, and the row lock_slope_ratio holds it within 10%. The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
+The pump used to be steeper within a few ps of lock than its chord (82.2, 70.6, 64.2 and 55.6 uA over ±1, ±2, ±5 and ±20 ps at tt and code 12, schematic), because each switching edge's kick reached the other sources through the bias lines. With 2 pF on vbp and vbn the slope over ±2 ps is 1.009, 1.024 and 0.982 times the chord at tt, ss and ff in the model bench of CI's run of 28b7312, and the row lock_slope_ratio holds it within 10%. The model bench prints the chord through ±20 ps as icp_slope_ua, the slope over ±2 ps as icp_slope_lock_ua (its two runs at 2 ps steps with reltol 1e-6, within 0.5% of 0.25 ps steps at tt and ff), and their ratio. The bandwidth, peaking and jitter rows take the slope over ±2 ps, which the loop sees in lock. The relock row and the settling run's comparison take the chord, because both are large-signal transients whose errors lie mostly far outside ±2 ps, and a fit of the settling runs gives the chord's gain within 0.5 %.
 
 ## Running it
 
@@ -105,23 +105,23 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision e8272d2 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 24 s of wall time and 94.3 core-minutes of CPU (5,563 s user and 96 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF FAIL for one reason: the fault kvco_live_difference, listed as not caught, was caught (by the logic bench's case bring_up_ss_n20, whose plant now sits next to a rounding edge), and signoff asks that a pending row under which nothing fails be removed. That row was removed after the run, which changes no behaviour. CI on a clean clone of 2857fc3, the same circuits and benches with that row removed and these records, took 24 min 17 s and 104.2 core-minutes (6,141 s user and 108 s system) and ended SIGNOFF OPEN: every fault was caught, and floor_noise at tt and ff is the one open row. The run before, on f0a5572, took 1 h 2 min and 186 core-minutes.
+CI on a clean clone of revision 28b7312 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 29 s of wall time and 97.0 core-minutes of CPU (5,755 s user and 67 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF OPEN: every fault was caught, and floor_noise at tt and ff is the one open row. The run before, on 2857fc3, took 24 min 17 s and 104.2 core-minutes.
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
-| tests | 0.6 | | | 774 pytest tests and one listed miss, after the Python packages are installed |
-| pump | 2.6, 2.4 and 3.3 | 1.9, 1.8 and 0.9 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code (the same at ff) |
-| model | 4.1, 4.0 and 4.1 | 3.4, 3.3 and 3.5 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
-| reset | 4.1 | under 0.1 | 5 | three scenarios |
-| settle | 4.6, 4.9 and 5.3 | 0.3 each | 5 | start-up with SETTLE high and the final operating point |
-| osc | 5.5, 4.3 and 6.3 | 4.8, 3.6 and 5.6 | 40 | every band at three controls, the drift runs and the headroom |
-| reference | 6.5, 6.6 and 7.4 | 1.1 each | 5 | the switched reference against its averaged view, and REF held low and high |
-| logic | 6.6 | 2.4 | 20 | Verilator build and every case |
-| loop | 7.2, 7.8 and 9.6 | 4.5, 4.3 and 5.5 | 60 | the settling run, then ten cycles of the whole loop on transistors |
-| flow | 11.2, once | 17.4 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
-| faults | 22.4, after the benches | | | 11.2 minutes for all nine, pump_mirror's three model runs the longest |
+| tests | 0.5 | | | 776 pytest tests and one listed miss, after the Python packages are installed |
+| pump | 2.2, 2.3 and 3.2 | 1.7, 1.8 and 0.9 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code (the same at ff) |
+| model | 4.1, 3.9 and 4.3 | 3.6, 3.4 and 3.8 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
+| reset | 4.3 | under 0.1 | 5 | three scenarios |
+| settle | 4.7, 5.2 and 5.6 | 0.4 each | 5 | start-up with SETTLE high and the final operating point |
+| osc | 5.8, 4.3 and 6.6 | 5.3, 3.8 and 6.0 | 40 | every band at three controls, the drift runs and the headroom |
+| reference | 7.1, 7.4 and 8.1 | 1.3, 1.4 and 1.4 | 5 | the switched reference against its averaged view, and REF held low and high |
+| logic | 6.9 | 2.6 | 20 | Verilator build and every case |
+| loop | 7.4, 8.4 and 10.1 | 4.9, 5.0 and 5.9 | 60 | the settling run, then ten cycles of the whole loop on transistors |
+| flow | 11.9, once | 18.9 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
+| faults | 22.5, after the benches | | | 10.6 minutes for all eight |
 
-Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a fifth of its time-out. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out, measured from its folder's creation to its log's last write, the reference bench (about 1.5 of its 5 minutes) the closest. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
 
 ## Blocks
 

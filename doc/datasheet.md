@@ -82,7 +82,7 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 
 The states read in STATUS are OFF (0), BIAS (1), SEARCH (2), KVCO (3), ACQUIRE (4), LOCKED (5) and FAILED (6). How each is left is described in the control logic's design notes (`doc/logic.md`).
 
-The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which takes the slope over ±2 ps in lock, gives 11.0 MHz at tt in CI's run of e8272d2), and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
+The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which takes the slope over ±2 ps in lock, gives 11.0 MHz at tt in CI's run of 28b7312), and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
 
 ## Bring-up
 
@@ -102,38 +102,38 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision e8272d2 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 28b7312. A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 24.08 | 16.37 | 31.85 | 13.37 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.394 | 3.406 | 3.579 | 1.421 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.38 | 10.21 | 10.65 | 3.214 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.04 | 12.57 | 11.42 | 3.043 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9437 | 0.665 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
+| band_overlap | at least 3 % | 24.08 | 16.36 | 31.85 | 13.36 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.394 | 3.408 | 3.579 | 1.421 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.38 | 10.22 | 10.65 | 3.217 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.04 | 12.59 | 11.42 | 3.043 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9437 | 0.6644 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
 | jitter | at most 4 ps | 1.542 | 1.442 | 1.632 | 2.368 | model, fed by block runs of the schematic |
 | jitter_stretch (stretch) | at most 3 ps | 1.542 | 1.442 | 1.632 | 1.368 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.468 | 0.652 | 0.308 | 1.348 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.468 | 0.656 | 0.308 | 1.344 | model, fed by block runs of the schematic |
 | static_phase_error | at most 10 ps | 5.2 | 7.983 | 5.012 | 2.017 | schematic, pump bench (30 mismatch seeds) |
 | lock_typical | at least 20 cycles | 36 |  |  | 16 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | lock_corners | at least 20 cycles | 36 | 34 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.66 | -58.42 | -42.36 | 10.36 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.66 | -58.42 | -42.36 | 7.364 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.286 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.135 | 3.492 | 2.878 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.68 | -58.88 | -42.38 | 10.38 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.68 | -58.88 | -42.38 | 7.376 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 1.288 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.133 | 3.49 | 2.874 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
 | lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.024 | 0.9823 | 0.07557 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.664e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.67 | 1.962 | 1.269 | 2.134 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.008 | 0.04197 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.1651 | 0.221 | 0.3344 | 0.06507 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.1698 | 0.2316 | 0.3392 | 0.06981 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.541 | 3.781 | 8.61 | 3.781 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.2 | 124.1 | 23.2 | schematic, oscillator bench |
+| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.662e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.486 | 1.941 | 0.991 | 2.155 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04202 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2676 | 0.2397 | 0.4119 | 0.1397 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2703 | 0.2485 | 0.4126 | 0.1485 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.454 | 3.823 | 8.465 | 3.823 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 123.7 | 73.09 | 124.1 | 23.09 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -142,7 +142,7 @@ The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference
 
 The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at about a quarter of its current, which the reference bench checks with REF held low and held high. While SETTLE is high, a start-up pull-down on the floor diode's node mirrors the diode's shortfall against its sink about 64 times, so the floor filter's capacitor is pulled down from VDD within about 1.5 us even at -40 C (`doc/notes/ring-reference-held-start.md`). The floor's gate is low-passed by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
 
-The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of e8272d2). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of 28b7312). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
 The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 20 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
@@ -159,29 +159,29 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
 |---|---|---|---|---|
-| band_overlap | at least 3 % | 13.39 | 13.5 | +0.114 |
-| range_low | at most 5 GHz | 1.425 | 1.428 | +0.0038 |
-| range_high | at least 7 GHz | 3.212 | 3.094 | -0.118 |
-| bandwidth | 8 to 16 MHz | 3.051 | 3.012 | -0.432 |
-| peaking | at most 2 dB | 0.6513 | 0.6829 | +0.0316 |
-| jitter | at most 4 ps | 2.366 | 2.38 | +0.0173 |
-| jitter_stretch (stretch) | at most 3 ps | 1.366 | 1.38 | +0.0173 |
-| relock | at most 2 us | 1.352 | 1.404 | +0.052 |
-| static_phase_error | at most 10 ps | 1.426 | 1.155 | +0.31 |
+| band_overlap | at least 3 % | 13.36 | 13.48 | +0.117 |
+| range_low | at most 5 GHz | 1.421 | 1.425 | +0.00326 |
+| range_high | at least 7 GHz | 3.217 | 3.099 | -0.118 |
+| bandwidth | 8 to 16 MHz | 3.043 | 2.995 | -0.418 |
+| peaking | at most 2 dB | 0.6518 | 0.6835 | +0.0316 |
+| jitter | at most 4 ps | 2.368 | 2.381 | +0.0175 |
+| jitter_stretch (stretch) | at most 3 ps | 1.368 | 1.381 | +0.0175 |
+| relock | at most 2 us | 1.344 | 1.404 | +0.06 |
+| static_phase_error | at most 10 ps | 2.017 | 1.782 | -0.235 |
 | lock_typical | at least 20 cycles | 16 | 14 | -2 |
 | lock_corners | at least 20 cycles | 14 | 11 | -3 |
-| spur | at most -32 dBc | 10.39 | 10.88 | -2.68 |
-| spur_stretch (stretch) | at most -35 dBc | 7.393 | 7.883 | -2.68 |
+| spur | at most -32 dBc | 10.38 | 10.85 | -3.07 |
+| spur_stretch (stretch) | at most -35 dBc | 7.376 | 7.846 | -3.07 |
 | power | at most 20 mW | 18.71 | 18.7 | -0.0118 |
-| model_match | at most 20 % | 16.51 | 14.58 | -2.5 |
+| model_match | at most 20 % | 16.51 | 14.58 | -2.51 |
 | lock_slope_ratio | 0.9 to 1.1 | 0.07557 | 0.04594 | -0.0363 |
-| floor_noise | at most 4e-16 /Hz | -2.51e-16 | -2.51e-16 | -8e-21 |
-| floor_settle | at most 4.096 us | 2.134 | 2.134 | -0.00019 |
-| reference_ratio | 0.95 to 1.05 | 0.04197 | 0.04082 | -0.00145 |
-| reference_held_low | 0.1 to 1 | 0.06507 | 0.06507 | -2.4e-05 |
-| reference_held_high | 0.1 to 1 | 0.06981 | 0.06981 | -1.4e-05 |
-| drift_margin | at least 0 % | 3.785 | 3.781 | -0.142 |
-| ring_headroom | at least 50 mV | 23.32 | 23.28 | -0.0392 |
+| floor_noise | at most 4e-16 /Hz | -2.512e-16 | -2.512e-16 | +1.5e-20 |
+| floor_settle | at most 4.096 us | 2.155 | 2.155 | -0.000219 |
+| reference_ratio | 0.95 to 1.05 | 0.04202 | 0.04108 | -0.00145 |
+| reference_held_low | 0.1 to 1 | 0.1397 | 0.1397 | +7e-06 |
+| reference_held_high | 0.1 to 1 | 0.1485 | 0.1485 | +6e-06 |
+| drift_margin | at least 0 % | 3.823 | 3.828 | -0.144 |
+| ring_headroom | at least 50 mV | 23.09 | 23.05 | -0.0392 |
 <!-- margins: end -->
 
 ## Crossings
@@ -189,27 +189,27 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference and the V2I's halves taken from it, the drift margin holds at all four crossings (5.0 to 8.8%), and so do the headroom row (59 to 124 mV), the REF-held rows (0.145 to 0.54) and every oscillator, model, pump and settle row but one. floor_noise, judged at every corner, misses at three crossings (4.2e-16 to 6.6e-16 per Hz), as it does at tt and ff, because the channel noise of the ring current's sources sets it. The table is from `make crossings` on revision 426209e.
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
-From the runs of revision c20d56e and d1389ea, schematic.
+From the runs of revision 426209e, schematic.
 
 | Row | Limit | ss-cold | ff-hot | ss-passives-low | ff-passives-high |
 |---|---|---|---|---|---|
-| band_overlap (osc.overlap_min_pct) | at least 3 % | 20.81 met | 25.21 met | 22.76 met | 22.59 met |
-| range_low (osc.f_low_ghz) | at most 5 GHz | 3.227 met | 3.997 met | 3.688 met | 3.362 met |
-| range_high (osc.f_high_ghz) | at least 7 GHz | 11.08 met | 10.35 met | 9.897 met | 11 met |
-| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.58 met | 13.1 met | 13.56 met | 11.2 met |
-| peaking (model.peaking_db) | at most 2 dB | 0.6819 met | 1.26 met | 1.232 met | 0.6963 met |
-| jitter (model.jitter_ps) | at most 4 ps | 1.325 met | 1.644 met | 1.465 met | 1.476 met |
-| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.325 met | 1.644 met | 1.465 met | 1.476 met |
-| relock (model.relock_us) | at most 2 us | 0.66 met | 0.308 met | 0.312 met | 0.62 met |
-| static_phase_error (pump.spe_ps) | at most 10 ps | 6.297 met | 7.327 met | 7.031 met | 5.991 met |
+| band_overlap (osc.overlap_min_pct) | at least 3 % | 20.77 met | 25.15 met | 22.73 met | 22.54 met |
+| range_low (osc.f_low_ghz) | at most 5 GHz | 3.23 met | 4.006 met | 3.691 met | 3.366 met |
+| range_high (osc.f_high_ghz) | at least 7 GHz | 11.08 met | 10.36 met | 9.903 met | 11 met |
+| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.6 met | 13.12 met | 13.57 met | 11.21 met |
+| peaking (model.peaking_db) | at most 2 dB | 0.6813 met | 1.279 met | 1.259 met | 0.696 met |
+| jitter (model.jitter_ps) | at most 4 ps | 1.325 met | 1.643 met | 1.465 met | 1.476 met |
+| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.325 met | 1.643 met | 1.465 met | 1.476 met |
+| relock (model.relock_us) | at most 2 us | 0.664 met | 0.308 met | 0.312 met | 0.616 met |
+| static_phase_error (pump.spe_ps) | at most 10 ps | 6.234 met | 6.804 met | 6.56 met | 5.865 met |
 | lock_slope_ratio (model.icp_slope_lock_ratio) | 0.9 to 1.1 | 1.004 met | 1.015 met | 1.022 met | 0.9791 met |
-| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | 3.31e-16 met | 6.594e-16 missed | 5.373e-16 missed | 4.233e-16 missed |
-| floor_settle (settle.floor_settle_us) | at most 4.096 us | 2.074 met | 1.114 met | 1.329 met | 1.974 met |
-| reference_ratio (reference.ref_ratio) | 0.95 to 1.05 | 1.012 met | 1.011 met | 1.008 met | 1.009 met |
-| reference_held_low (reference.ref_held_low_ratio) | 0.1 to 1 | 0.01202 missed | 0.5257 met | 0.4108 met | 0.02381 missed |
-| reference_held_high (reference.ref_held_high_ratio) | 0.1 to 1 | 0.01303 missed | 0.5354 met | 0.4176 met | 0.0253 missed |
-| drift_margin (osc.drift_margin_pct) | at least 0 % | 7.11 met | 5.099 met | 8.721 met | 8.165 met |
-| ring_headroom (osc.headroom_mv) | at least 50 mV | 59.22 met | 124.1 met | 104.1 met | 123.4 met |
+| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | 3.309e-16 met | 6.581e-16 missed | 5.368e-16 missed | 4.233e-16 missed |
+| floor_settle (settle.floor_settle_us) | at most 4.096 us | 1.877 met | 1.052 met | 1.293 met | 1.788 met |
+| reference_ratio (reference.ref_ratio) | 0.95 to 1.05 | 1.012 met | 1.011 met | 1.008 met | 1.008 met |
+| reference_held_low (reference.ref_held_low_ratio) | 0.1 to 1 | 0.1454 met | 0.5308 met | 0.4185 met | 0.2206 met |
+| reference_held_high (reference.ref_held_high_ratio) | 0.1 to 1 | 0.1487 met | 0.5405 met | 0.4252 met | 0.2235 met |
+| drift_margin (osc.drift_margin_pct) | at least 0 % | 7.214 met | 4.982 met | 8.767 met | 8.01 met |
+| ring_headroom (osc.headroom_mv) | at least 50 mV | 59.09 met | 124.1 met | 103.8 met | 123.3 met |
 <!-- crossings: end -->
 
 ## Plots
@@ -221,7 +221,7 @@ From the runs of revision c20d56e and d1389ea, schematic.
 | `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at the N with the largest jitter, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
 
-`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision e8272d2 (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
+`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision 28b7312 (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
 
 ## What was not run
 
