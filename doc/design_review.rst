@@ -422,8 +422,8 @@ on the open-items list under ``review_`` and its number.
        and every device that feeds IRING keeps at least 50 mV above Vdsat at 0.665 V and 125 C
        (``ring_headroom``, ``doc/notes/v2i-halves-from-ring-reference.md``). With REF held, a
        linear pull-down on the floor diode's node helps it slew Cfloor while SETTLE is high, so
-       the held current is reached within about 1.5 us at the cold crossings, where it took 3 to
-       4 us (``reference_held_low`` 0.145 at ss-cold, ``doc/notes/ring-reference-held-start.md``).
+       1.5 us after EN's rise the ring's current is 82% of its held level at ss-cold, where it was
+       7% (``reference_held_low`` 0.145 at ss-cold, ``doc/notes/ring-reference-held-start.md``).
    * - X11
      - The static phase error is judged at code 16, where the calibration chooses 12 to 15.
      - serious

@@ -19,7 +19,7 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 28b7312. A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 28b7312 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
