@@ -67,6 +67,10 @@ Cw_PRE_OUT PRE_OUT 0 {cwire}
 * with 100 GOhm, the bias's nodes stalled in operating points at -40 C (ss, and ff with
 * passives 1.2). A 1 GOhm shunt on PFLOOR draws its current through Rfloor and moved the ring
 * there by 0.7%, so the shunt is 10 GOhm, which moved it by 0.08%.
+* In the kicked state the third stage's pull-up stack is nearly off. With the ring doubled,
+* gmin stepping left its middle node at -135 kV (tt, band 43 at -102 mV) and the first time
+* point failed, so the stacks' middle nodes get a guess near IRING.
+.nodeset v(xring.xstage1.pmid)=0.35 v(xring.xstage2.pmid)=0.4 v(xring.xstage3.pmid)=0.35
 .options method=trap noopiter abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * timing

@@ -47,6 +47,10 @@ Ikick_r2 0 xring.r2 pulse(0 {peak} {(warmup + spacing + 0.5/kicks)*period - top/
 
 * start-up kick
 .ic v(ringout)=0 v(xring.r2)=0.4 v(xring.r3)=0
+* The third stage's pull-up stack is nearly off in the kicked state, and gmin stepping left
+* its middle node at -135 kV once the ring was doubled (ff, band 51), so the first time point
+* failed. A guess near IRING finds the operating point that a plain iteration finds.
+.nodeset v(xring.xstage1.pmid)=0.35 v(xring.xstage2.pmid)=0.4 v(xring.xstage3.pmid)=0.35
 .options method=trap noopiter
 .tran {period/points} {(warmup + 2*spacing*kicks + 2)*period} 0 {period/points}
 

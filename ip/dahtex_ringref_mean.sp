@@ -40,8 +40,8 @@ Npfalla pfalla fpref VDD VDD pmos_slvt l=20n nfin={nfall}
 Npfallb nsum fpref pfalla VDD pmos_slvt l=20n nfin={nfall}
 Nsuma nsum nsum suma VSS nmos_lvt l=20n nfin=16
 Nsumb suma nsum VSS VSS nmos_lvt l=20n nfin=16
-Nsinka psum nsum sinka VSS nmos_lvt l=20n nfin=16
-Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=16
+Nsinka psum nsum sinka VSS nmos_lvt l=20n nfin=32 $ twice the summing diode, for the floor
+Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=32
 
 * supply trim
 * (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
@@ -55,22 +55,22 @@ Ntrim trim trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 Nsteal nsum trim VSS VSS nmos_lvt l=20n nfin={ntrim}
 
 * floor diode
-Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=24 $ a 35th of the floor's current
-Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=24
+Npsuma psumb psum VDD VDD pmos_lvt l=20n nfin=48 $ a 35th of the floor's current
+Npsumb psum psum psumb VDD pmos_lvt l=20n nfin=48
 
 * floor gate filter
 * The floor carries most of the ring current, so its gate is filtered near 5 kHz.
-* Rfloor is kept at 500 kOhm because the floor mirror's gate leakage grows when hot, and its
-* drop across Rfloor moves the floor once SETTLE falls.
-Rfloor psum PFLOOR {500k*rscale}
-Cfloor PFLOOR VDD {64p*cscale}
+* The floor mirror's gate leakage grows with its width and when hot, and its drop across
+* Rfloor moves the floor once SETTLE falls, so Rfloor is halved each time the floor doubles.
+Rfloor psum PFLOOR {250k*rscale}
+Cfloor PFLOOR VDD {128p*cscale}
 
 * filter bypass
 * SETTLE shorts Rfloor while the bias starts. Running, both ends sit near 0.33 V and the
 * NMOS conducts. With REF held the floor's current is small and its gate sits near 0.5 V,
 * where the NMOS alone charged Cfloor for microseconds, so a PMOS is placed beside it.
-Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=16
-Nsettlep psum SETTLEB PFLOOR VDD pmos_lvt l=20n nfin=16
+Nsettle psum SETTLE PFLOOR VSS nmos_lvt l=20n nfin=32
+Nsettlep psum SETTLEB PFLOOR VDD pmos_lvt l=20n nfin=32
 Nsetinp SETTLEB SETTLE VDD VDD pmos_lvt l=20n nfin=1
 Nsetinn SETTLEB SETTLE VSS VSS nmos_lvt l=20n nfin=1
 
@@ -81,16 +81,16 @@ Nsetinn SETTLEB SETTLE VSS VSS nmos_lvt l=20n nfin=1
 * onto psum, which pulls Cfloor through the bypass. It fades out as the diode reaches about
 * half the sink's current, so the floor's own pair finishes alone and nothing here has to
 * match it. A logic detector stalled transients on a too-small time step where it switched.
-Ndet short psum VDD VDD pmos_lvt l=20n nfin=6 $ about a quarter of the floor diode
-Nshortref short nsum VSS VSS nmos_lvt l=20n nfin=1 $ about an eighth of the sink
-Nshortdio short short VDD VDD pmos_lvt l=20n nfin=1 $ carries the shortfall
-Nshortmir pulldio short VDD VDD pmos_lvt l=20n nfin=8
+Ndet short psum VDD VDD pmos_lvt l=20n nfin=12 $ about a quarter of the floor diode
+Nshortref short nsum VSS VSS nmos_lvt l=20n nfin=2 $ about an eighth of the sink
+Nshortdio short short VDD VDD pmos_lvt l=20n nfin=2 $ carries the shortfall
+Nshortmir pulldio short VDD VDD pmos_lvt l=20n nfin=16
 Nshortoff short EN VDD VDD pmos_lvt l=20n nfin=1 $ disabled state
-Npulldio pulldio pulldio VSS VSS nmos_lvt l=20n nfin=1
+Npulldio pulldio pulldio VSS VSS nmos_lvt l=20n nfin=2
 Npulloff pulldio ENB VSS VSS nmos_lvt l=20n nfin=1 $ disabled state
-Npullbleed pulldio nsum VSS VSS nmos_lvt l=20n nfin=1 $ a dead zone, so the mirror's leakage stays off psum
-Npullm pulla pulldio VSS VSS nmos_lvt l=20n nfin=8
-Npull psum SETTLE pulla VSS nmos_lvt l=20n nfin=8 $ the switch
+Npullbleed pulldio nsum VSS VSS nmos_lvt l=20n nfin=2 $ a dead zone, so the mirror's leakage stays off psum
+Npullm pulla pulldio VSS VSS nmos_lvt l=20n nfin=16
+Npull psum SETTLE pulla VSS nmos_lvt l=20n nfin=16 $ the switch
 Npullk pulla SETTLEB VSS VSS nmos_lvt l=20n nfin=1 $ holds the switch's source once off
 Cw_ENB ENB VSS {cwire}
 Cw_short short VSS {cwire}
