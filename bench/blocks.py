@@ -35,10 +35,14 @@ def required(found, keys, where):
     return [found[key] for key in keys]
 
 
+ICP_BITS = 6
+
+
 def icp_levels(code):
-    if not (isinstance(code, int) and 1 <= code <= 31):
-        raise ValueError(f"ICP code must be an integer from 1 to 31, got {code!r}")
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
+    top = (1 << ICP_BITS) - 1
+    if not (isinstance(code, int) and not isinstance(code, bool) and 1 <= code <= top):
+        raise ValueError(f"ICP code must be an integer from 1 to {top}, got {code!r}")
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(ICP_BITS))
 
 
 # Plain decks
@@ -840,7 +844,7 @@ def edge_jitter(corner, folder):
             "noise_v": volts, "slope_v_per_s": slopes, "bandwidth_hz": EDGE_SPAN}
 
 
-def summary(corner, folder, divide=calibration.NOMINAL_DIVIDE, code=16):
+def summary(corner, folder, divide=calibration.NOMINAL_DIVIDE, code=32):
     """Every block measurement at one corner, in order, with the minutes each took. Returns {name: (result, minutes)}."""
     results = {}
 

@@ -17,13 +17,14 @@ Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
-Vicp4 icp4 0 {vdd}
+Vicp4 icp4 0 0
+Vicp5 icp5 0 {vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
 
 x1 ref div up upb dn dnb vdd 0 dahtex_pfd
-x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 x3 outp outn vdd 0 dahtex_lpf
 
 * the routed logic's clock buffer and wire on DIV, the wire part following cwire

@@ -1,8 +1,8 @@
 * Dahtex pump common-mode feedback in lock, driven from the PFD
-.param code=12 cm=0 skew=2p step=2p
+.param code=24 cm=0 skew=2p step=2p
 .param first=20p period=4n cycles=4 offset=0.05
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 Vsupply vdd 0 {vdd}
 
@@ -26,13 +26,14 @@ Vicp1 icp1 0 {b1*vdd}
 Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
+Vicp5 icp5 0 {b5*vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
 
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 
 * filter with its common mode moved by cm
 Vsensep outp filterp 0

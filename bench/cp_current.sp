@@ -1,7 +1,7 @@
 * Dahtex charge pump currents and output resistance
-.param code=16 up=1 dn=0
+.param code=32 up=1 dn=0
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 Vsupply vdd 0 {vdd}
 
@@ -20,6 +20,7 @@ Vicp1 icp1 0 {b1*vdd}
 Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
+Vicp5 icp5 0 {b5*vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
@@ -28,14 +29,14 @@ Vstep1 step1 0 0
 Voutp outp 0 {vdd/2+0.125}
 Voutn outn 0 {vdd/2-0.125}
 
-x1 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+x1 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e9
 
 .control
 
 * UP on then DN on, OUTP high and OUTN low
-foreach c 1 16 31
+foreach c 1 32 63
   alterparam code=$c
   alterparam up=1
   alterparam dn=0
@@ -63,7 +64,7 @@ end
 * The outputs move in opposite directions, as the lock offsets hold them, so that the
 * two CMFB pairs cancel. The source is read on OUTP and the sink on OUTN, each over +-5 mV,
 * low, mid and high naming the level of the output that the device drives.
-alterparam code=16
+alterparam code=32
 alterparam up=1
 alterparam dn=0
 reset
@@ -127,8 +128,8 @@ foreach k 1 2 3
   echo overlap_common_ua_$offsets[$k] = $&common
 end
 
-* headroom at code 31, each output at its far lock point against the common mode
-alterparam code=31
+* headroom at code 63, each output at its far lock point against the common mode
+alterparam code=63
 alterparam up=1
 alterparam dn=0
 reset
@@ -148,8 +149,8 @@ alter voutn dc = $near
 op
 let sourcedrop = (1 - i(voutp)/$sourcemid)*100
 let sinkdrop = (1 + i(voutn)/$sinkmid)*100
-echo headroom_source_drop_pct_31 = $&sourcedrop
-echo headroom_sink_drop_pct_31 = $&sinkdrop
+echo headroom_source_drop_pct_63 = $&sourcedrop
+echo headroom_sink_drop_pct_63 = $&sinkdrop
 print v(x1.uppdrain) v(x1.uppmid) v(x1.upndrain) v(x1.upnmid)
 .endc
 .end

@@ -14,12 +14,13 @@ Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
-Vicp4 icp4 0 {vdd}
+Vicp4 icp4 0 0
+Vicp5 icp5 0 {vdd}
 Vhold hold 0 {vdd}
 Vstep0 step0 0 {s0*vdd}
 Vstep1 step1 0 {s1*vdd}
 
-x1 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+x1 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 x2 outp outn vdd 0 dahtex_lpf
 
 * filter starts from the far side of each step

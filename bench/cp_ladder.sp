@@ -1,8 +1,8 @@
 * Dahtex hold ladder: held control and source resistance at STEP 0, 1 and 2
 .param probe=1u
-.param code=16
+.param code=32
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -20,9 +20,10 @@ Vicp1 icp1 0 {b1*vdd}
 Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
+Vicp5 icp5 0 {b5*vdd}
 
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 xlpf outp outn vdd 0 dahtex_lpf
 Iprobep 0 outp 0
 Iproben 0 outn 0

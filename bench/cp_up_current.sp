@@ -1,7 +1,7 @@
 * Dahtex pump current of one source pair with UP held, less the idle current
-.param code=16 vdiff=0
+.param code=32 vdiff=0
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -17,6 +17,7 @@ Vicp1 icp1 0 {b1*vdd}
 Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
+Vicp5 icp5 0 {b5*vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
@@ -25,7 +26,7 @@ Vstep1 step1 0 0
 Voutp outp 0 {vdd/2+vdiff/2}
 Voutn outn 0 {vdd/2-vdiff/2}
 
-xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e9
 

@@ -28,7 +28,7 @@ Voutn outn 0 {vdd/2}
 xcounters pre_out psel s0 s1 s2 mc div vdd 0 dahtex_counters
 xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
-xcp up upb dn dnb outp outn 0 0 0 0 vdd hold step0 step1 ibcp vdd 0 dahtex_cp
+xcp up upb dn dnb outp outn 0 0 0 0 0 vdd hold step0 step1 ibcp vdd 0 dahtex_cp
 Cw_div div 0 {cwire}
 Cw_up up 0 {cwire}
 Cw_upb upb 0 {cwire}

@@ -1,21 +1,21 @@
 * Dahtex loop settling run, bias, PFD, pump and filter on transistors, ring and divider behavioural
-.param code=16 vdiff=0
+.param code=32 vdiff=0
 .param centre=6.25e9 gain=2.8e9
 .param lead=200p cycles=80
 .param fref=250e6 divide=25 tstep=20p
 .param first={0.25/fref}
 .param stop={first-lead+cycles/fref+0.5n}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 * The ring is a phase integrator fitted to the oscillator deck at the band, its phase counted in
 * cycles against divide*fref. The phase node is 1 pF with its current scaled to match, which keeps
 * its companion conductance near the transistors' own at a 2.5 ps step (1 F gave 4e11 S). DIV
 * rises first while that phase is still zero, at time first.
-.subckt dahtex_loop_settling REF DIV ICP0 ICP1 ICP2 ICP3 ICP4 VDD VSS
+.subckt dahtex_loop_settling REF DIV ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 VDD VSS
 xbias VDD IBCP PCEIL NCEIL VDD VSS dahtex_bias
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
-xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 VSS VSS VSS IBCP VDD VSS dahtex_cp
+xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 VSS VSS VSS IBCP VDD VSS dahtex_cp
 xlpf VCP VCN VDD VSS dahtex_lpf
 bring VSS phase i={1e-12*(centre + gain*(v(VCP)-v(VCN)) - divide*fref)}
 cphase phase VSS 1p
@@ -59,8 +59,9 @@ vicp1 icp1 0 {b1*vdd}
 vicp2 icp2 0 {b2*vdd}
 vicp3 icp3 0 {b3*vdd}
 vicp4 icp4 0 {b4*vdd}
+vicp5 icp5 0 {b5*vdd}
 
-xpll ref div icp0 icp1 icp2 icp3 icp4 vdd 0 dahtex_loop_settling
+xpll ref div icp0 icp1 icp2 icp3 icp4 icp5 vdd 0 dahtex_loop_settling
 
 * the routed logic's clock buffer and wire on DIV, the wire part following cwire
 .param cdiv_pins=0.938f cdiv_wire=1.344f

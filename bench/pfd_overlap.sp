@@ -31,18 +31,19 @@ Cdiv_logic div 0 {cdiv_logic}
 Cw_ref ref 0 {cwire}
 Cref_logic ref 0 {cref_logic}
 
-* pump load at code 16, outputs held at the common mode
+* pump load at code 32, outputs held at the common mode
 Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
-Vicp4 icp4 0 {vdd}
+Vicp4 icp4 0 0
+Vicp5 icp5 0 {vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
 Voutp outp 0 {vdd/2}
 Voutn outn 0 {vdd/2}
-x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+x2 up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 
 Bpump pumpua 0 v=-i(vsupply)*1e6
 Bpfd pfdua 0 v=-i(vpfdsupply)*1e6

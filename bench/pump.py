@@ -22,6 +22,7 @@ BLOCKS = ["bias", "pfd", "cp", "lpf"]
 # reference input and the divider, so they stay without mismatch.
 SIGMA_ONE_FIN = 10e-3
 SEEDS = tuple(range(1, 31))
+CODE_MAX = 63
 
 EDGE_DECK = Path(__file__).resolve().with_name("pump_edge.sp")
 SLOPE_DECK = Path(__file__).resolve().with_name("cp_slope.sp")
@@ -33,13 +34,13 @@ SLOPE_OFFSET = 20e-12
 WORKERS = 2
 
 # Pump codes the bench judges, the worst of them giving the row's figure. Each corner runs at
-# the lowest code that the model bench's calibration chose there over N = 20, 25 and 28 (8 at tt,
-# 11 at ss and 6 at ff, by hand on the V2I whose halves follow the ring reference), and every
-# corner also runs at the lowest code of any corner or crossing (6 at ff, where the crossings
-# chose 8 and 9). A lower code is worse, because part of the error is a fixed charge. Update
-# both when the ring or K changes.
-CORNER_CODES = {"tt": 8, "ss": 11, "ff": 6}
-LOWEST_CODE = 6
+# the lowest code that the model bench's calibration chose there over N = 20, 25 and 28 with
+# K = 8397 (16 at tt, 21 at ss and 11 at ff, from the held ring's count differences), and every
+# corner also runs at the lowest code of any corner or crossing (11 at ff, where the crossings'
+# differences give 15 to 18). A lower code is worse, because part of the error is a fixed
+# charge. Update both when the ring or K changes.
+CORNER_CODES = {"tt": 16, "ss": 21, "ff": 11}
+LOWEST_CODE = 11
 
 # Sign: a positive REF to DIV offset is DIV later than REF, which gives positive charge
 # into OUTP. The static phase error is the offset at which the charge is zero, so a
@@ -205,15 +206,15 @@ def with_parameters(text, **values):
 
 
 def codes(corner, table=None, lowest=None):
-    """The pump codes run at a corner, lowest first, or BenchError for a code outside 1 to 31."""
+    """The pump codes run at a corner, lowest first, or BenchError for a code outside 1 to 63."""
     table = CORNER_CODES if table is None else table
     lowest = LOWEST_CODE if lowest is None else lowest
     if corner not in table:
         raise BenchError(f"no pump code for corner {corner}")
     found = {table[corner], lowest}
     for code in found:
-        if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= 31:
-            raise BenchError(f"pump code {code!r} is not an integer from 1 to 31")
+        if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= CODE_MAX:
+            raise BenchError(f"pump code {code!r} is not an integer from 1 to {CODE_MAX}")
     return sorted(found)
 
 

@@ -1,9 +1,9 @@
 * Dahtex pump charge from one reference edge at three lock offsets
-.param code=16 vdiff=0 offset=0 pulses=1
+.param code=32 vdiff=0 offset=0 pulses=1
 .param lock=0.25 skew=20p slope=1
 .param first=20p period=4n window=200p tail=50p
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 Vsupply vdd 0 {vdd}
 
@@ -29,13 +29,14 @@ Vicp1 icp1 0 {b1*vdd}
 Vicp2 icp2 0 {b2*vdd}
 Vicp3 icp3 0 {b3*vdd}
 Vicp4 icp4 0 {b4*vdd}
+Vicp5 icp5 0 {b5*vdd}
 Vhold hold 0 0
 Vstep0 step0 0 0
 Vstep1 step1 0 0
 
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
 xpfd ref div up upb dn dnb vdd 0 dahtex_pfd
-xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 hold step0 step1 ibcp vdd 0 dahtex_cp
+xcp up upb dn dnb outp outn icp0 icp1 icp2 icp3 icp4 icp5 hold step0 step1 ibcp vdd 0 dahtex_cp
 
 * filter preset to the lock offset
 Vsensep outp filterp 0

@@ -1,27 +1,30 @@
 * Dahtex charge pump
-.subckt dahtex_cp UP UPB DN DNB OUTP OUTN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS
+.subckt dahtex_cp UP UPB DN DNB OUTP OUTN ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 HOLD STEP0 STEP1 IBCP VDD VSS
 
-* bias input, 2.5 uA a fin
-Nbias2 IBCP IBCP biasmid VSS nmos_slvt l=20n nfin=4 $ 10 uA in, a stacked pair for a longer channel
-Nbias1 biasmid IBCP VSS VSS nmos_slvt l=20n nfin=4 $ as the upper device
+* bias input, 1.25 uA a fin
+Nbias2 IBCP IBCP biasmid VSS nmos_slvt l=20n nfin=8 $ 10 uA in, a stacked pair for a longer channel
+Nbias1 biasmid IBCP VSS VSS nmos_slvt l=20n nfin=8 $ as the upper device
 Cw_biasmid biasmid VSS {cwire}
 
-* current DAC, 2.5 uA a code
-Nbit0s dacsum ICP0 bit0d VSS nmos_lvt l=20n nfin=1 $ switch, carries at most 2.5 uA
+* current DAC, 1.25 uA a code
+Nbit0s dacsum ICP0 bit0d VSS nmos_lvt l=20n nfin=1 $ switch, carries at most 1.25 uA
 Nbit0b bit0d IBCP bit0m VSS nmos_slvt l=20n nfin=1 $ one unit
 Nbit0a bit0m IBCP VSS VSS nmos_slvt l=20n nfin=1 $ one unit
-Nbit1s dacsum ICP1 bit1d VSS nmos_lvt l=20n nfin=1 $ switch, carries at most 5 uA
+Nbit1s dacsum ICP1 bit1d VSS nmos_lvt l=20n nfin=1 $ switch, carries at most 2.5 uA
 Nbit1b bit1d IBCP bit1m VSS nmos_slvt l=20n nfin=2 $ two units
 Nbit1a bit1m IBCP VSS VSS nmos_slvt l=20n nfin=2 $ two units
-Nbit2s dacsum ICP2 bit2d VSS nmos_lvt l=20n nfin=2 $ switch, scaled with the bit
+Nbit2s dacsum ICP2 bit2d VSS nmos_lvt l=20n nfin=1 $ switch, carries at most 5 uA
 Nbit2b bit2d IBCP bit2m VSS nmos_slvt l=20n nfin=4 $ four units
 Nbit2a bit2m IBCP VSS VSS nmos_slvt l=20n nfin=4 $ four units
-Nbit3s dacsum ICP3 bit3d VSS nmos_lvt l=20n nfin=4 $ switch, scaled with the bit
+Nbit3s dacsum ICP3 bit3d VSS nmos_lvt l=20n nfin=2 $ switch, scaled with the bit
 Nbit3b bit3d IBCP bit3m VSS nmos_slvt l=20n nfin=8 $ eight units
 Nbit3a bit3m IBCP VSS VSS nmos_slvt l=20n nfin=8 $ eight units
-Nbit4s dacsum ICP4 bit4d VSS nmos_lvt l=20n nfin=8 $ switch, scaled with the bit
+Nbit4s dacsum ICP4 bit4d VSS nmos_lvt l=20n nfin=4 $ switch, scaled with the bit
 Nbit4b bit4d IBCP bit4m VSS nmos_slvt l=20n nfin=16 $ sixteen units
 Nbit4a bit4m IBCP VSS VSS nmos_slvt l=20n nfin=16 $ sixteen units
+Nbit5s dacsum ICP5 bit5d VSS nmos_lvt l=20n nfin=8 $ switch, scaled with the bit
+Nbit5b bit5d IBCP bit5m VSS nmos_slvt l=20n nfin=32 $ thirty-two units
+Nbit5a bit5m IBCP VSS VSS nmos_slvt l=20n nfin=32 $ thirty-two units
 Nenable vbp holdb dacsum VSS nmos_lvt l=20n nfin=16 $ cuts the whole DAC in hold, wide for a small drop
 Cw_dacsum dacsum VSS {cwire}
 Cw_bit0d bit0d VSS {cwire}
@@ -34,8 +37,10 @@ Cw_bit3d bit3d VSS {cwire}
 Cw_bit3m bit3m VSS {cwire}
 Cw_bit4d bit4d VSS {cwire}
 Cw_bit4m bit4m VSS {cwire}
+Cw_bit5d bit5d VSS {cwire}
+Cw_bit5m bit5m VSS {cwire}
 
-* source reference, 40 uA at code 16
+* source reference, 40 uA at code 32
 Nrefp1 refpmid vbp VDD VDD pmos_lvt l=20n nfin=64 $ sources are 1.875 times this
 Nrefp2 vbp vbp refpmid VDD pmos_lvt l=20n nfin=256 $ four times wider, a self-cascode like the sources
 Cw_vbp vbp VSS {cwire}
@@ -90,15 +95,15 @@ Cw_vref vref VSS {cwire}
 * and the two sides' errors add in the differential charge. The string between the dump
 * nodes feeds each buffer's feedback gate 3% of the way toward the other dump node, which
 * puts that gain back. It carries 0.25 uA at the +-0.25 V lock points.
-Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ 40 uA, four times the bias input
-Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=16 $ stacked like the bias input
+Ntailpa tailpmid2 IBCP VSS VSS nmos_slvt l=20n nfin=32 $ 40 uA, four times the bias input
+Ntailpb buftailp IBCP tailpmid2 VSS nmos_slvt l=20n nfin=32 $ stacked like the bias input
 Ninpp bufmirp OUTP buftailp VSS nmos_slvt l=20n nfin=64 $ senses OUTP, a gate only, wide to leave the tail room at the low lock point
 Nfbp dumpp fbgatep buftailp VSS nmos_slvt l=20n nfin=64 $ matched to the sense device
 Nmirpd bufmirp bufmirp VDD VDD pmos_slvt l=20n nfin=16 $ mirror load, slvt for room at the high lock point
 Nmirpo dumpp bufmirp VDD VDD pmos_slvt l=20n nfin=16 $ mirror load
 Cdumpp dumpp VSS {1p*cscale}
-Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=16 $ as the other buffer
-Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=16 $ as the other buffer
+Ntailna tailnmid2 IBCP VSS VSS nmos_slvt l=20n nfin=32 $ as the other buffer
+Ntailnb buftailn IBCP tailnmid2 VSS nmos_slvt l=20n nfin=32 $ as the other buffer
 Ninpn bufmirn OUTN buftailn VSS nmos_slvt l=20n nfin=64 $ senses OUTN, a gate only
 Nfbn dumpn fbgaten buftailn VSS nmos_slvt l=20n nfin=64 $ matched to the sense device
 Nmirnd bufmirn bufmirn VDD VDD pmos_slvt l=20n nfin=16 $ as the other mirror
@@ -121,9 +126,9 @@ Cw_dumpn dumpn VSS {cwire}
 * UP source into OUTP
 * The dummies leave their far end open because a device with source and
 * drain on one node makes the kit model's thermal node singular.
-Nupp1 uppmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ 75 uA at code 16, sized for headroom at ss and code 31
+Nupp1 uppmid vbp VDD VDD pmos_lvt l=20n nfin=120 $ 75 uA at code 32, sized for headroom at ss and code 63
 Nupp2 uppdrain vbp uppmid VDD pmos_lvt l=20n nfin=480 $ four times wider for a self-cascode, Early voltage 2.6 V at ss at the high lock point, 8.2 V at the common mode
-Nupps uppdrain UPB OUTP VDD pmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
+Nupps uppdrain UPB OUTP VDD pmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 32
 Nuppk uppdrain UP dumpp VDD pmos_slvt l=20n nfin=32 $ steers the source into the dump while UP is low
 Nuppd OUTP UP upsourcedummy VDD pmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_upsourcedummy upsourcedummy VSS {cwire}
@@ -131,10 +136,10 @@ Cw_uppmid uppmid VSS {cwire}
 Cw_uppdrain uppdrain VSS {cwire}
 
 * UP sink out of OUTN
-Nupns OUTN UP upndrain VSS nmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 16
+Nupns OUTN UP upndrain VSS nmos_slvt l=20n nfin=32 $ switch, about 30 mV at code 32
 Nupnk dumpn UPB upndrain VSS nmos_slvt l=20n nfin=32 $ steers the sink into the dump while UP is low
 Nupn2 upndrain vbn upnmid VSS nmos_lvt l=20n nfin=240 $ four times wider for a self-cascode, Early voltage 3.6 V at ss at the low lock point, 13 V at the common mode
-Nupn1 upnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ 75 uA at code 16, n devices need fewer fins
+Nupn1 upnmid vbn VSS VSS nmos_lvt l=20n nfin=30 $ 75 uA at code 32, n devices need fewer fins
 Nupnd OUTN UPB upsinkdummy VSS nmos_slvt l=20n nfin=16 $ half-size dummy
 Cw_upsinkdummy upsinkdummy VSS {cwire}
 Cw_upndrain upndrain VSS {cwire}
@@ -188,8 +193,8 @@ Cw_mid mid VSS {cwire}
 * The steps are 50 uA of the bias current through 1.025 kOhm each side, so they follow
 * the bias's reference voltage and not VDD. The divider holds the middle tap at VDD/2 and takes any
 * difference of the two ladder currents. Every part is switched off while HOLD is low.
-Nladrefa ladrefmid IBCP VSS VSS nmos_slvt l=20n nfin=4 $ 10 uA, as the bias input
-Nladrefb ladrefsw IBCP ladrefmid VSS nmos_slvt l=20n nfin=4 $ stacked like the bias input
+Nladrefa ladrefmid IBCP VSS VSS nmos_slvt l=20n nfin=8 $ 10 uA, as the bias input
+Nladrefb ladrefsw IBCP ladrefmid VSS nmos_slvt l=20n nfin=8 $ stacked like the bias input
 Nladrefs vladder HOLD ladrefsw VSS nmos_lvt l=20n nfin=4 $ ladder reference on in hold
 Nladdioa ladgatemid vladder VDD VDD pmos_lvt l=20n nfin=4 $ diode of the top current
 Nladdiob vladder vladder ladgatemid VDD pmos_lvt l=20n nfin=4 $ stacked like the top current
@@ -198,8 +203,8 @@ Nladtopa ladtopmid vladder VDD VDD pmos_lvt l=20n nfin=20 $ 50 uA into the top t
 Nladtopb laddertop vladder ladtopmid VDD pmos_lvt l=20n nfin=20 $ stacked for output resistance
 Nladtops taphigh holdb laddertop VDD pmos_lvt l=20n nfin=16 $ switch
 Nladbots taplow HOLD ladderbot VSS nmos_lvt l=20n nfin=16 $ switch
-Nladbotb ladderbot IBCP ladbotmid VSS nmos_slvt l=20n nfin=20 $ 50 uA out of the bottom tap
-Nladbota ladbotmid IBCP VSS VSS nmos_slvt l=20n nfin=20 $ stacked like the bias input
+Nladbotb ladderbot IBCP ladbotmid VSS nmos_slvt l=20n nfin=40 $ 50 uA out of the bottom tap
+Nladbota ladbotmid IBCP VSS VSS nmos_slvt l=20n nfin=40 $ stacked like the bias input
 Rladhigh taphigh tapmid {1.025k*rscale}
 Rladlow tapmid taplow {1.025k*rscale}
 Nmidp midtop holdb VDD VDD pmos_slvt l=20n nfin=44 $ wider than the footer to centre the middle tap

@@ -1,5 +1,5 @@
 * Dahtex PLL top level
-.subckt dahtex_pll REF EN SETTLE HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
+.subckt dahtex_pll REF EN SETTLE HOLD STEP0 STEP1 ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + PSEL S0 S1 S2 CLKOUT DIV VDD VSS
 
 * bias
@@ -16,7 +16,7 @@ xringref REF EN SETTLE PCEIL PFLOOR VDD VSS dahtex_ringref
 
 * phase detector, pump and filter
 xpfd REF DIV UP UPB DN DNB VDD VSS dahtex_pfd
-xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 HOLD STEP0 STEP1 IBCP VDD VSS dahtex_cp
+xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 HOLD STEP0 STEP1 IBCP VDD VSS dahtex_cp
 xlpf VCP VCN VDD VSS dahtex_lpf
 
 * oscillator and output

@@ -12,8 +12,8 @@ NOMINAL_DIVIDE = 25
 SEARCH_REACH_COUNTS = 13
 BANDS = 64
 CODE_MIN = 1
-CODE_MAX = 31
-TRIM_BITS = 13
+CODE_MAX = 63
+TRIM_BITS = 14
 TRIM_MIN = 1
 TRIM_MAX = (1 << TRIM_BITS) - 1
 TRIM_FILE = Path(__file__).resolve().parent.parent / "rtl" / "dahtex_trim.svh"
@@ -80,13 +80,13 @@ def unclamped_code(trim, measured):
 
 
 def plausible(trim, measured):
-    """True when the pump's code can correct the difference: K over it lies in 1..31 before the clamp."""
+    """True when the pump's code can correct the difference: K over it lies in 1..63 before the clamp."""
     measured = _integer("measured", measured)
     return measured >= 1 and CODE_MIN <= unclamped_code(trim, measured) <= CODE_MAX
 
 
 def scaled_code(trim, measured):
-    """K over the count difference, rounded half up and clamped to 1..31."""
+    """K over the count difference, rounded half up and clamped to 1..63."""
     return max(CODE_MIN, min(CODE_MAX, unclamped_code(trim, measured)))
 
 

@@ -8,6 +8,7 @@ import numpy as np
 from bench.measure import phase_errors
 
 BANDS = 64
+CODE_MAX = 63
 TOLERANCE_S = 1e-18
 
 
@@ -277,8 +278,8 @@ class Plant:
                 raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
             self.band = int(band)
         if icp is not None:
-            if not 0 <= int(icp) <= 31:
-                raise ValueError(f"ICP code {icp} is outside 0 to 31")
+            if not 0 <= int(icp) <= CODE_MAX:
+                raise ValueError(f"ICP code {icp} is outside 0 to {CODE_MAX}")
             self.icp = int(icp)
         if step is not None:
             if int(step) not in self.parameters.ladder_volts:

@@ -17,17 +17,18 @@ RESISTOR_OHMS = 4.2e3
 C1_FARADS = 32e-12
 C2_FARADS = 0.4e-12
 
-# Block runs of the model bench (`signoff sim signoff/dahtex.toml model`, schematic) on revision
-# 32eeb57 for ss and ff and e2b0b41 for tt, the pump and PFD of revision c11b67a: the pump's charge
-# slope over its N = 25 code, the hold ladder's resistance a side and its differential steps, and
-# the PFD's overlap at the pump's switches.
+# The pump's chord charge slope over +-20 ps at its N = 25 code, the hold ladder's resistance a side
+# and its differential steps, and the PFD's overlap at the pump's switches, on the schematic with the
+# 1.25 uA DAC unit (uncommitted on 2c52dc3): tt from the model bench with K = 8532 (code 16), ss and ff
+# from the same block runs by hand (`python3 bench/blocks.py --slope 21 --corner ss`, code 12 at ff)
+# and their ladder decks.
 MEASURED = {
-    "tt": {"pump_amps_per_code": 56.67e-6 / 12, "ladder_ohms": 1515.0, "ladder_volts": {0: 0.0, 1: 0.10156, 2: -0.10156},
-           "overlap_s": 20.0e-12},
-    "ss": {"pump_amps_per_code": 57.37e-6 / 14, "ladder_ohms": 1919.0, "ladder_volts": {0: 0.0, 1: 0.10288, 2: -0.10288},
-           "overlap_s": 26.4e-12},
-    "ff": {"pump_amps_per_code": 58.11e-6 / 10, "ladder_ohms": 1150.0, "ladder_volts": {0: 0.0, 1: 0.10257, 2: -0.10257},
-           "overlap_s": 15.8e-12},
+    "tt": {"pump_amps_per_code": 39.35e-6 / 16, "ladder_ohms": 1515.0, "ladder_volts": {0: 0.0, 1: 0.10410, 2: -0.10410},
+           "overlap_s": 21.06e-12},
+    "ss": {"pump_amps_per_code": 44.79e-6 / 21, "ladder_ohms": 1918.0, "ladder_volts": {0: 0.0, 1: 0.10563, 2: -0.10563},
+           "overlap_s": 27.99e-12},
+    "ff": {"pump_amps_per_code": 37.92e-6 / 12, "ladder_ohms": 1150.0, "ladder_volts": {0: 0.0, 1: 0.10529, 2: -0.10529},
+           "overlap_s": 16.63e-12},
 }
 
 

@@ -40,7 +40,8 @@ def design_trim(measured=MEASURED[CORNER], target_hz=TARGET_HZ):
     """The whole K whose bandwidth lies nearest the target at the corner's pump slope and ladder steps."""
     amps = measured["pump_amps_per_code"]
     span = measured["ladder_volts"][1] - measured["ladder_volts"][2]
-    exact = brentq(lambda trim: bandwidth_at(trim, amps, span) - target_hz, 100, 8000, xtol=1e-6)
+    exact = brentq(lambda trim: bandwidth_at(trim, amps, span) - target_hz, 100, calibration.TRIM_MAX,
+                   xtol=1e-6)
     trim = min((math.floor(exact), math.ceil(exact)), key=lambda whole: abs(bandwidth_at(whole, amps, span) - target_hz))
     if not calibration.TRIM_MIN <= trim <= calibration.TRIM_MAX:
         raise ValueError(f"K = {trim} does not fit the trim register's {calibration.TRIM_BITS} bits")

@@ -28,7 +28,7 @@ module dahtex_ctrl (
     output logic        HOLD,
     output logic [1:0]  STEP,
     output logic [5:0]  BAND,
-    output logic [4:0]  ICP,
+    output logic [5:0]  ICP,
     output logic        PSEL_DIV,
     output logic [2:0]  S,
 
@@ -39,8 +39,8 @@ module dahtex_ctrl (
 
     `include "dahtex_trim.svh"
 
-    localparam int CONFIG_WIDTH = 43;
-    localparam int STATUS_WIDTH = 52;
+    localparam int CONFIG_WIDTH = 61;
+    localparam int STATUS_WIDTH = 53;
 
     // resets
     logic pclk_rst_n, ref_rst_n, div_rst_n;
@@ -52,10 +52,11 @@ module dahtex_ctrl (
     // registers
     logic        reg_enable, reg_start_toggle, reg_manual, reg_psel;
     logic [5:0]  reg_manual_band;
-    logic [4:0]  reg_manual_icp;
+    logic [5:0]  reg_manual_icp;
     logic [2:0]  reg_swallow;
     logic [11:0] reg_settle;
-    logic [12:0] reg_trim;
+    logic [15:0] reg_floor_wait;
+    logic [13:0] reg_trim;
     logic [STATUS_WIDTH-1:0] pclk_status;
     logic        pclk_ref_missing, pclk_ref_lost_toggle;
 
@@ -65,9 +66,10 @@ module dahtex_ctrl (
         .prdata(PRDATA), .pready(PREADY), .pslverr(PSLVERR),
         .enable(reg_enable), .start_toggle(reg_start_toggle), .manual(reg_manual),
         .manual_band(reg_manual_band), .manual_icp(reg_manual_icp),
-        .psel_div(reg_psel), .swallow(reg_swallow), .settle_cycles(reg_settle), .trim(reg_trim),
-        .status_state(pclk_status[51:49]), .status_band(pclk_status[48:43]),
-        .status_icp(pclk_status[42:38]), .status_done_count(pclk_status[37:34]),
+        .psel_div(reg_psel), .swallow(reg_swallow), .settle_cycles(reg_settle),
+        .floor_wait(reg_floor_wait), .trim(reg_trim),
+        .status_state(pclk_status[52:50]), .status_band(pclk_status[49:44]),
+        .status_icp(pclk_status[43:38]), .status_done_count(pclk_status[37:34]),
         .status_fail_count(pclk_status[33:30]), .status_loss_count(pclk_status[29:26]),
         .status_measured(pclk_status[25:10]), .status_search_count(pclk_status[9:0]),
         .ref_missing(pclk_ref_missing), .ref_lost_toggle(pclk_ref_lost_toggle), .irq(IRQ)
@@ -77,25 +79,26 @@ module dahtex_ctrl (
     logic [CONFIG_WIDTH-1:0] ref_config;
     logic        ref_enable, ref_start_toggle, ref_start_seen, ref_manual, ref_psel;
     logic [5:0]  ref_manual_band;
-    logic [4:0]  ref_manual_icp;
+    logic [5:0]  ref_manual_icp;
     logic [2:0]  ref_swallow;
     logic [11:0] ref_settle;
-    logic [12:0] ref_trim;
+    logic [15:0] ref_floor_wait;
+    logic [13:0] ref_trim;
     logic [4:0]  ref_divide;
 
     // With PCLK stopped the REF side keeps the last word it took.
     dahtex_bundle #(
         .WIDTH(CONFIG_WIDTH),
-        .RESET_VALUE({1'b0, 1'b0, 1'b0, 6'd32, 5'd16, 1'b1, 3'd1, 12'd300, TRIM_RESET})
+        .RESET_VALUE({1'b0, 1'b0, 1'b0, 6'd32, 6'd32, 1'b1, 3'd1, 12'd300, 16'd32768, TRIM_RESET})
     ) config_crossing (
         .src_clk(PCLK), .src_rst_n(pclk_rst_n),
         .src_data({reg_start_toggle, reg_enable, reg_manual, reg_manual_band, reg_manual_icp,
-                   reg_psel, reg_swallow, reg_settle, reg_trim}),
+                   reg_psel, reg_swallow, reg_settle, reg_floor_wait, reg_trim}),
         .dst_clk(REF), .dst_rst_n(ref_rst_n), .dst_data(ref_config)
     );
 
     assign {ref_start_toggle, ref_enable, ref_manual, ref_manual_band, ref_manual_icp,
-            ref_psel, ref_swallow, ref_settle, ref_trim} = ref_config;
+            ref_psel, ref_swallow, ref_settle, ref_floor_wait, ref_trim} = ref_config;
     assign ref_divide = (ref_psel ? 5'd24 : 5'd20) + {2'b00, ref_swallow};
 
     // REF's own edges, in Gray code for the watchdog
@@ -158,6 +161,7 @@ module dahtex_ctrl (
         .clk(REF), .rst_n(ref_rst_n),
         .enable(ref_enable), .manual(ref_manual), .manual_band(ref_manual_band),
         .manual_icp(ref_manual_icp), .divide(ref_divide), .settle_cycles(ref_settle),
+        .floor_wait(ref_floor_wait),
         .start(ref_start_toggle != ref_start_seen), .ref_lost(ref_lost_toggle != ref_lost_seen),
         .trim(ref_trim),
         .div_count(div_count), .lock_run(lock_run), .locked(lock_locked), .lost(lock_lost),
@@ -186,7 +190,7 @@ module dahtex_ctrl (
     // status into the APB domain
     dahtex_bundle #(
         .WIDTH(STATUS_WIDTH),
-        .RESET_VALUE({3'd0, 6'd32, 5'd16, 4'd0, 4'd0, 4'd0, 16'd0, 10'd0})
+        .RESET_VALUE({3'd0, 6'd32, 6'd32, 4'd0, 4'd0, 4'd0, 16'd0, 10'd0})
     ) status_crossing (
         .src_clk(REF), .src_rst_n(ref_rst_n),
         .src_data({seq_state, BAND, ICP, seq_done_count, seq_fail_count, seq_loss_count,

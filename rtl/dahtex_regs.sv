@@ -1,7 +1,8 @@
 // APB register block on PCLK.
-// It holds control, the divider setting, the settle time, the pump-code trim and the interrupt
-// enables, and shows the status that arrives from the REF domain. Loss of lock, reference
-// loss and the end of each calibration (CAL_DONE, CAL_FAIL) are sticky until written with 1.
+// It holds control, the divider setting, the settle and floor wait times, the pump-code trim
+// and the interrupt enables, and shows the status that arrives from the REF domain. Loss of
+// lock, reference loss and the end of each calibration (CAL_DONE, CAL_FAIL) are sticky until
+// written with 1.
 module dahtex_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -24,16 +25,17 @@ module dahtex_regs (
     output logic        start_toggle,
     output logic        manual,
     output logic [5:0]  manual_band,
-    output logic [4:0]  manual_icp,
+    output logic [5:0]  manual_icp,
     output logic        psel_div,
     output logic [2:0]  swallow,
     output logic [11:0] settle_cycles,
-    output logic [12:0] trim,
+    output logic [15:0] floor_wait,
+    output logic [13:0] trim,
 
     // status
     input  logic [2:0]  status_state,
     input  logic [5:0]  status_band,
-    input  logic [4:0]  status_icp,
+    input  logic [5:0]  status_icp,
     input  logic [3:0]  status_done_count,
     input  logic [3:0]  status_fail_count,
     input  logic [3:0]  status_loss_count,
@@ -78,17 +80,18 @@ module dahtex_regs (
     assign clear_status = write && word == STATUS;
     assign irq          = |(irq_enable & {cal_fail, cal_done, ref_lost, loss_of_lock});
 
-    // control, divider, settle time, interrupt enables, trim
+    // control, divider, settle and floor wait times, interrupt enables, trim
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             enable        <= 1'b0;
             start_toggle  <= 1'b0;
             manual        <= 1'b0;
             manual_band   <= 6'd32;
-            manual_icp    <= 5'd16;
+            manual_icp    <= 6'd32;
             psel_div      <= 1'b1;
             swallow       <= 3'd1;
             settle_cycles <= 12'd300;
+            floor_wait    <= 16'd32768;
             irq_enable    <= '0;
             trim          <= TRIM_RESET;
         end else if (write) begin
@@ -99,16 +102,19 @@ module dahtex_regs (
                     manual       <= pwdata[2];
                     manual_band  <= pwdata[13:8];
                     // ICP is never 0
-                    manual_icp   <= pwdata[20:16] == 5'd0 ? 5'd1 : pwdata[20:16];
+                    manual_icp   <= pwdata[21:16] == 6'd0 ? 6'd1 : pwdata[21:16];
                 end
                 DIVIDER: begin
                     psel_div <= pwdata[0];
                     // S above 4 would give a wrong N, so it is stored as 4
                     swallow  <= pwdata[6:4] > 3'd4 ? 3'd4 : pwdata[6:4];
                 end
-                SETTLE:     settle_cycles <= pwdata[11:0];
-                IRQ_ENABLE: irq_enable    <= pwdata[4:1];
-                TRIM:       trim          <= pwdata[12:0];
+                SETTLE: begin
+                    settle_cycles <= pwdata[11:0];
+                    floor_wait    <= pwdata[31:16];
+                end
+                IRQ_ENABLE: irq_enable <= pwdata[4:1];
+                TRIM:       trim       <= pwdata[13:0];
                 default: ;
             endcase
         end
@@ -156,14 +162,16 @@ module dahtex_regs (
                     prdata[0]     = enable;
                     prdata[2]     = manual;
                     prdata[13:8]  = manual_band;
-                    prdata[20:16] = manual_icp;
+                    prdata[21:16] = manual_icp;
                 end
                 DIVIDER: begin
                     prdata[0]   = psel_div;
                     prdata[6:4] = swallow;
                 end
-                SETTLE:
-                    prdata[11:0] = settle_cycles;
+                SETTLE: begin
+                    prdata[11:0]  = settle_cycles;
+                    prdata[31:16] = floor_wait;
+                end
                 STATUS: begin
                     prdata[0]     = locked;
                     prdata[1]     = loss_of_lock;
@@ -172,7 +180,7 @@ module dahtex_regs (
                     prdata[4]     = cal_fail;
                     prdata[10:8]  = status_state;
                     prdata[21:16] = status_band;
-                    prdata[28:24] = status_icp;
+                    prdata[29:24] = status_icp;
                 end
                 MEASURE: begin
                     prdata[15:0]  = status_measured;
@@ -181,7 +189,7 @@ module dahtex_regs (
                 IRQ_ENABLE:
                     prdata[4:1] = irq_enable;
                 TRIM:
-                    prdata[12:0] = trim;
+                    prdata[13:0] = trim;
                 default: ;
             endcase
         end

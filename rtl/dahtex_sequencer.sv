@@ -1,5 +1,6 @@
 // Start-up and calibration sequencer, clocked by REF.
-// EN starts the bias with the floor filter bypassed, and START then runs a binary search on
+// EN starts the bias with the floor filter bypassed, then waits with SETTLE low and the loop held
+// while the floor relaxes from the step that the bypass leaves. START then runs a binary search on
 // BAND with the loop held, counting DIV against 256 REF cycles, and takes the nearest of the
 // result and its neighbours. Two 4096-cycle counts at the held control steps give Kvco/N,
 // the trim K divided by that difference gives ICP, and the loop is released from the common
@@ -17,12 +18,13 @@ module dahtex_sequencer #(
     input  logic        enable,
     input  logic        manual,
     input  logic [5:0]  manual_band,
-    input  logic [4:0]  manual_icp,
+    input  logic [5:0]  manual_icp,
     input  logic [4:0]  divide,
     input  logic [11:0] settle_cycles,
+    input  logic [15:0] floor_wait,
     input  logic        start,
     input  logic        ref_lost,
-    input  logic [12:0] trim,
+    input  logic [13:0] trim,
 
     // DIV count and lock detector
     input  logic [15:0] div_count,
@@ -36,7 +38,7 @@ module dahtex_sequencer #(
     output logic        hold,
     output logic [1:0]  step,
     output logic [5:0]  band,
-    output logic [4:0]  icp,
+    output logic [5:0]  icp,
 
     // status
     output logic        locked_out,
@@ -76,12 +78,12 @@ module dahtex_sequencer #(
 
     localparam logic [15:0] SEARCH_CYCLES = 16'd256;
     localparam logic [15:0] SEARCH_REACH  = 16'd13;
-    localparam logic [12:0] COUNT_CYCLES  = 13'd4096;
+    localparam logic [15:0] COUNT_CYCLES  = 16'd4096;
 
     state_t       current;
     search_step_t search_step;
     kvco_step_t   kvco_step;
-    logic [12:0]  timer;
+    logic [15:0]  timer;
     logic [12:0]  acquire_timer;
     logic [17:0]  loss_timer;
     logic         loss_armed;
@@ -95,11 +97,11 @@ module dahtex_sequencer #(
     logic [15:0] count_start, window_count, distance;
     logic [15:0] count_up;
     logic [16:0] difference, kvco_difference;
-    logic [4:0]  icp_next;
+    logic [5:0]  icp_next;
 
     // pump code arithmetic
     logic        scale_start, scale_done, scale_plausible;
-    logic [4:0]  scale_code;
+    logic [5:0]  scale_code;
 
     dahtex_scale scale (
         .clk(clk), .rst_n(rst_n), .start(scale_start), .trim(trim), .measured(kvco_difference),
@@ -153,7 +155,7 @@ module dahtex_sequencer #(
             count_start     <= '0;
             count_up        <= '0;
             kvco_difference <= '0;
-            icp_next        <= 5'd16;
+            icp_next        <= 6'd32;
             scale_start     <= 1'b0;
             lock_run        <= 1'b0;
             locked_out      <= 1'b0;
@@ -162,14 +164,14 @@ module dahtex_sequencer #(
             hold            <= 1'b1;
             step            <= 2'd0;
             band            <= 6'd32;
-            icp             <= 5'd16;
+            icp             <= 6'd32;
             done_count      <= '0;
             fail_count      <= '0;
             loss_count      <= '0;
             search_count    <= '0;
         end else begin
             scale_start <= 1'b0;
-            timer       <= timer + 13'd1;
+            timer       <= timer + 16'd1;
 
             // first loss of lock is remembered for 1 ms
             if (loss_armed) begin
@@ -230,23 +232,27 @@ module dahtex_sequencer #(
             end else begin
                 case (current)
                     BIAS:
-                        // floor filter bypassed until the floor has settled
-                        if (!biased && timer == 13'(BIAS_CYCLES - 1)) begin
-                            biased     <= 1'b1;
-                            settle_out <= 1'b0;
+                        // floor filter bypassed, then its step relaxes with SETTLE low and the loop held
+                        if (settle_out) begin
+                            if (timer == 16'(BIAS_CYCLES - 1)) begin
+                                settle_out <= 1'b0;
+                                timer      <= '0;
+                            end
+                        end else if (!biased && timer >= floor_wait) begin
+                            biased <= 1'b1;
                         end
 
                     SEARCH:
                         case (search_step)
                             SETTLE_BAND:
-                                if (timer == 13'(BAND_SETTLE - 1)) begin
+                                if (timer == 16'(BAND_SETTLE - 1)) begin
                                     search_step <= COUNT_BAND;
                                     count_start <= div_count;
                                     timer       <= '0;
                                 end
 
                             COUNT_BAND:
-                                if (timer == 13'(SEARCH_CYCLES - 1)) begin
+                                if (timer == SEARCH_CYCLES - 16'd1) begin
                                     search_step <= SETTLE_BAND;
                                     timer       <= '0;
                                     if (bit_mask != 6'd0) begin
@@ -295,11 +301,11 @@ module dahtex_sequencer #(
                     KVCO:
                         case (kvco_step)
                             SETTLE_UP, SETTLE_DOWN:
-                                if (timer >= {1'b0, settle_cycles}) begin
+                                if (timer >= {4'd0, settle_cycles}) begin
                                     if (kvco_step == SETTLE_UP) kvco_step <= COUNT_UP;
                                     else                        kvco_step <= COUNT_DOWN;
                                     count_start <= div_count;
-                                    timer       <= 13'd1;
+                                    timer       <= 16'd1;
                                 end
 
                             COUNT_UP:
@@ -336,7 +342,7 @@ module dahtex_sequencer #(
 
                             SETTLE_ZERO:
                                 // ICP is applied only here, after the last chance of a REF loss
-                                if (timer >= {1'b0, settle_cycles}) begin
+                                if (timer >= {4'd0, settle_cycles}) begin
                                     current       <= ACQUIRE;
                                     icp           <= icp_next;
                                     done_count    <= done_count + 4'd1;

@@ -955,3 +955,13 @@ def test_ripple_fails_on_a_short_or_garbled_trace(cycles):
         blocks.ripple_figures(time_axis, np.ones_like(time_axis), 250e6, cycles)
     with pytest.raises(ValueError):
         blocks.ripple_figures(time_axis, np.full_like(time_axis, np.nan), 250e6, 20)
+
+
+def test_icp_levels_are_six_bits_lowest_first():
+    assert blocks.icp_levels(32) == "0 0 0 0 0 vdd"
+    assert blocks.icp_levels(1) == "vdd 0 0 0 0 0"
+    assert blocks.icp_levels(22) == "0 vdd vdd 0 vdd 0"
+    assert blocks.icp_levels(63) == " ".join(["vdd"] * 6)
+    for code in (0, 64, 16.0, True, "8"):
+        with pytest.raises(ValueError):
+            blocks.icp_levels(code)

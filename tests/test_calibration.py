@@ -107,7 +107,7 @@ TRIM = 16 * 262
 
 
 def test_plausible_is_what_the_code_can_correct():
-    assert plausible(TRIM, 134) and not plausible(TRIM, 133)
+    assert plausible(TRIM, 67) and not plausible(TRIM, 66)
     assert plausible(TRIM, 8384) and not plausible(TRIM, 8385)
     assert not plausible(TRIM, 0)
     assert not plausible(TRIM, -262)
@@ -128,7 +128,8 @@ def test_scaled_code_rounds_half_up_and_clamps():
     assert scaled_code(3, 2) == 2
     assert scaled_code(5, 2) == 3
     assert scaled_code(7, 2) == 4
-    assert scaled_code(TRIM, 131) == 31
+    assert scaled_code(TRIM, 131) == 32
+    assert scaled_code(TRIM, 65) == 63
     assert scaled_code(1, 5) == 1
     with pytest.raises(ValueError):
         scaled_code(TRIM, 0)
@@ -192,7 +193,7 @@ def test_corner_parameters_follow_the_corner_table():
     assert fast.c1_farads == pytest.approx(25.6e-12)
     assert slow.temperature_k == pytest.approx(398.15) and fast.temperature_k == pytest.approx(233.15)
     assert slow.resistor_ohms * slow.c1_farads == pytest.approx(193.5e-9, rel=1e-3)
-    assert typical.pump_amps_per_code == pytest.approx(4.69e-6, rel=0.01)
+    assert typical.pump_amps_per_code == pytest.approx(2.46e-6, rel=0.01)
     assert slow.ladder_ohms > typical.ladder_ohms > fast.ladder_ohms
     assert slow.ladder_volts[1] == pytest.approx(-slow.ladder_volts[2])
     assert typical.ring.centres_hz[0] > typical.ring.centres_hz[63]

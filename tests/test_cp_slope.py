@@ -34,7 +34,7 @@ def run_case(name, tmp_path, window=None, first=None):
 def test_first_line_is_the_parameter_line():
     lines = DECK.read_text().split("\n")
     assert lines[0].startswith("*")
-    assert lines[1] == ".param offset=20e-12 vdiff=0 code=16"
+    assert lines[1] == ".param offset=20e-12 vdiff=0 code=32"
 
 
 def test_defaults_average_four_cycles_at_1_ps():

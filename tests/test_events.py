@@ -323,8 +323,9 @@ def test_calibration_follows_gain_and_divide():
 
 
 def test_calibration_fails_where_the_code_cannot_reach():
-    # 0.9 GHz/V asks for code 36 before the clamp
-    assert calibration.calibrate(design(gain=0.9e9), 20, 25, design_trim())[1:] == (False, None)
+    # 0.5 GHz/V asks for code 64 before the clamp, and 0.9 GHz/V gets 36
+    assert calibration.calibrate(design(gain=0.5e9), 20, 25, design_trim())[1:] == (False, None)
+    assert calibration.calibrate(design(gain=0.9e9), 20, 25, design_trim())[1:] == (True, 36)
     difference, good, code = calibration.calibrate(design(gain=4.5e9), 20, 25, design_trim())
     assert good and code == 7
 

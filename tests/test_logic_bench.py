@@ -80,6 +80,8 @@ def test_status_fields_and_signed_difference():
     fields = loop.status_fields(word)
     assert fields == {"locked": 1, "lol": 0, "ref_lost": 1, "cal_done": 0, "cal_fail": 1, "state": "FAILED",
                       "band": 45, "icp": 13}
+    assert loop.status_fields(1 << 30 | 45 << 24 | 13 << 16)["icp"] == 45
+    assert loop.status_fields(1 << 30 | 45 << 24 | 13 << 16)["band"] == 13
     assert loop.measured_difference(0x0103) == 259
     assert loop.measured_difference(0xFEFD) == -259
     assert loop.measured_difference(3 << 16 | 0x0010) == 16
@@ -143,3 +145,12 @@ def test_a_crossing_without_a_whole_oscillator_run_fails(name):
 def test_an_unknown_crossing_fails():
     with pytest.raises(ValueError):
         loop.crossing_parameters("ss-passives-high", ROOT / "tests" / "cases" / "logic_crossing.json")
+
+
+def test_settle_word_packs_both_fields():
+    assert loop.settle_word() == 300 | 32768 << 16
+    assert loop.settle_word(16, 0) == 16
+    assert loop.settle_word(250, 64) == 250 | 64 << 16
+    for settle, wait in ((4096, 64), (300, 65536), (-1, 64), (300, -1)):
+        with pytest.raises(ValueError):
+            loop.settle_word(settle, wait)

@@ -66,9 +66,10 @@ def test_held_code_needs_the_upper_step_faster():
 
 
 def test_held_code_refuses_a_difference_beyond_the_codes():
-    # 131 counts ask for code 32 before the clamp
+    # 65 counts ask for code 64 before the clamp, and 67 give 63
     with pytest.raises(loop.spice.SimulationError, match="CAL_FAIL"):
-        loop.held_code(held_steps(6.35e9, 6.15e9), 25, TRIM)
+        loop.held_code(held_steps(6.30e9, 6.20e9), 25, TRIM)
+    assert loop.held_code(held_steps(6.30e9, 6.198e9), 25, TRIM) == (67, 63)
 
 
 def test_lock_control_is_where_the_line_meets_the_target():

@@ -143,12 +143,13 @@ def test_worst_offset_in_both_orders():
 def test_codes_of_a_corner():
     assert pump.codes("tt", {"tt": 12}, 9) == [9, 12]
     assert pump.codes("ff", {"ff": 9}, 9) == [9]
+    assert pump.codes("ss", {"ss": 63}, 11) == [11, 63]
     for corner in ("tt", "ss", "ff"):
         assert pump.LOWEST_CODE in pump.codes(corner)
         assert pump.CORNER_CODES[corner] in pump.codes(corner)
 
 
-@pytest.mark.parametrize("table, lowest", [({"tt": 32}, 9), ({"tt": 0}, 9), ({"tt": 12}, 0), ({"tt": 12.0}, 9),
+@pytest.mark.parametrize("table, lowest", [({"tt": 64}, 9), ({"tt": 0}, 9), ({"tt": 12}, 0), ({"tt": 12.0}, 9),
                                            ({"tt": 12}, "9"), ({"ss": 12}, 9)])
 def test_code_outside_the_range_fails(table, lowest):
     with pytest.raises(pump.BenchError):

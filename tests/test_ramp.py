@@ -146,9 +146,9 @@ def test_drift_beyond_the_tuning_is_lost(typical, side, start_c, stop_c, key, fa
 
 
 def test_implausible_gain_ends_in_cal_fail(typical):
-    # At 0.3 of the gain the code before its clamp is about 54, which the pump can't reach.
+    # At 0.2 of the gain the code before its clamp is about 81, which the pump can't reach.
     values, parameters = typical
-    drift = ramp.Drift(dict(values, kvco_ghz_per_v_b21=values["kvco_ghz_per_v_b21"] * 0.3), 25)
+    drift = ramp.Drift(dict(values, kvco_ghz_per_v_b21=values["kvco_ghz_per_v_b21"] * 0.2), 25)
     result = ramp.ramp("tt", parameters, drift, 21, "above", -40, 125, TRIM)
     assert result.note == "CAL_FAIL" and not result.holds
 

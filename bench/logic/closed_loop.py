@@ -21,6 +21,11 @@ REF_PERIOD_PS = 4000
 HALF_PERIOD_PS = REF_PERIOD_PS // 2
 PCLK_PERIOD_NS = 10
 
+# REF cycles with SETTLE low before the search: the reset value, and the bench's own shorter wait.
+# The plant's floor has no step when SETTLE falls, so the wait changes no count of the bench.
+FLOOR_WAIT_RESET = 32768
+BENCH_FLOOR_WAIT = 64
+
 # Registers
 CTRL = 0x000
 DIVIDER = 0x004
@@ -56,7 +61,14 @@ def check(condition, message):
 def status_fields(word):
     return {"locked": word & 1, "lol": word >> 1 & 1, "ref_lost": word >> 2 & 1, "cal_done": word >> 3 & 1,
             "cal_fail": word >> 4 & 1, "state": STATES[word >> 8 & 7], "band": word >> 16 & 63,
-            "icp": word >> 24 & 31}
+            "icp": word >> 24 & 63}
+
+
+def settle_word(settle=calibration.SETTLE_CYCLES, floor_wait=FLOOR_WAIT_RESET):
+    """The SETTLE register's word: settle cycles at each STEP and the floor wait after BIAS."""
+    if not (0 <= settle < 1 << 12 and 0 <= floor_wait < 1 << 16):
+        raise ValueError(f"settle {settle} or floor wait {floor_wait} does not fit its field")
+    return settle | floor_wait << 16
 
 
 def measured_difference(word):
@@ -292,11 +304,15 @@ class Loop:
     async def status(self):
         return status_fields(await self.read(STATUS))
 
-    async def bring_up(self, psel, swallow, settle=None, trim=None):
-        """The firmware's bring-up: divider, settle time and trim if given, EN, then START."""
+    async def bring_up(self, psel, swallow, settle=None, trim=None, floor_wait=BENCH_FLOOR_WAIT):
+        """The firmware's bring-up: divider, settle and floor wait times and trim if given, EN, then START.
+
+        The bench shortens the floor wait unless floor_wait is None, which keeps the reset value.
+        """
         await self.write(DIVIDER, psel | swallow << 4)
-        if settle is not None:
-            await self.write(SETTLE, settle)
+        if settle is not None or floor_wait is not None:
+            await self.write(SETTLE, settle_word(calibration.SETTLE_CYCLES if settle is None else settle,
+                                                 FLOOR_WAIT_RESET if floor_wait is None else floor_wait))
         if trim is not None:
             await self.write(TRIM, trim)
         await self.write(CTRL, EN)

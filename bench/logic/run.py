@@ -22,8 +22,8 @@ BUILD_JOBS = spice.pool_size(2)
 # Cases that fail for a known reason. They are printed as MISS and left out of the count.
 KNOWN_MISSES = {
     "kvco_far_off_ends_in_cal_fail": "the case expects the old window of 0.6 to 1.6 times a table's nominal difference; "
-                                     "the logic now accepts any difference whose code lies in 1 to 31, and Kvco times "
-                                     "0.5 and 1.8 give codes 25 and 7, so the calibration goes on to ACQUIRE",
+                                     "the logic now accepts any difference whose code lies in 1 to 63, and Kvco times "
+                                     "0.5 and 1.8 give codes 34 and 10, so the calibration goes on to ACQUIRE",
 }
 
 

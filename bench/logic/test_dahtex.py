@@ -9,9 +9,10 @@ from dataclasses import replace
 
 import cocotb
 
-from closed_loop import (CAL_DONE_BIT, CAL_FAIL_BIT, CTRL, DIVIDER, EN, IRQ_ENABLE, LOL_BIT, MANUAL, MEASURE,
-                          REF_LOST_BIT, REF_PERIOD_PS, SETTLE, START, STATUS, TRIM, CaseFailure, Loop, SteadyDivider,
-                          check, crossing_parameters, cycles_of_band, expected_search, measured_difference)
+from closed_loop import (BENCH_FLOOR_WAIT, CAL_DONE_BIT, CAL_FAIL_BIT, CTRL, DIVIDER, EN, FLOOR_WAIT_RESET, IRQ_ENABLE,
+                          LOL_BIT, MANUAL, MEASURE, REF_LOST_BIT, REF_PERIOD_PS, SETTLE, START, STATUS, TRIM, CaseFailure,
+                          Loop, SteadyDivider, check, crossing_parameters, cycles_of_band, expected_search,
+                          measured_difference, settle_word)
 from model import calibration
 from model.events import Ring
 from model.params import corner_parameters
@@ -143,8 +144,9 @@ def check_release_from_common_mode(loop, settle=calibration.SETTLE_CYCLES):
             check(waited >= settle, f"HOLD released {waited:.0f} cycles after STEP returned to 0")
 
 
-def check_settle_through_bias(loop):
-    """SETTLE rises with EN, stays high for the bias time and is low before the search starts."""
+def check_settle_through_bias(loop, floor_wait=BENCH_FLOOR_WAIT):
+    """SETTLE rises with EN and stays high for the bias time, then stays low with HOLD high for the floor wait
+    before the search starts. Returns the REF cycles with SETTLE high and then low before the search."""
     rises = [when for when, value in loop.changes("SETTLE") if value == 1]
     falls = [when for when, value in loop.changes("SETTLE") if value == 0 and rises and when > rises[0]]
     enabled = [when for when, value in loop.changes("EN") if value == 1]
@@ -154,14 +156,19 @@ def check_settle_through_bias(loop):
     high = (falls[0] - rises[0]) / REF_PERIOD_PS
     check(high >= BIAS_CYCLES - 2, f"SETTLE was high for {high:.0f} REF cycles only")
     check(falls[0] <= searches[0], "SETTLE still high when the search began")
-    return high
+    low = (searches[0] - falls[0]) / REF_PERIOD_PS
+    check(floor_wait <= low <= floor_wait + 4, f"SETTLE low for {low:.0f} REF cycles before the search, not {floor_wait}")
+    released = [when for when, value in loop.changes("HOLD", rises[0], searches[0]) if value == 0]
+    check(not released, "HOLD fell between EN and the search")
+    return high, low
 
 
-async def bring_up(dut, parameters, divide, settle=None, limit=BRING_UP_CYCLES, stop=("LOCKED", "FAILED"), trim=None):
+async def bring_up(dut, parameters, divide, settle=None, limit=BRING_UP_CYCLES, stop=("LOCKED", "FAILED"), trim=None,
+                   floor_wait=BENCH_FLOOR_WAIT):
     loop = Loop(dut, parameters)
     await loop.start()
     psel, swallow = DIVIDER_SETTINGS[divide]
-    await loop.bring_up(psel, swallow, settle, trim)
+    await loop.bring_up(psel, swallow, settle, trim, floor_wait)
     await loop.until_state(stop, limit)
     return loop
 
@@ -174,7 +181,8 @@ async def bring_up_to_lock(dut, corner, divide, parameters=None):
     if not expected["plausible"]:
         raise CaseFailure(f"ended in {status['state']} (CAL_FAIL {status['cal_fail']}) at band {status['band']}, "
                           f"difference {status['difference']}, because the model's own calibration finds "
-                          f"{expected['difference']}, whose code with K {TRIM_RESET} lies outside 1 to 31")
+                          f"{expected['difference']}, whose code with K {TRIM_RESET} lies outside "
+                          f"{calibration.CODE_MIN} to {calibration.CODE_MAX}")
     check(status["state"] == "LOCKED" and status["locked"],
           f"state {status['state']} with LOCKED {status['locked']} after the bring-up, BAND {status['band']}, "
           f"ICP {status['icp']}, CAL_FAIL {status['cal_fail']}")
@@ -302,6 +310,7 @@ async def manual_lock(dut, seed, error=0.0, spread_ps=30):
     divider = SteadyDivider(loop.last_rising + 4 * REF_PERIOD_PS, seed, spread_ps)
     divider.set_error(error)
     loop.source = divider
+    await loop.write(SETTLE, settle_word(floor_wait=BENCH_FLOOR_WAIT))
     await loop.write(CTRL, EN | MANUAL | 21 << 8 | 16 << 16)
     await loop.write(CTRL, EN | MANUAL | START | 21 << 8 | 16 << 16)
     return loop, divider
@@ -343,7 +352,7 @@ async def frequency_error_raises_loss_of_lock(dut):
     # 0.3% and 0.1% from the start, both ways, must never lock
     for error in (0.003, -0.003, 0.001, -0.001):
         loop, _ = await manual_lock(dut, 22, error)
-        await loop.cycles(BIAS_CYCLES + 6000)
+        await loop.cycles(BIAS_CYCLES + BENCH_FLOOR_WAIT + 6000)
         check("LOCKED" not in loop.states_after(0), f"LOCKED with a {error:+.1%} error")
     return f"loss of lock {taken:.2f} us after a 0.3% error, and no lock with 0.3% or 0.1% either way over 24 us"
 
@@ -481,6 +490,7 @@ async def swallow_above_four_stored_as_four(dut):
     loop = Loop(dut, corner_parameters("tt"))
     await loop.start()
     await loop.write(DIVIDER, 1 | 7 << 4)
+    await loop.write(SETTLE, settle_word(floor_wait=BENCH_FLOOR_WAIT))
     await loop.write(CTRL, EN)
     await loop.write(CTRL, EN | START)
     await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES)
@@ -647,7 +657,7 @@ async def settle_written_during_calibration_is_used_next(dut):
     settles = dict(zip((point for point, _ in WRITE_POINTS), (200, 250, 300)))
     for point, into in WRITE_POINTS:
         await until_point(loop, point, into)
-        await loop.write(SETTLE, settles[point])
+        await loop.write(SETTLE, settle_word(settles[point], BENCH_FLOOR_WAIT))
     check(await loop.until_state(("LOCKED", "FAILED"), BRING_UP_CYCLES), f"state {loop.state}")
     check(len(loop.changes("calibration", began)) == 0, "a SETTLE write restarted the calibration")
     steps = loop.changes("STEP")
@@ -736,7 +746,7 @@ async def implausible_difference(dut, parameters, trim=TRIM_RESET):
     difference, plausible, _ = calibration.calibrate(parameters, status["band"], 25, trim)
     check(not plausible and abs(status["difference"] - difference) <= 1,
           f"difference {status['difference']} where the model gives {difference}, with K {trim}")
-    check(status["icp"] == 16 and not loop.changes("ICP", loop.started + REF_PERIOD_PS),
+    check(status["icp"] == 32 and not loop.changes("ICP", loop.started + REF_PERIOD_PS),
           f"ICP moved to {status['icp']} in a failed calibration")
     check(not loop.entered("ACQUIRE"), "the loop was released after CAL_FAIL")
     return status["difference"], calibration.unclamped_code(trim, difference)
@@ -763,7 +773,7 @@ async def kvco_far_off_ends_in_cal_fail(dut):
 
 @case
 async def kvco_beyond_code_range_ends_in_cal_fail(dut):
-    # a tenth of typical Kvco asks for a code far above 31
+    # a tenth of typical Kvco asks for a code far above 63
     typical = corner_parameters("tt")
     parameters = replace(typical, ring=typical.ring.scaled(gain_factor=0.1))
     difference, code = await implausible_difference(dut, parameters)
@@ -837,16 +847,21 @@ async def target_beyond_band_reach_searches_again(dut):
 
 @case
 async def bias_settles_floor_before_search(dut):
+    # the one bring-up with the floor wait at its reset value
     parameters = corner_parameters("ss")
-    loop = await bring_up(dut, parameters, 25, stop=("SEARCH",))
+    loop = await bring_up(dut, parameters, 25, limit=BIAS_CYCLES + FLOOR_WAIT_RESET + 2000, stop=("SEARCH",),
+                          floor_wait=None)
+    word = await loop.read(SETTLE)
+    check(word == settle_word(), f"SETTLE reads 0x{word:08x} after reset")
     floor = loop.plant.floor
-    high = check_settle_through_bias(loop)
+    high, low = check_settle_through_bias(loop, FLOOR_WAIT_RESET)
     check(floor > 0.9999, f"the floor was at {floor:.5f} when the search began")
     await loop.until_state(("KVCO", "FAILED"), 4000, 16)
     status = await loop.status()
     note = check_search(loop, parameters, 25, status["band"])
-    return (f"SETTLE high for {high:.0f} REF cycles, floor at {floor:.6f} when the search began "
-            f"(tau {parameters.floor_tau_s * 1e6:.0f} us without SETTLE), band {status['band']} as the model{note}")
+    return (f"SETTLE high for {high:.0f} REF cycles, then low with HOLD high for {low:.0f}, floor at {floor:.6f} "
+            f"when the search began (tau {parameters.floor_tau_s * 1e6:.0f} us without SETTLE), band "
+            f"{status['band']} as the model{note}")
 
 
 def check_counts_after_settle(loop, settle):
@@ -879,18 +894,20 @@ async def kvco_count_before_ladder_settles(dut):
     check(short["band"] == settled["band"], f"band {short['band']} with {short_settle} cycles, {settled['band']} with 300")
 
     # The ring sees about 72% of a ladder step at once, and each 4096-cycle count averages
-    # the rest of the settling, so the early counts cost the model's tail below. ICP must
-    # hold while that tail stays under half the way to ICP's rounding edge.
+    # the rest of the settling, so the early counts cost the model's tail below, about 0.5%.
+    # With 1.25 uA a code, rounding edges lie about 4.5% apart at ss, so the tail can still
+    # cross one. ICP must then rise by exactly one code, and hold otherwise.
     edge = TRIM_RESET / (settled["icp"] + 0.5)
     model_short = calibration.calibrate(parameters, settled["band"], 25, TRIM_RESET, short_settle)[0]
     model_settled = calibration.calibrate(parameters, settled["band"], 25, TRIM_RESET)[0]
     tail = model_settled - model_short
-    check(0 <= tail and 2 * tail < model_settled - edge,
-          f"the model loses {tail} counts of {model_settled} when counting {short_settle} cycles after each step, "
-          f"where ICP {settled['icp']} moves below {edge:.1f}")
-    check(short["icp"] == settled["icp"],
+    check(0 <= tail <= 0.01 * model_settled,
+          f"the model loses {tail} counts of {model_settled} when counting {short_settle} cycles after each step")
+    near = model_settled - 2 * tail - 1 <= edge
+    allowed = (settled["icp"], settled["icp"] + 1) if near else (settled["icp"],)
+    check(short["icp"] in allowed,
           f"ICP {short['icp']} with {short_settle} cycles of settling against {settled['icp']} with 300, "
-          f"difference {short['difference']} against {settled['difference']}")
-    return (f"ICP {short['icp']} with {short_settle} cycles of settling as with 300, difference {short['difference']} "
-            f"against {settled['difference']} (model {model_short} against {model_settled}), where ICP moves "
-            f"below {edge:.1f}")
+          f"difference {short['difference']} against {settled['difference']}, ICP moving below {edge:.1f}")
+    return (f"ICP {short['icp']} with {short_settle} cycles of settling and {settled['icp']} with 300, difference "
+            f"{short['difference']} against {settled['difference']} (model {model_short} against {model_settled}), "
+            f"where ICP moves below {edge:.1f}{', within the tail' if near else ''}")

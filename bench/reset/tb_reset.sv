@@ -12,7 +12,7 @@ module tb_reset;
     wire         PREADY, PSLVERR, EN, SETTLE, HOLD, PSEL_DIV, LOCKED, IRQ;
     wire  [1:0]  STEP;
     wire  [5:0]  BAND;
-    wire  [4:0]  ICP;
+    wire  [5:0]  ICP;
     wire  [2:0]  S;
 
     dahtex_ctrl dut (.*);
@@ -51,7 +51,7 @@ module tb_reset;
         check_bits("HOLD", {31'd0, HOLD}, 1, moment);
         check_bits("STEP", {30'd0, STEP}, 2, moment);
         check_bits("BAND", {26'd0, BAND}, 6, moment);
-        check_bits("ICP", {27'd0, ICP}, 5, moment);
+        check_bits("ICP", {26'd0, ICP}, 6, moment);
         check_bits("PSEL_DIV", {31'd0, PSEL_DIV}, 1, moment);
         check_bits("S", {29'd0, S}, 3, moment);
         check_bits("LOCKED", {31'd0, LOCKED}, 1, moment);

@@ -9,7 +9,7 @@ module dahtex_ctrl (
     output logic        EN, SETTLE, HOLD,
     output logic [1:0]  STEP,
     output logic [5:0]  BAND,
-    output logic [4:0]  ICP,
+    output logic [5:0]  ICP,
     output logic        PSEL_DIV,
     output logic [2:0]  S,
     output logic        LOCKED,

@@ -1,2 +1,2 @@
-localparam logic [12:0] TRIM_RESET = 13'd4266;
-localparam logic [12:0] TRIM_RESET = 13'd4100;
+localparam logic [13:0] TRIM_RESET = 14'd8397;
+localparam logic [13:0] TRIM_RESET = 14'd8100;

@@ -1,1 +1,1 @@
-localparam logic [11:0] TRIM_RESET = 12'd4266;
+localparam logic [12:0] TRIM_RESET = 13'd4266;

@@ -1,1 +1,1 @@
-localparam logic [12:0] TRIM_RESET = 13'd0;
+localparam logic [13:0] TRIM_RESET = 14'd0;

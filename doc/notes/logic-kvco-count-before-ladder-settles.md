@@ -27,3 +27,9 @@ The case still counts 16 cycles after each step at ss. It now checks that each c
 ## With the ring reference that follows the capacitors
 
 On the oscillator tables of the ring reference (model/params, revision 86b6a39) the ss difference at N = 25 is 254 counts, with ICP 17 and its lower edge at 243.8, so the 16-cycle count gives the same code as 300 cycles and the case passes (logic bench under `signoff sim`, revision bc1114a). It is no longer a listed miss.
+
+## With the pump's 1.25 uA step
+
+With twice the codes, K = 8397 and the oscillator tables of revision 2c52dc3, the case failed on its own premise (logic bench, uncommitted on 2c52dc3, RTL around the model): at ss and N = 25 the model loses 2 counts of 377 after 16 cycles, while ICP 22's lower edge lies at 373.2, 3.8 counts away, so twice the loss no longer fits under the margin. The logic itself agreed with the model at both settle times (375 and 377, model 375 and 377). Rounding edges at code 22 lie about 17 counts (4.5%) apart, so a loss of 0.5% now lands within reach of an edge for about one plant in eight.
+
+The case now checks that the model's loss stays within 1% of the difference and that ICP holds, except where the settled difference lies within twice the loss (and one count) of its lower edge, where ICP may rise by exactly one code. On this plant it gives ICP 22 at both settle times, within the tail. The same plant still catches the live-difference fault, whose two extra counts give ICP 23 from the logic's difference 375.
