@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop loop-runs model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean
+.PHONY: all setup test unit signoff loop loop-runs model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean supply
 
 all: setup
 
@@ -48,6 +48,11 @@ swap: setup
 
 osc: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER)
+
+# Every path from VDD to the output without a regulator, and the headroom of the ring's supply path,
+# at one corner (about 1.5 CPU minutes, two ngspice runs at once), printed and kept in build/supply-CORNER.txt
+supply: setup
+	$(PYTHON) bench/supply.py --corner $(CORNER) --out build/supply-$(CORNER).txt
 
 # 30 mismatch seeds of the PFD, pump and filter at the lock offsets
 pump: setup

@@ -26,6 +26,7 @@ RECORD = "crossings-run.json"
 SIM_LOG = "crossings-sim.log"
 GENERATOR = "bench/crossings.py"
 TOLERANCE = 1e-6
+HEADROOM_OWN = "DAHTEX_HEADROOM_OWN"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -269,6 +270,8 @@ def execute(folder, crossing, job, revision, config=CONFIG):
     start = time.monotonic()
     print(f"crossings: {place.name} started", flush=True)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    # The oscillator bench's headroom then runs at the crossing's own supply and temperature, as its IRING level does.
+    environment[HEADROOM_OWN] = "1"
     with open(place / SIM_LOG, "w") as log:
         try:
             done = subprocess.run(words, cwd=place, stdout=log, stderr=subprocess.STDOUT, env=environment,

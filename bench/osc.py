@@ -723,6 +723,12 @@ HEADROOM_DECK = Path(__file__).resolve().with_name("osc_headroom.sp")
 HEADROOM_SUPPLY = 0.665
 HEADROOM_TEMPERATURE = 125
 HEADROOM_NAMES = ("floor", "mirout", "gm", "tail")
+HEADROOM_BLOCKS = ("ringref_mean", "v2i")
+HEADROOM_OFF_AMPS = 1e-7
+
+# bench/crossings.py sets this, so that a crossing's headroom runs at the crossing's own supply and
+# temperature, the same as its IRING level, in place of 0.665 V and 125 C (design review Z1).
+HEADROOM_OWN = "DAHTEX_HEADROOM_OWN"
 
 
 def headroom_level(results, bands, vdiff=VDIFFS[-1]):
@@ -741,28 +747,168 @@ def headroom_level(results, bands, vdiff=VDIFFS[-1]):
     return max(levels)
 
 
-def headroom(corner, iring, folder, vdiff=VDIFFS[-1]):
-    """Least saturation margin in mV of the floor's and the V2I's output devices, from an
-    operating point at 0.665 V and 125 C with the corner's models and passives, the V2I at the
-    top control and IRING held at the given level."""
-    control = [f"alterparam vdd={HEADROOM_SUPPLY}", f"alterparam vdiff={vdiff}", f"alterparam iring={iring:.6f}", "reset",
-               f"option temp={HEADROOM_TEMPERATURE}"] + plain_deck(HEADROOM_DECK)[2]
-    log = spice.run(deck_text(corner, HEADROOM_DECK, ["bias", "ringref", "ringref_mean", "v2i"], control), Path(folder) / "headroom", "headroom",
-                    minutes=5)
-    return headroom_figures(spice.values(log), analysis_temperatures(log))
+def header_point(corner):
+    """(supply, temperature) of the header that the decks run with."""
+    text = spice.header(corner)
+    included = re.fullmatch(r'\.include "(.+)"\n', text)
+    if included:
+        try:
+            text = Path(included.group(1)).read_text()
+        except OSError as error:
+            raise ValueError(f"cannot read the header {included.group(1)} ({error})") from None
+    temperatures = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
+    if len(temperatures) != 1:
+        raise ValueError(f"the header sets .temp {len(temperatures)} times, once expected")
+    try:
+        temperature = float(temperatures[0])
+    except ValueError:
+        raise ValueError(f"the header's temperature is {temperatures[0]!r}, not a number") from None
+    return header_parameter(text, "vdd"), temperature
 
 
-def headroom_figures(found, temperatures):
-    """headroom_mv, the least margin, and each device's margin from a headroom run's values."""
-    if temperatures != [HEADROOM_TEMPERATURE]:
-        raise spice.SimulationError(f"the headroom ran at {temperatures} C, not once at {HEADROOM_TEMPERATURE} C")
+def headroom_point(corner, environment=None):
+    """(supply, temperature) of the headroom run: 0.665 V and 125 C, or a crossing's own."""
+    environment = os.environ if environment is None else environment
+    flag = environment.get(HEADROOM_OWN, "")
+    if flag not in ("", "0", "1"):
+        raise ValueError(f"{HEADROOM_OWN} is {flag!r}, not 0 or 1")
+    if flag == "1":
+        return header_point(corner)
+    return HEADROOM_SUPPLY, HEADROOM_TEMPERATURE
+
+
+def subcircuits(text):
+    """{name: (ports, device lines)} of the .subckt blocks in a netlist's text, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif key == ".ends":
+            current = None
+        elif current and key.startswith(("n", "m")):
+            found[current][1].append(words)
+    return found
+
+
+def headroom_devices(deck, library):
+    """(instance, device, drain, source) of every transistor in the ring domain's instances of the
+    headroom deck, as ngspice names them, with nodes as vector expressions."""
+    blocks = subcircuits(library)
+    devices = []
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        name = words[-1].lower().removeprefix("dahtex_")
+        if name not in HEADROOM_BLOCKS:
+            continue
+        if f"dahtex_{name}" not in blocks:
+            raise ValueError(f"no subcircuit dahtex_{name} in the netlist")
+        ports, body = blocks[f"dahtex_{name}"]
+        nets = [word.lower() for word in words[1:-1] if "=" not in word]
+        if len(nets) != len(ports):
+            raise ValueError(f"{words[0]} has {len(nets)} nets for {len(ports)} ports")
+        instance = words[0].lower()
+        mapping = dict(zip(ports, nets))
+
+        def node(pin):
+            pin = pin.lower()
+            net = mapping.get(pin, f"{instance}.{pin}")
+            return "0" if net in ("0", "gnd") else f"v({net})"
+
+        for device in body:
+            devices.append((instance, "n" + device[0].lower()[1:], node(device[1]), node(device[3])))
+    if not devices:
+        raise ValueError("no ring-domain transistors in the headroom deck")
+    return devices
+
+
+def headroom_lines(devices):
+    """Control lines that echo each device's margin in mV and its current in uA."""
+    lines = []
+    for instance, device, drain, source in devices:
+        label = f"{instance.removeprefix('x')}_{device.removeprefix('n')}"
+        vector = f"@n.{instance}.{device}"
+        lines += [f"let dev_mv = 1000 * (abs({drain} - {source}) - abs({vector}[vdssat]))",
+                  f'echo "headroom_device_{label}_mv = $&dev_mv"',
+                  f"let dev_ua = 1e6 * {vector}[ids]",
+                  f'echo "headroom_device_{label}_ua = $&dev_ua"']
+    return lines
+
+
+def library_text(blocks):
+    """The text of the netlist that the decks include."""
+    texts = []
+    for path in re.findall(r'(?m)^\.include "(.+)"$', spice.netlist(blocks)):
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise ValueError(f"cannot read the netlist {path} ({error})") from None
+    return "\n".join(texts)
+
+
+def headroom(corner, iring, folder, vdiff=VDIFFS[-1], supply=HEADROOM_SUPPLY, temperature=HEADROOM_TEMPERATURE):
+    """Saturation margins in mV of the floor's and the V2I's output devices, and of every device of
+    the ring reference and the V2I, from an operating point at the given supply and temperature with
+    the corner's models and passives, the V2I at the top control and IRING held at the given level."""
+    blocks = ["bias", "ringref", "ringref_mean", "v2i"]
+    own = plain_deck(HEADROOM_DECK)
+    devices = headroom_devices(own[1], library_text(blocks))
+    control = [f"alterparam vdd={supply}", f"alterparam vdiff={vdiff}", f"alterparam iring={iring:.6f}", "reset",
+               f"option temp={temperature}"] + own[2] + headroom_lines(devices)
+    log = spice.run(deck_text(corner, HEADROOM_DECK, blocks, control), Path(folder) / "headroom", "headroom", minutes=5)
+    return headroom_figures(spice.values(log), analysis_temperatures(log), temperature)
+
+
+def headroom_figures(found, temperatures, temperature=HEADROOM_TEMPERATURE):
+    """headroom_mv, the least margin of the judged devices, each of their margins, and every listed
+    device's margin and current from a headroom run's values."""
+    if temperatures != [temperature]:
+        raise spice.SimulationError(f"the headroom ran at {temperatures} C, not once at {temperature} C")
     keys = [f"headroom_{name}_mv" for name in HEADROOM_NAMES]
+    listed = sorted(key for key in found if key.startswith("headroom_device_"))
     missing = [key for key in keys if not isinstance(found.get(key), float) or not math.isfinite(found[key])]
     if missing:
         raise spice.SimulationError(f"no {', '.join(missing)} in the headroom run")
+    garbled = [key for key in listed if not math.isfinite(found[key])]
+    if garbled:
+        raise spice.SimulationError(f"{', '.join(garbled)} not finite in the headroom run")
+    names = {key.rsplit("_", 1)[0] for key in listed}
+    unpaired = sorted(name for name in names if f"{name}_mv" not in found or f"{name}_ua" not in found)
+    if unpaired:
+        raise spice.SimulationError(f"{', '.join(unpaired)} lack a margin or a current in the headroom run")
     figures = {key: found[key] for key in keys}
     figures["headroom_mv"] = min(figures.values())
+    figures.update({key: found[key] for key in listed})
     return figures
+
+
+def headroom_conducting(figures, threshold=HEADROOM_OFF_AMPS):
+    """{device: margin mV} of the listed devices that carry at least threshold, and the least of them."""
+    margins = {}
+    for key, value in figures.items():
+        if key.startswith("headroom_device_") and key.endswith("_mv"):
+            name = key.removeprefix("headroom_device_").removesuffix("_mv")
+            current = figures.get(f"headroom_device_{name}_ua")
+            if current is None:
+                raise ValueError(f"{name} has no current")
+            if abs(current) * 1e-6 >= threshold:
+                margins[name] = value
+    if not margins:
+        raise ValueError("no listed device conducts")
+    worst = min(margins, key=margins.get)
+    return margins, worst
 
 
 def main():
@@ -812,7 +958,8 @@ def main():
         figures.update(drift_margin(table, drift))
         serving = serving_bands(table)
         figures["headroom_iring_v"] = headroom_level(results, serving)
-        figures.update(headroom(corner, figures["headroom_iring_v"], folder))
+        supply, temperature = headroom_point(corner)
+        figures.update(headroom(corner, figures["headroom_iring_v"], folder, supply=supply, temperature=temperature))
         nearest = int(figures["band_nearest_6g25"])
         _, figures["supply_ring_ua"], figures["supply_outbuf_ua"] = settled_supplies(corner, nearest, folder)
     except (spice.SimulationError, ValueError) as error:

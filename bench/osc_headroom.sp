@@ -22,7 +22,8 @@ Cw_IRING IRING 0 {cwire}
 .options abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * Each margin is |Vds| less BSIM-CMG's vdssat, in mV. The floor's upper device and the VCN
-* side's tail run in triode by design at the top control, so they are not judged.
+* side's tail run in triode by design at the top control, so they are not judged. bench/osc.py
+* adds a margin and a current for every device of the ring reference and the V2I after these.
 .control
 op
 let ring_a = i(viring)

@@ -848,3 +848,80 @@ def test_final_point_fails_when_the_plain_run_fails_too(monkeypatch, tmp_path):
 def test_only_the_final_operating_point_drops_the_node_shunts():
     assert "rshunt=1e10" in osc.settle_deck("tt", final=True) and "rshunt=1e9" not in osc.settle_deck("tt", final=True)
     assert "rshunt=1e9" in osc.settle_deck("tt") and "rshunt=1e9" in osc.settle_deck("tt", held=1)
+
+
+# headroom
+
+def headroom_found(**changes):
+    found = {"headroom_floor_mv": 73.0, "headroom_mirout_mv": 87.0, "headroom_gm_mv": 122.0, "headroom_tail_mv": 101.0,
+             "headroom_device_v2i_floor2_mv": 73.0, "headroom_device_v2i_floor2_ua": -600.0,
+             "headroom_device_v2i_floor1_mv": -118.0, "headroom_device_v2i_floor1_ua": -600.0,
+             "headroom_device_ringref_foff_mv": -300.0, "headroom_device_ringref_foff_ua": 0.0}
+    found.update(changes)
+    return {key: value for key, value in found.items() if value is not None}
+
+
+def test_headroom_judges_its_own_devices_and_lists_every_one():
+    figures = osc.headroom_figures(headroom_found(), [125])
+    assert figures["headroom_mv"] == 73.0
+    assert figures["headroom_device_v2i_floor1_mv"] == -118.0
+    assert figures["headroom_device_ringref_foff_ua"] == 0.0
+
+
+@pytest.mark.parametrize("floor, gm, worst", [(73.0, 122.0, 73.0), (122.0, 73.0, 73.0)])
+def test_headroom_takes_the_least_in_either_order(floor, gm, worst):
+    assert osc.headroom_figures(headroom_found(headroom_floor_mv=floor, headroom_gm_mv=gm), [125])["headroom_mv"] == worst
+
+
+@pytest.mark.parametrize("changes", [{"headroom_gm_mv": None}, {"headroom_tail_mv": math.nan},
+                                     {"headroom_device_v2i_floor2_ua": None}, {"headroom_device_v2i_floor1_mv": math.inf}])
+def test_headroom_with_a_missing_or_garbled_figure_fails(changes):
+    with pytest.raises(osc.spice.SimulationError):
+        osc.headroom_figures(headroom_found(**changes), [125])
+
+
+def test_headroom_at_the_wrong_temperature_fails():
+    with pytest.raises(osc.spice.SimulationError):
+        osc.headroom_figures(headroom_found(), [-40])
+    with pytest.raises(osc.spice.SimulationError):
+        osc.headroom_figures(headroom_found(), [-40], temperature=125)
+    assert osc.headroom_figures(headroom_found(), [-40], temperature=-40)["headroom_mv"] == 73.0
+
+
+def test_headroom_lists_the_ring_domain_devices_with_their_nodes():
+    devices = osc.headroom_devices((CASES / "headroom_deck.sp").read_text(), (CASES / "headroom_library.sp").read_text())
+    assert devices == [("xringref", "npsuma", "v(xringref.psumb)", "v(vdd)"),
+                       ("xv2i", "nfloor1", "v(xv2i.floormid)", "v(vdd)"),
+                       ("xv2i", "nfloor2", "v(iring)", "v(xv2i.floormid)"),
+                       ("xv2i", "ntailp", "v(xv2i.srcp)", "0")]
+    lines = osc.headroom_lines(devices[2:3])
+    assert lines[0] == "let dev_mv = 1000 * (abs(v(iring) - v(xv2i.floormid)) - abs(@n.xv2i.nfloor2[vdssat]))"
+    assert lines[1] == 'echo "headroom_device_v2i_floor2_mv = $&dev_mv"'
+
+
+def test_headroom_without_the_cells_or_with_wrong_ports_fails():
+    deck = (CASES / "headroom_deck.sp").read_text()
+    with pytest.raises(ValueError):
+        osc.headroom_devices(deck, "* no cells\n")
+    with pytest.raises(ValueError):
+        osc.headroom_devices(deck.replace("xv2i VCP VCN", "xv2i VCN"), (CASES / "headroom_library.sp").read_text())
+
+
+def test_headroom_point_is_the_crossings_own_only_when_asked():
+    assert osc.headroom_point("tt", {}) == (0.665, 125)
+    assert osc.headroom_point("tt", {osc.HEADROOM_OWN: "0"}) == (0.665, 125)
+    assert osc.headroom_point("tt", {osc.HEADROOM_OWN: "1"}) == (0.7, 25)
+    with pytest.raises(ValueError):
+        osc.headroom_point("tt", {osc.HEADROOM_OWN: "yes"})
+
+
+@pytest.mark.parametrize("first, second", [(73.0, 90.0), (90.0, 73.0)])
+def test_headroom_conducting_leaves_out_devices_that_are_off(first, second):
+    figures = {"headroom_device_a_mv": first, "headroom_device_a_ua": 10.0,
+               "headroom_device_b_mv": second, "headroom_device_b_ua": -10.0,
+               "headroom_device_c_mv": -300.0, "headroom_device_c_ua": 0.01}
+    margins, worst = osc.headroom_conducting(figures)
+    assert set(margins) == {"a", "b"}
+    assert margins[worst] == 73.0
+    with pytest.raises(ValueError):
+        osc.headroom_conducting({"headroom_device_a_mv": 1.0})
