@@ -51,7 +51,7 @@ SIGN_VOLTS = 10e-6
 SAMPLE_AHEAD = 0.5e-9
 
 # ICP as the logic leaves it reset, which the held runs keep because the pump is idle in HOLD
-RESET_CODE = 16
+RESET_CODE = 32
 
 # held runs: the ring is timed once the output buffer's self-bias has settled
 HOLD_RUN = 16e-9
@@ -168,7 +168,7 @@ def read_loop(folder, names=TRANSISTOR_VECTORS):
 
 
 def held_ring(corner, setup, step, folder, run=HOLD_RUN, window=HOLD_WINDOW):
-    """Ring frequency and control in the whole loop held by HOLD at one STEP, and DIV's first edge.
+    """Ring frequency, control and its common mode in the whole loop held by HOLD at one STEP, and DIV's first edge.
 
     This is how the calibration sees the ring: the pump is off and the ladder holds the filter,
     so the ring runs with the loop's own loads and solver settings. REF is held low.
@@ -185,16 +185,17 @@ def held_ring(corner, setup, step, folder, run=HOLD_RUN, window=HOLD_WINDOW):
     if inside.sum() < 2:
         raise ValueError(f"held run at STEP {step} has no samples between {start} and {stop} s")
     control = np.trapezoid((waves["vcp"] - waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside])
+    common = np.trapezoid((waves["vcp"] + waves["vcn"])[inside], waves["time"][inside]) / np.ptp(waves["time"][inside]) / 2
     divided = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
     if divided.size < 1:
         raise spice.SimulationError(f"held run at STEP {step}: DIV has no rising edge in {run * 1e9:.0f} ns")
-    return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control, divided[0]
+    return measure.frequency(edges[(edges >= start) & (edges <= stop)]), control, common, divided[0]
 
 
 def held_oscillator(corner, setup, folder, jobs=3):
-    """{step: (frequency, control)} of the ring held in the whole loop at STEP 0, 1 and 2."""
+    """{step: (frequency, control, common mode)} of the ring held in the whole loop at STEP 0, 1 and 2."""
     def held(step):
-        return held_ring(corner, setup, step, folder)[:2]
+        return held_ring(corner, setup, step, folder)[:3]
 
     with ThreadPoolExecutor(max_workers=spice.pool_size(jobs)) as pool:
         return dict(zip(STEPS, pool.map(held, STEPS)))
@@ -209,8 +210,8 @@ def held_code(held, divide, trim):
     counts = [calibration.divided_count(held[step][0], divide, calibration.COUNT_CYCLES) for step in (1, 2)]
     difference = counts[0] - counts[1]
     if not calibration.plausible(trim, difference):
-        raise spice.SimulationError(f"count difference {difference} gives no pump code within 1 to 31 for K = {trim}: "
-                                    "the calibration would end in CAL_FAIL")
+        raise spice.SimulationError(f"count difference {difference} gives no pump code within {calibration.CODE_MIN} "
+                                    f"to {calibration.CODE_MAX} for K = {trim}: the calibration would end in CAL_FAIL")
     return difference, calibration.scaled_code(trim, difference)
 
 
@@ -218,6 +219,8 @@ def first_divided_edge(corner, setup, folder, run=TIMING_RUN):
     """Time the whole loop on its first nanoseconds with REF held low, and find DIV's first rising edge."""
     vdd = spice.corners()[corner]["vdd"]
     values = {"band": setup["band"], "code": setup["code"], "vdiff": setup["vdiff"], "refon": 0, "stop": run}
+    if "vcm" in setup:
+        values["vcm"] = setup["vcm"]
     began = time.monotonic()
     simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "timing", minutes=20)
     seconds = time.monotonic() - began
@@ -349,6 +352,34 @@ def calibrated_ring(corner, folder):
     held = {step: (blocks.ring_frequency(corner, band, LADDER[step], folder), LADDER[step]) for step in STEPS}
     print_figures({"band": band, "search_count": count, "band_centre_ghz": held[0][0] / 1e9})
     return band, held
+
+
+def held_preset(held, target):
+    """Control at which the held ring runs at target, and the ring's gain there.
+
+    The parabola through the three held steps is used and not their line, whose chord gain put
+    the ring 0.026% below the target at ss's preset. The crossing must lie between the held
+    controls and on a rising part of the parabola, and of two such the one nearer STEP 0 is taken.
+    """
+    frequencies = measure._samples("held frequencies", [held[step][0] for step in STEPS], 3)
+    controls = measure._samples("held controls", [held[step][1] for step in STEPS], 3)
+    if np.min(np.abs(np.diff(np.sort(controls)))) < 1e-3:
+        raise ValueError(f"held controls {controls} V are not 1 mV apart")
+    square, linear, constant = np.polyfit(controls, frequencies, 2)
+    constant -= target
+    discriminant = linear * linear - 4 * square * constant
+    if discriminant < 0:
+        raise ValueError(f"the held ring never runs at {target / 1e9:.6g} GHz")
+    half = -(linear + math.copysign(math.sqrt(discriminant), linear)) / 2
+    roots = [constant / half] if half != 0 else []
+    roots += [half / square] if square != 0 else []
+    found = [root for root in roots
+             if controls.min() <= root <= controls.max() and 2 * square * root + linear > 0]
+    if not found:
+        raise ValueError(f"the held ring runs at {target / 1e9:.6g} GHz nowhere on a rising part between "
+                         f"{controls.min():+.4f} and {controls.max():+.4f} V")
+    control = min(found, key=lambda root: abs(root - held[0][1]))
+    return float(control), float(2 * square * control + linear)
 
 
 def fit(held):
@@ -562,7 +593,7 @@ def transistor_run(corner, folder, band, code, gain, drive):
     """
     vdd = spice.corners()[corner]["vdd"]
     target = DIVIDE * REFERENCE_HZ
-    frequency, control, _ = held_ring(corner, {"band": band, "code": code}, 0, folder, PRESET_RUN, PRESET_WINDOW)
+    frequency, control, _, _ = held_ring(corner, {"band": band, "code": code}, 0, folder, PRESET_RUN, PRESET_WINDOW)
     vdiff = control + (target - frequency) / gain
     divided_edge, _ = first_divided_edge(corner, {"band": band, "code": code, "vdiff": vdiff}, folder,
                                          LOCKED_TIMING_RUN)
@@ -612,13 +643,19 @@ def whole_loop(corner, folder, jobs=3):
     trim = calibration.load_trim()
     band, _ = calibrated_ring(corner, folder)
 
+    # The run starts from the held common mode, as the loop does when HOLD falls. From VDD/2
+    # the ring at ss ran 0.07% faster than the held runs gave, because the ladder's middle
+    # tap sits 1.9 mV below VDD/2 there and the V2I's gain to the common mode is 2 GHz/V.
     setup = {"band": band, "code": RESET_CODE}
     held = held_oscillator(corner, setup, folder, jobs)
-    frequency, control, gain, vdiff = fit(held)
+    target = DIVIDE * REFERENCE_HZ
+    frequency, control, common = held[0]
+    vdiff, gain = held_preset(held, target)
     difference, code = held_code(held, DIVIDE, trim)
-    setup.update(code=code, vdiff=vdiff)
-    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "kvco_ghz_per_v": gain / 1e9,
-                   "preset_vdiff_v": vdiff, "count_difference": difference, "icp_code": code})
+    setup.update(code=code, vdiff=vdiff, vcm=common)
+    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "held_vcm_v": common,
+                   "kvco_ghz_per_v": gain / 1e9, "preset_vdiff_v": vdiff, "count_difference": difference,
+                   "icp_code": code})
 
     slope = blocks.charge_slope(corner, code, vdiff, folder)
     sides = blocks.filter_values(corner, folder)
@@ -639,8 +676,7 @@ def whole_loop(corner, folder, jobs=3):
     simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "loop", minutes=max(60, 2 * minutes))
     print(f"loop_run_minutes = {(time.monotonic() - began) / 60:.1f}")
     figures, errors = loop_figures(read_loop(folder / "loop"), vdd)
-    figures.update(compared(corner, folder, errors, ring_model(frequency, control, gain), slope, code, sides, band,
-                            vdiff))
+    figures.update(compared(corner, folder, errors, ring_model(target, vdiff, gain), slope, code, sides, band, vdiff))
     return figures
 
 

@@ -1,5 +1,7 @@
 * Dahtex loop on transistors from a preset control
-.param band=16 code=16 vdiff=0
+.param band=16 code=32 vdiff=0
+* the filter's common mode at the start, VDD/2 unless the bench sets the held one
+.param vcm={vdd/2}
 .param hold=0 step=0
 .param divedge=3.83n lead=10p drive=8p refon=1
 .param fref=250e6 tstep=2.5p
@@ -7,7 +9,7 @@
 .param k0={floor(band/1)-2*floor(band/2)} k1={floor(band/2)-2*floor(band/4)} k2={floor(band/4)-2*floor(band/8)}
 .param k3={floor(band/8)-2*floor(band/16)} k4={floor(band/16)-2*floor(band/32)} k5={floor(band/32)-2*floor(band/64)}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 * top level, from the run folder that bench.spice makes by default, with the ring reference
 * averaged, as the run starts from an operating point
@@ -36,6 +38,7 @@ vicp1 icp1 0 {b1*vdd}
 vicp2 icp2 0 {b2*vdd}
 vicp3 icp3 0 {b3*vdd}
 vicp4 icp4 0 {b4*vdd}
+vicp5 icp5 0 {b5*vdd}
 vband0 band0 0 {k0*vdd}
 vband1 band1 0 {k1*vdd}
 vband2 band2 0 {k2*vdd}
@@ -43,7 +46,7 @@ vband3 band3 0 {k3*vdd}
 vband4 band4 0 {k4*vdd}
 vband5 band5 0 {k5*vdd}
 
-xpll ref vdd 0 hold step0 step1 icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3 band4 band5
+xpll ref vdd 0 hold step0 step1 icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3 band4 band5
 + vdd vdd 0 0 clkout div vdd 0 dahtex_pll
 Cload clkout 0 20f
 
@@ -56,7 +59,7 @@ Cdiv_logic div 0 {cdiv_logic}
 * settled. The counters start in state 100 just after DIV's rise, so DIV's first edge comes about
 * a reference period later. With DIV high the DN flip-flop's arm node must start high too, or the
 * flip-flop sets as soon as it is let go.
-.ic v(xpll.vcp)={vdd/2+vdiff/2} v(xpll.xlpf.zerop)={vdd/2+vdiff/2} v(xpll.vcn)={vdd/2-vdiff/2} v(xpll.xlpf.zeron)={vdd/2-vdiff/2}
+.ic v(xpll.vcp)={vcm+vdiff/2} v(xpll.xlpf.zerop)={vcm+vdiff/2} v(xpll.vcn)={vcm-vdiff/2} v(xpll.xlpf.zeron)={vcm-vdiff/2}
 .ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd-1m}
 .ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0
 .ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd-1m} v(xpll.pre_out)=1m

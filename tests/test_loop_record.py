@@ -44,3 +44,26 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "whole-ss" / "record.json").write_text(json.dumps({"corner": "ss", "exit": 0}))
     with pytest.raises(ValueError, match="no revision"):
         loop_record.read_corner(tmp_path, "ss")
+
+
+def finished_rows(folder, corners):
+    for corner in corners:
+        corner_run(folder, corner, "held_cycles = 40\nspur_dbc = -54.0\npower_mw = 1.1\nmatch_error_pct = 3.0\n"
+                                   "loop_run_minutes = 12.0\n")
+    return [loop_record.read_corner(folder, corner) for corner in corners]
+
+
+def test_partial_run_leaves_the_record(tmp_path, capsys):
+    record = tmp_path / "loop.md"
+    record.write_text("kept\n")
+    assert not loop_record.finish(finished_rows(tmp_path, ["ss"]), record)
+    assert not loop_record.finish(finished_rows(tmp_path / "twice", ["tt", "ss"]) * 2, record)
+    assert record.read_text() == "kept\n"
+    assert "| ss | 40 | -54.0 | 1.10 | 3.0 | 12.0 |" in capsys.readouterr().out
+
+
+def test_every_corner_writes_the_record(tmp_path):
+    record = tmp_path / "loop.md"
+    assert loop_record.finish(finished_rows(tmp_path, ["ff", "tt", "ss"]), record)
+    text = record.read_text()
+    assert all(f"| {corner} | 40 |" in text for corner in ("tt", "ss", "ff"))
