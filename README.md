@@ -7,7 +7,7 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
         │ PFD │───────►│ 4-source pump  │────►│ filter │─────►│ V2I │──────►│ 3-stage ring │────────►│ output │──► CLKOUT
  DIV ──►│     │ DN,DNB │ CMFB, HOLD     │ VCN │ R C1 C2│      └─────┘       │ 6-bit bank   │         │ buffer │    (20 fF)
         └─────┘───────►└────────────────┘────►└────────┘                     └──────────────┘         └───┬────┘
-           ▲                  ▲ ICP[4:0] HOLD STEP[1:0]                          ▲ BAND[5:0]              │ PRE_IN
+           ▲                  ▲ ICP[5:0] HOLD STEP[1:0]                          ▲ BAND[5:0]              │ PRE_IN
            │             ┌────┴──────────┐          ┌───────────────┐            │                        ▼
            └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
                          └───────────────┘  MC ────►│ prescaler     │
@@ -130,17 +130,17 @@ Every bench runs one ngspice (or one Verilator build job) at a time under signof
 | bias | `ip/dahtex_bias.sp` | EN, IBCP, PCEIL, NCEIL |
 | ring reference | `ip/dahtex_ringref.sp` (averaged view `ip/dahtex_ringref_mean.sp`) | REF, EN, SETTLE, PCEIL, PFLOOR |
 | PFD | `ip/dahtex_pfd.sp` | REF, DIV, UP, UPB, DN, DNB |
-| charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP4, HOLD, STEP0, STEP1, IBCP |
+| charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP5, HOLD, STEP0, STEP1, IBCP |
 | loop filter | `ip/dahtex_lpf.sp` | OUTP, OUTN |
 | V2I | `ip/dahtex_v2i.sp` | VCP, VCN, IRING, PFLOOR, SETTLE |
 | ring | `ip/dahtex_ring.sp` | IRING, BAND0 to BAND5, RINGOUT |
 | output buffer | `ip/dahtex_outbuf.sp` | RINGOUT, CLKOUT, PRE_IN |
 | prescaler | `ip/dahtex_prescaler.sp` | PRE_IN, MC, PRE_OUT |
 | counters | `ip/dahtex_counters.sp` | PRE_OUT, PSEL, S0 to S2, MC, DIV |
-| top level | `ip/dahtex_pll.sp` | REF, EN, SETTLE, HOLD, STEP0, STEP1, ICP0 to ICP4, BAND0 to BAND5, PSEL, S0 to S2, CLKOUT, DIV |
+| top level | `ip/dahtex_pll.sp` | REF, EN, SETTLE, HOLD, STEP0, STEP1, ICP0 to ICP5, BAND0 to BAND5, PSEL, S0 to S2, CLKOUT, DIV |
 | control logic | `rtl/dahtex_ctrl.sv` and the modules beside it | APB target on PCLK, REF, DIV, and EN, SETTLE, HOLD, STEP, BAND, ICP, PSEL_DIV, S to the analog (`doc/logic.md`) |
 
-Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 16 gives 75 uA a source. N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4.
+Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 32 gives 75 uA a source. N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4.
 
 ## Layout of the repository
 

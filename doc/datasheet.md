@@ -9,7 +9,7 @@ The loop is type II and third order, with a bandwidth near 11 MHz. The oscillato
         │ PFD │───────►│ 4-source pump  │────►│ filter │─────►│ V2I │──────►│ 3-stage ring │────────►│ output │──► CLKOUT
  DIV ──►│     │ DN,DNB │ CMFB, HOLD     │ VCN │ R C1 C2│      └─────┘       │ 6-bit bank   │         │ buffer │    (20 fF)
         └─────┘───────►└────────────────┘────►└────────┘                     └──────────────┘         └───┬────┘
-           ▲                  ▲ ICP[4:0] HOLD STEP[1:0]                          ▲ BAND[5:0]              │ PRE_IN
+           ▲                  ▲ ICP[5:0] HOLD STEP[1:0]                          ▲ BAND[5:0]              │ PRE_IN
            │             ┌────┴──────────┐          ┌───────────────┐            │                        ▼
            └───── DIV ───│ P/S counters  │◄─────────│ ÷4/5 TSPC     │◄───────────┴────────────────────────┘
                          └───────────────┘  MC ────►│ prescaler     │
@@ -30,7 +30,7 @@ The analog macro is the subcircuit `dahtex_pll` in `ip/dahtex_pll.sp`. Bus bits 
 | SETTLE | in | bypasses the ring floor's filter resistor while the bias starts |
 | HOLD | in | pump off, control held by the resistor ladder |
 | STEP0, STEP1 | in | held control at the common mode (0), or 50 mV a side down (1) or up (2) |
-| ICP0 to ICP4 | in | pump current code, 1 to 31 (code 16 is 75 uA a source) |
+| ICP0 to ICP5 | in | pump current code, 1 to 63 (code 32 is 75 uA a source) |
 | BAND0 to BAND5 | in | capacitor bank code, 0 is the fastest band |
 | PSEL, S0 to S2 | in | divide ratio N = 4P + S, with P = 5 (PSEL low) or 6 (PSEL high) and S = 0 to 4 |
 | CLKOUT | out | 5.0 to 7.0 GHz output, designed for a 20 fF load |
@@ -46,7 +46,7 @@ The control logic is the module `dahtex_ctrl` (`rtl/`). In the routed logic of c
 | PRDATA[31:0], PREADY, PSLVERR | out | PCLK | PREADY is always high, PSLVERR flags an unmapped or misaligned address |
 | REF | in | | the same 250 MHz reference |
 | DIV | in | | the macro's DIV |
-| EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[4:0] | out | REF | to the macro's pins of the same names |
+| EN, SETTLE, HOLD, STEP[1:0], BAND[5:0], ICP[5:0] | out | REF | to the macro's pins of the same names |
 | PSEL_DIV, S[2:0] | out | REF | to the macro's PSEL and S0 to S2 |
 | LOCKED | out | REF | the sequencer is in LOCKED with no reference loss pending (STATUS bit 0 reads it through PCLK) |
 | IRQ | out | PCLK | any enabled sticky or calibration status bit |
@@ -63,10 +63,11 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 | | | 1 | START (a write of 1 starts or restarts the calibration) | W, reads 0 | 0 |
 | | | 2 | MANUAL (band and current from this register) | RW | 0 |
 | | | 13:8 | MANUAL_BAND | RW | 32 |
-| | | 20:16 | MANUAL_ICP (0 is stored as 1) | RW | 16 |
+| | | 21:16 | MANUAL_ICP (0 is stored as 1) | RW | 32 |
 | 0x004 | DIVIDER | 0 | PSEL | RW | 1 |
 | | | 6:4 | S (5 to 7 are stored as 4) | RW | 1 |
 | 0x008 | SETTLE | 11:0 | REF cycles of settling at each STEP | RW | 300 |
+| | | 31:16 | FLOOR_WAIT, REF cycles with SETTLE low and the loop held at the end of BIAS | RW | 32768 |
 | 0x00C | STATUS | 0 | LOCKED | RO | 0 |
 | | | 1 | LOL, loss of lock (write 1 to clear) | W1C | 0 |
 | | | 2 | REF_LOST (write 1 to clear) | W1C | 0 |
@@ -74,15 +75,15 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 | | | 4 | CAL_FAIL, a calibration ended without a band or code (write 1 to clear) | W1C | 0 |
 | | | 10:8 | STATE | RO | 0 |
 | | | 21:16 | BAND | RO | 32 |
-| | | 28:24 | ICP | RO | 16 |
+| | | 29:24 | ICP | RO | 32 |
 | 0x010 | MEASURE | 15:0 | Kvco count difference, two's complement | RO | 0 |
 | | | 25:16 | count of the chosen band over 256 cycles (1023 at most) | RO | 0 |
 | 0x014 | IRQ_ENABLE | 4:1 | enables for STATUS bits 4:1 | RW | 0 |
-| 0x018 | TRIM | 12:0 | K, the pump code times the Kvco count difference | RW | 4266 |
+| 0x018 | TRIM | 13:0 | K, the pump code times the Kvco count difference | RW | 8397 |
 
 The states read in STATUS are OFF (0), BIAS (1), SEARCH (2), KVCO (3), ACQUIRE (4), LOCKED (5) and FAILED (6). How each is left is described in the control logic's design notes (`doc/logic.md`).
 
-The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 31. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which takes the slope over ±2 ps in lock, gives 11.0 MHz at tt in CI's run of 28b7312), and the bandwidth moves nearly in proportion to K (8.89 MHz at 3413 and 13.99 MHz at 5119, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
+The calibration sets ICP = (2K + d) div (2d) from the Kvco count difference d (MEASURE), and ends in CAL_FAIL when d is zero or below or that code lies outside 1 to 63. The product of code and difference, and so the loop gain Icp·Kvco/N, stays near K at every band and N. The reset K puts the model's loop bandwidth at 11.31 MHz at tt with this design's loop filter and the pump's chord slope (the model bench, which takes the slope over ±2 ps in lock, gives 11.0 MHz at tt in CI's run of 28b7312), and the bandwidth moves nearly in proportion to K (8.89 MHz at 6718 and 13.99 MHz at 10076, from the model's loop at tt in `model/trim.py`). A write of TRIM reaches the sequencer through its own copy in the REF domain, which keeps the last value while PCLK is stopped.
 
 ## Bring-up
 
@@ -91,7 +92,7 @@ Every register resets to a working value, so a bring-up at 6.25 GHz (N = 25) wit
 1. Hold PRESETn low until PCLK and REF run, then release it. Every output is known during and after reset, even with REF or DIV still.
 2. Write DIVIDER with the divide ratio, unless it is N = 25 (PSEL = 1, S = 1, the reset value).
 3. Write SETTLE only if the loop filter differs from this design's (300 REF cycles is at least 6 R·C1 at the slowest passives), and TRIM only to move the loop bandwidth or for another filter.
-4. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 1024 REF cycles (4.1 us).
+4. Write CTRL = 0x1 (EN). The bias starts with SETTLE high for 1024 REF cycles (4.1 us), and the loop then stays held for FLOOR_WAIT cycles (131 us at reset) while the floor relaxes from the step that SETTLE's fall leaves.
 5. Write CTRL = 0x3 (EN and START). The search takes about 12 us and the two Kvco counts with their settling about 37 us. In the logic bench on revision 7abe8b6 (RTL around the model) the bring-ups lock 56 to 57 us after reset.
 6. Poll STATUS until LOCKED (bit 0) or CAL_FAIL (bit 4) is set, or enable them as interrupts in IRQ_ENABLE, or watch the LOCKED pin. Read BAND, ICP and MEASURE for the record.
 
