@@ -97,8 +97,8 @@ def header_parameter(text, name):
     return value
 
 
-def header_passives(corner):
-    """(rscale, cscale) of the header that the decks run with, signoff's file when it runs us."""
+def header_text(corner):
+    """The header that the decks run with, signoff's file when it runs us."""
     text = spice.header(corner)
     included = re.fullmatch(r'\.include "(.+)"\n', text)
     if included:
@@ -106,6 +106,12 @@ def header_passives(corner):
             text = Path(included.group(1)).read_text()
         except OSError as error:
             raise ValueError(f"cannot read the header {included.group(1)} ({error})") from None
+    return text
+
+
+def header_passives(corner):
+    """(rscale, cscale) of the header that the decks run with, signoff's file when it runs us."""
+    text = header_text(corner)
     return header_parameter(text, "rscale"), header_parameter(text, "cscale")
 
 
@@ -749,13 +755,7 @@ def headroom_level(results, bands, vdiff=VDIFFS[-1]):
 
 def header_point(corner):
     """(supply, temperature) of the header that the decks run with."""
-    text = spice.header(corner)
-    included = re.fullmatch(r'\.include "(.+)"\n', text)
-    if included:
-        try:
-            text = Path(included.group(1)).read_text()
-        except OSError as error:
-            raise ValueError(f"cannot read the header {included.group(1)} ({error})") from None
+    text = header_text(corner)
     temperatures = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
     if len(temperatures) != 1:
         raise ValueError(f"the header sets .temp {len(temperatures)} times, once expected")

@@ -512,3 +512,53 @@ here stand on the open-items list until their fix is built.
        (``doc/notes/ci-time-flow-threads.md``). CI on a clean clone of e8272d2 took 22 min 24 s and
        94.3 core-minutes, with every bench ended by 11.2 minutes. The model bench itself was not
        split, because the locked rows name all four of its figures.
+
+Review of the V2I on the ring reference, and of the revised plan
+----------------------------------------------------------------
+
+Revision 2c52dc3 was read with its changed netlists, notes, headroom and supply decks, and the
+figures of a clean-clone CI run of the same revision; the revised plan (regulator, evidence, modes)
+was read with the requirements. The findings are Z1 to Z14. Those not listed here stand on the
+open-items list until their fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - Z3
+     - At 1 MHz the ring current's noise is the channel noise of weak-inversion sources, whose
+       floor 2q/I is 3.8e-16 /Hz at tt's current and 4.2e-16 at ff's, so floor_noise missed at tt
+       and ff (4.81e-16 and 6.51e-16) whatever the arrangement, and the open item blamed ss's
+       headroom.
+     - serious
+     - The ring's current domain (stages, bank, fixed loads, IRING decoupling, floor stack and
+       V2I) scaled by two at constant current density, which keeps every Vdsat and V(IRING) and
+       halves S_I/I². The filtered gates keep their share with R halved and C doubled.
+     - ``floor_noise`` at every corner: 2.42e-16, 1.84e-16 and 3.29e-16 /Hz at tt, ss and ff, and
+       3.33e-16 at ff-hot (model bench by hand on 56e084c's circuits); jitter 1.16, 1.08 and
+       1.23 ps; about 0.94 mW more at tt (``doc/notes/ring-current-domain-scaled.md``).
+   * - Z5
+     - When SETTLE falls the floor steps by 0.74% at ss (gate leakage across Rfloor) and relaxes
+       through Rfloor·Cfloor across the search and both Kvco counts, up to 2% of loop gain.
+     - serious
+     - Waited out. The sequencer keeps the loop held for FLOOR_WAIT REF cycles (32768, 131 us at
+       reset) after SETTLE falls. No sound way was found to remove the leakage's drop, so the
+       step keeps its old size with the wider floor (Rfloor halved).
+     - ``floor_settled_at_fall_pct`` from the settle bench at every corner. With the wait, about
+       0.016% of the floor moves between the two counts at ss (fitted 52.5 us relaxation), about
+       0.2% of loop gain. The logic bench's ``bias_settles_floor_before_search`` runs the reset
+       value.
+   * - Z11
+     - The ring's gain near 3.6 GHz/V makes the calibration pick codes 6 to 11, where half a step
+       is up to 8.3% and the loop-gain stack reaches 25% against 20%.
+     - minor
+     - The pump's DAC at half the unit with a sixth bit (ICP[5:0], code 32 is 75 uA a source),
+       carried through the logic, the registers, K (8397, 14 bits), the model and the benches.
+     - The pump bench at each corner's code (16, 21 and 11 at tt, ss and ff, by hand) and at the
+       lowest code found anywhere. The largest rounding is 4.55% (ff, N = 20, code 11), and the
+       stack in the datasheet sums to 19.3%.

@@ -45,8 +45,8 @@ Nsinkb sinka nsum VSS VSS nmos_lvt l=20n nfin=32
 
 * supply trim
 * (VDD - Vgs) over the switched capacitor leaves the summing diode, which cancels the
-* core's own rise with the supply. Without REF the trim fades, so the ring keeps a sixth to a
-* third of its current.
+* core's own rise with the supply. Without REF the trim fades, so the ring keeps about a
+* quarter to two fifths of its current.
 Chtrim trimtop VSS {5p*cscale}
 Rtrim VDD trimtop {rtrim*rscale} $ a DC path for trimtop only
 Rtrimsc VDD trimtop {1/(ctrim*cscale*fref)} noisy={refnoise}
