@@ -153,7 +153,7 @@ The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference
 
 ## How the figures are made
 
-The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at 0.24 to 0.41 of its current (reference bench, ss and ff), which the reference bench checks with REF held low and held high. While SETTLE is high, a start-up pull-down on the floor diode's node mirrors the diode's shortfall against its sink about 64 times, so 1.5 us after EN's rise the ring's current is 82% of its held level at ss-cold and 93 to 94% at tt and ff-passives-high (`doc/notes/ring-reference-held-start.md`). The floor's gate is low-passed by 250 kOhm and 128 pF, and the V2I's tail gate by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 16 runs hold lock (ff has two least-margin bands), with at most 0.122 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of the ring reference, revisions 82eda0d and 0e41757, and the trim K).
+The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at 0.24 to 0.41 of its current (reference bench, ss and ff), which the reference bench checks with REF held low and held high. While SETTLE is high, a start-up pull-down on the floor diode's node mirrors the diode's shortfall against its sink about 64 times, so 1.5 us after EN's rise the ring's current is 82% of its held level at ss-cold and 93 to 94% at tt and ff-passives-high (`doc/notes/ring-reference-held-start.md`). The floor's gate is low-passed by 250 kOhm and 128 pF, and the V2I's tail gate by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.087 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 56e084c, whose ring current domain is scaled by two, and the trim K of 3f294d1).
 
 The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of 28b7312). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
