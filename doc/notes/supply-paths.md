@@ -111,3 +111,19 @@ The domain's supply gain is the sources' output conductance and nothing else of 
 ## Deck problems met on the way
 
 The `.ac` deck first named its output files `ac_$input.txt`, which ngspice read as a variable called `input.txt`, so every run failed with "no such variable" (tt, uncommitted on 2c52dc3). The files are now named by the input alone. The first delay measurement paired the edges of the two supply steps by count, and at tt one run had one more PRE_IN edge inside the window (44 against 43), so edges are now paired with their nearest partner within 50 ps.
+
+## On the scaled ring
+
+`make supply` was run again at tt, ss and ff on revision 3f294d1 (the ring's current domain scaled by two, the six-bit pump code), schematic with 0.15 fF wires. Scaling at constant current density leaves the supply gain where it was, because the sources' output admittance grows with the current it steers.
+
+| 10 mV tone, ps peak at worst from 100 kHz to 100 MHz | tt | ss | ff |
+|---|---|---|---|
+| Ring's domain, GHz/V at 10 MHz | 2.09 | 2.06 | 2.92 |
+| Ring's domain | 68.9 | 67.2 | 98.1 |
+| Divider | 0.66 | 0.89 | 0.47 |
+| Output buffer | 0.85 | 1.17 | 0.59 |
+| Pump, common mode and differential | 0.17, 0.24 | 0.32, 0.05 | 0.11, 0.07 |
+| Sum, coherent | 69.1 | 67.5 | 98.1 |
+| Capacitance from VDD into IRING, fF | 26.9 | 25.4 | 28.6 |
+
+The capacitance from VDD into IRING doubled with the sources, and stays far below the 170 fF that 2 ps would allow. The headroom of the row's devices at 0.665 V and 125 C is unchanged (Nfloor2 144.4 / 73.8 / 193.2 mV, Nmirout 151.9 / 87.2 / 199.0 mV, Ngmp 123.7 / 121.8 / 124.1 mV at tt / ss / ff).
