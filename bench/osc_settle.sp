@@ -56,8 +56,11 @@ Cw_IRING IRING 0 {cwire}
 * enable node just after EN rose (tt and ff), and trap rang by 0.2% on the ring current while
 * SETTLE was high. Gear with a tighter reltol and 1 ns steps passed at every corner. The
 * operating point with EN low and REF held went to NaN at tt from its first plain iteration,
-* so it starts from gmin stepping.
+* so it starts from gmin stepping. With the ring's current domain doubled, that operating point
+* failed at ss-cold in both gmin and source stepping until EN and SETTLE were given their
+* sources' starting levels as a nodeset.
 .options method=gear rshunt=1e9 reltol=1e-5 noopiter
+.nodeset v(EN)={final*vdd} v(SETTLE)={bypass*vdd}
 
 .control
 tran 10p $&settle_stop 0 1n
