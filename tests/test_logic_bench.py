@@ -117,8 +117,8 @@ def test_crossing_plant_moves_the_corner_to_its_passives():
     from model.params import corner_parameters
     corner = corner_parameters("ss")
     parameters = loop.crossing_parameters("ss-passives-low", ROOT / "tests" / "cases" / "logic_crossing.json")
-    assert parameters.ring.centres_hz[38] == pytest.approx(5.51162e9)
-    assert parameters.ring.gains_hz_per_v[38] == pytest.approx(2.99132e9)
+    assert parameters.ring.centres_hz[38] == pytest.approx(5.53067e9)
+    assert parameters.ring.gains_hz_per_v[38] == pytest.approx(3.00296e9)
     assert parameters.resistor_ohms == pytest.approx(3360)
     assert parameters.c1_farads == pytest.approx(25.6e-12)
     assert parameters.c2_farads == pytest.approx(0.32e-12)

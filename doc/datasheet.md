@@ -199,7 +199,7 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring reference and the V2I's halves taken from it, the drift margin holds at all four crossings (5.0 to 8.8%), and so do the headroom row (59 to 124 mV), the REF-held rows (0.145 to 0.54) and every oscillator, model, pump and settle row but one. floor_noise, judged at every corner, misses at three crossings (4.2e-16 to 6.6e-16 per Hz), as it does at tt and ff, because the channel noise of the ring current's sources sets it. The table is from `make crossings` on revision 426209e.
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring's current domain scaled by two, every row holds at all four crossings: floor_noise reads 1.7e-16 to 3.3e-16 per Hz, the drift margin 5.0 to 8.7%, the headroom row 94 to 157 mV (each crossing at its own supply and temperature) and the REF-held rows 0.22 to 0.54. The table is from `make crossings` on revision 83e429c, with the settle and reference benches run again on 43a9375, whose settle deck gives EN and SETTLE a nodeset after the operating point with EN low failed at ss-cold.
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 From the runs of revision 426209e, schematic.
@@ -244,6 +244,6 @@ In the sign-off the loop runs as the specification's two runs: the settling run,
 
 Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. The ring's supply rejection was measured only in the oscillator deck, as information: a 10 mV, 10 MHz tone on the supply of the bias, ring reference, V2I and ring moves the ring by 2.10, 2.05 and 2.90 GHz per volt at tt, ss and ff (`python3 bench/osc.py --corner C --supply BAND` at the band nearest 6.25 GHz, schematic), against 5.66, 4.67 and 9.50 GHz per volt with the V2I of revision 8715c22. No closed-loop run carries supply noise, and a regulator for the ring comes later.
 
-At the crossings only the oscillator, model, pump, reference and settle benches and the divider's and pump's block decks were run, not the closed loop on transistors. The floor_noise misses at three crossings are listed with their figures in `signoff/pending`.
+At the crossings only the oscillator, model, pump, reference and settle benches and the divider's and pump's block decks were run, not the closed loop on transistors.
 
 A manual band far from the target, or a prescaler running past its speed, was not simulated on transistors. The loop's recovery from such a runaway rests on the V2I's bounded tails and on the loss-of-lock detector in the logic bench.
