@@ -62,6 +62,9 @@ Cdiv_logic div 0 {cdiv_logic}
 .ic v(xpll.vcp)={vcm+vdiff/2} v(xpll.xlpf.zerop)={vcm+vdiff/2} v(xpll.vcn)={vcm-vdiff/2} v(xpll.xlpf.zeron)={vcm-vdiff/2}
 .ic v(xpll.xpfd.stateup)=1m v(xpll.xpfd.statedn)=1m v(xpll.xpfd.xdiv.arm)={vdd-1m}
 .ic v(xpll.ringout)=0 v(xpll.xring.R2)=0.4 v(xpll.xring.R3)=0
+* With the ring's current domain doubled, the held run's operating point failed at tt by every
+* retry, as the oscillator deck's did before its pull-up stacks' middle nodes got a guess near IRING.
+.nodeset v(xpll.xring.xstage1.pmid)=0.35 v(xpll.xring.xstage2.pmid)=0.4 v(xpll.xring.xstage3.pmid)=0.35
 .ic v(xpll.xcounters.q1b)=1m v(xpll.xcounters.q2)=1m v(xpll.xcounters.q3b)={vdd-1m} v(xpll.pre_out)=1m
 
 * The loop bench's retries rewrite these options as they stand, shunt included. The 1 GOhm
