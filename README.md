@@ -19,38 +19,38 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 28b7312 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 094da48 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 24.08 | 16.36 | 31.85 | 13.36 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.394 | 3.408 | 3.579 | 1.421 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.38 | 10.22 | 10.65 | 3.217 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.04 | 12.59 | 11.42 | 3.043 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9437 | 0.6644 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.542 | 1.442 | 1.632 | 2.368 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.542 | 1.442 | 1.632 | 1.368 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.468 | 0.656 | 0.308 | 1.344 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.2 | 7.983 | 5.012 | 2.017 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 36 |  |  | 16 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 36 | 34 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.68 | -58.88 | -42.38 | 10.38 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.68 | -58.88 | -42.38 | 7.376 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.288 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.133 | 3.49 | 2.874 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| band_overlap | at least 3 % | 23.98 | 16.27 | 31.74 | 13.27 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.397 | 3.411 | 3.582 | 1.418 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.47 | 10.3 | 10.73 | 3.295 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.39 | 12.82 | 11.27 | 3.185 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9244 | 0.6572 | 1.361 | 0.6393 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.145 | 1.093 | 1.267 | 2.733 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.145 | 1.093 | 1.267 | 1.733 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.484 | 0.672 | 0.312 | 1.328 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.193 | 7.993 | 4.861 | 2.007 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 34 |  |  | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 34 | 35 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.63 | -54.29 | -43.64 | 11.64 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.63 | -54.29 | -43.64 | 8.639 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 2.22 |  |  | 17.78 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.102 | 3.421 | 2.706 | 16.58 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
-| lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.024 | 0.9823 | 0.07557 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.662e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.486 | 1.941 | 0.991 | 2.155 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04202 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.2676 | 0.2397 | 0.4119 | 0.1397 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.2703 | 0.2485 | 0.4126 | 0.1485 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.454 | 3.823 | 8.465 | 3.823 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.09 | 124.1 | 23.09 | schematic, oscillator bench |
+| flow_setup | at least 0 ns | 0.4862 |  |  | 0.4862 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0224 |  |  | 0.0224 | routed layout, stock OpenROAD flow |
+| lock_slope_ratio | 0.9 to 1.1 | 1.01 | 1.024 | 0.9826 | 0.0761 | model, fed by block runs of the schematic |
+| floor_noise | at most 4e-16 /Hz | 2.417e-16 | 1.836e-16 | 3.291e-16 | 7.086e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.485 | 1.932 | 0.9946 | 2.164 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04208 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2672 | 0.2393 | 0.4115 | 0.1393 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2699 | 0.2466 | 0.4123 | 0.1466 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.422 | 4.102 | 8.528 | 4.102 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 123.7 | 73.27 | 124.1 | 23.27 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -105,23 +105,23 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Run times
 
-CI on a clean clone of revision 28b7312 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 29 s of wall time and 97.0 core-minutes of CPU (5,755 s user and 67 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF OPEN: every fault was caught, and floor_noise at tt and ff is the one open row. The run before, on 2857fc3, took 24 min 17 s and 104.2 core-minutes.
+CI on a clean clone of revision 094da48 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 19 s of wall time and 96.0 core-minutes of CPU (5,663 s user and 98 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF PASS, with every fault caught and the open items all of the project's own keys. The run before, on 0379363, ended SIGNOFF FAIL after 23 min 47 s and 103.0 core-minutes, because the loop bench's held run found no operating point at tt on the doubled ring (`doc/notes/ring-current-domain-scaled.md`).
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
-| tests | 0.5 | | | 776 pytest tests and one listed miss, after the Python packages are installed |
-| pump | 2.2, 2.3 and 3.2 | 1.7, 1.8 and 0.9 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code (the same at ff) |
-| model | 4.1, 3.9 and 4.3 | 3.6, 3.4 and 3.8 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
-| reset | 4.3 | under 0.1 | 5 | three scenarios |
-| settle | 4.7, 5.2 and 5.6 | 0.4 each | 5 | start-up with SETTLE high and the final operating point |
-| osc | 5.8, 4.3 and 6.6 | 5.3, 3.8 and 6.0 | 40 | every band at three controls, the drift runs and the headroom |
-| reference | 7.1, 7.4 and 8.1 | 1.3, 1.4 and 1.4 | 5 | the switched reference against its averaged view, and REF held low and high |
-| logic | 6.9 | 2.6 | 20 | Verilator build and every case |
-| loop | 7.4, 8.4 and 10.1 | 4.9, 5.0 and 5.9 | 60 | the settling run, then ten cycles of the whole loop on transistors |
-| flow | 11.9, once | 18.9 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
-| faults | 22.5, after the benches | | | 10.6 minutes for all eight |
+| tests | 0.5 | | | 818 pytest tests and one listed miss, after the Python packages are installed |
+| pump | 2.0, 2.1 and 3.0 | 1.6, 1.6 and 1.0 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code (the same at ff) |
+| model | 4.0, 3.9 and 4.1 | 3.5, 3.5 and 3.7 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
+| reset | 4.2 | under 0.1 | 5 | three scenarios |
+| settle | 5.0, 5.5 and 5.8 | 0.4 each | 5 | start-up with SETTLE high and the final operating point |
+| osc | 6.2, 4.6 and 6.0 | 5.7, 4.1 and 5.5 | 40 | every band at three controls, the drift runs and the headroom |
+| reference | 7.2, 7.3 and 7.5 | 1.2 each | 5 | the switched reference against its averaged view, and REF held low and high |
+| logic | 6.7 | 2.5 | 20 | Verilator build and every case |
+| loop | 7.0, 7.6 and 10.2 | 4.7, 4.4 and 6.0 | 60 | the settling run, then ten cycles of the whole loop on transistors |
+| flow | 11.4, once | 18.2 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
+| faults | 22.3, after the benches | | | 10.9 minutes for all eight |
 
-Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out, measured from its folder's creation to its log's last write, the reference bench (about 1.5 of its 5 minutes) the closest. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 23 to 27 minutes a corner here (`make loop`, `doc/loop.md`).
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out, measured from its folder's creation to its log's last write, the reference bench (about 1.5 of its 5 minutes) the closest. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 14 to 22 minutes a corner here (`make loop`, `doc/loop.md`).
 
 ## Blocks
 

@@ -115,38 +115,38 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 28b7312 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 094da48 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 24.08 | 16.36 | 31.85 | 13.36 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.394 | 3.408 | 3.579 | 1.421 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.38 | 10.22 | 10.65 | 3.217 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.04 | 12.59 | 11.42 | 3.043 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9437 | 0.6644 | 1.348 | 0.6518 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.542 | 1.442 | 1.632 | 2.368 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.542 | 1.442 | 1.632 | 1.368 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.468 | 0.656 | 0.308 | 1.344 | model, fed by block runs of the schematic |
-| static_phase_error | at most 10 ps | 5.2 | 7.983 | 5.012 | 2.017 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 36 |  |  | 16 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 36 | 34 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.68 | -58.88 | -42.38 | 10.38 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.68 | -58.88 | -42.38 | 7.376 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 1.288 |  |  | 18.71 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.133 | 3.49 | 2.874 | 16.51 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| band_overlap | at least 3 % | 23.98 | 16.27 | 31.74 | 13.27 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.397 | 3.411 | 3.582 | 1.418 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.47 | 10.3 | 10.73 | 3.295 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.39 | 12.82 | 11.27 | 3.185 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9244 | 0.6572 | 1.361 | 0.6393 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.145 | 1.093 | 1.267 | 2.733 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.145 | 1.093 | 1.267 | 1.733 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.484 | 0.672 | 0.312 | 1.328 | model, fed by block runs of the schematic |
+| static_phase_error | at most 10 ps | 5.193 | 7.993 | 4.861 | 2.007 | schematic, pump bench (30 mismatch seeds) |
+| lock_typical | at least 20 cycles | 34 |  |  | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 34 | 35 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.63 | -54.29 | -43.64 | 11.64 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.63 | -54.29 | -43.64 | 8.639 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 2.22 |  |  | 17.78 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.102 | 3.421 | 2.706 | 16.58 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
-| flow_setup | at least 0 ns | 0.4778 |  |  | 0.4778 | routed layout, stock OpenROAD flow |
-| flow_hold | at least 0 ns | 0.0254 |  |  | 0.0254 | routed layout, stock OpenROAD flow |
-| lock_slope_ratio | 0.9 to 1.1 | 1.009 | 1.024 | 0.9823 | 0.07557 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 4.808e-16 | 3.662e-16 | 6.512e-16 | -2.512e-16 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.486 | 1.941 | 0.991 | 2.155 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04202 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.2676 | 0.2397 | 0.4119 | 0.1397 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.2703 | 0.2485 | 0.4126 | 0.1485 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.454 | 3.823 | 8.465 | 3.823 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.09 | 124.1 | 23.09 | schematic, oscillator bench |
+| flow_setup | at least 0 ns | 0.4862 |  |  | 0.4862 | routed layout, stock OpenROAD flow |
+| flow_hold | at least 0 ns | 0.0224 |  |  | 0.0224 | routed layout, stock OpenROAD flow |
+| lock_slope_ratio | 0.9 to 1.1 | 1.01 | 1.024 | 0.9826 | 0.0761 | model, fed by block runs of the schematic |
+| floor_noise | at most 4e-16 /Hz | 2.417e-16 | 1.836e-16 | 3.291e-16 | 7.086e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.485 | 1.932 | 0.9946 | 2.164 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04208 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2672 | 0.2393 | 0.4115 | 0.1393 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2699 | 0.2466 | 0.4123 | 0.1466 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.422 | 4.102 | 8.528 | 4.102 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 123.7 | 73.27 | 124.1 | 23.27 | schematic, oscillator bench |
 <!-- results: end -->
 
 The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -157,7 +157,7 @@ The ring's floor current comes from the ring reference, a Vgs across a capacitor
 
 The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of 28b7312). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
-The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 23 to 27 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 20 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
+The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 14 to 22 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 20 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
 The pump's sources never switch off. Each is steered by a switch pair either into its output or into a dump node that a unity-gain buffer holds at that output's voltage, so the drain node hardly moves when a pulse starts. The chord of the charge slope through ±20 ps is 0.93 to 0.98 of the DC current at the three corners. The switching edges kick the steering switches' drains, and 2 pF on each of the sources' and sinks' bias lines keeps that kick off the other sources, so the slope within ±2 ps of lock stays within 10% of the chord through ±20 ps (row lock_slope_ratio). The model's bandwidth, peaking and jitter take the ±2 ps slope, which the loop sees in lock. The pump's reference current is a Vgs over a resistor of the filter's kind, so Icp R stays within 3.2% over the corners, and the ladder's steps are 50 uA of bias current through matched resistors (`doc/notes/cp-drain-charge.md`).
 
@@ -202,27 +202,27 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring's current domain scaled by two, every row holds at all four crossings: floor_noise reads 1.7e-16 to 3.3e-16 per Hz, the drift margin 5.0 to 8.7%, the headroom row 94 to 157 mV (each crossing at its own supply and temperature) and the REF-held rows 0.22 to 0.54. The table is from `make crossings` on revision 83e429c, with the settle and reference benches run again on 43a9375, whose settle deck gives EN and SETTLE a nodeset after the operating point with EN low failed at ss-cold.
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
-From the runs of revision 426209e, schematic.
+From the runs of revision 43a9375 and 83e429c, schematic.
 
 | Row | Limit | ss-cold | ff-hot | ss-passives-low | ff-passives-high |
 |---|---|---|---|---|---|
-| band_overlap (osc.overlap_min_pct) | at least 3 % | 20.77 met | 25.15 met | 22.73 met | 22.54 met |
-| range_low (osc.f_low_ghz) | at most 5 GHz | 3.23 met | 4.006 met | 3.691 met | 3.366 met |
-| range_high (osc.f_high_ghz) | at least 7 GHz | 11.08 met | 10.36 met | 9.903 met | 11 met |
-| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.6 met | 13.12 met | 13.57 met | 11.21 met |
-| peaking (model.peaking_db) | at most 2 dB | 0.6813 met | 1.279 met | 1.259 met | 0.696 met |
-| jitter (model.jitter_ps) | at most 4 ps | 1.325 met | 1.643 met | 1.465 met | 1.476 met |
-| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.325 met | 1.643 met | 1.465 met | 1.476 met |
-| relock (model.relock_us) | at most 2 us | 0.664 met | 0.308 met | 0.312 met | 0.616 met |
-| static_phase_error (pump.spe_ps) | at most 10 ps | 6.234 met | 6.804 met | 6.56 met | 5.865 met |
-| lock_slope_ratio (model.icp_slope_lock_ratio) | 0.9 to 1.1 | 1.004 met | 1.015 met | 1.022 met | 0.9791 met |
-| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | 3.309e-16 met | 6.581e-16 missed | 5.368e-16 missed | 4.233e-16 missed |
-| floor_settle (settle.floor_settle_us) | at most 4.096 us | 1.877 met | 1.052 met | 1.293 met | 1.788 met |
+| band_overlap (osc.overlap_min_pct) | at least 3 % | 20.67 met | 25.06 met | 22.62 met | 22.45 met |
+| range_low (osc.f_low_ghz) | at most 5 GHz | 3.232 met | 4.01 met | 3.696 met | 3.368 met |
+| range_high (osc.f_high_ghz) | at least 7 GHz | 11.16 met | 10.43 met | 9.982 met | 11.08 met |
+| bandwidth (model.bw_mhz) | 8 to 16 MHz | 11.27 met | 12.85 met | 12.89 met | 11.21 met |
+| peaking (model.peaking_db) | at most 2 dB | 0.6936 met | 1.294 met | 1.267 met | 0.6962 met |
+| jitter (model.jitter_ps) | at most 4 ps | 1.02 met | 1.246 met | 1.112 met | 1.118 met |
+| jitter_stretch (stretch) (model.jitter_ps) | at most 3 ps | 1.02 met | 1.246 met | 1.112 met | 1.118 met |
+| relock (model.relock_us) | at most 2 us | 0.644 met | 0.304 met | 0.312 met | 0.644 met |
+| static_phase_error (pump.spe_ps) | at most 10 ps | 6.137 met | 6.889 met | 6.577 met | 5.765 met |
+| lock_slope_ratio (model.icp_slope_lock_ratio) | 0.9 to 1.1 | 1.005 met | 1.018 met | 1.023 met | 0.9806 met |
+| floor_noise (model.v2i_relative_1mhz_per_hz) | at most 4e-16 /Hz | 1.659e-16 met | 3.333e-16 met | 2.718e-16 met | 2.122e-16 met |
+| floor_settle (settle.floor_settle_us) | at most 4.096 us | 1.879 met | 1.045 met | 1.292 met | 1.782 met |
 | reference_ratio (reference.ref_ratio) | 0.95 to 1.05 | 1.012 met | 1.011 met | 1.008 met | 1.008 met |
-| reference_held_low (reference.ref_held_low_ratio) | 0.1 to 1 | 0.1454 met | 0.5308 met | 0.4185 met | 0.2206 met |
-| reference_held_high (reference.ref_held_high_ratio) | 0.1 to 1 | 0.1487 met | 0.5405 met | 0.4252 met | 0.2235 met |
-| drift_margin (osc.drift_margin_pct) | at least 0 % | 7.214 met | 4.982 met | 8.767 met | 8.01 met |
-| ring_headroom (osc.headroom_mv) | at least 50 mV | 59.09 met | 124.1 met | 103.8 met | 123.3 met |
+| reference_held_low (reference.ref_held_low_ratio) | 0.1 to 1 | 0.1421 met | 0.5306 met | 0.4185 met | 0.2193 met |
+| reference_held_high (reference.ref_held_high_ratio) | 0.1 to 1 | 0.145 met | 0.5402 met | 0.425 met | 0.2222 met |
+| drift_margin (osc.drift_margin_pct) | at least 0 % | 7.271 met | 4.996 met | 8.747 met | 7.986 met |
+| ring_headroom (osc.headroom_mv) | at least 50 mV | 94.26 met | 124.1 met | 103.9 met | 156.9 met |
 <!-- crossings: end -->
 
 ## Plots

@@ -72,3 +72,7 @@ Against a count step of 7 to 11%, 0.01% is about 0.1% on ICP, which needs a wait
 ## Operating points of the doubled ring
 
 With the doubled ring the model bench failed twice before its noise runs. The oscillator deck stopped at tt (band 43 at -102 mV) and the kick deck at ff (band 51), both on "timestep too small" at the first time point. In the kicked start the third stage's pull-up stack is nearly off, and gmin stepping had left its middle node at -135 kV. A plain first iteration and more gmin steps each found the right point, but both are fragile. Both decks now carry a `.nodeset` near IRING on the three pull-up middle nodes, which found the same operating point as the plain iteration (4.66721 GHz on the failing tt run).
+
+The same failure reached two more decks that were first run in CI's run of 0379363 and at the crossings. The loop bench's held run at tt (the whole loop on transistors, `bench/loop_transistor.sp`) found no operating point by any of its four retries, so the loop rows at tt gave no value and the run ended SIGNOFF FAIL. The whole-loop deck now carries the same nodeset on the three middle nodes, and the held run then converged at once. The settle deck's operating point with EN low failed at the ss-cold crossing in gmin and in source stepping (reference bench, REF held low). There a nodeset of EN and SETTLE at their sources' starting levels fixed it, and the reference and settle benches were run again at all four crossings on 43a9375.
+
+With the wait of 32768 REF cycles (131 us) that the sequencer holds after SETTLE falls, about 0.016% of the ring current moves between the two counts at ss, about 0.2% of loop gain.

@@ -9,4 +9,4 @@ Every PNG here is generated from finished runs and committed with its generator.
 | `phase_noise_tt.png` | `bench/model.py` at tt: the closed-loop phase noise of each source at the N with the largest jitter, and the integrated jitter | model, an estimate from simulated sensitivities and device noise with REF's edges noiseless and the ring reference's noise as its own curve |
 | `logic_layout.png` | the flow bench: the control logic routed by the stock OpenROAD flow | routed layout |
 
-The first three were made from CI's sign-off run on a clean clone of revision 28b7312, and the layout from the same run's flow bench. The grey band of the tuning plot is the 5.0 to 7.0 GHz output range, and that of the lock plot is the 10 ps window of the lock rows.
+The first three were made from CI's sign-off run on a clean clone of revision 094da48, and the layout from the same run's flow bench. The grey band of the tuning plot is the 5.0 to 7.0 GHz output range, and that of the lock plot is the 10 ps window of the lock rows.
