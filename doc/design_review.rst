@@ -539,9 +539,10 @@ open-items list until their fix is built.
      - The ring's current domain (stages, bank, fixed loads, IRING decoupling, floor stack and
        V2I) scaled by two at constant current density, which keeps every Vdsat and V(IRING) and
        halves S_I/I². The filtered gates keep their share with R halved and C doubled.
-     - ``floor_noise`` at every corner: 2.42e-16, 1.84e-16 and 3.29e-16 /Hz at tt, ss and ff, and
-       3.33e-16 at ff-hot (model bench by hand on 56e084c's circuits); jitter 1.16, 1.08 and
-       1.23 ps; about 0.94 mW more at tt (``doc/notes/ring-current-domain-scaled.md``).
+     - ``floor_noise`` at every corner: 2.42e-16, 1.84e-16 and 3.29e-16 /Hz at tt, ss and ff in
+       CI's run of 094da48, and 1.7e-16 to 3.3e-16 at the four crossings (``make crossings`` on
+       83e429c); jitter 1.14, 1.09 and 1.27 ps; power 2.22 mW at tt against 1.29 mW before
+       (``doc/notes/ring-current-domain-scaled.md``).
    * - Z5
      - When SETTLE falls the floor steps by 0.74% at ss (gate leakage across Rfloor) and relaxes
        through Rfloor·Cfloor across the search and both Kvco counts, up to 2% of loop gain.
@@ -549,7 +550,8 @@ open-items list until their fix is built.
      - Waited out. The sequencer keeps the loop held for FLOOR_WAIT REF cycles (32768, 131 us at
        reset) after SETTLE falls. No sound way was found to remove the leakage's drop, so the
        step keeps its old size with the wider floor (Rfloor halved).
-     - ``floor_settled_at_fall_pct`` from the settle bench at every corner. With the wait, about
+     - ``floor_settled_at_fall_pct`` from the settle bench at every corner (0.43, 0.75 and 0.23%
+       at tt, ss and ff in CI's run of 094da48). With the wait, about
        0.016% of the floor moves between the two counts at ss (fitted 52.5 us relaxation), about
        0.2% of loop gain. The logic bench's ``bias_settles_floor_before_search`` runs the reset
        value.
@@ -559,6 +561,6 @@ open-items list until their fix is built.
      - minor
      - The pump's DAC at half the unit with a sixth bit (ICP[5:0], code 32 is 75 uA a source),
        carried through the logic, the registers, K (8397, 14 bits), the model and the benches.
-     - The pump bench at each corner's code (16, 21 and 11 at tt, ss and ff, by hand) and at the
-       lowest code found anywhere. The largest rounding is 4.55% (ff, N = 20, code 11), and the
+     - The pump bench at each corner's code (16, 21 and 11 at tt, ss and ff) and at the lowest code
+       found anywhere, static_phase_error 5.19, 7.99 and 4.86 ps in CI's run of 094da48. The largest rounding is 4.55% (ff, N = 20, code 11), and the
        stack in the datasheet sums to 19.3%.
