@@ -167,34 +167,34 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 8e1066b (schematic). The only row that misses its limit at either load is floor_noise, which misses at the corners' own load too. The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 720e3c2 (schematic), whose circuits are those of CI's run of 094da48. Every row holds at both loads. The largest moves are the drift margin at ss (-0.28 points) and the static phase error at ss (-0.25 ps). The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
 |---|---|---|---|---|
-| band_overlap | at least 3 % | 13.36 | 13.48 | +0.117 |
-| range_low | at most 5 GHz | 1.421 | 1.425 | +0.00326 |
-| range_high | at least 7 GHz | 3.217 | 3.099 | -0.118 |
-| bandwidth | 8 to 16 MHz | 3.043 | 2.995 | -0.418 |
-| peaking | at most 2 dB | 0.6518 | 0.6835 | +0.0316 |
-| jitter | at most 4 ps | 2.368 | 2.381 | +0.0175 |
-| jitter_stretch (stretch) | at most 3 ps | 1.368 | 1.381 | +0.0175 |
-| relock | at most 2 us | 1.344 | 1.404 | +0.06 |
-| static_phase_error | at most 10 ps | 2.017 | 1.782 | -0.235 |
-| lock_typical | at least 20 cycles | 16 | 14 | -2 |
-| lock_corners | at least 20 cycles | 14 | 11 | -3 |
-| spur | at most -32 dBc | 10.38 | 10.85 | -3.07 |
-| spur_stretch (stretch) | at most -35 dBc | 7.376 | 7.846 | -3.07 |
-| power | at most 20 mW | 18.71 | 18.7 | -0.0118 |
-| model_match | at most 20 % | 16.51 | 14.58 | -2.51 |
-| lock_slope_ratio | 0.9 to 1.1 | 0.07557 | 0.04594 | -0.0363 |
-| floor_noise | at most 4e-16 /Hz | -2.512e-16 | -2.512e-16 | +1.5e-20 |
-| floor_settle | at most 4.096 us | 2.155 | 2.155 | -0.000219 |
-| reference_ratio | 0.95 to 1.05 | 0.04202 | 0.04108 | -0.00145 |
-| reference_held_low | 0.1 to 1 | 0.1397 | 0.1397 | +7e-06 |
-| reference_held_high | 0.1 to 1 | 0.1485 | 0.1485 | +6e-06 |
-| drift_margin | at least 0 % | 3.823 | 3.828 | -0.144 |
-| ring_headroom | at least 50 mV | 23.09 | 23.05 | -0.0392 |
+| band_overlap | at least 3 % | 13.27 | 13.36 | +0.118 |
+| range_low | at most 5 GHz | 1.418 | 1.419 | +0.00152 |
+| range_high | at least 7 GHz | 3.295 | 3.233 | -0.0618 |
+| bandwidth | 8 to 16 MHz | 3.185 | 3.287 | +0.167 |
+| peaking | at most 2 dB | 0.6393 | 0.6531 | +0.0139 |
+| jitter | at most 4 ps | 2.733 | 2.743 | +0.00999 |
+| jitter_stretch (stretch) | at most 3 ps | 1.733 | 1.743 | +0.00999 |
+| relock | at most 2 us | 1.328 | 1.332 | +0.02 |
+| static_phase_error | at most 10 ps | 2.007 | 1.755 | -0.252 |
+| lock_typical | at least 20 cycles | 14 | 13 | -1 |
+| lock_corners | at least 20 cycles | 14 | 10 | -5 |
+| spur | at most -32 dBc | 11.64 | 11.67 | +2.21 |
+| spur_stretch (stretch) | at most -35 dBc | 8.639 | 8.669 | +2.21 |
+| power | at most 20 mW | 17.78 | 17.77 | -0.0119 |
+| model_match | at most 20 % | 16.58 | 14.55 | -2.5 |
+| lock_slope_ratio | 0.9 to 1.1 | 0.0761 | 0.04633 | -0.0363 |
+| floor_noise | at most 4e-16 /Hz | 7.086e-17 | 7.086e-17 | -1e-21 |
+| floor_settle | at most 4.096 us | 2.164 | 2.164 | -0.000206 |
+| reference_ratio | 0.95 to 1.05 | 0.04208 | 0.04107 | -0.00146 |
+| reference_held_low | 0.1 to 1 | 0.1393 | 0.1393 | +8e-06 |
+| reference_held_high | 0.1 to 1 | 0.1466 | 0.1466 | +9e-06 |
+| drift_margin | at least 0 % | 4.102 | 3.823 | -0.279 |
+| ring_headroom | at least 50 mV | 23.27 | 23.14 | -0.135 |
 <!-- margins: end -->
 
 ## Crossings
