@@ -167,7 +167,7 @@ The logic's flow bench synthesises the same SystemVerilog that the logic bench s
 
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 720e3c2 (schematic), whose circuits are those of CI's run of 094da48. Every row holds at both loads. The largest moves are the drift margin at ss (-0.28 points) and the static phase error at ss (-0.25 ps). The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 720e3c2 (schematic), whose circuits are those of CI's run of 094da48. Every row holds at both loads. The largest losses of margin are the drift margin at ss (0.28 points) and the static phase error at ss (0.25 ps). The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
