@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import osc, spice  # noqa: E402
-from bench.measure import crossings, read_wrdata  # noqa: E402
+from bench.measure import crossings, mean_period, read_wrdata  # noqa: E402
 from model import calibration, params  # noqa: E402
 from model.loop import loop_at  # noqa: E402
 
@@ -192,7 +192,7 @@ def ring_figures(time, waves, start=RING_START):
     edges = edges[edges >= start]
     if edges.size < 3:
         raise SupplyError(f"the ring gave {edges.size} rising edges after {start:.3g} s")
-    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9, mean
+    return 1e-9 / mean_period(edges), mean
 
 
 def edge_times(time, wave, level, start, direction="rise"):
