@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 STAMP := build/.setup
 
-.PHONY: all setup test unit signoff loop loop-runs model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean supply
+.PHONY: all setup test unit signoff loop loop-runs model swap osc pump behavioural logic reset sweep trim plots pending wires ramp crossings flow clean supply tone
 
 all: setup
 
@@ -49,10 +49,16 @@ swap: setup
 osc: setup
 	$(PYTHON) bench/osc.py --corner $(CORNER)
 
-# Every path from VDD to the output without a regulator, and the headroom of the ring's supply path,
-# at one corner (about 1.5 CPU minutes, two ngspice runs at once), printed and kept in build/supply-CORNER.txt
+# Every path from VDD to the output with the ring's regulator, the regulator's noise, and the headroom of
+# the ring's supply path, at one corner (about 1 CPU minute, two ngspice runs at once), printed and kept
+# in build/supply-CORNER.txt
 supply: setup
-	$(PYTHON) bench/supply.py --corner $(CORNER) --out build/supply-$(CORNER).txt
+	$(PYTHON) bench/supply.py --corner $(CORNER) --with-baseline --curve --out build/supply-$(CORNER).txt
+
+# Two 10 mV tones on VDD, the whole loop on transistors from lock against a clean run, at one
+# corner (two ngspice runs at once), its row written into doc/tone.md
+tone: setup
+	$(PYTHON) bench/tone.py --corner $(CORNER) --record doc/tone.md
 
 # 30 mismatch seeds of the PFD, pump and filter at the lock offsets
 pump: setup

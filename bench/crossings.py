@@ -69,16 +69,17 @@ class Job:
 
 # minutes of one core, to start the longest first
 JOBS = (
-    Job("osc", ("bias", "ringref", "ringref_mean", "v2i", "ring", "outbuf", "prescaler"), 22),
-    Job("model", ("bias", "ringref", "ringref_mean", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"), 10),
+    Job("osc", ("bias", "ringref", "ringref_mean", "v2i", "ldo", "ring", "outbuf", "prescaler"), 22),
+    Job("model", ("bias", "ringref", "ringref_mean", "pfd", "cp", "lpf", "v2i", "ldo", "ring", "outbuf", "prescaler", "counters"), 10),
     Job("div_speed", ("prescaler", "counters"), 6, "bench/div_speed.sp"),
     Job("pump", ("bias", "pfd", "cp", "lpf"), 5),
     Job("prescaler_speed", ("prescaler",), 4, "bench/prescaler_speed.sp"),
     Job("cp_hold", ("bias", "cp", "lpf"), 4, "bench/cp_hold.sp"),
     Job("div_count", ("prescaler", "counters"), 3, "bench/div_count.sp"),
     Job("cp_tap", ("bias", "cp"), 1, "bench/cp_tap.sp"),
-    Job("reference", ("bias", "ringref", "ringref_mean", "v2i"), 2),
-    Job("settle", ("bias", "ringref", "ringref_mean", "v2i"), 1),
+    Job("reference", ("bias", "ringref", "ringref_mean", "v2i", "ldo"), 2),
+    Job("ldo", ("bias", "ringref_mean", "v2i", "ring", "ldo"), 2),
+    Job("settle", ("bias", "ringref", "ringref_mean", "v2i", "ldo"), 1),
 )
 
 # Runs that edit a copy before running, each for the crossings it names, after the plain runs. The

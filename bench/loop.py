@@ -582,6 +582,24 @@ def reference_delay(waves, vdd, source_edge):
     return float(edges[0] - source_edge)
 
 
+def locked_start(corner, folder, band, code, gain, drive, cycles=LOCKED_CYCLES):
+    """The transistor deck's values for a run of `cycles` REF cycles from lock, DIV lagging by LOCKED_LEAD.
+
+    The control is preset from the ring held at STEP 0 and the gain, and DIV's first edge is
+    taken from a timing run from that preset with REF held low.
+    """
+    target = DIVIDE * REFERENCE_HZ
+    frequency, control, _, _ = held_ring(corner, {"band": band, "code": code}, 0, folder, PRESET_RUN, PRESET_WINDOW)
+    vdiff = control + (target - frequency) / gain
+    divided_edge, _ = first_divided_edge(corner, {"band": band, "code": code, "vdiff": vdiff}, folder,
+                                         LOCKED_TIMING_RUN)
+    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "locked_vdiff_v": vdiff,
+                   "locked_div_edge_ns": divided_edge * 1e9})
+    return {"band": band, "code": code, "vdiff": vdiff, "hold": 0, "step": 0, "refon": 1,
+            "divedge": divided_edge, "lead": LOCKED_LEAD, "drive": drive,
+            "stop": divided_edge - LOCKED_LEAD + (cycles - 0.5) * PERIOD}
+
+
 def transistor_run(corner, folder, band, code, gain, drive):
     """Ten REF cycles of the whole loop on transistors from lock, with DIV lagging by LOCKED_LEAD.
 
@@ -592,20 +610,11 @@ def transistor_run(corner, folder, band, code, gain, drive):
     run must count right and correct the phase error the right way.
     """
     vdd = spice.corners()[corner]["vdd"]
-    target = DIVIDE * REFERENCE_HZ
-    frequency, control, _, _ = held_ring(corner, {"band": band, "code": code}, 0, folder, PRESET_RUN, PRESET_WINDOW)
-    vdiff = control + (target - frequency) / gain
-    divided_edge, _ = first_divided_edge(corner, {"band": band, "code": code, "vdiff": vdiff}, folder,
-                                         LOCKED_TIMING_RUN)
-    print_figures({"held_ghz": frequency / 1e9, "held_vdiff_v": control, "locked_vdiff_v": vdiff,
-                   "locked_div_edge_ns": divided_edge * 1e9})
+    values = locked_start(corner, folder, band, code, gain, drive)
 
     print(f"loop: transistor run, {LOCKED_CYCLES} REF cycles from lock with DIV {LOCKED_LEAD * 1e12:.0f} ps "
           f"behind ({TRANSISTOR_DECK.name}): every block on transistors at band {band} and code {code}; it gives "
           "spur_dbc, power_mw, count_ok and correction_sign")
-    values = {"band": band, "code": code, "vdiff": vdiff, "hold": 0, "step": 0, "refon": 1,
-              "divedge": divided_edge, "lead": LOCKED_LEAD, "drive": drive,
-              "stop": divided_edge - LOCKED_LEAD + (LOCKED_CYCLES - 0.5) * PERIOD}
     began = time.monotonic()
     simulate(loop_deck(TRANSISTOR_DECK, corner, values), folder / "transistor", minutes=30)
     minutes = (time.monotonic() - began) / 60

@@ -5,13 +5,14 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import blocks, measure, spice  # noqa: E402
+from bench import blocks, measure, spice, supply  # noqa: E402
 from bench.loop import REFERENCE_HZ, STEPS, held_code, print_figures, slope_figures  # noqa: E402
 from model import calibration, events, noise  # noqa: E402
 from model import loop as transfer  # noqa: E402
@@ -105,8 +106,9 @@ def model_bench(corner, folder):
     # jitter at every N with its own band and code, the worst printed
     edges = blocks.edge_jitter(corner, folder)
     ripple = blocks.reference_ripple(corner, folder)
-    budgets = {divide: jitter_budget(corner, setting, per_code, (resistor, c1, c2), slope, (steps[1], steps[2]), edges,
-                                     folder, ripple)
+    regulated = supply.regulated()
+    budgets = {divide: jitter_budget(corner, dict(setting, regulated=regulated), per_code, (resistor, c1, c2), slope,
+                                     (steps[1], steps[2]), edges, folder, ripple)
                for divide, setting in settings.items()}
     worst = worst_jitter({divide: budget[0]["jitter_ps"] for divide, budget in budgets.items()})
     figures.update(budgets[worst][0])
@@ -141,7 +143,8 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
     cards leave flicker at BSIM-CMG's defaults.
 
     Returns the figures and the spectra for phase_noise.json. The ring's figure of merit is
-    given on its power from VDD and on its power from IRING's own rail.
+    given on its power from VDD and on its power from IRING's own rail. A setting with regulated
+    true adds the ring regulator's line.
     """
     band, divide, code = setting["band"], setting["divide"], setting["code"]
     resistor, c1, c2 = filter_sides
@@ -167,9 +170,13 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
                                     slope["overlap_s"], pump_amps, REFERENCE_HZ)
     loop = transfer.Loop(pump_amps=pump_amps, resistor_ohms=resistor, c1_farads=c1, c2_farads=c2,
                          kvco_hz_per_v=setting["lock_gain_hz_per_v"], divide=divide)
+    regulated = setting.get("regulated", False)
+    regulator = regulator_noise(corner, v2i, frequency, Path(folder) / f"n{divide}") if regulated else None
+    inside = regulator is not None and regulator_in_v2i_noise()
+    added = {"ldo": regulator} if regulator is not None and not inside else {}
     budget = noise.closed_loop(loop, frequency,
                                at_ring={"ring": ring, "v2i_bias": bias, "reference": referenced,
-                                        "filter_resistors": resistors},
+                                        "filter_resistors": resistors, **added},
                                at_input={"pump": pumped,
                                          "pfd": noise.edge_input_noise(frequency, edges["pfd_s"], REFERENCE_HZ),
                                          "divider": noise.edge_input_noise(frequency, edges["divider_s"], REFERENCE_HZ)},
@@ -201,7 +208,37 @@ def jitter_budget(corner, setting, per_code, filter_sides, slope, controls, edge
                "reference_ripple_spur_dbc": noise.tone_dbc(budget.tones["reference_ripple"][1]),
                "reference_ripple_relative": ripple_amps(ripple) / ripple["ring_current_a"]}
     figures.update({f"jitter_share_{name}": share for name, share in budget.shares.items()})
+
+    # The regulator's line: a share of v2i_bias when the V2I's .noise already carries it, else a source added above.
+    if regulator is not None:
+        if inside:
+            shaped, figures["jitter_share_ldo"] = noise.contained(loop, budget, frequency, regulator)
+            spectra["inside"] = {"ldo": {"of": "v2i_bias", "closed_loop": shaped.tolist()}}
+        else:
+            shaped = budget.spectra["ldo"]
+        figures["jitter_ldo_ps"] = float(np.sqrt(noise.integrated_phase(frequency, shaped)) / (2 * np.pi * output_hz) * 1e12)
+        figures["ldo_inside_v2i_bias"] = int(inside)
     return figures, spectra
+
+
+def regulator_noise(corner, v2i, frequency, folder):
+    """The ring's phase noise from the regulator's rail, free running.
+
+    The supply bench's .ac deck gives the noise at VREG with its real load and the ring current per
+    volt of an ideal rail, both with IRING held at the V2I noise run's level, so the V2I's K_I applies
+    as it does to the V2I's own noise.
+    """
+    transfers, _, (noise_hz, rail_psd) = supply.run_ac(corner, {"vdiff": 0.0}, v2i["iring_v"], Path(folder) / "regulator")
+    ac_hz, rail_current = transfers["acrail"][0], transfers["acrail"][3]
+    gain = np.array([supply.at(ac_hz, rail_current, offset) for offset in frequency])
+    current = noise.rail_current_psd(noise.on_grid(frequency, noise_hz, rail_psd), gain)
+    return noise.current_phase_noise(frequency, current, v2i["gain_hz_per_amp"])
+
+
+def regulator_in_v2i_noise():
+    """True when the V2I's noise deck puts the regulator in, so its .noise of the ring current holds the rail's noise."""
+    text = blocks.read_deck(blocks.BENCH / "v2i_noise.sp")
+    return bool(re.search(r"(?im)^x\S*\s[^\n]*\bdahtex_ldo\s*$", text))
 
 
 def ripple_amps(ripple):

@@ -197,7 +197,7 @@ def deck_text(corner, path, blocks, control=None):
 
 
 def ring_deck(corner, control):
-    return deck_text(corner, RING_DECK, ["bias", "ringref", "ringref_mean", "v2i", "ring", "outbuf", "prescaler"], control)
+    return deck_text(corner, RING_DECK, ["bias", "ringref", "ringref_mean", "v2i", "ldo", "ring", "outbuf", "prescaler"], control)
 
 
 def deck(corner, bands, vdiff, limit=None):
@@ -539,7 +539,7 @@ def settle_deck(corner, final=False, held=None, start=None):
         control = ["option method=trap", f"tran 1p {SWITCHED_RUN:.4e} 0 {SWITCHED_STEP:.4e}",
                    f"meas tran switched_a avg i(viring) from={SWITCHED_RUN - SETTLED_SPAN:.4e} to={SWITCHED_RUN:.4e}",
                    "echo switched_a = $&switched_a"]
-    text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "ringref_mean", "v2i"], control)
+    text = deck_text(corner, SETTLE_DECK, ["bias", "ringref", "ringref_mean", "v2i", "ldo"], control)
     text = spice.with_parameters(text, values, lambda value: f"{value:g}")
     if final:
         # The transients need the 1 GOhm node shunts to converge, but in the final operating
@@ -732,6 +732,35 @@ HEADROOM_NAMES = ("floor", "mirout", "gm", "tail")
 HEADROOM_BLOCKS = ("ringref_mean", "v2i")
 HEADROOM_OFF_AMPS = 1e-7
 
+# Every device of these instances is either judged by the row or excluded with its reason, so a
+# device added to either block fails the bench until it is placed in one of the two lists.
+HEADROOM_CLASSIFIED = ("ringref", "v2i")
+HEADROOM_JUDGED = ("ringref_vgs", "ringref_follow", "ringref_ffeed", "ringref_pfallb", "ringref_sinka", "ringref_steal",
+                   "v2i_floor2", "v2i_feed2", "v2i_gmp", "v2i_gmn", "v2i_tailp", "v2i_mirout")
+
+# excluded from the row
+DIODE = "a diode, whose own current sets its Vds"
+LOWER_HALF = "the lower half of a stacked device, in triode by design"
+SWITCH = "a switch or logic gate"
+START_UP = "start-up circuit, off or fading out once running"
+HEADROOM_EXCLUDED = {
+    **{f"ringref_{name}": SWITCH for name in (
+        "enp", "enn", "refp", "refn", "nor1pa", "nor1pb", "nor1na", "nor1nb", "nor2pa", "nor2pb", "nor2na", "nor2nb",
+        "buf1ap", "buf1an", "buf1bp", "buf1bn", "buf2ap", "buf2an", "buf2bp", "buf2bn", "sfall1", "sfall2",
+        "strim1", "strim2", "trimen", "settle", "settlep", "setinp", "setinn", "foff", "foffn")},
+    **{f"ringref_{name}": DIODE for name in ("fpref", "suma", "trim", "psumb")},
+    **{f"ringref_{name}": LOWER_HALF for name in ("pfalla", "sumb", "sinkb", "psuma")},
+    **{f"ringref_{name}": START_UP for name in (
+        "fkicka", "fkickb", "fkickc", "fkickd", "det", "shortref", "shortdio", "shortmir", "shortoff",
+        "pulldio", "pulloff", "pullbleed", "pullm", "pull", "pullk")},
+    "v2i_floor1": LOWER_HALF,
+    "v2i_feed1": LOWER_HALF,
+    "v2i_taildio": DIODE,
+    "v2i_mirdio": DIODE,
+    "v2i_tailset": SWITCH,
+    "v2i_tailn": "the VCN side's tail, in triode at the top control by design",
+}
+
 # bench/crossings.py sets this, so that a crossing's headroom runs at the crossing's own supply and
 # temperature, the same as its IRING level, in place of 0.665 V and 125 C (design review Z1).
 HEADROOM_OWN = "DAHTEX_HEADROOM_OWN"
@@ -862,7 +891,7 @@ def headroom(corner, iring, folder, vdiff=VDIFFS[-1], supply=HEADROOM_SUPPLY, te
     """Saturation margins in mV of the floor's and the V2I's output devices, and of every device of
     the ring reference and the V2I, from an operating point at the given supply and temperature with
     the corner's models and passives, the V2I at the top control and IRING held at the given level."""
-    blocks = ["bias", "ringref", "ringref_mean", "v2i"]
+    blocks = ["bias", "ringref", "ringref_mean", "v2i", "ldo"]
     own = plain_deck(HEADROOM_DECK)
     devices = headroom_devices(own[1], library_text(blocks))
     control = [f"alterparam vdd={supply}", f"alterparam vdiff={vdiff}", f"alterparam iring={iring:.6f}", "reset",
@@ -872,8 +901,9 @@ def headroom(corner, iring, folder, vdiff=VDIFFS[-1], supply=HEADROOM_SUPPLY, te
 
 
 def headroom_figures(found, temperatures, temperature=HEADROOM_TEMPERATURE):
-    """headroom_mv, the least margin of the judged devices, each of their margins, and every listed
-    device's margin and current from a headroom run's values."""
+    """headroom_mv, the least margin of the deck's own figures and the judged devices, the least of
+    each classified block's judged devices, and every listed device's margin and current from a
+    headroom run's values."""
     if temperatures != [temperature]:
         raise spice.SimulationError(f"the headroom ran at {temperatures} C, not once at {temperature} C")
     keys = [f"headroom_{name}_mv" for name in HEADROOM_NAMES]
@@ -888,7 +918,19 @@ def headroom_figures(found, temperatures, temperature=HEADROOM_TEMPERATURE):
     unpaired = sorted(name for name in names if f"{name}_mv" not in found or f"{name}_ua" not in found)
     if unpaired:
         raise spice.SimulationError(f"{', '.join(unpaired)} lack a margin or a current in the headroom run")
+    devices = sorted(name.removeprefix("headroom_device_") for name in names)
+    unplaced = [device for device in devices if device.split("_", 1)[0] in HEADROOM_CLASSIFIED
+                and device not in HEADROOM_JUDGED and device not in HEADROOM_EXCLUDED]
+    if unplaced:
+        raise spice.SimulationError(f"{', '.join(unplaced)} neither judged nor excluded in the headroom")
+    absent = [device for device in HEADROOM_JUDGED if device not in devices]
+    if absent:
+        raise spice.SimulationError(f"no {', '.join(absent)} in the headroom run")
+
     figures = {key: found[key] for key in keys}
+    for block in HEADROOM_CLASSIFIED:
+        figures[f"headroom_{block}_mv"] = min(found[f"headroom_device_{device}_mv"] for device in HEADROOM_JUDGED
+                                              if device.startswith(f"{block}_"))
     figures["headroom_mv"] = min(figures.values())
     figures.update({key: found[key] for key in listed})
     return figures

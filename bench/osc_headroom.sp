@@ -9,8 +9,9 @@ vcn VCN 0 {vdd/2 - vdiff/2}
 viring IRING 0 {iring}
 
 xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
-xringref 0 EN 0 PCEIL PFLOOR VDD 0 dahtex_ringref_mean
-xv2i VCP VCN IRING PFLOOR 0 VDD 0 dahtex_v2i
+xldo EN 0 NCEIL VREG VREG VDD 0 dahtex_ldo
+xringref 0 EN 0 PCEIL PFLOOR VREG 0 dahtex_ringref_mean
+xv2i VCP VCN IRING PFLOOR 0 VREG 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 
 Cw_IBCP IBCP 0 {cwire}
@@ -18,6 +19,7 @@ Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
 Cw_IRING IRING 0 {cwire}
+Cw_VREG VREG 0 {cwire}
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e10
 
@@ -30,7 +32,7 @@ let ring_a = i(viring)
 echo headroom_ring_a = $&ring_a
 let floor_mv = 1000 * (abs(v(xv2i.floormid) - v(iring)) - abs(@n.xv2i.nfloor2[vdssat]))
 echo headroom_floor_mv = $&floor_mv
-let mirout_mv = 1000 * (abs(v(vdd) - v(iring)) - abs(@n.xv2i.nmirout[vdssat]))
+let mirout_mv = 1000 * (abs(v(vreg) - v(iring)) - abs(@n.xv2i.nmirout[vdssat]))
 echo headroom_mirout_mv = $&mirout_mv
 let gm_mv = 1000 * (abs(v(xv2i.mirror) - v(xv2i.srcp)) - abs(@n.xv2i.ngmp[vdssat]))
 echo headroom_gm_mv = $&gm_mv

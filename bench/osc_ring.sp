@@ -25,9 +25,10 @@ vband5 BAND5 0 {vdd*bit5}
 vmc MC 0 0
 
 xbias EN IBCP PCEIL NCEIL VDDRING 0 dahtex_bias
-xringref 0 EN 0 PCEIL PFLOOR VDDRING 0 dahtex_ringref_mean
-xv2i VCP VCN IRING PFLOOR 0 VDDRING 0 dahtex_v2i
-xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDDRING 0 dahtex_ring
+xldo EN 0 NCEIL VREG VREG VDDRING 0 dahtex_ldo
+xringref 0 EN 0 PCEIL PFLOOR VREG 0 dahtex_ringref_mean
+xv2i VCP VCN IRING PFLOOR 0 VREG 0 dahtex_v2i
+xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VREG 0 dahtex_ring
 xbuf RINGOUT CLKOUT PRE_IN VDDBUF 0 dahtex_outbuf
 xprescaler PRE_IN MC PRE_OUT VDDPRE 0 dahtex_prescaler
 
@@ -42,6 +43,7 @@ Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
 Cw_IRING IRING 0 {cwire}
+Cw_VREG VREG 0 {cwire}
 Cw_RINGOUT RINGOUT 0 {cwire}
 Cw_CLKOUT CLKOUT 0 {cwire}
 Cw_PRE_IN PRE_IN 0 {cwire}

@@ -36,12 +36,13 @@ Ndrive2p REF REFMID VDDREF VDDREF pmos_lvt l=20n nfin=4
 Ndrive2n REF REFMID 0 0 nmos_lvt l=20n nfin=4
 
 xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
+xldo EN SETTLE NCEIL VREG VREG VDD 0 dahtex_ldo
 .if (refmean == 1)
-xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean
+xringref REF EN SETTLE PCEIL PFLOOR VREG 0 dahtex_ringref_mean
 .else
-xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref
+xringref REF EN SETTLE PCEIL PFLOOR VREG 0 dahtex_ringref
 .endif
-xv2i VCP VCN IRING PFLOOR SETTLE VDD 0 dahtex_v2i
+xv2i VCP VCN IRING PFLOOR SETTLE VREG 0 dahtex_v2i
 Npump IBCP IBCP 0 0 nmos_lvt l=20n nfin=2
 
 Cw_REFMID REFMID 0 {cwire}
@@ -51,6 +52,7 @@ Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
 Cw_IRING IRING 0 {cwire}
+Cw_VREG VREG 0 {cwire}
 
 * With the harness's tolerances the transient stopped on "timestep too small" at the bias's
 * enable node just after EN rose (tt and ff), and trap rang by 0.2% on the ring current while

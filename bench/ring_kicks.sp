@@ -17,10 +17,11 @@ Vband4 band4 0 {g4*vdd}
 Vband5 band5 0 {g5*vdd}
 
 xbias en ibcp pceil nceil vddring 0 dahtex_bias
-xringref 0 en 0 pceil pfloor vddring 0 dahtex_ringref_mean
-xv2i vcp vcn iring pfloor 0 vddring 0 dahtex_v2i
+xldo en 0 nceil vreg vreg vddring 0 dahtex_ldo
+xringref 0 en 0 pceil pfloor vreg 0 dahtex_ringref_mean
+xv2i vcp vcn iring pfloor 0 vreg 0 dahtex_v2i
 Vsense iring iringsense 0
-xring iringsense band0 band1 band2 band3 band4 band5 ringout vddring 0 dahtex_ring
+xring iringsense band0 band1 band2 band3 band4 band5 ringout vreg 0 dahtex_ring
 xbuf ringout clkout pre_in vddbuf 0 dahtex_outbuf
 
 * pump pin, prescaler input and output load
@@ -33,6 +34,7 @@ Cw_pfloor pfloor 0 {cwire}
 Cw_pceil pceil 0 {cwire}
 Cw_nceil nceil 0 {cwire}
 Cw_iring iring 0 {cwire}
+Cw_vreg vreg 0 {cwire}
 Cw_ringout ringout 0 {cwire}
 Cw_clkout clkout 0 {cwire}
 Cw_pre_in pre_in 0 {cwire}

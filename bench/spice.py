@@ -10,7 +10,7 @@ from pathlib import Path
 
 from model.params import ROOT, corners
 
-LEAF_BLOCKS = ["bias", "ringref", "ringref_mean", "pfd", "cp", "lpf", "v2i", "ring", "outbuf", "prescaler", "counters"]
+LEAF_BLOCKS = ["bias", "ringref", "ringref_mean", "pfd", "cp", "lpf", "v2i", "ldo", "ring", "outbuf", "prescaler", "counters"]
 
 # ngspice exits 0 on most of these, so the log is read instead.
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply paths without a regulator: how a tone on VDD reaches the output, path by path, at one corner."""
+"""Supply paths: how a tone on VDD reaches the output, path by path, and the regulator's own noise, at one corner."""
 
 import argparse
 import math
@@ -13,8 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import osc, spice  # noqa: E402
+from bench.blocks import read_spectrum  # noqa: E402
 from bench.measure import crossings, mean_period, read_wrdata  # noqa: E402
-from model import calibration, params  # noqa: E402
+from model import calibration, noise, params  # noqa: E402
 from model.loop import loop_at  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -46,8 +47,10 @@ BUFFER_START = 6e-9
 DIVIDER_START = 3e-9
 STEP = 2.5e-12
 
-AC_INPUTS = ("acbias", "acref", "acv2i", "accm", "aciring")
-BLOCKS = {"acbias": "bias", "acref": "ringref", "acv2i": "v2i"}
+AC_INPUTS = ("acvdd", "accm", "aciring", "acrail")
+RAIL_BLOCKS = ["ldo", "bias", "ringref", "ringref_mean", "v2i"]
+REGULATOR = "dahtex_ldo"
+REJECTION_HZ = (100e3, 1e9)
 
 # the oscillator bench's 10 MHz tone on bias, ring reference, V2I and ring together (2c52dc3)
 OSC_TONE_GHZ_PER_V = {"tt": 2.10, "ss": 2.05, "ff": 2.90}
@@ -88,30 +91,48 @@ def lock_point(corner):
 
 # Decks
 
-def deck(corner, path, blocks, values, control=None):
-    text = osc.deck_text(corner, path, blocks, control)
+def regulated(blocks=RAIL_BLOCKS):
+    """True when the netlist that the decks include holds the regulator cell."""
+    return REGULATOR in osc.subcircuits(osc.library_text(blocks))
+
+
+def wired(text, regulator=True):
+    """A deck's text with the regulator in place, or with VREG tied to VDD where it stood."""
+    if regulator:
+        return text
+    text, count = re.subn(r"(?im)^xldo\s.*$", "vldo VREG VDD 0", text)
+    if count != 1:
+        raise SupplyError(f"the deck has {count} xldo lines, one expected")
+    return text
+
+
+def deck(corner, path, blocks, values, control=None, regulator=True):
+    regulator = regulated() if regulator is None else regulator
+    text = wired(osc.deck_text(corner, path, blocks, control), regulator)
     return spice.with_parameters(text, values, lambda value: f"{value:.9g}")
 
 
-def run_chain(corner, point, folder, supply=None, temperature=None, vdiff=None):
-    """(current A, IRING V, GHz) of bias, ring reference, V2I and ring together."""
+def run_chain(corner, point, folder, supply=None, temperature=None, vdiff=None, regulator=None):
+    """(current A, IRING V, GHz, rail V) of the regulator, bias, ring reference, V2I and ring together."""
     control = None
     if supply is not None or temperature is not None:
         control = osc.plain_deck(CHAIN_DECK)[2]
         head = ([f"alterparam vdd={supply}"] if supply is not None else []) + ["reset"]
         control = head + ([f"option temp={temperature}"] if temperature is not None else []) + control
     values = {"band": point["band"], "vdiff": point["vdiff"] if vdiff is None else vdiff}
-    text = deck(corner, CHAIN_DECK, ["bias", "ringref", "ringref_mean", "v2i", "ring", "outbuf", "prescaler"], values, control)
+    text = deck(corner, CHAIN_DECK, [*RAIL_BLOCKS, "ring", "outbuf", "prescaler"], values, control, regulator)
     log = spice.run(text, folder, "chain", minutes=5)
     if temperature is not None and osc.analysis_temperatures(log)[-1:] != [temperature]:
         raise SupplyError(f"{folder}: the chain did not run at {temperature} C")
-    return needed(spice.values(log), ("chain_a", "chain_v", "chain_ghz"), folder)
+    return needed(spice.values(log), ("chain_a", "chain_v", "chain_ghz", "chain_rail_v"), folder)
 
 
-def run_fed(corner, point, current, folder, name, stop, dring=0.0, dbuf=0.0, ddiv=0.0):
-    """Time and waves (RINGOUT, IRING, PRE_IN, CLKOUT, DIV) of the current-fed ring."""
+def run_fed(corner, point, current, folder, name, stop, dring=0.0, dbuf=0.0, ddiv=0.0, rail=None):
+    """Time and waves (RINGOUT, IRING, PRE_IN, CLKOUT, DIV) of the current-fed ring, its wells at rail."""
     control = [f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}", "wrdata fed.txt v(ringout) v(iring) v(pre_in) v(clkout) v(div)"]
-    values = {"band": point["band"], "iring": current, "dring": dring, "dbuf": dbuf, "ddiv": ddiv}
+    vdd = spice.corners()[corner]["vdd"]
+    values = {"band": point["band"], "iring": current, "dring": dring, "dbuf": dbuf, "ddiv": ddiv,
+              "rail": vdd if rail is None else rail}
     text = deck(corner, FED_DECK, ["ring", "outbuf", "prescaler", "counters", "pfd"], values, control)
     place = Path(folder) / name
     (place / "fed.txt").unlink(missing_ok=True)
@@ -119,18 +140,21 @@ def run_fed(corner, point, current, folder, name, stop, dring=0.0, dbuf=0.0, ddi
     return read_wrdata(place / "fed.txt", 5)
 
 
-def run_ac(corner, point, level, folder):
-    """{input: (frequencies, complex current into the ring per volt)} and the DC ring current."""
-    text = deck(corner, AC_DECK, ["bias", "ringref", "ringref_mean", "v2i"], {"vdiff": point["vdiff"], "iring": level})
+def run_ac(corner, point, level, folder, regulator=None):
+    """{input: (frequencies, ring current per volt, rail per volt, the ideal rail's ring current per volt)},
+    the DC ring current and rail, and (frequencies, V^2/Hz) of the noise at VREG."""
+    values = {"vdiff": point["vdiff"], "iring": level}
+    text = deck(corner, AC_DECK, RAIL_BLOCKS, values, regulator=regulator)
     place = Path(folder) / "ac"
-    for name in AC_INPUTS:
+    for name in (*AC_INPUTS, "railnoise"):
         (place / name).unlink(missing_ok=True)
     found = spice.values(spice.run(text, place, "ac", minutes=5))
     transfers = {}
     for name in AC_INPUTS:
-        frequency, (real, imaginary) = read_wrdata(place / name, 2)
-        transfers[name] = (frequency, real + 1j * imaginary)
-    return transfers, needed(found, ("ac_ring_a",), place)[0]
+        frequency, parts = read_wrdata(place / name, 6)
+        transfers[name] = (frequency, *(parts[index] + 1j * parts[index + 1] for index in (0, 2, 4)))
+    frequency, density = read_spectrum(place / "railnoise")
+    return transfers, needed(found, ("ac_ring_a", "ac_rail_v"), place), (frequency, density ** 2)
 
 
 def run_cmfb(corner, point, folder, cm=0.0, dpump=0.0, name="cmfb"):
@@ -216,6 +240,23 @@ def paired_shift(low, high, name, reach=50e-12):
     return low[keep], shift[keep]
 
 
+def slipped_shift(low, high, period, name, reach=50e-12, slips=2):
+    """paired_shift of edges that may also sit whole periods apart, with the slip taken out.
+
+    The counters can start one PRE_IN cycle apart in two runs, because the buffer's self-bias is
+    still settling over the first nanoseconds. That moves every DIV edge by a ring period, which
+    is a count and not a delay."""
+    if not (math.isfinite(period) and 2 * reach < period):
+        raise SupplyError(f"{name}: a period of {period:.3g} s can't be told from a shift of up to {reach:.3g} s")
+    for slip in sorted(range(-slips, slips + 1), key=abs):
+        try:
+            return paired_shift(low, np.asarray(high, dtype=float) - slip * period, name, reach)
+        except SupplyError:
+            continue
+    raise SupplyError(f"{name}: the two runs' edges do not pair within {reach * 1e12:g} ps, "
+                      f"even {slips} periods apart")
+
+
 def shift_at(edges, shift, moments, name):
     """The shift of the last edge at or before each moment."""
     index = np.searchsorted(edges, moments, side="right") - 1
@@ -231,25 +272,35 @@ def delays_per_volt(low, high, half, step):
     supplies, with RINGOUT at the same edges in both. Each delay is the shift of its output's
     edges less the shift of the edges that launched them. PRE_IN and CLKOUT are read at half of
     the clean supply, which the next stages use.
+
+    PRE_IN is timed on its rising edge, the one the prescaler counts on, which RINGOUT's falling
+    edge launches through the buffer's three inversions. Its two edges move with VDD by different
+    amounts and can move in opposite directions, so the falling edge says nothing about the loop.
     """
     shifts = {}
     for label, run in (("low", low), ("high", high)):
         time, waves = run
         output, level, pre, clock, divided = waves
         ring_level = float(np.mean(np.asarray(level)[np.asarray(time) >= RING_START])) / 2
-        shifts[label] = {"ring": edge_times(time, output, ring_level, DIVIDER_START),
+        shifts[label] = {"ring_rise": edge_times(time, output, ring_level, DIVIDER_START),
+                         "ring_fall": edge_times(time, output, ring_level, DIVIDER_START, "fall"),
                          "clock": edge_times(time, clock, half, BUFFER_START),
-                         "pre": edge_times(time, pre, half, BUFFER_START, "fall"),
-                         "pre_all": edge_times(time, pre, half, DIVIDER_START),
+                         "pre": edge_times(time, pre, half, DIVIDER_START),
                          "div": edge_times(time, divided, half, DIVIDER_START)}
-    ring = paired_shift(shifts["low"]["ring"], shifts["high"]["ring"], "RINGOUT")
-    clock = paired_shift(shifts["low"]["clock"], shifts["high"]["clock"], "CLKOUT")
-    pre = paired_shift(shifts["low"]["pre"], shifts["high"]["pre"], "PRE_IN")
-    pre_all = paired_shift(shifts["low"]["pre_all"], shifts["high"]["pre_all"], "PRE_IN")
-    divided = paired_shift(shifts["low"]["div"], shifts["high"]["div"], "DIV")
-    clock_delay = clock[1] - shift_at(*ring, clock[0], "RINGOUT")
-    pre_delay = pre[1] - shift_at(*ring, pre[0], "RINGOUT")
-    divider_delay = divided[1] - shift_at(*pre_all, divided[0], "PRE_IN")
+    pair = {key: paired_shift(shifts["low"][key], shifts["high"][key], name)
+            for key, name in (("ring_rise", "RINGOUT"), ("ring_fall", "RINGOUT"), ("clock", "CLKOUT"), ("pre", "PRE_IN"))}
+    period = float(np.mean(np.diff(shifts["low"]["pre"])))
+    divided = slipped_shift(shifts["low"]["div"], shifts["high"]["div"], period, "DIV")
+
+    # the buffer's PRE_IN delay over the same settled window as CLKOUT's
+    pre_edges, pre_shift = pair["pre"]
+    settled = pre_edges >= BUFFER_START
+    if not np.any(settled):
+        raise SupplyError(f"PRE_IN: no paired rising edge after {BUFFER_START:.3g} s")
+
+    clock_delay = pair["clock"][1] - shift_at(*pair["ring_rise"], pair["clock"][0], "RINGOUT")
+    pre_delay = pre_shift[settled] - shift_at(*pair["ring_fall"], pre_edges[settled], "RINGOUT")
+    divider_delay = divided[1] - shift_at(pre_edges, pre_shift, divided[0], "PRE_IN")
     return {"buffer_clkout": float(np.mean(clock_delay)) / (2 * step),
             "buffer_prein": float(np.mean(pre_delay)) / (2 * step),
             "divider": float(np.mean(divider_delay)) / (2 * step)}
@@ -321,31 +372,62 @@ def path_table(frequency, paths, tone_v=TONE_V):
     return rows
 
 
+def rejection_db(frequency, rail_per_volt, low=REJECTION_HZ[0], high=REJECTION_HZ[1]):
+    """(least rejection in dB from VDD to the rail over low to high, the frequency where it is least)."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.abs(np.asarray(rail_per_volt))
+    if frequency.shape != values.shape or frequency.size < 2:
+        raise SupplyError(f"{values.size} rail values at {frequency.size} frequencies")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise SupplyError(f"the run covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not np.all(np.isfinite(values[inside]) & (values[inside] > 0)):
+        raise SupplyError("the rail's transfer from VDD is not a positive number everywhere")
+    worst = int(np.argmax(values[inside]))
+    return float(-20 * np.log10(values[inside][worst])), float(frequency[inside][worst])
+
+
+def rail_noise_jitter(loop, noise_frequency, rail_psd, frequency, rail_current, ring_hz_per_amp):
+    """Rms jitter in s from the rail's own noise (V^2/Hz), through the ring current per volt of the
+    rail (complex, at frequency), the ring's Hz/A and the loop's error transfer.
+
+    The model bench integrates the ring current's noise the same way. The noise at VREG holds every
+    device that reaches the rail, the regulator's own and its load's."""
+    grid = noise.grid()
+    gain = np.array([at(frequency, rail_current, offset) for offset in grid])
+    current = noise.rail_current_psd(noise.on_grid(grid, noise_frequency, rail_psd), gain)
+    phase = noise.current_phase_noise(grid, current, ring_hz_per_amp)
+    return noise.closed_loop(loop, grid, at_ring={"regulator": phase}).jitter_s
+
+
 # Measurement
 
-def measure(corner, folder, workers=WORKERS):
+def measure(corner, folder, workers=WORKERS, regulator=None):
+    """Every path's figures at one corner, with the regulator where the netlist has one (None), or with
+    or without it as asked. Only a run with the regulator gives the rail's noise."""
     folder = Path(folder)
+    regulator = regulated() if regulator is None else regulator
     point = lock_point(corner)
     loop, (rscale, cscale) = point["loop"], point["passives"]
-    figures = {"band": point["band"], "code": point["code"], "vdiff_v": point["vdiff"], "kvco_ghz_per_v": loop.kvco_hz_per_v / 1e9}
+    figures = {"regulated": int(regulator), "band": point["band"], "code": point["code"],
+               "vdiff_v": point["vdiff"], "kvco_ghz_per_v": loop.kvco_hz_per_v / 1e9}
 
-    current, level, chain_ghz = run_chain(corner, point, folder / "chain")
-    figures.update(ring_a=current, iring_v=level, chain_ghz=chain_ghz)
+    current, level, chain_ghz, rail = run_chain(corner, point, folder / "chain", regulator=regulator)
+    figures.update(ring_a=current, iring_v=level, chain_ghz=chain_ghz, rail_v=rail)
     half = spice.corners()[corner]["vdd"] / 2
 
     short = {"current_low": dict(current=current * (1 - CURRENT_STEP)), "current_high": dict(current=current * (1 + CURRENT_STEP)),
              "ring_low": dict(current=current, dring=-RING_STEP_V), "ring_high": dict(current=current, dring=RING_STEP_V)}
-    long = {"delay_low": dict(current=current, dbuf=-DELAY_STEP_V, ddiv=-DELAY_STEP_V),
-            "delay_high": dict(current=current, dbuf=DELAY_STEP_V, ddiv=DELAY_STEP_V)}
+    long = {"delay_low": dict(dbuf=-DELAY_STEP_V, ddiv=-DELAY_STEP_V), "delay_high": dict(dbuf=DELAY_STEP_V, ddiv=DELAY_STEP_V)}
     with ThreadPoolExecutor(max_workers=spice.pool_size(workers)) as pool:
-        ac = pool.submit(run_ac, corner, point, level, folder)
+        ac = pool.submit(run_ac, corner, point, level, folder, regulator)
         cmfb = {key: pool.submit(run_cmfb, corner, point, folder, cm, dpump, f"cmfb_{key}")
                 for key, cm, dpump in (("nominal", 0, 0), ("common", CM_STEP_V, 0), ("supply", 0, PUMP_STEP_V))}
         waves = {key: pool.submit(run_fed, corner, point, value["current"], folder, key, SHORT_STOP,
-                                  value.get("dring", 0.0)) for key, value in short.items()}
-        waves.update({key: pool.submit(run_fed, corner, point, value["current"], folder, key, LONG_STOP, 0.0,
-                                       value["dbuf"], value["ddiv"]) for key, value in long.items()})
-        transfers, ac_current = ac.result()
+                                  value.get("dring", 0.0), rail=rail) for key, value in short.items()}
+        waves.update({key: pool.submit(run_fed, corner, point, current, folder, key, LONG_STOP, rail=rail, **value)
+                      for key, value in long.items()})
+        transfers, (ac_current, ac_rail), rail_noise = ac.result()
         charges = {key: future.result() for key, future in cmfb.items()}
         waves = {key: future.result() for key, future in waves.items()}
 
@@ -357,33 +439,48 @@ def measure(corner, folder, workers=WORKERS):
     if not (ring_slope > 0 and conductance > 0):
         raise SupplyError(f"the ring's frequency or level does not rise with its current ({ring_slope:.3g} Hz/A, {conductance:.3g} S)")
     figures.update(ring_hz_per_a=ring_slope, ring_hz_per_v_own=ring_supply, ring_conductance_s=conductance,
-                   ac_ring_a=ac_current, fed_ghz=ring["current_low"][0] / 2 + ring["current_high"][0] / 2)
+                   ac_ring_a=ac_current, ac_rail_v=ac_rail, fed_ghz=ring["current_low"][0] / 2 + ring["current_high"][0] / 2)
 
-    # bias, ring reference and V2I through the ring's current
+    # VDD through the regulator, bias, ring reference and V2I into the ring's current, and through
+    # the rail into the ring's wells
     frequency = transfers["aciring"][0]
+    for name in AC_INPUTS:
+        if transfers[name][0].size != frequency.size or np.any(transfers[name][0] != frequency):
+            raise SupplyError("the .ac runs have different frequencies")
     admittance = -transfers["aciring"][1]
     capacitance = decoupling(osc.library_text(["ring"])) * cscale
-    hz = {}
-    for name, block in BLOCKS.items():
-        frequency_x, transfer = transfers[name]
-        if frequency_x.size != frequency.size or np.any(frequency_x != frequency):
-            raise SupplyError("the .ac runs have different frequencies")
-        hz[block] = ring_share(transfer, frequency, conductance, admittance, capacitance) * ring_slope
-    hz["ring"] = np.full(frequency.size, ring_supply, dtype=complex)
+    _, supplied, rail_per_volt, _ = transfers["acvdd"]
+    hz = {"sources": ring_share(supplied, frequency, conductance, admittance, capacitance) * ring_slope,
+          "wells": ring_supply * rail_per_volt}
+    if regulator:
+        worst, worst_hz = rejection_db(frequency, rail_per_volt)
+        figures.update(rail_rejection_db=worst, rail_rejection_hz=worst_hz,
+                       rail_rejection_db_10mhz=-20 * math.log10(abs(at(frequency, rail_per_volt, 10e6))))
 
-    # The domain's current per volt at 100 MHz: its in-phase part is the sources' conductance and the
-    # trim, its quadrature part the capacitance from VDD into IRING.
-    together = sum(transfers[name][1] for name in BLOCKS)
-    high = at(frequency, together, 100e6)
-    figures["domain_a_per_v_100mhz_real"] = float(high.real)
-    figures["domain_coupling_ff"] = float(high.imag / (2 * np.pi * 100e6) * 1e15)
+    # Without a regulator the domain's current per volt at 100 MHz has the sources' conductance and
+    # the trim as its in-phase part and the capacitance from VDD into IRING as its quadrature part.
+    # The regulator's own phase mixes the two, so the split is printed for the baseline alone.
+    high = at(frequency, supplied, 100e6)
+    figures["domain_a_per_v_100mhz"] = float(abs(high))
+    if not regulator:
+        figures["domain_a_per_v_100mhz_real"] = float(high.real)
+        figures["domain_coupling_ff"] = float(high.imag / (2 * np.pi * 100e6) * 1e15)
     domain = sum(hz.values())
     for block, values in [*hz.items(), ("domain", domain)]:
         for wanted in (1e6, 10e6, 100e6):
             figures[f"ghz_per_v_{block}_{wanted / 1e6:g}mhz"] = float(abs(at(frequency, values, wanted))) / 1e9
     reference = OSC_TONE_GHZ_PER_V.get(corner)
-    if reference:
+    if reference and not regulator:
         figures["ghz_per_v_domain_10mhz_against_osc"] = figures["ghz_per_v_domain_10mhz"] / reference
+
+    # the ring per volt of the rail alone, and the rail's own noise through it
+    rail_current = ring_share(transfers["acrail"][3], frequency, conductance, admittance, capacitance)
+    figures["rail_ghz_per_v_10mhz"] = float(abs(at(frequency, rail_current, 10e6))) * ring_slope / 1e9
+    if regulator:
+        noise_frequency, noise_psd = rail_noise
+        figures["rail_noise_nv_1mhz"] = float(np.sqrt(np.interp(6.0, np.log10(noise_frequency), noise_psd))) * 1e9
+        figures["ldo_noise_jitter_ps"] = rail_noise_jitter(loop, noise_frequency, noise_psd, frequency, rail_current,
+                                                           ring_slope) * 1e12
 
     # the pump's common mode and differential through the V2I
     nominal, common, supply = charges["nominal"], charges["common"], charges["supply"]
@@ -417,46 +514,60 @@ def measure(corner, folder, workers=WORKERS):
         "divider": time_deviation(grid, loop, divider_s=delays["divider"]),
         "buffer": time_deviation(grid, loop, divider_s=delays["buffer_prein"], outside_s=delays["buffer_clkout"]),
     }
-    for block, values in ring_paths.items():
-        paths[f"ring_domain_{block}"] = values
-    table = path_table(grid, {name: values for name, values in paths.items() if not name.startswith("ring_domain_")})
-    table.update({name: row for name, row in path_table(grid, {name: values for name, values in paths.items()
-                                                               if name.startswith("ring_domain_")}).items() if name != "sum"})
+    table = path_table(grid, paths)
+    table.update({f"ring_domain_{block}": row for block, row in path_table(grid, ring_paths).items() if block != "sum"})
     for name, row in table.items():
         for key, value in row.items():
             figures[f"tone_{name}_{key}"] = value
+    figures["supply_jitter_ps"] = table["sum"]["worst_ps"]
     return figures
 
 
 # Headroom
 
-def headroom_table(corner, folder, supply=osc.HEADROOM_SUPPLY, temperature=osc.HEADROOM_TEMPERATURE):
+def headroom_table(corner, folder, supply=osc.HEADROOM_SUPPLY, temperature=osc.HEADROOM_TEMPERATURE, regulator=None):
     """Every device's margin on the ring's supply path at the top control, with IRING from the ring
     itself at the same supply and temperature."""
     point = lock_point(corner)
-    level = run_chain(corner, point, Path(folder) / "headroom_chain", supply, temperature, osc.VDIFFS[-1])[1]
+    level = run_chain(corner, point, Path(folder) / "headroom_chain", supply, temperature, osc.VDIFFS[-1], regulator)[1]
     figures = osc.headroom(corner, level, folder, supply=supply, temperature=temperature)
     figures["headroom_iring_v"] = level
     return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Every supply path at one corner, and the headroom of the ring's supply path.")
+    parser = argparse.ArgumentParser(description="Every supply path at one corner, the regulator's noise, and the headroom of the ring's supply path.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--folder", help="run folder (default build/run/supply/CORNER)")
     parser.add_argument("--out", help="also write the figures to this file")
     parser.add_argument("--headroom-at", nargs=2, type=float, metavar=("VDD", "TEMP"),
                         help="only the headroom, at this supply and temperature with the corner's models and passives")
+    parser.add_argument("--baseline", action="store_true", help="VREG tied to VDD in place of the regulator")
+    parser.add_argument("--with-baseline", action="store_true",
+                        help="also the baseline, its figures printed with the prefix baseline_")
+    parser.add_argument("--curve", action="store_true", help="every path at each tone frequency, for the datasheet's plot")
     arguments = parser.parse_args()
+    if arguments.curve:
+        global REPORT_HZ
+        REPORT_HZ = tuple(float(frequency) for frequency in TONE_GRID_HZ)
     corner = spice.corner_from_environment() or arguments.corner
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "supply" / corner)
+    failure = None
     try:
+        regulator = not arguments.baseline and regulated()
         if arguments.headroom_at:
-            figures = headroom_table(corner, folder, *arguments.headroom_at)
+            figures = headroom_table(corner, folder, *arguments.headroom_at, regulator=regulator)
         else:
-            figures = measure(corner, folder, arguments.workers)
-            figures.update(headroom_table(corner, folder))
+            figures = measure(corner, folder, arguments.workers, regulator)
+            figures.update(headroom_table(corner, folder, regulator=regulator))
+            if arguments.with_baseline and regulator:
+                baseline = measure(corner, folder / "baseline", arguments.workers, False)
+                figures.update({f"baseline_{key}": value for key, value in baseline.items()})
+            if not (regulator or arguments.baseline):
+                # The row must fail until there is a regulator, never read as a rail without noise.
+                failure = (f"supply: no {REGULATOR} in the netlist, so ldo_noise_jitter_ps can't be measured "
+                           "(the figures above have VREG tied to VDD)")
     except (spice.SimulationError, SupplyError, ValueError) as error:
         sys.exit(f"supply: {error}")
     lines = [f"{key} = {value:.6g}" for key, value in figures.items()] + [f"cpu_minutes = {spice.cpu_minutes():.3g}"]
@@ -464,6 +575,8 @@ def main():
     if arguments.out:
         Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.out).write_text("\n".join(lines) + "\n")
+    if failure:
+        sys.exit(failure)
 
 
 if __name__ == "__main__":

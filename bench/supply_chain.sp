@@ -1,4 +1,4 @@
-* Dahtex supply paths: bias, ring reference, V2I and ring at the lock point, for the ring's current and level
+* Dahtex supply paths: regulator, bias, ring reference, V2I and ring at the lock point, for the ring's current and rail
 
 .param band=25
 .param vdiff=0
@@ -22,11 +22,13 @@ vband4 BAND4 0 {vdd*bit4}
 vband5 BAND5 0 {vdd*bit5}
 vmc MC 0 0
 
+* the ring's domain on the regulator's rail, as in the top level
+xldo EN 0 NCEIL VREG VREG VDD 0 dahtex_ldo
 xbias EN IBCP PCEIL NCEIL VDD 0 dahtex_bias
-xringref 0 EN 0 PCEIL PFLOOR VDD 0 dahtex_ringref_mean
-xv2i VCP VCN IRING PFLOOR 0 VDD 0 dahtex_v2i
+xringref 0 EN 0 PCEIL PFLOOR VREG 0 dahtex_ringref_mean
+xv2i VCP VCN IRING PFLOOR 0 VREG 0 dahtex_v2i
 viring IRING RINGIN 0
-xring RINGIN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDD 0 dahtex_ring
+xring RINGIN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VREG 0 dahtex_ring
 xbuf RINGOUT CLKOUT PRE_IN VDD 0 dahtex_outbuf
 xprescaler PRE_IN MC PRE_OUT VDD 0 dahtex_prescaler
 
@@ -39,6 +41,7 @@ Cw_PFLOOR PFLOOR 0 {cwire}
 Cw_PCEIL PCEIL 0 {cwire}
 Cw_NCEIL NCEIL 0 {cwire}
 Cw_IRING IRING 0 {cwire}
+Cw_VREG VREG 0 {cwire}
 Cw_RINGOUT RINGOUT 0 {cwire}
 Cw_CLKOUT CLKOUT 0 {cwire}
 Cw_PRE_IN PRE_IN 0 {cwire}
@@ -65,10 +68,12 @@ let level = chain_v / 2
 meas tran first when v(ringout)=$&level cross=1 td=0.25n
 meas tran last when v(ringout)=$&level cross=9 td=0.25n
 meas tran chain_a avg i(viring) from=$&first to=$&last
+meas tran chain_rail_v avg v(vreg) from=$&first to=$&last
 let chain_ghz = 4 / (last - first) / 1e9
 echo "chain_ghz = $&chain_ghz"
 echo "chain_a = $&chain_a"
 echo "chain_v = $&chain_v"
+echo "chain_rail_v = $&chain_rail_v"
 .endc
 
 .end

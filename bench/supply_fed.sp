@@ -3,6 +3,7 @@
 .param band=25
 .param iring=0.85m
 .param dring=0 dbuf=0 ddiv=0
+.param rail=0.7
 .param kick=0.4
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
@@ -13,7 +14,8 @@
 
 * supplies, each moved by its own step
 vsup VDD 0 {vdd}
-vring VDDRING 0 {vdd + dring}
+* the ring's wells sit on the regulator's rail
+vring VDDRING 0 {rail + dring}
 vbuf VDDBUF 0 {vdd + dbuf}
 vdiv VDDDIV 0 {vdd + ddiv}
 

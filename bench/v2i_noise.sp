@@ -10,8 +10,9 @@ Vcn vcn 0 dc {vdd/2-vdiff/2}
 Viring iring 0 dc {iring}
 Hsense sense 0 viring 1
 xbias en ibcp pceil nceil vdd 0 dahtex_bias
-xringref 0 en 0 pceil pfloor vdd 0 dahtex_ringref_mean refnoise={refnoise}
-xv2i vcp vcn iring pfloor 0 vdd 0 dahtex_v2i
+xldo en 0 nceil vreg vreg vdd 0 dahtex_ldo
+xringref 0 en 0 pceil pfloor vreg 0 dahtex_ringref_mean refnoise={refnoise}
+xv2i vcp vcn iring pfloor 0 vreg 0 dahtex_v2i
 
 * pump pin
 Npump ibcp ibcp 0 0 nmos_lvt l=20n nfin=2
@@ -21,6 +22,7 @@ Cw_pfloor pfloor 0 {cwire}
 Cw_pceil pceil 0 {cwire}
 Cw_nceil nceil 0 {cwire}
 Cw_iring iring 0 {cwire}
+Cw_vreg vreg 0 {cwire}
 
 .options abstol=1e-10 vntol=1e-5 rshunt=1e10
 

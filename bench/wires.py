@@ -23,7 +23,7 @@ RECORD = "wires-run.json"
 SIM_LOG = "wires-sim.log"
 
 # minutes of one core for one corner under signoff, to start the longest runs first
-MINUTES = {"loop": 27, "osc": 12, "model": 8, "pump": 5}
+MINUTES = {"loop": 27, "tone": 15, "osc": 12, "model": 8, "pump": 5}
 
 REASONS = {"flow": "the flow is not built yet"}
 RTL_REASON = "the RTL does not see the analog wire loads"

@@ -25,6 +25,9 @@ SOURCES = {
     "logic": "RTL, cocotb on Verilator around the model",
     "reset": "RTL, Icarus",
     "flow": "routed layout, stock OpenROAD flow",
+    "ldo": "schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH)",
+    "supply": "model, every supply path from block runs of the schematic",
+    "tone": "schematic, whole loop on transistors from lock, tones on VDD against a clean run",
 }
 
 # Loop rows that the settling run makes, the pump path on transistors around the fitted ring and divider

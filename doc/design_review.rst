@@ -512,6 +512,15 @@ here stand on the open-items list until their fix is built.
        (``doc/notes/ci-time-flow-threads.md``). CI on a clean clone of e8272d2 took 22 min 24 s and
        94.3 core-minutes, with every bench ended by 11.2 minutes. The model bench itself was not
        split, because the locked rows name all four of its figures.
+   * - Y6
+     - A 10 mV tone on VDD moved CLKOUT by 121 ps peak at 10 MHz on 8715c22 (ten-cycle deck run
+       400 ns from lock), and no row judged supply noise.
+     - serious
+     - The paths measured one by one (``make supply``), then a regulator for the ring's current
+       domain (``dahtex_ldo``), and a tone row on the whole loop beside the model's sum of paths.
+     - ``supply_jitter`` (supply bench, every corner) and ``supply_tone_ps`` (tone bench, tt in CI,
+       ss and ff by ``make tone``, ``doc/tone.md``). Both miss, and stand on the open items with
+       their figures (``doc/notes/supply-paths.md``).
 
 Review of the V2I on the ring reference, and of the revised plan
 ----------------------------------------------------------------
@@ -530,6 +539,25 @@ open-items list until their fix is built.
      - Severity
      - Fix, or why none
      - Covered by
+   * - Z1
+     - No series regulator fits in the sources' stack: at 0.665 V and 125 C the floor's upper device
+       leaves about 23 mV of dropout at ss, and the headroom deck put the ss-cold crossing's IRING on
+       an operating point at 0.665 V and 125 C.
+     - serious
+     - The form chosen from every device's headroom (``doc/notes/ldo-form.md``): the sources' rail,
+       about 20 mV below VDD, with a reference that is VDD through a matched-resistor divider
+       filtered near 1 kHz. The headroom deck runs each crossing at its own supply and temperature.
+     - ``ring_headroom`` now judges every device of the ring reference and the V2I that must be
+       saturated, with the regulator's drop in the deck. The ring reference's feed and follower
+       were reworked for it (``doc/notes/ring-reference-headroom.md``).
+   * - Z2
+     - The 2 ps supply row needs 28 to 31 dB on every path, and the baseline toned only the ring's
+       domain.
+     - serious
+     - Every path measured (``make supply``) and summed through its own transfer, a sign-off bench
+       for it, and a tone row on the whole loop.
+     - ``supply_jitter`` (model, every corner) and ``supply_tone_ps`` (transistors, tt in CI). Both
+       miss with the regulator as built, and stand on the open items.
    * - Z3
      - At 1 MHz the ring current's noise is the channel noise of weak-inversion sources, whose
        floor 2q/I is 3.8e-16 /Hz at tt's current and 4.2e-16 at ff's, so floor_noise missed at tt
@@ -543,6 +571,13 @@ open-items list until their fix is built.
        CI's run of 094da48, and 1.7e-16 to 3.3e-16 at the four crossings (``make crossings`` on
        83e429c); jitter 1.14, 1.09 and 1.27 ps; power 2.22 mW at tt against 1.29 mW before
        (``doc/notes/ring-current-domain-scaled.md``).
+   * - Z4
+     - A rail under part of a current family makes the supply gain about fifty times worse.
+     - serious
+     - The rail carries the ring reference (both views), the V2I and the ring's wells, so the
+       floor's gate reference, its source and the supply trim move together.
+     - The supply bench tones VDD into the regulator and reads the ring's current per volt of the
+       rail alone (``rail_ghz_per_v_10mhz``, 2.1 GHz/V at tt, the same as the whole domain before).
    * - Z5
      - When SETTLE falls the floor steps by 0.74% at ss (gate leakage across Rfloor) and relaxes
        through Rfloor·Cfloor across the search and both Kvco counts, up to 2% of loop gain.
@@ -555,6 +590,18 @@ open-items list until their fix is built.
        0.016% of the floor moves between the two counts at ss (fitted 52.5 us relaxation), about
        0.2% of loop gain. The logic bench's ``bias_settles_floor_before_search`` runs the reset
        value.
+   * - Z6
+     - A dropout comes straight off the V2I's input device, whose gate follows the pump's VDD/2.
+     - serious
+     - Ngmp is judged by ``ring_headroom`` with the regulator's drop in the deck.
+     - ``ring_headroom`` (Ngmp about 102 mV at ss with the 20 mV drop).
+   * - Z8
+     - The regulator's own noise had no budget.
+     - serious
+     - A row for it, the regulator in the model bench's ``.noise`` of the ring current, and a curve
+       of its own in the phase-noise plot. The reference is filtered near 1 kHz, and SETTLE switches
+       a low-resistance copy of its divider in for the start.
+     - ``ldo_noise_jitter`` (supply bench, every corner) and ``ldo_start`` (ldo bench).
    * - Z11
      - The ring's gain near 3.6 GHz/V makes the calibration pick codes 6 to 11, where half a step
        is up to 8.3% and the loop-gain stack reaches 25% against 20%.

@@ -82,6 +82,10 @@ def phase_noise(model_folder, corner, destination):
     fig, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
     for name, spectrum in budget["closed_loop"].items():
         axis.semilogx(frequency, 10 * np.log10(np.maximum(np.array(spectrum), 1e-30) / 2), linewidth=0.8, label=name)
+    # A source inside another's spectrum (the regulator inside v2i_bias) is drawn dashed and not added to the total.
+    for name, part in budget.get("inside", {}).items():
+        axis.semilogx(frequency, 10 * np.log10(np.maximum(np.array(part["closed_loop"]), 1e-30) / 2), linewidth=0.8,
+                      linestyle="--", label=f"{name} (in {part['of']})")
     axis.semilogx(frequency, 10 * np.log10(np.array(budget["total"]) / 2), color="black", linewidth=1.4, label="total")
     axis.set_ylim(bottom=-160)
     axis.set_xlabel("offset (Hz)")
@@ -102,12 +106,37 @@ def phase_noise(model_folder, corner, destination):
     fig.savefig(destination)
 
 
+def supply(outputs, destination):
+    """The output's peak deviation for a 10 mV tone on VDD, every path summed, with and without the ring's regulator."""
+    fig, axis = plt.subplots(figsize=(5.6, 3.6), dpi=100)
+    colours = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+    for corner, path in outputs:
+        values = figures(path)
+        for prefix, style, label in (("baseline_", ":", "rail tied to VDD"), ("", "-", "regulated")):
+            pattern = re.compile(rf"^{prefix}tone_sum_ps_at_([0-9.e+]+)mhz$")
+            curve = sorted((float(match.group(1)) * 1e6, value) for name, value in values.items()
+                           if (match := pattern.match(name)))
+            if len(curve) < 10:
+                raise ValueError(f"{path}: {len(curve)} {prefix or 'regulated '}tone points, a curve needs the supply bench's --curve")
+            frequency, deviation = np.array(curve).T
+            axis.loglog(frequency, deviation, style, color=colours.get(corner, "k"), label=f"{corner}, {label}")
+    axis.axhline(2.0, color="0.5", linewidth=0.8)
+    axis.set_xlabel("tone frequency (Hz)")
+    axis.set_ylabel("output deviation, ps peak")
+    axis.set_title("10 mV tone on VDD, every path summed (model, supply bench)", fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(destination)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--osc", action="append", default=[], metavar="CORNER=FILE",
                         help="printed output of bench/osc.py at a corner, once for each corner")
     parser.add_argument("--loop", help="run folder of bench/loop.py")
     parser.add_argument("--model", help="run folder of bench/model.py")
+    parser.add_argument("--supply", action="append", default=[], metavar="CORNER=FILE",
+                        help="output of make supply (bench/supply.py --with-baseline --curve) at a corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     arguments = parser.parse_args()
@@ -115,6 +144,8 @@ def main():
         tuning([entry.split("=", 1) for entry in arguments.osc], HERE / "plots" / "tuning.png")
     if arguments.loop:
         lock(arguments.loop, arguments.vdd, arguments.corner, HERE / "plots" / f"lock_{arguments.corner}.png")
+    if arguments.supply:
+        supply([entry.split("=", 1) for entry in arguments.supply], HERE / "plots" / "supply.png")
     if arguments.model:
         phase_noise(arguments.model, arguments.corner, HERE / "plots" / f"phase_noise_{arguments.corner}.png")
 

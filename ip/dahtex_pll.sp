@@ -5,13 +5,18 @@
 * bias
 xbias EN IBCP PCEIL NCEIL VDD VSS dahtex_bias
 
+* ring supply
+* The ring reference, the V2I and the ring's wells share VREG, so the floor's gate reference and
+* its source move together. The rail is sensed at its own net.
+xldo EN SETTLE NCEIL VREG VREG VDD VSS dahtex_ldo
+
 * ring reference
 * A deck that starts from an operating point and runs far shorter than the reference
 * settles sets refmean=1 for the averaged view, because the switched one has no DC path.
 .if (refmean == 1)
-xringref REF EN SETTLE PCEIL PFLOOR VDD VSS dahtex_ringref_mean
+xringref REF EN SETTLE PCEIL PFLOOR VREG VSS dahtex_ringref_mean
 .else
-xringref REF EN SETTLE PCEIL PFLOOR VDD VSS dahtex_ringref
+xringref REF EN SETTLE PCEIL PFLOOR VREG VSS dahtex_ringref
 .endif
 
 * phase detector, pump and filter
@@ -20,8 +25,8 @@ xcp UP UPB DN DNB VCP VCN ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 HOLD STEP0 STEP1 IBCP VD
 xlpf VCP VCN VDD VSS dahtex_lpf
 
 * oscillator and output
-xv2i VCP VCN IRING PFLOOR SETTLE VDD VSS dahtex_v2i
-xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VDD VSS dahtex_ring
+xv2i VCP VCN IRING PFLOOR SETTLE VREG VSS dahtex_v2i
+xring IRING BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RINGOUT VREG VSS dahtex_ring
 xoutbuf RINGOUT CLKOUT PRE_IN VDD VSS dahtex_outbuf
 
 * feedback divider
@@ -40,6 +45,7 @@ Cw_DNB DNB VSS {cwire}
 Cw_VCP VCP VSS {cwire}
 Cw_VCN VCN VSS {cwire}
 Cw_IRING IRING VSS {cwire}
+Cw_VREG VREG VSS {cwire}
 Cw_RINGOUT RINGOUT VSS {cwire}
 Cw_PRE_IN PRE_IN VSS {cwire}
 Cw_MC MC VSS {cwire}

@@ -1,6 +1,6 @@
 * Dahtex ring reference
 .subckt dahtex_ringref REF EN SETTLE PCEIL PFLOOR VDD VSS
-+ cfall=87f ctrim=179f rfall=307k rtrim=5Meg nfall=133 ntrim=8 nvgs=10
++ cfall=96f ctrim=157f rfall=267k rtrim=5.7Meg nfall=133 ntrim=8 nvgs=7
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1
@@ -30,9 +30,11 @@ Nbuf2bn PHI2 PHI2B VSS VSS nmos_lvt l=20n nfin=6
 
 * falling reference
 * The Vgs of Nvgs over the switched capacitor. Its density sets how fast the Vgs falls when
-* hot, which with the trim balances the ring's temperature drift.
-Nvgs sense vres VSS VSS nmos_rvt l=20n nfin={nvgs}
-Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=8
+* hot, which with the trim balances the ring's temperature drift. Nvgs is lvt and the follower
+* runs in weak inversion, so that Nffeed and Nfollow keep 50 mV above Vdsat at -40 C on a rail
+* 20 mV below 0.665 V. With an rvt Nvgs and an 8-fin follower both were in triode there.
+Nvgs sense vres VSS VSS nmos_lvt l=20n nfin={nvgs}
+Nfollow fpref sense vres VSS nmos_slvt l=20n nfin=112
 Rfall vres VSS {rfall*rscale} $ 15% of the core's conductance, which keeps it running without REF
 Cfall ftop VSS {cfall*cscale}
 Nsfall1 vres PHI1 ftop VSS nmos_lvt l=20n nfin=8

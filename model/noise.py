@@ -129,6 +129,17 @@ def current_phase_noise(frequency_hz, current_psd_a2_per_hz, gain_hz_per_amp):
     return gain**2 * current / frequency**2
 
 
+def rail_current_psd(rail_psd_v2_per_hz, rail_gain_a_per_v):
+    """Current noise into the ring from a noisy rail: |Y|^2 S_v, Y the ring current per volt of the rail."""
+    rail = _array("rail PSD", rail_psd_v2_per_hz)
+    gain = np.asarray(rail_gain_a_per_v)
+    if gain.shape != rail.shape or not np.all(np.isfinite(gain)):
+        raise ValueError(f"the rail gain has {gain.size} finite values where {rail.size} are needed")
+    if np.any(rail < 0):
+        raise ValueError("the rail's noise PSD must not be negative")
+    return np.abs(gain) ** 2 * rail
+
+
 def ripple_phase_variance(ripple_amps, gain_hz_per_amp, tone_hz):
     """Phase variance in rad^2 of a ring whose current carries a ripple of amplitude i at tone_hz.
 
@@ -276,6 +287,23 @@ def closed_loop(loop, frequency_hz, at_ring=None, at_input=None, ring_tones=None
     shares.update({name: tones_in_band({name: tone}) / variance for name, tone in tones.items()})
     jitter = math.sqrt(variance) / (2 * np.pi * output)
     return Budget(frequency, spectra, total, jitter, shares, tones)
+
+
+def contained(loop, budget, frequency_hz, spectrum):
+    """A ring-side source that the budget's total already holds: (its closed-loop spectrum, its share).
+
+    The source is shaped by |1 / (1 + G)|^2 like any ring-side one, but it is not added to the
+    total, which would count it twice. A share above 1 means it is not inside the total after all.
+    """
+    frequency = _offsets(frequency_hz)
+    if frequency.shape != budget.frequency_hz.shape or not np.allclose(frequency, budget.frequency_hz, rtol=1e-12):
+        raise ValueError("the source and the budget are on different frequencies")
+    shaped = _shaped("contained source", spectrum, frequency) * np.abs(loop.error(frequency)) ** 2
+    variance = integrated_phase(frequency, budget.total) + tones_in_band(budget.tones)
+    share = integrated_phase(frequency, shaped) / _positive("budget variance", variance)
+    if share > 1 + 1e-9:
+        raise ValueError(f"the contained source is {share:.3g} of the total that should hold it")
+    return shaped, share
 
 
 def ring_tone_shaping(loop, offset_hz):

@@ -773,7 +773,8 @@ def settle_parameters(text, final, bypass=0):
 
 def test_settle_deck_holds_settle_over_the_bias_state():
     text = osc.settle_deck("tt")
-    assert "xringref REF EN SETTLE PCEIL PFLOOR VDD 0 dahtex_ringref_mean" in text
+    assert "xringref REF EN SETTLE PCEIL PFLOOR VREG 0 dahtex_ringref_mean" in text
+    assert "xldo EN SETTLE NCEIL VREG VREG VDD 0 dahtex_ldo" in text
     # EN at 10 ns and SETTLE falling 1024 REF cycles at 250 MHz later, with 100 ps edges
     values = settle_parameters(text, 0)
     assert sum(source_points(text, "ven", values), ()) == pytest.approx((0, 0, 10e-9, 0, 10.1e-9, 0.7))
@@ -852,11 +853,18 @@ def test_only_the_final_operating_point_drops_the_node_shunts():
 
 # headroom
 
+JUDGED_MV = {"ringref_vgs": 383.0, "ringref_follow": 160.0, "ringref_ffeed": 182.0, "ringref_pfallb": 195.0,
+             "ringref_sinka": 223.0, "ringref_steal": 181.0, "v2i_floor2": 73.0, "v2i_feed2": 251.0, "v2i_gmp": 122.0,
+             "v2i_gmn": 508.0, "v2i_tailp": 101.0, "v2i_mirout": 87.0}
+
+
 def headroom_found(**changes):
     found = {"headroom_floor_mv": 73.0, "headroom_mirout_mv": 87.0, "headroom_gm_mv": 122.0, "headroom_tail_mv": 101.0,
-             "headroom_device_v2i_floor2_mv": 73.0, "headroom_device_v2i_floor2_ua": -600.0,
              "headroom_device_v2i_floor1_mv": -118.0, "headroom_device_v2i_floor1_ua": -600.0,
              "headroom_device_ringref_foff_mv": -300.0, "headroom_device_ringref_foff_ua": 0.0}
+    for device, margin in JUDGED_MV.items():
+        found[f"headroom_device_{device}_mv"] = margin
+        found[f"headroom_device_{device}_ua"] = -10.0
     found.update(changes)
     return {key: value for key, value in found.items() if value is not None}
 
@@ -878,6 +886,41 @@ def test_headroom_takes_the_least_in_either_order(floor, gm, worst):
 def test_headroom_with_a_missing_or_garbled_figure_fails(changes):
     with pytest.raises(osc.spice.SimulationError):
         osc.headroom_figures(headroom_found(**changes), [125])
+
+
+@pytest.mark.parametrize("follow, floor, worst", [(40.0, 73.0, 40.0), (73.0, 40.0, 40.0)])
+def test_headroom_judges_the_ring_reference_in_either_order(follow, floor, worst):
+    figures = osc.headroom_figures(headroom_found(headroom_device_ringref_follow_mv=follow,
+                                                  headroom_device_v2i_floor2_mv=floor, headroom_floor_mv=floor), [125])
+    assert figures["headroom_mv"] == worst
+    assert figures["headroom_ringref_mv"] == follow
+    assert figures["headroom_v2i_mv"] == floor
+
+
+def test_headroom_leaves_out_the_excluded_devices():
+    figures = osc.headroom_figures(headroom_found(headroom_device_ringref_fpref_mv=-12.0,
+                                                  headroom_device_ringref_fpref_ua=-9.0), [125])
+    assert figures["headroom_mv"] == 73.0
+    assert figures["headroom_device_ringref_fpref_mv"] == -12.0
+
+
+def test_headroom_with_an_unplaced_or_absent_device_fails():
+    with pytest.raises(osc.spice.SimulationError):
+        osc.headroom_figures(headroom_found(headroom_device_ringref_spare_mv=90.0, headroom_device_ringref_spare_ua=-1.0), [125])
+    with pytest.raises(osc.spice.SimulationError):
+        osc.headroom_figures(headroom_found(headroom_device_ringref_ffeed_mv=None, headroom_device_ringref_ffeed_ua=None), [125])
+    other = osc.headroom_figures(headroom_found(headroom_device_ldo_pass_mv=-5.0, headroom_device_ldo_pass_ua=-900.0), [125])
+    assert other["headroom_mv"] == 73.0
+
+
+def test_headroom_places_every_device_of_the_ring_reference_and_the_v2i():
+    root = Path(__file__).resolve().parent.parent / "ip"
+    for cell, instance in [("ringref", "ringref"), ("ringref_mean", "ringref"), ("v2i", "v2i")]:
+        body = osc.subcircuits((root / f"dahtex_{cell}.sp").read_text())[f"dahtex_{cell}"][1]
+        labels = [f"{instance}_{device[0].lower()[1:]}" for device in body]
+        assert labels
+        assert [label for label in labels if label not in osc.HEADROOM_JUDGED and label not in osc.HEADROOM_EXCLUDED] == []
+    assert not set(osc.HEADROOM_JUDGED) & set(osc.HEADROOM_EXCLUDED)
 
 
 def test_headroom_at_the_wrong_temperature_fails():

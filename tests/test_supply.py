@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import supply  # noqa: E402
+from model import noise  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,14 +57,27 @@ def square(time, period, delay, high=0.7):
     return np.where(((time - delay) % period) < period / 2, high, 0.0)
 
 
-def run(shift_clock, shift_pre, shift_div, ring_shift=0.0):
-    """Time and (RINGOUT, IRING, PRE_IN, CLKOUT, DIV) of a made-up run with each output's edges moved."""
+def clock(time, period, rise, fall, high=0.7):
+    """A clock that rises at rise and falls at fall in every period, fall within a period after rise."""
+    return np.where(((time - rise) % period) < fall - rise, high, 0.0)
+
+
+def run(shift_clock, shift_pre, shift_div, ring_shift=0.0, ring_fall=None, pre_fall=None):
+    """Time and (RINGOUT, IRING, PRE_IN, CLKOUT, DIV) of a made-up run with each output's edges moved.
+
+    PRE_IN is inverted, so its rising edge follows RINGOUT's fall and its falling edge RINGOUT's rise.
+    Falling edges move as the rising ones unless ring_fall or pre_fall say otherwise."""
+    ring_fall = ring_shift if ring_fall is None else ring_fall
+    pre_fall = shift_pre if pre_fall is None else pre_fall
     time = np.arange(0, 10e-9, 0.1e-12)
     period = 160e-12
-    waves = [square(time, period, 3e-12 + ring_shift, 0.36), np.full(time.size, 0.36),
-             0.7 - square(time, period, 3e-12 + ring_shift + 24e-12 + shift_pre),
-             square(time, period, 3e-12 + ring_shift + 38e-12 + shift_clock),
-             square(time, 25 * period, 50e-12 + ring_shift + 24e-12 + shift_pre + 100e-12 + shift_div)]
+    # every edge half a sample off the time grid, so that rounding can't move it by a sample
+    start = 3.05e-12
+    pre_rise = start + 80e-12 + ring_fall + 24e-12 + shift_pre
+    waves = [clock(time, period, start + ring_shift, start + 80e-12 + ring_fall, 0.36), np.full(time.size, 0.36),
+             clock(time, period, pre_rise, start + ring_shift + 24e-12 + pre_fall + period),
+             square(time, period, start + ring_shift + 38e-12 + shift_clock),
+             square(time, 25 * period, pre_rise + 100e-12 + shift_div)]
     return time, waves
 
 
@@ -75,6 +89,16 @@ def test_delays_per_volt_take_out_the_edges_that_launched_them(ring_shift):
     # 40 mV between the runs
     assert delays["buffer_clkout"] == pytest.approx(-1.6e-12 / 0.04, rel=0.02)
     assert delays["buffer_prein"] == pytest.approx(-0.6e-12 / 0.04, rel=0.02)
+    assert delays["divider"] == pytest.approx(-1.2e-12 / 0.04, rel=0.02)
+
+
+def test_the_prescaler_tap_is_timed_on_the_rising_edge_that_the_prescaler_counts():
+    # PRE_IN's rising edge +25 ps/V and its falling edge -27.5 ps/V, with RINGOUT's two edges drifting apart
+    low = run(0.0, 0.0, 0.0)
+    high = run(-1.6e-12, 1.0e-12, -1.2e-12, ring_shift=0.3e-12, ring_fall=-0.5e-12, pre_fall=-1.1e-12)
+    delays = supply.delays_per_volt(low, high, 0.35, 0.02)
+    assert delays["buffer_prein"] == pytest.approx(1.0e-12 / 0.04, rel=0.02)
+    assert delays["buffer_clkout"] == pytest.approx(-1.6e-12 / 0.04, rel=0.02)
     assert delays["divider"] == pytest.approx(-1.2e-12 / 0.04, rel=0.02)
 
 
@@ -142,3 +166,137 @@ def test_pump_instance_follows_the_cells_code_bits():
         supply.pump_pins(deck, library.replace("ICP0 ", ""))
     with pytest.raises(supply.SupplyError):
         supply.pump_pins(deck.replace("xcp ", "xpump "), library)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.1), (0.1, 0.01)])
+def test_rejection_is_the_least_over_the_band(first, second):
+    frequency = np.array([1e4, 1e5, 1e7, 1e9, 2e9])
+    # the points outside 100 kHz to 1 GHz are worse and must be left out
+    rail = np.array([0.9, first, 0.001j, second, 0.9])
+    worst, where = supply.rejection_db(frequency, rail)
+    assert worst == pytest.approx(20.0) and where == (1e5 if first > second else 1e9)
+
+
+def test_rejection_of_a_garbled_or_short_run_fails():
+    frequency = np.array([1e5, 1e7, 1e9])
+    with pytest.raises(supply.SupplyError):
+        supply.rejection_db(frequency, np.array([0.1, math.nan, 0.1]))
+    with pytest.raises(supply.SupplyError):
+        supply.rejection_db(frequency, np.array([0.1, 0.0, 0.1]))
+    with pytest.raises(supply.SupplyError):
+        supply.rejection_db(frequency[:2], np.array([0.1, 0.1]))
+    with pytest.raises(supply.SupplyError):
+        supply.rejection_db(frequency, np.array([0.1, 0.1]))
+
+
+def test_rail_noise_jitter_of_white_noise_through_an_open_loop():
+    # 20 nV/rtHz on the rail, 1 mA/V into the ring and 2.5 THz/A: the phase PSD is K^2 |Y|^2 S_v / f^2
+    # and its integral from 10 kHz to 100 MHz is K^2 |Y|^2 S_v (1 / 10 kHz - 1 / 100 MHz)
+    noise_frequency = np.logspace(3, 9, 61)
+    frequency = np.logspace(3, 9, 61)
+    rail_psd = np.full(noise_frequency.size, (20e-9) ** 2)
+    gain = 2.5e12
+    variance = gain ** 2 * 1e-3 ** 2 * (20e-9) ** 2 * (1 / 10e3 - 1 / 100e6)
+    expected = math.sqrt(variance) / (2 * math.pi * 6.25e9)
+    for rail_current in (np.full(frequency.size, 1e-3 + 0j), np.full(frequency.size, -1e-3j)):
+        jitter = supply.rail_noise_jitter(OPEN, noise_frequency, rail_psd, frequency, rail_current, gain)
+        assert jitter == pytest.approx(expected, rel=0.01)
+    # a tight loop takes most of it out
+    assert supply.rail_noise_jitter(TIGHT, noise_frequency, rail_psd, frequency, np.full(frequency.size, 1e-3 + 0j),
+                                    gain) < expected / 10
+
+
+def test_rail_noise_jitter_needs_the_whole_band_and_clean_input():
+    frequency = np.logspace(3, 9, 61)
+    rail_current = np.full(frequency.size, 1e-3 + 0j)
+    short = np.logspace(5, 9, 41)
+    with pytest.raises(ValueError):
+        supply.rail_noise_jitter(OPEN, short, np.full(short.size, 1e-16), frequency, rail_current, 2.5e12)
+    garbled = np.full(frequency.size, 1e-16)
+    garbled[20] = math.nan
+    with pytest.raises(ValueError):
+        supply.rail_noise_jitter(OPEN, frequency, garbled, frequency, rail_current, 2.5e12)
+    with pytest.raises(ValueError):
+        supply.rail_noise_jitter(OPEN, frequency, np.zeros(frequency.size), frequency, rail_current, 2.5e12)
+
+
+def test_baseline_ties_the_rail_to_vdd_in_place_of_the_regulator():
+    for path in (supply.AC_DECK, supply.CHAIN_DECK):
+        text = path.read_text()
+        assert "dahtex_ldo" in supply.wired(text, True)
+        tied = supply.wired(text, False)
+        assert "dahtex_ldo" not in tied and "vldo VREG VDD 0" in tied
+    with pytest.raises(supply.SupplyError):
+        supply.wired("* no regulator\n", False)
+    text = supply.AC_DECK.read_text()
+    with pytest.raises(supply.SupplyError):
+        supply.wired(text + text, False)
+
+
+def test_regulator_is_found_in_the_netlist(monkeypatch):
+    monkeypatch.setattr(supply.osc, "library_text", lambda blocks: ".subckt dahtex_ldo EN SETTLE NCEIL VREG VDD VSS\n.ends\n")
+    assert supply.regulated()
+    monkeypatch.setattr(supply.osc, "library_text", lambda blocks: ".subckt dahtex_v2i VCP VCN IRING PFLOOR SETTLE VDD VSS\n.ends\n")
+    assert not supply.regulated()
+
+
+def test_without_a_regulator_the_bench_prints_the_rest_and_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(supply, "regulated", lambda: False)
+    monkeypatch.setattr(supply, "measure", lambda corner, folder, workers, regulator: {"supply_jitter_ps": 69.1})
+    monkeypatch.setattr(supply, "headroom_table", lambda corner, folder, regulator: {"headroom_mv": 120.0})
+    monkeypatch.setattr(sys, "argv", ["supply.py", "--corner", "tt", "--folder", str(tmp_path)])
+    with pytest.raises(SystemExit) as exit:
+        supply.main()
+    assert exit.value.code and "ldo_noise_jitter_ps" in str(exit.value.code)
+    printed = capsys.readouterr().out
+    assert "supply_jitter_ps = 69.1" in printed and "ldo_noise_jitter_ps" not in printed
+    # the baseline asked for by name makes no claim about the regulator's noise, so it passes
+    monkeypatch.setattr(sys, "argv", ["supply.py", "--corner", "tt", "--folder", str(tmp_path), "--baseline"])
+    supply.main()
+
+
+def test_rail_current_psd_and_its_garbled_input():
+    assert noise.rail_current_psd(np.array([4e-16, 4e-16]), np.array([2e-3, -2e-3j])) == pytest.approx([1.6e-21, 1.6e-21])
+    with pytest.raises(ValueError):
+        noise.rail_current_psd(np.array([4e-16, 4e-16]), np.array([2e-3]))
+    with pytest.raises(ValueError):
+        noise.rail_current_psd(np.array([4e-16, 4e-16]), np.array([2e-3, math.nan]))
+    with pytest.raises(ValueError):
+        noise.rail_current_psd(np.array([4e-16, -4e-16]), np.array([2e-3, 2e-3]))
+
+
+def test_a_contained_source_is_a_share_and_is_not_added_again():
+    frequency = noise.grid()
+    whole = noise.current_phase_noise(frequency, np.full(frequency.size, 4e-22), 2.5e12)
+    part = whole / 4
+    budget = noise.closed_loop(TIGHT, frequency, at_ring={"v2i_bias": whole, "ring": whole})
+    shaped, share = noise.contained(TIGHT, budget, frequency, part)
+    assert share == pytest.approx(budget.shares["v2i_bias"] / 4, rel=1e-6)
+    assert share == pytest.approx(1 / 8, rel=1e-6)
+    assert np.allclose(shaped, budget.spectra["v2i_bias"] / 4)
+    # more than the whole total can't be inside it
+    with pytest.raises(ValueError):
+        noise.contained(TIGHT, budget, frequency, whole * 3)
+    with pytest.raises(ValueError):
+        noise.contained(TIGHT, budget, frequency[:-1], part[:-1])
+
+
+@pytest.mark.parametrize("slip", [1, -1])
+def test_a_divider_that_started_a_cycle_apart_gives_the_same_delay(slip):
+    low = run(0.0, 0.0, 0.0)
+    high = run(-1.6e-12, -0.6e-12, -1.2e-12 + slip * 160e-12)
+    delays = supply.delays_per_volt(low, high, 0.35, 0.02)
+    assert delays["divider"] == pytest.approx(-1.2e-12 / 0.04, rel=0.02)
+    with pytest.raises(supply.SupplyError):
+        supply.slipped_shift(np.array([1e-9, 2e-9]), np.array([1.08e-9, 2.08e-9]), 160e-12, "DIV")
+    with pytest.raises(supply.SupplyError):
+        supply.slipped_shift(np.array([1e-9, 2e-9]), np.array([1e-9, 2e-9]), 90e-12, "DIV")
+
+
+def test_model_bench_knows_whether_the_v2i_noise_deck_holds_the_regulator(monkeypatch):
+    from bench import model
+    monkeypatch.setattr(model.blocks, "read_deck", lambda path: "* noise\nxldo en 0 nceil vreg vreg vdd 0 dahtex_ldo\n")
+    assert model.regulator_in_v2i_noise()
+    monkeypatch.setattr(model.blocks, "read_deck", lambda path: "* noise\n* xldo en 0 nceil vreg vreg vdd 0 dahtex_ldo\n"
+                                                               "xv2i vcp vcn iring pfloor 0 vdd 0 dahtex_v2i\n")
+    assert not model.regulator_in_v2i_noise()
