@@ -722,7 +722,7 @@ def reference_ripple(corner, folder):
     run_folder = Path(folder) / "ripple"
     log = spice.run(osc.settle_deck(corner, final=True), run_folder, "final", minutes=5)
     found = spice.values(log)
-    names = ["pfloor", *osc.REFERENCE_NODES]
+    names = [*osc.TOP_NODES, *osc.REFERENCE_NODES]
     start = dict(zip(names, required(found, [f"node_{name}" for name in names], "ripple start")))
     deck = osc.settle_deck(corner, start=start)
     deck = deck.replace("echo switched_a = $&switched_a", "echo switched_a = $&switched_a\nwrdata ripple.txt i(viring)")

@@ -499,6 +499,9 @@ BEFORE_FALL = 1e-9
 # up the clock gates stopped on "timestep too small" at REF's edges, and at 10 ps, the model
 # bench's ripple step, the current moved by 12 ppm at ff against 5 ps.
 REFERENCE_NODES = ("vres", "sense", "fpref", "pfalla", "nsum", "suma", "sinka", "trimtop", "trim", "psum", "psumb")
+# The rail joined the reference's nodes after the switched run at ff found no operating point
+# with the reference's nodes held and VREG free (CI's run of 1ce39fa).
+TOP_NODES = ("pfloor", "vreg")
 SWITCHED_RUN = 200e-9
 SETTLED_SPAN = 100e-9
 SWITCHED_STEP = 5e-12
@@ -526,7 +529,7 @@ def settle_deck(corner, final=False, held=None, start=None):
     values = {}
     if final:
         control = ["alterparam final=1", "reset", "op", "let final = i(viring)", "echo floor_final_a = $&final"]
-        for node in ("pfloor", *(f"xringref.{name}" for name in REFERENCE_NODES)):
+        for node in (*TOP_NODES, *(f"xringref.{name}" for name in REFERENCE_NODES)):
             label = node.replace("xringref.", "")
             control += [f"let node_{label} = v({node})", f'echo "node_{label} = $&node_{label}"']
     if held is not None:
@@ -551,10 +554,10 @@ def settle_deck(corner, final=False, held=None, start=None):
             raise ValueError(f"the settle deck's options do not hold {SHUNTS[0]} once")
         text = text.replace(*SHUNTS)
     if start is not None:
-        missing = [name for name in ("pfloor", *REFERENCE_NODES) if name not in start]
+        missing = [name for name in (*TOP_NODES, *REFERENCE_NODES) if name not in start]
         if missing:
             raise ValueError(f"no starting voltage for {', '.join(missing)}")
-        lines = [f".ic v({'pfloor' if name == 'pfloor' else 'xringref.' + name})={start[name]:.6g}" for name in ("pfloor", *REFERENCE_NODES)]
+        lines = [f".ic v({name if name in TOP_NODES else 'xringref.' + name})={start[name]:.6g}" for name in (*TOP_NODES, *REFERENCE_NODES)]
         text = text.replace("\n.options ", "\n" + "\n".join(lines) + "\n.options ", 1)
     return text
 
@@ -685,7 +688,7 @@ def reference_check(corner, folder):
     EN's rise with REF held low and held high.
     """
     run_folder = Path(folder) / "reference"
-    nodes = ("pfloor", *REFERENCE_NODES)
+    nodes = (*TOP_NODES, *REFERENCE_NODES)
     found = final_point(corner, run_folder, nodes)
     start = {name: found[f"node_{name}"] for name in nodes}
     switched = spice.values(spice.run(settle_deck(corner, start=start), run_folder, "switched", minutes=5)).get("switched_a")

@@ -914,14 +914,14 @@ def test_ripple_step_must_be_a_positive_number(step):
 
 def test_ripple_run_that_stops_is_repeated_with_the_settle_step(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.osc, "settle_deck", lambda corner, final=False, start=None: (
-        "* t\necho node_pfloor = 0.3\n" if final else
+        "* t\necho node_pfloor = 0.3\necho node_vreg = 0.68\n" if final else
         "* t\n.control\ntran 1p 2.0000e-07 0 5.0000e-12\necho switched_a = $&switched_a\n.endc\n"))
     monkeypatch.setattr(blocks.osc, "REFERENCE_NODES", ())
     steps = []
 
     def fake_run(deck, folder, name, minutes=30):
         if "node_pfloor" in deck:
-            return "node_pfloor = 0.3\n"
+            return "node_pfloor = 0.3\nnode_vreg = 0.68\n"
         steps.append(deck.split("tran 1p 2.0000e-07 0 ")[1].split("\n")[0])
         if len(steps) == 1:
             raise blocks.spice.SimulationError("timestep too small")

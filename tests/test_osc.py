@@ -650,10 +650,11 @@ def test_reference_figures_fail_on_a_missing_or_garbled_current(switched, averag
 
 
 def test_switched_deck_starts_from_the_given_voltages():
-    start = {name: 0.1 * index for index, name in enumerate(("pfloor", *osc.REFERENCE_NODES))}
+    start = {name: 0.1 * index for index, name in enumerate((*osc.TOP_NODES, *osc.REFERENCE_NODES))}
     text = osc.settle_deck("tt", start=start)
     assert "refmean=0" in text and "refrun=1" in text and "bypass=1" in text and "final=1" in text
-    assert ".ic v(pfloor)=0" in text and f".ic v(xringref.{osc.REFERENCE_NODES[1]})=0.2" in text
+    assert ".ic v(pfloor)=0" in text and ".ic v(vreg)=0.1" in text
+    assert f".ic v(xringref.{osc.REFERENCE_NODES[1]})=0.3" in text
     assert "\ntran 1p 2.0000e-07 0 5.0000e-12\n" in text and "from=1.0000e-07 to=2.0000e-07" in text
     # SETTLE high from the start
     values = settle_parameters(text, 1, 1)
@@ -670,7 +671,7 @@ def test_held_deck_holds_ref_at_its_level(level):
     assert "meas tran held_a avg i(viring) from=1.4000e-06 to=1.5000e-06" in text
 
 
-FINAL_LOG = "floor_final_a = -1e-3\n" + "".join(f"node_{name} = 0.3\n" for name in ("pfloor", *osc.REFERENCE_NODES))
+FINAL_LOG = "floor_final_a = -1e-3\n" + "".join(f"node_{name} = 0.3\n" for name in (*osc.TOP_NODES, *osc.REFERENCE_NODES))
 
 
 def test_reference_check_fails_without_the_switched_current(monkeypatch, tmp_path):
