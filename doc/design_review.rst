@@ -519,8 +519,9 @@ here stand on the open-items list until their fix is built.
      - The paths measured one by one (``make supply``), then a regulator for the ring's current
        domain (``dahtex_ldo``), and a tone row on the whole loop beside the model's sum of paths.
      - ``supply_jitter`` (supply bench, every corner) and ``supply_tone_ps`` (tone bench, tt in CI,
-       ss and ff by ``make tone``, ``doc/tone.md``). Both miss, and stand on the open items with
-       their figures (``doc/notes/supply-paths.md``).
+       ss and ff by ``make tone``, ``doc/tone.md``): 9.57, 22.29 and 5.88 ps and 7.93 ps at tt in
+       CI's run of 0bea655, against 69.3, 63.5 and 98.5 ps and 42.3 ps without the regulator. Both
+       miss, and stand on the open items (``doc/notes/supply-paths.md``).
 
 Review of the V2I on the ring reference, and of the revised plan
 ----------------------------------------------------------------
@@ -557,7 +558,8 @@ open-items list until their fix is built.
      - Every path measured (``make supply``) and summed through its own transfer, a sign-off bench
        for it, and a tone row on the whole loop.
      - ``supply_jitter`` (model, every corner) and ``supply_tone_ps`` (transistors, tt in CI). Both
-       miss with the regulator as built, and stand on the open items.
+       miss with the regulator as built (figures under Y6), and stand on the open items, with
+       ``ldo_psrr`` and ``ldo_psrr_10mhz`` (7.6 to 14.2 dB and 8.3 to 21.9 dB against 20 and 30).
    * - Z3
      - At 1 MHz the ring current's noise is the channel noise of weak-inversion sources, whose
        floor 2q/I is 3.8e-16 /Hz at tt's current and 4.2e-16 at ff's, so floor_noise missed at tt

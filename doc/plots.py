@@ -111,7 +111,8 @@ def supply(outputs, destination):
     fig, axis = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     colours = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
     for corner, path in outputs:
-        values = figures(path)
+        # the tone frequencies in the names carry decimal points, which figures() does not read
+        values = {name: float(value) for name, value in re.findall(r"(?m)^([\w.+]+) = (\S+)$", Path(path).read_text())}
         for prefix, style, label in (("baseline_", ":", "rail tied to VDD"), ("", "-", "regulated")):
             pattern = re.compile(rf"^{prefix}tone_sum_ps_at_([0-9.e+]+)mhz$")
             curve = sorted((float(match.group(1)) * 1e6, value) for name, value in values.items()

@@ -14,43 +14,54 @@ Dahtex is the transmit clock of our serial-link PHY: an integer-N charge-pump PL
                            PSEL, S[2:0]             └───────────────┘
  bias: resistor-defined currents with start-up feed the pump (IBCP) and start the ring reference.
  ring reference: capacitors switched at REF set the V2I's floor and its pair's tails, so the ring's current follows the bank's capacitors; the gates are low-passed.
+ ring supply: a regulator holds VREG, about 20 mV under VDD, for the ring reference, the V2I and the ring's wells.
 ```
 
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 094da48 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 0bea655 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 23.98 | 16.27 | 31.74 | 13.27 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.397 | 3.411 | 3.582 | 1.418 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.47 | 10.3 | 10.73 | 3.295 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.39 | 12.82 | 11.27 | 3.185 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9244 | 0.6572 | 1.361 | 0.6393 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.145 | 1.093 | 1.267 | 2.733 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.145 | 1.093 | 1.267 | 1.733 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.484 | 0.672 | 0.312 | 1.328 | model, fed by block runs of the schematic |
+| band_overlap | at least 3 % | 24.04 | 15.96 | 31.91 | 12.96 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.352 | 3.412 | 3.494 | 1.506 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.35 | 10.26 | 10.51 | 3.265 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.12 | 12.89 | 11.52 | 3.106 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9393 | 0.6642 | 1.34 | 0.6604 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.17 | 1.115 | 1.299 | 2.701 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.17 | 1.115 | 1.299 | 1.701 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.464 | 0.676 | 0.308 | 1.324 | model, fed by block runs of the schematic |
 | static_phase_error | at most 10 ps | 5.193 | 7.993 | 4.861 | 2.007 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 34 |  |  | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 34 | 35 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.63 | -54.29 | -43.64 | 11.64 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.63 | -54.29 | -43.64 | 8.639 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 2.22 |  |  | 17.78 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.102 | 3.421 | 2.706 | 16.58 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_typical | at least 20 cycles | 35 |  |  | 15 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 35 | 33 | 40 | 13 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.21 | -57.61 | -43.73 | 11.73 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.21 | -57.61 | -43.73 | 8.732 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 2.26 |  |  | 17.74 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.12 | 3.449 | 2.716 | 16.55 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4862 |  |  | 0.4862 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0224 |  |  | 0.0224 | routed layout, stock OpenROAD flow |
+| supply_tone_ps | at most 2 ps | 7.929 |  |  | -5.929 | schematic, whole loop on transistors from lock, tones on VDD against a clean run |
 | lock_slope_ratio | 0.9 to 1.1 | 1.01 | 1.024 | 0.9826 | 0.0761 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 2.417e-16 | 1.836e-16 | 3.291e-16 | 7.086e-17 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.485 | 1.932 | 0.9946 | 2.164 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04208 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.2672 | 0.2393 | 0.4115 | 0.1393 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.2699 | 0.2466 | 0.4123 | 0.1466 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.422 | 4.102 | 8.528 | 4.102 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.27 | 124.1 | 23.27 | schematic, oscillator bench |
+| floor_noise | at most 4e-16 /Hz | 2.63e-16 | 2.168e-16 | 3.581e-16 | 4.188e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.52 | 1.969 | 1.033 | 2.127 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.007 | 1.006 | 1.006 | 0.04337 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2252 | 0.2049 | 0.3782 | 0.1049 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2287 | 0.2157 | 0.3793 | 0.1157 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.844 | 4.643 | 7.205 | 4.643 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 105.1 | 54.1 | 106.1 | 4.102 | schematic, oscillator bench |
+| ldo_psrr | at least 20 dB | 11.74 | 7.576 | 14.19 | -12.42 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_psrr_10mhz | at least 30 dB | 14.97 | 8.35 | 21.86 | -21.65 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_phase_margin | at least 45 deg | 68.13 | 102.4 | 48.87 | 3.87 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_start | at most 1 us | 0.3082 | 0.4735 | 0.1864 | 0.5265 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_load_step | at most 200 ns | 0 | 0 | 0 | 200 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_iq | at most 15 % | 8.637 | 7.041 | 10.87 | 4.133 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| supply_jitter | at most 2 ps | 9.567 | 22.29 | 5.88 | -20.29 | model, every supply path from block runs of the schematic |
+| supply_jitter_stretch (stretch) | at most 1 ps | 9.567 | 22.29 | 5.88 | -21.29 | model, every supply path from block runs of the schematic |
+| ldo_noise_jitter | at most 0.5 ps | 0.1889 | 0.211 | 0.2171 | 0.2829 | model, every supply path from block runs of the schematic |
 <!-- results: end -->
 
 The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
@@ -101,27 +112,30 @@ The flow's own `make lvs` fails as installed, so the flow bench stops after rout
 
 ## Other targets
 
-`make loop-runs CORNER=ss` (the sign-off's two-run loop bench), `make swap CORNER=ss` (its settling run alone), `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make trim` writes the pump-code trim K's reset value (`rtl/dahtex_trim.svh`) from the pump and ladder results at tt in `model/params.py`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m bench.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
+`make loop-runs CORNER=ss` (the sign-off's two-run loop bench), `make swap CORNER=ss` (its settling run alone), `make model CORNER=ff`, `make osc CORNER=ff`, `make pump CORNER=ss` and `make behavioural` run one bench at one corner. `make flow` runs the logic through the flow. `make wires` runs the oscillator, pump, model and loop benches at every corner at 0.15 and 0.30 fF of wire load (24 `signoff sim` runs, about 45 minutes on 8 cores) and writes `doc/margins.md`. `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`. `make ramp` writes the temperature ramp's record `doc/ramp.md` (about 2 minutes). `make supply CORNER=ss` measures every path from VDD to the output with and without the ring's regulator (about 4 CPU minutes), and `make tone CORNER=ss` runs the whole loop on transistors from lock with two tones on VDD and writes its row into `doc/tone.md` (about 15 CPU minutes). `make logic` and `make reset` run the logic's benches, `make sweep` prints the bandwidth and peaking over loop gain and passives of +-20%, and `make trim` writes the pump-code trim K's reset value (`rtl/dahtex_trim.svh`) from the pump and ladder results at tt in `model/params.py`. `make plots` and `python3 doc/datasheet.py` remake the datasheet's plots and tables from a finished sign-off run. `python3 -m bench.spice bench/DECK.sp --corner tt` runs a block testbench by hand (`--temp` and `--vdd` move it to a crossing).
 
 ## Run times
 
-CI on a clean clone of revision 094da48 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 22 min 19 s of wall time and 96.0 core-minutes of CPU (5,663 s user and 98 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF PASS, with every fault caught and the open items all of the project's own keys. The run before, on 0379363, ended SIGNOFF FAIL after 23 min 47 s and 103.0 core-minutes, because the loop bench's held run found no operating point at tt on the doubled ring (`doc/notes/ring-current-domain-scaled.md`).
+CI on a clean clone of revision 0bea655 (`bash .ci/run` with an empty HOME and `/usr/bin/time -v` around it, on this machine's 8 cores, with nothing else running) took 33 min 25 s of wall time and 124.0 core-minutes of CPU (7,339 s user and 98 s system), within the 45-minute and 150-core-minute bounds. It ended SIGNOFF OPEN, with every fault caught and every failed row on the open items (`signoff/pending`): the regulator's two rejection rows and the two supply rows. The run before, on 1ce39fa, ended SIGNOFF FAIL after 33 min 12 s, because the switched ring reference's runs at ff found no operating point with the rail free (the ring reference's start now holds VREG too).
 
 | Bench | Ended, minutes after CI started (tt, ss, ff) | CPU minutes (tt, ss, ff) | Time-out | Notes |
 |---|---|---|---|---|
-| tests | 0.5 | | | 818 pytest tests and one listed miss, after the Python packages are installed |
-| pump | 2.0, 2.1 and 3.0 | 1.6, 1.6 and 1.0 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code (the same at ff) |
-| model | 4.0, 3.9 and 4.1 | 3.5, 3.5 and 3.7 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
-| reset | 4.2 | under 0.1 | 5 | three scenarios |
-| settle | 5.0, 5.5 and 5.8 | 0.4 each | 5 | start-up with SETTLE high and the final operating point |
-| osc | 6.2, 4.6 and 6.0 | 5.7, 4.1 and 5.5 | 40 | every band at three controls, the drift runs and the headroom |
-| reference | 7.2, 7.3 and 7.5 | 1.2 each | 5 | the switched reference against its averaged view, and REF held low and high |
-| logic | 6.7 | 2.5 | 20 | Verilator build and every case |
-| loop | 7.0, 7.6 and 10.2 | 4.7, 4.4 and 6.0 | 60 | the settling run, then ten cycles of the whole loop on transistors |
-| flow | 11.4, once | 18.2 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
-| faults | 22.3, after the benches | | | 10.9 minutes for all eight |
+| tests | 0.4 | | | 875 pytest tests and one listed miss, after the Python packages are installed |
+| pump | 2.2, 2.2 and 3.2 | 1.8, 1.8 and 1.0 | 30 (signoff's) | 30 seeds at three lock offsets, at the corner's code and the lowest code |
+| model | 4.8, 4.7 and 5.0 | 4.4, 4.3 and 4.5 | 30 | searches, the charge slope, the ring's gain at each lock point, kicks and stage noise at N = 20, 25 and 28 |
+| reset | 5.0 | under 0.1 | 5 | three scenarios |
+| loop | 7.0, 7.6 and 11.1 | 4.7, 4.2 and 5.7 | 60 | the settling run, then ten cycles of the whole loop on transistors |
+| logic | 7.3 | 2.3 | 20 | Verilator build and every case |
+| settle | 7.6, 7.8 and 8.2 | 0.4 each | 5 | start-up with SETTLE high and the final operating point |
+| osc | 8.2, 6.2 and 7.8 | 7.5, 5.7 and 7.2 | 40 | every band at three controls, the drift runs and the headroom |
+| ldo | 8.8, 8.8 and 9.4 | 0.5, 0.4 and 0.5 | 5 | the regulator's loop gain and rejection, its start and the band switch |
+| reference | 9.1, 9.3 and 9.5 | 1.2 each | 5 | the switched reference against its averaged view, and REF held low and high |
+| supply | 10.1, 10.4 and 10.5 | 1.0, 1.0 and 1.1 | 5 | every path from VDD to the output, and the regulator's noise |
+| flow | 12.5, once | 17.7 | 150 | synthesis to timing with NUM_CORES 4, detailed routing most of it |
+| tone | 21.2, tt only | 14.4 | 50 | the supply bench's paths, the preset, then two 161 ns runs of the whole loop on transistors one after the other |
+| faults | 33.4, after the benches | | | 12.2 minutes for all nine |
 
-Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. Every bench ended within a third of its time-out, measured from its folder's creation to its log's last write, the reference bench (about 1.5 of its 5 minutes) the closest. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 14 to 22 minutes a corner here (`make loop`, `doc/loop.md`).
+Every bench runs one ngspice (or one Verilator build job) at a time under signoff, because signoff already gives each bench and corner a core of its own. The flow is the exception: it runs with NUM_CORES 4, because it routes alone once the benches end, and four threads gave the same routed result as one in less than half the time (`doc/notes/ci-time-flow-threads.md`). The faults start once every bench has ended, and a fault's corners run one after another. The tone bench sets CI's length, and it ended at 0.42 of its time-out; every other bench ended within a third of its own, the reference and supply benches (about 1.5 and 2 of their 5 minutes) the closest. The whole loop on transistors, which the loop bench replaces by the specification's two runs, takes 14 to 22 minutes a corner here (`make loop`, `doc/loop.md`, before the regulator).
 
 ## Blocks
 
@@ -133,6 +147,7 @@ Every bench runs one ngspice (or one Verilator build job) at a time under signof
 | charge pump | `ip/dahtex_cp.sp` | UP, UPB, DN, DNB, OUTP, OUTN, ICP0 to ICP5, HOLD, STEP0, STEP1, IBCP |
 | loop filter | `ip/dahtex_lpf.sp` | OUTP, OUTN |
 | V2I | `ip/dahtex_v2i.sp` | VCP, VCN, IRING, PFLOOR, SETTLE |
+| ring supply regulator | `ip/dahtex_ldo.sp` | EN, SETTLE, NCEIL, SENSE, VREG (the ring reference, the V2I and the ring take VREG as their VDD) |
 | ring | `ip/dahtex_ring.sp` | IRING, BAND0 to BAND5, RINGOUT |
 | output buffer | `ip/dahtex_outbuf.sp` | RINGOUT, CLKOUT, PRE_IN |
 | prescaler | `ip/dahtex_prescaler.sp` | PRE_IN, MC, PRE_OUT |
@@ -148,7 +163,7 @@ Bus bits are separate ports, bit 0 first. BAND 0 is the fastest band. ICP code 3
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `bench/` | testbenches as plain ngspice decks, the command benches that run them and measure (`osc.py`, `pump.py`, `model.py` with its block runs in `blocks.py`, and `loop.py`), the ngspice run harness (`spice.py`) and the waveform measurements (`measure.py`), the doubled wire loads (`wires.py`), the crossings (`crossings.py`), and the logic's benches in `logic/` and `reset/` |
+| `bench/` | testbenches as plain ngspice decks, the command benches that run them and measure (`osc.py`, `pump.py`, `model.py` with its block runs in `blocks.py`, `loop.py`, the regulator's `ldo.py`, the supply paths' `supply.py` and the whole loop's supply tone `tone.py`), the ngspice run harness (`spice.py`) and the waveform measurements (`measure.py`), the doubled wire loads (`wires.py`), the crossings (`crossings.py`), and the logic's benches in `logic/` and `reset/` |
 | `model/` | the phase-domain model (`loop.py` transfer, `events.py` event-driven loop, `noise.py`, `calibration.py`, `ramp.py`), the trim K's generator (`trim.py`), and the oscillator results that the model's corners take |
 | `tests/` | pytest tests of the measurements and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its table generator, the design review table, the margins with doubled wire loads (`margins.md`), the crossings (`crossings.md`), the temperature ramp's record (`ramp.md`) and the whole transistor loop's record (`loop.md`), all four generated, design notes in `doc/notes/`, plots and their generator |

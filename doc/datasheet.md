@@ -17,6 +17,7 @@ The loop is type II and third order, with a bandwidth near 11 MHz. The oscillato
  bias: EN ──► resistor-defined currents with start-up for the pump (IBCP) and the ring reference
  ring reference: REF, EN, SETTLE ──► the V2I's floor and tails from capacitors switched at REF, low-passed
                       (SETTLE bypasses the filter)
+ ring supply: EN, SETTLE ──► VREG about 20 mV under VDD for the ring reference, the V2I and the ring's wells
 ```
 
 ## Pins
@@ -115,47 +116,57 @@ A new N is written to DIVIDER while enabled. The sequencer then holds the loop a
 ## Results
 
 <!-- results: begin (written by doc/datasheet.py from a sign-off run's values; do not edit) -->
-Every figure is from CI's sign-off run on a clean clone of revision 094da48 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
+Every figure is from CI's sign-off run on a clean clone of revision 0bea655 (schematic with 0.15 fF on every local net, the model fed by block runs of that schematic, and the logic's routed layout). A margin is the limit less the figure for a maximum and the figure less the limit for a minimum, the smaller of the two for a range, in the row's unit. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss | ff | Least margin | Source |
 |---|---|---|---|---|---|---|
-| band_overlap | at least 3 % | 23.98 | 16.27 | 31.74 | 13.27 | schematic, oscillator bench |
-| range_low | at most 5 GHz | 3.397 | 3.411 | 3.582 | 1.418 | schematic, oscillator bench |
-| range_high | at least 7 GHz | 10.47 | 10.3 | 10.73 | 3.295 | schematic, oscillator bench |
-| bandwidth | 8 to 16 MHz | 11.39 | 12.82 | 11.27 | 3.185 | model, fed by block runs of the schematic |
-| peaking | at most 2 dB | 0.9244 | 0.6572 | 1.361 | 0.6393 | model, fed by block runs of the schematic |
-| jitter | at most 4 ps | 1.145 | 1.093 | 1.267 | 2.733 | model, fed by block runs of the schematic |
-| jitter_stretch (stretch) | at most 3 ps | 1.145 | 1.093 | 1.267 | 1.733 | model, fed by block runs of the schematic |
-| relock | at most 2 us | 0.484 | 0.672 | 0.312 | 1.328 | model, fed by block runs of the schematic |
+| band_overlap | at least 3 % | 24.04 | 15.96 | 31.91 | 12.96 | schematic, oscillator bench |
+| range_low | at most 5 GHz | 3.352 | 3.412 | 3.494 | 1.506 | schematic, oscillator bench |
+| range_high | at least 7 GHz | 10.35 | 10.26 | 10.51 | 3.265 | schematic, oscillator bench |
+| bandwidth | 8 to 16 MHz | 11.12 | 12.89 | 11.52 | 3.106 | model, fed by block runs of the schematic |
+| peaking | at most 2 dB | 0.9393 | 0.6642 | 1.34 | 0.6604 | model, fed by block runs of the schematic |
+| jitter | at most 4 ps | 1.17 | 1.115 | 1.299 | 2.701 | model, fed by block runs of the schematic |
+| jitter_stretch (stretch) | at most 3 ps | 1.17 | 1.115 | 1.299 | 1.701 | model, fed by block runs of the schematic |
+| relock | at most 2 us | 0.464 | 0.676 | 0.308 | 1.324 | model, fed by block runs of the schematic |
 | static_phase_error | at most 10 ps | 5.193 | 7.993 | 4.861 | 2.007 | schematic, pump bench (30 mismatch seeds) |
-| lock_typical | at least 20 cycles | 34 |  |  | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| lock_corners | at least 20 cycles | 34 | 35 | 39 | 14 | schematic, settling run (pump path on transistors, ring and divider fitted) |
-| spur | at most -32 dBc | -48.63 | -54.29 | -43.64 | 11.64 | schematic, ten cycles of the whole loop on transistors from lock |
-| spur_stretch (stretch) | at most -35 dBc | -48.63 | -54.29 | -43.64 | 8.639 | schematic, ten cycles of the whole loop on transistors from lock |
-| power | at most 20 mW | 2.22 |  |  | 17.78 | schematic, ten cycles of the whole loop on transistors from lock |
-| model_match | at most 20 % | 2.102 | 3.421 | 2.706 | 16.58 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_typical | at least 20 cycles | 35 |  |  | 15 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| lock_corners | at least 20 cycles | 35 | 33 | 40 | 13 | schematic, settling run (pump path on transistors, ring and divider fitted) |
+| spur | at most -32 dBc | -48.21 | -57.61 | -43.73 | 11.73 | schematic, ten cycles of the whole loop on transistors from lock |
+| spur_stretch (stretch) | at most -35 dBc | -48.21 | -57.61 | -43.73 | 8.732 | schematic, ten cycles of the whole loop on transistors from lock |
+| power | at most 20 mW | 2.26 |  |  | 17.74 | schematic, ten cycles of the whole loop on transistors from lock |
+| model_match | at most 20 % | 2.12 | 3.449 | 2.716 | 16.55 | schematic, settling run (pump path on transistors, ring and divider fitted) |
 | logic_bench | at most 0 cases | 0 |  |  | 0 | RTL, cocotb on Verilator around the model |
 | logic_reset | at most 0 outputs | 0 |  |  | 0 | RTL, Icarus |
 | flow_violations | at most 0 violations | 0 |  |  | 0 | routed layout, stock OpenROAD flow |
 | flow_setup | at least 0 ns | 0.4862 |  |  | 0.4862 | routed layout, stock OpenROAD flow |
 | flow_hold | at least 0 ns | 0.0224 |  |  | 0.0224 | routed layout, stock OpenROAD flow |
+| supply_tone_ps | at most 2 ps | 7.929 |  |  | -5.929 | schematic, whole loop on transistors from lock, tones on VDD against a clean run |
 | lock_slope_ratio | 0.9 to 1.1 | 1.01 | 1.024 | 0.9826 | 0.0761 | model, fed by block runs of the schematic |
-| floor_noise | at most 4e-16 /Hz | 2.417e-16 | 1.836e-16 | 3.291e-16 | 7.086e-17 | model, fed by block runs of the schematic |
-| floor_settle | at most 4.096 us | 1.485 | 1.932 | 0.9946 | 2.164 | schematic, settle bench (bias, averaged ring reference and V2I) |
-| reference_ratio | 0.95 to 1.05 | 1.008 | 1.007 | 1.007 | 0.04208 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_low | 0.1 to 1 | 0.2672 | 0.2393 | 0.4115 | 0.1393 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| reference_held_high | 0.1 to 1 | 0.2699 | 0.2466 | 0.4123 | 0.1466 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
-| drift_margin | at least 0 % | 9.422 | 4.102 | 8.528 | 4.102 | schematic, oscillator bench |
-| ring_headroom | at least 50 mV | 123.7 | 73.27 | 124.1 | 23.27 | schematic, oscillator bench |
+| floor_noise | at most 4e-16 /Hz | 2.63e-16 | 2.168e-16 | 3.581e-16 | 4.188e-17 | model, fed by block runs of the schematic |
+| floor_settle | at most 4.096 us | 1.52 | 1.969 | 1.033 | 2.127 | schematic, settle bench (bias, averaged ring reference and V2I) |
+| reference_ratio | 0.95 to 1.05 | 1.007 | 1.006 | 1.006 | 0.04337 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_low | 0.1 to 1 | 0.2252 | 0.2049 | 0.3782 | 0.1049 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| reference_held_high | 0.1 to 1 | 0.2287 | 0.2157 | 0.3793 | 0.1157 | schematic, reference bench (bias, switched and averaged ring reference, V2I) |
+| drift_margin | at least 0 % | 9.844 | 4.643 | 7.205 | 4.643 | schematic, oscillator bench |
+| ring_headroom | at least 50 mV | 105.1 | 54.1 | 106.1 | 4.102 | schematic, oscillator bench |
+| ldo_psrr | at least 20 dB | 11.74 | 7.576 | 14.19 | -12.42 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_psrr_10mhz | at least 30 dB | 14.97 | 8.35 | 21.86 | -21.65 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_phase_margin | at least 45 deg | 68.13 | 102.4 | 48.87 | 3.87 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_start | at most 1 us | 0.3082 | 0.4735 | 0.1864 | 0.5265 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_load_step | at most 200 ns | 0 | 0 | 0 | 200 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| ldo_iq | at most 15 % | 8.637 | 7.041 | 10.87 | 4.133 | schematic, regulator bench (its real load, VDD through 0.5 Ohm and 1 nH) |
+| supply_jitter | at most 2 ps | 9.567 | 22.29 | 5.88 | -20.29 | model, every supply path from block runs of the schematic |
+| supply_jitter_stretch (stretch) | at most 1 ps | 9.567 | 22.29 | 5.88 | -21.29 | model, every supply path from block runs of the schematic |
+| ldo_noise_jitter | at most 0.5 ps | 0.1889 | 0.211 | 0.2171 | 0.2829 | model, every supply path from block runs of the schematic |
 <!-- results: end -->
 
-The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin and ring_headroom are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them.
+The rows lock_slope_ratio, floor_noise, floor_settle, reference_ratio, reference_held_low, reference_held_high, drift_margin, ring_headroom, the regulator's rows (ldo_psrr, ldo_psrr_10mhz, ldo_phase_margin, ldo_start, ldo_load_step, ldo_iq and ldo_noise_jitter) and the supply rows (supply_jitter, supply_jitter_stretch and supply_tone_ps) are the project's own, and the others are the specification's. lock_typical, power and the logic's and flow's rows are judged once, as the specification sets them, and supply_tone_ps is judged at tt in CI, with ss and ff run by `make tone`. ldo_load_step reads 0 ns because the band switch moves the rail by only 1 to 40 uV.
 
 ## How the figures are made
 
 The ring's floor current comes from the ring reference, a Vgs across a capacitor switched at REF less a supply trim across a second one, so it goes as C V f_REF with capacitors of the bank's own kind. The ring's I/C then does not follow the passives, and the served bands stay mid-bank at every crossing of process and passives (`doc/notes/ring-reference-switched-capacitor.md`). Without REF, a large resistor beside each switched capacitor keeps the ring running at 0.24 to 0.41 of its current (reference bench, ss and ff), which the reference bench checks with REF held low and held high. While SETTLE is high, a start-up pull-down on the floor diode's node mirrors the diode's shortfall against its sink about 64 times, so 1.5 us after EN's rise the ring's current is 82% of its held level at ss-cold and 93 to 94% at tt and ff-passives-high (`doc/notes/ring-reference-held-start.md`). The floor's gate is low-passed by 250 kOhm and 128 pF, and the V2I's tail gate by 1 MOhm and 32 pF, which SETTLE bypasses while the bias starts. Decks that cannot switch use the block's averaged view, in which each switched capacitor is a resistor of 1/(C f_REF), and the reference bench runs the switched block against it (`reference_ratio`). The drift margin row (a row of the project, not of the specification) is the tuning left after a search at the worst lock point (half a band step from the centre and one search count further) less the band centre's move from -40 to 125 C and from 0.665 to 0.735 V at a fixed code, for the worst band that serves 5.0 to 7.0 GHz. `make ramp` calibrates the model at one temperature end with the bench's drift and ramps it to the other at 1 C/us, both ways, at the worst lock points of the least-margin band of each corner. All 12 runs hold lock, with at most 0.087 V of the 0.25 V tuning used (`doc/ramp.md`, model, from the oscillator results of revision 56e084c, whose ring current domain is scaled by two, and the trim K of 3f294d1).
 
-The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of 28b7312). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. It is met at ss and missed at tt and ff, where the channel noise of the current sources sets it (`signoff/pending`). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
+The jitter is an estimate from simulated sensitivities and device noise, worked out at N = 20, 25 and 28 with each N's own band and pump code, and the worst N is judged. At each N the ring's impulse sensitivity comes from 24 small charge kicks in one transient at that band (12 each on RINGOUT and R2, 6 cycles apart; R3 takes R2's), and each device of the ring's stages is taken from `.noise` at 24 points of the cycle, with its flicker weighted by the sensitivity over its own part of the cycle. To that are added `.noise` of the bias and V2I into IRING, of the pump during its overlap and of the PFD's and divider's last stages, and both filter resistors. REF's edges are taken as noiseless. The ring reference's switched capacitors add their current noise into the ring through the same current gain as the V2I, and their ripple at REF gives a pair of spurs at ±250 MHz, outside the jitter's band, printed as reference_ripple_spur_dbc. The kit's model cards leave flicker noise at BSIM-CMG's defaults. At tt the ring's figure of merit at the worst N is 162.4 dB on VDD and 165.3 dB on the ring's own rail (IRING's voltage times its current), at the ceiling for an inverter ring, so the ring's noise here is probably optimistic (CI's run of 28b7312). The floor_noise row holds the ring current's relative noise at 1 MHz, from the bias, the ring reference and the V2I, to the budget of 4e-16 per Hz at every corner. With the ring's current domain scaled by two it holds at every corner, at 2.63e-16, 2.17e-16 and 3.58e-16 per Hz at tt, ss and ff with the regulator's own noise inside (CI's run of 0bea655). The phase noise by source is plotted in `doc/plots/phase_noise_tt.png`.
 
 The loop bench calibrates the loop as the logic does. It takes the band from the logic's binary search on oscillator runs, converts the ring's frequencies at STEP 1 and 2 into the DIV counts of two 4096-cycle windows, and sets ICP to the trim K over the count difference (`model/calibration.py`, K from `rtl/dahtex_trim.svh`). The whole loop on transistors takes 14 to 22 minutes a corner here (`doc/loop.md`), so the bench uses the specification's two runs in its place. The settling run has the bias, PFD, pump and filter on transistors and the ring and divider behavioural, fitted to the oscillator deck at the band, and runs 80 reference cycles from a 200 ps lead. It gives the held cycles and the model comparison, in which the model runs the same loop from that run's own start and the row is the rms difference of the two phase-error sequences, each less its settled mean, over the run's rms. The second run is ten reference cycles of the whole loop on transistors, started in lock with REF 20 ps ahead. It must show 25 CLKOUT periods in every DIV period and a correction of the right sign, and it gives the spur and the power. The lock transient and the model's trace are plotted in `doc/plots/lock_tt.png`. `make loop` runs the whole loop on transistors at every corner and records it in `doc/loop.md`.
 
@@ -165,9 +176,30 @@ The static phase error comes from the pump bench. For each of 30 fixed seeds (1 
 
 The logic's flow bench synthesises the same SystemVerilog that the logic bench simulates, places and routes it with the stock OpenROAD flow for asap7, and times the routed block with its extracted parasitics in one OpenROAD session a corner, at the slow and fast Liberty corners with a 5% derate. PCLK is timed at 100 MHz, REF at 250 MHz and DIV at 667 MHz. Two-flop synchronisers have no requirement into their first flop, and the handshakes' held words and the Gray count are bounded by one period of the clock that guarantees them.
 
+## Supply noise and the ring's regulator
+
+A ring turns supply noise into jitter, and a serial-link PHY's supply carries its neighbours' noise. Without a regulator a 10 mV tone on VDD moves the output by 69.3 / 63.5 / 98.5 ps peak at worst from 100 kHz to 100 MHz at tt / ss / ff (`make supply` on 0bea655 with the rail tied to VDD, model's closed loop), almost all of it the output conductance of the sources that feed IRING, whose drains sit about 0.3 V under VDD.
+
+The regulator `dahtex_ldo` is a PMOS pass device (12000 fins) from VDD to a rail VREG, with a two-stage error amplifier, a Miller capacitor with a zero resistor and 400 pF on the rail. VREG carries whole current families: the ring reference, the V2I and the ring's PMOS wells, so the floor's gate reference, its source and the ring reference's supply trim move together. The bias, the pump and the divider stay on VDD. Its reference is VDD through a divider of matched resistors to 0.97 VDD, filtered near 1 kHz by 150 pF, because an absolute reference's process spread would take the whole dropout. SETTLE switches a copy of the divider at a thousandth of the resistance onto the reference, so the rail starts with the bias, and the amplifier's currents come from the bias block's NCEIL. The top level's pins do not change.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| EN | in | enables the regulator with the bias; while EN is low the pass device is off |
+| SETTLE | in | high for the BIAS state, switches the fast divider onto the reference |
+| NCEIL | in | the bias block's NMOS mirror gate, for the amplifier's tail and sink |
+| SENSE | in | the rail as the amplifier sees it, tied to VREG in the top level |
+| VREG | out | the ring domain's rail |
+| VDD, VSS | supply | |
+
+The dropout is what the headroom allows, and that sets the rejection. At 0.665 V and 125 C the floor's upper device had 73 mV above Vdsat at ss, so the rail may drop only about 20 mV (20.9 / 19.8 / 22.0 mV at tt / ss / ff, ldo bench in CI's run of 0bea655). With 20 mV across it the pass device is in triode with a gds near I/Vds (116 mS at tt), and the rail then rejects 11.7 / 7.6 / 14.2 dB at worst and 15.0 / 8.3 / 21.9 dB at 10 MHz (same run), against rows of 20 and 30 dB. Thirteen compensations were tried and recorded (`doc/notes/ldo-compensation.md`), and none holds 20 dB near the loop's crossing with 45 degrees of margin. About 70 to 100 mV of dropout would give 14 to 19 dB more, and that room needs a lower IRING (`doc/notes/ldo-form.md`). With the regulator a 10 mV tone moves the output by 9.6 / 22.3 / 5.9 ps (`supply_jitter`, model, CI's run of 0bea655), and the whole loop on transistors from lock by 7.93 ps at tt (`supply_tone_ps`, 0.91 of the model's figure at 11.25 MHz) and by 16.48 and 5.68 ps at ss and ff (`make tone` on 0bea655, `doc/tone.md`), against 42.3, 41.7 and 59.7 ps without the regulator, so both rows stay open.
+
+The regulator costs 20 mV of the sources' headroom, which took `ring_headroom` from 73.3 to 54.1 mV at ss, and its own current is 8.6 / 7.0 / 10.9% of the ring's (`ldo_iq`). The loop draws 2.26 mW at tt against 2.22 mW before. Its output noise is 7.9 / 9.9 / 6.2 nV/√Hz at 1 MHz at tt / ss / ff and adds 0.19 to 0.22 ps rms of jitter through the rail's gain (`ldo_noise_jitter`). It is part of the model bench's `.noise` of the ring current, so the jitter row counts it once, and the phase-noise plot draws it as a share of the bias and V2I's curve. The ring reference's feed and follower were reworked so that every device of the ring reference and the V2I that must be saturated keeps 50 mV on the rail, which `ring_headroom` now judges (`doc/notes/ring-reference-headroom.md`). `doc/plots/supply.png` shows the output's deviation against the tone's frequency with and without the regulator.
+
+The divider and the buffer add 0.65 / 0.91 / 0.41 ps and 0.87 / 1.21 / 0.61 ps of their own at worst (supply bench, same run), against the 0.4 and 0.2 ps that the budget gives them. A DIV retimed from a quiet copy of PRE_IN, with the buffer's last stages on a quiet rail of its own, brought them to about 0.005 and 0.02 ps in block runs, and is kept on the branch `quiet-rail`, not in the top level, because the loop, edge and pump decks that drive DIV do not carry its pins yet.
+
 ## Wire loads doubled
 
-Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 720e3c2 (schematic), whose circuits are those of CI's run of 094da48. Every row holds at both loads. The largest losses of margin are the drift margin at ss (0.28 points) and the static phase error at ss (0.25 ps). The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
+Nothing analog is drawn yet, so each corner bench was run again with every local net's wire load doubled from 0.15 to 0.30 fF (`make wires`). The full table, with every corner and the run each figure came from, is the margins table (`doc/margins.md`). Those runs are of revision 720e3c2 (schematic), whose circuits are those of CI's run of 094da48, before the ring's regulator and the ring reference's rework, and `make wires` was not run again since. Every row holds at both loads. The largest losses of margin are the drift margin at ss (0.28 points) and the static phase error at ss (0.25 ps). The table gives each row's least margin over the corners at each load, and the largest move of a margin between the two.
 
 <!-- margins: begin (written by doc/datasheet.py from the margins table's record; do not edit) -->
 | Row | Limit | Least margin at 0.15 fF | Least margin at 0.30 fF | Largest move |
@@ -187,6 +219,7 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 | spur_stretch (stretch) | at most -35 dBc | 8.639 | 8.669 | +2.21 |
 | power | at most 20 mW | 17.78 | 17.77 | -0.0119 |
 | model_match | at most 20 % | 16.58 | 14.55 | -2.5 |
+| supply_tone_ps | at most 2 ps | not run | not run | |
 | lock_slope_ratio | 0.9 to 1.1 | 0.0761 | 0.04633 | -0.0363 |
 | floor_noise | at most 4e-16 /Hz | 7.086e-17 | 7.086e-17 | -1e-21 |
 | floor_settle | at most 4.096 us | 2.164 | 2.164 | -0.000206 |
@@ -195,11 +228,20 @@ Nothing analog is drawn yet, so each corner bench was run again with every local
 | reference_held_high | 0.1 to 1 | 0.1466 | 0.1466 | +9e-06 |
 | drift_margin | at least 0 % | 4.102 | 3.823 | -0.279 |
 | ring_headroom | at least 50 mV | 23.27 | 23.14 | -0.135 |
+| ldo_psrr | at least 20 dB | not run | not run | |
+| ldo_psrr_10mhz | at least 30 dB | not run | not run | |
+| ldo_phase_margin | at least 45 deg | not run | not run | |
+| ldo_start | at most 1 us | not run | not run | |
+| ldo_load_step | at most 200 ns | not run | not run | |
+| ldo_iq | at most 15 % | not run | not run | |
+| supply_jitter | at most 2 ps | not run | not run | |
+| supply_jitter_stretch (stretch) | at most 1 ps | not run | not run | |
+| ldo_noise_jitter | at most 0.5 ps | not run | not run | |
 <!-- margins: end -->
 
 ## Crossings
 
-The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring's current domain scaled by two, every row holds at all four crossings: floor_noise reads 1.7e-16 to 3.3e-16 per Hz, the drift margin 5.0 to 8.7%, the headroom row 94 to 157 mV (each crossing at its own supply and temperature) and the REF-held rows 0.22 to 0.54. The table is from `make crossings` on revision 83e429c, with the settle and reference benches run again on 43a9375, whose settle deck gives EN and SETTLE a nodeset after the operating point with EN low failed at ss-cold.
+The corners pair slow transistors with a low supply, high temperature and high passives, and fast ones with the opposite. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`, whose full table is `doc/crossings.md`). With the ring's current domain scaled by two, every row holds at all four crossings: floor_noise reads 1.7e-16 to 3.3e-16 per Hz, the drift margin 5.0 to 8.7%, the headroom row 94 to 157 mV (each crossing at its own supply and temperature) and the REF-held rows 0.22 to 0.54. The table is from `make crossings` on revision 83e429c, with the settle and reference benches run again on 43a9375, whose settle deck gives EN and SETTLE a nodeset after the operating point with EN low failed at ss-cold. `make crossings` was not run again after the ring's regulator and the ring reference's rework, so the table is of the circuits before them. The rework's own runs at the crossings (the headroom with the rail 20 mV below VDD, and the settle and reference rows, `doc/notes/ring-reference-headroom.md`) were made on the reworked ring reference with an ideal rail.
 
 <!-- crossings: begin (written by doc/datasheet.py from the crossings table's record; do not edit) -->
 From the runs of revision 43a9375 and 83e429c, schematic.
@@ -223,6 +265,12 @@ From the runs of revision 43a9375 and 83e429c, schematic.
 | reference_held_high (reference.ref_held_high_ratio) | 0.1 to 1 | 0.145 met | 0.5402 met | 0.425 met | 0.2222 met |
 | drift_margin (osc.drift_margin_pct) | at least 0 % | 7.271 met | 4.996 met | 8.747 met | 7.986 met |
 | ring_headroom (osc.headroom_mv) | at least 50 mV | 94.26 met | 124.1 met | 103.9 met | 156.9 met |
+| ldo_psrr (ldo.psrr_worst_db) | at least 20 dB | not run | not run | not run | not run |
+| ldo_psrr_10mhz (ldo.psrr_10mhz_db) | at least 30 dB | not run | not run | not run | not run |
+| ldo_phase_margin (ldo.phase_margin_deg) | at least 45 deg | not run | not run | not run | not run |
+| ldo_start (ldo.start_us) | at most 1 us | not run | not run | not run | not run |
+| ldo_load_step (ldo.load_step_ns) | at most 200 ns | not run | not run | not run | not run |
+| ldo_iq (ldo.iq_pct) | at most 15 % | not run | not run | not run | not run |
 <!-- crossings: end -->
 
 ## Plots
@@ -233,8 +281,9 @@ From the runs of revision 43a9375 and 83e429c, schematic.
 | `doc/plots/lock_tt.png` | the phase error of every reference cycle from a 200 ps start, transistors and model, and the differential control | schematic and model, loop bench at tt |
 | `doc/plots/phase_noise_tt.png` | the closed-loop phase noise of each source at the N with the largest jitter, with the integrated jitter | model estimate, model bench at tt |
 | `doc/plots/logic_layout.png` | the routed control logic | routed layout, the flow bench |
+| `doc/plots/supply.png` | the output's peak deviation for a 10 mV tone on VDD against the tone's frequency, every path summed, with the ring's regulator and with its rail tied to VDD, at tt, ss and ff | model, fed by block runs of the schematic (`make supply`) |
 
-`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision 28b7312 (`make plots`), and `flow/plot.py` the last from the flow bench's routed result in the same run.
+`doc/plots.py` made the first three from CI's sign-off run on a clean clone of revision 0bea655 (`make plots`), and the supply plot from `make supply` at tt, ss and ff on the same revision. `flow/plot.py` made the layout plot from the flow bench's routed result in CI's run of 094da48, whose logic is unchanged.
 
 ## What was not run
 
@@ -242,7 +291,7 @@ No analog block has been drawn, so there is no DRC, LVS or extracted netlist for
 
 In the sign-off the loop runs as the specification's two runs: the settling run, with the ring and divider behavioural, for 80 reference cycles from a 200 ps phase error, and ten reference cycles of the whole loop on transistors from lock. The whole loop on transistors for 80 cycles from the same start is run by `make loop` and recorded in `doc/loop.md`, not in CI. Cold start, the band search, the Kvco measurement, relock and the temperature ramp run in the phase-domain model and in the logic bench around it, not on transistors. The jitter and the phase noise are estimates from `.noise` and the ring's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. REF's edges are taken as noiseless, the ring reference's noise and ripple are included, and the kit's model cards leave flicker noise at BSIM-CMG's defaults, so the ring's low-offset noise is probably optimistic.
 
-Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. The ring's supply rejection was measured only in the oscillator deck, as information: a 10 mV, 10 MHz tone on the supply of the bias, ring reference, V2I and ring moves the ring by 2.10, 2.05 and 2.90 GHz per volt at tt, ss and ff (`python3 bench/osc.py --corner C --supply BAND` at the band nearest 6.25 GHz, schematic), against 5.66, 4.67 and 9.50 GHz per volt with the V2I of revision 8715c22. No closed-loop run carries supply noise, and a regulator for the ring comes later.
+Mismatch was run only in the pump bench (30 fixed seeds of threshold offsets in the bias, PFD, pump and filter). The ring, its bank, the V2I and the divider were simulated without mismatch. Supply noise reaches the sign-off by two runs: the supply bench, which measures each path on transistors block by block and sums them through the model's loop, and the tone bench, the whole loop on transistors from lock with two tones on VDD, which CI runs at tt alone and `make tone` at ss and ff (`doc/tone.md`). Neither carries the regulator's load steps from the search on the whole loop, only the band switch of the ldo bench.
 
 At the crossings only the oscillator, model, pump, reference and settle benches and the divider's and pump's block decks were run, not the closed loop on transistors.
 

@@ -14,9 +14,14 @@ The model's figure beside it is the supply bench's, every path summed coherently
 
 | Corner | Revision | Tones, MHz | Transistors, ps peak | Model, ps peak | Transistors over model | Fit floor, ps | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | uncommitted on 6b946f6 | 11.25 / 33.75 | 42.32 / 17.17 | 47.4 / 18.6 | 0.89 / 0.92 | 0.060 | 13.9 |
-| ss | uncommitted on 6b946f6 | 11.48 / 34.43 | 41.70 / 17.29 | 46.8 / 18.3 | 0.89 / 0.95 | 0.049 | 14.3 |
-| ff | uncommitted on 6b946f6 | 11.44 / 34.33 | 59.70 / 23.00 | 65.8 / 25.0 | 0.91 / 0.92 | 0.112 | 17.0 |
+| tt | 6b946f6's circuits, no regulator | 11.25 / 33.75 | 42.32 / 17.17 | 47.4 / 18.6 | 0.89 / 0.92 | 0.060 | 13.9 |
+| ss | 6b946f6's circuits, no regulator | 11.48 / 34.43 | 41.70 / 17.29 | 46.8 / 18.3 | 0.89 / 0.95 | 0.049 | 14.3 |
+| ff | 6b946f6's circuits, no regulator | 11.44 / 34.33 | 59.70 / 23.00 | 65.8 / 25.0 | 0.91 / 0.92 | 0.112 | 17.0 |
+| tt | 0bea655, CI's run | 11.25 / 33.74 | 7.93 / 3.90 | 8.73 / 4.02 | 0.91 / 0.97 | 0.069 | 14.4 |
+| ss | 0bea655, `make tone` | 12.04 / 36.11 | 16.48 / 6.66 | 18.5 / 7.4 | 0.89 / 0.90 | 0.186 | 15.9 |
+| ff | 0bea655, `make tone` | 11.45 / 34.34 | 5.68 / 3.15 | 5.7 / 3.0 | 1.00 / 1.06 | 0.060 | 20.4 |
+
+The first three rows are the baseline without the ring's regulator, and the last three carry it. `make tone` writes its corner's row over the first row of that corner, so the table was put back together by hand after the runs of 0bea655.
 
 At ss the clean run's phase error goes from 18.3 ps to -19.4 ps and is still -13.4 ps after 40 cycles. This is the slow R·C1 tail of a preset that misses the ring by a few hundredths of a percent at ss, which the loop's note on the ss preset describes. The drift is common to both runs, and the fit's constant and slope take it up.
 
