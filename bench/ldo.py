@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import osc, spice  # noqa: E402
+from bench.measure import read_wrdata  # noqa: E402
 
 AC_DECK = Path(__file__).resolve().with_name("ldo_ac.sp")
 START_DECK = Path(__file__).resolve().with_name("ldo_start.sp")
@@ -37,37 +38,9 @@ SETTLED_SPAN = 10e-9
 
 
 def read_complex(path, pairs):
-    """Complex columns of a wrdata file of (real, imag) pairs, each pair after its own scale column."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path}: no such data file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 4 * pairs:
-        raise ValueError(f"{path}: {data.shape[1]} columns in {data.shape[0]} rows, {4 * pairs} expected")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    frequency = data[:, 0]
-    columns = [data[:, 4 * k + 1] + 1j * data[:, 4 * k + 3] for k in range(pairs)]
-    return frequency, columns
-
-
-def read_wave(path, columns):
-    """Time and value columns of a wrdata file of real traces."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path}: no such data file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise ValueError(f"{path}: {data.shape[1]} columns, {2 * columns} expected")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+    """Complex columns of a wrdata file of (real, imag) pairs, each column after its own scale column."""
+    frequency, columns = read_wrdata(path, 2 * pairs)
+    return frequency, [columns[2 * k] + 1j * columns[2 * k + 1] for k in range(pairs)]
 
 
 def rejection_db(supply, rail):
@@ -176,7 +149,7 @@ def start_figures(corner, folder):
     found = spice.values(log)
     if "final_v" not in found:
         raise ValueError(f"{run_folder}: no final_v in the log")
-    time, (rail, _) = read_wave(run_folder / "start", 2)
+    time, (rail, _) = read_wrdata(run_folder / "start", 2)
     return {"start_us": 1e6 * settle_time(time, rail, START_AT, found["final_v"]),
             "start_final_v": found["final_v"]}
 
@@ -184,7 +157,7 @@ def start_figures(corner, folder):
 def step_figures(corner, folder):
     run_folder = Path(folder) / "step"
     spice.run(osc.deck_text(corner, STEP_DECK, STEP_BLOCKS), run_folder, "ldo_step", minutes=10)
-    time, (rail,) = read_wave(run_folder / "step", 1)
+    time, (rail,) = read_wrdata(run_folder / "step", 1)
     tail = time >= time[-1] - SETTLED_SPAN
     final = float(rail[tail].mean())
     before = (time >= SWITCH_AT - SETTLED_SPAN / 2) & (time < SWITCH_AT)

@@ -129,7 +129,7 @@ def test_reading_a_garbled_or_truncated_file_fails():
     with pytest.raises(ValueError):
         ldo.read_complex(CASES / "ldo_truncated.txt", 2)
     with pytest.raises(ValueError):
-        ldo.read_wave(CASES / "ldo_garbled.txt", 2)
+        ldo.read_wrdata(CASES / "ldo_garbled.txt", 2)
     with pytest.raises(ValueError):
         ldo.read_complex(CASES / "ldo_missing.txt", 2)
 
