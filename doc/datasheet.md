@@ -61,7 +61,7 @@ Addresses are byte addresses of 32-bit words. Bits not listed read 0 and are ign
 | Address | Name | Bits | Field | Access | Reset |
 |---|---|---|---|---|---|
 | 0x000 | CTRL | 0 | EN | RW | 0 |
-| | | 1 | START (a write of 1 starts or restarts the calibration) | W, reads 0 | 0 |
+| | | 1 | START (a write of 1 starts or restarts the calibration, or with MANUAL set releases the loop) | W, reads 0 | 0 |
 | | | 2 | MANUAL (band and current from this register) | RW | 0 |
 | | | 13:8 | MANUAL_BAND | RW | 32 |
 | | | 21:16 | MANUAL_ICP (0 is stored as 1) | RW | 32 |
@@ -111,7 +111,7 @@ Every register resets to a working value, so a bring-up at 6.25 GHz (N = 25) wit
 
 PCLK may be gated once the loop is locked. The sequencer keeps its own copy of every setting, so it relocks after a loss of lock or a lost reference, and searches again after a second loss within 1 ms, with PCLK stopped. The LOCKED pin follows it, and STATUS catches up when PCLK runs again.
 
-A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL and the loop is released straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's tails, which bound its current, stop it, so a manual band should be chosen from the band centres of the oscillator bench.
+A new N is written to DIVIDER while enabled. The sequencer then holds the loop and searches again, because the old band may leave too little tuning for drift. A write of START restarts the calibration from any state after BIAS. LOL and REF_LOST stay set until written 1. With MANUAL set, BAND and ICP follow CTRL, and a write of START releases the loop straight after BIAS. Note that a manual band far from the target can run the ring past the prescaler's speed. The loop then runs away until the V2I's tails, which bound its current, stop it, so a manual band should be chosen from the band centres of the oscillator bench.
 
 ## Results
 
